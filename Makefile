@@ -1,0 +1,56 @@
+# ======================================================================
+#  Makefile  nave-sizer flow targets
+# ======================================================================
+
+SHELL   := bash
+PYTHON  ?= python3
+SIZER   := $(PYTHON) -m nave_sizer
+MAGIC   ?= magic
+SIGNOFF ?= signoff
+
+SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SKY130_LAYOUT  := build/layout/sky130
+SKY130_CELLS    = $(shell $(SIZER) cells --kit sky130)
+CONFIGS        := decimator_sky130 decimator_sg13g2 chargeamp_sky130 chargeamp_sg13g2
+
+.PHONY: design layout sim signoff test clean
+
+# ---------------------------------------------------------------------- design
+design:
+	$(SIZER) design --kit all
+
+# ---------------------------------------------------------------------- layout
+layout:
+	@mkdir -p $(SKY130_LAYOUT)
+	@for cell in $(SKY130_CELLS); do \
+	  rm -f $(SKY130_LAYOUT)/$$cell.gds; \
+	  NAVE_CELL=$$cell NAVE_SIZING=design/sky130/sizing.json NAVE_OUT=$(SKY130_LAYOUT) \
+	    $(MAGIC) -dnull -noconsole -rcfile $(SKY130_MAGICRC) layout/sky130/nave_sw.tcl \
+	    < /dev/null > $(SKY130_LAYOUT)/$$cell.magic.log 2>&1 \
+	    || { tail -n 5 $(SKY130_LAYOUT)/$$cell.magic.log; exit 1; }; \
+	  test -s $(SKY130_LAYOUT)/$$cell.gds \
+	    || { echo "layout: $$cell.gds not written"; exit 1; }; \
+	  echo "layout: $(SKY130_LAYOUT)/$$cell.gds"; \
+	done
+
+# ---------------------------------------------------------------------- simulation
+# No bench is built yet; the bench rows stand in signoff/pending.
+sim:
+	@echo "sim: no bench is built yet, see signoff/pending"; exit 1
+
+# ---------------------------------------------------------------------- sign-off
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "=== signoff run signoff/$$config.toml"; \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run signoff/$$config.toml || exit 1; \
+	  echo "=== signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
+	done
+
+# ---------------------------------------------------------------------- tests
+test: layout
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

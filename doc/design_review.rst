@@ -1,0 +1,246 @@
+.. =====================================================================
+..  design_review.rst  plan findings, their fixes and their cover
+.. =====================================================================
+
+nave-sizer design review table
+##############################
+
+1. Introduction
+===============
+
+This document is the project's own table of the findings on the plan. Each finding is given with its failing case,
+its severity, the fix now in the plan, and the test or run that covers it. The lead document is the plan's review:
+this table follows it and adds the cover.
+
+Findings 1 to 9 come from the plan's review, which three reviewers made before any design work. The claims that it
+marks "checked" were confirmed by a run; the others are the reviewers' hand calculations. Findings 10 to 12 were
+found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
+as written.
+
+A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the
+plan's order of work that builds its cover, and a row in signoff/pending holds it open until then. Item 1 (skeleton,
+CI, lock copies, pending list and the switch cell nave_sw) is the one built so far.
+
+2. Summary
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - no.
+     - finding
+     - severity
+     - status
+   * - 1
+     - CI budget broken by about six times
+     - blocks CI
+     - open until item 6
+   * - 2
+     - kit tables without temperature or capacitor corner
+     - blocks the settling row and its proof
+     - open until item 2
+   * - 3
+     - settling proof band finer than the simulation can resolve
+     - blocks the proof
+     - open until item 9
+   * - 4
+     - SG13G2 folded cascode has no headroom at full scale at ss_hot
+     - blocks the SFDR row
+     - open until item 3
+   * - 5
+     - generated netlists define no subcircuit
+     - blocks LVS and every bench
+     - covered
+   * - 6
+     - no SG13G2 layout, so no release
+     - blocks the release
+     - open until item 12
+   * - 7
+     - settle and supply benches measure the CMFB start-up
+     - blocks the settling and supply rows
+     - open until item 7
+   * - 8
+     - spur definition hides the rotation's largest spurs
+     - minor, stretch row reads optimistic
+     - open until item 7
+   * - 9
+     - item 1 is about five three-hour items
+     - blocks the first landing
+     - covered
+   * - 10
+     - response measured before the output adder
+     - blocks the attenuation rows (they read optimistic)
+     - open until item 6
+   * - 11
+     - settling row fixes neither the dump nor the divisor
+     - blocks the settling row (reads optimistic)
+     - open until item 6
+   * - 12
+     - no bench starts the block from power-up
+     - blocks the release
+     - open until item 7
+
+3. Findings
+===========
+
+3.1 CI budget
+-------------
+
+**Failing case.** 5 corners x (240 + 112 + 25 + 10 + 112) us, plus 40 mismatch samples x 352 us and the faults,
+come to about 16.5 ms of transient for one kit. A probe of 320 switches and 160 capacitors ran at 1.3 to 1.6 s per
+simulated us, not the 0.1 s of the 40-switch probe the plan had scaled from, so one kit needs 5 to 7 CPU-hours
+against 60 minutes of CI.
+
+**Fix.** Sign-off runs tt, ss_hot and ff_cold only; sf, fs and the crossings run in `make characterise`. Sign-off
+runs 8 mismatch seeds and `make mc` 40. The response bench is one transient with impulses every 5 output periods;
+fft, supply and noise share one deck. The bench work times the extracted block and sets the short forms so that CI
+stays within 100 CPU-min, and .ci/run prints its CPU time.
+
+**Cover.** Partly now: .ci/run prints its own CPU time (user + sys), and the locked limits fix the sign-off corners
+to tt, ss_hot and ff_cold. The short forms and their timing come with item 6; pending rows bench:response,
+bench:settle and bench:fft.
+
+3.2 Kit tables without temperature or capacitor corner
+------------------------------------------------------
+
+**Failing case.** The tables were swept at 27 C only. From 27 C to 125 C the sky130 ss gm at fixed current falls 17
+to 19 %, and MIM density at the high corner is 2.23 fF/um2 (checked) against 2.00. An accumulator sized for 0.1 %
+at 6.9 tau gets about 5.6 tau at ss_hot and settles to 0.38 to 0.67 %. An SG13G2 transmission gate at 1.08 V goes
+from 35 kOhm at ss 27 C to 122 kOhm at ss -40 C.
+
+**Fix.** Tables at every corner with its own temperature, plus sf, fs and the crossings; capacitor density per
+corner in the kit description; each OTA and switch sized at its worst corner.
+
+**Cover.** Open until item 2 (kit tables at every corner); pending row engine:kit-tables.
+
+3.3 Settling proof band
+-----------------------
+
+**Failing case.** 20 % of a 0.1 % error is only 2.6 % of tau. Extraction alone moves beta by about 4 %, and the
+0.8 mV error lies below ngspice's default reltol on a 0.9 V node, so the band cannot be resolved.
+
+**Fix.** The proof compares predicted and simulated error at ss_hot with the dump phase shortened to give 5 to 15 %,
+where 20 % of the error is about 9 % of tau and a factor 2 still fails. The settle deck runs with reltol=1e-5; the
+row stays at 0.1 %.
+
+**Cover.** Open until item 9 (proof tests); pending row proof:settling.
+
+3.4 SG13G2 headroom
+-------------------
+
+**Failing case.** With doubled path coefficients all three OTAs swing the full +-0.25 V a side. At 1.08 V and 125 C
+each stacked device of a folded cascode gets 0.145 V at the peak against about 0.135 V needed; the cascode gain
+falls about nine times, the closed-loop error rises from 0.23 % to about 2 %, and HD3 nears -47 dBc against the
+60 dB SFDR row.
+
+**Fix.** Coefficients are not doubled: the adder sums P0 and P1 by charge transfer, so each accumulator swings half
+of full scale. The adder is a folded cascode where the headroom check passes and a two-stage OTA where it does not.
+ota.py stops with exit 3 unless every device keeps VDS >= VDsat + 50 mV at the signal peak at every corner.
+
+**Cover.** Open until item 3 (settling.py, and ota.py with its headroom check); pending row engine:settling.
+
+3.5 Netlists without a subcircuit
+---------------------------------
+
+**Failing case.** By default xschem writes the top cell's .subckt and .ends as comments (checked), so
+design/<kit>/netlist/nave_sw.spice would define no nave_sw, and LVS and every bench would find no cell.
+
+**Fix.** The Makefile's design target netlists with `--tcl 'set top_is_subckt 1; set lvs_netlist 1'`, and a test
+checks that each netlist defines its cell.
+
+**Cover.** Covered by tests/test_netlists.py::test_netlist_defines_subckt, which checks that every netlist in
+design/<kit>/netlist/ defines `.subckt <cell>`, and by `signoff run signoff/decimator_sky130.toml`, whose lvs check
+reads those netlists.
+
+3.6 SG13G2 layout and the release
+---------------------------------
+
+**Failing case.** signoff holds every row on an extracted netlist, and a cell with layout = "" keeps each row open.
+With the SG13G2 layout after the release, decimator_sg13g2 keeps every binding row pending and
+`signoff run --release` refuses.
+
+**Fix.** The first release waits for the SG13G2 layout and extraction. The layout faults live in the sky130
+configuration until that layout exists.
+
+**Cover.** Open until item 12 (nave_dec8 SG13G2 layout and extraction); pending row later:sg13g2-layout and the
+cell:sg13g2:* rows.
+
+3.7 CMFB start-up in the benches
+--------------------------------
+
+**Failing case.** The SC CMFB control node has no DC path, and each clock removes only about 0.2 of the starting
+error. After the 8 clocks of the settle bench 17 % remains, 84 mV of a 0.5 V start, which drives the OTA towards
+its rail. The supply bench averages from t = 0 while the CMFB-controlled sources are still off, and reads low.
+
+**Fix.** Every bench warms up for 12 output periods before it measures, sets the CMFB nodes with .ic (without uic),
+and prints the output common-mode error, which a [[goal]] holds to 10 mV.
+
+**Cover.** Open until items 6 (settle bench) and 7 (fft bench with supply); pending rows bench:settle and
+bench:fft.
+
+3.8 Spur definition
+-------------------
+
+**Failing case.** With 100 output samples and 2 cycles of 20 kHz every even bin is a harmonic, so the 480 and
+500 kHz tones of the 2-copy tap were excluded as harmonics. The 333.3 kHz tones of the 3-copy tap fall a third of a
+bin off and read 1.65 dB low.
+
+**Fix.** Only the 2nd to 9th harmonics count as harmonics. The long form (300 samples, coherent with 20 kHz and
+with the 12-period rotation) runs in `make characterise`, and the short form's loss is stated.
+
+**Cover.** Open until item 7 (fft bench, `make characterise`); pending row bench:fft.
+
+3.9 Item 1 size
+---------------
+
+**Failing case.** Item 1 held the skeleton, fir.py, capacitors.py, a capbank of 600 to 1,100 units with about 50 tap
+nets in common centroid, its LVS and extraction at 9 to 14 minutes a run, the capbank check and two faults: about
+five three-hour items.
+
+**Fix.** Item 1 is the skeleton, CI, lock copies, the full pending list and nave_sw through layout and
+`signoff run` in CI. The capbank is item 4, after the engine, which keeps it to about 400 units.
+
+**Cover.** Covered by the order of work itself: item 1 is now the skeleton, CI, lock copies, pending list and the
+switch cell nave_sw only, and the capacitor bank is item 4.
+
+3.10 Response measured before the output adder
+----------------------------------------------
+
+**Failing case.** The response bench probes P0 and P1, so h is built from the accumulators and never from y, and a
+wrong adder passes. If the adder paired P0[m] with P1[m+1] (path 1 late by 1 us), the residue at 950 kHz is about
+0.156 of the DC gain, about 16 dB of true attenuation, while the bench still reports over 40 dB; the passband drops
+only about 0.1 dB at 50 kHz. A 4 % adder gain mismatch (34 dB) and an adder that settles 5 % short (-0.45 dB) also
+pass, and attenuation_mc leaves out adder capacitor mismatch.
+
+**Fix.** h is computed from the adder output y, with impulses on one input phase at a time over the full 12-period
+rotation. P0 and P1 stay as diagnostic probes, and the second impulse sequence is counted in the CI budget.
+
+**Cover.** Open until item 6 (response bench); pending rows bench:response and case:response-from-adder.
+
+3.11 Settling row fixes neither the dump nor the divisor
+--------------------------------------------------------
+
+**Failing case.** After a full-scale step the first dump carries only tap 0 (h[0] about 0.05) and moves the
+accumulator by 5 % of the step; only the fourth dump moves it by the full half. An OTA that leaves 0.18 % of its
+movement unsettled reads 0.009 % at the first dump against the input step and 0.09 % at the fourth, and both pass
+the 0.1 % row.
+
+**Fix.** Measure the fourth dump after the step, when all four taps carry the new value, divide the error by the
+accumulator's own movement in that dump phase, do so for each path, and report the larger.
+
+**Cover.** Open until item 6 (settle bench); pending rows bench:settle and case:settle-fourth-dump.
+
+3.12 No bench starts the block from power-up
+--------------------------------------------
+
+**Failing case.** Every bench presets the CMFB nodes with .ic and warms up from there, so a block that cannot start
+by itself meets every row. At power-up avdd rises from zero with the CMFB capacitors discharged and the outputs
+perhaps at a rail. The two-stage adder OTA is most at risk: its feedback capacitors can carry both inputs out of the
+input pair's range, and the common-mode loop can stay stuck.
+
+**Fix.** A start-up bench without .ic ramps avdd from zero, with discharged capacitors and again with the
+outputs preset at each rail, and must bring the output common mode within 10 mV after a stated count of output
+periods at every corner.
+
+**Cover.** Open until item 7; pending row bench:startup.

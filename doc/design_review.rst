@@ -13,7 +13,7 @@ its severity, the fix now in the plan, and the test or run that covers it. The l
 this table follows it and adds the cover.
 
 Findings 1 to 9 come from the plan's review, which three reviewers made before any design work. The claims that it
-marks "checked" were confirmed by a run; the others are the reviewers' hand calculations. Findings 10 to 12 were
+marks "checked" were confirmed by a run, and the others are the reviewers' hand calculations. Findings 10 to 12 were
 found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
 as written.
 
@@ -92,14 +92,14 @@ come to about 16.5 ms of transient for one kit. A probe of 320 switches and 160 
 simulated us, not the 0.1 s of the 40-switch probe the plan had scaled from, so one kit needs 5 to 7 CPU-hours
 against 60 minutes of CI.
 
-**Fix.** Sign-off runs tt, ss_hot and ff_cold only; sf, fs and the crossings run in `make characterise`. Sign-off
-runs 8 mismatch seeds and `make mc` 40. The response bench is one transient with impulses every 5 output periods;
-fft, supply and noise share one deck. The bench work times the extracted block and sets the short forms so that CI
+**Fix.** Sign-off runs tt, ss_hot and ff_cold only, and sf, fs and the crossings run in `make characterise`. Sign-off
+runs 8 mismatch seeds and `make mc` 40. The response bench is one transient with impulses every 5 output periods,
+and fft, supply and noise share one deck. The bench work times the extracted block and sets the short forms so that CI
 stays within 100 CPU-min, and .ci/run prints its CPU time.
 
 **Cover.** Partly now: .ci/run prints its own CPU time (user + sys), and the locked limits fix the sign-off corners
-to tt, ss_hot and ff_cold. The short forms and their timing come with item 6; pending rows bench:response,
-bench:settle and bench:fft.
+to tt, ss_hot and ff_cold. The short forms and their timing come with item 6, and the pending rows bench:response,
+bench:settle and bench:fft hold them open.
 
 3.2 Kit tables without temperature or capacitor corner
 ------------------------------------------------------
@@ -109,10 +109,10 @@ to 19 %, and MIM density at the high corner is 2.23 fF/um2 (checked) against 2.0
 at 6.9 tau gets about 5.6 tau at ss_hot and settles to 0.38 to 0.67 %. An SG13G2 transmission gate at 1.08 V goes
 from 35 kOhm at ss 27 C to 122 kOhm at ss -40 C.
 
-**Fix.** Tables at every corner with its own temperature, plus sf, fs and the crossings; capacitor density per
-corner in the kit description; each OTA and switch sized at its worst corner.
+**Fix.** The tables are swept at every corner with its own temperature, and at sf, fs and the crossings. The kit
+description gives the capacitor density of each corner, and each OTA and switch is sized at its worst corner.
 
-**Cover.** Open until item 2 (kit tables at every corner); pending row engine:kit-tables.
+**Cover.** Open until item 2 (kit tables at every corner). It is held open by the pending row engine:kit-tables.
 
 3.3 Settling proof band
 -----------------------
@@ -121,16 +121,16 @@ corner in the kit description; each OTA and switch sized at its worst corner.
 0.8 mV error lies below ngspice's default reltol on a 0.9 V node, so the band cannot be resolved.
 
 **Fix.** The proof compares predicted and simulated error at ss_hot with the dump phase shortened to give 5 to 15 %,
-where 20 % of the error is about 9 % of tau and a factor 2 still fails. The settle deck runs with reltol=1e-5; the
-row stays at 0.1 %.
+where 20 % of the error is about 9 % of tau and a factor 2 still fails. The settle deck runs with reltol=1e-5, and
+the row stays at 0.1 %.
 
-**Cover.** Open until item 9 (proof tests); pending row proof:settling.
+**Cover.** Open until item 9 (proof tests). It is held open by the pending row proof:settling.
 
 3.4 SG13G2 headroom
 -------------------
 
 **Failing case.** With doubled path coefficients all three OTAs swing the full +-0.25 V a side. At 1.08 V and 125 C
-each stacked device of a folded cascode gets 0.145 V at the peak against about 0.135 V needed; the cascode gain
+each stacked device of a folded cascode gets 0.145 V at the peak against about 0.135 V needed. The cascode gain
 falls about nine times, the closed-loop error rises from 0.23 % to about 2 %, and HD3 nears -47 dBc against the
 60 dB SFDR row.
 
@@ -138,7 +138,8 @@ falls about nine times, the closed-loop error rises from 0.23 % to about 2 %, an
 of full scale. The adder is a folded cascode where the headroom check passes and a two-stage OTA where it does not.
 ota.py stops with exit 3 unless every device keeps VDS >= VDsat + 50 mV at the signal peak at every corner.
 
-**Cover.** Open until item 3 (settling.py, and ota.py with its headroom check); pending row engine:settling.
+**Cover.** Open until item 3 (settling.py, and ota.py with its headroom check). It is held open by the pending row
+engine:settling.
 
 3.5 Netlists without a subcircuit
 ---------------------------------
@@ -146,8 +147,9 @@ ota.py stops with exit 3 unless every device keeps VDS >= VDsat + 50 mV at the s
 **Failing case.** By default xschem writes the top cell's .subckt and .ends as comments (checked), so
 design/<kit>/netlist/nave_sw.spice would define no nave_sw, and LVS and every bench would find no cell.
 
-**Fix.** The Makefile's design target netlists with `--tcl 'set top_is_subckt 1; set lvs_netlist 1'`, and a test
-checks that each netlist defines its cell.
+**Fix.** `make design` netlists each schematic with xschem's
+`--tcl 'set top_is_subckt 1; set lvs_netlist 1'` (src/nave_sizer/schematic.py), and a test checks that each
+netlist defines its cell.
 
 **Cover.** Covered by tests/test_netlists.py::test_netlist_defines_subckt, which checks that every netlist in
 design/<kit>/netlist/ defines `.subckt <cell>`, and by `signoff run signoff/decimator_sky130.toml`, whose lvs check
@@ -163,8 +165,8 @@ With the SG13G2 layout after the release, decimator_sg13g2 keeps every binding r
 **Fix.** The first release waits for the SG13G2 layout and extraction. The layout faults live in the sky130
 configuration until that layout exists.
 
-**Cover.** Open until item 12 (nave_dec8 SG13G2 layout and extraction); pending row later:sg13g2-layout and the
-cell:sg13g2:* rows.
+**Cover.** Open until item 12 (nave_dec8 SG13G2 layout and extraction). It is held open by the pending row
+later:sg13g2-layout and the cell:sg13g2:* rows.
 
 3.7 CMFB start-up in the benches
 --------------------------------
@@ -176,8 +178,8 @@ its rail. The supply bench averages from t = 0 while the CMFB-controlled sources
 **Fix.** Every bench warms up for 12 output periods before it measures, sets the CMFB nodes with .ic (without uic),
 and prints the output common-mode error, which a [[goal]] holds to 10 mV.
 
-**Cover.** Open until items 6 (settle bench) and 7 (fft bench with supply); pending rows bench:settle and
-bench:fft.
+**Cover.** Open until items 6 (settle bench) and 7 (fft bench with supply). It is held open by the pending rows
+bench:settle and bench:fft.
 
 3.8 Spur definition
 -------------------
@@ -189,7 +191,7 @@ bin off and read 1.65 dB low.
 **Fix.** Only the 2nd to 9th harmonics count as harmonics. The long form (300 samples, coherent with 20 kHz and
 with the 12-period rotation) runs in `make characterise`, and the short form's loss is stated.
 
-**Cover.** Open until item 7 (fft bench, `make characterise`); pending row bench:fft.
+**Cover.** Open until item 7 (fft bench, `make characterise`). It is held open by the pending row bench:fft.
 
 3.9 Item 1 size
 ---------------
@@ -209,27 +211,29 @@ switch cell nave_sw only, and the capacitor bank is item 4.
 
 **Failing case.** The response bench probes P0 and P1, so h is built from the accumulators and never from y, and a
 wrong adder passes. If the adder paired P0[m] with P1[m+1] (path 1 late by 1 us), the residue at 950 kHz is about
-0.156 of the DC gain, about 16 dB of true attenuation, while the bench still reports over 40 dB; the passband drops
+0.156 of the DC gain, about 16 dB of true attenuation, while the bench still reports over 40 dB. The passband drops
 only about 0.1 dB at 50 kHz. A 4 % adder gain mismatch (34 dB) and an adder that settles 5 % short (-0.45 dB) also
 pass, and attenuation_mc leaves out adder capacitor mismatch.
 
 **Fix.** h is computed from the adder output y, with impulses on one input phase at a time over the full 12-period
 rotation. P0 and P1 stay as diagnostic probes, and the second impulse sequence is counted in the CI budget.
 
-**Cover.** Open until item 6 (response bench); pending rows bench:response and case:response-from-adder.
+**Cover.** Open until item 6 (response bench). It is held open by the pending rows bench:response and
+case:response-from-adder.
 
 3.11 Settling row fixes neither the dump nor the divisor
 --------------------------------------------------------
 
 **Failing case.** After a full-scale step the first dump carries only tap 0 (h[0] about 0.05) and moves the
-accumulator by 5 % of the step; only the fourth dump moves it by the full half. An OTA that leaves 0.18 % of its
+accumulator by 5 % of the step, and only the fourth dump moves it by the full half. An OTA that leaves 0.18 % of its
 movement unsettled reads 0.009 % at the first dump against the input step and 0.09 % at the fourth, and both pass
 the 0.1 % row.
 
 **Fix.** Measure the fourth dump after the step, when all four taps carry the new value, divide the error by the
 accumulator's own movement in that dump phase, do so for each path, and report the larger.
 
-**Cover.** Open until item 6 (settle bench); pending rows bench:settle and case:settle-fourth-dump.
+**Cover.** Open until item 6 (settle bench). It is held open by the pending rows bench:settle and
+case:settle-fourth-dump.
 
 3.12 No bench starts the block from power-up
 --------------------------------------------
@@ -243,4 +247,4 @@ input pair's range, and the common-mode loop can stay stuck.
 outputs preset at each rail, and must bring the output common mode within 10 mV after a stated count of output
 periods at every corner.
 
-**Cover.** Open until item 7; pending row bench:startup.
+**Cover.** Open until item 7. It is held open by the pending row bench:startup.

@@ -48,7 +48,7 @@ signoff:
 	done
 
 # ---------------------------------------------------------------------- tests
-test: layout
+test: design layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

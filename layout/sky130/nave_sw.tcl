@@ -171,7 +171,7 @@ proc shifted {device dx} {
 proc buses {device} {
     global via_pad via_width bus_inner
     set result [dict create]
-    foreach {net parity sign} {a 0 1 b 1 -1} {
+    foreach {net parity sign} {even 0 1 odd 1 -1} {
         set near [expr {$sign * $bus_inner}]
         set far  [expr {$sign * ($bus_inner + $via_pad)}]
         set low  [expr {min($near, $far)}]
@@ -273,25 +273,18 @@ if {[catch {
     foreach entry $devices {dict set found [dict get $entry role] $entry}
 
     switch -- $kind {
-        nmos {
-            lassign [sized $found n] model width length fingers
-            set n [transistor xn $model $width $length $fingers 0 left right $workdir]
-            set bus [buses $n]
-            set gate [gate_strap $n]
-            port_label a   metal2 {*}[dict get $bus a] 1
-            port_label b   metal2 {*}[dict get $bus b] 2
-            port_label clk metal1 {*}$gate 3
-            port_label vss metal1 {*}[bulk_tie $n] 4
-        }
+        nmos -
         pmos {
-            lassign [sized $found p] model width length fingers
-            set p [transistor xp $model $width $length $fingers 0 left right $workdir]
-            set bus [buses $p]
-            set gate [gate_strap $p]
-            port_label a    metal2 {*}[dict get $bus a] 1
-            port_label b    metal2 {*}[dict get $bus b] 2
-            port_label clkb metal1 {*}$gate 3
-            port_label vdd  metal1 {*}[bulk_tie $p] 4
+            set entry [lindex $devices 0]
+            set nets [dict get $entry nets]
+            lassign [sized $found [dict get $entry role]] model width length fingers
+            set device [transistor x[dict get $entry role] $model $width $length $fingers 0 \
+                            left right $workdir]
+            set bus [buses $device]
+            port_label [dict get $nets upper] metal2 {*}[dict get $bus even] 1
+            port_label [dict get $nets lower] metal2 {*}[dict get $bus odd] 2
+            port_label [dict get $nets gate]  metal1 {*}[gate_strap $device] 3
+            port_label [dict get $nets bulk]  metal1 {*}[bulk_tie $device] 4
         }
         tgate {
             lassign [sized $found n] model width length fingers
@@ -310,19 +303,19 @@ if {[catch {
 
             set nbus [buses $n]
             set pbus [buses $p]
-            foreach net {a b} {
-                lassign [dict get $nbus $net] x1 y1 x2 y2
-                lassign [dict get $pbus $net] u1 v1 u2 v2
+            foreach column {even odd} {
+                lassign [dict get $nbus $column] x1 y1 x2 y2
+                lassign [dict get $pbus $column] u1 v1 u2 v2
                 paint_box metal2 $x1 $y1 $u2 $v2
             }
-            set ngate [gate_strap $n]
-            set pgate [gate_strap $p]
-            port_label a    metal2 {*}[dict get $nbus a] 1
-            port_label b    metal2 {*}[dict get $nbus b] 2
-            port_label clk  metal1 {*}$ngate 3
-            port_label clkb metal1 {*}$pgate 4
-            port_label vdd  metal1 {*}[bulk_tie $p] 5
-            port_label vss  metal1 {*}[bulk_tie $n] 6
+            set nnets [dict get $found n nets]
+            set pnets [dict get $found p nets]
+            port_label [dict get $nnets upper] metal2 {*}[dict get $nbus even] 1
+            port_label [dict get $nnets lower] metal2 {*}[dict get $nbus odd] 2
+            port_label [dict get $nnets gate]  metal1 {*}[gate_strap $n] 3
+            port_label [dict get $pnets gate]  metal1 {*}[gate_strap $p] 4
+            port_label [dict get $pnets bulk]  metal1 {*}[bulk_tie $p] 5
+            port_label [dict get $nnets bulk]  metal1 {*}[bulk_tie $n] 6
         }
         default {fail "unknown switch kind $kind"}
     }

@@ -33,8 +33,9 @@ src/nave_sizer/kits/, and writes design/<kit>/sizing.json, the xschem schematics
 their netlists in design/<kit>/netlist/ for both kits. These files are generated and committed, and each says
 in its first line which command made it.
 
-`make test` is the test command. It remakes the design and the SKY130 layouts, runs pytest, and then runs
-`signoff run` on every configuration in signoff/.
+`make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
+runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the
+committed one, so a stale generated file fails.
 
 ## 3. Targets
 

@@ -76,6 +76,8 @@ def load_spec(path):
 
     block = _table(data["block"], BLOCK_KEYS, "block")
     switch = data["switch"]
+    if not isinstance(switch, dict):
+        raise InputError("switch: expected a table")
     if "provisional" not in switch:
         raise InputError("switch.provisional: missing key")
     if not isinstance(switch["provisional"], bool):

@@ -253,8 +253,7 @@ proc bulk_tie {device} {
     return [list $left $low $right $high]
 }
 
-proc sized {found role} {
-    set entry [dict get $found $role]
+proc sized {entry} {
     return [list [dict get $entry model] [dict get $entry w_um] [dict get $entry l_um] \
                  [dict get $entry fingers]]
 }
@@ -277,7 +276,7 @@ if {[catch {
         pmos {
             set entry [lindex $devices 0]
             set nets [dict get $entry nets]
-            lassign [sized $found [dict get $entry role]] model width length fingers
+            lassign [sized $entry] model width length fingers
             set device [transistor x[dict get $entry role] $model $width $length $fingers 0 \
                             left right $workdir]
             set bus [buses $device]
@@ -287,12 +286,12 @@ if {[catch {
             port_label [dict get $nets bulk]  metal1 {*}[bulk_tie $device] 4
         }
         tgate {
-            lassign [sized $found n] model width length fingers
+            lassign [sized [dict get $found n]] model width length fingers
             set n [transistor xn $model $width $length $fingers 0 left right $workdir]
             lassign [dict get $n outline] nx1 ny1 nx2 ny2
 
             # pfet drawn at the origin, then moved one device gap right of the nfet
-            lassign [sized $found p] model width length fingers
+            lassign [sized [dict get $found p]] model width length fingers
             set p [transistor xp $model $width $length $fingers 0 right left $workdir]
             lassign [dict get $p outline] px1 py1 px2 py2
             set shift [snapped [expr {$nx2 + $device_gap - $px1}]]

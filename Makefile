@@ -4,7 +4,8 @@
 
 SHELL   := bash
 PYTHON  ?= python3
-SIZER   := $(PYTHON) -m nave_sizer
+# The checkout's own source runs, whichever checkout the editable install points at.
+SIZER   := PYTHONPATH=src $(PYTHON) -m nave_sizer
 MAGIC   ?= magic
 SIGNOFF ?= signoff
 

@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def sizer(*arguments, env=None, cwd=ROOT):
+    env = dict(os.environ if env is None else env, PYTHONPATH=str(ROOT / "src"))
     return subprocess.run([sys.executable, "-m", "nave_sizer", *arguments], capture_output=True,
                           text=True, cwd=cwd, env=env)
 

@@ -1,0 +1,117 @@
+# ======================================================================
+#  devices.py  transistor lookups from the kit tables
+# ======================================================================
+
+import functools
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from .errors import InputError
+from .kits import table_folder, table_of, table_source_hash
+
+SATURATION = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cjd")
+SWITCH     = ("g_on", "cgg_on", "vth_on", "cgg_off")
+
+
+# ---------------------------------------------------------------------- table files
+@functools.lru_cache(maxsize=None)
+def _read(path, expected_hash, command):
+    if not path.is_file():
+        raise InputError(f"kit table {path}: missing; run {command}")
+    try:
+        with np.load(path) as data:
+            stored = {key: data[key] for key in data.files}
+    except (OSError, ValueError) as error:
+        raise InputError(f"kit table {path}: unreadable ({error})") from None
+    if str(stored.get("source_hash", "")) != expected_hash:
+        raise InputError(f"kit table {path}: made from another kit description; run {command}")
+    return stored
+
+
+def table(kit, corner_name):
+    """The stored arrays of the transistor table that a corner uses."""
+    if corner_name not in kit["corner"]:
+        raise InputError(f"corner {corner_name}: not a corner of kit {kit['name']}")
+    owner = table_of(kit, corner_name)
+    corner = dict(kit["corner"][owner], name=owner)
+    path = table_folder(kit["name"]) / f"{owner}.npz"
+    command = f"tools/kit_tables.py --kit {kit['name']} --corner {owner}"
+    return _read(path, table_source_hash(kit, corner), command)
+
+
+# ---------------------------------------------------------------------- one device at one corner
+class Device:
+    """One signal device at one corner; widths in um, currents and conductances per um."""
+
+    def __init__(self, kit, role, corner_name):
+        if role not in kit["device"]:
+            raise InputError(f"device {role}: not a signal device of kit {kit['name']}")
+        self.kit = kit
+        self.role = role
+        self.corner = corner_name
+        self.data = table(kit, corner_name)
+        self.lengths = [float(value) for value in self.data["l_um"]]
+
+    def _length_index(self, l_um):
+        for index, length in enumerate(self.lengths):
+            if abs(length - l_um) < 1e-6:
+                return index
+        raise InputError(f"device {self.role}: length {l_um:g} um is not on the table grid "
+                         f"({', '.join(f'{v:g}' for v in self.lengths)})")
+
+    @functools.cached_property
+    def _saturation(self):
+        axes = (self.data["vsb"], self.data["vds"], self.data["vgs"])
+        return {quantity: [RegularGridInterpolator(axes, self.data[f"{self.role}_{quantity}"][i])
+                           for i in range(len(self.lengths))]
+                for quantity in SATURATION}
+
+    def value(self, quantity, l_um, vgs, vds, vsb=0.0):
+        """Saturation-table quantity; vgs may be an array. Voltages are magnitudes."""
+        if quantity not in SATURATION:
+            raise InputError(f"device table: no quantity {quantity}")
+        index = self._length_index(l_um)
+        vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
+        points = np.column_stack([np.full_like(vgs, vsb), np.full_like(vgs, vds), vgs])
+        for axis, name in zip(range(3), ("vsb", "vds", "vgs")):
+            grid = self.data[name]
+            if np.any(points[:, axis] < grid[0] - 1e-9) or np.any(points[:, axis] > grid[-1] + 1e-9):
+                raise InputError(f"device {self.role} at {self.corner}: {name} outside the table "
+                                 f"({grid[0]:g} to {grid[-1]:g} V)")
+        result = self._saturation[quantity][index](points)
+        return result if result.size > 1 else float(result[0])
+
+    def operating_point(self, l_um, vgs, vds, vsb=0.0):
+        point = {quantity: self.value(quantity, l_um, vgs, vds, vsb) for quantity in SATURATION}
+        point.update(vgs=vgs, vds=vds, vsb=vsb, gm_id=point["gm"] / point["id"],
+                     gm_gds=point["gm"] / point["gds"])
+        return point
+
+    def at_gm_id(self, gm_id, l_um, vds, vsb=0.0):
+        """Operating point where gm/ID falls to the target, above the weak-inversion plateau."""
+        vgs = np.asarray(self.data["vgs"], dtype=float)[1:]
+        ratio = self.value("gm", l_um, vgs, vds, vsb) / self.value("id", l_um, vgs, vds, vsb)
+        peak = int(np.argmax(ratio))
+        falling = ratio[peak:]
+        if gm_id > falling[0] or gm_id < falling[-1]:
+            raise InputError(f"device {self.role} at {self.corner}: gm/ID {gm_id:g} /V outside "
+                             f"{falling[-1]:.3g} to {falling[0]:.3g} /V at L = {l_um:g} um")
+        position = np.searchsorted(-falling, -gm_id)
+        low, high = max(position - 1, 0), position
+        span = falling[low] - falling[high]
+        fraction = 0.0 if span == 0 else (falling[low] - gm_id) / span
+        chosen = vgs[peak + low] + fraction * (vgs[peak + high] - vgs[peak + low])
+        return self.operating_point(l_um, float(chosen), vds, vsb)
+
+    # ------------------------------------------------------------------ switch table
+    def switch(self, l_um, source_v):
+        """On-conductance and gate capacitances per um at a source voltage, gate at its on rail."""
+        index = self._length_index(l_um)
+        grid = self.data["switch_vs"]
+        source_v = np.asarray(source_v, dtype=float)
+        if np.any(source_v < grid[0] - 1e-9) or np.any(source_v > grid[-1] + 1e-9):
+            raise InputError(f"device {self.role} at {self.corner}: switch level outside "
+                             f"0 to {grid[-1]:g} V")
+        return {quantity: np.interp(source_v, grid, self.data[f"{self.role}_switch_{quantity}"][index])
+                for quantity in SWITCH}

@@ -14,11 +14,19 @@ SKY130_LAYOUT  := build/layout/sky130
 SKY130_CELLS    = $(shell $(SIZER) cells --kit sky130)
 CONFIGS        := decimator_sky130 decimator_sg13g2 chargeamp_sky130 chargeamp_sg13g2
 
-.PHONY: design layout sim signoff test clean
+.PHONY: size design tables layout sim signoff test clean
 
-# ---------------------------------------------------------------------- design
+# ---------------------------------------------------------------------- sizing and design
+size:
+	$(SIZER) size --kit all
+
 design:
 	$(SIZER) design --kit all
+
+# Kit tables are committed; remake them only after a change of kit description or PDK.
+tables:
+	$(PYTHON) tools/kit_tables.py --kit sky130
+	$(PYTHON) tools/kit_tables.py --kit ihp-sg13g2
 
 # ---------------------------------------------------------------------- layout
 layout:

@@ -1,66 +1,99 @@
 # ======================================================================
-#  test_inputs.py  refused inputs give exit 2 and one line
+#  test_inputs.py  refused inputs give one line and write nothing
 # ======================================================================
 
-import os
+import subprocess
+import sys
 
 import pytest
 
+from conftest import CASES, ROOT
 from nave_sizer.errors import InputError
 from nave_sizer.kits import load_kit
 from nave_sizer.switches import switch_cells
 
 
-def refused(result, *words):
+def refused(result, code, *words):
     lines = result.stderr.strip().splitlines()
-    assert result.returncode == 2, result.stderr
+    assert result.returncode == code, result.stderr
     assert len(lines) == 1, lines
     for word in words:
         assert word in lines[0], lines[0]
 
 
+def nothing_written(folder):
+    return not folder.exists() or not any(folder.rglob("*"))
+
+
 # ---------------------------------------------------------------------- sizing source
 @pytest.mark.parametrize("case, words", [
-    ("spec_missing_key.toml",     ("block.taps", "missing")),
-    ("spec_unknown_key.toml",     ("block.decimations", "unknown")),
-    ("spec_narrow_finger.toml",   ("switch.sky130[0].n.w_um", "0.4 um", "0.42 um")),
-    ("spec_negative_length.toml", ("switch.sky130[1].p.l_um", "-0.15")),
-    ("spec_unknown_kind.toml",    ("switch.sky130[2].kind", "cmos")),
+    ("spec_missing_key.toml",    ("block.taps", "missing")),
+    ("spec_unknown_key.toml",    ("block.decimations", "unknown")),
+    ("spec_odd_taps.toml",       ("block.taps", "7", "odd")),
+    ("spec_decimation.toml",     ("block.decimation", "3", "does not divide")),
+    ("spec_zero_rate.toml",      ("block.input_rate_hz", "not positive")),
+    ("spec_negative_rate.toml",  ("block.input_rate_hz", "-2000000.0", "not positive")),
+    ("spec_missing_grid.toml",   ("response.grid_hz", "missing")),
+    ("spec_unknown_kind.toml",   ("switch.role[2].kind", "cmos")),
+    ("spec_unknown_level.toml",  ("switch.role[0].levels", "inputs")),
 ])
-def test_bad_source_is_refused(case, words, cases, tmp_path, home, run_sizer):
-    result = run_sizer("design", "--kit", "sky130", "--spec", str(cases / case),
+@pytest.mark.parametrize("command", ["size", "design"])
+def test_bad_source_is_refused(case, words, command, tmp_path, home, run_sizer):
+    result = run_sizer(command, "--kit", "all", "--spec", str(CASES / case),
                        "--out", str(tmp_path / "design"), env=home)
-    refused(result, *words)
-    assert not (tmp_path / "design").exists() or not any((tmp_path / "design").iterdir())
+    refused(result, 2, *words)
+    assert nothing_written(tmp_path / "design")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("spec_small_budget.toml",    ("fir:", "100 units", "closest")),
+    ("spec_tight_injection.toml", ("switch.role[2]", "injection", "ff_cold")),
+])
+def test_infeasible_source_stops_the_sizing(case, words, tmp_path, home, run_sizer):
+    result = run_sizer("size", "--kit", "sky130", "--spec", str(CASES / case),
+                       "--out", str(tmp_path / "design"), env=home)
+    refused(result, 3, *words)
+    assert nothing_written(tmp_path / "design")
 
 
 def test_missing_source_is_refused(tmp_path, home, run_sizer):
-    result = run_sizer("design", "--kit", "sky130", "--spec", str(tmp_path / "none.toml"),
+    result = run_sizer("size", "--kit", "sky130", "--spec", str(tmp_path / "none.toml"),
                        "--out", str(tmp_path / "design"), env=home)
-    refused(result, "none.toml", "no such file")
+    refused(result, 2, "none.toml", "no such file")
 
 
 def test_garbled_source_is_refused(tmp_path, home, run_sizer):
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[block\nname = nave_dec8\n")
-    result = run_sizer("design", "--kit", "sky130", "--spec", str(garbled),
+    result = run_sizer("size", "--kit", "sky130", "--spec", str(garbled),
                        "--out", str(tmp_path / "design"), env=home)
-    refused(result, "garbled.toml", "not TOML")
+    refused(result, 2, "garbled.toml", "not TOML")
+
+
+def test_cases_are_current(tmp_path):
+    """The refused sources are the real source with one edit each."""
+    before = {path.name: path.read_text() for path in CASES.glob("spec_*.toml")}
+    result = subprocess.run([sys.executable, str(CASES / "make_cases.py")], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    after = {path.name: path.read_text() for path in CASES.glob("spec_*.toml")}
+    assert after == before
 
 
 # ---------------------------------------------------------------------- kits
-def test_unknown_kit_is_refused(tmp_path, home, run_sizer):
-    result = run_sizer("design", "--kit", "nokit", "--out", str(tmp_path / "design"), env=home)
-    refused(result, "nokit")
+@pytest.mark.parametrize("command", ["size", "design"])
+def test_unknown_kit_is_refused(command, tmp_path, home, run_sizer):
+    result = run_sizer(command, "--kit", "nokit", "--out", str(tmp_path / "design"), env=home)
+    refused(result, 2, "nokit")
     assert not (tmp_path / "design").exists()
 
 
 def test_kit_without_process_is_refused(tmp_path, home, run_sizer):
     empty = tmp_path / "pdk"
     empty.mkdir()
-    result = run_sizer("design", "--kit", "sky130", "--out", str(tmp_path / "design"),
+    result = run_sizer("size", "--kit", "sky130", "--out", str(tmp_path / "design"),
                        env=dict(home, PDK_ROOT=str(empty)))
-    refused(result, "sky130A", "PDK_ROOT")
+    refused(result, 2, "sky130A", "PDK_ROOT")
 
 
 def test_missing_netlister_leaves_the_old_design(tmp_path, home, run_sizer):
@@ -73,6 +106,18 @@ def test_missing_netlister_leaves_the_old_design(tmp_path, home, run_sizer):
                        env=dict(home, PATH=str(empty)))
     assert result.returncode == 1 and "xschem" in result.stderr
     assert {p: p.read_bytes() for p in out.rglob("*") if p.is_file()} == before
+
+
+def test_cells_without_sizing_record_is_refused(tmp_path, home, run_sizer):
+    result = run_sizer("cells", "--kit", "sky130", "--design", str(tmp_path), env=home)
+    refused(result, 2, "sizing.json", "no such file")
+
+
+def test_cells_of_garbled_sizing_record_is_refused(tmp_path, home, run_sizer):
+    (tmp_path / "sky130").mkdir()
+    (tmp_path / "sky130" / "sizing.json").write_text('{"kit": "sky130", ')
+    result = run_sizer("cells", "--kit", "sky130", "--design", str(tmp_path), env=home)
+    refused(result, 2, "sizing.json", "not JSON")
 
 
 # ---------------------------------------------------------------------- size limits
@@ -98,6 +143,11 @@ def test_length_just_under_the_kit_minimum_is_refused():
     switch_cells(entry(2.0, 0.13), kit)
     with pytest.raises(InputError, match="0.129"):
         switch_cells(entry(2.0, 0.129), kit)
+
+
+def test_negative_length_is_refused():
+    with pytest.raises(InputError, match="not positive"):
+        switch_cells(entry(2.0, -0.15), load_kit("sky130"))
 
 
 def test_zero_fingers_are_refused():

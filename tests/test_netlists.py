@@ -13,9 +13,9 @@ from conftest import ROOT
 KITS = ("sky130", "ihp-sg13g2")
 
 
-def generated(kit):
+def drawn(kit):
     folder = ROOT / "design" / kit
-    return sorted(folder.rglob("*.spice")) + sorted(folder.rglob("*.sch")) + [folder / "sizing.json"]
+    return sorted(folder.rglob("*.spice")) + sorted(folder.rglob("*.sch"))
 
 
 # ---------------------------------------------------------------------- netlists
@@ -51,9 +51,12 @@ def test_no_own_subcircuit_multiplier(kit):
 # ---------------------------------------------------------------------- generated files
 @pytest.mark.parametrize("kit", KITS)
 def test_generated_files_name_their_command(kit):
-    for path in generated(kit):
+    for path in drawn(kit):
         first = path.read_text().splitlines()[0]
         assert f"nave-sizer design --kit {kit}" in first, path
+    for name in ("sizing.json", "sizing.md"):
+        first = (ROOT / "design" / kit / name).read_text().splitlines()[0]
+        assert f"nave-sizer size --kit {kit}" in first, name
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -3,34 +3,55 @@
 # ======================================================================
 
 import argparse
+import json
 import sys
+from pathlib import Path
 
 from . import design
 from .errors import InfeasibleError, InputError, ToolError
 from .kits import known_kits, load_kit
-from .spec import load_spec, switch_entries
-from .switches import switch_cells
+from .spec import load_spec
 
 
 def _kits(argument):
-    return known_kits() if argument == "all" else [argument]
+    kits = known_kits() if argument == "all" else [argument]
+    for kit in kits:
+        load_kit(kit)
+    return kits
+
+
+def command_size(arguments):
+    spec = load_spec(arguments.spec)
+    kits = _kits(arguments.kit)
+    sized = {kit: design.sizing(spec, kit) for kit in kits}
+    for kit in kits:
+        _, record, files = sized[kit]
+        design.write_sizing(files, kit, arguments.out)
+        print(f"{kit}: sizing.json and sizing.md written to {arguments.out}/{kit}, "
+              f"{record['capacitors']['units']} units")
 
 
 def command_design(arguments):
     spec = load_spec(arguments.spec)
     kits = _kits(arguments.kit)
+    sized = {kit: design.sizing(spec, kit) for kit in kits}
     for kit in kits:
-        load_kit(kit)
-    for kit in kits:
-        command = f"nave-sizer design --kit {kit}"
-        record = design.build(spec, kit, arguments.out, command)
+        record = design.build(sized[kit], kit, arguments.out)
         print(f"{kit}: {len(record['cells'])} cells written to {arguments.out}/{kit}")
 
 
 def command_cells(arguments):
-    spec = load_spec(arguments.spec)
-    kit = load_kit(arguments.kit)
-    print(" ".join(switch_cells(switch_entries(spec, arguments.kit), kit)))
+    path = Path(arguments.design) / arguments.kit / "sizing.json"
+    load_kit(arguments.kit)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: no such file; run nave-sizer design --kit {arguments.kit}") from None
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error})") from None
+    if not isinstance(record.get("cells"), dict) or not record["cells"]:
+        raise InputError(f"{path}: cells: missing key")
+    print(" ".join(record["cells"]))
 
 
 def parser():
@@ -38,15 +59,21 @@ def parser():
                                   description="Sizes multirate SC FIR read-out chains.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    made = commands.add_parser("design", help="write sizing, schematics and netlists")
+    sized = commands.add_parser("size", help="write sizing.json and sizing.md")
+    sized.add_argument("--kit", required=True, help="kit name, or all")
+    sized.add_argument("--spec", default="specs/decimator.toml")
+    sized.add_argument("--out", default="design")
+    sized.set_defaults(run=command_size)
+
+    made = commands.add_parser("design", help="write sizing, report, schematics and netlists")
     made.add_argument("--kit", required=True, help="kit name, or all")
     made.add_argument("--spec", default="specs/decimator.toml")
     made.add_argument("--out", default="design")
     made.set_defaults(run=command_design)
 
-    listed = commands.add_parser("cells", help="print the cell names of one kit")
+    listed = commands.add_parser("cells", help="print the cell names of a kit's sizing record")
     listed.add_argument("--kit", required=True)
-    listed.add_argument("--spec", default="specs/decimator.toml")
+    listed.add_argument("--design", default="design")
     listed.set_defaults(run=command_cells)
     return top
 

@@ -1,8 +1,14 @@
 # ======================================================================
-#  switches.py  switch cell records and size checks
+#  switches.py  switch sizing and switch cell records
 # ======================================================================
 
-from .errors import InputError
+import math
+
+import numpy as np
+
+from .capacitors import unit_capacitance_ff, worst
+from .devices import Device
+from .errors import InfeasibleError, InputError
 
 # ---------------------------------------------------------------------- ports and nets
 PORTS = {
@@ -17,7 +23,11 @@ NETS = {
     "p": {"upper": "a", "gate": "clkb", "lower": "b", "bulk": "vdd"},
 }
 
+DEVICES      = {"nmos": ("n",), "pmos": ("p",), "tgate": ("n", "p")}
+LEVEL_POINTS = 9
 
+
+# ---------------------------------------------------------------------- cell records
 def check_device(size, device, where):
     if size["l_um"] <= 0:
         raise InputError(f"{where}.l_um: length {size['l_um']} um is not positive")
@@ -33,7 +43,7 @@ def check_device(size, device, where):
 
 
 def switch_cells(entries, kit):
-    """Cell records for sizing.json from checked switch entries."""
+    """Cell records for sizing.json from sized switch entries."""
     cells = {}
     for index, entry in enumerate(entries):
         where = f"switch.{kit['name']}[{index}]"
@@ -59,3 +69,165 @@ def switch_cells(entries, kit):
             "devices": devices,
         }
     return cells
+
+
+# ---------------------------------------------------------------------- signal levels
+def level_points(kit, corner_name, names, where):
+    """Node voltages over the named levels at one corner, inside the supply."""
+    supply = kit["corner"][corner_name]["supply_v"]
+    points = []
+    for name in names:
+        if name not in kit["level"]:
+            raise InputError(f"{where}.levels: no level {name} in kit {kit['name']}")
+        level = kit["level"][name]
+        middle = level["common_mode"] * supply
+        swing = level["swing"] * kit["full_scale_vppd"]
+        points.extend(np.linspace(middle - swing, middle + swing, LEVEL_POINTS))
+    return np.unique(np.clip(points, 0.0, supply))
+
+
+# ---------------------------------------------------------------------- device figures per um
+def conductance(kit, kind, corner_name, ratio, levels):
+    """On-conductance in S per um of the reference width (the NMOS one in a transmission gate)."""
+    total = np.zeros_like(levels)
+    for role in DEVICES[kind]:
+        device = Device(kit, role, corner_name)
+        scale = ratio if (kind == "tgate" and role == "p") else 1.0
+        total += scale * device.switch(kit["device"][role]["l_min_um"], levels)["g_on"]
+    return total
+
+
+def injection(kit, kind, corner_name, ratio, levels):
+    """Charge left on the node at turn-off, in C per um of the reference width, signed.
+
+    Half the channel charge goes each way, and the overlap couples the whole clock swing.
+    The NMOS leaves electrons and the PMOS holes, so a transmission gate cancels in part.
+    """
+    supply = kit["corner"][corner_name]["supply_v"]
+    total = np.zeros_like(levels)
+    for role in DEVICES[kind]:
+        device = Device(kit, role, corner_name)
+        figures = device.switch(kit["device"][role]["l_min_um"], levels)
+        drive = (supply - levels) if role == "n" else levels
+        channel = (figures["cgg_on"] - figures["cgg_off"]) * np.clip(drive - figures["vth_on"], 0.0, None)
+        charge = channel / 2 + figures["cgg_off"] / 2 * supply
+        scale = ratio if (kind == "tgate" and role == "p") else 1.0
+        total += scale * (charge if role == "p" else -charge)
+    return total
+
+
+def gate_ratio(kit, kind, levels_tt):
+    """PMOS over NMOS width of a transmission gate, equal conductance at the middle level."""
+    if kind != "tgate":
+        return 1.0
+    middle = np.array([np.median(levels_tt)])
+    typical = next(name for name, corner in kit["corner"].items() if corner["signoff"])
+    n = Device(kit, "n", typical).switch(kit["device"]["n"]["l_min_um"], middle)["g_on"][0]
+    p = Device(kit, "p", typical).switch(kit["device"]["p"]["l_min_um"], middle)["g_on"][0]
+    return float(min(4.0, max(1.0, round(2 * n / p) / 2)))
+
+
+def drawn(kit, role, width_um):
+    """Fingers and drawn width for a wanted width, at least one finger of the layout minimum."""
+    fingers = kit["fingers"]
+    grid = fingers["width_grid_um"]
+    count = max(1, math.ceil(width_um / fingers["max_um"] - 1e-9))
+    finger = max(fingers["min_um"], kit["device"][role]["w_min_um"],
+                 math.ceil(width_um / count / grid - 1e-9) * grid)
+    return {"w_um": round(finger * count, 6), "l_um": kit["device"][role]["l_min_um"],
+            "fingers": count}
+
+
+# ---------------------------------------------------------------------- one role
+def size_role(kit, spec, role, load_units, side_um, where):
+    switch = spec["switch"]
+    block = spec["block"]
+    kind = role["kind"]
+    slot = role["slot_periods"] / block["input_rate_hz"] - 2 * switch["nonoverlap_ns"] * 1e-9
+    if slot <= 0:
+        raise InfeasibleError(f"{where}: slot of {role['slot_periods']} input periods is used up "
+                              f"by the non-overlap")
+    settle = math.log(1 / switch["error"])
+    allowed_v = switch["injection_share"] * switch["error"] * kit["full_scale_vppd"] / 2
+
+    corners = list(kit["corner"])
+    sized = [name for name in corners if kit["corner"][name]["sized"]]
+    typical = next(name for name in corners if kit["corner"][name]["signoff"])
+    ratio = gate_ratio(kit, kind, level_points(kit, typical, role["levels"], where))
+
+    # width that on-resistance needs at each corner
+    needed = {}
+    load = {}
+    least = {}
+    for name in corners:
+        levels = level_points(kit, name, role["levels"], where)
+        load[name] = unit_capacitance_ff(kit["capacitor"], side_um, kit["corner"][name]["capacitor"]) \
+            * load_units * 1e-15
+        least[name] = float(conductance(kit, kind, name, ratio, levels).min())
+        if least[name] <= 0:
+            raise InfeasibleError(f"{where}: the {kind} switch does not conduct over its levels at {name}")
+        needed[name] = settle * load[name] / (role["ron_share"] * slot * least[name])
+    ron_corner, width = worst({name: needed[name] for name in sized})
+
+    sizes = {"n": drawn(kit, "n", width)} if kind in ("nmos", "tgate") else {}
+    if kind == "pmos":
+        sizes["p"] = drawn(kit, "p", width)
+    if kind == "tgate":
+        sizes["p"] = drawn(kit, "p", width * ratio)
+    reference = sizes["n"]["w_um"] if "n" in sizes else sizes["p"]["w_um"]
+    drawn_ratio = sizes["p"]["w_um"] / sizes["n"]["w_um"] if kind == "tgate" else 1.0
+
+    # on-resistance and injection of the drawn switch at each corner
+    ron = {}
+    error = {}
+    for name in corners:
+        levels = level_points(kit, name, role["levels"], where)
+        ron[name] = 1 / (reference * float(conductance(kit, kind, name, drawn_ratio, levels).min()))
+        charge = np.abs(injection(kit, kind, name, drawn_ratio, levels)).max() * reference
+        error[name] = charge * role["residue"] / load[name]
+    error_corner, error_v = worst({name: error[name] for name in sized})
+    if error_v > allowed_v:
+        raise InfeasibleError(f"{where}: injection leaves {error_v * 1e3:.3f} mV at {error_corner}, over "
+                              f"{allowed_v * 1e3:.3f} mV, with {reference:g} um drawn where "
+                              f"on-resistance needs {width:.3g} um at {ron_corner}")
+    tau_corner, tau = worst({name: ron[name] * load[name] for name in sized})
+    budget = role["ron_share"] * slot / settle
+    misses = []
+    for name in corners:
+        if ron[name] * load[name] > budget * (1 + 1e-9):
+            misses.append({"corner": name, "figure": "tau", "value_ns": ron[name] * load[name] * 1e9,
+                           "budget_ns": budget * 1e9})
+        if error[name] > allowed_v * (1 + 1e-9):
+            misses.append({"corner": name, "figure": "injection", "value_mv": error[name] * 1e3,
+                           "budget_mv": allowed_v * 1e3})
+    return {
+        "kind":           kind,
+        "cell":           f"nave_sw_{role['name']}",
+        "levels":         role["levels"],
+        "load_units":     load_units,
+        "slot_ns":        slot * 1e9,
+        "gate_ratio":     drawn_ratio,
+        "sizes":          sizes,
+        "ron_corner":     ron_corner,
+        "ron_ohm":        {name: ron[name] for name in corners},
+        "tau_ns":         tau * 1e9,
+        "tau_corner":     tau_corner,
+        "tau_budget_ns":  budget * 1e9,
+        "injection_mv":   {name: error[name] * 1e3 for name in corners},
+        "injection_corner": error_corner,
+        "injection_budget_mv": allowed_v * 1e3,
+        "misses":         misses,
+    }
+
+
+# ---------------------------------------------------------------------- all roles
+def size_switches(kit, spec, side_um, loads):
+    """Every switch role, with its load in units: copy, summing or adder."""
+    roles = {}
+    entries = []
+    for index, role in enumerate(spec["switch"]["role"]):
+        where = f"switch.role[{index}]"
+        sized = size_role(kit, spec, role, loads[role["load"]], side_um, where)
+        roles[role["name"]] = sized
+        entries.append({"name": sized["cell"], "kind": sized["kind"], **sized["sizes"]})
+    return roles, switch_cells(entries, kit)

@@ -14,22 +14,32 @@ SKY130_LAYOUT  := build/layout/sky130
 SKY130_CELLS    = $(shell $(SIZER) cells --kit sky130)
 CONFIGS        := decimator_sky130 decimator_sg13g2 chargeamp_sky130 chargeamp_sg13g2
 
+INSTALLED      := build/installed.stamp
+
 .PHONY: size design tables layout sim signoff test clean
 
+# ---------------------------------------------------------------------- set-up
+# The package and its test tools, once a checkout, so that make design and make test
+# are the whole set-up on a fresh machine.
+$(INSTALLED): pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	@touch $@
+
 # ---------------------------------------------------------------------- sizing and design
-size:
+size: $(INSTALLED)
 	$(SIZER) size --kit all
 
-design:
+design: $(INSTALLED)
 	$(SIZER) design --kit all
 
 # Kit tables are committed; remake them only after a change of kit description or PDK.
-tables:
+tables: $(INSTALLED)
 	$(PYTHON) tools/kit_tables.py --kit sky130
 	$(PYTHON) tools/kit_tables.py --kit ihp-sg13g2
 
 # ---------------------------------------------------------------------- layout
-layout:
+layout: $(INSTALLED)
 	@mkdir -p $(SKY130_LAYOUT)
 	@for cell in $(SKY130_CELLS); do \
 	  rm -f $(SKY130_LAYOUT)/$$cell.gds; \

@@ -19,7 +19,8 @@ as written.
 
 A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the
 plan's order of work that builds its cover, and a row in signoff/pending holds it open until then. Item 1 (skeleton,
-CI, lock copies, pending list and the switch cell nave_sw) is the one built so far.
+CI, lock copies, pending list and the switch cell nave_sw) and item 2 (kit tables, coefficients, capacitors and
+switch sizing) are built so far.
 
 2. Summary
 ==========
@@ -39,7 +40,7 @@ CI, lock copies, pending list and the switch cell nave_sw) is the one built so f
    * - 2
      - kit tables without temperature or capacitor corner
      - blocks the settling row and its proof
-     - open until item 2
+     - covered for switches and capacitors; OTAs open until item 3
    * - 3
      - settling proof band finer than the simulation can resolve
      - blocks the proof
@@ -112,7 +113,18 @@ from 35 kOhm at ss 27 C to 122 kOhm at ss -40 C.
 **Fix.** The tables are swept at every corner with its own temperature, and at sf, fs and the crossings. The kit
 description gives the capacitor density of each corner, and each OTA and switch is sized at its worst corner.
 
-**Cover.** Open until item 2 (kit tables at every corner). It is held open by the pending row engine:kit-tables.
+**Cover.** Covered for the switches and capacitors, which are the parts sized so far. tools/kit_tables.py writes a
+table for every corner of the kit description at its own temperature and supply, including sf, fs, ss at -40 C
+and ff at 125 C, and the kit description gives the MIM and cmim densities of each capacitor corner. Each switch is
+sized at its worst sized corner with that corner's capacitance. tests/test_devices.py holds one ss_hot lookup
+against an ngspice operating point at ss and 125 C within 3 %, and shows that the 27 C table misses the same point
+by more than 3 %. tests/test_sizing.py holds the densities to the kit's model files, and tests/test_switches.py
+holds the on-resistance and injection to hand calculations from the raw tables. The OTA sizing at ss_hot comes
+with item 3 and stands in the pending row engine:settling.
+
+The same tables show the -40 C case of this finding on both kits. At ss, -40 C and -10 % supply a transmission gate
+at mid-supply is near threshold in both devices, so ss_cold is checked but not sized, and each switch that misses
+its settling budget there stands in a corner:<kit>:ss_cold:<cell> row of signoff/pending.
 
 3.3 Settling proof band
 -----------------------

@@ -13,7 +13,7 @@ from .errors import InputError
 KIT_FOLDER   = Path(__file__).parent / "kits"
 TABLE_FOLDER = KIT_FOLDER / "tables"
 
-KIT_KEYS = ("name", "pdk", "supply_v", "full_scale_vppd", "corner", "models", "tables",
+KIT_KEYS = ("name", "pdk", "supply_v", "full_scale_vppd", "typical", "corner", "models", "tables",
             "capacitor", "level", "device", "fingers", "symbol_pins", "xschem")
 CORNER_KEYS = {"process", "supply_v", "temp_c", "capacitor", "sized", "signoff", "table"}
 CAPACITOR_CORNERS = ("nominal", "high", "low")
@@ -71,6 +71,8 @@ def check_corners(kit):
             for key in ("process", "supply_v", "temp_c"):
                 if corners[shared][key] != corner[key]:
                     raise InputError(f"{where}.{key}: differs from corner {shared} whose table it uses")
+    if kit["typical"] not in corners or not corners[kit["typical"]]["signoff"]:
+        raise InputError(f"kit {kit['name']}: typical: {kit['typical']!r} is not a sign-off corner")
     for flag in ("signoff", "sized"):
         if not any(corner[flag] for corner in corners.values()):
             raise InputError(f"kit {kit['name']}: no corner has {flag} set")

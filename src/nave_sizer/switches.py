@@ -121,7 +121,7 @@ def gate_ratio(kit, kind, levels_tt):
     if kind != "tgate":
         return 1.0
     middle = np.array([np.median(levels_tt)])
-    typical = next(name for name, corner in kit["corner"].items() if corner["signoff"])
+    typical = kit["typical"]
     n = Device(kit, "n", typical).switch(kit["device"]["n"]["l_min_um"], middle)["g_on"][0]
     p = Device(kit, "p", typical).switch(kit["device"]["p"]["l_min_um"], middle)["g_on"][0]
     return float(min(4.0, max(1.0, round(2 * n / p) / 2)))
@@ -152,8 +152,7 @@ def size_role(kit, spec, role, load_units, side_um, where):
 
     corners = list(kit["corner"])
     sized = [name for name in corners if kit["corner"][name]["sized"]]
-    typical = next(name for name in corners if kit["corner"][name]["signoff"])
-    ratio = gate_ratio(kit, kind, level_points(kit, typical, role["levels"], where))
+    ratio = gate_ratio(kit, kind, level_points(kit, kit["typical"], role["levels"], where))
 
     # width that on-resistance needs at each corner
     needed = {}

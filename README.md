@@ -11,27 +11,28 @@ processes, and carries each size into schematics, layouts and sign-off. It is wr
 capacitive pressure and humidity front ends, whose sensor output is decimated by the central block nave_dec8, a
 fully differential 8-tap FIR decimator by 2 with 2 MS/s in and 1 MS/s out.
 
-The first cell on the whole flow is the switch nave_sw, in its NMOS, PMOS and transmission-gate kinds. Its sizes
-in specs/decimator.toml are provisional until the engine's switch sizing lands. Every row, cell, bench and view
-that is not met or built yet stands in signoff/pending with its reason.
+The engine designs the coefficients with the capacitor quantisation in the loop, sizes the unit capacitor from
+kT/C and the kit's density, and sizes every switch role between on-resistance and charge injection at its worst
+corner, from ngspice tables of each kit's devices at every corner. The switch cells nave_sw_* are drawn from
+these sizes. Every row, cell, bench and view that is not met or built yet stands in signoff/pending with its
+reason.
 
 ## 2. Set-up and use
 
 The machine needs Python 3.11, xschem, Magic, netgen, KLayout, ngspice, both processes under `$PDK_ROOT`
-(sky130A and ihp-sg13g2) and the `signoff` command. `.ci/run` installs what the project itself needs, so on a
-fresh machine the commands below are enough.
+(sky130A and ihp-sg13g2) and the `signoff` command. On a fresh machine the two commands below are the whole
+set-up, because each target installs the package with its test tools the first time.
 
 ```
-python3 -m pip install -e '.[test]'
-mkdir -p ~/.xschem
 make design
 make test
 ```
 
-`make design` is the main job. It reads specs/decimator.toml and the kit descriptions in
-src/nave_sizer/kits/, and writes design/<kit>/sizing.json, the xschem schematics in design/<kit>/xschem/ and
-their netlists in design/<kit>/netlist/ for both kits. These files are generated and committed, and each says
-in its first line which command made it.
+`make design` is the main job. It reads specs/decimator.toml, the kit descriptions in src/nave_sizer/kits/ and
+the kit tables in src/nave_sizer/kits/tables/, and writes for both kits design/<kit>/sizing.json, the sizing
+report design/<kit>/sizing.md, the xschem schematics in design/<kit>/xschem/ and their netlists in
+design/<kit>/netlist/. These files are generated and committed, and each says in its first line which command
+made it. Sizing alone (`make size`) takes seconds and runs no simulator.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the
@@ -43,7 +44,9 @@ The Make targets are listed below.
 
 | target | work |
 |---|---|
-| design | sizing record, schematics and netlists of both kits |
+| size | sizing records and reports of both kits |
+| design | sizing records, reports, schematics and netlists of both kits |
+| tables | kit tables of both kits by ngspice, about 30 s on 8 cores; committed, remade only after a kit change |
 | layout | SKY130 switch layouts into build/layout/sky130/ with Magic's device generators |
 | sim | benches; none is built yet, so the target fails |
 | signoff | `signoff run` on each configuration, with its time |
@@ -68,5 +71,6 @@ command and never edited, and `signoff run` compares them with the locked origin
 
 ## 5. Documents
 
-The documents are in doc/. design_review.rst lists the findings on the plan with the test or run that covers
-each, and benches.rst states the rules that every bench follows.
+The documents are in doc/. method.rst derives the relations that the engine uses, design_review.rst lists the
+findings on the plan with the test or run that covers each, and benches.rst states the rules that every bench
+follows.

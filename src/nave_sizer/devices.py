@@ -3,6 +3,7 @@
 # ======================================================================
 
 import functools
+import zipfile
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
@@ -13,6 +14,11 @@ from .kits import table_folder, table_of, table_source_hash
 SATURATION = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cjd")
 SWITCH     = ("g_on", "cgg_on", "vth_on", "cgg_off")
 
+# Currents and conductances fall steeply with VSB and VGS near threshold, so they are
+# interpolated in their logarithm; a linear step over the coarse VSB grid reads 4 % high.
+LOGARITHMIC = ("id", "gm", "gds")
+FLOOR       = 1e-30
+
 
 # ---------------------------------------------------------------------- table files
 @functools.lru_cache(maxsize=None)
@@ -21,8 +27,10 @@ def _read(path, expected_hash, command):
         raise InputError(f"kit table {path}: missing; run {command}")
     try:
         with np.load(path) as data:
+            if not isinstance(data, np.lib.npyio.NpzFile):
+                raise ValueError("not an npz archive")
             stored = {key: data[key] for key in data.files}
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise InputError(f"kit table {path}: unreadable ({error})") from None
     if str(stored.get("source_hash", "")) != expected_hash:
         raise InputError(f"kit table {path}: made from another kit description; run {command}")
@@ -63,9 +71,13 @@ class Device:
     @functools.cached_property
     def _saturation(self):
         axes = (self.data["vsb"], self.data["vds"], self.data["vgs"])
-        return {quantity: [RegularGridInterpolator(axes, self.data[f"{self.role}_{quantity}"][i])
-                           for i in range(len(self.lengths))]
-                for quantity in SATURATION}
+        tables = {}
+        for quantity in SATURATION:
+            values = np.asarray(self.data[f"{self.role}_{quantity}"], dtype=float)
+            if quantity in LOGARITHMIC:
+                values = np.log(np.maximum(values, FLOOR))
+            tables[quantity] = [RegularGridInterpolator(axes, values[i]) for i in range(len(self.lengths))]
+        return tables
 
     def value(self, quantity, l_um, vgs, vds, vsb=0.0):
         """Saturation-table quantity; vgs may be an array. Voltages are magnitudes."""
@@ -80,6 +92,8 @@ class Device:
                 raise InputError(f"device {self.role} at {self.corner}: {name} outside the table "
                                  f"({grid[0]:g} to {grid[-1]:g} V)")
         result = self._saturation[quantity][index](points)
+        if quantity in LOGARITHMIC:
+            result = np.exp(result)
         return result if result.size > 1 else float(result[0])
 
     def operating_point(self, l_um, vgs, vds, vsb=0.0):

@@ -66,16 +66,16 @@ def _coefficients(record, spec):
     return lines
 
 
-def _capacitors(record, kit):
+def _capacitors(record, spec, kit):
     units = record["capacitors"]
     capacitor = kit["capacitor"]
     lines = ["## 3. Capacitors", "",
              f"The unit is a square {capacitor['model']} of {units['side_um']:g} um side, the least that "
              f"meets the dynamic range of the noise model at the worst sized corner "
-             f"({units['binding_corner']}). The noise power at the output is 2 F kT / C_u times "
-             f"{_f(units['noise_weight'], 4)} for both sides, where F is the phase factor of the "
-             f"specification. The unit, summing and adder capacitance and the predicted dynamic range "
-             f"at each corner are below.", ""]
+             f"({units['binding_corner']}). The differential output noise power is 2 F k T w / C_u, "
+             f"with the weight w = {_f(units['noise_weight'], 4)} of these counts and the phase factor "
+             f"F = {spec['capacitors']['noise_factor']:g} (doc/method.rst, section 3). The unit, summing "
+             f"and adder capacitance and the predicted dynamic range at each corner are below.", ""]
     rows = []
     for name, figures in units["corners"].items():
         rows.append([name, record["corners"][name]["capacitor"], _f(figures["unit_ff"], 1),
@@ -121,14 +121,16 @@ def _switches(record):
               "are below.", ""]
     rows = []
     for name, role in switches.items():
+        corner = role["injection_corner"]
         rows.append([name, _f(role["slot_ns"], 0), role["tau_corner"], _f(role["tau_ns"], 2),
-                     _f(role["tau_budget_ns"], 2), role["injection_corner"],
-                     _f(role["injection_mv"][role["injection_corner"]], 3),
+                     _f(role["tau_budget_ns"], 2), corner or "none",
+                     _f(role["injection_mv"][corner], 3) if corner else _f(0.0, 3),
                      _f(role["injection_budget_mv"], 3)])
-    lines += _table(["role", "slot (ns)", "corner", "R_on C (ns)", "budget (ns)", "corner",
-                     "injection (mV)", "budget (mV)"], rows)
+    lines += _table(["role", "slot (ns)", "settling corner", "R_on C (ns)", "budget (ns)",
+                     "injection corner", "injection (mV)", "budget (mV)"], rows)
+    lines += ["", "A role with no injection corner is on the far plate, whose charge does not reach the "
+              "summing capacitor.", ""]
     misses = [(name, miss) for name, role in switches.items() for miss in role["misses"]]
-    lines += [""]
     if misses:
         lines += ["The drawn switches miss their budgets at the corners below, which are not sized "
                   "corners. Each stands in signoff/pending.", ""]
@@ -137,7 +139,8 @@ def _switches(record):
             value = miss.get("value_ns", miss.get("value_mv"))
             budget = miss.get("budget_ns", miss.get("budget_mv"))
             unit = "ns" if "value_ns" in miss else "mV"
-            rows.append([name, miss["corner"], miss["figure"], f"{_f(value, 1)} {unit}",
+            figure = "R_on C" if miss["figure"] == "tau" else miss["figure"]
+            rows.append([name, miss["corner"], figure, f"{_f(value, 1)} {unit}",
                          f"{_f(budget, 2)} {unit}", _f(value / budget, 1)])
         lines += _table(["role", "corner", "figure", "value", "budget", "times over"], rows)
         lines += [""]
@@ -187,7 +190,7 @@ def sizing_report(record, spec, kit, banner, command):
     lines += _table(["corner", "process", "supply (V)", "temp (C)", "capacitor", "sign-off", "sized"], rows)
     lines += [""]
     lines += _coefficients(record, spec)
-    lines += _capacitors(record, kit)
+    lines += _capacitors(record, spec, kit)
     lines += _switches(record)
     lines += _cascade(record, spec)
     return "\n".join(lines).rstrip() + "\n"

@@ -185,6 +185,8 @@ def size_role(kit, spec, role, load_units, side_um, where):
         charge = np.abs(injection(kit, kind, name, drawn_ratio, levels)).max() * reference
         error[name] = charge * role["residue"] / load[name]
     error_corner, error_v = worst({name: error[name] for name in sized})
+    if error_v == 0:
+        error_corner = None
     if error_v > allowed_v:
         raise InfeasibleError(f"{where}: injection leaves {error_v * 1e3:.3f} mV at {error_corner}, over "
                               f"{allowed_v * 1e3:.3f} mV, with {reference:g} um drawn where "

@@ -56,7 +56,7 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square cap_cmim of 13.73 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The noise power at the output is 2 F kT / C_u times 0.1458 for both sides, where F is the phase factor of the specification. The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
+The unit is a square cap_cmim of 13.73 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 F k T w / C_u, with the weight w = 0.1458 of these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
 
 | corner | capacitor | unit (fF) | summing (pF) | adder (pF) | noise (uV rms) | dr_db |
 |---|---|---|---|---|---|---|
@@ -101,27 +101,29 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
 
-| role | slot (ns) | corner | R_on C (ns) | budget (ns) | corner | injection (mV) | budget (mV) |
+| role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | injection corner | injection (mV) | budget (mV) |
 |---|---|---|---|---|---|---|---|
-| sample | 490 | ss_hot | 35.41 | 35.47 | tt | 0.000 | 0.250 |
-| top | 490 | ss_hot | 14.16 | 14.19 | tt | 0.000 | 0.250 |
+| sample | 490 | ss_hot | 35.41 | 35.47 | none | 0.000 | 0.250 |
+| top | 490 | ss_hot | 14.16 | 14.19 | none | 0.000 | 0.250 |
 | bottom | 490 | ss_hot | 7.08 | 7.09 | ff_cold | 0.010 | 0.250 |
 | reset | 240 | ss_hot | 17.33 | 17.37 | ff_cold | 0.023 | 0.250 |
-| adder_in | 490 | ss_hot | 35.41 | 35.47 | tt | 0.000 | 0.250 |
+| adder_in | 490 | ss_hot | 35.41 | 35.47 | none | 0.000 | 0.250 |
 | adder_bottom | 490 | ss_hot | 7.08 | 7.09 | ff_cold | 0.010 | 0.250 |
-| adder_out | 490 | ss_hot | 14.17 | 14.19 | tt | 0.000 | 0.250 |
+| adder_out | 490 | ss_hot | 14.17 | 14.19 | none | 0.000 | 0.250 |
+
+A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
 
 The drawn switches miss their budgets at the corners below, which are not sized corners. Each stands in signoff/pending.
 
 | role | corner | figure | value | budget | times over |
 |---|---|---|---|---|---|
-| sample | ss_cold | tau | 359.8 ns | 35.47 ns | 10.1 |
-| top | ss_cold | tau | 143.9 ns | 14.19 ns | 10.1 |
-| bottom | ss_cold | tau | 8.5 ns | 7.09 ns | 1.2 |
-| reset | ss_cold | tau | 184.2 ns | 17.37 ns | 10.6 |
-| adder_in | ss_cold | tau | 359.8 ns | 35.47 ns | 10.1 |
-| adder_bottom | ss_cold | tau | 8.5 ns | 7.09 ns | 1.2 |
-| adder_out | ss_cold | tau | 144.0 ns | 14.19 ns | 10.1 |
+| sample | ss_cold | R_on C | 359.8 ns | 35.47 ns | 10.1 |
+| top | ss_cold | R_on C | 143.9 ns | 14.19 ns | 10.1 |
+| bottom | ss_cold | R_on C | 8.5 ns | 7.09 ns | 1.2 |
+| reset | ss_cold | R_on C | 184.2 ns | 17.37 ns | 10.6 |
+| adder_in | ss_cold | R_on C | 359.8 ns | 35.47 ns | 10.1 |
+| adder_bottom | ss_cold | R_on C | 8.5 ns | 7.09 ns | 1.2 |
+| adder_out | ss_cold | R_on C | 144.0 ns | 14.19 ns | 10.1 |
 
 ## 5. Cascade study
 

@@ -67,13 +67,16 @@ n = (-1, -2, 3, 12, 12, 3, -2, -1) and N_I = N_A = 24 this is 2 (51 + 39 + 48 + 
 =================
 
 Each coefficient copy that dumps brings a charge noise of kT C_k into the summing capacitor, which gives
-kT |n_k| / (N_I^2 C_u) at the path output. Each adder capacitor brings kT / C_A. Both phases of every switched
-capacitor add the same amount again, which the phase factor F = 2 accounts for, and the two sides are independent.
-The differential output noise power is therefore
+kT |n_k| / (N_I^2 C_u) at the path output. Each adder capacitor brings kT / C_A. Both phases of these switched
+capacitors add the same amount again, which the phase factor F = 2 accounts for. The reset of each summing
+capacitor leaves kT / C_I on it once. The two sides are independent, so the differential output noise power is
 
 .. math::
 
-   v_n^2 = 2 F \frac{k T}{C_u} \left( \frac{\sum_k |n_k|}{N_I^2} + \frac{D}{N_A} \right).
+   v_n^2 = 2 \frac{k T}{C_u} \left( F \left( \frac{\sum_k |n_k|}{N_I^2} + \frac{D}{N_A} \right)
+           + \frac{D}{N_I} \right).
+
+For nave_dec8 the bracket is 2 (36/576 + 2/24) + 2/24 = 0.375.
 
 All of it lies from 0 to 500 kHz, half the output rate. The signal power of a full-scale sine is
 (V_FS / 2)^2 / 2, with V_FS the full scale in volts peak-to-peak differential. The dynamic range is the ratio of
@@ -99,8 +102,11 @@ A switch settles its load within its share of the slot when
 
 with epsilon = 1e-3 and t_slot the role's slot less the non-overlap at both ends. R_on is the inverse of the least
 on-conductance over the role's signal levels, taken from the switch table with the gate at its on rail. A
-transmission gate counts both devices, with the PMOS width set to the NMOS width times the ratio of their
-conductances at the middle level of the typical corner, rounded to 0.5 and held from 1 to 4. The load is taken at
+transmission gate counts both devices. Its PMOS is sized from the NMOS width that settling needs times the ratio
+of their conductances in the middle of the role's range at the typical corner, rounded to 0.5 and held from 1 to
+4. Each device is then drawn with at least one finger of the layout minimum, so a gate at that minimum can be
+drawn with a smaller ratio, and its figures are taken with the ratio as drawn. The least conductance over a range
+is found exactly on the table, because the range's ends and every table point inside it are evaluated. The load is taken at
 the corner's own capacitor density. The width is the largest need over the sized corners, drawn in fingers of at
 most 4 um and at least the layout minimum (0.84 um on sky130, where two via1 rows must fit each bus).
 
@@ -113,10 +119,14 @@ overlap. Per um of width the charge on the node is
 
 where c_gg,on is the gate capacitance in strong inversion and c_gg,off the overlap and fringe capacitance with the
 gate off, both from the switch table. The NMOS leaves electrons and the PMOS holes, so a transmission gate cancels
-in part. The error is q W times the role's residue over the load. The residue is the share that the differential
-structure passes on to the summing capacitor, 0.1 for a switch on the summing plate and 0 for a switch on the far
-plate, which opens after the summing-side switch. The error must stay within injection_share times epsilon times
-half the full scale at every sized corner, or the engine stops with exit 3.
+in part. The charge of one opening that ends in a capacitor is q W times the role's residue, the share that the
+differential structure leaves as error. The residue is 0.1 for a switch on the summing plate and 0 for a switch on
+the far plate, which opens after the summing-side switch. The error is that charge times the number of openings
+that reach the collecting capacitor for one output sample, over that capacitor. The collecting capacitor is the
+summing capacitor of the path for the coefficient copies and C_I itself, and the adder capacitor for the adder.
+The bottom-plate switch of the copies opens eight times for one sample, after sampling and after dumping in each
+of the four copies that dump. The error must stay within injection_share times epsilon times half the full scale
+at every sized corner, or the engine stops with exit 3.
 
 This is the trade of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering",
 section 2.3, between a switch too small for settling and one too large for injection and feedthrough.
@@ -127,10 +137,12 @@ section 2.3, between a switch too small for settling and one too large for injec
 tools/kit_tables.py sweeps each signal device in ngspice at every corner of the kit description that has a table
 of its own, at that corner's temperature and over its supply. The saturation table holds, per um of width at
 W = 2 um, the drain current, gm, gds, V_T, V_Dsat, c_gg, c_gd and the drain junction capacitance over L, V_SB,
-V_DS and V_GS. The switch table holds the on-conductance with a 5 mV drain step, c_gg and V_T with the gate on,
-and c_gg with the gate off, against the source voltage. Each table records a digest of the kit entries that it
+V_DS and V_GS, in 40 steps of the supply in V_GS, 10 in V_DS and at 0, 1/6 and 1/3 of it in V_SB. Currents
+and conductances are interpolated in their logarithm, because they fall steeply with V_SB near threshold. The
+switch table holds the on-conductance with a 5 mV drain step, c_gg and V_T with the gate on,
+and c_gg with the gate off, against the source voltage in 200 steps of the supply. Each table records a digest of the kit entries that it
 depends on, and the engine refuses a table whose digest differs from the kit description. The quantities are
-stored as float32 rounded to 12 mantissa bits, a relative step of 2.4e-4.
+stored as float32 kept to 11 mantissa bits, a relative error of at most 2.4e-4.
 
 The corners that carry a transistor table are tt, ss_hot, ff_cold, sf, fs, ss_cold (ss at -40 C and -10 % supply)
 and ff_hot (ff at 125 C and -10 % supply). The corners of slow transistors with fast capacitors and the reverse

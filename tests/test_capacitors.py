@@ -66,7 +66,8 @@ def test_banks_list_copies_and_signs():
 
 # ---------------------------------------------------------------------- kT/C
 def test_noise_weight_by_hand():
-    assert capacitors.noise_weight(COUNTS, SUMMING, 24, 2) == pytest.approx(36 / 576 + 2 / 24)
+    assert capacitors.noise_weight(COUNTS, SUMMING, 24, 2, 2.0) == pytest.approx(2 * (36 / 576 + 2 / 24) + 2 / 24)
+    assert capacitors.noise_weight(COUNTS, SUMMING, 24, 2, 1.0) == pytest.approx(0.0625 + 0.0833333 + 0.0833333)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
@@ -75,7 +76,8 @@ def test_dynamic_range_by_hand(kit_name):
     found = sized(kit)
     for name in ("tt", "ff_hot"):
         unit = found["corners"][name]["unit_ff"] * 1e-15
-        noise = 2 * 2.0 * BOLTZMANN * (kit["corner"][name]["temp_c"] + 273.15) * (36 / 576 + 2 / 24) / unit
+        weight = 2.0 * (36 / 576 + 2 / 24) + 2 / 24
+        noise = 2 * BOLTZMANN * (kit["corner"][name]["temp_c"] + 273.15) * weight / unit
         signal = (kit["full_scale_vppd"] / 2) ** 2 / 2
         hand = 10 * math.log10(signal / noise)
         assert agrees(found["corners"][name]["dr_db"], hand, 1e-4)
@@ -91,7 +93,7 @@ def test_unit_just_meets_the_range_at_its_binding_corner():
     assert found["corners"][binding]["dr_db"] >= 70.0
     smaller = capacitors.unit_capacitance_ff(kit["capacitor"], found["side_um"] - 0.01,
                                              kit["corner"][binding]["capacitor"]) * 1e-15
-    noise = capacitors.output_noise_v2(found["noise_weight"], smaller, kit["corner"][binding]["temp_c"], 2.0)
+    noise = capacitors.output_noise_v2(found["noise_weight"], smaller, kit["corner"][binding]["temp_c"])
     assert capacitors.dynamic_range_db(kit["full_scale_vppd"], noise) < 70.0
 
 

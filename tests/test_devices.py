@@ -250,3 +250,12 @@ def test_larger_gm_id_gives_lower_gate_voltage(first, second):
     vgs_first = device.at_gm_id(first, 0.5, 0.9)["vgs"]
     vgs_second = device.at_gm_id(second, 0.5, 0.9)["vgs"]
     assert (vgs_second - vgs_first) * (second - first) < 0
+
+
+def test_table_without_an_array_is_refused(tmp_path, monkeypatch):
+    with np.load(table_folder("sky130") / "ss_hot.npz") as data:
+        stored = {key: data[key] for key in data.files if key != "p_switch_g_on"}
+    np.savez_compressed(tmp_path / "ss_hot.npz", **stored)
+    monkeypatch.setattr(devices, "table_folder", lambda kit_name: tmp_path)
+    with pytest.raises(InputError, match="no array p_switch_g_on"):
+        Device(load_kit("sky130"), "n", "ss_hot")

@@ -167,3 +167,20 @@ def test_cascade_spreads_less_than_one_stage():
     study = fir.cascade([8, 6], 16, RATE, PASS_HZ, GRID_HZ, LIMITS)
     assert max(stage["spread"] for stage in study["stages"]) < study["single"]["spread"] / 2
     assert study["decimation"] == 4 and [s["rate_hz"] for s in study["stages"]] == [2e6, 1e6]
+
+
+def test_nominal_gain_other_than_zero_db():
+    spec = load_spec(ROOT / "specs" / "decimator.toml")
+    spec["block"]["gain_db"] = 6.0
+    found = coefficients(spec)
+    assert found["summing_units"] == 12 and 20 * np.log10(found["dc_gain"]) == pytest.approx(6.02, abs=0.01)
+
+    # 1 dB has no close integer ratio within 400 units, and one within 600
+    spec["block"]["gain_db"] = 1.0
+    with pytest.raises(InfeasibleError, match="at most 400 units"):
+        coefficients(spec)
+    spec["capacitors"]["unit_budget"] = 600
+    found = coefficients(spec)
+    assert 20 * np.log10(found["dc_gain"]) == pytest.approx(1.0, abs=0.25)
+    assert found["margins_db"]["passband"] >= spec["response"]["passband_margin_db"]
+    assert found["margins_db"]["attenuation"] >= spec["response"]["attenuation_margin_db"]

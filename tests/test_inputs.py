@@ -2,6 +2,8 @@
 #  test_inputs.py  refused inputs give one line and write nothing
 # ======================================================================
 
+import os
+import shutil
 import subprocess
 import sys
 
@@ -36,10 +38,27 @@ def nothing_written(folder):
     ("spec_missing_grid.toml",   ("response.grid_hz", "missing")),
     ("spec_unknown_kind.toml",   ("switch.role[2].kind", "cmos")),
     ("spec_unknown_level.toml",  ("switch.role[0].levels", "inputs")),
+    ("spec_infinite_rate.toml",  ("block.input_rate_hz", "not a finite number")),
+    ("spec_nan_gain.toml",       ("block.gain_db", "not a finite number")),
+    ("spec_off_grid_passband.toml", ("response.passband_hz", "50400", "not a multiple")),
+    ("spec_no_stages.toml",      ("cascade.stage_taps", "no stage")),
+    ("spec_odd_stage.toml",      ("cascade.stage_taps[1]", "7 taps")),
+    ("spec_whole_error.toml",    ("switch.error", "not a fraction")),
+    ("spec_unknown_collector.toml", ("switch.role[2].collects", "output")),
 ])
-@pytest.mark.parametrize("command", ["size", "design"])
-def test_bad_source_is_refused(case, words, command, tmp_path, home, run_sizer):
-    result = run_sizer(command, "--kit", "all", "--spec", str(CASES / case),
+def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
+    result = run_sizer("size", "--kit", "all", "--spec", str(CASES / case),
+                       "--out", str(tmp_path / "design"), env=home)
+    refused(result, 2, *words)
+    assert nothing_written(tmp_path / "design")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("spec_odd_taps.toml",       ("block.taps", "odd")),
+    ("spec_unknown_level.toml",  ("switch.role[0].levels", "inputs")),
+])
+def test_design_refuses_the_same_sources(case, words, tmp_path, home, run_sizer):
+    result = run_sizer("design", "--kit", "all", "--spec", str(CASES / case),
                        "--out", str(tmp_path / "design"), env=home)
     refused(result, 2, *words)
     assert nothing_written(tmp_path / "design")
@@ -106,6 +125,21 @@ def test_missing_netlister_leaves_the_old_design(tmp_path, home, run_sizer):
                        env=dict(home, PATH=str(empty)))
     assert result.returncode == 1 and "xschem" in result.stderr
     assert {p: p.read_bytes() for p in out.rglob("*") if p.is_file()} == before
+
+
+def test_failed_kit_leaves_every_kit_old(tmp_path, home, run_sizer):
+    """A netlister that fails on sky130 alone leaves the SG13G2 design unwritten too."""
+    out = tmp_path / "design"
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    real = shutil.which("xschem")
+    failing = folder / "xschem"
+    failing.write_text(f'#!/bin/sh\ncase "$*" in *sky130A*) exit 1 ;; esac\nexec {real} "$@"\n')
+    failing.chmod(0o755)
+    result = run_sizer("design", "--kit", "all", "--out", str(out),
+                       env=dict(home, PATH=f"{folder}:{os.environ['PATH']}"))
+    assert result.returncode == 1 and "xschem" in result.stderr
+    assert nothing_written(out)
 
 
 def test_cells_without_sizing_record_is_refused(tmp_path, home, run_sizer):

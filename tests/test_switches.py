@@ -3,6 +3,7 @@
 # ======================================================================
 
 import copy
+import json
 import math
 
 import numpy as np
@@ -15,8 +16,11 @@ from nave_sizer.spec import load_spec
 
 from conftest import ROOT
 
-SIDE  = {"sky130": 7.45, "ihp-sg13g2": 13.73}
 LOADS = {"copy": 12, "summing": 24, "adder": 24}
+
+
+def side(kit_name):
+    return json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())["capacitors"]["side_um"]
 
 
 def spec():
@@ -39,7 +43,7 @@ def agrees(found, expected, tolerance=0.005):
 
 def size(kit, source, name):
     entry = role(source, name)
-    return switches.size_role(kit, source, entry, LOADS[entry["load"]], SIDE[kit["name"]], "role")
+    return switches.size_role(kit, source, entry, LOADS, side(kit["name"]), "role")
 
 
 # ---------------------------------------------------------------------- on-resistance
@@ -62,7 +66,7 @@ def test_transmission_gate_resistance_by_hand():
     sized = size(kit, spec(), "sample")
     supply = kit["corner"]["ss_hot"]["supply_v"]
     middle = 0.5 * supply
-    levels = np.linspace(middle - 0.4, middle + 0.4, 9)
+    levels = np.linspace(middle - 0.4, middle + 0.4, 2001)
     grid, n = raw("sky130", "ss_hot", "n_switch_g_on")
     _, p = raw("sky130", "ss_hot", "p_switch_g_on")
     total = sized["sizes"]["n"]["w_um"] * np.interp(levels, grid, n[0]) \
@@ -80,7 +84,7 @@ def test_width_that_on_resistance_needs_by_hand():
     sized = size(kit, source, "adder_bottom")
     entry = role(source, "adder_bottom")
     slot = entry["slot_periods"] / 2e6 - 2 * 5e-9
-    load = capacitors.unit_capacitance_ff(kit["capacitor"], 7.45, "high") * 24 * 1e-15
+    load = capacitors.unit_capacitance_ff(kit["capacitor"], side("sky130"), "high") * 24 * 1e-15
     level = 0.3 * kit["corner"]["ss_hot"]["supply_v"]
     grid, conductance = raw("sky130", "ss_hot", "n_switch_g_on")
     hand = math.log(1000) * load / (entry["ron_share"] * slot * np.interp(level, grid, conductance[0]))
@@ -101,8 +105,9 @@ def test_injection_by_hand():
     _, vth = raw("sky130", "ff_cold", "n_switch_vth_on")
     on, off, vth = (np.interp(level, grid, array[0]) for array in (on, off, vth))
     charge = sized["sizes"]["n"]["w_um"] * ((on - off) * (supply - level - vth) / 2 + off / 2 * supply)
-    load = capacitors.unit_capacitance_ff(kit["capacitor"], 7.45, "low") * 12 * 1e-15
-    hand = charge * role(spec(), "bottom")["residue"] / load * 1e3
+    # eight openings a sample end in the summing capacitor of 24 units
+    summing = capacitors.unit_capacitance_ff(kit["capacitor"], side("sky130"), "low") * 24 * 1e-15
+    hand = 8 * charge * role(spec(), "bottom")["residue"] / summing * 1e3
     assert agrees(sized["injection_mv"]["ff_cold"], hand, 0.01)
     assert not agrees(sized["injection_mv"]["ff_cold"], 2 * hand, 0.01)
 
@@ -176,6 +181,8 @@ def test_levels_stay_inside_the_supply():
     levels = switches.level_points(kit, "ss_hot", ["input", "summing"], "role")
     assert levels.min() >= 0 and levels.max() <= 1.62
     assert 0.3 * 1.62 in [pytest.approx(level) for level in levels]
+    assert 0.81 - 0.4 in [pytest.approx(level) for level in levels]
+    assert np.all(np.diff(levels) <= 1.62 / 200 + 1e-9)
     with pytest.raises(InputError, match="no level"):
         switches.level_points(kit, "ss_hot", ["nolevel"], "role")
 

@@ -68,19 +68,20 @@ def banks(counts, summing_units, decimation):
 
 
 # ---------------------------------------------------------------------- noise
-def noise_weight(counts, summing_units, adder, decimation):
-    """Output noise power in units of kT / C_unit, per side, before the phase factor.
+def noise_weight(counts, summing_units, adder, decimation, factor):
+    """Output noise power of one side in units of kT / C_unit.
 
-    Each coefficient copy that dumps brings kT C_k of charge noise into C_I, and each adder
-    capacitor brings kT / C_A.
+    Each coefficient copy that dumps brings kT C_k of charge noise into C_I and each adder
+    capacitor brings kT / C_A, in each of its two phases, which the phase factor counts.
+    The reset of each C_I leaves kT / C_I on it once.
     """
-    copies_term = float(np.abs(np.asarray(counts)).sum()) / summing_units ** 2
-    return copies_term + decimation / adder
+    copies = float(np.abs(np.asarray(counts)).sum()) / summing_units ** 2
+    return factor * (copies + decimation / adder) + decimation / summing_units
 
 
-def output_noise_v2(weight, unit_f, temp_c, factor):
+def output_noise_v2(weight, unit_f, temp_c):
     """Differential output noise power, both sides, in V^2."""
-    return 2 * factor * BOLTZMANN * (temp_c + KELVIN) * weight / unit_f
+    return 2 * BOLTZMANN * (temp_c + KELVIN) * weight / unit_f
 
 
 def signal_power_v2(full_scale_vppd):
@@ -102,7 +103,7 @@ def size_units(kit, corners, sized, counts, summing_units, decimation, wanted):
     """Unit side from kT/C at the worst sized corner, then the figures at every corner."""
     capacitor = kit["capacitor"]
     adder = adder_units(summing_units, wanted["adder_ratio"])
-    weight = noise_weight(counts, summing_units, adder, decimation)
+    weight = noise_weight(counts, summing_units, adder, decimation, wanted["noise_factor"])
     allowed = signal_power_v2(kit["full_scale_vppd"]) / 10 ** ((wanted["dr_db"] + wanted["dr_margin_db"]) / 10)
 
     # unit capacitance needed at each corner, then the side that gives it there
@@ -110,7 +111,7 @@ def size_units(kit, corners, sized, counts, summing_units, decimation, wanted):
     sides = {}
     for name in sized:
         corner = kit["corner"][name]
-        unit_f = 2 * wanted["noise_factor"] * BOLTZMANN * (corner["temp_c"] + KELVIN) * weight / allowed
+        unit_f = 2 * BOLTZMANN * (corner["temp_c"] + KELVIN) * weight / allowed
         needed[name] = unit_f * 1e15
         sides[name] = side_for(capacitor, needed[name], corner["capacitor"])
     binding, side = worst(sides)
@@ -119,7 +120,7 @@ def size_units(kit, corners, sized, counts, summing_units, decimation, wanted):
     for name in corners:
         corner = kit["corner"][name]
         unit_ff = unit_capacitance_ff(capacitor, side, corner["capacitor"])
-        noise = output_noise_v2(weight, unit_ff * 1e-15, corner["temp_c"], wanted["noise_factor"])
+        noise = output_noise_v2(weight, unit_ff * 1e-15, corner["temp_c"])
         figures[name] = {"unit_ff": unit_ff, "summing_ff": unit_ff * summing_units,
                          "adder_ff": unit_ff * adder, "noise_uv": math.sqrt(noise) * 1e6,
                          "dr_db": dynamic_range_db(kit["full_scale_vppd"], noise)}

@@ -35,9 +35,9 @@ def command_design(arguments):
     spec = load_spec(arguments.spec)
     kits = _kits(arguments.kit)
     sized = {kit: design.sizing(spec, kit) for kit in kits}
+    design.build(sized, arguments.out)
     for kit in kits:
-        record = design.build(sized[kit], kit, arguments.out)
-        print(f"{kit}: {len(record['cells'])} cells written to {arguments.out}/{kit}")
+        print(f"{kit}: {len(sized[kit][1]['cells'])} cells written to {arguments.out}/{kit}")
 
 
 def command_cells(arguments):

@@ -14,15 +14,16 @@ from .kits import table_folder, table_of, table_source_hash
 SATURATION = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cjd")
 SWITCH     = ("g_on", "cgg_on", "vth_on", "cgg_off")
 
-# Currents and conductances fall steeply with VSB and VGS near threshold, so they are
-# interpolated in their logarithm; a linear step over the coarse VSB grid reads 4 % high.
+# Saturation-table currents and conductances fall steeply with VSB and VGS near threshold,
+# so they are interpolated in their logarithm; a linear step over the coarse VSB grid reads
+# 4 % high. The switch table is fine enough (200 steps of the supply) for a linear one.
 LOGARITHMIC = ("id", "gm", "gds")
 FLOOR       = 1e-30
 
 
 # ---------------------------------------------------------------------- table files
 @functools.lru_cache(maxsize=None)
-def _read(path, expected_hash, command):
+def _read(path, expected_hash, command, roles):
     if not path.is_file():
         raise InputError(f"kit table {path}: missing; run {command}")
     try:
@@ -34,6 +35,12 @@ def _read(path, expected_hash, command):
         raise InputError(f"kit table {path}: unreadable ({error})") from None
     if str(stored.get("source_hash", "")) != expected_hash:
         raise InputError(f"kit table {path}: made from another kit description; run {command}")
+    wanted = ["l_um", "vgs", "vds", "vsb", "switch_vs"]
+    wanted += [f"{role}_{quantity}" for role in roles for quantity in SATURATION]
+    wanted += [f"{role}_switch_{quantity}" for role in roles for quantity in SWITCH]
+    for key in wanted:
+        if key not in stored:
+            raise InputError(f"kit table {path}: no array {key}; run {command}")
     return stored
 
 
@@ -45,7 +52,7 @@ def table(kit, corner_name):
     corner = dict(kit["corner"][owner], name=owner)
     path = table_folder(kit["name"]) / f"{owner}.npz"
     command = f"tools/kit_tables.py --kit {kit['name']} --corner {owner}"
-    return _read(path, table_source_hash(kit, corner), command)
+    return _read(path, table_source_hash(kit, corner), command, tuple(kit["device"]))
 
 
 # ---------------------------------------------------------------------- one device at one corner

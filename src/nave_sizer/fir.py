@@ -20,8 +20,11 @@ def frequency_response(h, frequencies_hz, rate_hz):
 
 
 def band_grid(low_hz, high_hz, step_hz):
-    count = int(round((high_hz - low_hz) / step_hz))
-    return low_hz + step_hz * np.arange(count + 1)
+    steps = (high_hz - low_hz) / step_hz
+    if abs(steps - round(steps)) > 1e-9:
+        raise InputError(f"band {low_hz:g} to {high_hz:g} Hz is not a whole number of "
+                         f"{step_hz:g} Hz grid steps")
+    return low_hz + step_hz * np.arange(int(round(steps)) + 1)
 
 
 def alias_bands(rate_hz, decimation, passband_hz):
@@ -56,11 +59,11 @@ def margins(found, limits):
 
 
 # ---------------------------------------------------------------------- ideal design
-def check_taps(taps, decimation, where="block"):
+def check_taps(taps, decimation, taps_key, decimation_key):
     if taps < 2 or taps % 2:
-        raise InputError(f"{where}.taps: {taps} taps, an even count of at least 2 is needed")
+        raise InputError(f"{taps_key}: {taps} taps, an even count of at least 2 is needed")
     if decimation < 2 or taps % decimation:
-        raise InputError(f"{where}.decimation: {decimation} does not divide {taps} taps")
+        raise InputError(f"{decimation_key}: a decimation of {decimation} does not divide {taps} taps")
 
 
 def stop_weight(limits):
@@ -121,12 +124,12 @@ def quantise(ideal, rate_hz, passband_hz, stopbands, grid_hz, limits, wanted, un
              reach, gain_db=0.0):
     """Integer unit counts near the ideal taps, with the quantisation inside the search.
 
-    Each candidate has a summing capacitor of N units and taps of n_k units, so h_k = n_k / N.
+    The ideal taps of DC gain 1 are scaled to the nominal gain first. Each candidate has a summing capacitor of N units and taps of n_k units, so h_k = n_k / N.
     The mid tap divides N, every tap keeps at least one unit, and units(counts, N) gives the
     candidate's total unit count. The best candidate has the largest smaller margin, each
     margin taken over its limit, and then the fewest units.
     """
-    ideal = np.asarray(ideal, dtype=float)
+    ideal = np.asarray(ideal, dtype=float) * 10 ** (gain_db / 20)
     taps = len(ideal)
     half = taps // 2
     best = None
@@ -183,7 +186,7 @@ def cascade(stage_taps, single_taps, rate_hz, passband_hz, grid_hz, limits):
     rate = rate_hz
     total = np.ones(0)
     for number, taps in enumerate(stage_taps, start=1):
-        check_taps(taps, 2, where=f"cascade.stage_taps[{number - 1}]")
+        check_taps(taps, 2, f"cascade.stage_taps[{number - 1}]", "cascade.stage_taps")
         bands = alias_bands(rate, 2, passband_hz)
         h = minimax(taps, rate, passband_hz, bands, grid_hz, weight)
         found = figures(h, rate, passband_hz, bands, grid_hz)
@@ -193,7 +196,7 @@ def cascade(stage_taps, single_taps, rate_hz, passband_hz, grid_hz, limits):
         rate /= 2
 
     decimation = 2 ** len(stage_taps)
-    check_taps(single_taps, decimation, where="cascade.single_taps")
+    check_taps(single_taps, decimation, "cascade.single_taps", "cascade.single_taps")
     bands = alias_bands(rate_hz, decimation, passband_hz)
     overall = _cascade_figures(stages, rate_hz, passband_hz, bands, grid_hz)
     single = minimax(single_taps, rate_hz, passband_hz, bands, grid_hz, weight)

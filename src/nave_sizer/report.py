@@ -72,8 +72,8 @@ def _capacitors(record, spec, kit):
     lines = ["## 3. Capacitors", "",
              f"The unit is a square {capacitor['model']} of {units['side_um']:g} um side, the least that "
              f"meets the dynamic range of the noise model at the worst sized corner "
-             f"({units['binding_corner']}). The differential output noise power is 2 F k T w / C_u, "
-             f"with the weight w = {_f(units['noise_weight'], 4)} of these counts and the phase factor "
+             f"({units['binding_corner']}). The differential output noise power is 2 k T w / C_u, "
+             f"with the weight w = {_f(units['noise_weight'], 4)} from these counts and the phase factor "
              f"F = {spec['capacitors']['noise_factor']:g} (doc/method.rst, section 3). The unit, summing "
              f"and adder capacitance and the predicted dynamic range at each corner are below.", ""]
     rows = []

@@ -2,6 +2,7 @@
 #  spec.py  sizing source reader and key checks
 # ======================================================================
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -55,6 +56,8 @@ ROLE_KEYS = {
     "slot_periods": (float, "positive"),
     "ron_share":    (float, "positive"),
     "residue":      (float, "zero"),
+    "collects":     (str, None),
+    "events":       (int, "positive"),
 }
 
 SECTIONS = {
@@ -75,10 +78,12 @@ def _typed(value, kind, least, key):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
         raise InputError(f"{key}: expected {kind.__name__}, found {value!r}")
-    numbers = value if isinstance(value, list) and least else [value] if least else []
+    numbers = value if isinstance(value, list) and least else [value] if kind in (int, float) else []
     for number in numbers:
         if isinstance(number, bool) or not isinstance(number, (int, float)):
             raise InputError(f"{key}: expected numbers, found {number!r}")
+        if not math.isfinite(number):
+            raise InputError(f"{key}: {number} is not a finite number")
         if least == "positive" and not number > 0:
             raise InputError(f"{key}: {number} is not positive")
         if least == "zero" and not number >= 0:
@@ -109,9 +114,10 @@ def _roles(entries):
         if role["kind"] not in SWITCH_KINDS:
             raise InputError(f"{where}.kind: unknown switch kind {role['kind']!r}, expected one of "
                              f"{', '.join(SWITCH_KINDS)}")
-        if role["load"] not in SWITCH_LOADS:
-            raise InputError(f"{where}.load: unknown load {role['load']!r}, expected one of "
-                             f"{', '.join(SWITCH_LOADS)}")
+        for key in ("load", "collects"):
+            if role[key] not in SWITCH_LOADS:
+                raise InputError(f"{where}.{key}: unknown capacitor {role[key]!r}, expected one of "
+                                 f"{', '.join(SWITCH_LOADS)}")
         if not role["levels"] or not all(isinstance(level, str) for level in role["levels"]):
             raise InputError(f"{where}.levels: expected a list of level names")
         if role["ron_share"] > 1:
@@ -152,9 +158,22 @@ def load_spec(path):
     if block["decimation"] < 2 or block["taps"] % block["decimation"]:
         raise InputError(f"block.decimation: {block['decimation']} does not divide "
                          f"{block['taps']} taps")
+    response = spec["response"]
+    steps = response["passband_hz"] / response["grid_hz"]
+    if abs(steps - round(steps)) > 1e-9:
+        raise InputError(f"response.passband_hz: {response['passband_hz']:g} Hz is not a multiple of "
+                         f"the {response['grid_hz']:g} Hz grid")
+    output = block["input_rate_hz"] / block["decimation"] / response["grid_hz"]
+    if abs(output - round(output)) > 1e-9:
+        raise InputError(f"block.input_rate_hz: the output rate is not a multiple of the "
+                         f"{response['grid_hz']:g} Hz grid")
+    if not spec["cascade"]["stage_taps"]:
+        raise InputError("cascade.stage_taps: no stage given")
     for index, taps in enumerate(spec["cascade"]["stage_taps"]):
         if not isinstance(taps, int):
             raise InputError(f"cascade.stage_taps[{index}]: expected int, found {taps!r}")
+    if spec["switch"]["error"] >= 1:
+        raise InputError(f"switch.error: {spec['switch']['error']} is not a fraction below 1")
     if spec["switch"]["injection_share"] > 1:
         raise InputError(f"switch.injection_share: {spec['switch']['injection_share']} is more "
                          f"than the whole error")

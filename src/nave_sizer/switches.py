@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from .capacitors import unit_capacitance_ff, worst
-from .devices import Device
+from .devices import Device, table
 from .errors import InfeasibleError, InputError
 
 # ---------------------------------------------------------------------- ports and nets
@@ -24,7 +24,6 @@ NETS = {
 }
 
 DEVICES      = {"nmos": ("n",), "pmos": ("p",), "tgate": ("n", "p")}
-LEVEL_POINTS = 9
 
 
 # ---------------------------------------------------------------------- cell records
@@ -73,8 +72,13 @@ def switch_cells(entries, kit):
 
 # ---------------------------------------------------------------------- signal levels
 def level_points(kit, corner_name, names, where):
-    """Node voltages over the named levels at one corner, inside the supply."""
+    """Node voltages over the named levels at one corner, inside the supply.
+
+    The ends of each level and every table point between them are taken, so the least of
+    the interpolated conductance over a level is found exactly.
+    """
     supply = kit["corner"][corner_name]["supply_v"]
+    grid = np.asarray(table(kit, corner_name)["switch_vs"], dtype=float)
     points = []
     for name in names:
         if name not in kit["level"]:
@@ -82,8 +86,9 @@ def level_points(kit, corner_name, names, where):
         level = kit["level"][name]
         middle = level["common_mode"] * supply
         swing = level["swing"] * kit["full_scale_vppd"]
-        points.extend(np.linspace(middle - swing, middle + swing, LEVEL_POINTS))
-    return np.unique(np.clip(points, 0.0, supply))
+        low, high = max(0.0, middle - swing), min(supply, middle + swing)
+        points += [low, high] + list(grid[(grid > low) & (grid < high)])
+    return np.unique(points)
 
 
 # ---------------------------------------------------------------------- device figures per um
@@ -117,10 +122,10 @@ def injection(kit, kind, corner_name, ratio, levels):
 
 
 def gate_ratio(kit, kind, levels_tt):
-    """PMOS over NMOS width of a transmission gate, equal conductance at the middle level."""
+    """PMOS over NMOS width of a transmission gate, equal conductance in the middle of its range."""
     if kind != "tgate":
         return 1.0
-    middle = np.array([np.median(levels_tt)])
+    middle = np.array([(levels_tt.min() + levels_tt.max()) / 2])
     typical = kit["typical"]
     n = Device(kit, "n", typical).switch(kit["device"]["n"]["l_min_um"], middle)["g_on"][0]
     p = Device(kit, "p", typical).switch(kit["device"]["p"]["l_min_um"], middle)["g_on"][0]
@@ -139,7 +144,7 @@ def drawn(kit, role, width_um):
 
 
 # ---------------------------------------------------------------------- one role
-def size_role(kit, spec, role, load_units, side_um, where):
+def size_role(kit, spec, role, loads, side_um, where):
     switch = spec["switch"]
     block = spec["block"]
     kind = role["kind"]
@@ -157,11 +162,13 @@ def size_role(kit, spec, role, load_units, side_um, where):
     # width that on-resistance needs at each corner
     needed = {}
     load = {}
+    collector = {}
     least = {}
     for name in corners:
         levels = level_points(kit, name, role["levels"], where)
-        load[name] = unit_capacitance_ff(kit["capacitor"], side_um, kit["corner"][name]["capacitor"]) \
-            * load_units * 1e-15
+        unit = unit_capacitance_ff(kit["capacitor"], side_um, kit["corner"][name]["capacitor"]) * 1e-15
+        load[name] = unit * loads[role["load"]]
+        collector[name] = unit * loads[role["collects"]]
         least[name] = float(conductance(kit, kind, name, ratio, levels).min())
         if least[name] <= 0:
             raise InfeasibleError(f"{where}: the {kind} switch does not conduct over its levels at {name}")
@@ -183,7 +190,7 @@ def size_role(kit, spec, role, load_units, side_um, where):
         levels = level_points(kit, name, role["levels"], where)
         ron[name] = 1 / (reference * float(conductance(kit, kind, name, drawn_ratio, levels).min()))
         charge = np.abs(injection(kit, kind, name, drawn_ratio, levels)).max() * reference
-        error[name] = charge * role["residue"] / load[name]
+        error[name] = role["events"] * charge * role["residue"] / collector[name]
     error_corner, error_v = worst({name: error[name] for name in sized})
     if error_v == 0:
         error_corner = None
@@ -205,7 +212,9 @@ def size_role(kit, spec, role, load_units, side_um, where):
         "kind":           kind,
         "cell":           f"nave_sw_{role['name']}",
         "levels":         role["levels"],
-        "load_units":     load_units,
+        "load_units":     loads[role["load"]],
+        "collects_units": loads[role["collects"]],
+        "events":         role["events"],
         "slot_ns":        slot * 1e9,
         "gate_ratio":     drawn_ratio,
         "sizes":          sizes,
@@ -228,7 +237,7 @@ def size_switches(kit, spec, side_um, loads):
     entries = []
     for index, role in enumerate(spec["switch"]["role"]):
         where = f"switch.role[{index}]"
-        sized = size_role(kit, spec, role, loads[role["load"]], side_um, where)
+        sized = size_role(kit, spec, role, loads, side_um, where)
         roles[role["name"]] = sized
         entries.append({"name": sized["cell"], "kind": sized["kind"], **sized["sizes"]})
     return roles, switch_cells(entries, kit)

@@ -56,19 +56,19 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square cap_cmim of 13.73 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 F k T w / C_u, with the weight w = 0.1458 of these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
+The unit is a square cap_cmim of 15.58 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
 
 | corner | capacitor | unit (fF) | summing (pF) | adder (pF) | noise (uV rms) | dr_db |
 |---|---|---|---|---|---|---|
-| tt | nominal | 285.0 | 6.839 | 6.839 | 92.1 | 71.68 |
-| ss_hot | high | 313.2 | 7.518 | 7.518 | 101.2 | 70.87 |
-| ff_cold | low | 256.7 | 6.161 | 6.161 | 85.5 | 72.33 |
-| sf | nominal | 285.0 | 6.839 | 6.839 | 92.1 | 71.68 |
-| fs | nominal | 285.0 | 6.839 | 6.839 | 92.1 | 71.68 |
-| ss_cold | high | 313.2 | 7.518 | 7.518 | 77.4 | 73.19 |
-| ff_hot | low | 256.7 | 6.161 | 6.161 | 111.8 | 70.00 |
-| ss_hot_low_c | low | 256.7 | 6.161 | 6.161 | 111.8 | 70.00 |
-| ff_cold_high_c | high | 313.2 | 7.518 | 7.518 | 77.4 | 73.19 |
+| tt | nominal | 366.6 | 8.798 | 8.798 | 92.1 | 71.69 |
+| ss_hot | high | 403.0 | 9.672 | 9.672 | 101.1 | 70.87 |
+| ff_cold | low | 330.2 | 7.924 | 7.924 | 85.5 | 72.33 |
+| sf | nominal | 366.6 | 8.798 | 8.798 | 92.1 | 71.69 |
+| fs | nominal | 366.6 | 8.798 | 8.798 | 92.1 | 71.69 |
+| ss_cold | high | 403.0 | 9.672 | 9.672 | 77.4 | 73.19 |
+| ff_hot | low | 330.2 | 7.924 | 7.924 | 111.7 | 70.00 |
+| ss_hot_low_c | low | 330.2 | 7.924 | 7.924 | 111.7 | 70.00 |
+| ff_cold_high_c | high | 403.0 | 9.672 | 9.672 | 77.4 | 73.19 |
 
 Each side holds, in each path, j + 1 copies of tap j of that path. The units per copy and the copies of each tap are below for one side; the other side is the same.
 
@@ -83,7 +83,7 @@ Each side holds, in each path, j + 1 copies of tap j of that path. The units per
 | 1 | h[5] | 3 | + | 3 | 9 |
 | 1 | h[7] | 1 | - | 4 | 4 |
 
-Each side also holds one summing capacitor of 24 units a path and one adder capacitor of 24 units a path. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 14.33 um, the array covers 94871 um2 before its guard ring and routing.
+Each side also holds one summing capacitor of 24 units a path and one adder capacitor of 24 units a path. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 16.18 um, the array covers 120948 um2 before its guard ring and routing.
 
 ## 4. Switches
 
@@ -91,24 +91,24 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 
 | role | cell | kind | levels | load (units) | NMOS W/L | PMOS W/L |
 |---|---|---|---|---|---|---|
-| sample | nave_sw_sample | tgate | input | 12 | 1.12/0.13 x1 | 2.24/0.13 x1 |
-| top | nave_sw_top | tgate | input | 12 | 2.8/0.13 x1 | 5.6/0.13 x2 |
-| bottom | nave_sw_bottom | nmos | summing | 12 | 1.51/0.13 x1 |  |
-| reset | nave_sw_reset | tgate | summing, path | 24 | 3.65/0.13 x1 | 10.95/0.13 x3 |
-| adder_in | nave_sw_adder_in | tgate | path | 24 | 2.24/0.13 x1 | 4.48/0.13 x2 |
-| adder_bottom | nave_sw_adder_bottom | nmos | summing | 24 | 3.02/0.13 x1 |  |
-| adder_out | nave_sw_adder_out | tgate | output | 24 | 5.6/0.13 x2 | 11.19/0.13 x3 |
+| sample | nave_sw_sample | tgate | input | 12 | 1.44/0.13 x1 | 2.88/0.13 x1 |
+| top | nave_sw_top | tgate | input | 12 | 3.6/0.13 x1 | 7.2/0.13 x2 |
+| bottom | nave_sw_bottom | nmos | summing | 12 | 1.94/0.13 x1 |  |
+| reset | nave_sw_reset | tgate | summing, path | 24 | 4.18/0.13 x2 | 16.7/0.13 x5 |
+| adder_in | nave_sw_adder_in | tgate | path | 24 | 2.88/0.13 x1 | 5.76/0.13 x2 |
+| adder_bottom | nave_sw_adder_bottom | nmos | summing | 24 | 3.88/0.13 x1 |  |
+| adder_out | nave_sw_adder_out | tgate | output | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
 
 | role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | injection corner | injection (mV) | budget (mV) |
 |---|---|---|---|---|---|---|---|
-| sample | 490 | ss_hot | 35.41 | 35.47 | none | 0.000 | 0.250 |
-| top | 490 | ss_hot | 14.16 | 14.19 | none | 0.000 | 0.250 |
-| bottom | 490 | ss_hot | 7.08 | 7.09 | ff_cold | 0.010 | 0.250 |
-| reset | 240 | ss_hot | 17.33 | 17.37 | ff_cold | 0.023 | 0.250 |
-| adder_in | 490 | ss_hot | 35.41 | 35.47 | none | 0.000 | 0.250 |
-| adder_bottom | 490 | ss_hot | 7.08 | 7.09 | ff_cold | 0.010 | 0.250 |
+| sample | 490 | ss_hot | 35.43 | 35.47 | none | 0.000 | 0.250 |
+| top | 490 | ss_hot | 14.17 | 14.19 | none | 0.000 | 0.250 |
+| bottom | 490 | ss_hot | 7.09 | 7.09 | ff_cold | 0.040 | 0.250 |
+| reset | 240 | ss_hot | 17.33 | 17.37 | ff_cold | 0.029 | 0.250 |
+| adder_in | 490 | ss_hot | 35.43 | 35.47 | none | 0.000 | 0.250 |
+| adder_bottom | 490 | ss_hot | 7.09 | 7.09 | ff_cold | 0.020 | 0.250 |
 | adder_out | 490 | ss_hot | 14.17 | 14.19 | none | 0.000 | 0.250 |
 
 A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
@@ -117,13 +117,13 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 
 | role | corner | figure | value | budget | times over |
 |---|---|---|---|---|---|
-| sample | ss_cold | R_on C | 359.8 ns | 35.47 ns | 10.1 |
-| top | ss_cold | R_on C | 143.9 ns | 14.19 ns | 10.1 |
+| sample | ss_cold | R_on C | 368.0 ns | 35.47 ns | 10.4 |
+| top | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
 | bottom | ss_cold | R_on C | 8.5 ns | 7.09 ns | 1.2 |
-| reset | ss_cold | R_on C | 184.2 ns | 17.37 ns | 10.6 |
-| adder_in | ss_cold | R_on C | 359.8 ns | 35.47 ns | 10.1 |
+| reset | ss_cold | R_on C | 179.6 ns | 17.37 ns | 10.3 |
+| adder_in | ss_cold | R_on C | 368.0 ns | 35.47 ns | 10.4 |
 | adder_bottom | ss_cold | R_on C | 8.5 ns | 7.09 ns | 1.2 |
-| adder_out | ss_cold | R_on C | 144.0 ns | 14.19 ns | 10.1 |
+| adder_out | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
 
 ## 5. Cascade study
 

@@ -56,19 +56,19 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square sky130_fd_pr__cap_mim_m3_1 of 7.45 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 F k T w / C_u, with the weight w = 0.1458 of these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
+The unit is a square sky130_fd_pr__cap_mim_m3_1 of 8.46 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
 
 | corner | capacitor | unit (fF) | summing (pF) | adder (pF) | noise (uV rms) | dr_db |
 |---|---|---|---|---|---|---|
-| tt | nominal | 115.5 | 2.772 | 2.772 | 144.7 | 71.84 |
-| ss_hot | high | 132.0 | 3.169 | 3.169 | 155.8 | 71.20 |
-| ff_cold | low | 100.3 | 2.406 | 2.406 | 136.9 | 72.33 |
-| sf | nominal | 115.5 | 2.772 | 2.772 | 144.7 | 71.84 |
-| fs | nominal | 115.5 | 2.772 | 2.772 | 144.7 | 71.84 |
-| ss_cold | high | 132.0 | 3.169 | 3.169 | 119.2 | 73.52 |
-| ff_hot | low | 100.3 | 2.406 | 2.406 | 178.8 | 70.00 |
-| ss_hot_low_c | low | 100.3 | 2.406 | 2.406 | 178.8 | 70.00 |
-| ff_cold_high_c | high | 132.0 | 3.169 | 3.169 | 119.2 | 73.52 |
+| tt | nominal | 148.3 | 3.558 | 3.558 | 144.8 | 71.84 |
+| ss_hot | high | 169.0 | 4.056 | 4.056 | 156.2 | 71.18 |
+| ff_cold | low | 129.1 | 3.097 | 3.097 | 136.8 | 72.33 |
+| sf | nominal | 148.3 | 3.558 | 3.558 | 144.8 | 71.84 |
+| fs | nominal | 148.3 | 3.558 | 3.558 | 144.8 | 71.84 |
+| ss_cold | high | 169.0 | 4.056 | 4.056 | 119.5 | 73.50 |
+| ff_hot | low | 129.1 | 3.097 | 3.097 | 178.7 | 70.01 |
+| ss_hot_low_c | low | 129.1 | 3.097 | 3.097 | 178.7 | 70.01 |
+| ff_cold_high_c | high | 169.0 | 4.056 | 4.056 | 119.5 | 73.50 |
 
 Each side holds, in each path, j + 1 copies of tap j of that path. The units per copy and the copies of each tap are below for one side; the other side is the same.
 
@@ -83,7 +83,7 @@ Each side holds, in each path, j + 1 copies of tap j of that path. The units per
 | 1 | h[5] | 3 | + | 3 | 9 |
 | 1 | h[7] | 1 | - | 4 | 4 |
 
-Each side also holds one summing capacitor of 24 units a path and one adder capacitor of 24 units a path. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 8.29 um, the array covers 31750 um2 before its guard ring and routing.
+Each side also holds one summing capacitor of 24 units a path and one adder capacitor of 24 units a path. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 9.3 um, the array covers 39958 um2 before its guard ring and routing.
 
 ## 4. Switches
 
@@ -91,25 +91,25 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 
 | role | cell | kind | levels | load (units) | NMOS W/L | PMOS W/L |
 |---|---|---|---|---|---|---|
-| sample | nave_sw_sample | tgate | input | 12 | 0.84/0.15 x1 | 1.6/0.15 x1 |
-| top | nave_sw_top | tgate | input | 12 | 1/0.15 x1 | 4/0.15 x1 |
+| sample | nave_sw_sample | tgate | input | 12 | 0.84/0.15 x1 | 2.08/0.15 x1 |
+| top | nave_sw_top | tgate | input | 12 | 1.3/0.15 x1 | 5.2/0.15 x2 |
 | bottom | nave_sw_bottom | nmos | summing | 12 | 0.84/0.15 x1 |  |
-| reset | nave_sw_reset | tgate | summing, path | 24 | 1.64/0.15 x1 | 6.54/0.15 x2 |
-| adder_in | nave_sw_adder_in | tgate | path | 24 | 0.84/0.15 x1 | 3.2/0.15 x1 |
-| adder_bottom | nave_sw_adder_bottom | nmos | summing | 24 | 1.23/0.15 x1 |  |
-| adder_out | nave_sw_adder_out | tgate | output | 24 | 2/0.15 x1 | 8/0.15 x2 |
+| reset | nave_sw_reset | tgate | summing, path | 24 | 2.12/0.15 x1 | 8.49/0.15 x3 |
+| adder_in | nave_sw_adder_in | tgate | path | 24 | 1.04/0.15 x1 | 4.16/0.15 x2 |
+| adder_bottom | nave_sw_adder_bottom | nmos | summing | 24 | 1.57/0.15 x1 |  |
+| adder_out | nave_sw_adder_out | tgate | output | 24 | 2.6/0.15 x1 | 10.38/0.15 x3 |
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
 
 | role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | injection corner | injection (mV) | budget (mV) |
 |---|---|---|---|---|---|---|---|
-| sample | 490 | ss_hot | 26.33 | 35.47 | none | 0.000 | 0.400 |
-| top | 490 | ss_hot | 14.16 | 14.19 | none | 0.000 | 0.400 |
-| bottom | 490 | ss_hot | 5.16 | 7.09 | ff_cold | 0.038 | 0.400 |
-| reset | 240 | ss_hot | 17.31 | 17.37 | ff_cold | 0.141 | 0.400 |
-| adder_in | 490 | ss_hot | 34.87 | 35.47 | none | 0.000 | 0.400 |
-| adder_bottom | 490 | ss_hot | 7.04 | 7.09 | ff_cold | 0.028 | 0.400 |
-| adder_out | 490 | ss_hot | 14.16 | 14.19 | none | 0.000 | 0.400 |
+| sample | 490 | ss_hot | 29.38 | 35.47 | none | 0.000 | 0.400 |
+| top | 490 | ss_hot | 14.15 | 14.19 | none | 0.000 | 0.400 |
+| bottom | 490 | ss_hot | 6.60 | 7.09 | ff_cold | 0.119 | 0.400 |
+| reset | 240 | ss_hot | 17.34 | 17.37 | ff_cold | 0.143 | 0.400 |
+| adder_in | 490 | ss_hot | 35.38 | 35.47 | none | 0.000 | 0.400 |
+| adder_bottom | 490 | ss_hot | 7.06 | 7.09 | ff_cold | 0.055 | 0.400 |
+| adder_out | 490 | ss_hot | 14.17 | 14.19 | none | 0.000 | 0.400 |
 
 A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
 
@@ -117,11 +117,11 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 
 | role | corner | figure | value | budget | times over |
 |---|---|---|---|---|---|
-| sample | ss_cold | R_on C | 1214.0 ns | 35.47 ns | 34.2 |
-| top | ss_cold | R_on C | 513.4 ns | 14.19 ns | 36.2 |
-| reset | ss_cold | R_on C | 1015.9 ns | 17.37 ns | 58.5 |
-| adder_in | ss_cold | R_on C | 2029.7 ns | 35.47 ns | 57.2 |
-| adder_out | ss_cold | R_on C | 513.4 ns | 14.19 ns | 36.2 |
+| sample | ss_cold | R_on C | 1940.5 ns | 35.47 ns | 54.7 |
+| top | ss_cold | R_on C | 927.9 ns | 14.19 ns | 65.4 |
+| reset | ss_cold | R_on C | 1137.2 ns | 17.37 ns | 65.5 |
+| adder_in | ss_cold | R_on C | 2319.8 ns | 35.47 ns | 65.4 |
+| adder_out | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
 
 ## 5. Cascade study
 

@@ -107,7 +107,7 @@ def _switches(record):
              "Each switch role is sized at the least width whose on-resistance settles its load within "
              "its share of the slot at the worst sized corner, and at least one finger of the layout "
              "minimum. The injected charge with clock feedthrough is then held to its budget at the "
-             "worst sized corner. The roles and their sizes are below; widths and lengths are in um.",
+             "worst sized corner. The roles and their sizes are below, with widths and lengths in um.",
              ""]
     rows = []
     for name, role in switches.items():
@@ -123,11 +123,12 @@ def _switches(record):
     for name, role in switches.items():
         corner = role["injection_corner"]
         rows.append([name, _f(role["slot_ns"], 0), role["tau_corner"], _f(role["tau_ns"], 2),
-                     _f(role["tau_budget_ns"], 2), corner or "none",
-                     _f(role["injection_mv"][corner], 3) if corner else _f(0.0, 3),
+                     _f(role["tau_budget_ns"], 2), role["collects_units"], role["events"],
+                     corner or "none", _f(role["injection_mv"][corner], 3) if corner else _f(0.0, 3),
                      _f(role["injection_budget_mv"], 3)])
     lines += _table(["role", "slot (ns)", "settling corner", "R_on C (ns)", "budget (ns)",
-                     "injection corner", "injection (mV)", "budget (mV)"], rows)
+                     "collector (units)", "openings", "injection corner", "injection (mV)",
+                     "budget (mV)"], rows)
     lines += ["", "A role with no injection corner is on the far plate, whose charge does not reach the "
               "summing capacitor.", ""]
     misses = [(name, miss) for name, role in switches.items() for miss in role["misses"]]

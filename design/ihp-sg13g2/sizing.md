@@ -87,7 +87,7 @@ Each side also holds one summing capacitor of 24 units a path and one adder capa
 
 ## 4. Switches
 
-Each switch role is sized at the least width whose on-resistance settles its load within its share of the slot at the worst sized corner, and at least one finger of the layout minimum. The injected charge with clock feedthrough is then held to its budget at the worst sized corner. The roles and their sizes are below; widths and lengths are in um.
+Each switch role is sized at the least width whose on-resistance settles its load within its share of the slot at the worst sized corner, and at least one finger of the layout minimum. The injected charge with clock feedthrough is then held to its budget at the worst sized corner. The roles and their sizes are below, with widths and lengths in um.
 
 | role | cell | kind | levels | load (units) | NMOS W/L | PMOS W/L |
 |---|---|---|---|---|---|---|
@@ -101,15 +101,15 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
 
-| role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | injection corner | injection (mV) | budget (mV) |
-|---|---|---|---|---|---|---|---|
-| sample | 490 | ss_hot | 35.43 | 35.47 | none | 0.000 | 0.250 |
-| top | 490 | ss_hot | 14.17 | 14.19 | none | 0.000 | 0.250 |
-| bottom | 490 | ss_hot | 7.09 | 7.09 | ff_cold | 0.040 | 0.250 |
-| reset | 240 | ss_hot | 17.33 | 17.37 | ff_cold | 0.029 | 0.250 |
-| adder_in | 490 | ss_hot | 35.43 | 35.47 | none | 0.000 | 0.250 |
-| adder_bottom | 490 | ss_hot | 7.09 | 7.09 | ff_cold | 0.020 | 0.250 |
-| adder_out | 490 | ss_hot | 14.17 | 14.19 | none | 0.000 | 0.250 |
+| role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | collector (units) | openings | injection corner | injection (mV) | budget (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| sample | 490 | ss_hot | 35.43 | 35.47 | 24 | 4 | none | 0.000 | 0.250 |
+| top | 490 | ss_hot | 14.17 | 14.19 | 24 | 4 | none | 0.000 | 0.250 |
+| bottom | 490 | ss_hot | 7.09 | 7.09 | 24 | 8 | ff_cold | 0.040 | 0.250 |
+| reset | 240 | ss_hot | 17.33 | 17.37 | 24 | 1 | ff_cold | 0.029 | 0.250 |
+| adder_in | 490 | ss_hot | 35.43 | 35.47 | 24 | 2 | none | 0.000 | 0.250 |
+| adder_bottom | 490 | ss_hot | 7.09 | 7.09 | 24 | 2 | ff_cold | 0.020 | 0.250 |
+| adder_out | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
 
 A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
 

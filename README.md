@@ -46,7 +46,7 @@ The Make targets are listed below.
 |---|---|
 | size | sizing records and reports of both kits |
 | design | sizing records, reports, schematics and netlists of both kits |
-| tables | kit tables of both kits by ngspice (17.7 s of wall time on 8 cores by `time make tables`); committed, remade only after a kit change |
+| tables | kit tables of both kits by ngspice (22.2 s of wall time on 8 cores by `time make tables`); committed, remade only after a kit change |
 | layout | SKY130 switch layouts into build/layout/sky130/ with Magic's device generators |
 | sim | benches; none is built yet, so the target fails |
 | signoff | `signoff run` on each configuration, with its time |

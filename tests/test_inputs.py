@@ -27,6 +27,13 @@ def nothing_written(folder):
     return not folder.exists() or not any(folder.rglob("*"))
 
 
+def refused_source(command, case, words, tmp_path, home, run_sizer):
+    result = run_sizer(command, "--kit", "all", "--spec", str(CASES / case),
+                       "--out", str(tmp_path / "design"), env=home)
+    refused(result, 2, *words)
+    assert nothing_written(tmp_path / "design")
+
+
 # ---------------------------------------------------------------------- sizing source
 @pytest.mark.parametrize("case, words", [
     ("spec_missing_key.toml",    ("block.taps", "missing")),
@@ -47,10 +54,7 @@ def nothing_written(folder):
     ("spec_unknown_collector.toml", ("switch.role[2].collects", "output")),
 ])
 def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
-    result = run_sizer("size", "--kit", "all", "--spec", str(CASES / case),
-                       "--out", str(tmp_path / "design"), env=home)
-    refused(result, 2, *words)
-    assert nothing_written(tmp_path / "design")
+    refused_source("size", case, words, tmp_path, home, run_sizer)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -58,10 +62,7 @@ def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
     ("spec_unknown_level.toml",  ("switch.role[0].levels", "inputs")),
 ])
 def test_design_refuses_the_same_sources(case, words, tmp_path, home, run_sizer):
-    result = run_sizer("design", "--kit", "all", "--spec", str(CASES / case),
-                       "--out", str(tmp_path / "design"), env=home)
-    refused(result, 2, *words)
-    assert nothing_written(tmp_path / "design")
+    refused_source("design", case, words, tmp_path, home, run_sizer)
 
 
 @pytest.mark.parametrize("case, words", [

@@ -160,16 +160,16 @@ def size_role(kit, spec, role, loads, side_um, where):
     ratio = gate_ratio(kit, kind, level_points(kit, kit["typical"], role["levels"], where))
 
     # width that on-resistance needs at each corner
+    levels = {name: level_points(kit, name, role["levels"], where) for name in corners}
     needed = {}
     load = {}
     collector = {}
     least = {}
     for name in corners:
-        levels = level_points(kit, name, role["levels"], where)
         unit = unit_capacitance_ff(kit["capacitor"], side_um, kit["corner"][name]["capacitor"]) * 1e-15
         load[name] = unit * loads[role["load"]]
         collector[name] = unit * loads[role["collects"]]
-        least[name] = float(conductance(kit, kind, name, ratio, levels).min())
+        least[name] = float(conductance(kit, kind, name, ratio, levels[name]).min())
         if least[name] <= 0:
             raise InfeasibleError(f"{where}: the {kind} switch does not conduct over its levels at {name}")
         needed[name] = settle * load[name] / (role["ron_share"] * slot * least[name])
@@ -187,9 +187,8 @@ def size_role(kit, spec, role, loads, side_um, where):
     ron = {}
     error = {}
     for name in corners:
-        levels = level_points(kit, name, role["levels"], where)
-        ron[name] = 1 / (reference * float(conductance(kit, kind, name, drawn_ratio, levels).min()))
-        charge = np.abs(injection(kit, kind, name, drawn_ratio, levels)).max() * reference
+        ron[name] = 1 / (reference * float(conductance(kit, kind, name, drawn_ratio, levels[name]).min()))
+        charge = np.abs(injection(kit, kind, name, drawn_ratio, levels[name])).max() * reference
         error[name] = role["events"] * charge * role["residue"] / collector[name]
     error_corner, error_v = worst({name: error[name] for name in sized})
     if error_v == 0:

@@ -18,9 +18,9 @@ found later by reading the plan and the specification. Nothing was simulated for
 as written.
 
 A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the
-plan's order of work that builds its cover, and a row in signoff/pending holds it open until then. Item 1 (skeleton,
-CI, lock copies, pending list and the switch cell nave_sw) and item 2 (kit tables, coefficients, capacitors and
-switch sizing) are built so far.
+plan's order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton,
+CI, lock copies, pending list and the switch cell nave_sw), 2 (kit tables, coefficients, capacitors and switch
+sizing) and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are built so far.
 
 2. Summary
 ==========
@@ -40,7 +40,7 @@ switch sizing) are built so far.
    * - 2
      - kit tables without temperature or capacitor corner
      - blocks the settling row and its proof
-     - covered for switches and capacitors; OTAs open until item 3
+     - covered in the sizing; held against ngspice in item 4
    * - 3
      - settling proof band finer than the simulation can resolve
      - blocks the proof
@@ -48,7 +48,7 @@ switch sizing) are built so far.
    * - 4
      - SG13G2 folded cascode has no headroom at full scale at ss_hot
      - blocks the SFDR row
-     - open until item 3
+     - covered in the sizing; benches in item 4
    * - 5
      - generated netlists define no subcircuit
      - blocks LVS and every bench
@@ -119,8 +119,11 @@ and ff at 125 C, and the kit description gives the MIM and cmim densities of eac
 sized at its worst sized corner with that corner's capacitance. tests/test_devices.py holds one ss_hot lookup
 against an ngspice operating point at ss and 125 C within 3 %, and shows that the 27 C table misses the same point
 by more than 3 %. tests/test_sizing.py holds the densities to the kit's model files, and tests/test_switches.py
-holds the on-resistance and injection to hand calculations from the raw tables. The OTA sizing at ss_hot comes
-with item 3 and stands in the pending row engine:settling.
+holds the on-resistance and injection to hand calculations from the raw tables. Each amplifier is sized at every
+sized corner with that corner's tables and capacitance (src/nave_sizer/ota.py), and ss_hot with the high capacitor
+binds on both kits; the sizing reports give its settling margin at every corner. tests/test_ota.py holds the g_m at
+the binding corner to the settling relation with the g_m margin. The OTA benches of item 4 hold these figures
+against ngspice (pending rows proof:gm and bench rows).
 
 The same tables show the -40 C case of this finding on both kits. At ss, -40 C and -10 % supply a transmission gate
 at mid-supply is near threshold in both devices, so ss_cold is checked but not sized, and each switch that misses
@@ -150,8 +153,14 @@ falls about nine times, the closed-loop error rises from 0.23 % to about 2 %, an
 of full scale. The adder is a folded cascode where the headroom check passes and a two-stage OTA where it does not.
 ota.py stops with exit 3 unless every device keeps VDS >= VDsat + 50 mV at the signal peak at every corner.
 
-**Cover.** Open until item 3 (settling.py, and ota.py with its headroom check). It is held open by the pending row
-engine:settling.
+**Cover.** Covered in the sizing. Each accumulator swings half of full scale, because the adder flips path 0's
+summing capacitor round itself and dumps path 1's into it (doc/structure.rst). ota.py checks VDS >= VDsat + 50 mV
+for every device at both signal peaks at every corner of the kit description and takes the first topology that
+passes, or stops with exit 3 naming the device and corner (tests/cases/spec_no_headroom.toml). On SG13G2 the folded
+cascode misses the limit in its NMOS cascode at ss_hot for both roles, so the accumulators and the adder are
+two-stage amplifiers; on sky130 the accumulators are folded cascodes and the adder is a two-stage amplifier. The
+headroom tests are in tests/test_ota.py. The device figures are those of the kit tables; the OTA benches of item 4
+(ota_op) hold them against ngspice.
 
 3.5 Netlists without a subcircuit
 ---------------------------------

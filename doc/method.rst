@@ -60,14 +60,16 @@ Tap j of a path holds its sample for j output periods, so it has j + 1 copies. T
 
    U = 2 \left( \sum_p \sum_j (j + 1) |n_{p,j}| + D N_I + D N_A \right),
 
-where N_A is the adder capacitor of each path in units (adder_ratio times N_I). For nave_dec8 with
-n = (-1, -2, 3, 12, 12, 3, -2, -1) and N_I = N_A = 24 this is 2 (51 + 39 + 48 + 48) = 372.
+where N_A is the second summing capacitor of each path in units (adder_ratio times N_I). The two summing
+capacitors of a path take turns at the adder (section 6), so the engine refuses an adder ratio that does not give
+N_A = N_I. For nave_dec8 with n = (-1, -2, 3, 12, 12, 3, -2, -1) and N_I = N_A = 24 this is
+2 (51 + 39 + 48 + 48) = 372.
 
 3. Unit capacitor
 =================
 
 Each coefficient copy that dumps brings a charge noise of kT C_k into the summing capacitor, which gives
-kT |n_k| / (N_I^2 C_u) at the path output. Each adder capacitor brings kT / C_A. Both phases of these switched
+kT |n_k| / (N_I^2 C_u) at the path output. Each summing capacitor taken to the adder brings kT / C_A. Both phases of these switched
 capacitors add the same amount again, which the phase factor F = 2 accounts for. The reset of each summing
 capacitor leaves kT / C_I on it once. The two sides are independent, so the differential output noise power is
 
@@ -122,11 +124,11 @@ gate off, both from the switch table. The NMOS leaves electrons and the PMOS hol
 in part. The charge of one opening that ends in a capacitor is q W times the role's residue, the share that the
 differential structure leaves as error. The residue is 0.1 for a switch on the summing plate and 0 for a switch on
 the far plate, which opens after the summing-side switch. The error is that charge times the number of openings
-that reach the collecting capacitor for one output sample, over that capacitor. The collecting capacitor is the
-summing capacitor of the path for the coefficient copies and C_I itself, and the adder capacitor for the adder.
-The bottom-plate switch of the copies opens eight times for one sample, after sampling and after dumping in each
-of the four copies that dump. The error must stay within injection_share times epsilon times half the full scale
-at every sized corner, or the engine stops with exit 3.
+that reach the summing capacitor for one output sample, over that capacitor. The bottom-plate switch of the copies
+opens eight times for one sample, after sampling and after dumping in each of the four copies that dump, and the
+summing-plate switch of the summing capacitors five times. The error must stay within injection_share times
+epsilon times half the full scale at every sized corner, or the engine stops with exit 3. Each role settles in the
+slot of its phase (section 6), and its levels take their swings from the taps.
 
 This is the trade of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering",
 section 2.3, between a switch too small for settling and one too large for injection and feedthrough.
@@ -150,3 +152,154 @@ share the tables of ss_hot and ff_cold.
 
 At ss_cold both devices of a transmission gate are near threshold at mid-supply. The corner is therefore not
 sized. Every switch is checked there, and each miss stands in signoff/pending with its figure.
+
+6. Phase plan
+=============
+
+The phase plan of doc/structure.rst gives every phase one input period less the non-overlap at both ends,
+t_slot = 500 - 2 x 5 = 490 ns. Path 0 dumps in the second half of each output period and path 1 in the first. Each
+path has two summing capacitors that take turns: the one that has just accumulated is taken to the adder, while the
+other is reset across the parked accumulator. Path 0's capacitor is flipped round the adder and path 1's is dumped
+into it, so
+
+.. math::
+
+   y[m] = \frac{Q_0[m] + Q_1[m]}{C_{flip}} = \sum_k h_k x[2m - k].
+
+Path 1's summing capacitor cancels, and only path 0's flipped capacitor divides. phases.ideal_output follows the
+charge that every switch moves over the rotation of 12 output periods, and tests/test_phases.py holds it to the
+decimated convolution for a random input and for impulses on each of the 24 input phases.
+
+The signal peak of an amplifier output is its largest value for a full-scale sine in the passband: the largest
+|E_p(f)| of a path for the accumulators and the largest |H(f)| for the adder, in full-scale peaks of one side
+(FS / 4 in volts, with FS the full scale in Vppd). The largest step in a slot is taken over those sines and over a
+step from zero to full scale at either input phase. An accumulator starts from reset, so its step is the largest
+partial sum of its path's taps, 14/24 for nave_dec8. The adder moves from y[m - 1] to y[m], whose largest change
+after a step is h_3 + h_4 = 24/24.
+
+The feedback factor and the effective load of each amplifier side in its own phase are
+
+.. math::
+
+   \beta = \frac{C_F}{C_F + C_D + C_{in}}, \qquad
+   C_{L,eff} = C_{out} + \frac{C_F (C_D + C_{in})}{C_F + C_D + C_{in}},
+
+where C_F is the summing capacitor across the amplifier, C_D the capacitance switched to its input (the four due
+copies, sum |e_p| units, for an accumulator and the other summing capacitor for the adder), C_in everything else on
+the input node and C_out everything on the output node. C_in holds the input pair's c_gg W, the junction and half
+the off-state gate capacitance of every switch on the node (c_jd W + c_gg,off W / 2 from the kit tables at the
+node's level) and the wiring estimate. C_out holds the amplifier's own drain capacitance, the switches on the
+node, the bottom plate of the summing capacitor (area and perimeter densities of the Magic extraction rules), the
+two CMFB capacitors (cmfb_ratio of the summing capacitor each), the wiring and, for the adder, the next stage's
+load. The amplifier's own capacitances follow its size, so the sizing is repeated until its current changes by
+less than 1e-4.
+
+7. Settling
+===========
+
+The settling of one amplifier side follows "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL
+Digital Video Filtering", section 2.2. With a slewing current I into the load,
+
+.. math::
+
+   \tau = \frac{C_{L,eff}}{\beta g_m}, \qquad SR = \frac{I}{C_{L,eff}}, \qquad V_{lin} = \frac{I}{\beta g_m},
+
+where V_lin is the output error at which the input pair leaves slewing. A step V_step larger than V_lin slews for
+t_slew = (V_step - V_lin) / SR and then settles linearly for t_lin = tau ln(V_lin / (epsilon V_step)); a smaller
+step settles linearly for tau ln(1 / epsilon). The sum must fit the settling time, which is the slot less the
+shares of the switches in series with the load (the copies' top and bottom switches for an accumulator, the reset
+and summing switches for the adder). With I = g_m / (g_m/I_D) both times fall as 1 / g_m and V_lin does not depend
+on g_m, so the least g_m is
+
+.. math::
+
+   g_{m,min} = \frac{C_{L,eff}}{t}\left((V_{step} - V_{lin})\frac{g_m}{I_D}
+             + \frac{1}{\beta}\ln\frac{V_{lin}}{\epsilon V_{step}}\right).
+
+The engine sizes each amplifier for gm_margin times this g_m at every sized corner, each with its own tables and
+capacitor corner, and reports the time left in the slot and the error at its end at every corner. In a folded
+cascode the current into one output is at most the input device current while the cascode branch carries at least
+as much, and in a two-stage amplifier the input device current charges the Miller capacitor C_c, which then takes
+the place of C_L,eff in tau and SR.
+
+8. Amplifiers
+=============
+
+Each amplifier role tries its topologies in order, a folded cascode first, and takes the first whose every device
+keeps VDS >= VDsat + 50 mV at both signal peaks at every corner of the kit description. If none does, the engine
+stops with exit 3 and names the device and corner of the last topology. Each device class takes its current
+density from its gm/ID at the typical corner, and the currents and widths are scaled together until every sized
+corner meets its g_m. At each corner the gate voltages follow from the fixed currents on the kit tables. The
+current sources are held at VDsat plus bias_margin_v by their replica bias, the input pair's bulk is tied to its
+source, and the input common mode is level.summing of the kit description.
+
+In the folded cascode the input pair carries I_1 a side, the tail 2 I_1, the cascode branches fold_ratio I_1 and
+the sinks the sum. The node voltages are V_S = V_in + V_GS,1 at the pair's sources, V_F = VDsat,sink + bias_margin
+at the folding node and V_P = V_DD - VDsat,source - bias_margin at the upper sources, and the cascodes take the
+rest at each output peak. The DC gain is
+
+.. math::
+
+   A = g_{m1} \left( \frac{g_{m,nc}}{g_{ds,nc}} \frac{1}{g_{ds,sink} + g_{ds,1}} \parallel
+       \frac{g_{m,pc}}{g_{ds,pc}} \frac{1}{g_{ds,source}} \right).
+
+In the two-stage amplifier the first stage is the same pair with NMOS loads, and the output stage is one NMOS
+driver and one PMOS source. C_c is miller_ratio times C_L,eff at the typical corner. The output stage's pole must
+stay pole_ratio times above the loop's unity-gain frequency beta g_m1 / C_c, so that
+
+.. math::
+
+   g_{m2} = \text{pole\_ratio}\,\frac{\beta g_{m1}}{C_c}
+            \frac{C_{L,eff} C_c + C_x (C_{L,eff} + C_c)}{C_c},
+
+with C_x the first stage's output node. Its current is at least I_1 (C_L,eff + C_c) / C_c, so that the output
+stage does not slew before the first. A nulling resistance of 1 / g_m2 moves the right-half-plane zero away, and
+with pole_ratio 2.2 the phase margin is 90 - atan(1 / 2.2), or 65 degrees, before other poles. A = (g_m1 / (g_ds,1
++ g_ds,load)) (g_m2 / (g_ds,driver + g_ds,source)).
+
+The supply estimate is the sum over the amplifiers of their tail and output branch currents and bias branches
+(bias_branches of bias_fraction times the tail each), and the reference current. The currents are mirrored from
+ibias, so the estimate holds at every corner.
+
+9. Errors
+=========
+
+An accumulator starts from reset in every output period and takes all four copies in one phase, so its finite gain
+and its linear settling error are static factors on its path's taps,
+
+.. math::
+
+   g_p = \left(1 - \frac{1}{A \beta}\right)(1 - \epsilon_p),
+
+and the adder's factor scales every tap. The predicted response takes h_k g_{k mod 2} g_A at every corner. As in
+"High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the study
+then lowers both accumulators' g_m by 25 % (gain and speed together) and then only one. Equal factors move the
+passband alone, but unequal ones leave a residue of about |g_0 - g_1| / 2 at 1 MHz against the nominal zero there.
+
+Capacitor mismatch follows section 3.1 of the same paper. Every unit of both sides is drawn with the relative sigma
+A_C / s of a square unit of side s (the Pelgrom area law), 10,000 runs with a fixed seed; a copy or summing
+capacitor is the sum of its own units. The time-varying taps h_r[k] of each output phase r of the rotation follow
+from phases.ideal_output with impulses on every input phase, and the mean taps over the rotation are what a bench
+reads from y. Their passband and attenuation give the attenuation_mc prediction. For a full-scale sine at f the
+output holds tones at f + q f_out / 12 with amplitude |G_q|, the q-th term of the discrete Fourier transform over r
+of G_r(f) = sum_k h_r[k] exp(-j 2 pi f k / f_s), divided by 12. The largest of them is the mismatch_spur
+prediction.
+
+With no input, the path offsets V_os,p reach y as (V_os,0 sum |e_0| + V_os,1 sum |e_1|) / N_I every output
+period, which is DC. The offset of each copy's injected charge repeats every j + 1 output periods and gives tones at
+multiples of f_out / (j + 1), and the mismatch delta of path 0's two summing capacitors turns the offset DC into a
+tone at f_out / 2 of Q delta / (2 N_I). The report takes three sigma of the input pair's offset
+(3 sqrt 2 A_VT / sqrt(W L)) and of the summing capacitors' ratio.
+
+10. Predicted rows
+==================
+
+Every row of the locked limits file is predicted. The response rows come from section 9 at each sign-off corner,
+attenuation_mc from the first 8 runs and the 0.1 % quantile of the Monte Carlo, and settling from the accumulators'
+error at the end of their slot. The sfdr row counts the third harmonic of the amplifiers' static error: with the
+incremental gain 1 / A(v) = a_0 + a_2 v^2, the output error of a sine of peak V has a third harmonic of
+a_2 V^2 / (12 beta), and a_2 V^2 is the change of 1 / A from the middle of the swing to its peaks. The three
+amplifiers' harmonics are added, and the change of the settling error between a small and the largest step is
+added whole. Switch and capacitor nonlinearity are not counted. The supply row is the estimate of section 8, dr
+comes from section 3, and the area is the array with capbank_overhead for its ring and routing plus
+device_overhead times the drawn area of every amplifier and switch device.

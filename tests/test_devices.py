@@ -16,7 +16,7 @@ import pytest
 from conftest import ROOT
 from nave_sizer import devices
 from nave_sizer.devices import Device
-from nave_sizer.errors import InputError
+from nave_sizer.exceptions import InputError
 from nave_sizer.kits import load_kit, table_corners, table_folder, table_source_hash
 
 KITS          = ("sky130", "ihp-sg13g2")

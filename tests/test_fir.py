@@ -7,7 +7,7 @@ import pytest
 from scipy.signal import freqz
 
 from nave_sizer import capacitors, fir
-from nave_sizer.errors import InfeasibleError
+from nave_sizer.exceptions import InfeasibleError
 from nave_sizer.sizing import coefficients
 from nave_sizer.spec import load_spec
 

@@ -10,7 +10,7 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
-from nave_sizer.errors import InputError
+from nave_sizer.exceptions import InputError
 from nave_sizer.kits import load_kit
 from nave_sizer.switches import switch_cells
 
@@ -52,6 +52,11 @@ def refused_source(command, case, words, tmp_path, home, run_sizer):
     ("spec_odd_stage.toml",      ("cascade.stage_taps[1]", "7 taps")),
     ("spec_whole_error.toml",    ("switch.error", "not a fraction")),
     ("spec_unknown_collector.toml", ("switch.role[2].collects", "output")),
+    ("spec_unknown_topology.toml", ("ota.role[0].topologies", "folded_cascode, two_stage")),
+    ("spec_missing_device.toml", ("ota.two_stage.driver", "missing")),
+    ("spec_unknown_loop.toml",   ("ota.role[0].loop", "bottoms")),
+    ("spec_half_adder.toml",     ("capacitors.adder_ratio", "take turns")),
+    ("spec_no_limits.toml",      ("rows.limits", "signoff/nofile_", "does not exist")),
 ])
 def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
     refused_source("size", case, words, tmp_path, home, run_sizer)
@@ -68,6 +73,8 @@ def test_design_refuses_the_same_sources(case, words, tmp_path, home, run_sizer)
 @pytest.mark.parametrize("case, words", [
     ("spec_small_budget.toml",    ("fir:", "100 units", "closest")),
     ("spec_tight_injection.toml", ("switch.role[2]", "injection", "ff_cold")),
+    ("spec_no_slot.toml",         ("phases:", "used up", "non-overlap")),
+    ("spec_no_headroom.toml",     ("ota: accumulator", "no topology", "500 mV")),
 ])
 def test_infeasible_source_stops_the_sizing(case, words, tmp_path, home, run_sizer):
     result = run_sizer("size", "--kit", "sky130", "--spec", str(CASES / case),

@@ -9,8 +9,8 @@ import math
 import numpy as np
 import pytest
 
-from nave_sizer import capacitors, switches
-from nave_sizer.errors import InfeasibleError, InputError
+from nave_sizer import capacitors, phases, switches
+from nave_sizer.exceptions import InfeasibleError, InputError
 from nave_sizer.kits import load_kit, table_folder
 from nave_sizer.spec import load_spec
 
@@ -41,9 +41,15 @@ def agrees(found, expected, tolerance=0.005):
     return abs(found - expected) <= tolerance * abs(expected)
 
 
+def swings(kit_name):
+    moves = json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())["movements"]
+    return {"input": 1.0, "summing": 0.0, "path": moves["accumulator"]["peak"], "output": moves["adder"]["peak"]}
+
+
 def size(kit, source, name):
     entry = role(source, name)
-    return switches.size_role(kit, source, entry, LOADS, side(kit["name"]), "role")
+    return switches.size_role(kit, source, entry, LOADS, side(kit["name"]), "role", phases.plan(source),
+                              swings(kit["name"]))
 
 
 # ---------------------------------------------------------------------- on-resistance
@@ -53,6 +59,7 @@ def test_on_resistance_by_hand(kit_name):
     kit = load_kit(kit_name)
     sized = size(kit, spec(), "bottom")
     level = kit["level"]["summing"]["common_mode"] * kit["corner"]["ss_hot"]["supply_v"]
+    assert level == pytest.approx({"sky130": 0.162, "ihp-sg13g2": 0.216}[kit_name])
     grid, conductance = raw(kit_name, "ss_hot", "n_switch_g_on")
     hand = 1 / (sized["sizes"]["n"]["w_um"] * np.interp(level, grid, conductance[0]))
     found = sized["ron_ohm"]["ss_hot"]
@@ -81,11 +88,11 @@ def test_width_that_on_resistance_needs_by_hand():
     kit = copy.deepcopy(load_kit("sky130"))
     kit["fingers"]["min_um"] = 0.42
     source = spec()
-    sized = size(kit, source, "adder_bottom")
-    entry = role(source, "adder_bottom")
-    slot = entry["slot_periods"] / 2e6 - 2 * 5e-9
+    sized = size(kit, source, "summing")
+    entry = role(source, "summing")
+    slot = 1 / 2e6 - 2 * 5e-9
     load = capacitors.unit_capacitance_ff(kit["capacitor"], side("sky130"), "high") * 24 * 1e-15
-    level = 0.3 * kit["corner"]["ss_hot"]["supply_v"]
+    level = 0.1 * kit["corner"]["ss_hot"]["supply_v"]
     grid, conductance = raw("sky130", "ss_hot", "n_switch_g_on")
     hand = math.log(1000) * load / (entry["ron_share"] * slot * np.interp(level, grid, conductance[0]))
     assert sized["ron_corner"] == "ss_hot"
@@ -99,7 +106,7 @@ def test_injection_by_hand():
     kit = load_kit("sky130")
     sized = size(kit, spec(), "bottom")
     supply = kit["corner"]["ff_cold"]["supply_v"]
-    level = 0.3 * supply
+    level = 0.1 * supply
     grid, on = raw("sky130", "ff_cold", "n_switch_cgg_on")
     _, off = raw("sky130", "ff_cold", "n_switch_cgg_off")
     _, vth = raw("sky130", "ff_cold", "n_switch_vth_on")
@@ -159,8 +166,15 @@ def test_unsized_corner_is_checked_and_listed():
 
 def test_slot_used_up_by_the_non_overlap_is_infeasible():
     source = spec()
-    source["switch"]["nonoverlap_ns"] = 130.0
-    with pytest.raises(InfeasibleError, match="used up by the non-overlap"):
+    source["phases"]["nonoverlap_ns"] = 250.0
+    with pytest.raises(InfeasibleError, match="used up by 250 ns of non-overlap"):
+        size(load_kit("sky130"), source, "reset")
+
+
+def test_unknown_phase_is_refused():
+    source = spec()
+    role(source, "reset")["phase"] = "nophase"
+    with pytest.raises(InputError, match="no phase 'nophase'"):
         size(load_kit("sky130"), source, "reset")
 
 
@@ -178,13 +192,14 @@ def test_fingers_by_hand(wanted, fingers, width):
 
 def test_levels_stay_inside_the_supply():
     kit = load_kit("sky130")
-    levels = switches.level_points(kit, "ss_hot", ["input", "summing"], "role")
+    levels = switches.level_points(kit, "ss_hot", ["input", "summing"], "role", swings("sky130"))
     assert levels.min() >= 0 and levels.max() <= 1.62
-    assert 0.3 * 1.62 in [pytest.approx(level) for level in levels]
+    assert 0.1 * 1.62 in [pytest.approx(level) for level in levels]
     assert 0.81 - 0.4 in [pytest.approx(level) for level in levels]
-    assert np.all(np.diff(levels) <= 1.62 / 200 + 1e-9)
+    # the input range is stepped at the table's grid; the summing point stands apart below it
+    assert np.all(np.diff(levels[levels > 0.2]) <= 1.62 / 200 + 1e-9)
     with pytest.raises(InputError, match="no level"):
-        switches.level_points(kit, "ss_hot", ["nolevel"], "role")
+        switches.level_points(kit, "ss_hot", ["nolevel"], "role", swings("sky130"))
 
 
 def test_layout_minimum_is_the_generator_one():

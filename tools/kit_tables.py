@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from nave_sizer.errors import InputError, ToolError  # noqa: E402
+from nave_sizer.exceptions import InputError, ToolError  # noqa: E402
 from nave_sizer.kits import load_kit, table_corners, table_folder, table_source_hash  # noqa: E402
 
 ROLES          = ("n", "p")

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from .errors import InfeasibleError
+from .exceptions import InfeasibleError
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import design
-from .errors import InfeasibleError, InputError, ToolError
+from .exceptions import InfeasibleError, InputError, ToolError
 from .kits import known_kits, load_kit
 from .spec import load_spec
 

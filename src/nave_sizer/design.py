@@ -10,15 +10,17 @@ from pathlib import Path
 
 from . import schematic
 from .kits import KIT_FOLDER, table_folder
+from .predictions import limits_file
 from .report import sizing_report
 from .sizing import size, tidy
 
 TEMPLATE = "nave_sw.sch.j2"
 
 
-def inputs_hash(spec_path, kit_name):
+def inputs_hash(spec_path, kit_name, limits_path):
     digest = hashlib.sha256()
-    sources = [Path(spec_path), KIT_FOLDER / f"{kit_name}.toml", schematic.TEMPLATES / TEMPLATE]
+    sources = [Path(spec_path), KIT_FOLDER / f"{kit_name}.toml", Path(limits_path),
+               schematic.TEMPLATES / TEMPLATE]
     sources += sorted(table_folder(kit_name).glob("*.npz"))
     for path in sources:
         digest.update(path.name.encode())
@@ -43,7 +45,7 @@ def sizing(spec, kit_name):
         "generated_by": source,
         "kit":          kit_name,
         "block":        block["name"],
-        "inputs_hash":  inputs_hash(spec["path"], kit_name),
+        "inputs_hash":  inputs_hash(spec["path"], kit_name, limits_file(spec, kit)),
         "rates":        {"input_hz": block["input_rate_hz"],
                          "output_hz": block["input_rate_hz"] / block["decimation"],
                          "decimation": block["decimation"], "taps": block["taps"]},

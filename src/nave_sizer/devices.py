@@ -3,12 +3,13 @@
 # ======================================================================
 
 import functools
+import math
 import zipfile
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from .errors import InputError
+from .exceptions import InputError
 from .kits import table_folder, table_of, table_source_hash
 
 SATURATION = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cjd")
@@ -56,6 +57,17 @@ def table(kit, corner_name):
 
 
 # ---------------------------------------------------------------------- one device at one corner
+_MADE = {}
+
+
+def shared_device(kit, role, corner_name):
+    """A Device shared between callers, since building its interpolators is the slow part."""
+    key = (kit["name"], role, corner_name)
+    if key not in _MADE:
+        _MADE[key] = Device(kit, role, corner_name)
+    return _MADE[key]
+
+
 class Device:
     """One signal device at one corner; widths in um, currents and conductances per um."""
 
@@ -124,6 +136,33 @@ class Device:
         fraction = 0.0 if span == 0 else (falling[low] - gm_id) / span
         chosen = vgs[peak + low] + fraction * (vgs[peak + high] - vgs[peak + low])
         return self.operating_point(l_um, float(chosen), vds, vsb)
+
+    def vds_range(self):
+        grid = self.data["vds"]
+        return float(grid[0]), float(grid[-1])
+
+    def at_current(self, density, l_um, vds, vsb=0.0):
+        """Operating point at a drain current per um, found on the VGS grid in log current.
+
+        A VDS below the table's first step is looked up at that step, where a device in
+        saturation carries nearly the same current; the caller keeps the true VDS.
+        """
+        low, high = self.vds_range()
+        looked = min(max(vds, low), high)
+        vgs = np.asarray(self.data["vgs"], dtype=float)[1:]
+        current = np.log(np.maximum(self.value("id", l_um, vgs, looked, vsb), FLOOR))
+        # leakage can make the first steps flat, so only the rising part above them is used
+        flat = np.nonzero(np.diff(current) <= 0)[0]
+        first = int(flat[-1]) + 1 if flat.size else 0
+        vgs, current = vgs[first:], current[first:]
+        target = math.log(density) if density > 0 else -math.inf
+        if current.size < 2 or not (current[0] <= target <= current[-1]):
+            raise InputError(f"device {self.role} at {self.corner}: {density:.3g} A/um is outside the "
+                             f"table at L = {l_um:g} um, VDS = {looked:.3f} V, VSB = {vsb:.3f} V")
+        chosen = float(np.interp(target, current, vgs))
+        point = self.operating_point(l_um, chosen, looked, vsb)
+        point["vds"] = vds
+        return point
 
     # ------------------------------------------------------------------ switch table
     def switch(self, l_um, source_v):

@@ -7,7 +7,7 @@ import itertools
 import numpy as np
 from scipy.optimize import linprog
 
-from .errors import InfeasibleError, InputError
+from .exceptions import InfeasibleError, InputError
 
 
 # ---------------------------------------------------------------------- responses

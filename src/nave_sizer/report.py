@@ -150,9 +150,194 @@ def _switches(record):
     return lines
 
 
+def _ns(seconds):
+    return _f(seconds * 1e9, 0)
+
+
+SEED_TITLE = "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering"
+
+
+def _phases(record):
+    plan = record["phases"]
+    moves = record["movements"]
+    lines = ["## 5. Phase plan", "",
+             f"Every phase lasts one input period of {_f(plan['input_period_ns'], 0)} ns, of which "
+             f"{_f(plan['slot_ns'], 0)} ns remain for settling after {plan['nonoverlap_ns']:g} ns of "
+             f"non-overlap at each end. Path 0 samples in the first half of each output period and dumps in "
+             f"the second; path 1 does the reverse. Each path has two summing capacitors that take turns, and "
+             f"the switch pattern repeats every {plan['rotation_outputs']} output periods "
+             f"(doc/structure.rst). The phases are below.", ""]
+    rows = [[name, _f(phase["slot_ns"], 0), phase["about"]] for name, phase in plan["phases"].items()]
+    lines += _table(["phase", "slot (ns)", "what happens"], rows)
+    lines += ["", "The signal peak of each amplifier output, for full-scale sines in the passband, sets its "
+              "headroom. The largest change within a slot, over those sines and over a step from zero to "
+              "full scale at either input phase, sets its settling. Both are below in full-scale peaks of one "
+              "side.", ""]
+    rows = [[name, _f(moves[name]["peak"], 4), _f(moves[name]["step"], 4), _f(moves["step_extremes"][name], 4)]
+            for name in ("accumulator", "adder")]
+    lines += _table(["amplifier", "signal peak", "largest step", "largest value after a step"], rows)
+    lines += ["", "The values after a step exceed the signal peak while the step passes through the taps. "
+              "The headroom check holds the signal peak, so a full-scale step may drive a device to the edge "
+              "of saturation for those output periods only.", ""]
+    return lines
+
+
+def _amplifiers(record):
+    amplifiers = record["amplifiers"]
+    lines = ["## 6. Amplifiers", "",
+             f"Each amplifier is sized from its slot, feedback factor, effective load and largest step, in "
+             f"the form of Table I of \"{SEED_TITLE}\", section 2.2. The figures below are per side at the "
+             f"binding corner of each amplifier. The settling time is the slot less the shares of the "
+             f"switches in series with the load, and I is the amplifier's supply current with its bias "
+             f"branches.", ""]
+    names = list(amplifiers)
+    binding = {name: amplifiers[name]["binding_corner"] for name in names}
+
+    def at(name, key):
+        return amplifiers[name]["corners"][binding[name]][key]
+
+    rows = [
+        ["topology"] + [amplifiers[name]["topology"].replace("_", " ") for name in names],
+        ["binding corner"] + [binding[name] for name in names],
+        ["settling time (ns)"] + [_ns(at(name, "available_s")) for name in names],
+        ["max. V_o step (V)"] + [_f(amplifiers[name]["step_v"], 3) for name in names],
+        ["SR (V/us)"] + [_f(at(name, "slew_rate_v_s") / 1e6, 2) for name in names],
+        ["FB factor"] + [_f(at(name, "beta"), 3) for name in names],
+        ["equivalent C_L (pF)"] + [_f(at(name, "load_f") * 1e12, 2) for name in names],
+        ["g_m (uS)"] + [_f(at(name, "gm_s") * 1e6, 1) for name in names],
+        ["I (uA)"] + [_f(amplifiers[name]["supply_a"] * 1e6, 1) for name in names],
+        ["no. of use"] + [f"x{amplifiers[name]['count']}" for name in names],
+    ]
+    lines += _table(["figure"] + names, rows)
+    lines += ["", "In a two-stage amplifier the Miller capacitor takes the place of the load in the settling "
+              "time constant, and the output stage is sized so that its pole stays above the loop's "
+              "unity-gain frequency by the pole ratio. The settling and gain figures at every corner are "
+              "below. The margin is the time left in the slot once the step has settled to the error "
+              "limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.",
+              ""]
+    rows = []
+    for name in names:
+        for corner, figures in amplifiers[name]["corners"].items():
+            rows.append([name, corner, _f(figures["gm_s"] * 1e6, 1), _f(figures["tau_s"] * 1e9, 1),
+                         _ns(figures["slewing_s"]), _ns(figures["linear_s"]), _ns(figures["available_s"]),
+                         _ns(figures["margin_s"]), f"{figures['error'] * 100:.2e}", _f(figures["gain"], 0),
+                         _f(figures["headroom_min_v"] * 1e3, 0) + f" ({figures['headroom_device']})"])
+    lines += _table(["amplifier", "corner", "g_m (uS)", "tau (ns)", "slewing (ns)", "linear (ns)",
+                     "available (ns)", "margin (ns)", "error (%)", "DC gain", "headroom (mV)"], rows)
+    lines += ["", "The devices of one side are below, with the current density of each class taken at its "
+              "gm/ID at the typical corner. The input pair's bulk is tied to its source.", ""]
+    rows = []
+    for name in names:
+        amplifier = amplifiers[name]
+        for device, size in amplifier["devices"].items():
+            rows.append([name, device, size["role"], _f(size["w_um"], 2), _g(size["l_um"], 3),
+                         _f(amplifier["currents_a"][device] * 1e6, 2), _g(size["gm_id_typical"], 3)])
+    lines += _table(["amplifier", "device", "kind", "W (um)", "L (um)", "I (uA)", "gm/ID at typical"], rows)
+    for name in names:
+        amplifier = amplifiers[name]
+        if amplifier["miller_f"] is not None:
+            corner = binding[name]
+            lines += ["", f"The {name} has a Miller capacitor of {_f(amplifier['miller_f'] * 1e12, 3)} pF at "
+                      f"the nominal capacitor corner and a nulling resistance of "
+                      f"{_f(amplifier['corners'][corner]['nulling_ohm'] / 1e3, 2)} kOhm (1/g_m of the output "
+                      f"device at {corner})."]
+        for refused in amplifier["refused"]:
+            lines += ["", f"The {name} is not a {refused['topology'].replace('_', ' ')}: its "
+                      f"{refused['device']} has VDS = {_f(refused['vds_v'], 3)} V against VDsat = "
+                      f"{_f(refused['vdsat_v'], 3)} V at {refused['corner']}"
+                      + (f" with the output at {_f(refused['output_v'], 3)} V" if refused["output_v"] is not None
+                         else "") + ", short of the headroom."]
+    lines += [""]
+    return lines
+
+
+def _supply(record, spec):
+    supply = record["supply"]
+    lines = ["## 7. Supply estimate", "",
+             "The bias currents are mirrored from the ibias pin, so they do not change with the corner. The "
+             "mean avdd current is below, the reference current included.", ""]
+    rows = [[name, _f(value * 1e6, 1)] for name, value in supply["parts_a"].items()]
+    rows.append(["total", _f(supply["total_a"] * 1e6, 1)])
+    lines += _table(["part", "current (uA)"], rows)
+    lines += [""]
+    return lines
+
+
+def _errors(record, spec, kit):
+    found = record["errors"]
+    lines = ["## 8. Errors", "",
+             "An accumulator starts from reset in every output period, so its finite gain and the linear "
+             "settling error left at the end of its slot scale its path's taps by a static factor. The adder "
+             "scales every tap. The predicted response with these factors is below for each corner.", ""]
+    rows = [[name, f"{figures['path_gain']:.6f}", f"{figures['adder_gain']:.6f}",
+             _f(figures["passband_max_db"], 4), _f(figures["passband_min_db"], 4), _f(figures["atten_min_db"], 1)]
+            for name, figures in found["corners"].items()]
+    lines += _table(["corner", "path gain", "adder gain", "passband_max_db", "passband_min_db",
+                     "atten_min_db"], rows)
+    drop = found["gm_drop"]
+    lines += ["", f"As in \"{SEED_TITLE}\", section 3.2, the accumulators' g_m is lowered by "
+              f"{drop['drop'] * 100:g} % (gain and speed together) in both paths and in one, at "
+              f"{drop['corner']}. The response is below.", ""]
+    rows = [[case, ", ".join(f"{gain:.6f}" for gain in figures["path_gains"]),
+             _f(figures["passband_max_db"], 4), _f(figures["passband_min_db"], 4), _f(figures["atten_min_db"], 1)]
+            for case, figures in drop["cases"].items()]
+    lines += _table(["case", "path gains", "passband_max_db", "passband_min_db", "atten_min_db"], rows)
+    monte = found["monte_carlo"]
+    attenuation = monte["attenuation"]
+    tone = monte["tone"]
+    lines += ["", f"The capacitor mismatch study draws every unit of both sides with a relative sigma of "
+              f"{monte['sigma_unit'] * 100:.4f} % ({kit['capacitor']['matching_pct_um']:g} % um over the unit "
+              f"side), {monte['runs']} runs with seed {monte['seed']}. The taps are the means over the "
+              f"rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of "
+              f"the rotation for a full-scale {spec['errors']['tone_hz'] / 1e3:g} kHz sine. The figures are "
+              f"below.", ""]
+    rows = [["least atten_min_db", _f(attenuation["least_db"], 1)],
+            ["atten_min_db, 0.1 % quantile", _f(attenuation["quantile_01_db"], 1)],
+            ["atten_min_db, 1 % quantile", _f(attenuation["quantile_1_db"], 1)],
+            ["atten_min_db, median", _f(attenuation["median_db"], 1)],
+            [f"runs under {attenuation['limit_db']:g} dB", attenuation["under_limit"]],
+            ["largest passband_max_db", _f(monte["passband"]["max_db"], 4)],
+            ["least passband_min_db", _f(monte["passband"]["min_db"], 4)],
+            ["largest tone (dBFS)", f"{_f(tone['largest_dbfs'], 1)} at {_f(tone['largest_hz'] / 1e3, 1)} kHz"],
+            ["tone, 99 % quantile (dBFS)", _f(tone["quantile_99_dbfs"], 1)],
+            ["tone, median (dBFS)", _f(tone["median_dbfs"], 1)],
+            ["first 8 runs, least atten_min_db", _f(min(monte["first_runs"]["atten_min_db"]), 1)],
+            ["first 8 runs, largest tone (dBFS)", _f(max(monte["first_runs"]["tone_dbfs"]), 1)]]
+    lines += _table(["figure", "value"], rows)
+    offsets = found["offsets"]
+    lines += ["", f"The offsets at y are taken with each accumulator's input offset at three sigma of its pair "
+              f"({_f(offsets['path_offset_v'] * 1e3, 2)} mV, opposite in the two paths), a copy-to-copy "
+              f"spread of the injected charge of {_f(offsets['copy_offset_sigma_v'] * 1e6, 2)} uV sigma at y, "
+              f"and the flip capacitors a and b of path 0 apart by {offsets['flip_mismatch'] * 100:.3f} % "
+              f"(three sigma). The adder sums both paths every output period, so the path offsets give DC and "
+              f"no tone of their own. The DC is {_f(offsets['dc_v'] * 1e3, 3)} mV and the largest tone "
+              f"{_f(offsets['tone_dbfs'], 1)} dBFS at {_f(offsets['tone_hz'] / 1e3, 1)} kHz over "
+              f"{offsets['runs']} runs.", ""]
+    return lines
+
+
+def _rows(record):
+    table = record["rows"]
+    lines = ["## 9. Predicted rows", "",
+             f"Every row of {table['source']} is predicted below against its limit. A row measured at every "
+             f"corner gives the corner that comes closest to its limit. Rows marked stretch gate nothing.", ""]
+    rows = []
+    for row in table["rows"]:
+        limit = ("<= " if row["sense"] == "max" else ">= ") + f"{row['limit']:g} {row['unit']}".strip()
+        name = row["name"] + (" (stretch)" if row["stretch"] else "")
+        rows.append([name, row["figure"], limit, f"{row['value']:.4g}", row["where"], f"{row['margin']:.4g}",
+                     "met" if row["met"] else "not met"])
+    lines += _table(["row", "figure", "limit", "predicted", "where", "margin", "verdict"], rows)
+    lines += ["", "The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the "
+              "swing and of slewing only, with the harmonics of all three amplifiers added; switch and "
+              "capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring "
+              "and routing, and the drawn device area.", ""]
+    return lines
+
+
 def _cascade(record, spec):
     study = record["cascade"]
-    lines = ["## 5. Cascade study", "",
+    lines = ["## 10. Cascade study", "",
              f"A decimation by {study['decimation']} can be made of decimators by 2 in cascade or of one "
              f"stage. Each design below is the ideal minimax one for its own folding bands, and the "
              f"spread is taken with the summing capacitor included.", ""]
@@ -193,5 +378,10 @@ def sizing_report(record, spec, kit, banner, command):
     lines += _coefficients(record, spec)
     lines += _capacitors(record, spec, kit)
     lines += _switches(record)
+    lines += _phases(record)
+    lines += _amplifiers(record)
+    lines += _supply(record, spec)
+    lines += _errors(record, spec, kit)
+    lines += _rows(record)
     lines += _cascade(record, spec)
     return "\n".join(lines).rstrip() + "\n"

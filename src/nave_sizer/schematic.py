@@ -10,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from .errors import ToolError
+from .exceptions import ToolError
 from .switches import PORTS
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates" / "xschem"

@@ -4,9 +4,10 @@
 
 import numpy as np
 
-from . import capacitors, fir
+from . import capacitors, fir, ota, phases, predictions, settling
+from .exceptions import InputError
 from .kits import corner_names, load_kit
-from .switches import size_switches
+from .switches import node_capacitance, size_switches
 
 SIGNIFICANT = 6
 
@@ -19,6 +20,8 @@ def tidy(value):
         return [tidy(item) for item in value]
     if isinstance(value, np.ndarray):
         return [tidy(item) for item in value.tolist()]
+    if isinstance(value, np.bool_):
+        return bool(value)
     if isinstance(value, (np.integer,)):
         return int(value)
     if isinstance(value, (float, np.floating)):
@@ -77,30 +80,153 @@ def coefficients(spec):
     }
 
 
+# ---------------------------------------------------------------------- amplifiers
+def plate_capacitance(kit, side_um, units):
+    """Bottom plate to substrate of a capacitor of the given count of units, in F."""
+    parasitics = kit["parasitics"]
+    one = parasitics["bottom_area_ff_um2"] * side_um ** 2 + parasitics["bottom_perimeter_ff_um"] * 4 * side_um
+    return units * one * 1e-15
+
+
+def amplifiers(kit, spec, schedule, moves, units, switches):
+    """Every amplifier role sized from its phase, feedback network and step."""
+    design = spec["ota"]
+    corners = corner_names(kit)
+    sized = corner_names(kit, only="sized")
+    counts = units["counts"]
+    summing = units["summing_units"]
+    peak = kit["full_scale_vppd"] / 4
+    wiring = kit["parasitics"]["wiring_ff"] * 1e-15
+    on_nodes = phases.node_switches(schedule["path_taps"])
+    levels_of = {"accumulator": "path", "adder": "output"}
+    found = {}
+    for role in design["role"]:
+        name = role["name"]
+        if role["phase"] not in schedule["phases"]:
+            raise InputError(f"ota.role {name}: no phase {role['phase']!r} in the phase plan")
+        slot = schedule["phases"][role["phase"]]["slot_ns"] * 1e-9
+        share = sum(switches[loop]["ron_share"] for loop in role["loop"])
+        time_s = {corner: settling.check_slot(slot * (1 - share), f"ota.role {name}") for corner in corners}
+        levels = {}
+        for corner in corners:
+            supply = kit["corner"][corner]["supply_v"]
+            levels[corner] = {"input_cm_v": kit["level"]["summing"]["common_mode"] * supply,
+                              "output_cm_v": kit["level"][levels_of[name]]["common_mode"] * supply,
+                              "swing_v": moves[name]["peak"] * peak}
+        step = {corner: moves[name]["step"] * peak for corner in corners}
+
+        extra = {}
+        for corner in corners:
+            unit_f = units["corners"][corner]["unit_ff"] * 1e-15
+            node = {"input": wiring, "output": wiring}
+            for where, placed in on_nodes[name].items():
+                level = levels[corner]["input_cm_v"] if where == "input" else levels[corner]["output_cm_v"]
+                for switch, count in placed.items():
+                    node[where] += count * switches_node(kit, switches[switch], corner, level)
+            node["output"] += plate_capacitance(kit, units["side_um"], summing)
+            node["output"] += 2 * design["cmfb_ratio"] * summing * unit_f
+            if name == "adder":
+                node["output"] += design["output_load_ff"] * 1e-15
+            extra[corner] = (unit_f, node)
+
+        def loads(corner, input_f, output_f, name=name):
+            unit_f, node = extra[corner]
+            found_network = phases.network(name, unit_f, counts, summing, input_f + node["input"],
+                                           output_f + node["output"])
+            nominal = units["corners"][kit["typical"]]["unit_ff"] * 1e-15
+            found_network["capacitor_scale"] = unit_f / nominal
+            found_network["parasitic_input_f"] = node["input"]
+            found_network["parasitic_output_f"] = node["output"]
+            return found_network
+
+        chosen = ota.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners)
+        chosen.update(count=role["count"], phase=role["phase"], loop=role["loop"], slot_s=slot,
+                      step_v=step[kit["typical"]], swing_v=moves[name]["peak"] * peak,
+                      time_s=time_s[kit["typical"]], loop_share=share)
+        for corner in corners:
+            network = loads(corner, chosen["corners"][corner]["input_f"], chosen["corners"][corner]["output_f"])
+            chosen["corners"][corner]["parasitic_input_f"] = network["parasitic_input_f"]
+            chosen["corners"][corner]["parasitic_output_f"] = network["parasitic_output_f"]
+        found[name] = chosen
+    return found
+
+
+_NODE_CACHE = {}
+
+
+def switches_node(kit, sized, corner, level):
+    key = (kit["name"], sized["cell"], repr(sized["sizes"]), corner, round(level, 6))
+    if key not in _NODE_CACHE:
+        _NODE_CACHE[key] = node_capacitance(kit, sized, corner, level)
+    return _NODE_CACHE[key]
+
+
+def supply_estimate(spec, amplifiers_found):
+    """Mean avdd current: every amplifier with its bias branches, and the reference current."""
+    total = spec["ota"]["ibias_ua"] * 1e-6
+    parts = {"ibias": total}
+    for name, found in amplifiers_found.items():
+        parts[name] = found["count"] * found["supply_a"]
+        total += parts[name]
+    return {"total_a": total, "parts_a": parts}
+
+
 # ---------------------------------------------------------------------- one kit
 def size(spec, kit_name):
     kit = load_kit(kit_name)
+    predictions.read_rows(predictions.limits_file(spec, kit))
     block = spec["block"]
+    response = spec["response"]
     decimation = block["decimation"]
     found = coefficients(spec)
     counts = found["counts"]
     summing = found["summing_units"]
 
+    schedule = phases.plan(spec)
+    phases.check_schedule(schedule)
+    moves = phases.movements(counts, summing, block["input_rate_hz"], response["passband_hz"],
+                             response["grid_hz"])
+    swings = {"input": 1.0, "summing": 0.0, "path": moves["accumulator"]["peak"],
+              "output": moves["adder"]["peak"]}
+    for level in kit["level"]:
+        if level not in swings:
+            raise InputError(f"kit {kit_name}: level.{level}: the phase plan gives it no swing")
+
     units = capacitors.size_units(kit, corner_names(kit), corner_names(kit, only="sized"), counts,
                                   summing, decimation, spec["capacitors"])
+    if units["adder_units"] != summing:
+        raise InputError(f"capacitors.adder_ratio: the summing capacitors of a path take turns at the "
+                         f"adder, so the ratio must give {summing} units, not {units['adder_units']}")
     units["banks"] = capacitors.banks(counts, summing, decimation)
+    units["counts"] = counts
     loads = {"copy": int(np.abs(counts).max()), "summing": summing, "adder": units["adder_units"]}
-    switches, cells = size_switches(kit, spec, units["side_um"], loads)
+    switches, cells = size_switches(kit, spec, units["side_um"], loads, schedule, swings)
+    placed = phases.switch_counts(schedule["path_taps"])
+    for name, switch in switches.items():
+        if name not in placed:
+            raise InputError(f"switch.role {name}: the phase plan places no switch of this role")
+        switch["instances"] = placed[name]
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches)
+    supply = supply_estimate(spec, amplifiers_found)
+    del units["counts"]
 
-    response = spec["response"]
     limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
     study = fir.cascade(spec["cascade"]["stage_taps"], spec["cascade"]["single_taps"],
                         block["input_rate_hz"], response["passband_hz"], response["grid_hz"], limits)
-    return kit, {
+    record = {
         "corners":      {name: dict(kit["corner"][name]) for name in corner_names(kit)},
         "coefficients": found,
+        "phases":       {key: schedule[key] for key in ("input_period_ns", "output_period_ns",
+                                                         "nonoverlap_ns", "slot_ns", "rotation_outputs",
+                                                         "phases")},
+        "movements":    moves,
         "capacitors":   units,
         "switches":     switches,
+        "amplifiers":   amplifiers_found,
+        "supply":       supply,
         "cascade":      study,
         "cells":        cells,
     }
+    record["errors"] = predictions.errors(kit, spec, schedule, record)
+    record["rows"] = predictions.rows(kit, spec, record)
+    return kit, record

@@ -6,7 +6,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from .errors import InputError
+from .exceptions import InputError
 
 # ---------------------------------------------------------------------- schema
 # Each key gives its type and, for numbers, the least value taken ("positive" excludes zero).
@@ -44,8 +44,11 @@ CASCADE_KEYS = {
 SWITCH_KEYS = {
     "error":           (float, "positive"),
     "injection_share": (float, "positive"),
-    "nonoverlap_ns":   (float, "zero"),
     "role":            (list, None),
+}
+
+PHASE_KEYS = {
+    "nonoverlap_ns": (float, "zero"),
 }
 
 ROLE_KEYS = {
@@ -53,11 +56,60 @@ ROLE_KEYS = {
     "kind":         (str, None),
     "levels":       (list, None),
     "load":         (str, None),
-    "slot_periods": (float, "positive"),
+    "phase":        (str, None),
     "ron_share":    (float, "positive"),
     "residue":      (float, "zero"),
     "collects":     (str, None),
     "events":       (int, "positive"),
+}
+
+OTA_KEYS = {
+    "error":          (float, "positive"),
+    "gm_margin":      (float, "positive"),
+    "headroom_v":     (float, "zero"),
+    "bias_margin_v":  (float, "zero"),
+    "fold_ratio":     (float, "positive"),
+    "cmfb_ratio":     (float, "zero"),
+    "miller_ratio":   (float, "positive"),
+    "pole_ratio":     (float, "positive"),
+    "bias_fraction":  (float, "zero"),
+    "bias_branches":  (int, "zero"),
+    "output_load_ff": (float, "zero"),
+    "ibias_ua":       (float, "zero"),
+    "iterations":     (int, "positive"),
+    "role":           (list, None),
+    "folded_cascode": (dict, None),
+    "two_stage":      (dict, None),
+}
+
+OTA_ROLE_KEYS = {
+    "name":       (str, None),
+    "count":      (int, "positive"),
+    "phase":      (str, None),
+    "loop":       (list, None),
+    "topologies": (list, None),
+}
+
+OTA_DEVICE_KEYS = {
+    "gm_id": (float, "positive"),
+    "l_um":  (float, "positive"),
+}
+
+ERROR_KEYS = {
+    "runs":             (int, "positive"),
+    "seed":             (int, "zero"),
+    "tone_hz":          (float, "positive"),
+    "gm_drop":          (float, "zero"),
+    "injection_spread": (float, "zero"),
+}
+
+AREA_KEYS = {
+    "capbank_overhead": (float, "zero"),
+    "device_overhead":  (float, "positive"),
+}
+
+ROW_KEYS = {
+    "limits": (str, None),
 }
 
 SECTIONS = {
@@ -65,8 +117,19 @@ SECTIONS = {
     "response":   RESPONSE_KEYS,
     "capacitors": CAPACITOR_KEYS,
     "cascade":    CASCADE_KEYS,
+    "phases":     PHASE_KEYS,
     "switch":     SWITCH_KEYS,
+    "ota":        OTA_KEYS,
+    "errors":     ERROR_KEYS,
+    "area":       AREA_KEYS,
+    "rows":       ROW_KEYS,
 }
+
+OTA_CLASSES = {
+    "folded_cascode": ("pair", "tail", "sink", "ncascode", "pcascode", "source"),
+    "two_stage":      ("pair", "tail", "load", "driver", "source"),
+}
+OTA_ROLES = ("accumulator", "adder")
 
 SWITCH_KINDS = ("nmos", "pmos", "tgate")
 SWITCH_LOADS = ("copy", "summing", "adder")
@@ -133,6 +196,37 @@ def _roles(entries):
     return roles
 
 
+def _ota(ota):
+    if ota["error"] >= 1:
+        raise InputError(f"ota.error: {ota['error']} is not a fraction below 1")
+    for topology, classes in OTA_CLASSES.items():
+        devices = ota[topology]
+        for key in devices:
+            if key not in classes:
+                raise InputError(f"ota.{topology}.{key}: unknown key")
+        for name in classes:
+            if name not in devices:
+                raise InputError(f"ota.{topology}.{name}: missing key")
+            devices[name] = _table(devices[name], OTA_DEVICE_KEYS, f"ota.{topology}.{name}")
+    roles = []
+    for index, entry in enumerate(ota["role"]):
+        where = f"ota.role[{index}]"
+        role = _table(entry, OTA_ROLE_KEYS, where)
+        if role["name"] not in OTA_ROLES:
+            raise InputError(f"{where}.name: unknown amplifier role {role['name']!r}, expected one of "
+                             f"{', '.join(OTA_ROLES)}")
+        if role["name"] in (known["name"] for known in roles):
+            raise InputError(f"{where}.name: role {role['name']} given twice")
+        if not role["topologies"] or any(name not in OTA_CLASSES for name in role["topologies"]):
+            raise InputError(f"{where}.topologies: expected a list of {', '.join(OTA_CLASSES)}")
+        if not all(isinstance(name, str) for name in role["loop"]):
+            raise InputError(f"{where}.loop: expected a list of switch role names")
+        roles.append(role)
+    if sorted(role["name"] for role in roles) != sorted(OTA_ROLES):
+        raise InputError(f"ota.role: every one of {', '.join(OTA_ROLES)} is needed once")
+    ota["role"] = roles
+
+
 # ---------------------------------------------------------------------- reader
 def load_spec(path):
     path = Path(path)
@@ -178,5 +272,13 @@ def load_spec(path):
         raise InputError(f"switch.injection_share: {spec['switch']['injection_share']} is more "
                          f"than the whole error")
     spec["switch"]["role"] = _roles(spec["switch"]["role"])
+    _ota(spec["ota"])
+    switch_roles = [role["name"] for role in spec["switch"]["role"]]
+    for index, role in enumerate(spec["ota"]["role"]):
+        for name in role["loop"]:
+            if name not in switch_roles:
+                raise InputError(f"ota.role[{index}].loop: no switch role {name!r}")
+    if spec["errors"]["gm_drop"] >= 1:
+        raise InputError(f"errors.gm_drop: {spec['errors']['gm_drop']} is not a fraction below 1")
     spec["path"] = path
     return spec

@@ -7,8 +7,8 @@ import math
 import numpy as np
 
 from .capacitors import unit_capacitance_ff, worst
-from .devices import Device, table
-from .errors import InfeasibleError, InputError
+from .devices import shared_device, table
+from .exceptions import InfeasibleError, InputError
 
 # ---------------------------------------------------------------------- ports and nets
 PORTS = {
@@ -71,8 +71,10 @@ def switch_cells(entries, kit):
 
 
 # ---------------------------------------------------------------------- signal levels
-def level_points(kit, corner_name, names, where):
+def level_points(kit, corner_name, names, where, swings):
     """Node voltages over the named levels at one corner, inside the supply.
+
+    A swing is the peak of one side in full-scale peaks, from the phase plan.
 
     The ends of each level and every table point between them are taken, so the least of
     the interpolated conductance over a level is found exactly.
@@ -83,9 +85,8 @@ def level_points(kit, corner_name, names, where):
     for name in names:
         if name not in kit["level"]:
             raise InputError(f"{where}.levels: no level {name} in kit {kit['name']}")
-        level = kit["level"][name]
-        middle = level["common_mode"] * supply
-        swing = level["swing"] * kit["full_scale_vppd"]
+        middle = kit["level"][name]["common_mode"] * supply
+        swing = swings[name] * kit["full_scale_vppd"] / 4
         low, high = max(0.0, middle - swing), min(supply, middle + swing)
         points += [low, high] + list(grid[(grid > low) & (grid < high)])
     return np.unique(points)
@@ -96,7 +97,7 @@ def conductance(kit, kind, corner_name, ratio, levels):
     """On-conductance in S per um of the reference width (the NMOS one in a transmission gate)."""
     total = np.zeros_like(levels)
     for role in DEVICES[kind]:
-        device = Device(kit, role, corner_name)
+        device = shared_device(kit, role, corner_name)
         scale = ratio if (kind == "tgate" and role == "p") else 1.0
         total += scale * device.switch(kit["device"][role]["l_min_um"], levels)["g_on"]
     return total
@@ -111,7 +112,7 @@ def injection(kit, kind, corner_name, ratio, levels):
     supply = kit["corner"][corner_name]["supply_v"]
     total = np.zeros_like(levels)
     for role in DEVICES[kind]:
-        device = Device(kit, role, corner_name)
+        device = shared_device(kit, role, corner_name)
         figures = device.switch(kit["device"][role]["l_min_um"], levels)
         drive = (supply - levels) if role == "n" else levels
         channel = (figures["cgg_on"] - figures["cgg_off"]) * np.clip(drive - figures["vth_on"], 0.0, None)
@@ -127,8 +128,8 @@ def gate_ratio(kit, kind, levels_tt):
         return 1.0
     middle = np.array([(levels_tt.min() + levels_tt.max()) / 2])
     typical = kit["typical"]
-    n = Device(kit, "n", typical).switch(kit["device"]["n"]["l_min_um"], middle)["g_on"][0]
-    p = Device(kit, "p", typical).switch(kit["device"]["p"]["l_min_um"], middle)["g_on"][0]
+    n = shared_device(kit, "n", typical).switch(kit["device"]["n"]["l_min_um"], middle)["g_on"][0]
+    p = shared_device(kit, "p", typical).switch(kit["device"]["p"]["l_min_um"], middle)["g_on"][0]
     return float(min(4.0, max(1.0, round(2 * n / p) / 2)))
 
 
@@ -144,23 +145,21 @@ def drawn(kit, role, width_um):
 
 
 # ---------------------------------------------------------------------- one role
-def size_role(kit, spec, role, loads, side_um, where):
+def size_role(kit, spec, role, loads, side_um, where, schedule, swings):
     switch = spec["switch"]
-    block = spec["block"]
     kind = role["kind"]
-    slot = role["slot_periods"] / block["input_rate_hz"] - 2 * switch["nonoverlap_ns"] * 1e-9
-    if slot <= 0:
-        raise InfeasibleError(f"{where}: slot of {role['slot_periods']} input periods is used up "
-                              f"by the non-overlap")
+    if role["phase"] not in schedule["phases"]:
+        raise InputError(f"{where}.phase: no phase {role['phase']!r} in the phase plan")
+    slot = schedule["phases"][role["phase"]]["slot_ns"] * 1e-9
     settle = math.log(1 / switch["error"])
     allowed_v = switch["injection_share"] * switch["error"] * kit["full_scale_vppd"] / 2
 
     corners = list(kit["corner"])
     sized = [name for name in corners if kit["corner"][name]["sized"]]
-    ratio = gate_ratio(kit, kind, level_points(kit, kit["typical"], role["levels"], where))
+    ratio = gate_ratio(kit, kind, level_points(kit, kit["typical"], role["levels"], where, swings))
 
     # width that on-resistance needs at each corner
-    levels = {name: level_points(kit, name, role["levels"], where) for name in corners}
+    levels = {name: level_points(kit, name, role["levels"], where, swings) for name in corners}
     needed = {}
     load = {}
     collector = {}
@@ -214,6 +213,8 @@ def size_role(kit, spec, role, loads, side_um, where):
         "load_units":          loads[role["load"]],
         "collects_units":      loads[role["collects"]],
         "events":              role["events"],
+        "phase":               role["phase"],
+        "ron_share":           role["ron_share"],
         "slot_ns":             slot * 1e9,
         "gate_ratio":          drawn_ratio,
         "sizes":               sizes,
@@ -229,14 +230,30 @@ def size_role(kit, spec, role, loads, side_um, where):
     }
 
 
+# ---------------------------------------------------------------------- node capacitance
+def node_capacitance(kit, sized, corner_name, level_v):
+    """Junction and gate overlap that one drawn switch adds to a node at a level, in F."""
+    supply = kit["corner"][corner_name]["supply_v"]
+    total = 0.0
+    for role, size in sized["sizes"].items():
+        device = shared_device(kit, role, corner_name)
+        low, high = device.vds_range()
+        across = level_v if role == "n" else supply - level_v
+        looked = min(max(across, low), high)
+        junction = device.value("cjd", size["l_um"], 0.0, looked)
+        overlap = device.switch(size["l_um"], [min(max(level_v, 0.0), supply)])["cgg_off"][0] / 2
+        total += size["w_um"] * (junction + overlap)
+    return total
+
+
 # ---------------------------------------------------------------------- all roles
-def size_switches(kit, spec, side_um, loads):
+def size_switches(kit, spec, side_um, loads, schedule, swings):
     """Every switch role, with its load in units: copy, summing or adder."""
     roles = {}
     entries = []
     for index, role in enumerate(spec["switch"]["role"]):
         where = f"switch.role[{index}]"
-        sized = size_role(kit, spec, role, loads, side_um, where)
+        sized = size_role(kit, spec, role, loads, side_um, where, schedule, swings)
         roles[role["name"]] = sized
         entries.append({"name": sized["cell"], "kind": sized["kind"], **sized["sizes"]})
     return roles, switch_cells(entries, kit)

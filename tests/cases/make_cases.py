@@ -50,6 +50,21 @@ EDITS = [
      "unit_budget  = 400\n", "unit_budget  = 100\n"),
     ("spec_tight_injection.toml",   "an injection share that no switch meets",
      "injection_share = 0.5\n", "injection_share = 0.01\n"),
+    ("spec_no_slot.toml",           "a non-overlap that leaves no slot",
+     "nonoverlap_ns = 5.0\n", "nonoverlap_ns = 250.0\n"),
+    ("spec_unknown_topology.toml",  "an amplifier topology that does not exist",
+     'topologies = ["folded_cascode", "two_stage"]\n\n[[ota.role]]\nname       = "adder"',
+     'topologies = ["telescopic"]\n\n[[ota.role]]\nname       = "adder"'),
+    ("spec_missing_device.toml",    "a two-stage amplifier without its output device",
+     "driver = {gm_id = 14.0, l_um = 0.5}\n", ""),
+    ("spec_unknown_loop.toml",      "an amplifier loop through a switch role that does not exist",
+     'loop       = ["top", "bottom"]\n', 'loop       = ["top", "bottoms"]\n'),
+    ("spec_half_adder.toml",        "an adder capacitor half the summing capacitor",
+     "adder_ratio  = 1.0\n", "adder_ratio  = 0.5\n"),
+    ("spec_no_limits.toml",         "specification limits from a file that does not exist",
+     'limits = "signoff/decimator_{kit}.limits.toml"\n', 'limits = "signoff/nofile_{kit}.limits.toml"\n'),
+    ("spec_no_headroom.toml",       "a headroom that no amplifier keeps",
+     "headroom_v     = 0.05\n", "headroom_v     = 0.5\n"),
 ]
 
 

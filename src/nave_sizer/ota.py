@@ -1,0 +1,349 @@
+# ======================================================================
+#  ota.py  folded cascode and two-stage amplifier sizing
+# ======================================================================
+
+import math
+
+from . import settling
+from .capacitors import worst
+from .devices import shared_device
+from .exceptions import InfeasibleError, InputError
+
+# Device classes of each topology, with the kit device that each one is.
+CLASSES = {
+    "folded_cascode": {"pair": "p", "tail": "p", "sink": "n", "ncascode": "n", "pcascode": "p",
+                       "source": "p"},
+    "two_stage":      {"pair": "p", "tail": "p", "load": "n", "driver": "n", "source": "p"},
+}
+
+TOPOLOGIES     = tuple(CLASSES)
+REFINEMENTS    = 3
+GROWTH         = 1.5
+GROWING_PASSES = 4
+
+
+# ---------------------------------------------------------------------- currents
+def currents(topology, design, input_a, output_a=0.0):
+    """Drain current of each device class of one side, and of the tail."""
+    if topology == "folded_cascode":
+        branch = design["fold_ratio"] * input_a
+        return {"pair": input_a, "tail": 2 * input_a, "sink": input_a + branch, "ncascode": branch,
+                "pcascode": branch, "source": branch}
+    return {"pair": input_a, "tail": 2 * input_a, "load": input_a, "driver": output_a, "source": output_a}
+
+
+def supply_current(topology, design, flowing):
+    """Current drawn from the supply by one amplifier with its bias branches."""
+    bias = design["bias_branches"] * design["bias_fraction"] * flowing["tail"]
+    if topology == "folded_cascode":
+        return flowing["tail"] + 2 * flowing["source"] + bias
+    return flowing["tail"] + 2 * flowing["source"] + bias
+
+
+def slewing_current(topology, flowing):
+    """Largest current into one output (folded cascode) or into one Miller capacitor."""
+    if topology == "folded_cascode":
+        return min(flowing["pair"], flowing["source"])
+    return flowing["pair"]
+
+
+# ---------------------------------------------------------------------- densities
+def densities(kit, topology, design, typical):
+    """Current per um of each class at its gm/ID target at the typical corner, mid-supply."""
+    supply = kit["corner"][typical]["supply_v"]
+    found = {}
+    for name, role in CLASSES[topology].items():
+        device = design[topology][name]
+        point = shared_device(kit, role, typical).at_gm_id(device["gm_id"], device["l_um"], 0.3 * supply)
+        found[name] = point["id"]
+    return found
+
+
+# ---------------------------------------------------------------------- one corner
+def _point(kit, role, corner, density, l_um, vds, vsb=0.0):
+    return shared_device(kit, role, corner).at_current(density, l_um, vds, vsb)
+
+
+def _biased(kit, role, corner, density, l_um, margin):
+    """Current source held at VDsat plus the bias margin by its replica bias."""
+    vds = 0.3 * kit["corner"][corner]["supply_v"]
+    for _ in range(REFINEMENTS):
+        point = _point(kit, role, corner, density, l_um, vds)
+        vds = point["vdsat"] + margin
+    point = _point(kit, role, corner, density, l_um, vds)
+    point["vds"] = vds
+    return point
+
+
+def _headroom(entries, name, point, design, output_v=None):
+    entries.append({"device": name, "output_v": output_v, "vds_v": point["vds"], "vdsat_v": point["vdsat"],
+                    "margin_v": point["vds"] - point["vdsat"] - design["headroom_v"]})
+
+
+def evaluate(kit, topology, design, corner, widths, flowing, levels):
+    """Node voltages, headroom, gm, gain and own capacitances at one corner.
+
+    levels holds the input common mode, the output common mode and the peak swing of one
+    output, in volts at this corner.
+    """
+    supply = kit["corner"][corner]["supply_v"]
+    sizes = design[topology]
+    roles = CLASSES[topology]
+
+    def density(name):
+        return flowing[name] / widths[name]
+
+    def length(name):
+        return sizes[name]["l_um"]
+
+    low_out = levels["output_cm_v"] - levels["swing_v"]
+    high_out = levels["output_cm_v"] + levels["swing_v"]
+    extremes = (low_out, high_out)
+    headroom = []
+    points = {}
+
+    if topology == "folded_cascode":
+        sink = _biased(kit, "n", corner, density("sink"), length("sink"), design["bias_margin_v"])
+        fold = sink["vds"]
+        source = _biased(kit, "p", corner, density("source"), length("source"), design["bias_margin_v"])
+        upper = supply - source["vds"]
+        inner = 0.3 * supply
+        for _ in range(REFINEMENTS):
+            pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
+            common = levels["input_cm_v"] + pair["vgs"]
+            inner = common - fold
+        pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
+        tail = _point(kit, "p", corner, density("tail"), length("tail"), supply - common)
+        points.update(pair=pair, tail=tail, sink=sink, source=source)
+        for name, point in (("tail", tail), ("pair", pair), ("sink", sink), ("source", source)):
+            _headroom(headroom, name, point, design)
+        outer = []
+        for output in extremes:
+            ncascode = _point(kit, "n", corner, density("ncascode"), length("ncascode"), output - fold, fold)
+            pcascode = _point(kit, "p", corner, density("pcascode"), length("pcascode"), upper - output,
+                              supply - upper)
+            _headroom(headroom, "ncascode", ncascode, design, output)
+            _headroom(headroom, "pcascode", pcascode, design, output)
+            outer.append({"ncascode": ncascode, "pcascode": pcascode})
+        middle = levels["output_cm_v"]
+        points["ncascode"] = _point(kit, "n", corner, density("ncascode"), length("ncascode"),
+                                    middle - fold, fold)
+        points["pcascode"] = _point(kit, "p", corner, density("pcascode"), length("pcascode"),
+                                    upper - middle, supply - upper)
+        nodes = {"source_v": common, "fold_v": fold, "upper_v": upper}
+    else:
+        middle = levels["output_cm_v"]
+        driver = _point(kit, "n", corner, density("driver"), length("driver"), middle)
+        inner_node = driver["vgs"]
+        load = _point(kit, "n", corner, density("load"), length("load"), inner_node)
+        inner = 0.3 * supply
+        for _ in range(REFINEMENTS):
+            pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
+            common = levels["input_cm_v"] + pair["vgs"]
+            inner = common - inner_node
+        pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
+        tail = _point(kit, "p", corner, density("tail"), length("tail"), supply - common)
+        source = _point(kit, "p", corner, density("source"), length("source"), supply - middle)
+        points.update(pair=pair, tail=tail, load=load, driver=driver, source=source)
+        for name, point in (("tail", tail), ("pair", pair), ("load", load)):
+            _headroom(headroom, name, point, design)
+        outer = []
+        for output in extremes:
+            driver_at = _point(kit, "n", corner, density("driver"), length("driver"), output)
+            source_at = _point(kit, "p", corner, density("source"), length("source"), supply - output)
+            _headroom(headroom, "driver", driver_at, design, output)
+            _headroom(headroom, "source", source_at, design, output)
+            outer.append({"driver": driver_at, "source": source_at})
+        nodes = {"source_v": common, "inner_v": inner_node}
+
+    def total(name, quantity, at=None):
+        return (at or points)[name][quantity] * widths[name]
+
+    def gain_at(at=None):
+        gm = total("pair", "gm")
+        if topology == "folded_cascode":
+            down = total("ncascode", "gm", at) / total("ncascode", "gds", at) \
+                / (total("sink", "gds") + total("pair", "gds"))
+            up = total("pcascode", "gm", at) / total("pcascode", "gds", at) / total("source", "gds")
+            return gm * down * up / (down + up)
+        first = gm / (total("pair", "gds") + total("load", "gds"))
+        return first * total("driver", "gm", at) / (total("driver", "gds", at) + total("source", "gds", at))
+
+    gm = total("pair", "gm")
+    gain = gain_at()
+    if topology == "folded_cascode":
+        output_f = sum(total(name, "cjd") + total(name, "cgd") for name in ("ncascode", "pcascode"))
+        inner_f = 0.0
+    else:
+        output_f = sum(total(name, "cjd") for name in ("driver", "source"))
+        inner_f = total("driver", "cgg") + total("load", "cjd") + total("pair", "cjd")
+    least = min(headroom, key=lambda entry: entry["margin_v"])
+    return {
+        "gm_s":         gm,
+        "gm_id":        points["pair"]["gm_id"],
+        "driver_gm_s":  total("driver", "gm") if topology == "two_stage" else None,
+        "driver_gm_id": points["driver"]["gm_id"] if topology == "two_stage" else None,
+        "gain":         gain,
+        "gain_peaks":   [gain_at(at) for at in outer],
+        "input_f":      total("pair", "cgg"),
+        "output_f":     output_f,
+        "inner_f":      inner_f,
+        "nodes":        nodes,
+        "headroom":     headroom,
+        "least":        least,
+        "vgs_v":        {name: point["vgs"] for name, point in points.items()},
+        "vdsat_v":      {name: point["vdsat"] for name, point in points.items()},
+    }
+
+
+# ---------------------------------------------------------------------- one role, one topology
+def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners):
+    """Currents and widths that settle the role at every sized corner, then every corner's figures.
+
+    loads(corner, input_f, output_f) gives the feedback factor and the effective load at a
+    corner; time_s maps each corner to the time left for the amplifier in its slot.
+    """
+    typical = kit["typical"]
+    per_um = densities(kit, topology, design, typical)
+    flowing = currents(topology, design, 1e-6, 1e-6)
+    widths = {name: flowing[name] / per_um[name] for name in flowing}
+    found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in corners}
+    miller = None
+    previous = None
+    growing = 0
+    shortest = min(time_s[name] for name in sized) * 1e9
+    too_short = (f"ota: {role['name']} {topology}: a slot of {shortest:.1f} ns is too short for any current, "
+                 f"because the amplifier's own capacitance grows as fast as its gm")
+    for _ in range(design["iterations"]):
+        network = {name: loads(name, found[name]["input_f"], found[name]["output_f"]) for name in corners}
+        if topology == "two_stage":
+            typical_load = network[typical]["load_f"]
+            miller = design["miller_ratio"] * typical_load / network[typical]["capacitor_scale"]
+
+        needed = {}
+        for name in sized:
+            load = network[name]["load_f"] if miller is None else miller * network[name]["capacitor_scale"]
+            need = settling.gm_needed(time_s[name], role["step_v"][name], design["error"], load,
+                                      network[name]["beta"], found[name]["gm_id"])
+            needed[name] = design["gm_margin"] * need / found[name]["gm_id"]
+        binding, input_a = worst(needed)
+
+        output_a = 0.0
+        if topology == "two_stage":
+            second = {}
+            for name in sized:
+                compensation = miller * network[name]["capacitor_scale"]
+                load = network[name]["load_f"]
+                inner = found[name]["inner_f"]
+                gm = found[name]["gm_id"] * input_a
+                pole = design["pole_ratio"] * network[name]["beta"] * gm / compensation
+                wanted = pole * (load * compensation + inner * (load + compensation)) / compensation
+                slewing = input_a * (load + compensation) / compensation
+                second[name] = max(wanted / found[name]["driver_gm_id"], slewing)
+            _, output_a = worst(second)
+
+        if not (math.isfinite(input_a) and math.isfinite(output_a)):
+            raise InfeasibleError(too_short)
+        growing = growing + 1 if previous is not None and input_a > GROWTH * previous else 0
+        if growing >= GROWING_PASSES:
+            raise InfeasibleError(too_short)
+
+        flowing = currents(topology, design, input_a, output_a)
+        widths = {name: flowing[name] / per_um[name] for name in flowing}
+        found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in corners}
+        if previous is not None and abs(input_a - previous) <= 1e-4 * input_a:
+            break
+        previous = input_a
+    else:
+        raise InfeasibleError(f"ota: {role['name']} {topology}: the sizing did not settle in "
+                              f"{design['iterations']} passes")
+
+    network = {name: loads(name, found[name]["input_f"], found[name]["output_f"]) for name in corners}
+    slewing = slewing_current(topology, flowing)
+    figures = {}
+    for name in corners:
+        load = network[name]["load_f"] if miller is None else miller * network[name]["capacitor_scale"]
+        beta = network[name]["beta"]
+        gm = found[name]["gm_s"]
+        timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing)
+        left = settling.error_after(time_s[name], role["step_v"][name], load, beta, gm, slewing)
+        figures[name] = {
+            "beta":              beta,
+            "load_f":            network[name]["load_f"],
+            "settling_load_f":   load,
+            "gm_s":              gm,
+            "gm_id":             found[name]["gm_id"],
+            "gain":              found[name]["gain"],
+            "gain_peaks":        found[name]["gain_peaks"],
+            "gain_error":        1 / (found[name]["gain"] * beta),
+            "tau_s":             timing["tau_s"],
+            "slew_rate_v_s":     timing["slew_rate_v_s"],
+            "slewing_s":         timing["slewing_s"],
+            "linear_s":          timing["linear_s"],
+            "needed_s":          timing["total_s"],
+            "available_s":       time_s[name],
+            "margin_s":          time_s[name] - timing["total_s"],
+            "error":             left,
+            "headroom_min_v":    found[name]["least"]["margin_v"] + design["headroom_v"],
+            "headroom_device":   found[name]["least"]["device"],
+            "nodes":             found[name]["nodes"],
+            "input_f":           found[name]["input_f"],
+            "output_f":          found[name]["output_f"],
+        }
+        if topology == "two_stage":
+            figures[name]["driver_gm_s"] = found[name]["driver_gm_s"]
+            figures[name]["nulling_ohm"] = 1 / found[name]["driver_gm_s"]
+    return {
+        "topology":        topology,
+        "binding_corner":  binding,
+        "currents_a":      flowing,
+        "slewing_a":       slewing,
+        "supply_a":        supply_current(topology, design, flowing),
+        "miller_f":        miller,
+        "devices":         {name: {"role": CLASSES[topology][name], "w_um": widths[name],
+                                   "l_um": design[topology][name]["l_um"],
+                                   "gm_id_typical": design[topology][name]["gm_id"]}
+                            for name in CLASSES[topology]},
+        "corners":         figures,
+        "headroom":        {name: found[name]["headroom"] for name in corners},
+    }
+
+
+# ---------------------------------------------------------------------- one role
+def size_role(kit, design, role, loads, levels, time_s, sized, corners):
+    """The first topology of the role's list whose every device keeps its headroom at every corner."""
+    refused = []
+    for topology in role["topologies"]:
+        if topology not in CLASSES:
+            raise InputError(f"ota.role {role['name']}: unknown topology {topology!r}")
+        sized_role = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners)
+        short = {name: headroom_short(sized_role["headroom"][name]) for name in corners}
+        short = {name: entry for name, entry in short.items()
+                 if not check_headroom(entry["vds_v"], entry["vdsat_v"], design["headroom_v"])}
+        if not short:
+            sized_role["refused"] = refused
+            return sized_role
+        name = min(short, key=lambda key: short[key]["margin_v"])
+        entry = short[name]
+        refused.append({"topology": topology, "corner": name, "device": entry["device"],
+                        "vds_v": entry["vds_v"], "vdsat_v": entry["vdsat_v"], "output_v": entry["output_v"],
+                        "short_v": -entry["margin_v"]})
+    last = refused[-1]
+    raise InfeasibleError(f"ota: {role['name']}: no topology keeps VDS >= VDsat + "
+                          f"{design['headroom_v'] * 1e3:.0f} mV; {last['topology']} {last['device']} at "
+                          f"{last['corner']} has {last['vds_v']:.3f} V against VDsat {last['vdsat_v']:.3f} V")
+
+
+def headroom_short(entries):
+    """Device with the least margin over a list of headroom entries."""
+    if not entries:
+        raise InputError("ota: no headroom entry to check")
+    return min(entries, key=lambda entry: entry["margin_v"])
+
+
+def check_headroom(vds_v, vdsat_v, headroom_v):
+    """True where a device keeps VDS >= VDsat + the headroom."""
+    for value in (vds_v, vdsat_v, headroom_v):
+        if not math.isfinite(value):
+            raise InputError(f"ota: headroom figure {value!r} is not finite")
+    return vds_v - vdsat_v >= headroom_v

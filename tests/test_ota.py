@@ -1,0 +1,169 @@
+# ======================================================================
+#  test_ota.py  amplifier sizing, headroom and gain by hand
+# ======================================================================
+
+import copy
+import json
+
+import pytest
+
+from nave_sizer import ota, settling
+from nave_sizer.devices import Device
+from nave_sizer.exceptions import InfeasibleError, InputError
+from nave_sizer.kits import corner_names, load_kit
+from nave_sizer.spec import load_spec
+
+from conftest import ROOT
+
+KITS = ("sky130", "ihp-sg13g2")
+
+
+def record(kit_name):
+    return json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())
+
+
+def design():
+    return load_spec(ROOT / "specs" / "decimator.toml")["ota"]
+
+
+# ---------------------------------------------------------------------- headroom
+def test_headroom_just_past_its_limit_both_ways():
+    assert ota.check_headroom(0.2501, 0.2, 0.05)
+    assert not ota.check_headroom(0.2499, 0.2, 0.05)
+    assert ota.check_headroom(0.1, 0.0499, 0.05)
+    assert not ota.check_headroom(0.1, 0.0501, 0.05)
+    with pytest.raises(InputError, match="not finite"):
+        ota.check_headroom(float("nan"), 0.2, 0.05)
+
+
+def test_least_headroom_in_both_orders():
+    low = {"device": "tail", "margin_v": 0.01}
+    high = {"device": "pair", "margin_v": 0.2}
+    assert ota.headroom_short([low, high])["device"] == "tail"
+    assert ota.headroom_short([high, low])["device"] == "tail"
+    with pytest.raises(InputError, match="no headroom entry"):
+        ota.headroom_short([])
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_device_keeps_its_headroom_at_every_corner(kit_name):
+    found = record(kit_name)
+    headroom = design()["headroom_v"]
+    for amplifier in found["amplifiers"].values():
+        for corner, figures in amplifier["corners"].items():
+            assert figures["headroom_min_v"] >= headroom - 1e-6, (corner, figures["headroom_device"])
+    assert set(found["amplifiers"]["accumulator"]["corners"]) == set(found["corners"])
+
+
+def test_adder_falls_back_to_two_stages_where_the_cascode_runs_short():
+    found = record("sky130")["amplifiers"]["adder"]
+    assert found["topology"] == "two_stage"
+    refused = found["refused"][0]
+    assert refused["topology"] == "folded_cascode"
+    assert refused["vds_v"] - refused["vdsat_v"] < design()["headroom_v"]
+
+
+# ---------------------------------------------------------------------- currents
+def test_currents_and_supply_by_hand():
+    settings = design()
+    flowing = ota.currents("folded_cascode", settings, 10e-6)
+    assert flowing["tail"] == pytest.approx(20e-6) and flowing["sink"] == pytest.approx(20e-6)
+    bias = settings["bias_branches"] * settings["bias_fraction"] * 20e-6
+    assert ota.supply_current("folded_cascode", settings, flowing) == pytest.approx(40e-6 + bias)
+    two = ota.currents("two_stage", settings, 10e-6, 30e-6)
+    assert ota.supply_current("two_stage", settings, two) == pytest.approx(20e-6 + 60e-6 + bias)
+
+
+@pytest.mark.parametrize("fold, expected", [(0.5, 5e-6), (2.0, 10e-6)])
+def test_slewing_current_is_the_smaller_branch(fold, expected):
+    settings = dict(design(), fold_ratio=fold)
+    flowing = ota.currents("folded_cascode", settings, 10e-6)
+    assert ota.slewing_current("folded_cascode", flowing) == pytest.approx(expected)
+
+
+# ---------------------------------------------------------------------- settling at the binding corner
+@pytest.mark.parametrize("kit_name", KITS)
+def test_binding_corner_settles_with_the_gm_margin(kit_name):
+    settings = design()
+    for name, amplifier in record(kit_name)["amplifiers"].items():
+        figures = amplifier["corners"][amplifier["binding_corner"]]
+        load = figures["settling_load_f"]
+        least = settling.gm_needed(figures["available_s"], amplifier["step_v"], settings["error"], load,
+                                   figures["beta"], figures["gm_id"])
+        assert figures["gm_s"] == pytest.approx(settings["gm_margin"] * least, rel=2e-3), name
+        assert figures["error"] < settings["error"]
+        assert figures["gain_error"] == pytest.approx(1 / (figures["gain"] * figures["beta"]), rel=1e-4)
+
+
+def test_folded_cascode_gain_by_hand():
+    """gm1 (gm_nc r_nc (r_sink || r_1) || gm_pc r_pc r_source) from the table at the found points."""
+    kit = load_kit("sky130")
+    settings = design()
+    found = record("sky130")["amplifiers"]["accumulator"]
+    widths = {name: device["w_um"] for name, device in found["devices"].items()}
+    flowing = found["currents_a"]
+    supply = kit["corner"]["tt"]["supply_v"]
+    levels = {"input_cm_v": 0.1 * supply, "output_cm_v": 0.5 * supply, "swing_v": 0.2}
+    evaluated = ota.evaluate(kit, "folded_cascode", settings, "tt", widths, flowing, levels)
+    nodes = evaluated["nodes"]
+    lengths = {name: device["l_um"] for name, device in found["devices"].items()}
+
+    def point(role, name, vds, vsb=0.0):
+        device = Device(kit, role, "tt")
+        return device.operating_point(lengths[name], evaluated["vgs_v"][name], vds, vsb)
+
+    pair = point("p", "pair", nodes["source_v"] - nodes["fold_v"])
+    sink = point("n", "sink", nodes["fold_v"])
+    ncascode = point("n", "ncascode", 0.9 - nodes["fold_v"], nodes["fold_v"])
+    pcascode = point("p", "pcascode", nodes["upper_v"] - 0.9, supply - nodes["upper_v"])
+    source = point("p", "source", supply - nodes["upper_v"])
+    down = ncascode["gm"] / ncascode["gds"] / (sink["gds"] * widths["sink"] + pair["gds"] * widths["pair"])
+    up = pcascode["gm"] / pcascode["gds"] / (source["gds"] * widths["source"])
+    hand = pair["gm"] * widths["pair"] * down * up / (down + up)
+    assert evaluated["gain"] == pytest.approx(hand, rel=0.02)
+    assert not evaluated["gain"] == pytest.approx(2 * hand, rel=0.02)
+    assert evaluated["gm_s"] == pytest.approx(pair["gm"] * widths["pair"], rel=0.01)
+
+
+# ---------------------------------------------------------------------- corners and limits
+def test_sizing_follows_the_corners_not_their_order():
+    from nave_sizer import sizing
+    spec = load_spec(ROOT / "specs" / "decimator.toml")
+    kit = load_kit("sky130")
+    reverse = copy.deepcopy(kit)
+    reverse["corner"] = dict(reversed(list(kit["corner"].items())))
+    original = sizing.load_kit
+    try:
+        sizing.load_kit = lambda name: copy.deepcopy(reverse)
+        _, backward = sizing.size(spec, "sky130")
+    finally:
+        sizing.load_kit = original
+    forward = record("sky130")["amplifiers"]
+    for name, amplifier in backward["amplifiers"].items():
+        assert amplifier["binding_corner"] == forward[name]["binding_corner"]
+        assert amplifier["supply_a"] == pytest.approx(forward[name]["supply_a"], rel=1e-5)
+
+
+def test_slot_too_short_for_any_current_is_infeasible():
+    kit = load_kit("sky130")
+    settings = design()
+    corners = corner_names(kit)
+    supply = {name: kit["corner"][name]["supply_v"] for name in corners}
+    levels = {name: {"input_cm_v": 0.1 * supply[name], "output_cm_v": 0.5 * supply[name], "swing_v": 0.2}
+              for name in corners}
+    role = {"name": "accumulator", "step_v": {name: 0.23 for name in corners}}
+
+    def loads(corner, input_f, output_f):
+        feedback = 4e-12
+        around = 3e-12 + input_f
+        return {"beta": feedback / (feedback + around), "capacitor_scale": 1.0,
+                "load_f": 0.5e-12 + output_f + feedback * around / (feedback + around)}
+
+    short = {name: 3e-9 for name in corners}
+    with pytest.raises(InfeasibleError, match="slot of 3.0 ns is too short for any current"):
+        ota.size_topology(kit, "folded_cascode", settings, role, loads, levels, short,
+                          corner_names(kit, only="sized"), corners)
+    enough = {name: 343e-9 for name in corners}
+    found = ota.size_topology(kit, "folded_cascode", settings, role, loads, levels, enough,
+                              corner_names(kit, only="sized"), corners)
+    assert found["corners"][found["binding_corner"]]["margin_s"] > 0

@@ -13,8 +13,10 @@ fully differential 8-tap FIR decimator by 2 with 2 MS/s in and 1 MS/s out.
 
 The engine designs the coefficients with the capacitor quantisation in the loop, sizes the unit capacitor from
 kT/C and the kit's density, and sizes every switch role between on-resistance and charge injection at its worst
-corner, from ngspice tables of each kit's devices at every corner. The switch cells nave_sw_* are drawn from
-these sizes. Every row, cell, bench and view that is not met or built yet stands in signoff/pending with its
+corner, from ngspice tables of each kit's devices at every corner. It lays down the phase plan of nave_dec8
+(doc/structure.rst), sizes each amplifier from its slot, feedback factor, load and step with a headroom check at
+every corner, studies gain, settling and capacitor mismatch errors, and predicts every row of the specification
+in the sizing report. The switch cells nave_sw_* are drawn from these sizes. Every row, cell, bench and view that is not met or built yet stands in signoff/pending with its
 reason.
 
 ## 2. Set-up and use
@@ -32,7 +34,8 @@ make test
 the kit tables in src/nave_sizer/kits/tables/, and writes for both kits design/<kit>/sizing.json, the sizing
 report design/<kit>/sizing.md, the xschem schematics in design/<kit>/xschem/ and their netlists in
 design/<kit>/netlist/. These files are generated and committed, and each says in its first line which command
-made it. Sizing alone (`make size`) takes seconds and runs no simulator.
+made it. Sizing alone (`make size`) runs no simulator. It takes 9.2 s of wall time for both kits
+(`time python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the
@@ -71,6 +74,6 @@ command and never edited, and `signoff run` compares them with the locked origin
 
 ## 5. Documents
 
-The documents are in doc/. method.rst derives the relations that the engine uses, design_review.rst lists the
-findings on the plan with the test or run that covers each, and benches.rst states the rules that every bench
-follows.
+The documents are in doc/. structure.rst gives the phase plan of nave_dec8 with its timing diagram and switch
+positions, and method.rst derives the relations that the engine uses. design_review.rst lists the findings on the
+plan with the test or run that covers each, and benches.rst states the rules that every bench follows.

@@ -93,10 +93,10 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 |---|---|---|---|---|---|---|
 | sample | nave_sw_sample | tgate | input | 12 | 1.44/0.13 x1 | 2.88/0.13 x1 |
 | top | nave_sw_top | tgate | input | 12 | 3.6/0.13 x1 | 7.2/0.13 x2 |
-| bottom | nave_sw_bottom | nmos | summing | 12 | 1.94/0.13 x1 |  |
-| reset | nave_sw_reset | tgate | summing, path | 24 | 4.18/0.13 x2 | 16.7/0.13 x5 |
-| adder_in | nave_sw_adder_in | tgate | path | 24 | 2.88/0.13 x1 | 5.76/0.13 x2 |
-| adder_bottom | nave_sw_adder_bottom | nmos | summing | 24 | 3.88/0.13 x1 |  |
+| bottom | nave_sw_bottom | nmos | summing | 12 | 1.21/0.13 x1 |  |
+| reset | nave_sw_reset | tgate | path | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
+| feedback | nave_sw_feedback | tgate | path | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
+| summing | nave_sw_summing | nmos | summing | 24 | 2.41/0.13 x1 |  |
 | adder_out | nave_sw_adder_out | tgate | output | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
@@ -105,10 +105,10 @@ The settling and injection figures of the drawn switches at their worst sized co
 |---|---|---|---|---|---|---|---|---|---|
 | sample | 490 | ss_hot | 35.43 | 35.47 | 24 | 4 | none | 0.000 | 0.250 |
 | top | 490 | ss_hot | 14.17 | 14.19 | 24 | 4 | none | 0.000 | 0.250 |
-| bottom | 490 | ss_hot | 7.09 | 7.09 | 24 | 8 | ff_cold | 0.040 | 0.250 |
-| reset | 240 | ss_hot | 17.33 | 17.37 | 24 | 1 | ff_cold | 0.029 | 0.250 |
-| adder_in | 490 | ss_hot | 35.43 | 35.47 | 24 | 2 | none | 0.000 | 0.250 |
-| adder_bottom | 490 | ss_hot | 7.09 | 7.09 | 24 | 2 | ff_cold | 0.020 | 0.250 |
+| bottom | 490 | ss_hot | 7.06 | 7.09 | 24 | 8 | ff_cold | 0.031 | 0.250 |
+| reset | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
+| feedback | 490 | ss_hot | 14.17 | 14.19 | 24 | 2 | none | 0.000 | 0.250 |
+| summing | 490 | ss_hot | 7.09 | 7.09 | 24 | 5 | ff_cold | 0.039 | 0.250 |
 | adder_out | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
 
 A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
@@ -119,13 +119,167 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 |---|---|---|---|---|---|
 | sample | ss_cold | R_on C | 368.0 ns | 35.47 ns | 10.4 |
 | top | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
-| bottom | ss_cold | R_on C | 8.5 ns | 7.09 ns | 1.2 |
-| reset | ss_cold | R_on C | 179.6 ns | 17.37 ns | 10.3 |
-| adder_in | ss_cold | R_on C | 368.0 ns | 35.47 ns | 10.4 |
-| adder_bottom | ss_cold | R_on C | 8.5 ns | 7.09 ns | 1.2 |
+| reset | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
+| feedback | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
 | adder_out | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
 
-## 5. Cascade study
+## 5. Phase plan
+
+Every phase lasts one input period of 500 ns, of which 490 ns remain for settling after 5 ns of non-overlap at each end. Path 0 samples in the first half of each output period and dumps in the second; path 1 does the reverse. Each path has two summing capacitors that take turns, and the switch pattern repeats every 12 output periods (doc/structure.rst). The phases are below.
+
+| phase | slot (ns) | what happens |
+|---|---|---|
+| sample | 490 | copies of a path take the input |
+| dump | 490 | due copies of a path give their charge to the accumulator |
+| park | 490 | accumulator input clamped and output shorted; its next summing capacitor is reset |
+| adder | 490 | path 0 capacitor flipped round the adder, path 1 capacitor dumped into it |
+| hold | 490 | adder holds y for the next stage |
+
+The signal peak of each amplifier output, for full-scale sines in the passband, sets its headroom. The largest change within a slot, over those sines and over a step from zero to full scale at either input phase, sets its settling. Both are below in full-scale peaks of one side.
+
+| amplifier | signal peak | largest step | largest value after a step |
+|---|---|---|---|
+| accumulator | 0.5075 | 0.5833 | 0.5833 |
+| adder | 1.0150 | 1.0000 | 1.1250 |
+
+The values after a step exceed the signal peak while the step passes through the taps. The headroom check holds the signal peak, so a full-scale step may drive a device to the edge of saturation for those output periods only.
+
+## 6. Amplifiers
+
+Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches.
+
+| figure | accumulator | adder |
+|---|---|---|
+| topology | two stage | two stage |
+| binding corner | ss_hot | ss_hot |
+| settling time (ns) | 343 | 343 |
+| max. V_o step (V) | 0.146 | 0.250 |
+| SR (V/us) | 3.88 | 4.48 |
+| FB factor | 0.570 | 0.499 |
+| equivalent C_L (pF) | 4.70 | 5.88 |
+| g_m (uS) | 62.5 | 91.0 |
+| I (uA) | 64.4 | 90.7 |
+| no. of use | x2 | x1 |
+
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The margin is the time left in the slot once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+
+| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| accumulator | tt | 76.3 | 29.6 | 5 | 200 | 343 | 138 | 9.36e-04 | 453 | 182 (pair) |
+| accumulator | ss_hot | 62.5 | 39.7 | 0 | 274 | 343 | 69 | 1.78e-02 | 324 | 112 (pair) |
+| accumulator | ff_cold | 89.5 | 22.7 | 8 | 150 | 343 | 185 | 2.95e-05 | 565 | 216 (load) |
+| accumulator | sf | 76.3 | 29.6 | 5 | 200 | 343 | 138 | 9.44e-04 | 424 | 131 (pair) |
+| accumulator | fs | 76.4 | 29.5 | 5 | 200 | 343 | 139 | 9.20e-04 | 474 | 180 (load) |
+| accumulator | ss_cold | 87.9 | 28.2 | 9 | 187 | 343 | 147 | 5.57e-04 | 469 | 170 (pair) |
+| accumulator | ff_hot | 64.1 | 31.7 | 0 | 219 | 343 | 124 | 2.02e-03 | 282 | 55 (load) |
+| accumulator | ss_hot_low_c | 62.5 | 32.6 | 0 | 225 | 343 | 118 | 2.67e-03 | 324 | 112 (pair) |
+| accumulator | ff_cold_high_c | 89.5 | 27.7 | 10 | 183 | 343 | 150 | 4.47e-04 | 565 | 216 (load) |
+| adder | tt | 111.1 | 29.3 | 22 | 186 | 343 | 135 | 9.90e-04 | 453 | 182 (pair) |
+| adder | ss_hot | 91.0 | 39.3 | 17 | 258 | 343 | 69 | 1.75e-02 | 324 | 84 (source) |
+| adder | ff_cold | 130.3 | 22.5 | 23 | 140 | 343 | 180 | 3.33e-05 | 565 | 216 (load) |
+| adder | sf | 111.0 | 29.3 | 21 | 186 | 343 | 135 | 9.98e-04 | 424 | 131 (pair) |
+| adder | fs | 111.3 | 29.3 | 22 | 186 | 343 | 136 | 9.74e-04 | 474 | 180 (load) |
+| adder | ss_cold | 127.9 | 28.0 | 28 | 174 | 343 | 141 | 6.40e-04 | 469 | 148 (source) |
+| adder | ff_hot | 93.4 | 31.4 | 14 | 205 | 343 | 123 | 1.96e-03 | 282 | 55 (load) |
+| adder | ss_hot_low_c | 91.0 | 32.2 | 14 | 211 | 343 | 118 | 2.57e-03 | 324 | 84 (source) |
+| adder | ff_cold_high_c | 130.3 | 27.5 | 28 | 170 | 343 | 144 | 5.20e-04 | 565 | 216 (load) |
+
+The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
+
+| amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
+|---|---|---|---|---|---|---|
+| accumulator | pair | p | 4.88 | 0.5 | 5.48 | 14 |
+| accumulator | tail | p | 12.30 | 1 | 10.97 | 12 |
+| accumulator | load | n | 1.68 | 1 | 5.48 | 12 |
+| accumulator | driver | n | 6.47 | 0.5 | 25.09 | 14 |
+| accumulator | source | p | 28.14 | 1 | 25.09 | 12 |
+| adder | pair | p | 7.11 | 0.5 | 7.98 | 14 |
+| adder | tail | p | 17.91 | 1 | 15.97 | 12 |
+| adder | load | n | 2.45 | 1 | 7.98 | 12 |
+| adder | driver | n | 9.03 | 0.5 | 34.98 | 14 |
+| adder | source | p | 39.23 | 1 | 34.98 | 12 |
+
+The accumulator has a Miller capacitor of 1.286 pF at the nominal capacitor corner and a nulling resistance of 3.72 kOhm (1/g_m of the output device at ss_hot).
+
+The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.203 V at ss_hot with the output at 0.413 V, short of the headroom.
+
+The adder has a Miller capacitor of 1.623 pF at the nominal capacitor corner and a nulling resistance of 2.67 kOhm (1/g_m of the output device at ss_hot).
+
+The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.205 V at ss_hot with the output at 0.286 V, short of the headroom.
+
+## 7. Supply estimate
+
+The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+
+| part | current (uA) |
+|---|---|
+| ibias | 5.0 |
+| accumulator | 128.9 |
+| adder | 90.7 |
+| total | 224.6 |
+
+## 8. Errors
+
+An accumulator starts from reset in every output period, so its finite gain and the linear settling error left at the end of its slot scale its path's taps by a static factor. The adder scales every tap. The predicted response with these factors is below for each corner.
+
+| corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
+|---|---|---|---|---|---|
+| tt | 0.996113 | 0.995560 | 0.0566 | -0.0725 | 77.0 |
+| ss_hot | 0.994409 | 0.993641 | 0.0250 | -0.1041 | 77.0 |
+| ff_cold | 0.996889 | 0.996445 | 0.0711 | -0.0580 | 77.0 |
+| sf | 0.995848 | 0.995257 | 0.0517 | -0.0774 | 77.0 |
+| fs | 0.996283 | 0.995754 | 0.0598 | -0.0693 | 77.0 |
+| ss_cold | 0.996253 | 0.995719 | 0.0592 | -0.0699 | 77.0 |
+| ff_hot | 0.993753 | 0.992866 | 0.0125 | -0.1166 | 77.0 |
+| ss_hot_low_c | 0.994556 | 0.993785 | 0.0276 | -0.1016 | 77.0 |
+| ff_cold_high_c | 0.996887 | 0.996442 | 0.0711 | -0.0580 | 77.0 |
+
+As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
+
+| case | path gains | passband_max_db | passband_min_db | atten_min_db |
+|---|---|---|---|---|
+| nominal | 0.994409, 0.994409 | 0.0250 | -0.1041 | 77.0 |
+| both | 0.991253, 0.991253 | -0.0026 | -0.1317 | 77.0 |
+| one | 0.991253, 0.994409 | 0.0112 | -0.1179 | 55.8 |
+
+The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
+
+| figure | value |
+|---|---|
+| least atten_min_db | 69.6 |
+| atten_min_db, 0.1 % quantile | 70.7 |
+| atten_min_db, 1 % quantile | 72.3 |
+| atten_min_db, median | 76.2 |
+| runs under 40 dB | 0 |
+| largest passband_max_db | 0.1331 |
+| least passband_min_db | -0.0033 |
+| largest tone (dBFS) | -69.7 at 480.0 kHz |
+| tone, 99 % quantile (dBFS) | -73.4 |
+| tone, median (dBFS) | -83.8 |
+| first 8 runs, least atten_min_db | 73.4 |
+| first 8 runs, largest tone (dBFS) | -73.9 |
+
+The offsets at y are taken with each accumulator's input offset at three sigma of its pair (5.97 mV, opposite in the two paths), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the path offsets give DC and no tone of their own. The DC is -0.000 mV and the largest tone -106.7 dBFS at 333.3 kHz over 10000 runs.
+
+## 9. Predicted rows
+
+Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its limit. A row measured at every corner gives the corner that comes closest to its limit. Rows marked stretch gate nothing.
+
+| row | figure | limit | predicted | where | margin | verdict |
+|---|---|---|---|---|---|---|
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.07112 | ff_cold | 0.1789 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1041 | ss_hot | 0.1459 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 77.67 | ss_hot | 17.67 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01778 | ss_hot | 0.08222 | met |
+| supply | supply.idd_ua | <= 250 uA | 224.6 | every corner | 25.39 | met |
+| dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
+| mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
+
+The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only, with the harmonics of all three amplifiers added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
+
+## 10. Cascade study
 
 A decimation by 4 can be made of decimators by 2 in cascade or of one stage. Each design below is the ideal minimax one for its own folding bands, and the spread is taken with the summing capacitor included.
 

@@ -94,9 +94,9 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 | sample | nave_sw_sample | tgate | input | 12 | 0.84/0.15 x1 | 2.08/0.15 x1 |
 | top | nave_sw_top | tgate | input | 12 | 1.3/0.15 x1 | 5.2/0.15 x2 |
 | bottom | nave_sw_bottom | nmos | summing | 12 | 0.84/0.15 x1 |  |
-| reset | nave_sw_reset | tgate | summing, path | 24 | 2.12/0.15 x1 | 8.49/0.15 x3 |
-| adder_in | nave_sw_adder_in | tgate | path | 24 | 1.04/0.15 x1 | 4.16/0.15 x2 |
-| adder_bottom | nave_sw_adder_bottom | nmos | summing | 24 | 1.57/0.15 x1 |  |
+| reset | nave_sw_reset | tgate | path | 24 | 2.6/0.15 x1 | 10.38/0.15 x3 |
+| feedback | nave_sw_feedback | tgate | path | 24 | 2.6/0.15 x1 | 10.38/0.15 x3 |
+| summing | nave_sw_summing | nmos | summing | 24 | 0.86/0.15 x1 |  |
 | adder_out | nave_sw_adder_out | tgate | output | 24 | 2.6/0.15 x1 | 10.38/0.15 x3 |
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
@@ -105,10 +105,10 @@ The settling and injection figures of the drawn switches at their worst sized co
 |---|---|---|---|---|---|---|---|---|---|
 | sample | 490 | ss_hot | 29.38 | 35.47 | 24 | 4 | none | 0.000 | 0.400 |
 | top | 490 | ss_hot | 14.15 | 14.19 | 24 | 4 | none | 0.000 | 0.400 |
-| bottom | 490 | ss_hot | 6.60 | 7.09 | 24 | 8 | ff_cold | 0.119 | 0.400 |
-| reset | 240 | ss_hot | 17.34 | 17.37 | 24 | 1 | ff_cold | 0.143 | 0.400 |
-| adder_in | 490 | ss_hot | 35.38 | 35.47 | 24 | 2 | none | 0.000 | 0.400 |
-| adder_bottom | 490 | ss_hot | 7.06 | 7.09 | 24 | 2 | ff_cold | 0.055 | 0.400 |
+| bottom | 490 | ss_hot | 3.63 | 7.09 | 24 | 8 | ff_cold | 0.151 | 0.400 |
+| reset | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.400 |
+| feedback | 490 | ss_hot | 14.17 | 14.19 | 24 | 2 | none | 0.000 | 0.400 |
+| summing | 490 | ss_hot | 7.09 | 7.09 | 24 | 5 | ff_cold | 0.096 | 0.400 |
 | adder_out | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.400 |
 
 A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
@@ -119,11 +119,165 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 |---|---|---|---|---|---|
 | sample | ss_cold | R_on C | 1940.5 ns | 35.47 ns | 54.7 |
 | top | ss_cold | R_on C | 927.9 ns | 14.19 ns | 65.4 |
-| reset | ss_cold | R_on C | 1137.2 ns | 17.37 ns | 65.5 |
-| adder_in | ss_cold | R_on C | 2319.8 ns | 35.47 ns | 65.4 |
+| reset | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
+| feedback | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
 | adder_out | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
 
-## 5. Cascade study
+## 5. Phase plan
+
+Every phase lasts one input period of 500 ns, of which 490 ns remain for settling after 5 ns of non-overlap at each end. Path 0 samples in the first half of each output period and dumps in the second; path 1 does the reverse. Each path has two summing capacitors that take turns, and the switch pattern repeats every 12 output periods (doc/structure.rst). The phases are below.
+
+| phase | slot (ns) | what happens |
+|---|---|---|
+| sample | 490 | copies of a path take the input |
+| dump | 490 | due copies of a path give their charge to the accumulator |
+| park | 490 | accumulator input clamped and output shorted; its next summing capacitor is reset |
+| adder | 490 | path 0 capacitor flipped round the adder, path 1 capacitor dumped into it |
+| hold | 490 | adder holds y for the next stage |
+
+The signal peak of each amplifier output, for full-scale sines in the passband, sets its headroom. The largest change within a slot, over those sines and over a step from zero to full scale at either input phase, sets its settling. Both are below in full-scale peaks of one side.
+
+| amplifier | signal peak | largest step | largest value after a step |
+|---|---|---|---|
+| accumulator | 0.5075 | 0.5833 | 0.5833 |
+| adder | 1.0150 | 1.0000 | 1.1250 |
+
+The values after a step exceed the signal peak while the step passes through the taps. The headroom check holds the signal peak, so a full-scale step may drive a device to the edge of saturation for those output periods only.
+
+## 6. Amplifiers
+
+Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches.
+
+| figure | accumulator | adder |
+|---|---|---|
+| topology | folded cascode | two stage |
+| binding corner | ss_hot | ss_hot |
+| settling time (ns) | 343 | 343 |
+| max. V_o step (V) | 0.233 | 0.400 |
+| SR (V/us) | 3.92 | 4.74 |
+| FB factor | 0.567 | 0.497 |
+| equivalent C_L (pF) | 2.02 | 2.80 |
+| g_m (uS) | 91.2 | 46.7 |
+| I (uA) | 36.4 | 47.3 |
+| no. of use | x2 | x1 |
+
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The margin is the time left in the slot once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+
+| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| accumulator | tt | 111.3 | 28.4 | 24 | 179 | 343 | 140 | 7.28e-04 | 845 | 75 (sink) |
+| accumulator | ss_hot | 91.2 | 39.1 | 20 | 254 | 343 | 69 | 1.73e-02 | 592 | 75 (sink) |
+| accumulator | ff_cold | 134.3 | 20.7 | 26 | 127 | 343 | 191 | 1.01e-05 | 1448 | 75 (source) |
+| accumulator | sf | 111.4 | 28.4 | 24 | 179 | 343 | 140 | 7.22e-04 | 847 | 75 (sink) |
+| accumulator | fs | 111.4 | 28.4 | 24 | 178 | 343 | 140 | 7.15e-04 | 850 | 75 (sink) |
+| accumulator | ss_cold | 132.2 | 27.0 | 33 | 165 | 343 | 145 | 4.70e-04 | 987 | 75 (sink) |
+| accumulator | ff_hot | 92.6 | 30.0 | 16 | 195 | 343 | 132 | 1.23e-03 | 570 | 75 (sink) |
+| accumulator | ss_hot_low_c | 91.2 | 30.5 | 16 | 198 | 343 | 129 | 1.46e-03 | 592 | 75 (sink) |
+| accumulator | ff_cold_high_c | 134.3 | 26.6 | 33 | 162 | 343 | 148 | 3.85e-04 | 1448 | 75 (source) |
+| adder | tt | 57.3 | 26.7 | 47 | 157 | 343 | 138 | 5.60e-04 | 5967 | 351 (source) |
+| adder | ss_hot | 46.7 | 37.3 | 47 | 227 | 343 | 69 | 1.59e-02 | 3515 | 182 (pair) |
+| adder | ff_cold | 69.1 | 19.3 | 45 | 110 | 343 | 188 | 5.85e-06 | 7677 | 461 (source) |
+| adder | sf | 57.5 | 26.6 | 47 | 157 | 343 | 139 | 5.40e-04 | 6253 | 351 (source) |
+| adder | fs | 57.2 | 26.7 | 47 | 158 | 343 | 138 | 5.69e-04 | 5638 | 266 (pair) |
+| adder | ss_cold | 67.9 | 25.7 | 59 | 147 | 343 | 138 | 4.72e-04 | 7338 | 180 (tail) |
+| adder | ff_hot | 47.5 | 28.0 | 36 | 170 | 343 | 136 | 7.72e-04 | 3491 | 193 (pair) |
+| adder | ss_hot_low_c | 46.7 | 28.6 | 36 | 174 | 343 | 133 | 9.44e-04 | 3515 | 182 (pair) |
+| adder | ff_cold_high_c | 69.1 | 25.2 | 59 | 144 | 343 | 140 | 3.84e-04 | 7677 | 461 (source) |
+
+The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
+
+| amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
+|---|---|---|---|---|---|---|
+| accumulator | pair | p | 11.62 | 0.5 | 7.92 | 14 |
+| accumulator | tail | p | 24.06 | 1 | 15.84 | 12 |
+| accumulator | sink | n | 5.73 | 1 | 15.84 | 12 |
+| accumulator | ncascode | n | 2.32 | 0.5 | 7.92 | 14 |
+| accumulator | pcascode | p | 11.62 | 0.5 | 7.92 | 14 |
+| accumulator | source | p | 12.03 | 1 | 7.92 | 12 |
+| adder | pair | p | 6.02 | 0.5 | 4.11 | 14 |
+| adder | tail | p | 12.47 | 1 | 8.21 | 12 |
+| adder | load | n | 1.48 | 1 | 4.11 | 12 |
+| adder | driver | n | 5.35 | 0.5 | 18.29 | 14 |
+| adder | source | p | 27.77 | 1 | 18.29 | 12 |
+
+The adder has a Miller capacitor of 0.760 pF at the nominal capacitor corner and a nulling resistance of 4.68 kOhm (1/g_m of the output device at ss_hot).
+
+The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.162 V at ss_hot with the output at 0.404 V, short of the headroom.
+
+## 7. Supply estimate
+
+The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+
+| part | current (uA) |
+|---|---|
+| ibias | 5.0 |
+| accumulator | 72.9 |
+| adder | 47.3 |
+| total | 125.1 |
+
+## 8. Errors
+
+An accumulator starts from reset in every output period, so its finite gain and the linear settling error left at the end of its slot scale its path's taps by a static factor. The adder scales every tap. The predicted response with these factors is below for each corner.
+
+| corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
+|---|---|---|---|---|---|
+| tt | 0.997902 | 0.999657 | 0.1079 | -0.0212 | 77.0 |
+| ss_hot | 0.996848 | 0.999269 | 0.0953 | -0.0338 | 77.0 |
+| ff_cold | 0.998777 | 0.999737 | 0.1162 | -0.0129 | 77.0 |
+| sf | 0.997907 | 0.999673 | 0.1081 | -0.0210 | 77.0 |
+| fs | 0.997912 | 0.999637 | 0.1078 | -0.0213 | 77.0 |
+| ss_cold | 0.998206 | 0.999721 | 0.1111 | -0.0180 | 77.0 |
+| ff_hot | 0.996882 | 0.999415 | 0.0969 | -0.0322 | 77.0 |
+| ss_hot_low_c | 0.996998 | 0.999418 | 0.0979 | -0.0312 | 77.0 |
+| ff_cold_high_c | 0.998776 | 0.999734 | 0.1162 | -0.0129 | 77.0 |
+
+As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
+
+| case | path gains | passband_max_db | passband_min_db | atten_min_db |
+|---|---|---|---|---|
+| nominal | 0.996848, 0.996848 | 0.0953 | -0.0338 | 77.0 |
+| both | 0.994621, 0.994621 | 0.0759 | -0.0532 | 77.0 |
+| one | 0.994621, 0.996848 | 0.0856 | -0.0435 | 58.8 |
+
+The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
+
+| figure | value |
+|---|---|
+| least atten_min_db | 56.7 |
+| atten_min_db, 0.1 % quantile | 57.8 |
+| atten_min_db, 1 % quantile | 59.9 |
+| atten_min_db, median | 70.0 |
+| runs under 40 dB | 0 |
+| largest passband_max_db | 0.1496 |
+| least passband_min_db | -0.0172 |
+| largest tone (dBFS) | -55.5 at 480.0 kHz |
+| tone, 99 % quantile (dBFS) | -59.1 |
+| tone, median (dBFS) | -69.5 |
+| first 8 runs, least atten_min_db | 63.1 |
+| first 8 runs, largest tone (dBFS) | -59.6 |
+
+The offsets at y are taken with each accumulator's input offset at three sigma of its pair (10.32 mV, opposite in the two paths), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the path offsets give DC and no tone of their own. The DC is -0.000 mV and the largest tone -97.2 dBFS at 333.3 kHz over 10000 runs.
+
+## 9. Predicted rows
+
+Every row of signoff/decimator_sky130.limits.toml is predicted below against its limit. A row measured at every corner gives the corner that comes closest to its limit. Rows marked stretch gate nothing.
+
+| row | figure | limit | predicted | where | margin | verdict |
+|---|---|---|---|---|---|---|
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03378 | ss_hot | 0.2162 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 76.39 | ss_hot | 16.39 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01734 | ss_hot | 0.08266 | met |
+| supply | supply.idd_ua | <= 250 uA | 125.1 | every corner | 124.9 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.611e+04 | estimate | 2.389e+04 | met |
+| dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
+| mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
+
+The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only, with the harmonics of all three amplifiers added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
+
+## 10. Cascade study
 
 A decimation by 4 can be made of decimators by 2 in cascade or of one stage. Each design below is the ideal minimax one for its own folding bands, and the spread is taken with the summing capacitor included.
 

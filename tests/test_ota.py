@@ -69,9 +69,9 @@ def test_currents_and_supply_by_hand():
     flowing = ota.currents("folded_cascode", settings, 10e-6)
     assert flowing["tail"] == pytest.approx(20e-6) and flowing["sink"] == pytest.approx(20e-6)
     bias = settings["bias_branches"] * settings["bias_fraction"] * 20e-6
-    assert ota.supply_current("folded_cascode", settings, flowing) == pytest.approx(40e-6 + bias)
+    assert ota.supply_current(settings, flowing) == pytest.approx(40e-6 + bias)
     two = ota.currents("two_stage", settings, 10e-6, 30e-6)
-    assert ota.supply_current("two_stage", settings, two) == pytest.approx(20e-6 + 60e-6 + bias)
+    assert ota.supply_current(settings, two) == pytest.approx(20e-6 + 60e-6 + bias)
 
 
 @pytest.mark.parametrize("fold, expected", [(0.5, 5e-6), (2.0, 10e-6)])

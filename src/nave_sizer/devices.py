@@ -89,19 +89,18 @@ class Device:
 
     @functools.cached_property
     def _saturation(self):
+        """One interpolator a length over every quantity at once, the logarithmic ones as logarithms."""
         axes = (self.data["vsb"], self.data["vds"], self.data["vgs"])
-        tables = {}
+        stacked = []
         for quantity in SATURATION:
             values = np.asarray(self.data[f"{self.role}_{quantity}"], dtype=float)
             if quantity in LOGARITHMIC:
                 values = np.log(np.maximum(values, FLOOR))
-            tables[quantity] = [RegularGridInterpolator(axes, values[i]) for i in range(len(self.lengths))]
-        return tables
+            stacked.append(values)
+        stacked = np.stack(stacked, axis=-1)
+        return [RegularGridInterpolator(axes, stacked[i]) for i in range(len(self.lengths))]
 
-    def value(self, quantity, l_um, vgs, vds, vsb=0.0):
-        """Saturation-table quantity; vgs may be an array. Voltages are magnitudes."""
-        if quantity not in SATURATION:
-            raise InputError(f"device table: no quantity {quantity}")
+    def _lookup(self, l_um, vgs, vds, vsb):
         index = self._length_index(l_um)
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
         points = np.column_stack([np.full_like(vgs, vsb), np.full_like(vgs, vds), vgs])
@@ -110,13 +109,19 @@ class Device:
             if np.any(points[:, axis] < grid[0] - 1e-9) or np.any(points[:, axis] > grid[-1] + 1e-9):
                 raise InputError(f"device {self.role} at {self.corner}: {name} outside the table "
                                  f"({grid[0]:g} to {grid[-1]:g} V)")
-        result = self._saturation[quantity][index](points)
-        if quantity in LOGARITHMIC:
-            result = np.exp(result)
+        found = self._saturation[index](points)
+        return {quantity: (np.exp(found[:, column]) if quantity in LOGARITHMIC else found[:, column])
+                for column, quantity in enumerate(SATURATION)}
+
+    def value(self, quantity, l_um, vgs, vds, vsb=0.0):
+        """Saturation-table quantity; vgs may be an array. Voltages are magnitudes."""
+        if quantity not in SATURATION:
+            raise InputError(f"device table: no quantity {quantity}")
+        result = self._lookup(l_um, vgs, vds, vsb)[quantity]
         return result if result.size > 1 else float(result[0])
 
     def operating_point(self, l_um, vgs, vds, vsb=0.0):
-        point = {quantity: self.value(quantity, l_um, vgs, vds, vsb) for quantity in SATURATION}
+        point = {quantity: float(values[0]) for quantity, values in self._lookup(l_um, vgs, vds, vsb).items()}
         point.update(vgs=vgs, vds=vds, vsb=vsb, gm_id=point["gm"] / point["id"],
                      gm_gds=point["gm"] / point["gds"])
         return point

@@ -184,7 +184,6 @@ def cascade(stage_taps, single_taps, rate_hz, passband_hz, grid_hz, limits):
     weight = stop_weight(limits)
     stages = []
     rate = rate_hz
-    total = np.ones(0)
     for number, taps in enumerate(stage_taps, start=1):
         check_taps(taps, 2, f"cascade.stage_taps[{number - 1}]", "cascade.stage_taps")
         bands = alias_bands(rate, 2, passband_hz)

@@ -16,7 +16,6 @@ CLASSES = {
     "two_stage":      {"pair": "p", "tail": "p", "load": "n", "driver": "n", "source": "p"},
 }
 
-TOPOLOGIES     = tuple(CLASSES)
 REFINEMENTS    = 3
 GROWTH         = 1.5
 GROWING_PASSES = 4
@@ -32,11 +31,9 @@ def currents(topology, design, input_a, output_a=0.0):
     return {"pair": input_a, "tail": 2 * input_a, "load": input_a, "driver": output_a, "source": output_a}
 
 
-def supply_current(topology, design, flowing):
-    """Current drawn from the supply by one amplifier with its bias branches."""
+def supply_current(design, flowing):
+    """Current drawn from the supply by one amplifier: its tail, both upper sources and the bias branches."""
     bias = design["bias_branches"] * design["bias_fraction"] * flowing["tail"]
-    if topology == "folded_cascode":
-        return flowing["tail"] + 2 * flowing["source"] + bias
     return flowing["tail"] + 2 * flowing["source"] + bias
 
 
@@ -88,7 +85,6 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
     """
     supply = kit["corner"][corner]["supply_v"]
     sizes = design[topology]
-    roles = CLASSES[topology]
 
     def density(name):
         return flowing[name] / widths[name]
@@ -298,7 +294,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         "binding_corner":  binding,
         "currents_a":      flowing,
         "slewing_a":       slewing,
-        "supply_a":        supply_current(topology, design, flowing),
+        "supply_a":        supply_current(design, flowing),
         "miller_f":        miller,
         "devices":         {name: {"role": CLASSES[topology][name], "w_um": widths[name],
                                    "l_um": design[topology][name]["l_um"],

@@ -201,7 +201,7 @@ def area(record, spec):
     for amplifier in record["amplifiers"].values():
         drawn = sum(device["w_um"] * device["l_um"] for device in amplifier["devices"].values())
         total += estimate["device_overhead"] * SIDES * amplifier["count"] * drawn
-    for name, switch in record["switches"].items():
+    for switch in record["switches"].values():
         drawn = sum(size["w_um"] * size["l_um"] for size in switch["sizes"].values())
         total += estimate["device_overhead"] * SIDES * switch["instances"] * drawn
     return total

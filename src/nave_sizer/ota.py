@@ -72,6 +72,19 @@ def _biased(kit, role, corner, density, l_um, margin):
     return point
 
 
+def _input_pair(kit, corner, density, length, input_v, drain_v):
+    """PMOS pair with its bulk on its sources, and its tail, for a pair drain voltage."""
+    supply = kit["corner"][corner]["supply_v"]
+    inner = 0.3 * supply
+    for _ in range(REFINEMENTS):
+        pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
+        inner = input_v + pair["vgs"] - drain_v
+    pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
+    common = input_v + pair["vgs"]
+    tail = _point(kit, "p", corner, density("tail"), length("tail"), supply - common)
+    return pair, tail, common
+
+
 def _headroom(entries, name, point, design, output_v=None):
     entries.append({"device": name, "output_v": output_v, "vds_v": point["vds"], "vdsat_v": point["vdsat"],
                     "margin_v": point["vds"] - point["vdsat"] - design["headroom_v"]})
@@ -103,13 +116,7 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
         fold = sink["vds"]
         source = _biased(kit, "p", corner, density("source"), length("source"), design["bias_margin_v"])
         upper = supply - source["vds"]
-        inner = 0.3 * supply
-        for _ in range(REFINEMENTS):
-            pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
-            common = levels["input_cm_v"] + pair["vgs"]
-            inner = common - fold
-        pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
-        tail = _point(kit, "p", corner, density("tail"), length("tail"), supply - common)
+        pair, tail, common = _input_pair(kit, corner, density, length, levels["input_cm_v"], fold)
         points.update(pair=pair, tail=tail, sink=sink, source=source)
         for name, point in (("tail", tail), ("pair", pair), ("sink", sink), ("source", source)):
             _headroom(headroom, name, point, design)
@@ -132,13 +139,7 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
         driver = _point(kit, "n", corner, density("driver"), length("driver"), middle)
         inner_node = driver["vgs"]
         load = _point(kit, "n", corner, density("load"), length("load"), inner_node)
-        inner = 0.3 * supply
-        for _ in range(REFINEMENTS):
-            pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
-            common = levels["input_cm_v"] + pair["vgs"]
-            inner = common - inner_node
-        pair = _point(kit, "p", corner, density("pair"), length("pair"), inner)
-        tail = _point(kit, "p", corner, density("tail"), length("tail"), supply - common)
+        pair, tail, common = _input_pair(kit, corner, density, length, levels["input_cm_v"], inner_node)
         source = _point(kit, "p", corner, density("source"), length("source"), supply - middle)
         points.update(pair=pair, tail=tail, load=load, driver=driver, source=source)
         for name, point in (("tail", tail), ("pair", pair), ("load", load)):

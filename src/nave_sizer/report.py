@@ -74,15 +74,13 @@ def _capacitors(record, spec, kit):
              f"meets the dynamic range of the noise model at the worst sized corner "
              f"({units['binding_corner']}). The differential output noise power is 2 k T w / C_u, "
              f"with the weight w = {_f(units['noise_weight'], 4)} from these counts and the phase factor "
-             f"F = {spec['capacitors']['noise_factor']:g} (doc/method.rst, section 3). The unit, summing "
-             f"and adder capacitance and the predicted dynamic range at each corner are below.", ""]
+             f"F = {spec['capacitors']['noise_factor']:g} (doc/method.rst, section 3). The unit and "
+             f"summing capacitance and the predicted dynamic range at each corner are below.", ""]
     rows = []
     for name, figures in units["corners"].items():
         rows.append([name, record["corners"][name]["capacitor"], _f(figures["unit_ff"], 1),
-                     _f(figures["summing_ff"] / 1e3, 3), _f(figures["adder_ff"] / 1e3, 3),
-                     _f(figures["noise_uv"], 1), _f(figures["dr_db"], 2)])
-    lines += _table(["corner", "capacitor", "unit (fF)", "summing (pF)", "adder (pF)",
-                     "noise (uV rms)", "dr_db"], rows)
+                     _f(figures["summing_ff"] / 1e3, 3), _f(figures["noise_uv"], 1), _f(figures["dr_db"], 2)])
+    lines += _table(["corner", "capacitor", "unit (fF)", "summing (pF)", "noise (uV rms)", "dr_db"], rows)
     lines += ["", f"Each side holds, in each path, j + 1 copies of tap j of that path. The units per "
               f"copy and the copies of each tap are below for one side; the other side is the same.", ""]
     rows = []
@@ -92,8 +90,8 @@ def _capacitors(record, spec, kit):
                          entry["copies"], entry["units"] * entry["copies"]])
     lines += _table(["path", "tap", "units a copy", "sign", "copies", "units"], rows)
     array = units["array"]
-    lines += ["", f"Each side also holds one summing capacitor of {units['summing_units']} units a path and "
-              f"one adder capacitor of {units['adder_units']} units a path. Over both sides that is "
+    lines += ["", f"Each side also holds two summing capacitors a path, of {units['summing_units']} and "
+              f"{units['adder_units']} units, which take turns at the adder. Over both sides that is "
               f"{units['units']} units. Placed as {array['rows']} rows of {array['columns']} with one ring "
               f"of dummies ({array['dummies']} dummy units, filler included) at a pitch of "
               f"{array['pitch_um']:g} um, the array covers {_f(array['area_um2'], 0)} um2 before its "

@@ -56,19 +56,19 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square cap_cmim of 15.58 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
+The unit is a square cap_cmim of 15.58 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit and summing capacitance and the predicted dynamic range at each corner are below.
 
-| corner | capacitor | unit (fF) | summing (pF) | adder (pF) | noise (uV rms) | dr_db |
-|---|---|---|---|---|---|---|
-| tt | nominal | 366.6 | 8.798 | 8.798 | 92.1 | 71.69 |
-| ss_hot | high | 403.0 | 9.672 | 9.672 | 101.1 | 70.87 |
-| ff_cold | low | 330.2 | 7.924 | 7.924 | 85.5 | 72.33 |
-| sf | nominal | 366.6 | 8.798 | 8.798 | 92.1 | 71.69 |
-| fs | nominal | 366.6 | 8.798 | 8.798 | 92.1 | 71.69 |
-| ss_cold | high | 403.0 | 9.672 | 9.672 | 77.4 | 73.19 |
-| ff_hot | low | 330.2 | 7.924 | 7.924 | 111.7 | 70.00 |
-| ss_hot_low_c | low | 330.2 | 7.924 | 7.924 | 111.7 | 70.00 |
-| ff_cold_high_c | high | 403.0 | 9.672 | 9.672 | 77.4 | 73.19 |
+| corner | capacitor | unit (fF) | summing (pF) | noise (uV rms) | dr_db |
+|---|---|---|---|---|---|
+| tt | nominal | 366.6 | 8.798 | 92.1 | 71.69 |
+| ss_hot | high | 403.0 | 9.672 | 101.1 | 70.87 |
+| ff_cold | low | 330.2 | 7.924 | 85.5 | 72.33 |
+| sf | nominal | 366.6 | 8.798 | 92.1 | 71.69 |
+| fs | nominal | 366.6 | 8.798 | 92.1 | 71.69 |
+| ss_cold | high | 403.0 | 9.672 | 77.4 | 73.19 |
+| ff_hot | low | 330.2 | 7.924 | 111.7 | 70.00 |
+| ss_hot_low_c | low | 330.2 | 7.924 | 111.7 | 70.00 |
+| ff_cold_high_c | high | 403.0 | 9.672 | 77.4 | 73.19 |
 
 Each side holds, in each path, j + 1 copies of tap j of that path. The units per copy and the copies of each tap are below for one side; the other side is the same.
 
@@ -83,7 +83,7 @@ Each side holds, in each path, j + 1 copies of tap j of that path. The units per
 | 1 | h[5] | 3 | + | 3 | 9 |
 | 1 | h[7] | 1 | - | 4 | 4 |
 
-Each side also holds one summing capacitor of 24 units a path and one adder capacitor of 24 units a path. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 16.18 um, the array covers 120948 um2 before its guard ring and routing.
+Each side also holds two summing capacitors a path, of 24 and 24 units, which take turns at the adder. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 16.18 um, the array covers 120948 um2 before its guard ring and routing.
 
 ## 4. Switches
 

@@ -56,19 +56,19 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square sky130_fd_pr__cap_mim_m3_1 of 8.46 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit, summing and adder capacitance and the predicted dynamic range at each corner are below.
+The unit is a square sky130_fd_pr__cap_mim_m3_1 of 8.46 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit and summing capacitance and the predicted dynamic range at each corner are below.
 
-| corner | capacitor | unit (fF) | summing (pF) | adder (pF) | noise (uV rms) | dr_db |
-|---|---|---|---|---|---|---|
-| tt | nominal | 148.3 | 3.558 | 3.558 | 144.8 | 71.84 |
-| ss_hot | high | 169.0 | 4.056 | 4.056 | 156.2 | 71.18 |
-| ff_cold | low | 129.1 | 3.097 | 3.097 | 136.8 | 72.33 |
-| sf | nominal | 148.3 | 3.558 | 3.558 | 144.8 | 71.84 |
-| fs | nominal | 148.3 | 3.558 | 3.558 | 144.8 | 71.84 |
-| ss_cold | high | 169.0 | 4.056 | 4.056 | 119.5 | 73.50 |
-| ff_hot | low | 129.1 | 3.097 | 3.097 | 178.7 | 70.01 |
-| ss_hot_low_c | low | 129.1 | 3.097 | 3.097 | 178.7 | 70.01 |
-| ff_cold_high_c | high | 169.0 | 4.056 | 4.056 | 119.5 | 73.50 |
+| corner | capacitor | unit (fF) | summing (pF) | noise (uV rms) | dr_db |
+|---|---|---|---|---|---|
+| tt | nominal | 148.3 | 3.558 | 144.8 | 71.84 |
+| ss_hot | high | 169.0 | 4.056 | 156.2 | 71.18 |
+| ff_cold | low | 129.1 | 3.097 | 136.8 | 72.33 |
+| sf | nominal | 148.3 | 3.558 | 144.8 | 71.84 |
+| fs | nominal | 148.3 | 3.558 | 144.8 | 71.84 |
+| ss_cold | high | 169.0 | 4.056 | 119.5 | 73.50 |
+| ff_hot | low | 129.1 | 3.097 | 178.7 | 70.01 |
+| ss_hot_low_c | low | 129.1 | 3.097 | 178.7 | 70.01 |
+| ff_cold_high_c | high | 169.0 | 4.056 | 119.5 | 73.50 |
 
 Each side holds, in each path, j + 1 copies of tap j of that path. The units per copy and the copies of each tap are below for one side; the other side is the same.
 
@@ -83,7 +83,7 @@ Each side holds, in each path, j + 1 copies of tap j of that path. The units per
 | 1 | h[5] | 3 | + | 3 | 9 |
 | 1 | h[7] | 1 | - | 4 | 4 |
 
-Each side also holds one summing capacitor of 24 units a path and one adder capacitor of 24 units a path. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 9.3 um, the array covers 39958 um2 before its guard ring and routing.
+Each side also holds two summing capacitors a path, of 24 and 24 units, which take turns at the adder. Over both sides that is 372 units. Placed as 19 rows of 20 with one ring of dummies (90 dummy units, filler included) at a pitch of 9.3 um, the array covers 39958 um2 before its guard ring and routing.
 
 ## 4. Switches
 

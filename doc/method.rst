@@ -15,12 +15,12 @@ even length N is
 
    A(f) = 2 \sum_{k=0}^{N/2-1} h_k \cos\left(2\pi \frac{f}{f_s}\left(\frac{N-1}{2} - k\right)\right),
 
-and |H(f)| = |A(f)|. A filter of this type has a zero at f_s / 2, which is the centre of the band that folds onto
+and :math:`|H(f)| = |A(f)|`. A filter of this type has a zero at f_s / 2, which is the centre of the band that folds onto
 the passband after decimation by 2. The bands that fold are k f_s / D plus and minus the passband edge, for k = 1
 to D / 2, so for nave_dec8 the stopband is 950 to 1050 kHz.
 
-The ideal taps solve a linear program in h_0 to h_{N/2-1} and a bound t. The passband rows hold |A(f) - 1| <= t
-on the 1 kHz grid from 0 to 50 kHz, the stopband rows hold |A(f)| <= w t on the stopband grid, and t is minimised.
+The ideal taps solve a linear program in h_0 to h_{N/2-1} and a bound t. The passband rows hold :math:`|A(f) - 1|` <= t
+on the 1 kHz grid from 0 to 50 kHz, the stopband rows hold :math:`|A(f)|` <= w t on the stopband grid, and t is minimised.
 The weight w makes both limits equal in amplitude error.
 
 .. math::
@@ -69,7 +69,7 @@ N_A = N_I. For nave_dec8 with n = (-1, -2, 3, 12, 12, 3, -2, -1) and N_I = N_A =
 =================
 
 Each coefficient copy that dumps brings a charge noise of kT C_k into the summing capacitor, which gives
-kT |n_k| / (N_I^2 C_u) at the path output. Each summing capacitor taken to the adder brings kT / C_A. Both phases of these switched
+kT :math:`|n_k|` / (N_I^2 C_u) at the path output. Each summing capacitor taken to the adder brings kT / C_A. Both phases of these switched
 capacitors add the same amount again, which the phase factor F = 2 accounts for. The reset of each summing
 capacitor leaves kT / C_I on it once. The two sides are independent, so the differential output noise power is
 
@@ -171,7 +171,7 @@ charge that every switch moves over the rotation of 12 output periods, and tests
 decimated convolution for a random input and for impulses on each of the 24 input phases.
 
 The signal peak of an amplifier output is its largest value for a full-scale sine in the passband: the largest
-|E_p(f)| of a path for the accumulators and the largest |H(f)| for the adder, in full-scale peaks of one side
+:math:`|E_p(f)|` of a path for the accumulators and the largest :math:`|H(f)|` for the adder, in full-scale peaks of one side
 (FS / 4 in volts, with FS the full scale in Vppd). The largest step in a slot is taken over those sines and over a
 step from zero to full scale at either input phase. An accumulator starts from reset, so its step is the largest
 partial sum of its path's taps, 14/24 for nave_dec8. The adder moves from y[m - 1] to y[m], whose largest change
@@ -185,7 +185,7 @@ The feedback factor and the effective load of each amplifier side in its own pha
    C_{L,eff} = C_{out} + \frac{C_F (C_D + C_{in})}{C_F + C_D + C_{in}},
 
 where C_F is the summing capacitor across the amplifier, C_D the capacitance switched to its input (the four due
-copies, sum |e_p| units, for an accumulator and the other summing capacitor for the adder), C_in everything else on
+copies, sum :math:`|e_p|` units, for an accumulator and the other summing capacitor for the adder), C_in everything else on
 the input node and C_out everything on the output node. C_in holds the input pair's c_gg W, the junction and half
 the off-state gate capacitance of every switch on the node (c_jd W + c_gg,off W / 2 from the kit tables at the
 node's level) and the wiring estimate. C_out holds the amplifier's own drain capacitance, the switches on the
@@ -274,18 +274,18 @@ and its linear settling error are static factors on its path's taps,
 and the adder's factor scales every tap. The predicted response takes h_k g_{k mod 2} g_A at every corner. As in
 "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the study
 then lowers both accumulators' g_m by 25 % (gain and speed together) and then only one. Equal factors move the
-passband alone, but unequal ones leave a residue of about |g_0 - g_1| / 2 at 1 MHz against the nominal zero there.
+passband alone, but unequal ones leave a residue of about :math:`|g_0 - g_1|` / 2 at 1 MHz against the nominal zero there.
 
 Capacitor mismatch follows section 3.1 of the same paper. Every unit of both sides is drawn with the relative sigma
 A_C / s of a square unit of side s (the Pelgrom area law), 10,000 runs with a fixed seed; a copy or summing
 capacitor is the sum of its own units. The time-varying taps h_r[k] of each output phase r of the rotation follow
 from phases.ideal_output with impulses on every input phase, and the mean taps over the rotation are what a bench
 reads from y. Their passband and attenuation give the attenuation_mc prediction. For a full-scale sine at f the
-output holds tones at f + q f_out / 12 with amplitude |G_q|, the q-th term of the discrete Fourier transform over r
+output holds tones at f + q f_out / 12 with amplitude :math:`|G_q|`, the q-th term of the discrete Fourier transform over r
 of G_r(f) = sum_k h_r[k] exp(-j 2 pi f k / f_s), divided by 12. The largest of them is the mismatch_spur
 prediction.
 
-With no input, the path offsets V_os,p reach y as (V_os,0 sum |e_0| + V_os,1 sum |e_1|) / N_I every output
+With no input, the path offsets V_os,p reach y as (V_os,0 sum :math:`|e_0|` + V_os,1 sum :math:`|e_1|`) / N_I every output
 period, which is DC. The offset of each copy's injected charge repeats every j + 1 output periods and gives tones at
 multiples of f_out / (j + 1), and the mismatch delta of path 0's two summing capacitors turns the offset DC into a
 tone at f_out / 2 of Q delta / (2 N_I). The report takes three sigma of the input pair's offset

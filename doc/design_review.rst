@@ -159,6 +159,9 @@ for every device at both signal peaks at every corner of the kit description and
 passes, or stops with exit 3 naming the device and corner (tests/cases/spec_no_headroom.toml). On SG13G2 the folded
 cascode misses the limit in its NMOS cascode at ss_hot for both roles, so the accumulators and the adder are
 two-stage amplifiers; on sky130 the accumulators are folded cascodes and the adder is a two-stage amplifier. The
+half swing is thus not enough on SG13G2, where the model's VDsat stays near 0.15 V even in weak inversion at 125 C
+and the ff_hot crossing has 0.97 V of supply. This departs from the plan's folded-cascode accumulators, and the
+two-stage cell stands as cell:sg13g2:nave_ota2 in signoff/pending. The
 headroom tests are in tests/test_ota.py. The device figures are those of the kit tables; the OTA benches of item 4
 (ota_op) hold them against ngspice.
 

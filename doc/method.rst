@@ -192,7 +192,10 @@ node's level) and the wiring estimate. C_out holds the amplifier's own drain cap
 node, the bottom plate of the summing capacitor (area and perimeter densities of the Magic extraction rules), the
 two CMFB capacitors (cmfb_ratio of the summing capacitor each), the wiring and, for the adder, the next stage's
 load. The amplifier's own capacitances follow its size, so the sizing is repeated until its current changes by
-less than 1e-4.
+less than 1e-4. On sky130 the tables were swept with no drain area given (the model wrapper's AD = PD = 0), so
+their c_jd leaves out the drain's area junction, about 0.2 fF per um of width at the cell's diffusion length. That
+is a few fF a node against the several hundred fF of plates, CMFB capacitors and wiring, and the estimate leaves
+it out.
 
 7. Settling
 ===========
@@ -215,6 +218,31 @@ on g_m, so the least g_m is
 
    g_{m,min} = \frac{C_{L,eff}}{t}\left((V_{step} - V_{lin})\frac{g_m}{I_D}
              + \frac{1}{\beta}\ln\frac{V_{lin}}{\epsilon V_{step}}\right).
+
+The output does not start its move from where it stands. When a dump begins, the copies' charge -C_F P lands on
+the input node before the amplifier can answer, and the output node, which holds only C_out to ground, follows
+the input node through C_F. The input node moves by -C_F P / (C_D + C_in + C_F || C_out) and the output by
+C_F / (C_F + C_out) of that, so the output travels
+
+.. math::
+
+   V_{start} = k V_{step}, \qquad k = \frac{C_D + C_{in} + C_F}{C_D + C_{in} + C_F \parallel C_{out}},
+
+which is about 2.1 on both kits. In the adder the output, held at y[m - 1] on C_out, meets the flipped capacitor
+holding P0 while the input node meets path 1's capacitor holding P1. With the charge of both nodes kept, the output
+lands at
+
+.. math::
+
+   v_o = \frac{C_{out}\, y[m-1] + C_F P_0 (1 - C_F / A) - C_F C_T P_1 / A}{C_{out} + C_F (1 - C_F / A)},
+   \qquad A = C_{in} + C_T + C_F,
+
+and the engine takes the largest :math:`|y[m] - v_o|` over full-scale steps and passband sines. For a held DC level it is
+nearly the whole level, because a small C_out lets the flip pull the output to about zero. In both cases the slewing
+and linear times start from V_start, while the error is still taken against V_step, the output's own movement in
+the phase. The least g_m above then holds with V_step replaced by V_start in the slewing term and in the numerator of
+the logarithm. A two-stage amplifier's output is driven by its output stage, so this model of a floating output
+reads its kick high.
 
 The engine sizes each amplifier for gm_margin times this g_m at every sized corner, each with its own tables and
 capacitor corner, and reports the time left in the slot and the error at its end at every corner. In a folded
@@ -296,10 +324,10 @@ tone at f_out / 2 of Q delta / (2 N_I). The report takes three sigma of the inpu
 
 Every row of the locked limits file is predicted. The response rows come from section 9 at each sign-off corner,
 attenuation_mc from the first 8 runs and the 0.1 % quantile of the Monte Carlo, and settling from the accumulators'
-error at the end of their slot. The sfdr row counts the third harmonic of the amplifiers' static error: with the
+error at the end of their settling time, which is the slot less the shares of the switches in the loop. The sfdr row counts the third harmonic of the amplifiers' static error: with the
 incremental gain 1 / A(v) = a_0 + a_2 v^2, the output error of a sine of peak V has a third harmonic of
-a_2 V^2 / (12 beta), and a_2 V^2 is the change of 1 / A from the middle of the swing to its peaks. The three
-amplifiers' harmonics are added, and the change of the settling error between a small and the largest step is
-added whole. Switch and capacitor nonlinearity are not counted. The supply row is the estimate of section 8, dr
+a_2 V^2 / (12 beta), and a_2 V^2 is the change of 1 / A from the middle of the swing to its peaks. Each path
+carries half of y with the same relative harmonic, so the accumulators count once, and their harmonic and the
+adder's are added. The change of the settling error between a small and the largest step is added whole. Switch and capacitor nonlinearity are not counted. The supply row is the estimate of section 8, dr
 comes from section 3, and the area is the array with capbank_overhead for its ring and routing plus
 device_overhead times the drawn area of every amplifier and switch device.

@@ -136,8 +136,9 @@ The positions of each role on one side are listed below.
      - output plate of a summing capacitor to its accumulator output
      - 4
    * - summing
-     - summing plate of a summing capacitor to the accumulator or adder input, and the park clamp
-     - 6
+     - summing plate of a summing capacitor to its accumulator input and to the adder input, and the
+       park clamp
+     - 10
    * - reset
      - output plate of a path 1 summing capacitor to the output reference in the adder phase, and the
        park short across each accumulator output (one switch for both sides)

@@ -276,3 +276,18 @@ def test_copy_offsets_give_tones_of_their_taps(schedule):
     assert errors.offset_tones(schedule, COUNTS, SUMMING, 0.0, 1e-4, 0.0, 20, 4, 0.8) == first
     assert first["tone_hz"] / (OUTPUT / 12) == pytest.approx(round(first["tone_hz"] / (OUTPUT / 12)))
     assert 0 < first["tone_v_median"] <= first["tone_v"]
+
+
+def test_adder_offset_by_hand():
+    """The adder's offset reaches y twice over, and a flip mismatch turns it into a tone at f_out / 2."""
+    schedule = phases.plan(SPEC)
+    found = errors.offset_tones(schedule, COUNTS, SUMMING, 0.0, 0.0, 0.0, 1, 0, 0.8, adder_offset_v=1e-3)
+    assert found["dc_v"] == pytest.approx(2e-3)
+    assert found["tone_v"] < 1e-12
+    delta = 0.01
+    found = errors.offset_tones(schedule, COUNTS, SUMMING, 0.0, 0.0, delta, 1, 0, 0.8, adder_offset_v=1e-3)
+    # 1 + 1 / (1 +- delta / 2) alternates by delta / (1 - delta^2 / 4) peak to peak
+    hand = 1e-3 * delta / 2 / (1 - delta ** 2 / 4)
+    assert found["tone_hz"] == pytest.approx(500e3)
+    assert found["tone_v"] == pytest.approx(hand, rel=1e-6)
+    assert not found["tone_v"] == pytest.approx(2 * hand, rel=0.01)

@@ -89,7 +89,7 @@ def test_binding_corner_settles_with_the_gm_margin(kit_name):
         figures = amplifier["corners"][amplifier["binding_corner"]]
         load = figures["settling_load_f"]
         least = settling.gm_needed(figures["available_s"], amplifier["step_v"], settings["error"], load,
-                                   figures["beta"], figures["gm_id"])
+                                   figures["beta"], figures["gm_id"], figures["start_v"])
         assert figures["gm_s"] == pytest.approx(settings["gm_margin"] * least, rel=2e-3), name
         assert figures["error"] < settings["error"]
         assert figures["gain_error"] == pytest.approx(1 / (figures["gain"] * figures["beta"]), rel=1e-4)
@@ -156,7 +156,7 @@ def test_slot_too_short_for_any_current_is_infeasible():
     def loads(corner, input_f, output_f):
         feedback = 4e-12
         around = 3e-12 + input_f
-        return {"beta": feedback / (feedback + around), "capacitor_scale": 1.0,
+        return {"beta": feedback / (feedback + around), "capacitor_scale": 1.0, "start_v": 0.5,
                 "load_f": 0.5e-12 + output_f + feedback * around / (feedback + around)}
 
     short = {name: 3e-9 for name in corners}
@@ -167,3 +167,34 @@ def test_slot_too_short_for_any_current_is_infeasible():
     found = ota.size_topology(kit, "folded_cascode", settings, role, loads, levels, enough,
                               corner_names(kit, only="sized"), corners)
     assert found["corners"][found["binding_corner"]]["margin_s"] > 0
+
+
+# ---------------------------------------------------------------------- two-stage relations
+def two_stage_amplifiers():
+    return [(kit_name, name, amplifier) for kit_name in KITS
+            for name, amplifier in record(kit_name)["amplifiers"].items() if amplifier["topology"] == "two_stage"]
+
+
+@pytest.mark.parametrize("kit_name, name, amplifier", two_stage_amplifiers())
+def test_miller_capacitor_is_its_share_of_the_typical_load(kit_name, name, amplifier):
+    typical = amplifier["corners"]["tt"]
+    assert amplifier["miller_f"] == pytest.approx(design()["miller_ratio"] * typical["load_f"], rel=1e-4)
+    assert typical["settling_load_f"] == pytest.approx(amplifier["miller_f"], rel=1e-4)
+
+
+@pytest.mark.parametrize("kit_name, name, amplifier", two_stage_amplifiers())
+def test_output_stage_current_by_hand(kit_name, name, amplifier):
+    """Output pole above the loop's unity-gain frequency by the pole ratio, and no slewing before the first stage."""
+    settings = design()
+    input_a = amplifier["currents_a"]["pair"]
+    output_a = amplifier["currents_a"]["driver"]
+    needs = []
+    for corner in corner_names(load_kit(kit_name), only="sized"):
+        figures = amplifier["corners"][corner]
+        miller, load, inner = figures["settling_load_f"], figures["load_f"], figures["inner_f"]
+        pole = settings["pole_ratio"] * figures["beta"] * figures["gm_s"] / miller
+        wanted = pole * (load * miller + inner * (load + miller)) / miller
+        driver_gm_id = figures["driver_gm_s"] / output_a
+        needs.append(max(wanted / driver_gm_id, input_a * (load + miller) / miller))
+    assert output_a == pytest.approx(max(needs), rel=2e-3)
+    assert not output_a == pytest.approx(max(needs) / 2, rel=0.1)

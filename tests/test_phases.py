@@ -113,8 +113,11 @@ def test_movements_by_hand():
 def test_switch_counts_by_hand():
     placed = phases.switch_counts(4)
     assert placed["sample"] == 20 and placed["top"] == 20 and placed["bottom"] == 40
-    assert placed["feedback"] == 4 and placed["summing"] == 6
-    assert phases.node_switches(4)["accumulator"]["input"]["bottom"] == 10
+    assert placed["feedback"] == 4 and placed["summing"] == 10
+    nodes = phases.node_switches(4)
+    assert nodes["accumulator"]["input"]["bottom"] == 10
+    # every summing switch sits on one amplifier input: three on each accumulator, four on the adder
+    assert 2 * nodes["accumulator"]["input"]["summing"] + nodes["adder"]["input"]["summing"] == placed["summing"]
 
 
 # ---------------------------------------------------------------------- feedback networks
@@ -142,3 +145,30 @@ def test_structure_document_holds_the_current_diagram():
     drawn = ["   " + line if line else "" for line in phases.diagram(schedule())]
     start = text.index(drawn[0])
     assert text[start:start + len(drawn)] == drawn
+
+
+# ---------------------------------------------------------------------- kick at the phase start
+def redistributed(feedback, around, output, injected):
+    """Input and output node voltages just after a charge lands on the input node, by nodal equations."""
+    matrix = np.array([[around + feedback, -feedback], [-feedback, feedback + output]])
+    return np.linalg.solve(matrix, np.array([injected, 0.0]))
+
+
+def test_accumulator_kick_against_the_nodal_equations():
+    feedback, around, output = 4e-12, 3.1e-12, 0.265e-12
+    step = 0.2
+    _, kicked = redistributed(feedback, around, output, -feedback * step)
+    hand = (step - kicked) / step
+    assert phases.accumulator_kick(feedback, around, output) == pytest.approx(hand)
+    assert hand == pytest.approx(2.12, abs=0.01)
+    # with a large output capacitance the output holds still and travels the step alone
+    assert phases.accumulator_kick(feedback, around, 1e-6) == pytest.approx(1.0, abs=1e-5)
+
+
+def test_adder_travel_of_a_held_dc_level_by_hand():
+    """At DC, P0 = P1 = Y / 2: the output falls to c Y / (c + C / 2) and climbs back to Y."""
+    unit, output, level = 1e-12, 0.1e-12, 0.8
+    cases = {"y_prev": [level], "p0": [level / 2], "p1": [level / 2], "y_new": [level]}
+    travel = phases.adder_travel(cases, unit, unit, 0.0, output)
+    assert travel == pytest.approx(level - output * level / (output + unit / 2))
+    assert phases.adder_travel(cases, unit, unit, 0.0, 1e-6) == pytest.approx(0.0, abs=1e-6)

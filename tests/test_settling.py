@@ -72,3 +72,13 @@ def test_no_time_left_is_infeasible():
     assert settling.check_slot(1e-12, "role") == 1e-12
     with pytest.raises(InfeasibleError, match="role: no time is left"):
         settling.check_slot(0.0, "role")
+
+
+def test_kicked_start_slews_further_but_keeps_the_error_on_the_step():
+    found = settling.settle(0.3, ERROR, LOAD, BETA, GM, SLEW, start_v=0.6)
+    # 0.5 V of slewing at 2.5 V/us, then the linear part down to 1e-3 of the 0.3 V step
+    assert found["slewing_s"] == pytest.approx(200e-9)
+    assert found["linear_s"] == pytest.approx(40e-9 * math.log(0.1 / (ERROR * 0.3)))
+    gm = settling.gm_needed(300e-9, 0.3, ERROR, LOAD, BETA, 15.0, start_v=0.6)
+    assert settling.settle(0.3, ERROR, LOAD, BETA, gm, gm / 15.0, 0.6)["total_s"] == pytest.approx(300e-9)
+    assert settling.error_after(100e-9, 0.3, LOAD, BETA, GM, SLEW, 0.6) == pytest.approx((0.6 - 0.25) / 0.3)

@@ -252,7 +252,8 @@ def summarise(found, attenuation_limit_db=40.0):
 
 
 # ---------------------------------------------------------------------- offsets
-def offset_output(schedule, counts, summing_units, path_offset_v, copy_offset_v, flip_mismatch):
+def offset_output(schedule, counts, summing_units, path_offset_v, copy_offset_v, flip_mismatch,
+                  adder_offset_v=0.0):
     """Output y over one rotation with no input, from amplifier and copy offsets, in V.
 
     A copy of |n| units that dumps into path p, whose amplifier input sits at its offset
@@ -266,6 +267,9 @@ def offset_output(schedule, counts, summing_units, path_offset_v, copy_offset_v,
     b = N_I (1 - delta / 2) in odd output periods. These charges follow the same flow
     as the signal, so they are found with the charge flow of the phase plan at a constant
     input of 1 and every copy's charge in place of its capacitance.
+
+    The adder's own offset V_os,A sits on its input, and path 1's capacitor arrives with its
+    summing plate at V_os,1 rather than V_os,A, so it adds V_os,A (1 + N_I / C_r) to y_r.
     """
     counts = _counts(counts, schedule)
     summing_units = _whole(summing_units, "summing_units")
@@ -290,11 +294,13 @@ def offset_output(schedule, counts, summing_units, path_offset_v, copy_offset_v,
 
     # the second rotation, after every copy has dumped once
     y = phases.ideal_output(schedule, charges, sign, summing, np.ones(2 * phases.PATHS * rotation + 2))
-    return y[..., rotation:2 * rotation]
+    adder = _finite(adder_offset_v, "adder_offset_v")
+    divisors = np.array([flip["a"] if r % 2 == 0 else flip["b"] for r in range(rotation)])
+    return y[..., rotation:2 * rotation] + adder * (1 + summing_units / divisors)
 
 
 def offset_tones(schedule, counts, summing_units, path_offset_v, copy_offset_sigma_v, flip_mismatch, runs,
-                 seed, full_scale_v):
+                 seed, full_scale_v, adder_offset_v=0.0):
     """DC and largest fixed-pattern tone at y with no input, over random copy offsets.
 
     From offset_output, the path offsets alone give the DC
@@ -318,7 +324,8 @@ def offset_tones(schedule, counts, summing_units, path_offset_v, copy_offset_sig
     rng = np.random.default_rng(seed)
     draws = iter(sigma * rng.standard_normal((phases.PATHS * sum(range(1, taps + 1)), runs)))
     copy_offset_v = [[[next(draws) for _ in range(j + 1)] for j in range(taps)] for _ in range(phases.PATHS)]
-    y = offset_output(schedule, counts, summing_units, path_offset_v, copy_offset_v, flip_mismatch)
+    y = offset_output(schedule, counts, summing_units, path_offset_v, copy_offset_v, flip_mismatch,
+                      adder_offset_v)
 
     terms = np.fft.fft(y, axis=-1) / rotation
     half = rotation // 2

@@ -221,7 +221,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         for name in sized:
             load = network[name]["load_f"] if miller is None else miller * network[name]["capacitor_scale"]
             need = settling.gm_needed(time_s[name], role["step_v"][name], design["error"], load,
-                                      network[name]["beta"], found[name]["gm_id"])
+                                      network[name]["beta"], found[name]["gm_id"], network[name]["start_v"])
             needed[name] = design["gm_margin"] * need / found[name]["gm_id"]
         binding, input_a = worst(needed)
 
@@ -262,10 +262,12 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         load = network[name]["load_f"] if miller is None else miller * network[name]["capacitor_scale"]
         beta = network[name]["beta"]
         gm = found[name]["gm_s"]
-        timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing)
-        left = settling.error_after(time_s[name], role["step_v"][name], load, beta, gm, slewing)
+        start = network[name]["start_v"]
+        timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing, start)
+        left = settling.error_after(time_s[name], role["step_v"][name], load, beta, gm, slewing, start)
         figures[name] = {
             "beta":              beta,
+            "start_v":           start,
             "load_f":            network[name]["load_f"],
             "settling_load_f":   load,
             "gm_s":              gm,
@@ -288,6 +290,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             "output_f":          found[name]["output_f"],
         }
         if topology == "two_stage":
+            figures[name]["inner_f"] = found[name]["inner_f"]
             figures[name]["driver_gm_s"] = found[name]["driver_gm_s"]
             figures[name]["nulling_ohm"] = 1 / found[name]["driver_gm_s"]
     return {

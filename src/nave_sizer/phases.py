@@ -232,24 +232,27 @@ def switch_counts(path_taps):
     """Instances of each switch role on one side of the block.
 
     Each copy has its sampling and dumping switches and two on its summing plate. Each
-    summing capacitor has one feedback switch and one on its summing plate; a path 0
-    capacitor also has its adder output switch, and a path 1 capacitor its reference
-    switch. Each accumulator has an input clamp and an output short, the short being one
-    switch between the two sides, which is counted as half on each.
+    summing capacitor has one feedback switch and two on its summing plate, one to its
+    accumulator and one to the adder; a path 0 capacitor also has its adder output
+    switch, and a path 1 capacitor its reference switch. Each accumulator has an input
+    clamp and an output short, the short being one switch between the two sides, which is
+    counted as half on each.
     """
     copies = PATHS * sum(j + 1 for j in range(path_taps))
     summing_caps = PATHS * len(CAPS)
     return {"sample": copies, "top": copies, "bottom": 2 * copies, "feedback": summing_caps,
-            "summing": summing_caps + PATHS, "reset": len(CAPS) + PATHS // 2, "adder_out": len(CAPS)}
+            "summing": 2 * summing_caps + PATHS, "reset": len(CAPS) + PATHS // 2, "adder_out": len(CAPS)}
 
 
-def network(role, unit_f, counts, summing_units, input_f, output_f):
-    """Feedback factor and effective load of one amplifier side in its own phase.
+def network(role, unit_f, counts, summing_units, input_f, output_f, cases=None):
+    """Feedback factor, effective load and kick at the phase start of one amplifier side.
 
     input_f and output_f hold everything else on the amplifier's input and output nodes
     (its own devices, switches, plates and wiring). An accumulator dumps the four due
     copies of its path into its summing capacitor; the adder takes path 1's summing
-    capacitor into the flipped one of path 0.
+    capacitor into the flipped one of path 0. When the phase starts, the charge arrives
+    through the capacitors before the amplifier can answer, and the output node, which
+    holds only output_f to ground, follows its input through the feedback capacitor.
     """
     feedback = summing_units * unit_f
     if role == "accumulator":
@@ -259,9 +262,66 @@ def network(role, unit_f, counts, summing_units, input_f, output_f):
     else:
         raise InputError(f"phases: no amplifier role {role!r}")
     around = driving + input_f
-    beta = feedback / (feedback + around)
-    return {"beta": beta, "feedback_f": feedback, "driving_f": driving,
-            "load_f": output_f + feedback * around / (feedback + around)}
+    found = {"beta": feedback / (feedback + around), "feedback_f": feedback, "driving_f": driving,
+             "load_f": output_f + feedback * around / (feedback + around)}
+    if role == "accumulator":
+        found["kick"] = accumulator_kick(feedback, around, output_f)
+    elif cases is not None:
+        found["travel"] = adder_travel(cases, feedback, driving, input_f, output_f)
+    return found
+
+
+def accumulator_kick(feedback_f, around_f, output_f):
+    """Output travel over the step: the copies' charge first pulls the output the wrong way.
+
+    The input node, with the copies and the amplifier input (around_f) and the feedback
+    capacitor in series with the output node, takes the copies' charge -C_F P at once;
+    the output follows by C_F / (C_F + C_out). The output then travels
+    (C_F + around) / (around + C_F || C_out) times the step.
+    """
+    series = feedback_f * output_f / (feedback_f + output_f)
+    return (around_f + feedback_f) / (around_f + series)
+
+
+def adder_travel(cases, flip_f, transfer_f, input_f, output_f):
+    """Largest distance from the output just after the capacitors connect to its final y.
+
+    The output, held at y[m - 1] on output_f, meets the flipped capacitor holding P0 and the
+    input node meets path 1's capacitor holding P1; the charge on both nodes is kept.
+    """
+    y_prev, p0, p1, y_new = (np.asarray(cases[key], dtype=float) for key in ("y_prev", "p0", "p1", "y_new"))
+    inner = input_f + transfer_f + flip_f
+    kept = 1 - flip_f / inner
+    output = (output_f * y_prev + flip_f * p0 * kept - flip_f * transfer_f * p1 / inner) \
+        / (output_f + flip_f * kept)
+    return float(np.abs(y_new - output).max())
+
+
+def adder_cases(counts, summing_units, rate_hz, passband_hz, grid_hz, samples=24):
+    """Path results and adder outputs, in full-scale peaks, for steps and passband sines."""
+    taps = np.asarray(counts, dtype=float) / summing_units
+    inputs = []
+    for start in range(PATHS):
+        step = np.zeros(2 * samples)
+        step[start + 2:] = 1.0
+        inputs.append(step)
+    n = np.arange(2 * samples + 2 * len(taps))
+    for frequency in np.arange(grid_hz, passband_hz + grid_hz / 2, grid_hz):
+        for phase in np.arange(4) * np.pi / 4:
+            inputs.append(np.cos(2 * np.pi * frequency * n / rate_hz + phase))
+    cases = {"y_prev": [], "p0": [], "p1": [], "y_new": []}
+    for x in inputs:
+        full = [np.convolve(x, np.where(np.arange(len(taps)) % PATHS == p, taps, 0.0))[:len(x)]
+                for p in range(PATHS)]
+        p0, p1 = full[0][0::PATHS], full[1][0::PATHS]
+        y = p0 + p1
+        settled = len(taps) if len(x) > 2 * samples else 1
+        for m in range(settled, len(y)):
+            cases["y_prev"].append(y[m - 1])
+            cases["p0"].append(p0[m])
+            cases["p1"].append(p1[m])
+            cases["y_new"].append(y[m])
+    return {key: np.array(values) for key, values in cases.items()}
 
 
 # ---------------------------------------------------------------------- timing diagram

@@ -25,7 +25,7 @@ def dropped(amplifier, corner, drop):
     figures = amplifier["corners"][corner]
     gm = figures["gm_s"] * (1 - drop)
     left = settling.error_after(figures["available_s"], amplifier["step_v"], figures["settling_load_f"],
-                                figures["beta"], gm, amplifier["slewing_a"])
+                                figures["beta"], gm, amplifier["slewing_a"], figures["start_v"])
     gain = figures["gain"] * (1 - drop)
     return (1 - 1 / (gain * figures["beta"])) * (1 - left)
 
@@ -75,21 +75,28 @@ def errors(kit, spec, schedule, record):
 
 
 def offset_study(kit, spec, schedule, record, sigma):
-    """Path offsets at three sigma of the input pair, copy injection spread and flip capacitor mismatch."""
-    accumulator = record["amplifiers"]["accumulator"]
-    pair = accumulator["devices"]["pair"]
-    avt = kit["device"][pair["role"]]["avt_mv_um"] * 1e-3
-    offset = 3 * math.sqrt(2) * avt / math.sqrt(pair["w_um"] * pair["l_um"])
+    """Amplifier offsets at three sigma of their pairs, all of one sign, copy injection spread and flip mismatch.
+
+    One sign is the worst case for the DC at y, because both paths' offsets reach y with
+    the same weight.
+    """
+    offsets = {}
+    for name, amplifier in record["amplifiers"].items():
+        pair = amplifier["devices"]["pair"]
+        avt = kit["device"][pair["role"]]["avt_mv_um"] * 1e-3
+        offsets[name] = 3 * math.sqrt(2) * avt / math.sqrt(pair["w_um"] * pair["l_um"])
     bottom = record["switches"]["bottom"]
     injected = max(bottom["injection_mv"].values()) * 1e-3 / bottom["events"]
     spread = spec["errors"]["injection_spread"] * injected
     summing = record["coefficients"]["summing_units"]
     flip = 3 * sigma * math.sqrt(2 / summing)
     counts = list(record["coefficients"]["counts"])
-    found = study.offset_tones(schedule, counts, summing, (offset, -offset), spread, flip,
-                               spec["errors"]["runs"], spec["errors"]["seed"],
-                               full_scale_v=kit["full_scale_vppd"] / 2)
-    found.update(path_offset_v=offset, copy_offset_sigma_v=spread, flip_mismatch=flip)
+    path = offsets["accumulator"]
+    found = study.offset_tones(schedule, counts, summing, (path, path), spread, flip, spec["errors"]["runs"],
+                               spec["errors"]["seed"], full_scale_v=kit["full_scale_vppd"] / 2,
+                               adder_offset_v=offsets["adder"])
+    found.update(path_offset_v=path, adder_offset_v=offsets["adder"], copy_offset_sigma_v=spread,
+                 flip_mismatch=flip)
     return found
 
 
@@ -108,12 +115,13 @@ def third_harmonic(amplifier, corner):
     middle = 1 / figures["gain"]
     peaks = sum(1 / gain for gain in figures["gain_peaks"]) / len(figures["gain_peaks"])
     static = abs(peaks - middle) / (12 * beta)
+    kick = figures["start_v"] / amplifier["step_v"]
     small = amplifier["step_v"] * 1e-3
     load = figures["settling_load_f"]
     slewing = abs(settling.error_after(figures["available_s"], amplifier["step_v"], load, beta, figures["gm_s"],
-                                       amplifier["slewing_a"])
+                                       amplifier["slewing_a"], figures["start_v"])
                   - settling.error_after(figures["available_s"], small, load, beta, figures["gm_s"],
-                                         amplifier["slewing_a"]))
+                                         amplifier["slewing_a"], kick * small))
     return static + slewing
 
 
@@ -189,7 +197,10 @@ def rows(kit, spec, record):
 
 
 def sfdr(record, corner):
-    """Spurious-free range of the amplifiers' third harmonics, added in the worst phase, in dB."""
+    """Spurious-free range of the amplifiers' third harmonics, added in the worst phase, in dB.
+
+    Each path carries half of y with the same relative harmonic, so the accumulator role counts once.
+    """
     worst = sum(third_harmonic(amplifier, corner) for amplifier in record["amplifiers"].values())
     return 200.0 if worst == 0 else -20 * math.log10(worst)
 

@@ -187,7 +187,8 @@ def _amplifiers(record):
              f"the form of Table I of \"{SEED_TITLE}\", section 2.2. The figures below are per side at the "
              f"binding corner of each amplifier. The settling time is the slot less the shares of the "
              f"switches in series with the load, and I is the amplifier's supply current with its bias "
-             f"branches.", ""]
+             f"branches. The travel is the distance that the output covers once the capacitors have "
+             f"kicked it at the phase start (doc/method.rst, section 7).", ""]
     names = list(amplifiers)
     binding = {name: amplifiers[name]["binding_corner"] for name in names}
 
@@ -199,6 +200,7 @@ def _amplifiers(record):
         ["binding corner"] + [binding[name] for name in names],
         ["settling time (ns)"] + [_ns(at(name, "available_s")) for name in names],
         ["max. V_o step (V)"] + [_f(amplifiers[name]["step_v"], 3) for name in names],
+        ["travel from the phase start (V)"] + [_f(at(name, "start_v"), 3) for name in names],
         ["SR (V/us)"] + [_f(at(name, "slew_rate_v_s") / 1e6, 2) for name in names],
         ["FB factor"] + [_f(at(name, "beta"), 3) for name in names],
         ["equivalent C_L (pF)"] + [_f(at(name, "load_f") * 1e12, 2) for name in names],
@@ -303,12 +305,13 @@ def _errors(record, spec, kit):
             ["first 8 runs, largest tone (dBFS)", _f(max(monte["first_runs"]["tone_dbfs"]), 1)]]
     lines += _table(["figure", "value"], rows)
     offsets = found["offsets"]
-    lines += ["", f"The offsets at y are taken with each accumulator's input offset at three sigma of its pair "
-              f"({_f(offsets['path_offset_v'] * 1e3, 2)} mV, opposite in the two paths), a copy-to-copy "
-              f"spread of the injected charge of {_f(offsets['copy_offset_sigma_v'] * 1e6, 2)} uV sigma at y, "
-              f"and the flip capacitors a and b of path 0 apart by {offsets['flip_mismatch'] * 100:.3f} % "
-              f"(three sigma). The adder sums both paths every output period, so the path offsets give DC and "
-              f"no tone of their own. The DC is {_f(offsets['dc_v'] * 1e3, 3)} mV and the largest tone "
+    lines += ["", f"The offsets at y are taken with every amplifier's input offset at three sigma of its pair, "
+              f"all of one sign ({_f(offsets['path_offset_v'] * 1e3, 2)} mV for each accumulator and "
+              f"{_f(offsets['adder_offset_v'] * 1e3, 2)} mV for the adder), a copy-to-copy spread of the "
+              f"injected charge of {_f(offsets['copy_offset_sigma_v'] * 1e6, 2)} uV sigma at y, and the flip "
+              f"capacitors a and b of path 0 apart by {offsets['flip_mismatch'] * 100:.3f} % (three sigma). The "
+              f"adder sums both paths every output period, so the offsets give DC and no tone of their own. "
+              f"The DC at y is {_f(abs(offsets['dc_v']) * 1e3, 2)} mV and the largest tone "
               f"{_f(offsets['tone_dbfs'], 1)} dBFS at {_f(offsets['tone_hz'] / 1e3, 1)} kHz over "
               f"{offsets['runs']} runs.", ""]
     return lines
@@ -327,8 +330,8 @@ def _rows(record):
                      "met" if row["met"] else "not met"])
     lines += _table(["row", "figure", "limit", "predicted", "where", "margin", "verdict"], rows)
     lines += ["", "The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the "
-              "swing and of slewing only, with the harmonics of all three amplifiers added; switch and "
-              "capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring "
+              "swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are "
+              "added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring "
               "and routing, and the drawn device area.", ""]
     return lines
 

@@ -91,6 +91,8 @@ def plate_capacitance(kit, side_um, units):
 def amplifiers(kit, spec, schedule, moves, units, switches):
     """Every amplifier role sized from its phase, feedback network and step."""
     design = spec["ota"]
+    block = spec["block"]
+    response = spec["response"]
     corners = corner_names(kit)
     sized = corner_names(kit, only="sized")
     counts = units["counts"]
@@ -99,6 +101,8 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
     wiring = kit["parasitics"]["wiring_ff"] * 1e-15
     on_nodes = phases.node_switches(schedule["path_taps"])
     levels_of = {"accumulator": "path", "adder": "output"}
+    cases = phases.adder_cases(counts, summing, block["input_rate_hz"], response["passband_hz"],
+                               response["grid_hz"])
     found = {}
     for role in design["role"]:
         name = role["name"]
@@ -132,7 +136,11 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
         def loads(corner, input_f, output_f, name=name):
             unit_f, node = extra[corner]
             found_network = phases.network(name, unit_f, counts, summing, input_f + node["input"],
-                                           output_f + node["output"])
+                                           output_f + node["output"], cases)
+            if name == "accumulator":
+                found_network["start_v"] = found_network["kick"] * step[corner]
+            else:
+                found_network["start_v"] = found_network["travel"] * peak
             nominal = units["corners"][kit["typical"]]["unit_ff"] * 1e-15
             found_network["capacitor_scale"] = unit_f / nominal
             found_network["parasitic_input_f"] = node["input"]
@@ -147,6 +155,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
             network = loads(corner, chosen["corners"][corner]["input_f"], chosen["corners"][corner]["output_f"])
             chosen["corners"][corner]["parasitic_input_f"] = network["parasitic_input_f"]
             chosen["corners"][corner]["parasitic_output_f"] = network["parasitic_output_f"]
+            chosen["corners"][corner]["start_v"] = network["start_v"]
         found[name] = chosen
     return found
 

@@ -146,7 +146,7 @@ The values after a step exceed the signal peak while the step passes through the
 
 ## 6. Amplifiers
 
-Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches.
+Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches. The travel is the distance that the output covers once the capacitors have kicked it at the phase start (doc/method.rst, section 7).
 
 | figure | accumulator | adder |
 |---|---|---|
@@ -154,56 +154,57 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 343 | 343 |
 | max. V_o step (V) | 0.146 | 0.250 |
-| SR (V/us) | 3.88 | 4.48 |
+| travel from the phase start (V) | 0.317 | 0.250 |
+| SR (V/us) | 4.50 | 4.48 |
 | FB factor | 0.570 | 0.499 |
 | equivalent C_L (pF) | 4.70 | 5.88 |
-| g_m (uS) | 62.5 | 91.0 |
-| I (uA) | 64.4 | 90.7 |
+| g_m (uS) | 48.4 | 60.6 |
+| I (uA) | 70.0 | 78.8 |
 | no. of use | x2 | x1 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The margin is the time left in the slot once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 76.3 | 29.6 | 5 | 200 | 343 | 138 | 9.36e-04 | 453 | 182 (pair) |
-| accumulator | ss_hot | 62.5 | 39.7 | 0 | 274 | 343 | 69 | 1.78e-02 | 324 | 112 (pair) |
-| accumulator | ff_cold | 89.5 | 22.7 | 8 | 150 | 343 | 185 | 2.95e-05 | 565 | 216 (load) |
-| accumulator | sf | 76.3 | 29.6 | 5 | 200 | 343 | 138 | 9.44e-04 | 424 | 131 (pair) |
-| accumulator | fs | 76.4 | 29.5 | 5 | 200 | 343 | 139 | 9.20e-04 | 474 | 180 (load) |
-| accumulator | ss_cold | 87.9 | 28.2 | 9 | 187 | 343 | 147 | 5.57e-04 | 469 | 170 (pair) |
-| accumulator | ff_hot | 64.1 | 31.7 | 0 | 219 | 343 | 124 | 2.02e-03 | 282 | 55 (load) |
-| accumulator | ss_hot_low_c | 62.5 | 32.6 | 0 | 225 | 343 | 118 | 2.67e-03 | 324 | 112 (pair) |
-| accumulator | ff_cold_high_c | 89.5 | 27.7 | 10 | 183 | 343 | 150 | 4.47e-04 | 565 | 216 (load) |
-| adder | tt | 111.1 | 29.3 | 22 | 186 | 343 | 135 | 9.90e-04 | 453 | 182 (pair) |
-| adder | ss_hot | 91.0 | 39.3 | 17 | 258 | 343 | 69 | 1.75e-02 | 324 | 84 (source) |
-| adder | ff_cold | 130.3 | 22.5 | 23 | 140 | 343 | 180 | 3.33e-05 | 565 | 216 (load) |
-| adder | sf | 111.0 | 29.3 | 21 | 186 | 343 | 135 | 9.98e-04 | 424 | 131 (pair) |
-| adder | fs | 111.3 | 29.3 | 22 | 186 | 343 | 136 | 9.74e-04 | 474 | 180 (load) |
-| adder | ss_cold | 127.9 | 28.0 | 28 | 174 | 343 | 141 | 6.40e-04 | 469 | 148 (source) |
-| adder | ff_hot | 93.4 | 31.4 | 14 | 205 | 343 | 123 | 1.96e-03 | 282 | 55 (load) |
-| adder | ss_hot_low_c | 91.0 | 32.2 | 14 | 211 | 343 | 118 | 2.57e-03 | 324 | 84 (source) |
-| adder | ff_cold_high_c | 130.3 | 27.5 | 28 | 170 | 343 | 144 | 5.20e-04 | 565 | 216 (load) |
+| accumulator | tt | 59.1 | 25.5 | 38 | 172 | 343 | 132 | 5.60e-04 | 453 | 182 (pair) |
+| accumulator | ss_hot | 48.4 | 34.2 | 36 | 238 | 343 | 69 | 1.35e-02 | 324 | 112 (pair) |
+| accumulator | ff_cold | 69.3 | 19.6 | 38 | 129 | 343 | 176 | 1.26e-05 | 565 | 216 (load) |
+| accumulator | sf | 59.0 | 25.5 | 38 | 173 | 343 | 132 | 5.65e-04 | 424 | 131 (pair) |
+| accumulator | fs | 59.1 | 25.5 | 38 | 172 | 343 | 132 | 5.50e-04 | 474 | 180 (load) |
+| accumulator | ss_cold | 68.0 | 24.3 | 46 | 161 | 343 | 136 | 3.76e-04 | 469 | 170 (pair) |
+| accumulator | ff_hot | 49.6 | 27.3 | 30 | 190 | 343 | 123 | 1.10e-03 | 282 | 55 (load) |
+| accumulator | ss_hot_low_c | 48.4 | 28.1 | 29 | 195 | 343 | 118 | 1.47e-03 | 324 | 112 (pair) |
+| accumulator | ff_cold_high_c | 69.3 | 23.9 | 47 | 158 | 343 | 139 | 3.01e-04 | 565 | 216 (load) |
+| adder | tt | 74.0 | 29.3 | 21 | 186 | 343 | 135 | 9.83e-04 | 453 | 182 (pair) |
+| adder | ss_hot | 60.6 | 39.3 | 17 | 258 | 343 | 69 | 1.75e-02 | 324 | 84 (source) |
+| adder | ff_cold | 86.8 | 22.5 | 23 | 139 | 343 | 181 | 3.27e-05 | 565 | 216 (load) |
+| adder | sf | 74.0 | 29.3 | 21 | 186 | 343 | 135 | 9.91e-04 | 424 | 131 (pair) |
+| adder | fs | 74.1 | 29.3 | 21 | 186 | 343 | 136 | 9.66e-04 | 474 | 180 (load) |
+| adder | ss_cold | 85.2 | 28.0 | 28 | 174 | 343 | 141 | 6.39e-04 | 469 | 148 (source) |
+| adder | ff_hot | 62.2 | 31.4 | 14 | 205 | 343 | 124 | 1.93e-03 | 282 | 55 (load) |
+| adder | ss_hot_low_c | 60.6 | 32.2 | 13 | 211 | 343 | 118 | 2.53e-03 | 324 | 84 (source) |
+| adder | ff_cold_high_c | 86.8 | 27.5 | 28 | 170 | 343 | 144 | 5.20e-04 | 565 | 216 (load) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 4.88 | 0.5 | 5.48 | 14 |
-| accumulator | tail | p | 12.30 | 1 | 10.97 | 12 |
-| accumulator | load | n | 1.68 | 1 | 5.48 | 12 |
-| accumulator | driver | n | 6.47 | 0.5 | 25.09 | 14 |
-| accumulator | source | p | 28.14 | 1 | 25.09 | 12 |
-| adder | pair | p | 7.11 | 0.5 | 7.98 | 14 |
-| adder | tail | p | 17.91 | 1 | 15.97 | 12 |
-| adder | load | n | 2.45 | 1 | 7.98 | 12 |
-| adder | driver | n | 9.03 | 0.5 | 34.98 | 14 |
-| adder | source | p | 39.23 | 1 | 34.98 | 12 |
+| accumulator | pair | p | 3.78 | 0.5 | 4.24 | 14 |
+| accumulator | tail | p | 9.52 | 1 | 8.49 | 12 |
+| accumulator | load | n | 1.30 | 1 | 4.24 | 12 |
+| accumulator | driver | n | 7.60 | 0.5 | 29.47 | 14 |
+| accumulator | source | p | 33.05 | 1 | 29.47 | 12 |
+| adder | pair | p | 4.74 | 0.5 | 5.32 | 14 |
+| adder | tail | p | 11.93 | 1 | 10.64 | 12 |
+| adder | load | n | 1.63 | 1 | 5.32 | 12 |
+| adder | driver | n | 8.39 | 0.5 | 32.51 | 14 |
+| adder | source | p | 36.45 | 1 | 32.51 | 12 |
 
-The accumulator has a Miller capacitor of 1.286 pF at the nominal capacitor corner and a nulling resistance of 3.72 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.17 kOhm (1/g_m of the output device at ss_hot).
 
 The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.203 V at ss_hot with the output at 0.413 V, short of the headroom.
 
-The adder has a Miller capacitor of 1.623 pF at the nominal capacitor corner and a nulling resistance of 2.67 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.87 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.205 V at ss_hot with the output at 0.286 V, short of the headroom.
 
@@ -214,9 +215,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 128.9 |
-| adder | 90.7 |
-| total | 224.6 |
+| accumulator | 139.9 |
+| adder | 78.8 |
+| total | 223.8 |
 
 ## 8. Errors
 
@@ -224,23 +225,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.996113 | 0.995560 | 0.0566 | -0.0725 | 77.0 |
-| ss_hot | 0.994409 | 0.993641 | 0.0250 | -0.1041 | 77.0 |
-| ff_cold | 0.996889 | 0.996445 | 0.0711 | -0.0580 | 77.0 |
-| sf | 0.995848 | 0.995257 | 0.0517 | -0.0774 | 77.0 |
-| fs | 0.996283 | 0.995754 | 0.0598 | -0.0693 | 77.0 |
-| ss_cold | 0.996253 | 0.995719 | 0.0592 | -0.0699 | 77.0 |
-| ff_hot | 0.993753 | 0.992866 | 0.0125 | -0.1166 | 77.0 |
-| ss_hot_low_c | 0.994556 | 0.993785 | 0.0276 | -0.1016 | 77.0 |
-| ff_cold_high_c | 0.996887 | 0.996442 | 0.0711 | -0.0580 | 77.0 |
+| tt | 0.996118 | 0.995562 | 0.0567 | -0.0724 | 77.0 |
+| ss_hot | 0.994453 | 0.993643 | 0.0254 | -0.1037 | 77.0 |
+| ff_cold | 0.996890 | 0.996447 | 0.0711 | -0.0580 | 77.0 |
+| sf | 0.995853 | 0.995260 | 0.0518 | -0.0774 | 77.0 |
+| fs | 0.996288 | 0.995756 | 0.0599 | -0.0692 | 77.0 |
+| ss_cold | 0.996255 | 0.995720 | 0.0593 | -0.0698 | 77.0 |
+| ff_hot | 0.993764 | 0.992870 | 0.0126 | -0.1165 | 77.0 |
+| ss_hot_low_c | 0.994569 | 0.993788 | 0.0277 | -0.1014 | 77.0 |
+| ff_cold_high_c | 0.996889 | 0.996444 | 0.0711 | -0.0580 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.994409, 0.994409 | 0.0250 | -0.1041 | 77.0 |
-| both | 0.991253, 0.991253 | -0.0026 | -0.1317 | 77.0 |
-| one | 0.991253, 0.994409 | 0.0112 | -0.1179 | 55.8 |
+| nominal | 0.994453, 0.994453 | 0.0254 | -0.1037 | 77.0 |
+| both | 0.991476, 0.991476 | -0.0006 | -0.1297 | 77.0 |
+| one | 0.991476, 0.994453 | 0.0124 | -0.1167 | 56.3 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -259,7 +260,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 73.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
-The offsets at y are taken with each accumulator's input offset at three sigma of its pair (5.97 mV, opposite in the two paths), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the path offsets give DC and no tone of their own. The DC is -0.000 mV and the largest tone -106.7 dBFS at 333.3 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (6.79 mV for each accumulator and 6.07 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 22.32 mV and the largest tone -98.1 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -267,17 +268,17 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.07112 | ff_cold | 0.1789 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1041 | ss_hot | 0.1459 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.07114 | ff_cold | 0.1789 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1037 | ss_hot | 0.1463 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 77.67 | ss_hot | 17.67 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01778 | ss_hot | 0.08222 | met |
-| supply | supply.idd_ua | <= 250 uA | 224.6 | every corner | 25.39 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 75.43 | ss_hot | 15.43 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01347 | ss_hot | 0.08653 | met |
+| supply | supply.idd_ua | <= 250 uA | 223.8 | every corner | 26.22 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
-The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only, with the harmonics of all three amplifiers added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
+The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
 
 ## 10. Cascade study
 

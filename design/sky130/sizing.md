@@ -146,7 +146,7 @@ The values after a step exceed the signal peak while the step passes through the
 
 ## 6. Amplifiers
 
-Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches.
+Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches. The travel is the distance that the output covers once the capacitors have kicked it at the phase start (doc/method.rst, section 7).
 
 | figure | accumulator | adder |
 |---|---|---|
@@ -154,53 +154,54 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 343 | 343 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| SR (V/us) | 3.92 | 4.74 |
-| FB factor | 0.567 | 0.497 |
+| travel from the phase start (V) | 0.498 | 0.382 |
+| SR (V/us) | 4.88 | 4.67 |
+| FB factor | 0.566 | 0.498 |
 | equivalent C_L (pF) | 2.02 | 2.80 |
-| g_m (uS) | 91.2 | 46.7 |
-| I (uA) | 36.4 | 47.3 |
+| g_m (uS) | 113.8 | 30.6 |
+| I (uA) | 45.5 | 40.3 |
 | no. of use | x2 | x1 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The margin is the time left in the slot once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 111.3 | 28.4 | 24 | 179 | 343 | 140 | 7.28e-04 | 845 | 75 (sink) |
-| accumulator | ss_hot | 91.2 | 39.1 | 20 | 254 | 343 | 69 | 1.73e-02 | 592 | 75 (sink) |
-| accumulator | ff_cold | 134.3 | 20.7 | 26 | 127 | 343 | 191 | 1.01e-05 | 1448 | 75 (source) |
-| accumulator | sf | 111.4 | 28.4 | 24 | 179 | 343 | 140 | 7.22e-04 | 847 | 75 (sink) |
-| accumulator | fs | 111.4 | 28.4 | 24 | 178 | 343 | 140 | 7.15e-04 | 850 | 75 (sink) |
-| accumulator | ss_cold | 132.2 | 27.0 | 33 | 165 | 343 | 145 | 4.70e-04 | 987 | 75 (sink) |
-| accumulator | ff_hot | 92.6 | 30.0 | 16 | 195 | 343 | 132 | 1.23e-03 | 570 | 75 (sink) |
-| accumulator | ss_hot_low_c | 91.2 | 30.5 | 16 | 198 | 343 | 129 | 1.46e-03 | 592 | 75 (sink) |
-| accumulator | ff_cold_high_c | 134.3 | 26.6 | 33 | 162 | 343 | 148 | 3.85e-04 | 1448 | 75 (source) |
-| adder | tt | 57.3 | 26.7 | 47 | 157 | 343 | 138 | 5.60e-04 | 5967 | 351 (source) |
-| adder | ss_hot | 46.7 | 37.3 | 47 | 227 | 343 | 69 | 1.59e-02 | 3515 | 182 (pair) |
-| adder | ff_cold | 69.1 | 19.3 | 45 | 110 | 343 | 188 | 5.85e-06 | 7677 | 461 (source) |
-| adder | sf | 57.5 | 26.6 | 47 | 157 | 343 | 139 | 5.40e-04 | 6253 | 351 (source) |
-| adder | fs | 57.2 | 26.7 | 47 | 158 | 343 | 138 | 5.69e-04 | 5638 | 266 (pair) |
-| adder | ss_cold | 67.9 | 25.7 | 59 | 147 | 343 | 138 | 4.72e-04 | 7338 | 180 (tail) |
-| adder | ff_hot | 47.5 | 28.0 | 36 | 170 | 343 | 136 | 7.72e-04 | 3491 | 193 (pair) |
-| adder | ss_hot_low_c | 46.7 | 28.6 | 36 | 174 | 343 | 133 | 9.44e-04 | 3515 | 182 (pair) |
-| adder | ff_cold_high_c | 69.1 | 25.2 | 59 | 144 | 343 | 140 | 3.84e-04 | 7677 | 461 (source) |
+| accumulator | tt | 138.9 | 22.8 | 67 | 144 | 343 | 133 | 3.01e-04 | 845 | 75 (sink) |
+| accumulator | ss_hot | 113.8 | 31.4 | 71 | 204 | 343 | 69 | 1.13e-02 | 592 | 75 (sink) |
+| accumulator | ff_cold | 167.7 | 16.7 | 62 | 102 | 343 | 180 | 2.09e-06 | 1448 | 75 (source) |
+| accumulator | sf | 139.0 | 22.8 | 67 | 143 | 343 | 133 | 2.98e-04 | 847 | 75 (sink) |
+| accumulator | fs | 139.1 | 22.8 | 67 | 143 | 343 | 133 | 2.95e-04 | 850 | 75 (sink) |
+| accumulator | ss_cold | 165.0 | 21.7 | 80 | 133 | 343 | 130 | 2.52e-04 | 987 | 75 (sink) |
+| accumulator | ff_hot | 115.6 | 24.1 | 54 | 156 | 343 | 132 | 4.13e-04 | 570 | 75 (sink) |
+| accumulator | ss_hot_low_c | 113.8 | 24.5 | 54 | 159 | 343 | 130 | 5.01e-04 | 592 | 75 (sink) |
+| accumulator | ff_cold_high_c | 167.7 | 21.3 | 81 | 130 | 343 | 132 | 2.04e-04 | 1448 | 75 (source) |
+| adder | tt | 37.6 | 27.1 | 44 | 159 | 343 | 140 | 5.74e-04 | 5967 | 351 (source) |
+| adder | ss_hot | 30.6 | 37.8 | 44 | 231 | 343 | 69 | 1.63e-02 | 3515 | 182 (pair) |
+| adder | ff_cold | 45.4 | 19.5 | 41 | 111 | 343 | 190 | 5.97e-06 | 7677 | 461 (source) |
+| adder | sf | 37.7 | 27.0 | 44 | 159 | 343 | 140 | 5.53e-04 | 6253 | 351 (source) |
+| adder | fs | 37.6 | 27.1 | 44 | 160 | 343 | 140 | 5.83e-04 | 5638 | 266 (pair) |
+| adder | ss_cold | 44.6 | 26.0 | 56 | 149 | 343 | 139 | 4.89e-04 | 7338 | 180 (tail) |
+| adder | ff_hot | 31.2 | 28.4 | 33 | 173 | 343 | 138 | 7.84e-04 | 3491 | 193 (pair) |
+| adder | ss_hot_low_c | 30.6 | 28.9 | 32 | 176 | 343 | 135 | 9.58e-04 | 3515 | 182 (pair) |
+| adder | ff_cold_high_c | 45.4 | 25.6 | 56 | 146 | 343 | 141 | 3.98e-04 | 7677 | 461 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 11.62 | 0.5 | 7.92 | 14 |
-| accumulator | tail | p | 24.06 | 1 | 15.84 | 12 |
-| accumulator | sink | n | 5.73 | 1 | 15.84 | 12 |
-| accumulator | ncascode | n | 2.32 | 0.5 | 7.92 | 14 |
-| accumulator | pcascode | p | 11.62 | 0.5 | 7.92 | 14 |
-| accumulator | source | p | 12.03 | 1 | 7.92 | 12 |
-| adder | pair | p | 6.02 | 0.5 | 4.11 | 14 |
-| adder | tail | p | 12.47 | 1 | 8.21 | 12 |
-| adder | load | n | 1.48 | 1 | 4.11 | 12 |
-| adder | driver | n | 5.35 | 0.5 | 18.29 | 14 |
-| adder | source | p | 27.77 | 1 | 18.29 | 12 |
+| accumulator | pair | p | 14.50 | 0.5 | 9.89 | 14 |
+| accumulator | tail | p | 30.04 | 1 | 19.78 | 12 |
+| accumulator | sink | n | 7.15 | 1 | 19.78 | 12 |
+| accumulator | ncascode | n | 2.89 | 0.5 | 9.89 | 14 |
+| accumulator | pcascode | p | 14.50 | 0.5 | 9.89 | 14 |
+| accumulator | source | p | 15.02 | 1 | 9.89 | 12 |
+| adder | pair | p | 3.95 | 0.5 | 2.70 | 14 |
+| adder | tail | p | 8.19 | 1 | 5.39 | 12 |
+| adder | load | n | 0.98 | 1 | 2.70 | 12 |
+| adder | driver | n | 4.87 | 0.5 | 16.67 | 14 |
+| adder | source | p | 25.31 | 1 | 16.67 | 12 |
 
-The adder has a Miller capacitor of 0.760 pF at the nominal capacitor corner and a nulling resistance of 4.68 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.506 pF at the nominal capacitor corner and a nulling resistance of 5.13 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.162 V at ss_hot with the output at 0.404 V, short of the headroom.
 
@@ -211,9 +212,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 72.9 |
-| adder | 47.3 |
-| total | 125.1 |
+| accumulator | 91.0 |
+| adder | 40.3 |
+| total | 136.3 |
 
 ## 8. Errors
 
@@ -221,23 +222,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.997902 | 0.999657 | 0.1079 | -0.0212 | 77.0 |
-| ss_hot | 0.996848 | 0.999269 | 0.0953 | -0.0338 | 77.0 |
-| ff_cold | 0.998777 | 0.999737 | 0.1162 | -0.0129 | 77.0 |
-| sf | 0.997907 | 0.999673 | 0.1081 | -0.0210 | 77.0 |
-| fs | 0.997912 | 0.999637 | 0.1078 | -0.0213 | 77.0 |
+| tt | 0.997904 | 0.999657 | 0.1079 | -0.0212 | 77.0 |
+| ss_hot | 0.996906 | 0.999265 | 0.0958 | -0.0333 | 77.0 |
+| ff_cold | 0.998775 | 0.999738 | 0.1162 | -0.0129 | 77.0 |
+| sf | 0.997909 | 0.999673 | 0.1081 | -0.0210 | 77.0 |
+| fs | 0.997914 | 0.999637 | 0.1078 | -0.0213 | 77.0 |
 | ss_cold | 0.998206 | 0.999721 | 0.1111 | -0.0180 | 77.0 |
-| ff_hot | 0.996882 | 0.999415 | 0.0969 | -0.0322 | 77.0 |
-| ss_hot_low_c | 0.996998 | 0.999418 | 0.0979 | -0.0312 | 77.0 |
-| ff_cold_high_c | 0.998776 | 0.999734 | 0.1162 | -0.0129 | 77.0 |
+| ff_hot | 0.996887 | 0.999416 | 0.0970 | -0.0322 | 77.0 |
+| ss_hot_low_c | 0.997004 | 0.999418 | 0.0980 | -0.0311 | 77.0 |
+| ff_cold_high_c | 0.998777 | 0.999734 | 0.1162 | -0.0129 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.996848, 0.996848 | 0.0953 | -0.0338 | 77.0 |
-| both | 0.994621, 0.994621 | 0.0759 | -0.0532 | 77.0 |
-| one | 0.994621, 0.996848 | 0.0856 | -0.0435 | 58.8 |
+| nominal | 0.996906, 0.996906 | 0.0958 | -0.0333 | 77.0 |
+| both | 0.995005, 0.995005 | 0.0792 | -0.0499 | 77.0 |
+| one | 0.995005, 0.996906 | 0.0875 | -0.0416 | 60.2 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -256,7 +257,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with each accumulator's input offset at three sigma of its pair (10.32 mV, opposite in the two paths), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the path offsets give DC and no tone of their own. The DC is -0.000 mV and the largest tone -97.2 dBFS at 333.3 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.23 mV for each accumulator and 17.68 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 49.21 mV and the largest tone -83.5 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -265,17 +266,17 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
 | passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03378 | ss_hot | 0.2162 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.0333 | ss_hot | 0.2167 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 76.39 | ss_hot | 16.39 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01734 | ss_hot | 0.08266 | met |
-| supply | supply.idd_ua | <= 250 uA | 125.1 | every corner | 124.9 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.611e+04 | estimate | 2.389e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 73.8 | ss_hot | 13.79 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01127 | ss_hot | 0.08873 | met |
+| supply | supply.idd_ua | <= 250 uA | 136.3 | every corner | 113.7 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.649e+04 | estimate | 2.351e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
-The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only, with the harmonics of all three amplifiers added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
+The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
 
 ## 10. Cascade study
 

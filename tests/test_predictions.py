@@ -78,7 +78,7 @@ def test_row_without_prediction_is_refused(tmp_path, monkeypatch):
 def amplifier(gain, peaks, beta=0.5):
     """A settled amplifier that does not slew, so only its gain curve distorts."""
     return {"step_v": 0.1, "slewing_a": 1.0,
-            "corners": {"tt": {"beta": beta, "gain": gain, "gain_peaks": peaks, "available_s": 1e-6,
+            "corners": {"tt": {"beta": beta, "gain": gain, "gain_peaks": peaks, "available_s": 1e-6, "start_v": 0.1,
                                "settling_load_f": 1e-12, "gm_s": 1e-3}}}
 
 

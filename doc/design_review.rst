@@ -17,10 +17,10 @@ marks "checked" were confirmed by a run, and the others are the reviewers' hand 
 found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
 as written.
 
-A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the
-plan's order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton,
-CI, lock copies, pending list and the switch cell nave_sw), 2 (kit tables, coefficients, capacitors and switch
-sizing) and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are built so far.
+A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the plan's
+order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton, CI,
+lock copies, pending list and the switch cell nave_sw), 2 (kit tables, coefficients, capacitors and switch sizing)
+and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are built so far.
 
 2. Summary
 ==========
@@ -95,8 +95,8 @@ against 60 minutes of CI.
 
 **Fix.** Sign-off runs tt, ss_hot and ff_cold only, and sf, fs and the crossings run in `make characterise`. Sign-off
 runs 8 mismatch seeds and `make mc` 40. The response bench is one transient with impulses every 5 output periods,
-and fft, supply and noise share one deck. The bench work times the extracted block and sets the short forms so that CI
-stays within 100 CPU-min, and .ci/run prints its CPU time.
+and fft, supply and noise share one deck. The bench work times the extracted block and sets the short forms so that
+CI stays within 100 CPU-min, and .ci/run prints its CPU time.
 
 **Cover.** Partly now: .ci/run prints its own CPU time (user + sys), and the locked limits fix the sign-off corners
 to tt, ss_hot and ff_cold. The short forms and their timing come with item 6, and the pending rows bench:response,

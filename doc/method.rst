@@ -15,13 +15,13 @@ even length N is
 
    A(f) = 2 \sum_{k=0}^{N/2-1} h_k \cos\left(2\pi \frac{f}{f_s}\left(\frac{N-1}{2} - k\right)\right),
 
-and :math:`|H(f)| = |A(f)|`. A filter of this type has a zero at f_s / 2, which is the centre of the band that folds onto
-the passband after decimation by 2. The bands that fold are k f_s / D plus and minus the passband edge, for k = 1
-to D / 2, so for nave_dec8 the stopband is 950 to 1050 kHz.
+and :math:`|H(f)| = |A(f)|`. A filter of this type has a zero at f_s / 2, which is the centre of the band that folds
+onto the passband after decimation by 2. The bands that fold are k f_s / D plus and minus the passband edge, for k =
+1 to D / 2, so for nave_dec8 the stopband is 950 to 1050 kHz.
 
-The ideal taps solve a linear program in h_0 to h_{N/2-1} and a bound t. The passband rows hold :math:`|A(f) - 1|` <= t
-on the 1 kHz grid from 0 to 50 kHz, the stopband rows hold :math:`|A(f)|` <= w t on the stopband grid, and t is minimised.
-The weight w makes both limits equal in amplitude error.
+The ideal taps solve a linear program in h_0 to h_{N/2-1} and a bound t. The passband rows hold :math:`|A(f) - 1|`
+<= t on the 1 kHz grid from 0 to 50 kHz, the stopband rows hold :math:`|A(f)|` <= w t on the stopband grid, and t is
+minimised. The weight w makes both limits equal in amplitude error.
 
 .. math::
 
@@ -68,10 +68,11 @@ N_A = N_I. For nave_dec8 with n = (-1, -2, 3, 12, 12, 3, -2, -1) and N_I = N_A =
 3. Unit capacitor
 =================
 
-Each coefficient copy that dumps brings a charge noise of kT C_k into the summing capacitor, which gives
-kT :math:`|n_k|` / (N_I^2 C_u) at the path output. Each summing capacitor taken to the adder brings kT / C_A. Both phases of these switched
-capacitors add the same amount again, which the phase factor F = 2 accounts for. The reset of each summing
-capacitor leaves kT / C_I on it once. The two sides are independent, so the differential output noise power is
+Each coefficient copy that dumps brings a charge noise of kT C_k into the summing capacitor, which gives kT
+:math:`|n_k|` / (N_I^2 C_u) at the path output. Each summing capacitor taken to the adder brings kT / C_A. Both
+phases of these switched capacitors add the same amount again, which the phase factor F = 2 accounts for. The reset
+of each summing capacitor leaves kT / C_I on it once. The two sides are independent, so the differential output
+noise power is
 
 .. math::
 
@@ -104,11 +105,11 @@ A switch settles its load within its share of the slot when
 
 with epsilon = 1e-3 and t_slot the role's slot less the non-overlap at both ends. R_on is the inverse of the least
 on-conductance over the role's signal levels, taken from the switch table with the gate at its on rail. A
-transmission gate counts both devices. Its PMOS is sized from the NMOS width that settling needs times the ratio
-of their conductances in the middle of the role's range at the typical corner, rounded to 0.5 and held from 1 to
-4. Each device is then drawn with at least one finger of the layout minimum, so a gate at that minimum can be
-drawn with a smaller ratio, and its figures are taken with the ratio as drawn. The least conductance over a range
-is found exactly on the table, because the range's ends and every table point inside it are evaluated. The load is taken at
+transmission gate counts both devices. Its PMOS is sized from the NMOS width that settling needs times the ratio of
+their conductances in the middle of the role's range at the typical corner, rounded to 0.5 and held from 1 to 4.
+Each device is then drawn with at least one finger of the layout minimum, so a gate at that minimum can be drawn
+with a smaller ratio, and its figures are taken with the ratio as drawn. The least conductance over a range is found
+exactly on the table, because the range's ends and every table point inside it are evaluated. The load is taken at
 the corner's own capacitor density. The width is the largest need over the sized corners, drawn in fingers of at
 most 4 um and at least the layout minimum (0.84 um on sky130, where two via1 rows must fit each bus).
 
@@ -136,15 +137,15 @@ section 2.3, between a switch too small for settling and one too large for injec
 5. Kit tables
 =============
 
-tools/kit_tables.py sweeps each signal device in ngspice at every corner of the kit description that has a table
-of its own, at that corner's temperature and over its supply. The saturation table holds, per um of width at
-W = 2 um, the drain current, gm, gds, V_T, V_Dsat, c_gg, c_gd and the drain junction capacitance over L, V_SB,
-V_DS and V_GS, in 40 steps of the supply in V_GS, 10 in V_DS and at 0, 1/6 and 1/3 of it in V_SB. Currents
-and conductances are interpolated in their logarithm, because they fall steeply with V_SB near threshold. The
-switch table holds the on-conductance with a 5 mV drain step, c_gg and V_T with the gate on,
-and c_gg with the gate off, against the source voltage in 200 steps of the supply. Each table records a digest of the kit entries that it
-depends on, and the engine refuses a table whose digest differs from the kit description. The quantities are
-stored as float32 kept to 11 mantissa bits, a relative error of at most 2.4e-4.
+tools/kit_tables.py sweeps each signal device in ngspice at every corner of the kit description that has a table of
+its own, at that corner's temperature and over its supply. The saturation table holds, per um of width at W = 2 um,
+the drain current, gm, gds, V_T, V_Dsat, c_gg, c_gd and the drain junction capacitance over L, V_SB, V_DS and V_GS,
+in 40 steps of the supply in V_GS, 10 in V_DS and at 0, 1/6 and 1/3 of it in V_SB. Currents and conductances are
+interpolated in their logarithm, because they fall steeply with V_SB near threshold. The switch table holds the
+on-conductance with a 5 mV drain step, c_gg and V_T with the gate on, and c_gg with the gate off, against the source
+voltage in 200 steps of the supply. Each table records a digest of the kit entries that it depends on, and the
+engine refuses a table whose digest differs from the kit description. The quantities are stored as float32 kept to
+11 mantissa bits, a relative error of at most 2.4e-4.
 
 The corners that carry a transistor table are tt, ss_hot, ff_cold, sf, fs, ss_cold (ss at -40 C and -10 % supply)
 and ff_hot (ff at 125 C and -10 % supply). The corners of slow transistors with fast capacitors and the reverse
@@ -171,11 +172,11 @@ charge that every switch moves over the rotation of 12 output periods, and tests
 decimated convolution for a random input and for impulses on each of the 24 input phases.
 
 The signal peak of an amplifier output is its largest value for a full-scale sine in the passband: the largest
-:math:`|E_p(f)|` of a path for the accumulators and the largest :math:`|H(f)|` for the adder, in full-scale peaks of one side
-(FS / 4 in volts, with FS the full scale in Vppd). The largest step in a slot is taken over those sines and over a
-step from zero to full scale at either input phase. An accumulator starts from reset, so its step is the largest
-partial sum of its path's taps, 14/24 for nave_dec8. The adder moves from y[m - 1] to y[m], whose largest change
-after a step is h_3 + h_4 = 24/24.
+:math:`|E_p(f)|` of a path for the accumulators and the largest :math:`|H(f)|` for the adder, in full-scale peaks of
+one side (FS / 4 in volts, with FS the full scale in Vppd). The largest step in a slot is taken over those sines and
+over a step from zero to full scale at either input phase. An accumulator starts from reset, so its step is the
+largest partial sum of its path's taps, 14/24 for nave_dec8. The adder moves from y[m - 1] to y[m], whose largest
+change after a step is h_3 + h_4 = 24/24.
 
 The feedback factor and the effective load of each amplifier side in its own phase are
 
@@ -185,17 +186,16 @@ The feedback factor and the effective load of each amplifier side in its own pha
    C_{L,eff} = C_{out} + \frac{C_F (C_D + C_{in})}{C_F + C_D + C_{in}},
 
 where C_F is the summing capacitor across the amplifier, C_D the capacitance switched to its input (the four due
-copies, sum :math:`|e_p|` units, for an accumulator and the other summing capacitor for the adder), C_in everything else on
-the input node and C_out everything on the output node. C_in holds the input pair's c_gg W, the junction and half
-the off-state gate capacitance of every switch on the node (c_jd W + c_gg,off W / 2 from the kit tables at the
-node's level) and the wiring estimate. C_out holds the amplifier's own drain capacitance, the switches on the
-node, the bottom plate of the summing capacitor (area and perimeter densities of the Magic extraction rules), the
-two CMFB capacitors (cmfb_ratio of the summing capacitor each), the wiring and, for the adder, the next stage's
-load. The amplifier's own capacitances follow its size, so the sizing is repeated until its current changes by
-less than 1e-4. On sky130 the tables were swept with no drain area given (the model wrapper's AD = PD = 0), so
-their c_jd leaves out the drain's area junction, about 0.2 fF per um of width at the cell's diffusion length. That
-is a few fF a node against the several hundred fF of plates, CMFB capacitors and wiring, and the estimate leaves
-it out.
+copies, sum :math:`|e_p|` units, for an accumulator and the other summing capacitor for the adder), C_in everything
+else on the input node and C_out everything on the output node. C_in holds the input pair's c_gg W, the junction and
+half the off-state gate capacitance of every switch on the node (c_jd W + c_gg,off W / 2 from the kit tables at the
+node's level) and the wiring estimate. C_out holds the amplifier's own drain capacitance, the switches on the node,
+the bottom plate of the summing capacitor (area and perimeter densities of the Magic extraction rules), the two CMFB
+capacitors (cmfb_ratio of the summing capacitor each), the wiring and, for the adder, the next stage's load. The
+amplifier's own capacitances follow its size, so the sizing is repeated until its current changes by less than 1e-4.
+On sky130 the tables were swept with no drain area given (the model wrapper's AD = PD = 0), so their c_jd leaves out
+the drain's area junction, about 0.2 fF per um of width at the cell's diffusion length. That is a few fF a node
+against the several hundred fF of plates, CMFB capacitors and wiring, and the estimate leaves it out.
 
 7. Settling
 ===========
@@ -207,17 +207,26 @@ Digital Video Filtering", section 2.2. With a slewing current I into the load,
 
    \tau = \frac{C_{L,eff}}{\beta g_m}, \qquad SR = \frac{I}{C_{L,eff}}, \qquad V_{lin} = \frac{I}{\beta g_m},
 
-where V_lin is the output error at which the input pair leaves slewing. A step V_step larger than V_lin slews for
-t_slew = (V_step - V_lin) / SR and then settles linearly for t_lin = tau ln(V_lin / (epsilon V_step)); a smaller
-step settles linearly for tau ln(1 / epsilon). The sum must fit the settling time, which is the slot less the
-shares of the switches in series with the load (the copies' top and bottom switches for an accumulator, the reset
-and summing switches for the adder). With I = g_m / (g_m/I_D) both times fall as 1 / g_m and V_lin does not depend
-on g_m, so the least g_m is
+where V_lin is the output error at which the input pair leaves slewing. The pair gives I tanh(g_m v / I) for an
+input v, exactly in weak inversion and roughly in moderate inversion, so an output error e obeys
+C_L,eff de/dt = -I tanh(e / V_lin), and the time from an error V_0 to an error epsilon V_step is
 
 .. math::
 
-   g_{m,min} = \frac{C_{L,eff}}{t}\left((V_{step} - V_{lin})\frac{g_m}{I_D}
-             + \frac{1}{\beta}\ln\frac{V_{lin}}{\epsilon V_{step}}\right).
+   t = \tau \ln \frac{\sinh(V_0 / V_{lin})}{\sinh(\epsilon V_{step} / V_{lin})}.
+
+For V_0 well beyond V_lin this is the slewing time t_slew = (V_0 - V_lin) / SR, the linear time
+t_lin = tau ln(V_lin / (epsilon V_step)) and (1 - ln 2) tau in the knee between them; for V_0 well inside V_lin
+it is tau ln(V_0 / (epsilon V_step)). The time must fit the settling time, which is the slot less the shares of the
+switches in series with the load (the copies' top and bottom switches for an accumulator, the reset and summing
+switches for the adder). With I = g_m / (g_m/I_D), V_lin = 1 / (beta g_m/I_D) does not depend on g_m and t is tau
+times a number, so the least g_m is
+
+.. math::
+
+   g_{m,min} = \frac{C_{L,eff}}{\beta\, t} \ln \frac{\sinh(V_0 / V_{lin})}{\sinh(\epsilon V_{step} / V_{lin})}.
+
+The error left after a time t is V_lin asinh(sinh(V_0 / V_lin) exp(-t / tau)) over V_step.
 
 The output does not start its move from where it stands. When a dump begins, the copies' charge -C_F P lands on
 the input node before the amplifier can answer, and the output node, which holds only C_out to ground, follows
@@ -237,12 +246,13 @@ lands at
    v_o = \frac{C_{out}\, y[m-1] + C_F P_0 (1 - C_F / A) - C_F C_T P_1 / A}{C_{out} + C_F (1 - C_F / A)},
    \qquad A = C_{in} + C_T + C_F,
 
-and the engine takes the largest :math:`|y[m] - v_o|` over full-scale steps and passband sines. For a held DC level it is
-nearly the whole level, because a small C_out lets the flip pull the output to about zero. In both cases the slewing
-and linear times start from V_start, while the error is still taken against V_step, the output's own movement in
-the phase. The least g_m above then holds with V_step replaced by V_start in the slewing term and in the numerator of
-the logarithm. A two-stage amplifier's output is driven by its output stage, so this model of a floating output
-reads its kick high.
+and the engine takes the largest :math:`|y[m] - v_o|` over full-scale steps and passband sines. For a held DC level
+it is nearly the whole level, because a small C_out lets the flip pull the output to about zero. In both cases V_0 =
+V_start, while the error is still taken against V_step, the output's own movement in the phase.
+tests/test_settling_circuit.py holds this prediction to a nodal model of the sky130 accumulator's dump (every copy,
+its switches, the summing capacitor and an amplifier of output current I tanh(g_m v / I)) within 10 % where the
+error is 5 to 15 %, and the prediction without the kick reads more than 20 % low there. A two-stage amplifier's
+output is driven by its output stage, so this model of a floating output reads its kick high.
 
 The engine sizes each amplifier for gm_margin times this g_m at every sized corner, each with its own tables and
 capacitor corner, and reports the time left in the slot and the error at its end at every corner. In a folded
@@ -302,32 +312,34 @@ and its linear settling error are static factors on its path's taps,
 and the adder's factor scales every tap. The predicted response takes h_k g_{k mod 2} g_A at every corner. As in
 "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the study
 then lowers both accumulators' g_m by 25 % (gain and speed together) and then only one. Equal factors move the
-passband alone, but unequal ones leave a residue of about :math:`|g_0 - g_1|` / 2 at 1 MHz against the nominal zero there.
+passband alone, but unequal ones leave a residue of about :math:`|g_0 - g_1|` / 2 at 1 MHz against the nominal zero
+there.
 
 Capacitor mismatch follows section 3.1 of the same paper. Every unit of both sides is drawn with the relative sigma
 A_C / s of a square unit of side s (the Pelgrom area law), 10,000 runs with a fixed seed; a copy or summing
 capacitor is the sum of its own units. The time-varying taps h_r[k] of each output phase r of the rotation follow
 from phases.ideal_output with impulses on every input phase, and the mean taps over the rotation are what a bench
 reads from y. Their passband and attenuation give the attenuation_mc prediction. For a full-scale sine at f the
-output holds tones at f + q f_out / 12 with amplitude :math:`|G_q|`, the q-th term of the discrete Fourier transform over r
-of G_r(f) = sum_k h_r[k] exp(-j 2 pi f k / f_s), divided by 12. The largest of them is the mismatch_spur
+output holds tones at f + q f_out / 12 with amplitude :math:`|G_q|`, the q-th term of the discrete Fourier transform
+over r of G_r(f) = sum_k h_r[k] exp(-j 2 pi f k / f_s), divided by 12. The largest of them is the mismatch_spur
 prediction.
 
-With no input, the path offsets V_os,p reach y as (V_os,0 sum :math:`|e_0|` + V_os,1 sum :math:`|e_1|`) / N_I every output
-period, which is DC. The offset of each copy's injected charge repeats every j + 1 output periods and gives tones at
-multiples of f_out / (j + 1), and the mismatch delta of path 0's two summing capacitors turns the offset DC into a
-tone at f_out / 2 of Q delta / (2 N_I). The report takes three sigma of the input pair's offset
-(3 sqrt 2 A_VT / sqrt(W L)) and of the summing capacitors' ratio.
+With no input, the path offsets V_os,p reach y as (V_os,0 sum :math:`|e_0|` + V_os,1 sum :math:`|e_1|`) / N_I every
+output period, which is DC. The offset of each copy's injected charge repeats every j + 1 output periods and gives
+tones at multiples of f_out / (j + 1), and the mismatch delta of path 0's two summing capacitors turns the offset DC
+into a tone at f_out / 2 of Q delta / (2 N_I). The report takes three sigma of the input pair's offset (3 sqrt 2
+A_VT / sqrt(W L)) and of the summing capacitors' ratio.
 
 10. Predicted rows
 ==================
 
 Every row of the locked limits file is predicted. The response rows come from section 9 at each sign-off corner,
 attenuation_mc from the first 8 runs and the 0.1 % quantile of the Monte Carlo, and settling from the accumulators'
-error at the end of their settling time, which is the slot less the shares of the switches in the loop. The sfdr row counts the third harmonic of the amplifiers' static error: with the
-incremental gain 1 / A(v) = a_0 + a_2 v^2, the output error of a sine of peak V has a third harmonic of
-a_2 V^2 / (12 beta), and a_2 V^2 is the change of 1 / A from the middle of the swing to its peaks. Each path
-carries half of y with the same relative harmonic, so the accumulators count once, and their harmonic and the
-adder's are added. The change of the settling error between a small and the largest step is added whole. Switch and capacitor nonlinearity are not counted. The supply row is the estimate of section 8, dr
-comes from section 3, and the area is the array with capbank_overhead for its ring and routing plus
-device_overhead times the drawn area of every amplifier and switch device.
+error at the end of their settling time, which is the slot less the shares of the switches in the loop. The sfdr row
+counts the third harmonic of the amplifiers' static error: with the incremental gain 1 / A(v) = a_0 + a_2 v^2, the
+output error of a sine of peak V has a third harmonic of a_2 V^2 / (12 beta), and a_2 V^2 is the change of 1 / A
+from the middle of the swing to its peaks. Each path carries half of y with the same relative harmonic, so the
+accumulators count once, and their harmonic and the adder's are added. The change of the settling error between a
+small and the largest step is added whole. Switch and capacitor nonlinearity are not counted. The supply row is the
+estimate of section 8, dr comes from section 3, and the area is the array with capbank_overhead for its ring and
+routing plus device_overhead times the drawn area of every amplifier and switch device.

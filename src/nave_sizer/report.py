@@ -212,8 +212,9 @@ def _amplifiers(record):
     lines += ["", "In a two-stage amplifier the Miller capacitor takes the place of the load in the settling "
               "time constant, and the output stage is sized so that its pole stays above the loop's "
               "unity-gain frequency by the pole ratio. The settling and gain figures at every corner are "
-              "below. The margin is the time left in the slot once the step has settled to the error "
-              "limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.",
+              "below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between "
+              "them included. The margin is the time left once the step has settled to the error limit, and "
+              "the headroom is the least VDS - VDsat over every device at both signal peaks.",
               ""]
     rows = []
     for name in names:

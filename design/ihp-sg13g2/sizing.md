@@ -155,56 +155,56 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | settling time (ns) | 343 | 343 |
 | max. V_o step (V) | 0.146 | 0.250 |
 | travel from the phase start (V) | 0.317 | 0.250 |
-| SR (V/us) | 4.50 | 4.48 |
+| SR (V/us) | 4.67 | 4.63 |
 | FB factor | 0.570 | 0.499 |
 | equivalent C_L (pF) | 4.70 | 5.88 |
-| g_m (uS) | 48.4 | 60.6 |
-| I (uA) | 70.0 | 78.8 |
+| g_m (uS) | 50.1 | 62.8 |
+| I (uA) | 72.6 | 81.7 |
 | no. of use | x2 | x1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The margin is the time left in the slot once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 59.1 | 25.5 | 38 | 172 | 343 | 132 | 5.60e-04 | 453 | 182 (pair) |
-| accumulator | ss_hot | 48.4 | 34.2 | 36 | 238 | 343 | 69 | 1.35e-02 | 324 | 112 (pair) |
-| accumulator | ff_cold | 69.3 | 19.6 | 38 | 129 | 343 | 176 | 1.26e-05 | 565 | 216 (load) |
-| accumulator | sf | 59.0 | 25.5 | 38 | 173 | 343 | 132 | 5.65e-04 | 424 | 131 (pair) |
-| accumulator | fs | 59.1 | 25.5 | 38 | 172 | 343 | 132 | 5.50e-04 | 474 | 180 (load) |
-| accumulator | ss_cold | 68.0 | 24.3 | 46 | 161 | 343 | 136 | 3.76e-04 | 469 | 170 (pair) |
-| accumulator | ff_hot | 49.6 | 27.3 | 30 | 190 | 343 | 123 | 1.10e-03 | 282 | 55 (load) |
-| accumulator | ss_hot_low_c | 48.4 | 28.1 | 29 | 195 | 343 | 118 | 1.47e-03 | 324 | 112 (pair) |
-| accumulator | ff_cold_high_c | 69.3 | 23.9 | 47 | 158 | 343 | 139 | 3.01e-04 | 565 | 216 (load) |
-| adder | tt | 74.0 | 29.3 | 21 | 186 | 343 | 135 | 9.83e-04 | 453 | 182 (pair) |
-| adder | ss_hot | 60.6 | 39.3 | 17 | 258 | 343 | 69 | 1.75e-02 | 324 | 84 (source) |
-| adder | ff_cold | 86.8 | 22.5 | 23 | 139 | 343 | 181 | 3.27e-05 | 565 | 216 (load) |
-| adder | sf | 74.0 | 29.3 | 21 | 186 | 343 | 135 | 9.91e-04 | 424 | 131 (pair) |
-| adder | fs | 74.1 | 29.3 | 21 | 186 | 343 | 136 | 9.66e-04 | 474 | 180 (load) |
-| adder | ss_cold | 85.2 | 28.0 | 28 | 174 | 343 | 141 | 6.39e-04 | 469 | 148 (source) |
-| adder | ff_hot | 62.2 | 31.4 | 14 | 205 | 343 | 124 | 1.93e-03 | 282 | 55 (load) |
-| adder | ss_hot_low_c | 60.6 | 32.2 | 13 | 211 | 343 | 118 | 2.53e-03 | 324 | 84 (source) |
-| adder | ff_cold_high_c | 86.8 | 27.5 | 28 | 170 | 343 | 144 | 5.20e-04 | 565 | 216 (load) |
+| accumulator | tt | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.65e-04 | 453 | 182 (pair) |
+| accumulator | ss_hot | 50.1 | 33.0 | 35 | 240 | 343 | 69 | 1.25e-02 | 324 | 112 (pair) |
+| accumulator | ff_cold | 71.8 | 18.9 | 37 | 131 | 343 | 176 | 9.09e-06 | 565 | 216 (load) |
+| accumulator | sf | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.69e-04 | 424 | 131 (pair) |
+| accumulator | fs | 61.3 | 24.6 | 37 | 173 | 343 | 132 | 4.56e-04 | 474 | 180 (load) |
+| accumulator | ss_cold | 70.5 | 23.5 | 44 | 163 | 343 | 136 | 3.06e-04 | 469 | 170 (pair) |
+| accumulator | ff_hot | 51.4 | 26.4 | 29 | 191 | 343 | 123 | 9.33e-04 | 282 | 55 (load) |
+| accumulator | ss_hot_low_c | 50.1 | 27.1 | 28 | 196 | 343 | 118 | 1.27e-03 | 324 | 112 (pair) |
+| accumulator | ff_cold_high_c | 71.8 | 23.1 | 45 | 159 | 343 | 139 | 2.42e-04 | 565 | 216 (load) |
+| adder | tt | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.55e-04 | 453 | 182 (pair) |
+| adder | ss_hot | 62.8 | 38.0 | 16 | 258 | 343 | 69 | 1.64e-02 | 324 | 84 (source) |
+| adder | ff_cold | 89.9 | 21.7 | 22 | 141 | 343 | 180 | 2.55e-05 | 565 | 216 (load) |
+| adder | sf | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.62e-04 | 424 | 131 (pair) |
+| adder | fs | 76.8 | 28.3 | 21 | 187 | 343 | 135 | 8.40e-04 | 474 | 180 (load) |
+| adder | ss_cold | 88.3 | 27.0 | 27 | 176 | 343 | 140 | 5.53e-04 | 469 | 148 (source) |
+| adder | ff_hot | 64.4 | 30.3 | 13 | 206 | 343 | 124 | 1.69e-03 | 282 | 55 (load) |
+| adder | ss_hot_low_c | 62.8 | 31.1 | 13 | 212 | 343 | 119 | 2.22e-03 | 324 | 84 (source) |
+| adder | ff_cold_high_c | 89.9 | 26.5 | 27 | 172 | 343 | 144 | 4.46e-04 | 565 | 216 (load) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 3.78 | 0.5 | 4.24 | 14 |
-| accumulator | tail | p | 9.52 | 1 | 8.49 | 12 |
-| accumulator | load | n | 1.30 | 1 | 4.24 | 12 |
-| accumulator | driver | n | 7.60 | 0.5 | 29.47 | 14 |
-| accumulator | source | p | 33.05 | 1 | 29.47 | 12 |
-| adder | pair | p | 4.74 | 0.5 | 5.32 | 14 |
-| adder | tail | p | 11.93 | 1 | 10.64 | 12 |
-| adder | load | n | 1.63 | 1 | 5.32 | 12 |
-| adder | driver | n | 8.39 | 0.5 | 32.51 | 14 |
-| adder | source | p | 36.45 | 1 | 32.51 | 12 |
+| accumulator | pair | p | 3.92 | 0.5 | 4.40 | 14 |
+| accumulator | tail | p | 9.87 | 1 | 8.80 | 12 |
+| accumulator | load | n | 1.35 | 1 | 4.40 | 12 |
+| accumulator | driver | n | 7.89 | 0.5 | 30.57 | 14 |
+| accumulator | source | p | 34.29 | 1 | 30.57 | 12 |
+| adder | pair | p | 4.90 | 0.5 | 5.51 | 14 |
+| adder | tail | p | 12.35 | 1 | 11.02 | 12 |
+| adder | load | n | 1.69 | 1 | 5.51 | 12 |
+| adder | driver | n | 8.69 | 0.5 | 33.69 | 14 |
+| adder | source | p | 37.78 | 1 | 33.69 | 12 |
 
-The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.17 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.05 kOhm (1/g_m of the output device at ss_hot).
 
 The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.203 V at ss_hot with the output at 0.413 V, short of the headroom.
 
-The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.87 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.77 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.205 V at ss_hot with the output at 0.286 V, short of the headroom.
 
@@ -215,9 +215,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 139.9 |
-| adder | 78.8 |
-| total | 223.8 |
+| accumulator | 145.2 |
+| adder | 81.7 |
+| total | 231.9 |
 
 ## 8. Errors
 
@@ -225,23 +225,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.996118 | 0.995562 | 0.0567 | -0.0724 | 77.0 |
-| ss_hot | 0.994453 | 0.993643 | 0.0254 | -0.1037 | 77.0 |
-| ff_cold | 0.996890 | 0.996447 | 0.0711 | -0.0580 | 77.0 |
-| sf | 0.995853 | 0.995260 | 0.0518 | -0.0774 | 77.0 |
-| fs | 0.996288 | 0.995756 | 0.0599 | -0.0692 | 77.0 |
-| ss_cold | 0.996255 | 0.995720 | 0.0593 | -0.0698 | 77.0 |
-| ff_hot | 0.993764 | 0.992870 | 0.0126 | -0.1165 | 77.0 |
-| ss_hot_low_c | 0.994569 | 0.993788 | 0.0277 | -0.1014 | 77.0 |
+| tt | 0.996119 | 0.995563 | 0.0567 | -0.0724 | 77.0 |
+| ss_hot | 0.994462 | 0.993653 | 0.0256 | -0.1035 | 77.0 |
+| ff_cold | 0.996889 | 0.996447 | 0.0711 | -0.0580 | 77.0 |
+| sf | 0.995854 | 0.995261 | 0.0518 | -0.0774 | 77.0 |
+| fs | 0.996289 | 0.995757 | 0.0599 | -0.0692 | 77.0 |
+| ss_cold | 0.996256 | 0.995721 | 0.0593 | -0.0698 | 77.0 |
+| ff_hot | 0.993765 | 0.992872 | 0.0127 | -0.1165 | 77.0 |
+| ss_hot_low_c | 0.994571 | 0.993791 | 0.0277 | -0.1014 | 77.0 |
 | ff_cold_high_c | 0.996889 | 0.996444 | 0.0711 | -0.0580 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.994453, 0.994453 | 0.0254 | -0.1037 | 77.0 |
-| both | 0.991476, 0.991476 | -0.0006 | -0.1297 | 77.0 |
-| one | 0.991476, 0.994453 | 0.0124 | -0.1167 | 56.3 |
+| nominal | 0.994462, 0.994462 | 0.0256 | -0.1035 | 77.0 |
+| both | 0.991492, 0.991492 | -0.0004 | -0.1295 | 77.0 |
+| one | 0.991492, 0.994462 | 0.0126 | -0.1165 | 56.3 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -260,7 +260,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 73.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (6.79 mV for each accumulator and 6.07 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 22.32 mV and the largest tone -98.1 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (6.67 mV for each accumulator and 5.96 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 21.93 mV and the largest tone -98.2 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -269,12 +269,12 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
 | passband_hi | response.passband_max_db | <= 0.25 dB | 0.07114 | ff_cold | 0.1789 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1037 | ss_hot | 0.1463 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1035 | ss_hot | 0.1465 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 75.43 | ss_hot | 15.43 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01347 | ss_hot | 0.08653 | met |
-| supply | supply.idd_ua | <= 250 uA | 223.8 | every corner | 26.22 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 73.08 | ss_hot | 13.08 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01253 | ss_hot | 0.08747 | met |
+| supply | supply.idd_ua | <= 250 uA | 231.9 | every corner | 18.13 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 

@@ -155,53 +155,53 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | settling time (ns) | 343 | 343 |
 | max. V_o step (V) | 0.233 | 0.400 |
 | travel from the phase start (V) | 0.498 | 0.382 |
-| SR (V/us) | 4.88 | 4.67 |
+| SR (V/us) | 5.06 | 4.86 |
 | FB factor | 0.566 | 0.498 |
-| equivalent C_L (pF) | 2.02 | 2.80 |
-| g_m (uS) | 113.8 | 30.6 |
-| I (uA) | 45.5 | 40.3 |
+| equivalent C_L (pF) | 2.03 | 2.80 |
+| g_m (uS) | 117.8 | 31.9 |
+| I (uA) | 47.1 | 42.0 |
 | no. of use | x2 | x1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The margin is the time left in the slot once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 138.9 | 22.8 | 67 | 144 | 343 | 133 | 3.01e-04 | 845 | 75 (sink) |
-| accumulator | ss_hot | 113.8 | 31.4 | 71 | 204 | 343 | 69 | 1.13e-02 | 592 | 75 (sink) |
-| accumulator | ff_cold | 167.7 | 16.7 | 62 | 102 | 343 | 180 | 2.09e-06 | 1448 | 75 (source) |
-| accumulator | sf | 139.0 | 22.8 | 67 | 143 | 343 | 133 | 2.98e-04 | 847 | 75 (sink) |
-| accumulator | fs | 139.1 | 22.8 | 67 | 143 | 343 | 133 | 2.95e-04 | 850 | 75 (sink) |
-| accumulator | ss_cold | 165.0 | 21.7 | 80 | 133 | 343 | 130 | 2.52e-04 | 987 | 75 (sink) |
-| accumulator | ff_hot | 115.6 | 24.1 | 54 | 156 | 343 | 132 | 4.13e-04 | 570 | 75 (sink) |
-| accumulator | ss_hot_low_c | 113.8 | 24.5 | 54 | 159 | 343 | 130 | 5.01e-04 | 592 | 75 (sink) |
-| accumulator | ff_cold_high_c | 167.7 | 21.3 | 81 | 130 | 343 | 132 | 2.04e-04 | 1448 | 75 (source) |
-| adder | tt | 37.6 | 27.1 | 44 | 159 | 343 | 140 | 5.74e-04 | 5967 | 351 (source) |
-| adder | ss_hot | 30.6 | 37.8 | 44 | 231 | 343 | 69 | 1.63e-02 | 3515 | 182 (pair) |
-| adder | ff_cold | 45.4 | 19.5 | 41 | 111 | 343 | 190 | 5.97e-06 | 7677 | 461 (source) |
-| adder | sf | 37.7 | 27.0 | 44 | 159 | 343 | 140 | 5.53e-04 | 6253 | 351 (source) |
-| adder | fs | 37.6 | 27.1 | 44 | 160 | 343 | 140 | 5.83e-04 | 5638 | 266 (pair) |
-| adder | ss_cold | 44.6 | 26.0 | 56 | 149 | 343 | 139 | 4.89e-04 | 7338 | 180 (tail) |
-| adder | ff_hot | 31.2 | 28.4 | 33 | 173 | 343 | 138 | 7.84e-04 | 3491 | 193 (pair) |
-| adder | ss_hot_low_c | 30.6 | 28.9 | 32 | 176 | 343 | 135 | 9.58e-04 | 3515 | 182 (pair) |
-| adder | ff_cold_high_c | 45.4 | 25.6 | 56 | 146 | 343 | 141 | 3.98e-04 | 7677 | 461 (source) |
+| accumulator | tt | 143.8 | 22.1 | 65 | 146 | 343 | 133 | 2.42e-04 | 845 | 75 (sink) |
+| accumulator | ss_hot | 117.8 | 30.4 | 68 | 206 | 343 | 69 | 1.04e-02 | 592 | 75 (sink) |
+| accumulator | ff_cold | 173.6 | 16.1 | 60 | 103 | 343 | 180 | 1.39e-06 | 1448 | 75 (source) |
+| accumulator | sf | 143.9 | 22.0 | 65 | 145 | 343 | 133 | 2.40e-04 | 847 | 75 (sink) |
+| accumulator | fs | 144.0 | 22.0 | 65 | 145 | 343 | 133 | 2.37e-04 | 850 | 75 (sink) |
+| accumulator | ss_cold | 170.9 | 21.0 | 77 | 135 | 343 | 131 | 1.97e-04 | 987 | 75 (sink) |
+| accumulator | ff_hot | 119.6 | 23.3 | 52 | 158 | 343 | 132 | 3.42e-04 | 570 | 75 (sink) |
+| accumulator | ss_hot_low_c | 117.8 | 23.7 | 52 | 161 | 343 | 130 | 4.18e-04 | 592 | 75 (sink) |
+| accumulator | ff_cold_high_c | 173.6 | 20.6 | 78 | 132 | 343 | 133 | 1.59e-04 | 1448 | 75 (source) |
+| adder | tt | 39.1 | 26.0 | 42 | 161 | 343 | 140 | 4.65e-04 | 5967 | 351 (source) |
+| adder | ss_hot | 31.9 | 36.4 | 42 | 232 | 343 | 69 | 1.52e-02 | 3515 | 182 (pair) |
+| adder | ff_cold | 47.2 | 18.8 | 40 | 113 | 343 | 190 | 3.98e-06 | 7677 | 461 (source) |
+| adder | sf | 39.3 | 25.9 | 42 | 160 | 343 | 140 | 4.47e-04 | 6253 | 351 (source) |
+| adder | fs | 39.1 | 26.1 | 42 | 161 | 343 | 140 | 4.72e-04 | 5638 | 266 (pair) |
+| adder | ss_cold | 46.4 | 25.0 | 53 | 151 | 343 | 139 | 3.89e-04 | 7338 | 180 (tail) |
+| adder | ff_hot | 32.5 | 27.3 | 31 | 174 | 343 | 138 | 6.45e-04 | 3491 | 193 (pair) |
+| adder | ss_hot_low_c | 31.9 | 27.8 | 31 | 178 | 343 | 135 | 7.94e-04 | 3515 | 182 (pair) |
+| adder | ff_cold_high_c | 47.2 | 24.6 | 54 | 147 | 343 | 142 | 3.14e-04 | 7677 | 461 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 14.50 | 0.5 | 9.89 | 14 |
-| accumulator | tail | p | 30.04 | 1 | 19.78 | 12 |
-| accumulator | sink | n | 7.15 | 1 | 19.78 | 12 |
-| accumulator | ncascode | n | 2.89 | 0.5 | 9.89 | 14 |
-| accumulator | pcascode | p | 14.50 | 0.5 | 9.89 | 14 |
-| accumulator | source | p | 15.02 | 1 | 9.89 | 12 |
-| adder | pair | p | 3.95 | 0.5 | 2.70 | 14 |
-| adder | tail | p | 8.19 | 1 | 5.39 | 12 |
-| adder | load | n | 0.98 | 1 | 2.70 | 12 |
-| adder | driver | n | 4.87 | 0.5 | 16.67 | 14 |
-| adder | source | p | 25.31 | 1 | 16.67 | 12 |
+| accumulator | pair | p | 15.01 | 0.5 | 10.24 | 14 |
+| accumulator | tail | p | 31.10 | 1 | 20.48 | 12 |
+| accumulator | sink | n | 7.40 | 1 | 20.48 | 12 |
+| accumulator | ncascode | n | 2.99 | 0.5 | 10.24 | 14 |
+| accumulator | pcascode | p | 15.01 | 0.5 | 10.24 | 14 |
+| accumulator | source | p | 15.55 | 1 | 10.24 | 12 |
+| adder | pair | p | 4.11 | 0.5 | 2.81 | 14 |
+| adder | tail | p | 8.52 | 1 | 5.61 | 12 |
+| adder | load | n | 1.01 | 1 | 2.81 | 12 |
+| adder | driver | n | 5.07 | 0.5 | 17.34 | 14 |
+| adder | source | p | 26.34 | 1 | 17.34 | 12 |
 
-The adder has a Miller capacitor of 0.506 pF at the nominal capacitor corner and a nulling resistance of 5.13 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.506 pF at the nominal capacitor corner and a nulling resistance of 4.93 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.162 V at ss_hot with the output at 0.404 V, short of the headroom.
 
@@ -212,9 +212,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 91.0 |
-| adder | 40.3 |
-| total | 136.3 |
+| accumulator | 94.2 |
+| adder | 42.0 |
+| total | 141.2 |
 
 ## 8. Errors
 
@@ -222,23 +222,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.997904 | 0.999657 | 0.1079 | -0.0212 | 77.0 |
-| ss_hot | 0.996906 | 0.999265 | 0.0958 | -0.0333 | 77.0 |
+| tt | 0.997904 | 0.999658 | 0.1079 | -0.0212 | 77.0 |
+| ss_hot | 0.996913 | 0.999277 | 0.0960 | -0.0331 | 77.0 |
 | ff_cold | 0.998775 | 0.999738 | 0.1162 | -0.0129 | 77.0 |
-| sf | 0.997909 | 0.999673 | 0.1081 | -0.0210 | 77.0 |
-| fs | 0.997914 | 0.999637 | 0.1078 | -0.0213 | 77.0 |
-| ss_cold | 0.998206 | 0.999721 | 0.1111 | -0.0180 | 77.0 |
-| ff_hot | 0.996887 | 0.999416 | 0.0970 | -0.0322 | 77.0 |
-| ss_hot_low_c | 0.997004 | 0.999418 | 0.0980 | -0.0311 | 77.0 |
-| ff_cold_high_c | 0.998777 | 0.999734 | 0.1162 | -0.0129 | 77.0 |
+| sf | 0.997909 | 0.999674 | 0.1081 | -0.0210 | 77.0 |
+| fs | 0.997914 | 0.999638 | 0.1078 | -0.0213 | 77.0 |
+| ss_cold | 0.998207 | 0.999722 | 0.1111 | -0.0180 | 77.0 |
+| ff_hot | 0.996887 | 0.999417 | 0.0970 | -0.0322 | 77.0 |
+| ss_hot_low_c | 0.997005 | 0.999419 | 0.0980 | -0.0311 | 77.0 |
+| ff_cold_high_c | 0.998777 | 0.999735 | 0.1162 | -0.0129 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.996906, 0.996906 | 0.0958 | -0.0333 | 77.0 |
-| both | 0.995005, 0.995005 | 0.0792 | -0.0499 | 77.0 |
-| one | 0.995005, 0.996906 | 0.0875 | -0.0416 | 60.2 |
+| nominal | 0.996913, 0.996913 | 0.0960 | -0.0331 | 77.0 |
+| both | 0.994991, 0.994991 | 0.0792 | -0.0499 | 77.0 |
+| one | 0.994991, 0.996913 | 0.0876 | -0.0415 | 60.1 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -257,7 +257,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.23 mV for each accumulator and 17.68 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 49.21 mV and the largest tone -83.5 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.07 mV for each accumulator and 17.33 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 48.28 mV and the largest tone -83.7 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -266,13 +266,13 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
 | passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.0333 | ss_hot | 0.2167 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03314 | ss_hot | 0.2169 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 73.8 | ss_hot | 13.79 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01127 | ss_hot | 0.08873 | met |
-| supply | supply.idd_ua | <= 250 uA | 136.3 | every corner | 113.7 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.649e+04 | estimate | 2.351e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 72.74 | ss_hot | 12.74 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01044 | ss_hot | 0.08956 | met |
+| supply | supply.idd_ua | <= 250 uA | 141.2 | every corner | 108.8 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.662e+04 | estimate | 2.338e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 

@@ -34,8 +34,8 @@ make test
 the kit tables in src/nave_sizer/kits/tables/, and writes for both kits design/<kit>/sizing.json, the sizing
 report design/<kit>/sizing.md, the xschem schematics in design/<kit>/xschem/ and their netlists in
 design/<kit>/netlist/. These files are generated and committed, and each says in its first line which command
-made it. Sizing alone (`make size`) runs no simulator. It takes 3.9 s of wall time for both kits
-(`time python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
+made it. Sizing alone (`make size`) runs no simulator. It takes 6.4 s of wall time for both kits
+(`/usr/bin/time python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the

@@ -56,7 +56,7 @@ def refused_source(command, case, words, tmp_path, home, run_sizer):
     ("spec_missing_device.toml", ("ota.two_stage.driver", "missing")),
     ("spec_unknown_loop.toml",   ("ota.role[0].loop", "bottoms")),
     ("spec_half_adder.toml",     ("capacitors.adder_ratio", "take turns")),
-    ("spec_no_limits.toml",      ("rows.limits", "signoff/nofile_", "does not exist")),
+    ("spec_no_limits.toml",      ("rows.limits", "signoff/nofile_", "no such file")),
 ])
 def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
     refused_source("size", case, words, tmp_path, home, run_sizer)

@@ -49,7 +49,7 @@ def test_least_and_greatest_picks_in_both_orders(values):
 
 
 def test_missing_garbled_and_limitless_limits_are_refused(tmp_path):
-    with pytest.raises(InputError, match="does not exist"):
+    with pytest.raises(InputError, match="no such file"):
         predictions.read_rows(tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[spec]\nname = 1\n")

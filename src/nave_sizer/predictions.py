@@ -3,13 +3,13 @@
 # ======================================================================
 
 import math
-import tomllib
 from pathlib import Path
 
 from . import errors as study
 from . import fir, settling
 from .exceptions import InputError
 from .kits import corner_names
+from .spec import read_toml
 
 SIDES = 2
 
@@ -132,14 +132,7 @@ def limits_file(spec, kit):
 
 
 def read_rows(path):
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise InputError(f"rows.limits: {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"rows.limits: {path} is not TOML ({error})") from None
-    entries = data.get("spec")
+    entries = read_toml(path, "rows.limits").get("spec")
     if not isinstance(entries, list) or not entries:
         raise InputError(f"rows.limits: {path} holds no [[spec]] row")
     rows = []

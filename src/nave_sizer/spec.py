@@ -228,15 +228,21 @@ def _ota(ota):
 
 
 # ---------------------------------------------------------------------- reader
-def load_spec(path):
-    path = Path(path)
+def read_toml(path, key=None):
+    """A TOML file, refused with one line naming the key that gave its path, if any."""
+    named = f"{key}: {path}" if key else f"{path}"
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise InputError(f"{path}: no such file") from None
+        raise InputError(f"{named}: no such file") from None
     except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not TOML ({error})") from None
+        raise InputError(f"{named}: not TOML ({error})") from None
+
+
+def load_spec(path):
+    path = Path(path)
+    data = read_toml(path)
 
     for key in data:
         if key not in SECTIONS:

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES
 from nave_sizer.exceptions import InputError
 from nave_sizer.kits import load_kit
 from nave_sizer.switches import switch_cells

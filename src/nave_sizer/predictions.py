@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from . import errors as study
-from . import fir, settling
+from . import settling
 from .exceptions import InputError
 from .kits import corner_names
 from .spec import read_toml

@@ -126,7 +126,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
             for where, placed in on_nodes[name].items():
                 level = levels[corner]["input_cm_v"] if where == "input" else levels[corner]["output_cm_v"]
                 for switch, count in placed.items():
-                    node[where] += count * switches_node(kit, switches[switch], corner, level)
+                    node[where] += count * cached_node_capacitance(kit, switches[switch], corner, level)
             node["output"] += plate_capacitance(kit, units["side_um"], summing)
             node["output"] += 2 * design["cmfb_ratio"] * summing * unit_f
             if name == "adder":
@@ -163,7 +163,8 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
 _NODE_CACHE = {}
 
 
-def switches_node(kit, sized, corner, level):
+def cached_node_capacitance(kit, sized, corner, level):
+    """node_capacitance, kept for the sizing's repeated passes over the same switches."""
     key = (kit["name"], sized["cell"], repr(sized["sizes"]), corner, round(level, 6))
     if key not in _NODE_CACHE:
         _NODE_CACHE[key] = node_capacitance(kit, sized, corner, level)

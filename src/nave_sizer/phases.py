@@ -300,23 +300,25 @@ def adder_travel(cases, flip_f, transfer_f, input_f, output_f):
 def adder_cases(counts, summing_units, rate_hz, passband_hz, grid_hz, samples=24):
     """Path results and adder outputs, in full-scale peaks, for steps and passband sines."""
     taps = np.asarray(counts, dtype=float) / summing_units
+
+    # steps start from rest, so every output counts; sines count once the taps are full
     inputs = []
     for start in range(PATHS):
         step = np.zeros(2 * samples)
         step[start + 2:] = 1.0
-        inputs.append(step)
+        inputs.append((step, 1))
     n = np.arange(2 * samples + 2 * len(taps))
     for frequency in np.arange(grid_hz, passband_hz + grid_hz / 2, grid_hz):
         for phase in np.arange(4) * np.pi / 4:
-            inputs.append(np.cos(2 * np.pi * frequency * n / rate_hz + phase))
+            inputs.append((np.cos(2 * np.pi * frequency * n / rate_hz + phase), len(taps)))
+
     cases = {"y_prev": [], "p0": [], "p1": [], "y_new": []}
-    for x in inputs:
+    for x, first in inputs:
         full = [np.convolve(x, np.where(np.arange(len(taps)) % PATHS == p, taps, 0.0))[:len(x)]
                 for p in range(PATHS)]
         p0, p1 = full[0][0::PATHS], full[1][0::PATHS]
         y = p0 + p1
-        settled = len(taps) if len(x) > 2 * samples else 1
-        for m in range(settled, len(y)):
+        for m in range(first, len(y)):
             cases["y_prev"].append(y[m - 1])
             cases["p0"].append(p0[m])
             cases["p1"].append(p1[m])

@@ -53,9 +53,18 @@ layout: $(INSTALLED)
 	done
 
 # ---------------------------------------------------------------------- simulation
-# No bench is built yet; the bench rows stand in signoff/pending.
-sim:
-	@echo "sim: no bench is built yet, see signoff/pending"; exit 1
+# The amplifier benches at the sign-off corners; their figures are kept in results/ and the
+# reports are remade to show them.
+SIM_RUNS := sky130:decimator_sky130 ihp-sg13g2:decimator_sg13g2
+
+sim: design
+	@for run in $(SIM_RUNS); do \
+	  kit=$${run%%:*}; config=$${run##*:}; \
+	  echo "=== signoff run signoff/$$config.toml --only spec,goals"; \
+	  $(SIGNOFF) run signoff/$$config.toml --only spec,goals || exit 1; \
+	  $(PYTHON) tools/ota_results.py --kit $$kit --config $$config || exit 1; \
+	done
+	$(SIZER) design --kit all
 
 # ---------------------------------------------------------------------- sign-off
 signoff:

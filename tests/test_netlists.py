@@ -23,7 +23,7 @@ def drawn(kit):
 def test_netlist_defines_subckt(kit):
     netlists = sorted((ROOT / "design" / kit / "netlist").glob("*.spice"))
     record = json.loads((ROOT / "design" / kit / "sizing.json").read_text())
-    assert sorted(path.stem for path in netlists) == sorted(record["cells"])
+    assert sorted(path.stem for path in netlists) == sorted([*record["cells"], *record["amplifier_cells"]])
     for path in netlists:
         text = path.read_text()
         assert re.search(rf"^\.subckt {path.stem} ", text, re.MULTILINE), path

@@ -71,7 +71,8 @@ def test_currents_and_supply_by_hand():
     bias = settings["bias_branches"] * settings["bias_fraction"] * 20e-6
     assert ota.supply_current(settings, flowing) == pytest.approx(40e-6 + bias)
     two = ota.currents("two_stage", settings, 10e-6, 30e-6)
-    assert ota.supply_current(settings, two) == pytest.approx(20e-6 + 60e-6 + bias)
+    branch = settings["bias_fraction"] * 20e-6
+    assert ota.supply_current(settings, two, "two_stage") == pytest.approx(20e-6 + 60e-6 + branch + 10e-6)
 
 
 @pytest.mark.parametrize("fold, expected", [(0.5, 5e-6), (2.0, 10e-6)])

@@ -31,10 +31,14 @@ def currents(topology, design, input_a, output_a=0.0):
     return {"pair": input_a, "tail": 2 * input_a, "load": input_a, "driver": output_a, "source": output_a}
 
 
-def supply_current(design, flowing):
-    """Current drawn from the supply by one amplifier: its tail, both upper sources and the bias branches."""
-    bias = design["bias_branches"] * design["bias_fraction"] * flowing["tail"]
-    return flowing["tail"] + 2 * flowing["source"] + bias
+def supply_current(design, flowing, topology="folded_cascode"):
+    """Current drawn from the supply by one amplifier: its tail, both upper sources, the bias
+    branches and, in a two-stage amplifier, the common-mode reference leg, whose driver
+    finger on each first-stage node carries about half the load's current."""
+    branch = design["bias_fraction"] * flowing["tail"]
+    if topology == "folded_cascode":
+        return flowing["tail"] + 2 * flowing["source"] + design["bias_branches"] * branch
+    return flowing["tail"] + 2 * flowing["source"] + branch + flowing["load"]
 
 
 def slewing_current(topology, flowing):
@@ -298,7 +302,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         "binding_corner":  binding,
         "currents_a":      flowing,
         "slewing_a":       slewing,
-        "supply_a":        supply_current(design, flowing),
+        "supply_a":        supply_current(design, flowing, topology),
         "miller_f":        miller,
         "devices":         {name: {"role": CLASSES[topology][name], "w_um": widths[name],
                                    "l_um": design[topology][name]["l_um"],

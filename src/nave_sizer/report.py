@@ -2,6 +2,10 @@
 #  report.py  sizing report in Markdown
 # ======================================================================
 
+import csv
+
+from . import benches
+
 
 def _table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "|".join("---" for _ in head) + "|"]
@@ -362,16 +366,79 @@ def _cascade(record, spec):
     return lines
 
 
+# ---------------------------------------------------------------------- amplifier cells
+RESULTS_SOURCE = "results/{kit}/ota_benches.csv"
+SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def read_results(text):
+    """(inputs hash, {row: {where: value}}) of a results file, or raises ValueError."""
+    lines = text.splitlines()
+    if not lines or "sizing inputs" not in lines[0]:
+        raise ValueError("results: first line does not name the sizing inputs")
+    inputs_hash = lines[0].split("sizing inputs", 1)[1].split(";")[0].strip()
+    found = {}
+    for line in csv.DictReader(lines[1:]):
+        found.setdefault(line["row"], {})[line["where"]] = float(line["value"])
+    return inputs_hash, found
+
+
+def _engine_figures(kit, record, role):
+    amplifier = record["amplifiers"][role]
+    predicted = benches.predicted(kit, record, role)
+    corners = [amplifier["corners"][name] for name in SIGNOFF_CORNERS]
+    predicted["slew_v_us"] = 2 * min(figures["slew_rate_v_s"] for figures in corners) / 1e6
+    predicted["headroom_min_mv"] = min(figures["headroom_min_v"] for figures in corners) * 1e3
+    return predicted
+
+
+def _amplifier_cells(record, kit, results):
+    source = RESULTS_SOURCE.format(kit=record["kit"])
+    lines = ["## 11. Amplifier cells", "",
+             "Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). Its mirrors are "
+             "drawn in whole fingers of their reference's finger, its bias current comes in at the ibias pin, "
+             "and a switched-capacitor common-mode feedback clocked by phi1 and phi2 sets its output common "
+             "mode. The cells and their passive parts are below.", ""]
+    rows = []
+    for name, cell in record["amplifier_cells"].items():
+        miller = cell["capacitors"].get("miller")
+        nulling = cell["resistors"].get("nulling")
+        rows.append([name, cell["role"], cell["topology"].replace("_", " "), _f(cell["bias_a"] * 1e6, 3),
+                     _f(cell["capacitors"]["cmfb"]["ff"], 1), _f(miller["ff"], 1) if miller else "",
+                     _f(nulling["ohm"] / 1e3, 2) if nulling else ""])
+    lines += _table(["cell", "role", "topology", "ibias (uA)", "CMFB C (fF)", "Miller C (fF)", "R_z (kOhm)"],
+                    rows)
+    lines += [""]
+    if results is None:
+        return lines + [f"No bench figures are kept yet in {source}; `make sim` writes them.", ""]
+    inputs_hash, found = results
+    lines += [f"The simulated figures below were written to {source} by `make sim`, which runs `signoff run "
+              f"signoff/decimator_{kit['signoff_name']}.toml --only spec,goals` on the schematic netlists at the "
+              f"three sign-off corners. Beside them stands the engine's figure, the least (or, for the "
+              f"error, the greatest) over the same corners, and the goal that signoff holds the worst "
+              f"corner to."]
+    if inputs_hash != record["inputs_hash"]:
+        lines += ["", f"These figures were simulated from other sizing inputs ({inputs_hash[:12]}) than this "
+                  f"report's ({record['inputs_hash'][:12]}), so they are out of date."]
+    lines += [""]
+    for name, cell in record["amplifier_cells"].items():
+        lines += [f"The {cell['role']} ({name}) is below.", ""]
+        lines += _table(["bench figure", "engine", *SIGNOFF_CORNERS, "goal"], bench_rows(kit, record, cell, results))
+        lines += [""]
+    return lines
+
+
 # ---------------------------------------------------------------------- report
-def sizing_report(record, spec, kit, banner, command):
+def sizing_report(record, spec, kit, banner, command, results=None):
     block = spec["block"]
     lines = [f"<!-- {banner} -->", "", f"# {block['name']} sizing, {kit['name']}", "",
              "## 1. Design", "",
              f"{block['name']} is a fully differential {block['taps']}-tap linear-phase FIR decimator by "
              f"{block['decimation']}, with {block['input_rate_hz'] / 1e6:g} MS/s in and "
              f"{block['input_rate_hz'] / block['decimation'] / 1e6:g} MS/s out. Every figure in this "
-             f"report was computed by `{command}` from {spec['path']}, the kit description and the kit "
-             f"tables. No simulator was run. The corners used are below.", ""]
+             f"report up to section 10 was computed by `{command}` from {spec['path']}, the kit description "
+             f"and the kit tables, with no simulator run. Section 11 sets the amplifier cells' bench "
+             f"figures beside the engine's. The corners used are below.", ""]
     rows = [[name, corner["process"], _f(corner["supply_v"], 2), corner["temp_c"], corner["capacitor"],
              "yes" if corner["signoff"] else "no", "yes" if corner["sized"] else "no"]
             for name, corner in record["corners"].items()]
@@ -386,4 +453,56 @@ def sizing_report(record, spec, kit, banner, command):
     lines += _errors(record, spec, kit)
     lines += _rows(record)
     lines += _cascade(record, spec)
+    lines += _amplifier_cells(record, kit, results)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ---------------------------------------------------------------------- datasheet tables
+def _list_table(head, rows, indent="   "):
+    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
+    for row in [head] + rows:
+        lines += [f"{indent}* - {row[0]}"] + [f"{indent}  - {cell if cell != '' else ' '}" for cell in row[1:]]
+    return lines + [""]
+
+
+def bench_rows(kit, record, cell, results):
+    """Rows of bench figure, engine figure, value at each sign-off corner and goal."""
+    role = cell["role"]
+    engine = _engine_figures(kit, record, role)
+    found = results[1] if results else {}
+    rows = []
+    for bench, figure, kind, bound, _ in benches.goals(kit, record, role, cell["budgets"]):
+        row = f"{role}_start_{figure}" if bench == "ota_start" else f"{role}_{figure}"
+        values = found.get(row, {})
+        cells = []
+        for corner in SIGNOFF_CORNERS:
+            at = [value for where, value in values.items() if where == corner or where.startswith(corner + " ")]
+            cells.append(_g(max(at), 4) if at else "")
+        goal = f"{'>=' if kind == 'min' else '<='} {_g(bound, 4)}" if kind else ""
+        rows.append([f"{bench} {figure}", _g(engine[figure], 4) if figure in engine else ""] + cells + [goal])
+    return rows
+
+
+def ota_tables(record, kit, results, banner):
+    """reStructuredText tables of the amplifier cells for doc/ota.rst."""
+    lines = [f".. {banner}", ""]
+    for name, cell in record["amplifier_cells"].items():
+        lines += [f"The devices of {name} ({cell['role']}, {kit['name']}) are below. Widths are the total "
+                  f"of all fingers, and a series string repeats the device that many times.", ""]
+        rows = [[device, size["role"], _f(size["w_um"], 2), _g(size["l_um"], 3), size["fingers"],
+                 size.get("series", 1)] for device, size in cell["devices"].items()]
+        rows.append(["switch n", "n", _f(cell["switch"]["n"]["w_um"], 2), _g(cell["switch"]["n"]["l_um"], 3), 1, 1])
+        rows.append(["switch p", "p", _f(cell["switch"]["p"]["w_um"], 2), _g(cell["switch"]["p"]["l_um"], 3), 1, 1])
+        lines += _list_table(["device", "kind", "W (um)", "L (um)", "fingers", "series"], rows)
+        parts = [[f"capacitor {part}", f"{_f(capacitor['side_um'], 2)} um square", f"{_f(capacitor['ff'], 1)} fF"]
+                 for part, capacitor in cell["capacitors"].items()]
+        parts += [[f"resistor {part}", f"{_f(resistor['w_um'], 2)} x {_f(resistor['l_um'], 2)} um",
+                   f"{_f(resistor['ohm'] / 1e3, 2)} kOhm"] for part, resistor in cell["resistors"].items()]
+        parts.append(["ibias input", "", f"{_f(cell['bias_a'] * 1e6, 3)} uA"])
+        lines += [f"The passive parts and the bias current of {name} are below.", ""]
+        lines += _list_table(["part", "size", "value"], parts)
+        lines += [f"The bench figures of {name} are below, beside the engine's figure over the same corners."
+                  + ("" if results else " No bench figures are kept yet."), ""]
+        lines += _list_table(["bench figure", "engine", *SIGNOFF_CORNERS, "goal"],
+                             bench_rows(kit, record, cell, results))
     return "\n".join(lines).rstrip() + "\n"

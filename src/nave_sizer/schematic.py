@@ -10,11 +10,12 @@ from pathlib import Path
 
 import jinja2
 
+from . import benches
+from .amplifier_cells import PORTS as AMPLIFIER_PORTS
 from .exceptions import ToolError
 from .switches import PORTS
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates" / "xschem"
-NETLIST_OPTIONS = "set top_is_subckt 1; set lvs_netlist 1"
 DEVICE_PITCH = 200
 
 
@@ -22,12 +23,15 @@ def _number(value):
     return f"{value:g}"
 
 
-# ---------------------------------------------------------------------- schematic
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, trim_blocks=True,
+                              keep_trailing_newline=True)
+
+
+# ---------------------------------------------------------------------- switch schematic
 def switch_schematic(name, cell, kit, banner):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, trim_blocks=True,
-                                     keep_trailing_newline=True)
-    template = environment.get_template("nave_sw.sch.j2")
+    template = _environment().get_template("nave_sw.sch.j2")
 
     pins = kit["symbol_pins"]
     devices = []
@@ -48,16 +52,144 @@ def switch_schematic(name, cell, kit, banner):
     return template.render(banner=banner, ports=ports, devices=devices)
 
 
+# ---------------------------------------------------------------------- amplifier schematic
+AMPLIFIER_DIRECTIONS = {"outp": "opin", "outn": "opin", "vdd": "iopin", "vss": "iopin"}
+PIN_KINDS            = {"ipin": "in", "opin": "out", "iopin": "inout"}
+PIN_PITCH            = 20
+
+
+def _transistor(kit, device):
+    described = kit["device"][device["role"]]
+    properties = described["properties"].format(w_um=_number(device["w_um"]), l_um=_number(device["l_um"]),
+                                                fingers=device["fingers"])
+    return {"symbol": described["symbol"], "role": device["role"], "properties": properties,
+            "series": device.get("series", 1)}
+
+
+def amplifier_schematic(name, cell, kit, banner):
+    template = _environment().get_template(cell["template"])
+    parts = {part: _transistor(kit, device) for part, device in cell["devices"].items()}
+    parts["switch_n"] = _transistor(kit, cell["switch"]["n"])
+    parts["switch_p"] = _transistor(kit, cell["switch"]["p"])
+    for part, capacitor in cell["capacitors"].items():
+        parts[part] = {"symbol": kit["capacitor"]["symbol"],
+                       "properties": kit["capacitor"]["properties"].format(side_um=_number(capacitor["side_um"]))}
+    for part, resistor in cell["resistors"].items():
+        described = kit["resistor"]
+        parts[part] = {"symbol": described["symbol"], "body_pin": described.get("body_pin"),
+                       "properties": described["properties"].format(w_um=_number(resistor["w_um"]),
+                                                                    l_um=_number(resistor["l_um"]))}
+    return template.render(banner=banner, ports=amplifier_ports(), parts=parts)
+
+
+def amplifier_ports():
+    return [{"name": port, "kind": AMPLIFIER_DIRECTIONS.get(port, "ipin")} for port in AMPLIFIER_PORTS]
+
+
+# ---------------------------------------------------------------------- symbol
+def symbol_pins(ports):
+    """Pin places of the box symbol: inputs on the left, the rest on the right, in port order."""
+    sides = {"left": 0, "right": 0}
+    pins = []
+    for name, direction in ports:
+        side = "left" if direction == "in" else "right"
+        sides[side] += 1
+        pins.append({"name": name, "direction": direction, "side": side, "row": sides[side]})
+    rows = max(sides.values())
+    top = -PIN_PITCH * (rows + 1) // 2
+    for pin in pins:
+        pin["y"] = top + PIN_PITCH * pin["row"]
+        pin["x"] = -120 if pin["side"] == "left" else 120
+    return pins, top, top + PIN_PITCH * (rows + 1)
+
+
+def symbol(ports, banner):
+    pins, top, bottom = symbol_pins(ports)
+    template = _environment().get_template("cell.sym.j2")
+    return template.render(banner=banner, pins=pins, top=top, bottom=bottom)
+
+
+# ---------------------------------------------------------------------- testbenches
+INSTANCE  = re.compile(r"^X(M\w+)\s+(?:\S+\s+){4}(\S+)", re.MULTILINE)
+UNSIZED   = ("Mref", "Mset", "Mtriode")
+REFERENCE = "xdut.cmref"
+
+
+def _pins(ports):
+    return {pin["name"]: (pin["x"], pin["y"]) for pin in symbol_pins(ports)[0]}
+
+
+def _capacitor(kit, side_um):
+    return {"symbol": kit["capacitor"]["symbol"],
+            "properties": kit["capacitor"]["properties"].format(side_um=_number(side_um))}
+
+
+def saturated_devices(kit, netlist_text):
+    """(instance, VDS vector, VDsat vector) of each amplifier device that must stay saturated."""
+    models = {device["model"]: role for role, device in kit["device"].items()}
+    found = []
+    for instance, model in INSTANCE.findall(netlist_text):
+        if model not in models:
+            raise ToolError(f"amplifier netlist: instance X{instance} has no signal device model ({model})")
+        if instance.startswith(UNSIZED):
+            continue
+        device = kit["device"][models[model]]
+        name = f"xdut.x{instance.lower()}"
+        found.append((instance, device["vector"].format(name=name, quantity="vds"),
+                      device["vector"].format(name=name, quantity=device["quantities"]["vdsat"])))
+    if not found:
+        raise ToolError("amplifier netlist: no device found")
+    return found
+
+
+def bench_schematics(kit, record, name, cell, netlist_text, command):
+    """xschem text of each testbench of one amplifier cell."""
+    values = benches.bench_values(kit, record, name, cell)
+    ports = [(port["name"], PIN_KINDS[port["kind"]]) for port in amplifier_ports()]
+    pins = {name: _pins(ports)}
+    for switch in ("drive", "inner", "feedback"):
+        switched = record["cells"][values[switch]["cell"]]
+        pins[values[switch]["cell"]] = _pins(PORTS[switched["kind"]])
+    parts = {"feedback": _capacitor(kit, values["feedback_side"])}
+    for index, side in enumerate(values["copies"]):
+        parts[f"copy{index}"] = _capacitor(kit, side)
+
+    pair = kit["device"]["p"]["vector"].format(name="xdut.xminp", quantity=kit["device"]["p"]["quantities"]["gm"])
+    controls = {
+        "ota_loop":  benches.loop_control(),
+        "ota_step":  benches.step_control(values),
+        "ota_op":    benches.op_control(values, pair, saturated_devices(kit, netlist_text)),
+        "ota_start": benches.start_control(values),
+    }
+    ramp = f"PWL(0 \\{{start==0 ? 0 : vdd\\}} {values['start']['ramp_ns']:g}n \\{{vdd\\}})"
+    environment = _environment()
+    found = {}
+    for bench in benches.BENCHES:
+        template = environment.get_template(f"{bench}.sch.j2")
+        found[bench] = template.render(
+            banner=f"generated by {command} from templates/xschem/{bench}.sch.j2; do not edit",
+            v=values, pins=pins, parts=parts, control=controls[bench],
+            aid=benches.aid(REFERENCE, benches.AID_OHM.get(bench, "1G")), stimulus=benches.stimulus(values),
+            ramp=ramp)
+    return found
+
+
 # ---------------------------------------------------------------------- netlist
-def netlist(schematic, folder, name, kit, final_schematic, banner):
-    """Netlists one schematic with xschem into folder/name.spice and returns the text."""
+def netlist(schematic, folder, name, kit, final_schematic, banner, subcircuit=True, library=None):
+    """Netlists one schematic with xschem into folder/name.spice and returns the text; a
+    testbench (subcircuit False) is netlisted as a top-level deck, with library added to
+    the symbol search path."""
     if shutil.which("xschem") is None:
         raise ToolError("xschem: not on PATH")
     Path(os.path.expanduser("~/.xschem")).mkdir(exist_ok=True)
 
     rcfile = kit["pdk_path"] / kit["xschem"]["rcfile"]
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-               "--tcl", NETLIST_OPTIONS, "-o", str(folder), "-N", f"{name}.spice", str(schematic)]
+    lvs = int(kit["xschem"]["lvs_netlist"] and subcircuit)
+    options = f"set top_is_subckt {int(subcircuit)}; set lvs_netlist {lvs}"
+    if library is not None:
+        options += f"; append XSCHEM_LIBRARY_PATH :{library}"
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", options,
+               "-o", str(folder), "-N", f"{name}.spice", str(schematic)]
     environment = dict(os.environ, PDK=kit["pdk"])
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
     path = Path(folder) / f"{name}.spice"
@@ -66,12 +198,13 @@ def netlist(schematic, folder, name, kit, final_schematic, banner):
         raise ToolError(f"xschem: no netlist for {name} ({message[-1] if message else 'no output'})")
 
     text = path.read_text()
-    if not re.search(rf"^\.subckt\s+{re.escape(name)}\b", text, re.MULTILINE | re.IGNORECASE):
+    if subcircuit and not re.search(rf"^\.subckt\s+{re.escape(name)}\b", text, re.MULTILINE | re.IGNORECASE):
         raise ToolError(f"xschem: netlist of {name} defines no .subckt {name}")
 
     # xschem writes the schematic's absolute path, which would differ on every checkout
     text = re.sub(r"^\*\* sch_path: .*$", f"** sch_path: {final_schematic}", text, count=1,
                   flags=re.MULTILINE)
+    text = text.replace(str(Path(schematic).resolve().parent), str(Path(final_schematic).parent))
     text = f"* {banner}\n{text}"
     path.write_text(text)
     return text

@@ -5,11 +5,13 @@
 import numpy as np
 
 from . import capacitors, fir, ota, phases, predictions, settling
+from .amplifier_cells import amplifier_cells, cmfb_capacitance
 from .exceptions import InputError
 from .kits import corner_names, load_kit
 from .switches import node_capacitance, size_switches
 
 SIGNIFICANT = 6
+LEVELS_OF   = {"accumulator": "path", "adder": "output"}
 
 
 def tidy(value):
@@ -90,7 +92,7 @@ def plate_capacitance(kit, side_um, units):
 
 def amplifiers(kit, spec, schedule, moves, units, switches):
     """Every amplifier role sized from its phase, feedback network and step."""
-    design = spec["ota"]
+    design = kit_design(kit, spec["ota"])
     block = spec["block"]
     response = spec["response"]
     corners = corner_names(kit)
@@ -100,7 +102,6 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
     peak = kit["full_scale_vppd"] / 4
     wiring = kit["parasitics"]["wiring_ff"] * 1e-15
     on_nodes = phases.node_switches(schedule["path_taps"])
-    levels_of = {"accumulator": "path", "adder": "output"}
     cases = phases.adder_cases(counts, summing, block["input_rate_hz"], response["passband_hz"],
                                response["grid_hz"])
     found = {}
@@ -115,7 +116,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
         for corner in corners:
             supply = kit["corner"][corner]["supply_v"]
             levels[corner] = {"input_cm_v": kit["level"]["summing"]["common_mode"] * supply,
-                              "output_cm_v": kit["level"][levels_of[name]]["common_mode"] * supply,
+                              "output_cm_v": kit["level"][LEVELS_OF[name]]["common_mode"] * supply,
                               "swing_v": moves[name]["peak"] * peak}
         step = {corner: moves[name]["step"] * peak for corner in corners}
 
@@ -128,7 +129,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
                 for switch, count in placed.items():
                     node[where] += count * cached_node_capacitance(kit, switches[switch], corner, level)
             node["output"] += plate_capacitance(kit, units["side_um"], summing)
-            node["output"] += 2 * design["cmfb_ratio"] * summing * unit_f
+            node["output"] += 2 * cmfb_capacitance(design, summing * unit_f)
             if name == "adder":
                 node["output"] += design["output_load_ff"] * 1e-15
             extra[corner] = (unit_f, node)
@@ -158,6 +159,20 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
             chosen["corners"][corner]["start_v"] = network["start_v"]
         found[name] = chosen
     return found
+
+
+def kit_design(kit, design):
+    """The amplifier design with the kit's own device choices laid over its classes."""
+    merged = dict(design)
+    for topology, classes in kit.get("ota", {}).items():
+        if topology not in ota.CLASSES:
+            raise InputError(f"kit {kit['name']}: ota.{topology}: not a topology")
+        merged[topology] = dict(design[topology])
+        for name, entry in classes.items():
+            if name not in ota.CLASSES[topology]:
+                raise InputError(f"kit {kit['name']}: ota.{topology}.{name}: not a device class")
+            merged[topology][name] = {**design[topology][name], **entry}
+    return merged
 
 
 _NODE_CACHE = {}
@@ -218,6 +233,11 @@ def size(spec, kit_name):
         switch["instances"] = placed[name]
     amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches)
     supply = supply_estimate(spec, amplifiers_found)
+    typical_supply = kit["corner"][kit["typical"]]["supply_v"]
+    output_levels = {role: {"output_cm_v": kit["level"][level]["common_mode"] * typical_supply}
+                     for role, level in LEVELS_OF.items()}
+    feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
+    ota_cells = amplifier_cells(kit, spec["ota"], amplifiers_found, feedback_f, output_levels)
     del units["counts"]
 
     limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
@@ -236,6 +256,7 @@ def size(spec, kit_name):
         "supply":       supply,
         "cascade":      study,
         "cells":        cells,
+        "amplifier_cells": ota_cells,
     }
     record["errors"] = predictions.errors(kit, spec, schedule, record)
     record["rows"] = predictions.rows(kit, spec, record)

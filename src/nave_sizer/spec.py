@@ -70,6 +70,7 @@ OTA_KEYS = {
     "bias_margin_v":  (float, "zero"),
     "fold_ratio":     (float, "positive"),
     "cmfb_ratio":     (float, "zero"),
+    "cmfb_least_ff":  (float, "zero"),
     "miller_ratio":   (float, "positive"),
     "pole_ratio":     (float, "positive"),
     "bias_fraction":  (float, "zero"),

@@ -1,0 +1,195 @@
+.. =====================================================================
+..  ota.rst  amplifier cells of nave_dec8
+.. =====================================================================
+
+nave_dec8 amplifier cells
+#########################
+
+1. Function
+===========
+
+Each amplifier of nave_dec8 is a fully differential cell drawn by ``nave-sizer design`` from the engine's
+amplifier record in design/<kit>/sizing.json. The cell is named by its template and its role. A folded
+cascode is nave_ota and a two-stage amplifier is nave_ota2, so the cells are the ones below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - kit
+     - accumulator (two a block)
+     - adder (one a block)
+     - reason
+   * - sky130
+     - nave_ota_accumulator
+     - nave_ota2_adder
+     - the folded cascode's NMOS cascode is short of headroom at the adder's swing at ss_hot
+   * - ihp-sg13g2
+     - nave_ota2_accumulator
+     - nave_ota2_adder
+     - four stacked devices do not fit in half the swing at 1.08 V
+
+The schematics are in design/<kit>/xschem, their symbols beside them, and the netlists in design/<kit>/netlist.
+The templates are templates/xschem/nave_ota.sch.j2 and nave_ota2.sch.j2, whose parts are drawn by
+ota_parts.j2.
+
+2. Pins
+=======
+
+Every amplifier cell has the pins below, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - function
+   * - inp, inn
+     - in
+     - input pair gates; v(outp) - v(outn) rises with v(inp) - v(inn)
+   * - outp, outn
+     - out
+     - outputs
+   * - vcm
+     - in
+     - output common-mode reference, 0.5 of the supply
+   * - ibias
+     - in
+     - bias current into the cell (the ibias figure of the device tables in section 6)
+   * - phi1, phi1b
+     - in
+     - common-mode feedback refresh phase and its complement
+   * - phi2, phi2b
+     - in
+     - common-mode feedback phase in which the refreshed capacitors lie across the sense capacitors
+   * - vdd, vss
+     - inout
+     - supply and ground; every PMOS bulk is on vdd except the input pair's, which is on its sources
+
+3. Circuits
+===========
+
+The folded cascode has a PMOS input pair, because the summing node sits at 0.10 of the supply on sky130. The
+pair folds into NMOS sinks with NMOS cascodes above them and PMOS cascodes and sources above the outputs. The
+ibias current enters a long diode, whose mirrors feed three branches: the tail and source gate vbp from a
+cascoded PMOS reference, and the two cascode gates. Each cascode gate comes from a replica of its cascode standing
+on a triode device whose gate is the same cascode gate (a Sooch bias). The triode device is aimed 12.5 mV above
+the engine's bias margin at the typical corner, because the sources lose about 30 mV of VDS at ff_cold.
+
+The two-stage amplifier has a PMOS input pair with an NMOS load split into a diode half and a cross-coupled half
+on each side. The load sets the first stage's common mode at the diode voltage and leaves the differential gain
+to the output conductances. NMOS drivers mirror the load and PMOS sources carry the output current. Each side is
+compensated by a Miller capacitor in series with a poly nulling resistor between the first-stage node and the
+output.
+
+Every mirror is drawn in whole fingers of its reference's finger width. The kits' models are binned by finger
+width, and a mirror of unequal fingers missed its ratio by up to 15 % in the first runs. A mirror whose drain sits
+far from its reference's takes its finger count from the kit table's current at its own VDS.
+
+Both topologies set the output common mode by a switched-capacitor feedback on the sinks (folded cascode) or on
+the output sources (two-stage). A sense capacitor runs from each output to the control node. A hold capacitor a
+side is refreshed between vcm and the reference cmref in phi1 and laid across its sense capacitor in phi2. The
+reference cmref is a replica that carries what the controlled devices must carry. In the folded cascode it is a
+cascoded sink finger fed like one source finger. In the two-stage amplifier it is a scaled output leg, a driver
+finger on each first-stage node under a diode of source fingers in the leg's ratio. Each capacitor is 0.02 of the
+summing capacitor or 175 fF, whichever is larger, so that the switches' charge injection stays below a few
+millivolts of output common mode.
+
+No ideal element is in a cell. The capacitors are the kit's MIM devices and the resistors its poly resistors.
+
+4. Benches
+==========
+
+Each cell has four testbenches, drawn by templates/xschem/ota_*.sch.j2 into design/<kit>/xschem/tb_*.sch and
+netlisted by xschem into the ngspice decks design/<kit>/bench/*.spice. The decks are the [[bench]] entries of
+design/<kit>/ota_signoff.toml, which both decimator configurations include, and signoff runs them at tt, ss_hot
+and ff_cold on the schematic netlists. The feedback network of the loop, step and start-up benches is the role's
+own. It holds the summing capacitor from the input to the other output through the cell nave_sw_feedback (or
+nave_sw_adder_out), and the due copies as MIM capacitors with their sample, dump, clamp and charge switches drawn
+from the sized switch cells. The switch and wiring capacitance that the engine estimates on each node is added as
+an ideal capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - bench
+     - what it does
+   * - ota_loop
+     - The dump configuration is frozen with its switches closed. A series source at each input injects the
+       loop, and the loop gain is -(v(sump) - v(sumn)) / (v(inp) - v(inn)). The figures are the loop gain at
+       300 Hz, the unity-gain frequency and the phase margin.
+   * - ota_step
+     - Twelve output periods of zero input warm the circuit up. The copies then sample the role's largest step
+       and dump it, and the last dump phase lasts ten slots. The settling error is the difference at the end of
+       the normal slot from the end of the long one, over the output's own movement. The bench also gives the
+       differential slew rate from 20 to 80 % of the movement, the output common-mode error after the warm-up
+       and at the slot end, and the mean supply current over the last warm-up period with the bias current.
+   * - ota_op
+     - Resistive feedback of 1 GOhm sets the outputs at mid-swing and at both peaks of the role's swing. The
+       figures are the input pair's gm at mid-swing and the least VDS - VDsat over every device that must stay
+       saturated, at both peaks. The switches and the triode bias devices are left out.
+   * - ota_start
+     - The same circuit starts with no operating point (ngspice uic). With start = 0 avdd and the bias supply
+       ramp from zero over 1 us and every node starts discharged. With start = 1 or 2 the supply is up and the
+       outputs start at vdd or at ground. The figure is the output common-mode error 12 output periods after
+       the ramp.
+
+The loop, step and operating-point benches hold the control node through a bench-only source that follows the
+feedback's settled law, cmref + (v(outp) + v(outn)) / 2 - vcm. It is connected through 1 MOhm in the loop and
+operating-point benches and 1 GOhm in the step bench, where the clocked feedback alone sets the node once the
+circuit is warmed up. The loop bench runs with phi2 closed and phi1 open. At 125 C the open switches leak
+enough to move the node through 1 GOhm, which put the output 100 mV low at ss_hot in an earlier operating-point
+run. The start-up bench has no such source.
+
+The measurements themselves are checked against hand figures in tests/test_benches.py. A transconductor in place
+of the SG13G2 accumulator cell gives the loop gain, crossing and phase margin of a single pole, the settling error
+of a linear stage from the kick at the phase start, and the slew rate I / C of a current-limited one.
+
+5. Goals
+========
+
+Each bench figure is a stretch [[spec]] row of the decimator configuration, so that signoff runs it at every
+corner, and a [[goal]] holds the worst corner. The goals are listed below. Where a goal is not met it stands in
+signoff/pending with its measured value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - goal
+   * - ota_loop loop_gain_db
+     - at least the engine's least loop gain over the three corners, less 20 %
+   * - ota_loop pm_deg
+     - at least 60 degrees
+   * - ota_step err_pct
+     - at most the amplifier settling budget, 0.1 %
+   * - ota_step cm_error_mv, ota_start cm_error_mv
+     - at most 10 mV
+   * - ota_step idd_ua
+     - at most the engine's supply estimate plus 20 %
+   * - ota_op gm_us
+     - at least the engine's least gm over the three corners, less 20 %
+   * - ota_op headroom_min_mv
+     - at least 50 mV
+   * - ota_loop ugf_mhz, ota_step slew_v_us
+     - recorded beside the engine's figure, with no bound
+
+6. Devices and results
+======================
+
+The tables below are generated by ``nave-sizer design`` into design/<kit>/ota_tables.rst. The bench figures in
+them are those that ``make sim`` kept in results/<kit>/ota_benches.csv, and design/<kit>/sizing.md section 11
+names the run.
+
+6.1 SKY130
+----------
+
+.. include:: ../design/sky130/ota_tables.rst
+
+6.2 SG13G2
+----------
+
+.. include:: ../design/ihp-sg13g2/ota_tables.rst

@@ -1,0 +1,314 @@
+# ======================================================================
+#  benches.py  amplifier testbench values and clock waveforms
+# ======================================================================
+
+import math
+
+from .capacitors import side_for
+
+BENCHES      = ("ota_loop", "ota_step", "ota_op", "ota_start")
+LOOPS        = {"accumulator": ("top", "bottom", "feedback"), "adder": ("reset", "summing", "adder_out")}
+LEVELS       = {"accumulator": ("input", "path"), "adder": ("output", "output")}
+WARM_PERIODS = 12
+LONG_SLOTS   = 10
+START_US     = 2.0
+EDGE_NS      = 1.0
+
+
+# ---------------------------------------------------------------------- clocks
+def clock(points_ns, inverse=False, edge_ns=EDGE_NS):
+    """PWL text of a clock that is at vdd over each (start, end) interval and at 0 between,
+    or the reverse."""
+    high, low = ("0", "\\{vdd\\}") if inverse else ("\\{vdd\\}", "0")
+    steps = [f"0 {low}"]
+    for start, end in points_ns:
+        steps += [f"{start - edge_ns:g}n {low}", f"{start:g}n {high}", f"{end:g}n {high}",
+                  f"{end + edge_ns:g}n {low}"]
+    return "PWL(" + " ".join(steps) + ")"
+
+
+def phases(record, periods, long_slots=0):
+    """High intervals of the sample phase A and the dump phase B, in ns; the last dump
+    is stretched to long_slots slots."""
+    period = record["phases"]["output_period_ns"]
+    half = record["phases"]["input_period_ns"]
+    gap = record["phases"]["nonoverlap_ns"]
+    slot = record["phases"]["slot_ns"]
+    first = [(k * period + gap, k * period + gap + slot) for k in range(periods + 1)]
+    second = [(k * period + half + gap, k * period + half + gap + slot) for k in range(periods + 1)]
+    if long_slots:
+        start = second[-1][0]
+        second[-1] = (start, start + long_slots * slot)
+    return first, second
+
+
+# ---------------------------------------------------------------------- one role
+def bench_values(kit, record, name, cell):
+    """Everything a testbench of one amplifier cell needs, at the typical corner."""
+    role = cell["role"]
+    typical = kit["typical"]
+    amplifier = record["amplifiers"][role]
+    figures = amplifier["corners"][typical]
+    unit_ff = record["capacitors"]["corners"][typical]["unit_ff"]
+    summing = record["coefficients"]["summing_units"]
+    if role == "accumulator":
+        copies = [abs(count) for count in record["coefficients"]["counts"][0::2]]
+    else:
+        copies = [record["capacitors"]["adder_units"]]
+    drive_v = amplifier["step_v"] * summing / sum(copies)
+
+    drive, inner, feedback = (record["switches"][switch] for switch in LOOPS[role])
+    cmfb_f = 2 * cell["capacitors"]["cmfb"]["ff"] * 1e-15
+    first, second = phases(record, WARM_PERIODS, LONG_SLOTS)
+    stop = second[-1][1] + record["phases"]["nonoverlap_ns"] + 10
+    start_first, start_second = phases(record, int(START_US * 1e3 / record["phases"]["output_period_ns"])
+                                       + WARM_PERIODS)
+    start_stop = start_second[-1][1] + 10
+    output_level = kit["level"][LEVELS[role][1]]["common_mode"]
+    return {
+        "cell":          name,
+        "role":          role,
+        "kit":           kit["name"],
+        "input_cm":      kit["level"]["summing"]["common_mode"],
+        "reference_cm":  kit["level"][LEVELS[role][0]]["common_mode"],
+        "output_cm":     output_level,
+        "bias_a":        cell["bias_a"],
+        "feedback_side": side_for(kit["capacitor"], summing * unit_ff),
+        "copies":        [side_for(kit["capacitor"], units * unit_ff) for units in copies],
+        "drive_v":       drive_v,
+        "step_v":        amplifier["step_v"],
+        "swing_v":       amplifier["swing_v"],
+        "input_f":       float(f"{figures['parasitic_input_f']:.4g}"),
+        "output_f":      float(f"{max(figures['parasitic_output_f'] - cmfb_f, 0.0):.4g}"),
+        "drive":         {"cell": drive["cell"], "kind": drive["kind"]},
+        "inner":         {"cell": inner["cell"], "kind": inner["kind"]},
+        "feedback":      {"cell": feedback["cell"], "kind": feedback["kind"]},
+        "sample":        {"on": clock(first), "off": clock(first, inverse=True)},
+        "dump":          {"on": clock(second), "off": clock(second, inverse=True)},
+        "step_at_ns":    first[-1][0] - 3 * EDGE_NS,
+        "dump_start_ns": second[-1][0],
+        "slot_end_ns":   second[-1][0] + record["phases"]["slot_ns"],
+        "long_end_ns":   second[-1][1],
+        "warm_from_ns":  first[-2][0] - record["phases"]["nonoverlap_ns"],
+        "warm_to_ns":    first[-1][0] - record["phases"]["nonoverlap_ns"],
+        "stop_ns":       stop,
+        "start": {
+            "sample":  {"on": clock(start_first), "off": clock(start_first, inverse=True)},
+            "dump":    {"on": clock(start_second), "off": clock(start_second, inverse=True)},
+            "ramp_ns": START_US * 1e3 / 2,
+            "check_ns": start_second[-1][1],
+            "stop_ns": start_stop,
+            "periods": WARM_PERIODS,
+        },
+    }
+
+
+# ---------------------------------------------------------------------- measurement aids
+def aid(reference, ohm):
+    """Bench-only elements: the common-mode feedback held at its settled law through ohm for
+    the operating point, and the output common mode and difference for the measurements."""
+    return "\n".join([
+        f"Baid aid 0 V=v({reference})+(v(outp)+v(outn))/2-v(vcm)",
+        f"Raid aid xdut.cmfb {ohm}",
+        "Bcommon common 0 V=(v(outp)+v(outn))/2",
+        "Bdifference difference 0 V=v(outp)-v(outn)",
+    ])
+
+
+# The small-signal and operating-point benches hold the common-mode node firmly, because
+# at 125 C the open switches leak enough to move it through anything near a gigaohm. The
+# step bench holds it weakly, so that the switched feedback alone sets it once warmed up.
+AID_OHM = {"ota_loop": "1meg", "ota_op": "1meg", "ota_step": "1G"}
+
+
+# ---------------------------------------------------------------------- control blocks
+def loop_control():
+    return "\n".join([
+        ".control",
+        "ac dec 40 10 1G",
+        "let loop = -(v(sump)-v(sumn))/(v(inp)-v(inn))",
+        "let loop_db = db(loop)",
+        "let loop_deg = 180/pi*cph(loop)",
+        "meas ac gain_at_low find loop_db at=300",
+        "meas ac crossing when loop_db=0",
+        "meas ac crossing_deg find loop_deg when loop_db=0",
+        "let ugf_mhz = crossing/1e6",
+        "let pm_deg = 180+crossing_deg",
+        'echo "loop_gain_db = $&gain_at_low"',
+        'echo "ugf_mhz = $&ugf_mhz"',
+        'echo "pm_deg = $&pm_deg"',
+        ".endc",
+    ])
+
+
+def step_control(v):
+    at = {key: f"{v[key]:g}n" for key in ("dump_start_ns", "slot_end_ns", "long_end_ns", "warm_from_ns",
+                                          "warm_to_ns")}
+    before = f"{v['dump_start_ns'] - 3 * EDGE_NS:g}n"
+    return "\n".join([
+        ".control",
+        f"tran 0.5n {v['stop_ns']:g}n",
+        f"meas tran start_diff find v(difference) at={before}",
+        f"meas tran slot_diff find v(difference) at={at['slot_end_ns']}",
+        f"meas tran long_diff find v(difference) at={at['long_end_ns']}",
+        "let err_pct = 100*abs(slot_diff-long_diff)/abs(long_diff-start_diff)",
+        "let low_level = start_diff+0.2*(long_diff-start_diff)",
+        "let high_level = start_diff+0.8*(long_diff-start_diff)",
+        f"meas tran low_time when v(difference)=$&low_level cross=LAST from={at['dump_start_ns']} "
+        f"to={at['slot_end_ns']}",
+        f"meas tran high_time when v(difference)=$&high_level cross=1 from={at['dump_start_ns']} "
+        f"to={at['long_end_ns']}",
+        "let slew_v_us = 0.6*abs(long_diff-start_diff)/abs(high_time-low_time)/1e6",
+        f"meas tran common_warm find v(common) at={at['warm_to_ns']}",
+        f"meas tran common_slot find v(common) at={at['slot_end_ns']}",
+        f"meas tran level find v(vcm) at={at['slot_end_ns']}",
+        "let cm_error_mv = 1000*abs(common_slot-level)",
+        "if abs(common_warm-level) > abs(common_slot-level)",
+        "  let cm_error_mv = 1000*abs(common_warm-level)",
+        "end",
+        f"meas tran supply avg i(vdda) from={at['warm_from_ns']} to={at['warm_to_ns']}",
+        f"let idd_ua = 1e6*(abs(supply)+{v['bias_a']:g})",
+        'echo "err_pct = $&err_pct"',
+        'echo "slew_v_us = $&slew_v_us"',
+        'echo "cm_error_mv = $&cm_error_mv"',
+        'echo "idd_ua = $&idd_ua"',
+        ".endc",
+    ])
+
+
+def op_control(v, pair_vector, devices):
+    """devices: (instance, VDS vector, VDsat vector) of every device held in saturation.
+    Each op makes a new plot, so the figures pass between them as variables."""
+    lines = [
+        ".control",
+        "op",
+        f"let gm = 1e6*{pair_vector}",
+        f"let supply = 1e6*(abs(i(vdda))+{v['bias_a']:g})",
+        "let sum_level = v(vsum)",
+        "let cm_level = v(vcm)",
+        "set gm_us = $&gm",
+        "set idd_ua = $&supply",
+        "set sum_level = $&sum_level",
+        "set cm_level = $&cm_level",
+        "set least = 1000",
+    ]
+    for peak in (v["swing_v"], -v["swing_v"]):
+        lines += [
+            f"let set_p = 2 * $sum_level - $cm_level + ({peak:.6g})",
+            f"let set_n = 2 * $sum_level - $cm_level - ({peak:.6g})",
+            "alter vsetp dc = $&set_p",
+            "alter vsetn dc = $&set_n",
+            "op",
+            "let least = $least",
+        ]
+        for instance, vds, vdsat in devices:
+            lines += [f"let margin = 1e3*(abs({vds})-abs({vdsat}))",
+                      "if margin < least",
+                      "  let least = margin",
+                      f'  echo "least so far in {instance} at {peak:.6g} V"',
+                      "end"]
+        lines += ["set least = $&least"]
+    lines += [
+        'echo "gm_us = $gm_us"',
+        'echo "headroom_min_mv = $least"',
+        'echo "idd_ua = $idd_ua"',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def start_control(v):
+    return "\n".join([
+        ".param start=0",
+        ".ic v(outp)={start==1 ? vdd : 0} v(outn)={start==1 ? vdd : 0}",
+        "Bcommon common 0 V=(v(outp)+v(outn))/2",
+        ".control",
+        f"tran 1n {v['start']['stop_ns']:g}n uic",
+        f"meas tran common_end find v(common) at={v['start']['check_ns']:g}n",
+        f"meas tran level find v(vcm) at={v['start']['check_ns']:g}n",
+        "let cm_error_mv = 1000*abs(common_end-level)",
+        'echo "cm_error_mv = $&cm_error_mv"',
+        ".endc",
+    ])
+
+
+def stimulus(v):
+    """Input sources of the step: the copies sample the step in the last sample phase."""
+    at = v["step_at_ns"]
+    texts = {}
+    for side, sign in (("p", "+"), ("n", "-")):
+        level = f"\\{{vdd*{v['reference_cm']}\\}}"
+        moved = f"\\{{vdd*{v['reference_cm']}{sign}{v['drive_v']:.6g}\\}}"
+        texts[side] = f"PWL(0 {level} {at:g}n {level} {at + EDGE_NS:g}n {moved})"
+    return texts
+
+
+# ---------------------------------------------------------------------- sign-off entries
+TOLERANCE = 0.2
+
+
+def signoff_corners(kit):
+    return [name for name, corner in kit["corner"].items() if corner["signoff"]]
+
+
+def predicted(kit, record, role):
+    """Engine figures of one role that the benches are held against, least or greatest over
+    the sign-off corners as each goal needs."""
+    amplifier = record["amplifiers"][role]
+    corners = [amplifier["corners"][name] for name in signoff_corners(kit)]
+    loop = min(figures["gain"] * figures["beta"] for figures in corners)
+    return {
+        "loop_gain_db": 20 * math.log10(loop),
+        "gm_us":        min(figures["gm_s"] for figures in corners) * 1e6,
+        "idd_ua":       amplifier["supply_a"] * 1e6,
+        "err_pct":      max(figures["error"] for figures in corners) * 100,
+        "ugf_mhz":      min(figures["beta"] * figures["gm_s"] / (2 * math.pi * figures["settling_load_f"])
+                            for figures in corners) / 1e6,
+    }
+
+
+def goals(kit, record, role, design):
+    """(bench, figure, bound kind, bound, words) of every goal of one role."""
+    found = predicted(kit, record, role)
+    return [
+        ("ota_loop",  "loop_gain_db",    "min", round(found["loop_gain_db"] + 20 * math.log10(1 - TOLERANCE), 2),
+         "loop gain at 300 Hz, at least the engine's least over the corners less 20 %"),
+        ("ota_loop",  "ugf_mhz",         None, None, "loop unity-gain frequency"),
+        ("ota_loop",  "pm_deg",          "min", 60.0, "phase margin"),
+        ("ota_step",  "err_pct",         "max", round(design["error"] * 100, 6),
+         "settling error at the end of the slot against a ten-times-longer slot"),
+        ("ota_step",  "slew_v_us",       None, None, "differential slew rate from 20 to 80 % of the step"),
+        ("ota_step",  "cm_error_mv",     "max", 10.0, "output common-mode error after warm-up and at the slot end"),
+        ("ota_step",  "idd_ua",          "max", round(found["idd_ua"] * (1 + TOLERANCE), 2),
+         "mean supply current with the bias current, at most the engine's estimate plus 20 %"),
+        ("ota_op",    "gm_us",           "min", round(found["gm_us"] * (1 - TOLERANCE), 2),
+         "input pair gm, at least the engine's least over the corners less 20 %"),
+        ("ota_op",    "headroom_min_mv", "min", round(design["headroom_v"] * 1e3, 3),
+         "least VDS - VDsat over every saturated device at both output peaks"),
+        ("ota_start", "cm_error_mv",     "max", 10.0,
+         f"output common-mode error {WARM_PERIODS} output periods after start-up"),
+    ]
+
+
+def signoff_text(kit, record, banner):
+    """TOML of the amplifier benches, their rows and the goals on them."""
+    lines = [f"# {banner}", ""]
+    for name, cell in record["amplifier_cells"].items():
+        role = cell["role"]
+        lines += [f"# {'-' * 70} {name}"]
+        for bench in BENCHES:
+            lines += ["[[bench]]", f'name = "{bench}_{role}"',
+                      f'deck = "design/{kit["name"]}/bench/{bench}_{role}.spice"', ""]
+        for bench, figure, kind, bound, words in goals(kit, record, role, cell["budgets"]):
+            row = f"{role}_start_{figure}" if bench == "ota_start" else f"{role}_{figure}"
+            lines += ["[[spec]]", f'name    = "{row}"', f'figure  = "{bench}_{role}.{figure}"',
+                      f'cell    = "{name}"', "stretch = true", f'about   = "{words}"']
+            if kind:
+                lines += [f"{kind:<7} = {bound!r}"]
+            if bench == "ota_start":
+                lines += ["at      = {start = [0, 1, 2]}"]
+            lines += ["", "[[goal]]", f'figure = "spec.{row}.schematic"']
+            if kind:
+                lines += [f"{kind:<6} = {bound!r}"]
+            lines += [""]
+    return "\n".join(lines)

@@ -1,0 +1,122 @@
+# ======================================================================
+#  proof_decks.py  ngspice decks for the proof tests
+# ======================================================================
+
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+
+from conftest import ROOT
+from nave_sizer.exceptions import ToolError
+
+NGSPICE_S    = 60
+SWEEP_POINTS = 60
+
+
+def _kit_tables():
+    spec = importlib.util.spec_from_file_location("kit_tables", ROOT / "tools" / "kit_tables.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+deck_head = _kit_tables().deck_head
+
+
+# ---------------------------------------------------------------------- comparison
+def within(predicted, simulated, tolerance):
+    """True when predicted is inside tolerance of simulated, relative to simulated."""
+    for name, value in (("predicted", predicted), ("simulated", simulated)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} value {value!r} is not a finite number")
+    if simulated == 0:
+        raise ValueError("simulated value is zero")
+    return abs(predicted / simulated - 1) <= tolerance
+
+
+# ---------------------------------------------------------------------- runs
+def run_deck(kit, lines, folder):
+    """Runs one batch deck in its own folder on one thread and returns what ngspice printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "proof.sp").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit is not None:
+        environment.update(PDK=kit["pdk"], PDK_ROOT=str(kit["pdk_path"].parent))
+        if kit["models"]["spiceinit"]:
+            shutil.copy(kit["pdk_path"] / kit["models"]["spiceinit"], folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "proof.sp"], cwd=folder, capture_output=True,
+                            text=True, env=environment, timeout=NGSPICE_S)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    for line in output.splitlines():
+        if line.lower().startswith("error") or "could not find a valid modelname" in line:
+            raise ToolError(f"ngspice: {line.strip()} in {folder}")
+    if result.returncode != 0:
+        raise ToolError(f"ngspice: exit {result.returncode} in {folder}")
+    return result.stdout
+
+
+def read_value(printed, name):
+    """The one value that a print command gave for name, as a finite float."""
+    found = re.findall(rf"^{re.escape(name)} = (.*)$", printed, re.MULTILINE)
+    if len(found) != 1:
+        raise ToolError(f"ngspice: {name} printed {len(found)} times, once expected")
+    try:
+        value = float(found[0].strip())
+    except ValueError:
+        raise ToolError(f"ngspice: unparsed value {found[0].strip()!r} for {name}") from None
+    if not math.isfinite(value):
+        raise ToolError(f"ngspice: {name} = {value}")
+    return value
+
+
+def control(*commands):
+    return [".control", "set num_threads=1", *commands, "quit", ".endc", ".end"]
+
+
+# ---------------------------------------------------------------------- input pair
+def pair_gm(kit, corner, device, current_a, drain_v, gate_v, folder):
+    """gm, drain current and source voltage of one PMOS with its current forced into the source."""
+    described = kit["device"][device["role"]]
+    instance = described["instance"].format(name="xm", w_um=f"{device['w_um']:g}",
+                                            l_um=f"{device['l_um']:g}")
+    instance = instance.replace(" d g s b ", " d g s s ", 1)
+    vectors = {quantity: described["vector"].format(name="xm", quantity=described["quantities"][quantity])
+               for quantity in ("gm", "id")}
+    lines = deck_head(kit, corner, "proof of the input pair gm")
+    lines += [f"vd d 0 {drain_v:.9g}", f"vg g 0 {gate_v:.9g}", f"is 0 s {current_a:.9g}", instance]
+    lines += control("op", "print " + " ".join([*vectors.values(), "v(s)"]))
+    printed = run_deck(kit, lines, folder)
+    found = {quantity: read_value(printed, vector) for quantity, vector in vectors.items()}
+    found["source_v"] = read_value(printed, "v(s)")
+    return found
+
+
+# ---------------------------------------------------------------------- switch cells
+def subckt_ports(text, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise ToolError(f"netlist: no .subckt {cell}")
+    return match.group(1).split()
+
+
+def worst_ron(kit, corner, cell, netlist, low_v, high_v, folder):
+    """Largest VDS / I of a closed switch cell as its b terminal is swept from low_v to high_v."""
+    supply = corner["supply_v"]
+    small = kit["tables"]["switch_vds_v"]
+    nets = {"a": "a", "b": "b", "clk": "clk", "clkb": "clkb", "vdd": "vdd", "vss": "0"}
+    ports = subckt_ports(netlist.read_text(), cell)
+    step = max((high_v - low_v) / SWEEP_POINTS, 1e-4)
+
+    lines = deck_head(kit, corner, f"proof of the on-resistance of {cell}")
+    lines += [f".include {netlist}", f"vdd vdd 0 {supply:.9g}", f"vclk clk 0 {supply:.9g}", "vclkb clkb 0 0",
+              f"vlevel b 0 {low_v:.9g}", f"vds a b {small:.9g}",
+              "xsw " + " ".join(nets[port] for port in ports) + f" {cell}"]
+    lines += control(f"dc vlevel {low_v:.9g} {high_v + 1e-7:.9g} {step:.9g}",
+                     f"let ron = {small:.9g} / abs(i(vds))", "let ron_worst = vecmax(ron)",
+                     "print ron_worst")
+    printed = run_deck(kit, lines, folder)
+    return read_value(printed, "ron_worst")

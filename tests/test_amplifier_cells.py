@@ -1,0 +1,121 @@
+# ======================================================================
+#  test_amplifier_cells.py  amplifier cell records and netlists
+# ======================================================================
+
+import json
+import re
+
+import pytest
+
+from nave_sizer import amplifier_cells
+from nave_sizer.devices import shared_device
+from nave_sizer.exceptions import InfeasibleError
+from nave_sizer.kits import load_kit
+
+from conftest import ROOT
+
+KITS = ("sky130", "ihp-sg13g2")
+
+
+def record(kit_name):
+    return json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())
+
+
+# ---------------------------------------------------------------------- mirrors
+def test_reference_finger_is_at_least_the_layout_minimum():
+    kit = load_kit("sky130")
+    least = kit["fingers"]["min_um"]
+    device = {"role": "n", "w_um": 10.0, "l_um": 1.0}
+    below = amplifier_cells.reference(kit, device, 0.99 * least / 10, 1.0)
+    above = amplifier_cells.reference(kit, device, 1.05 * least / 10, 1.0)
+    assert below["w_um"] == pytest.approx(least)
+    assert above["w_um"] == pytest.approx(1.05 * least, abs=0.01)
+    assert below["fingers"] == above["fingers"] == 1
+
+
+def test_mirror_takes_the_current_ratio_in_whole_fingers():
+    finger = {"role": "p", "w_um": 3.11, "l_um": 1.0, "fingers": 1}
+    device = {"role": "p", "w_um": 31.0, "l_um": 1.0}
+    tail = amplifier_cells.mirrored(device, finger, 20.48e-6, 2.048e-6)
+    assert tail["fingers"] == 10
+    assert tail["w_um"] == pytest.approx(31.1)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_mirror_in_a_cell_shares_its_reference_finger(kit_name):
+    for cell in record(kit_name)["amplifier_cells"].values():
+        parts = cell["devices"]
+        width = parts["bias_p"]["w_um"] / parts["bias_p"]["fingers"]
+        for name in ("tail", "source"):
+            assert parts[name]["w_um"] / parts[name]["fingers"] == pytest.approx(width, abs=1e-6), name
+        if cell["topology"] == "two_stage":
+            half = parts["load_diode"]["w_um"]
+            assert parts["driver"]["w_um"] / parts["driver"]["fingers"] == pytest.approx(half, abs=1e-6)
+
+
+# ---------------------------------------------------------------------- bias devices
+def test_triode_device_carries_its_current_at_its_bias():
+    kit = load_kit("sky130")
+    device = amplifier_cells.triode(kit, "p", "tt", 2e-6, 1.0, 0.25, [0.5, 1.0, 2.0], 1.0)
+    assert device["series"] == 1
+    density = shared_device(kit, "p", "tt").value("id", device["l_um"], 1.0, 0.25)
+    assert density * device["w_um"] == pytest.approx(2e-6, rel=0.02)
+
+
+def test_triode_device_too_narrow_becomes_a_series_string():
+    kit = load_kit("sky130")
+    device = amplifier_cells.triode(kit, "n", "tt", 2e-6, 1.0, 0.22, [0.5, 1.0, 2.0], 1.68)
+    assert device["series"] > 1
+    assert device["l_um"] == 2.0
+    single = 2e-6 / shared_device(kit, "n", "tt").value("id", 2.0, 1.0, 0.22)
+    assert device["w_um"] == pytest.approx(single * device["series"], rel=0.02)
+
+
+def test_triode_device_beyond_the_longest_string_is_refused():
+    kit = load_kit("sky130")
+    with pytest.raises(InfeasibleError, match="in series"):
+        amplifier_cells.triode(kit, "n", "tt", 1e-7, 1.6, 0.22, [2.0], 40.0)
+
+
+@pytest.mark.parametrize("ratio, least, expected", [(0.02, 175.0, 175e-15), (0.1, 175.0, 0.1e-12),
+                                                    (0.02, 10.0, 20e-15)])
+def test_cmfb_capacitor_takes_the_larger_of_ratio_and_least(ratio, least, expected):
+    design = {"cmfb_ratio": ratio, "cmfb_least_ff": least}
+    assert amplifier_cells.cmfb_capacitance(design, 1e-12) == pytest.approx(expected)
+
+
+# ---------------------------------------------------------------------- netlists
+@pytest.mark.parametrize("kit_name", KITS)
+def test_amplifier_netlists_hold_only_kit_devices(kit_name):
+    kit = load_kit(kit_name)
+    models = {device["model"] for device in kit["device"].values()}
+    models |= {kit["capacitor"]["model"], kit["resistor"]["model"]}
+    found = record(kit_name)["amplifier_cells"]
+    assert found
+    for name in found:
+        text = (ROOT / "design" / kit_name / "netlist" / f"{name}.spice").read_text()
+        body = [line for line in text.splitlines() if line and line[0] not in "*.+"]
+        assert body, name
+        for line in body:
+            assert line[0] in "Xx", line
+            assert not re.search(r"\bm\s*=\s*(?!1\b)", line), line
+            assert any(re.search(rf"\s{re.escape(model)}(\s|$)", line) for model in models), line
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_amplifier_netlists_follow_the_port_order(kit_name):
+    for name in record(kit_name)["amplifier_cells"]:
+        text = (ROOT / "design" / kit_name / "netlist" / f"{name}.spice").read_text()
+        line = re.search(rf"^\.subckt {name} (.*)$", text, re.MULTILINE).group(1)
+        assert line.split() == list(amplifier_cells.PORTS)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_amplifier_cells_follow_their_topology(kit_name):
+    found = record(kit_name)
+    for role, amplifier in found["amplifiers"].items():
+        name = amplifier_cells.cell_name(amplifier["topology"], role)
+        assert found["amplifier_cells"][name]["topology"] == amplifier["topology"]
+        text = (ROOT / "design" / kit_name / "netlist" / f"{name}.spice").read_text()
+        assert ("XMtriode" in text) == (amplifier["topology"] == "folded_cascode")
+        assert ("XRnull" in text) == (amplifier["topology"] == "two_stage")

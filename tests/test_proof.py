@@ -1,0 +1,132 @@
+# ======================================================================
+#  test_proof.py  engine gm and on-resistance against ngspice
+# ======================================================================
+
+import json
+import math
+
+import pytest
+
+from conftest import ROOT
+from nave_sizer.exceptions import ToolError
+from nave_sizer.kits import load_kit
+from proof_decks import pair_gm, read_value, run_deck, worst_ron, within
+
+KITS        = ("sky130", "ihp-sg13g2")
+AMPLIFIERS  = ("accumulator", "adder")
+SWITCHES    = ("top", "sample", "bottom", "reset", "adder_out")
+TOLERANCE   = 0.20
+BOLTZMANN   = 1.380649e-23
+CHARGE      = 1.602176634e-19
+KELVIN      = 273.15
+
+
+def sizing(kit_name):
+    return json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())
+
+
+def verdicts(predicted, simulated):
+    """Comparison of the prediction, its double and its half."""
+    return (within(predicted, simulated, TOLERANCE), within(2 * predicted, simulated, TOLERANCE),
+            within(0.5 * predicted, simulated, TOLERANCE))
+
+
+def level_range(kit, record, level, supply):
+    """Ends of a signal level at one supply, with the swings that the sizing gives each level."""
+    swings = {"input": 1.0, "summing": 0.0, "path": record["movements"]["accumulator"]["peak"],
+              "output": record["movements"]["adder"]["peak"]}
+    middle = kit["level"][level]["common_mode"] * supply
+    swing = swings[level] * kit["full_scale_vppd"] / 4
+    return max(0.0, middle - swing), min(supply, middle + swing)
+
+
+# ---------------------------------------------------------------------- comparison
+@pytest.mark.parametrize("predicted, simulated, expected", [
+    (1.19, 1.0, True),
+    (1.21, 1.0, False),
+    (0.81, 1.0, True),
+    (0.79, 1.0, False),
+    (1.0, 1.19, True),
+    (1.0, 1.26, False),
+])
+def test_within_edges(predicted, simulated, expected):
+    assert within(predicted, simulated, TOLERANCE) is expected
+
+
+@pytest.mark.parametrize("simulated", [None, math.nan, math.inf, -math.inf, "1.0"])
+def test_within_refuses_missing_simulation(simulated):
+    with pytest.raises(ValueError):
+        within(1.0, simulated, TOLERANCE)
+
+
+@pytest.mark.parametrize("printed", ["", "gm = garbage\n", "gm = nan\n", "gm = 1.0\ngm = 1.0\n",
+                                     "@gm = 1.0\n"])
+def test_unreadable_print_raises(printed):
+    with pytest.raises(ToolError):
+        read_value(printed, "gm")
+
+
+def test_silent_deck_raises(tmp_path):
+    printed = run_deck(None, ["* silent", "v1 a 0 1", "r1 a 0 1k", ".control", "op", "quit",
+                              ".endc", ".end"], tmp_path)
+    with pytest.raises(ToolError):
+        read_value(printed, "v(a)")
+
+
+# ---------------------------------------------------------------------- input pair gm
+@pytest.mark.parametrize("role", AMPLIFIERS)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pair_gm_against_ngspice(kit_name, role, tmp_path):
+    kit = load_kit(kit_name)
+    corner = kit["corner"]["ss_hot"]
+    assert (corner["process"], corner["temp_c"]) == ("ss", 125)
+    amplifier = sizing(kit_name)["amplifiers"][role]
+    pair = amplifier["devices"]["pair"]
+    assert pair["role"] == "p"
+    predicted = amplifier["corners"]["ss_hot"]
+    nodes = predicted["nodes"]
+    drain_v = nodes["fold_v"] if "fold_v" in nodes else nodes["inner_v"]
+    gate_v = kit["level"]["summing"]["common_mode"] * corner["supply_v"]
+
+    found = pair_gm(kit, corner, pair, amplifier["currents_a"]["pair"], drain_v, gate_v, tmp_path)
+    print(f"{kit_name} {role} gm: predicted {predicted['gm_s']:.5g} S, simulated {found['gm']:.5g} S, "
+          f"ratio {predicted['gm_s'] / found['gm']:.4f}; source {nodes['source_v']:.4f} V predicted, "
+          f"{found['source_v']:.4f} V simulated")
+    assert verdicts(predicted["gm_s"], found["gm"]) == (True, False, False)
+
+
+def test_pair_gm_under_the_weak_inversion_bound():
+    """gm <= ID / (n UT) with n = 1, for the sky130 accumulator pair at 125 C."""
+    # The bound sits 2.5 times above this prediction, so a doubled gm would still pass it.
+    amplifier = sizing("sky130")["amplifiers"]["accumulator"]
+    thermal_v = BOLTZMANN * (125 + KELVIN) / CHARGE
+    bound = amplifier["currents_a"]["pair"] / thermal_v
+    assert amplifier["corners"]["ss_hot"]["gm_s"] <= bound
+
+
+# ---------------------------------------------------------------------- switch on-resistance
+@pytest.mark.parametrize("role", SWITCHES)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_switch_ron_against_ngspice(kit_name, role, tmp_path):
+    kit = load_kit(kit_name)
+    record = sizing(kit_name)
+    switch = record["switches"][role]
+    corner = kit["corner"][switch["ron_corner"]]
+    (level,) = switch["levels"]
+    low_v, high_v = level_range(kit, record, level, corner["supply_v"])
+
+    netlist = ROOT / "design" / kit_name / "netlist" / f"{switch['cell']}.spice"
+    simulated = worst_ron(kit, corner, switch["cell"], netlist, low_v, high_v, tmp_path / "run")
+    predicted = switch["ron_ohm"][switch["ron_corner"]]
+    print(f"{kit_name} {role} ron at {switch['ron_corner']}, {level} {low_v:.3f} to {high_v:.3f} V: "
+          f"predicted {predicted:.5g} ohm, simulated {simulated:.5g} ohm, ratio {predicted / simulated:.4f}")
+    assert verdicts(predicted, simulated) == (True, False, False)
+
+
+def test_sg13g2_cell_netlist_loads_unchanged(tmp_path):
+    kit = load_kit("ihp-sg13g2")
+    corner = kit["corner"]["ss_hot"]
+    switch = sizing("ihp-sg13g2")["switches"]["top"]
+    netlist = ROOT / "design" / "ihp-sg13g2" / "netlist" / f"{switch['cell']}.spice"
+    low_v, high_v = corner["supply_v"] / 2, corner["supply_v"] / 2
+    worst_ron(kit, corner, switch["cell"], netlist, low_v, high_v, tmp_path)

@@ -4,7 +4,7 @@
 
 ## 1. Design
 
-nave_dec8 is a fully differential 8-tap linear-phase FIR decimator by 2, with 2 MS/s in and 1 MS/s out. Every figure in this report was computed by `nave-sizer size --kit ihp-sg13g2` from specs/decimator.toml, the kit description and the kit tables. No simulator was run. The corners used are below.
+nave_dec8 is a fully differential 8-tap linear-phase FIR decimator by 2, with 2 MS/s in and 1 MS/s out. Every figure in this report up to section 10 was computed by `nave-sizer size --kit ihp-sg13g2` from specs/decimator.toml, the kit description and the kit tables, with no simulator run. Section 11 sets the amplifier cells' bench figures beside the engine's. The corners used are below.
 
 | corner | process | supply (V) | temp (C) | capacitor | sign-off | sized |
 |---|---|---|---|---|---|---|
@@ -159,31 +159,31 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | FB factor | 0.570 | 0.499 |
 | equivalent C_L (pF) | 4.70 | 5.88 |
 | g_m (uS) | 50.1 | 62.8 |
-| I (uA) | 72.6 | 81.7 |
+| I (uA) | 75.8 | 85.5 |
 | no. of use | x2 | x1 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.65e-04 | 453 | 182 (pair) |
-| accumulator | ss_hot | 50.1 | 33.0 | 35 | 240 | 343 | 69 | 1.25e-02 | 324 | 112 (pair) |
-| accumulator | ff_cold | 71.8 | 18.9 | 37 | 131 | 343 | 176 | 9.09e-06 | 565 | 216 (load) |
-| accumulator | sf | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.69e-04 | 424 | 131 (pair) |
-| accumulator | fs | 61.3 | 24.6 | 37 | 173 | 343 | 132 | 4.56e-04 | 474 | 180 (load) |
-| accumulator | ss_cold | 70.5 | 23.5 | 44 | 163 | 343 | 136 | 3.06e-04 | 469 | 170 (pair) |
-| accumulator | ff_hot | 51.4 | 26.4 | 29 | 191 | 343 | 123 | 9.33e-04 | 282 | 55 (load) |
-| accumulator | ss_hot_low_c | 50.1 | 27.1 | 28 | 196 | 343 | 118 | 1.27e-03 | 324 | 112 (pair) |
-| accumulator | ff_cold_high_c | 71.8 | 23.1 | 45 | 159 | 343 | 139 | 2.42e-04 | 565 | 216 (load) |
-| adder | tt | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.55e-04 | 453 | 182 (pair) |
-| adder | ss_hot | 62.8 | 38.0 | 16 | 258 | 343 | 69 | 1.64e-02 | 324 | 84 (source) |
-| adder | ff_cold | 89.9 | 21.7 | 22 | 141 | 343 | 180 | 2.55e-05 | 565 | 216 (load) |
-| adder | sf | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.62e-04 | 424 | 131 (pair) |
-| adder | fs | 76.8 | 28.3 | 21 | 187 | 343 | 135 | 8.40e-04 | 474 | 180 (load) |
-| adder | ss_cold | 88.3 | 27.0 | 27 | 176 | 343 | 140 | 5.53e-04 | 469 | 148 (source) |
-| adder | ff_hot | 64.4 | 30.3 | 13 | 206 | 343 | 124 | 1.69e-03 | 282 | 55 (load) |
-| adder | ss_hot_low_c | 62.8 | 31.1 | 13 | 212 | 343 | 119 | 2.22e-03 | 324 | 84 (source) |
-| adder | ff_cold_high_c | 89.9 | 26.5 | 27 | 172 | 343 | 144 | 4.46e-04 | 565 | 216 (load) |
+| accumulator | tt | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.65e-04 | 351 | 182 (pair) |
+| accumulator | ss_hot | 50.1 | 33.0 | 35 | 240 | 343 | 69 | 1.25e-02 | 249 | 112 (pair) |
+| accumulator | ff_cold | 71.8 | 18.9 | 36 | 131 | 343 | 176 | 8.97e-06 | 452 | 226 (pair) |
+| accumulator | sf | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.69e-04 | 335 | 131 (pair) |
+| accumulator | fs | 61.3 | 24.6 | 37 | 173 | 343 | 132 | 4.56e-04 | 364 | 196 (load) |
+| accumulator | ss_cold | 70.5 | 23.5 | 44 | 163 | 343 | 136 | 3.06e-04 | 381 | 170 (pair) |
+| accumulator | ff_hot | 51.4 | 26.4 | 29 | 191 | 343 | 124 | 9.24e-04 | 232 | 78 (load) |
+| accumulator | ss_hot_low_c | 50.1 | 27.1 | 28 | 196 | 343 | 119 | 1.25e-03 | 249 | 112 (pair) |
+| accumulator | ff_cold_high_c | 71.8 | 23.1 | 45 | 159 | 343 | 139 | 2.42e-04 | 452 | 226 (pair) |
+| adder | tt | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.55e-04 | 351 | 182 (pair) |
+| adder | ss_hot | 62.8 | 38.0 | 16 | 258 | 343 | 69 | 1.64e-02 | 249 | 84 (source) |
+| adder | ff_cold | 89.9 | 21.7 | 22 | 141 | 343 | 180 | 2.53e-05 | 452 | 226 (pair) |
+| adder | sf | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.62e-04 | 335 | 131 (pair) |
+| adder | fs | 76.8 | 28.3 | 21 | 187 | 343 | 135 | 8.40e-04 | 364 | 182 (source) |
+| adder | ss_cold | 88.3 | 27.0 | 27 | 176 | 343 | 140 | 5.53e-04 | 381 | 148 (source) |
+| adder | ff_hot | 64.4 | 30.3 | 13 | 206 | 343 | 124 | 1.68e-03 | 232 | 78 (load) |
+| adder | ss_hot_low_c | 62.8 | 31.1 | 13 | 212 | 343 | 119 | 2.21e-03 | 249 | 84 (source) |
+| adder | ff_cold_high_c | 89.9 | 26.5 | 27 | 172 | 343 | 144 | 4.46e-04 | 452 | 226 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -191,20 +191,20 @@ The devices of one side are below, with the current density of each class taken 
 |---|---|---|---|---|---|---|
 | accumulator | pair | p | 3.92 | 0.5 | 4.40 | 14 |
 | accumulator | tail | p | 9.87 | 1 | 8.80 | 12 |
-| accumulator | load | n | 1.35 | 1 | 4.40 | 12 |
-| accumulator | driver | n | 7.89 | 0.5 | 30.57 | 14 |
-| accumulator | source | p | 34.29 | 1 | 30.57 | 12 |
+| accumulator | load | n | 1.14 | 0.5 | 4.40 | 14 |
+| accumulator | driver | n | 7.96 | 0.5 | 30.84 | 14 |
+| accumulator | source | p | 34.58 | 1 | 30.84 | 12 |
 | adder | pair | p | 4.90 | 0.5 | 5.51 | 14 |
 | adder | tail | p | 12.35 | 1 | 11.02 | 12 |
-| adder | load | n | 1.69 | 1 | 5.51 | 12 |
-| adder | driver | n | 8.69 | 0.5 | 33.69 | 14 |
-| adder | source | p | 37.78 | 1 | 33.69 | 12 |
+| adder | load | n | 1.42 | 0.5 | 5.51 | 14 |
+| adder | driver | n | 8.75 | 0.5 | 33.92 | 14 |
+| adder | source | p | 38.04 | 1 | 33.92 | 12 |
 
-The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.05 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.03 kOhm (1/g_m of the output device at ss_hot).
 
 The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.203 V at ss_hot with the output at 0.413 V, short of the headroom.
 
-The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.77 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.75 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.205 V at ss_hot with the output at 0.286 V, short of the headroom.
 
@@ -215,9 +215,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 145.2 |
-| adder | 81.7 |
-| total | 231.9 |
+| accumulator | 151.5 |
+| adder | 85.5 |
+| total | 242.0 |
 
 ## 8. Errors
 
@@ -225,23 +225,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.996119 | 0.995563 | 0.0567 | -0.0724 | 77.0 |
-| ss_hot | 0.994462 | 0.993653 | 0.0256 | -0.1035 | 77.0 |
-| ff_cold | 0.996889 | 0.996447 | 0.0711 | -0.0580 | 77.0 |
-| sf | 0.995854 | 0.995261 | 0.0518 | -0.0774 | 77.0 |
-| fs | 0.996289 | 0.995757 | 0.0599 | -0.0692 | 77.0 |
-| ss_cold | 0.996256 | 0.995721 | 0.0593 | -0.0698 | 77.0 |
-| ff_hot | 0.993765 | 0.992872 | 0.0127 | -0.1165 | 77.0 |
-| ss_hot_low_c | 0.994571 | 0.993791 | 0.0277 | -0.1014 | 77.0 |
-| ff_cold_high_c | 0.996889 | 0.996444 | 0.0711 | -0.0580 | 77.0 |
+| tt | 0.994998 | 0.994282 | 0.0358 | -0.0934 | 77.0 |
+| ss_hot | 0.992817 | 0.991773 | -0.0052 | -0.1344 | 77.0 |
+| ff_cold | 0.996114 | 0.995561 | 0.0567 | -0.0725 | 77.0 |
+| sf | 0.994747 | 0.993997 | 0.0311 | -0.0980 | 77.0 |
+| fs | 0.995169 | 0.994478 | 0.0390 | -0.0902 | 77.0 |
+| ss_cold | 0.995391 | 0.994733 | 0.0431 | -0.0860 | 77.0 |
+| ff_hot | 0.992433 | 0.991350 | -0.0123 | -0.1414 | 77.0 |
+| ss_hot_low_c | 0.992924 | 0.991910 | -0.0031 | -0.1322 | 77.0 |
+| ff_cold_high_c | 0.996114 | 0.995559 | 0.0566 | -0.0725 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.994462, 0.994462 | 0.0256 | -0.1035 | 77.0 |
-| both | 0.991492, 0.991492 | -0.0004 | -0.1295 | 77.0 |
-| one | 0.991492, 0.994462 | 0.0126 | -0.1165 | 56.3 |
+| nominal | 0.992817, 0.992817 | -0.0052 | -0.1344 | 77.0 |
+| both | 0.989300, 0.989300 | -0.0361 | -0.1652 | 77.0 |
+| one | 0.989300, 0.992817 | -0.0206 | -0.1498 | 54.9 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -268,13 +268,13 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.07114 | ff_cold | 0.1789 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1035 | ss_hot | 0.1465 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05666 | ff_cold | 0.1933 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1344 | ss_hot | 0.1156 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 73.08 | ss_hot | 13.08 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 71.76 | ss_hot | 11.76 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.01253 | ss_hot | 0.08747 | met |
-| supply | supply.idd_ua | <= 250 uA | 231.9 | every corner | 18.13 | met |
+| supply | supply.idd_ua | <= 250 uA | 242 | every corner | 8.03 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
@@ -292,3 +292,44 @@ A decimation by 4 can be made of decimators by 2 in cascade or of one stage. Eac
 | single stage | 16 | 2 | 196.9 | 0.000 | 79.5 |
 
 The largest stage spread of the cascade is 51.3, against 196.9 for the single stage.
+
+## 11. Amplifier cells
+
+Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). Its mirrors are drawn in whole fingers of their reference's finger, its bias current comes in at the ibias pin, and a switched-capacitor common-mode feedback clocked by phi1 and phi2 sets its output common mode. The cells and their passive parts are below.
+
+| cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
+|---|---|---|---|---|---|---|
+| nave_ota2_accumulator | accumulator | two stage | 0.880 | 176.0 | 857.8 | 3.03 |
+| nave_ota2_adder | adder | two stage | 1.102 | 176.0 | 1081.7 | 2.75 |
+
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to.
+
+The accumulator (nave_ota2_accumulator) is below.
+
+| bench figure | engine | tt | ss_hot | ff_cold | goal |
+|---|---|---|---|---|---|
+| ota_loop loop_gain_db | 43.03 | 48.64 | 45.94 | 50.71 | >= 41.09 |
+| ota_loop ugf_mhz | 4.819 | 5.69 | 4.104 | 7.741 |  |
+| ota_loop pm_deg |  | 80.91 | 81.51 | 80.59 | >= 60 |
+| ota_step err_pct | 0.01253 | 0.0002753 | 0.0006553 | 0.0004123 | <= 0.1 |
+| ota_step slew_v_us | 9.33 | 7.608 | 4.873 | 10.76 |  |
+| ota_step cm_error_mv |  | 3.125 | 1.001 | 5.459 | <= 10 |
+| ota_step idd_ua | 75.75 | 79.57 | 73.65 | 88.09 | <= 90.9 |
+| ota_op gm_us | 50.11 | 63.03 | 50.25 | 76.62 | >= 40.09 |
+| ota_op headroom_min_mv | 112 | 164.2 | 87.35 | 204.2 | >= 50 |
+| ota_start cm_error_mv |  | 2.672 | 0.4673 | 5.218 | <= 10 |
+
+The adder (nave_ota2_adder) is below.
+
+| bench figure | engine | tt | ss_hot | ff_cold | goal |
+|---|---|---|---|---|---|
+| ota_loop loop_gain_db | 41.87 | 45.85 | 42.68 | 49.21 | >= 39.93 |
+| ota_loop ugf_mhz | 4.19 | 4.822 | 3.389 | 6.75 |  |
+| ota_loop pm_deg |  | 78.12 | 79.01 | 82.96 | >= 60 |
+| ota_step err_pct | 0.01643 | 0.0003216 | 0.000262 | 0.0004216 | <= 0.1 |
+| ota_step slew_v_us | 9.268 | 8.55 | 5.683 | 11.42 |  |
+| ota_step cm_error_mv |  | 1.76 | 3.025 | 4.295 | <= 10 |
+| ota_step idd_ua | 85.47 | 92.41 | 85.64 | 102.1 | <= 102.6 |
+| ota_op gm_us | 62.75 | 79.06 | 63.04 | 96 | >= 50.2 |
+| ota_op headroom_min_mv | 83.65 | 157 | 79.91 | 207.3 | >= 50 |
+| ota_start cm_error_mv |  | 0.2203 | 2.871 | 2.932 | <= 10 |

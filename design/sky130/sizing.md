@@ -4,7 +4,7 @@
 
 ## 1. Design
 
-nave_dec8 is a fully differential 8-tap linear-phase FIR decimator by 2, with 2 MS/s in and 1 MS/s out. Every figure in this report was computed by `nave-sizer size --kit sky130` from specs/decimator.toml, the kit description and the kit tables. No simulator was run. The corners used are below.
+nave_dec8 is a fully differential 8-tap linear-phase FIR decimator by 2, with 2 MS/s in and 1 MS/s out. Every figure in this report up to section 10 was computed by `nave-sizer size --kit sky130` from specs/decimator.toml, the kit description and the kit tables, with no simulator run. Section 11 sets the amplifier cells' bench figures beside the engine's. The corners used are below.
 
 | corner | process | supply (V) | temp (C) | capacitor | sign-off | sized |
 |---|---|---|---|---|---|---|
@@ -154,54 +154,54 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 343 | 343 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| travel from the phase start (V) | 0.498 | 0.382 |
-| SR (V/us) | 5.06 | 4.86 |
-| FB factor | 0.566 | 0.498 |
-| equivalent C_L (pF) | 2.03 | 2.80 |
-| g_m (uS) | 117.8 | 31.9 |
-| I (uA) | 47.1 | 42.0 |
+| travel from the phase start (V) | 0.475 | 0.373 |
+| SR (V/us) | 4.97 | 4.82 |
+| FB factor | 0.566 | 0.497 |
+| equivalent C_L (pF) | 2.21 | 3.00 |
+| g_m (uS) | 126.8 | 34.4 |
+| I (uA) | 52.9 | 50.3 |
 | no. of use | x2 | x1 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 143.8 | 22.1 | 65 | 146 | 343 | 133 | 2.42e-04 | 845 | 75 (sink) |
-| accumulator | ss_hot | 117.8 | 30.4 | 68 | 206 | 343 | 69 | 1.04e-02 | 592 | 75 (sink) |
-| accumulator | ff_cold | 173.6 | 16.1 | 60 | 103 | 343 | 180 | 1.39e-06 | 1448 | 75 (source) |
-| accumulator | sf | 143.9 | 22.0 | 65 | 145 | 343 | 133 | 2.40e-04 | 847 | 75 (sink) |
-| accumulator | fs | 144.0 | 22.0 | 65 | 145 | 343 | 133 | 2.37e-04 | 850 | 75 (sink) |
-| accumulator | ss_cold | 170.9 | 21.0 | 77 | 135 | 343 | 131 | 1.97e-04 | 987 | 75 (sink) |
-| accumulator | ff_hot | 119.6 | 23.3 | 52 | 158 | 343 | 132 | 3.42e-04 | 570 | 75 (sink) |
-| accumulator | ss_hot_low_c | 117.8 | 23.7 | 52 | 161 | 343 | 130 | 4.18e-04 | 592 | 75 (sink) |
-| accumulator | ff_cold_high_c | 173.6 | 20.6 | 78 | 132 | 343 | 133 | 1.59e-04 | 1448 | 75 (source) |
-| adder | tt | 39.1 | 26.0 | 42 | 161 | 343 | 140 | 4.65e-04 | 5967 | 351 (source) |
-| adder | ss_hot | 31.9 | 36.4 | 42 | 232 | 343 | 69 | 1.52e-02 | 3515 | 182 (pair) |
-| adder | ff_cold | 47.2 | 18.8 | 40 | 113 | 343 | 190 | 3.98e-06 | 7677 | 461 (source) |
-| adder | sf | 39.3 | 25.9 | 42 | 160 | 343 | 140 | 4.47e-04 | 6253 | 351 (source) |
-| adder | fs | 39.1 | 26.1 | 42 | 161 | 343 | 140 | 4.72e-04 | 5638 | 266 (pair) |
-| adder | ss_cold | 46.4 | 25.0 | 53 | 151 | 343 | 139 | 3.89e-04 | 7338 | 180 (tail) |
-| adder | ff_hot | 32.5 | 27.3 | 31 | 174 | 343 | 138 | 6.45e-04 | 3491 | 193 (pair) |
-| adder | ss_hot_low_c | 31.9 | 27.8 | 31 | 178 | 343 | 135 | 7.94e-04 | 3515 | 182 (pair) |
-| adder | ff_cold_high_c | 47.2 | 24.6 | 54 | 147 | 343 | 142 | 3.14e-04 | 7677 | 461 (source) |
+| accumulator | tt | 154.7 | 22.9 | 62 | 151 | 343 | 130 | 3.46e-04 | 845 | 75 (sink) |
+| accumulator | ss_hot | 126.8 | 30.9 | 65 | 210 | 343 | 69 | 1.08e-02 | 592 | 75 (sink) |
+| accumulator | ff_cold | 186.7 | 17.1 | 58 | 110 | 343 | 175 | 3.67e-06 | 1448 | 75 (source) |
+| accumulator | sf | 154.8 | 22.9 | 62 | 151 | 343 | 130 | 3.43e-04 | 847 | 75 (sink) |
+| accumulator | fs | 154.9 | 22.9 | 62 | 151 | 343 | 130 | 3.39e-04 | 850 | 75 (sink) |
+| accumulator | ss_cold | 183.8 | 21.3 | 74 | 137 | 343 | 132 | 2.08e-04 | 987 | 75 (sink) |
+| accumulator | ff_hot | 128.7 | 24.8 | 50 | 168 | 343 | 124 | 6.68e-04 | 570 | 75 (sink) |
+| accumulator | ss_hot_low_c | 126.8 | 25.2 | 50 | 171 | 343 | 122 | 8.06e-04 | 592 | 75 (sink) |
+| accumulator | ff_cold_high_c | 186.7 | 21.0 | 75 | 134 | 343 | 134 | 1.68e-04 | 1448 | 75 (source) |
+| adder | tt | 42.1 | 26.2 | 41 | 162 | 343 | 140 | 4.86e-04 | 7644 | 356 (source) |
+| adder | ss_hot | 34.4 | 36.6 | 41 | 234 | 343 | 69 | 1.53e-02 | 4892 | 221 (pair) |
+| adder | ff_cold | 50.8 | 19.0 | 38 | 114 | 343 | 191 | 4.25e-06 | 9793 | 467 (source) |
+| adder | sf | 42.2 | 26.2 | 41 | 162 | 343 | 140 | 4.70e-04 | 7914 | 356 (source) |
+| adder | fs | 42.0 | 26.3 | 41 | 163 | 343 | 140 | 4.93e-04 | 7291 | 305 (pair) |
+| adder | ss_cold | 49.9 | 25.2 | 52 | 152 | 343 | 139 | 4.08e-04 | 8871 | 187 (tail) |
+| adder | ff_hot | 34.9 | 27.5 | 30 | 175 | 343 | 138 | 6.68e-04 | 4834 | 227 (pair) |
+| adder | ss_hot_low_c | 34.4 | 28.0 | 29 | 179 | 343 | 135 | 8.04e-04 | 4892 | 221 (pair) |
+| adder | ff_cold_high_c | 50.8 | 24.8 | 53 | 149 | 343 | 142 | 3.30e-04 | 9793 | 467 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 15.01 | 0.5 | 10.24 | 14 |
-| accumulator | tail | p | 31.10 | 1 | 20.48 | 12 |
-| accumulator | sink | n | 7.40 | 1 | 20.48 | 12 |
-| accumulator | ncascode | n | 2.99 | 0.5 | 10.24 | 14 |
-| accumulator | pcascode | p | 15.01 | 0.5 | 10.24 | 14 |
-| accumulator | source | p | 15.55 | 1 | 10.24 | 12 |
-| adder | pair | p | 4.11 | 0.5 | 2.81 | 14 |
-| adder | tail | p | 8.52 | 1 | 5.61 | 12 |
-| adder | load | n | 1.01 | 1 | 2.81 | 12 |
-| adder | driver | n | 5.07 | 0.5 | 17.34 | 14 |
-| adder | source | p | 26.34 | 1 | 17.34 | 12 |
+| accumulator | pair | p | 16.15 | 0.5 | 11.01 | 14 |
+| accumulator | tail | p | 33.45 | 1 | 22.03 | 12 |
+| accumulator | sink | n | 7.96 | 1 | 22.03 | 12 |
+| accumulator | ncascode | n | 3.22 | 0.5 | 11.01 | 14 |
+| accumulator | pcascode | p | 16.15 | 0.5 | 11.01 | 14 |
+| accumulator | source | p | 16.72 | 1 | 11.01 | 12 |
+| adder | pair | p | 4.42 | 0.5 | 3.02 | 14 |
+| adder | tail | p | 18.47 | 2 | 6.03 | 12 |
+| adder | load | n | 1.70 | 1 | 3.02 | 14 |
+| adder | driver | n | 11.47 | 1 | 20.34 | 14 |
+| adder | source | p | 62.28 | 2 | 20.34 | 12 |
 
-The adder has a Miller capacitor of 0.506 pF at the nominal capacitor corner and a nulling resistance of 4.93 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.549 pF at the nominal capacitor corner and a nulling resistance of 4.19 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.162 V at ss_hot with the output at 0.404 V, short of the headroom.
 
@@ -212,9 +212,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 94.2 |
-| adder | 42.0 |
-| total | 141.2 |
+| accumulator | 105.7 |
+| adder | 50.3 |
+| total | 161.1 |
 
 ## 8. Errors
 
@@ -222,23 +222,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.997904 | 0.999658 | 0.1079 | -0.0212 | 77.0 |
-| ss_hot | 0.996913 | 0.999277 | 0.0960 | -0.0331 | 77.0 |
-| ff_cold | 0.998775 | 0.999738 | 0.1162 | -0.0129 | 77.0 |
-| sf | 0.997909 | 0.999674 | 0.1081 | -0.0210 | 77.0 |
-| fs | 0.997914 | 0.999638 | 0.1078 | -0.0213 | 77.0 |
-| ss_cold | 0.998207 | 0.999722 | 0.1111 | -0.0180 | 77.0 |
-| ff_hot | 0.996887 | 0.999417 | 0.0970 | -0.0322 | 77.0 |
-| ss_hot_low_c | 0.997005 | 0.999419 | 0.0980 | -0.0311 | 77.0 |
-| ff_cold_high_c | 0.998777 | 0.999735 | 0.1162 | -0.0129 | 77.0 |
+| tt | 0.997902 | 0.999732 | 0.1086 | -0.0206 | 77.0 |
+| ss_hot | 0.996908 | 0.999436 | 0.0973 | -0.0318 | 77.0 |
+| ff_cold | 0.998774 | 0.999794 | 0.1167 | -0.0124 | 77.0 |
+| sf | 0.997907 | 0.999741 | 0.1087 | -0.0204 | 77.0 |
+| fs | 0.997912 | 0.999719 | 0.1085 | -0.0206 | 77.0 |
+| ss_cold | 0.998206 | 0.999769 | 0.1115 | -0.0176 | 77.0 |
+| ff_hot | 0.996882 | 0.999577 | 0.0983 | -0.0308 | 77.0 |
+| ss_hot_low_c | 0.996999 | 0.999580 | 0.0994 | -0.0297 | 77.0 |
+| ff_cold_high_c | 0.998777 | 0.999791 | 0.1167 | -0.0124 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.996913, 0.996913 | 0.0960 | -0.0331 | 77.0 |
-| both | 0.994991, 0.994991 | 0.0792 | -0.0499 | 77.0 |
-| one | 0.994991, 0.996913 | 0.0876 | -0.0415 | 60.1 |
+| nominal | 0.996908, 0.996908 | 0.0973 | -0.0318 | 77.0 |
+| both | 0.994962, 0.994962 | 0.0803 | -0.0488 | 77.0 |
+| one | 0.994962, 0.996908 | 0.0888 | -0.0403 | 60.0 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -257,7 +257,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.07 mV for each accumulator and 17.33 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 48.28 mV and the largest tone -83.7 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.75 mV for each accumulator and 16.72 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 46.57 mV and the largest tone -83.9 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -265,14 +265,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03314 | ss_hot | 0.2169 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1167 | ff_cold | 0.1333 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.0318 | ss_hot | 0.2182 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 72.74 | ss_hot | 12.74 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01044 | ss_hot | 0.08956 | met |
-| supply | supply.idd_ua | <= 250 uA | 141.2 | every corner | 108.8 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.662e+04 | estimate | 2.338e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 72.88 | ss_hot | 12.88 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01084 | ss_hot | 0.08916 | met |
+| supply | supply.idd_ua | <= 250 uA | 161.1 | every corner | 88.94 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.956e+04 | estimate | 2.044e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -290,3 +290,44 @@ A decimation by 4 can be made of decimators by 2 in cascade or of one stage. Eac
 | single stage | 16 | 2 | 196.9 | 0.000 | 79.5 |
 
 The largest stage spread of the cascade is 51.3, against 196.9 for the single stage.
+
+## 11. Amplifier cells
+
+Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). Its mirrors are drawn in whole fingers of their reference's finger, its bias current comes in at the ibias pin, and a switched-capacitor common-mode feedback clocked by phi1 and phi2 sets its output common mode. The cells and their passive parts are below.
+
+| cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
+|---|---|---|---|---|---|---|
+| nave_ota_accumulator | accumulator | folded cascode | 2.203 | 175.2 |  |  |
+| nave_ota2_adder | adder | two stage | 0.603 | 175.2 | 549.1 | 4.19 |
+
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to.
+
+The accumulator (nave_ota_accumulator) is below.
+
+| bench figure | engine | tt | ss_hot | ff_cold | goal |
+|---|---|---|---|---|---|
+| ota_loop loop_gain_db | 50.51 | 58.71 | 56.2 | 59.27 | >= 48.57 |
+| ota_loop ugf_mhz | 5.155 | 7.552 | 5.599 | 9.568 |  |
+| ota_loop pm_deg |  | 106.5 | 108.2 | 99.19 | >= 60 |
+| ota_step err_pct | 0.01084 | 0 | 0.005521 | 0.0001504 | <= 0.1 |
+| ota_step slew_v_us | 9.949 | 5.825 | 4.219 | 8.329 |  |
+| ota_step cm_error_mv |  | 2.799 | 7.784 | 7.867 | <= 10 |
+| ota_step idd_ua | 52.87 | 55.73 | 55.67 | 55.97 | <= 63.44 |
+| ota_op gm_us | 126.8 | 160.9 | 130.8 | 196.1 | >= 101.4 |
+| ota_op headroom_min_mv | 74.98 | 63.56 | 78.98 | 52.1 | >= 50 |
+| ota_start cm_error_mv |  | 2.77 | 7.808 | 2.548 | <= 10 |
+
+The adder (nave_ota2_adder) is below.
+
+| bench figure | engine | tt | ss_hot | ff_cold | goal |
+|---|---|---|---|---|---|
+| ota_loop loop_gain_db | 67.73 | 69.78 | 66.04 | 71.38 | >= 65.79 |
+| ota_loop ugf_mhz | 4.349 | 5.305 | 3.919 | 7.212 |  |
+| ota_loop pm_deg |  | 75.5 | 78.89 | 71.08 | >= 60 |
+| ota_step err_pct | 0.01534 | 0.0002499 | 0.0002625 | 0.0001124 | <= 0.1 |
+| ota_step slew_v_us | 9.637 | 10.51 | 8.367 | 12.2 |  |
+| ota_step cm_error_mv |  | 2.613 | 3.243 | 7.739 | <= 10 |
+| ota_step idd_ua | 50.32 | 50.08 | 52.71 | 46.91 | <= 60.39 |
+| ota_op gm_us | 34.37 | 42.32 | 34.68 | 51.1 | >= 27.5 |
+| ota_op headroom_min_mv | 221.1 | 357.1 | 212.7 | 466.6 | >= 50 |
+| ota_start cm_error_mv |  | 2.022 | 3.406 | 7.667 | <= 10 |

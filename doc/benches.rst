@@ -8,8 +8,9 @@ nave_dec8 bench rules
 1. Scope
 ========
 
-This document states the rules that the benches of nave_dec8 follow. No bench is built yet, so every bench named
-here stands in signoff/pending, and each rule is to be met by the bench when it is built. The rules of sections 3
+This document states the rules that the benches of nave_dec8 follow. No block bench is built yet, so every bench
+named here stands in signoff/pending, and each rule is to be met by the bench when it is built. The amplifier
+cells' own benches (ota_loop, ota_step, ota_op and ota_start) are built and described in ota.rst. The rules of sections 3
 to 5 come from the design-review findings 10 to 12 in design_review.rst.
 
 2. Common rules

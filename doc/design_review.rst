@@ -80,7 +80,7 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
    * - 12
      - no bench starts the block from power-up
      - blocks the release
-     - open until item 7
+     - covered at the amplifier cells; open for the block until item 7
 
 3. Findings
 ===========
@@ -271,4 +271,8 @@ input pair's range, and the common-mode loop can stay stuck.
 outputs preset at each rail, and must bring the output common mode within 10 mV after a stated count of output
 periods at every corner.
 
-**Cover.** Open until item 7. It is held open by the pending row bench:startup.
+**Cover.** At the amplifier cells, the bench ota_start of each cell runs the fix at tt, ss_hot and ff_cold with
+the cell in its own feedback network (doc/ota.rst, section 4). It starts with no operating point (uic) from a
+ramped supply with every node discharged and again with both outputs at vdd and at ground, and a [[goal]] holds
+the output common-mode error 12 output periods after the ramp to 10 mV. The figures are in design/<kit>/sizing.md
+section 11. For the block the finding is open until item 7, held open by the pending row bench:startup.

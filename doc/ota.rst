@@ -101,8 +101,8 @@ No ideal element is in a cell. The capacitors are the kit's MIM devices and the 
 4. Benches
 ==========
 
-Each cell has four testbenches, drawn by templates/xschem/ota_*.sch.j2 into design/<kit>/xschem/tb_*.sch and
-netlisted by xschem into the ngspice decks design/<kit>/bench/*.spice. The decks are the [[bench]] entries of
+Each cell has four testbenches, drawn by the templates ``templates/xschem/ota_*.sch.j2`` into
+``design/<kit>/xschem/tb_*.sch`` and netlisted by xschem into the ngspice decks ``design/<kit>/bench/*.spice``. The decks are the [[bench]] entries of
 design/<kit>/ota_signoff.toml, which both decimator configurations include, and signoff runs them at tt, ss_hot
 and ff_cold on the schematic netlists. The feedback network of the loop, step and start-up benches is the role's
 own. It holds the summing capacitor from the input to the other output through the cell nave_sw_feedback (or

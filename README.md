@@ -16,8 +16,9 @@ kT/C and the kit's density, and sizes every switch role between on-resistance an
 corner, from ngspice tables of each kit's devices at every corner. It lays down the phase plan of nave_dec8
 (doc/structure.rst), sizes each amplifier from its slot, feedback factor, load and step with a headroom check at
 every corner, studies gain, settling and capacitor mismatch errors, and predicts every row of the specification
-in the sizing report. The switch cells nave_sw_* are drawn from these sizes. Every row, cell, bench and view that is not met or built yet stands in signoff/pending with its
-reason.
+in the sizing report. The switch cells nave_sw_* and the amplifier cells nave_ota* are drawn from these sizes, and
+each amplifier cell has its own testbenches, which signoff runs at the sign-off corners. Every row, cell, bench and
+view that is not met or built yet stands in signoff/pending with its reason.
 
 ## 2. Set-up and use
 
@@ -32,14 +33,20 @@ make test
 
 `make design` is the main job. It reads specs/decimator.toml, the kit descriptions in src/nave_sizer/kits/ and
 the kit tables in src/nave_sizer/kits/tables/, and writes for both kits design/<kit>/sizing.json, the sizing
-report design/<kit>/sizing.md, the xschem schematics in design/<kit>/xschem/ and their netlists in
-design/<kit>/netlist/. These files are generated and committed, and each says in its first line which command
-made it. Sizing alone (`make size`) runs no simulator. It takes 6.4 s of wall time for both kits
+report design/<kit>/sizing.md, the xschem schematics and symbols in design/<kit>/xschem/, their netlists in
+design/<kit>/netlist/, the amplifier testbench decks in design/<kit>/bench/ with their sign-off entries
+design/<kit>/ota_signoff.toml, and the datasheet tables design/<kit>/ota_tables.rst. These files are generated
+and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 6.4 s of wall time for both kits
 (`/usr/bin/time python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the
 committed one, so a stale generated file fails.
+
+`make sim` runs the amplifier testbenches and keeps their figures in results/<kit>/ota_benches.csv, with the
+digest of the sizing inputs that they were simulated from. A test compares that digest with the current sizing's,
+so after any change of the specification, the kit descriptions or the templates `make sim` must be run again and
+its files committed. Section 11 of each sizing report sets these figures beside the engine's.
 
 ## 3. Targets
 
@@ -51,7 +58,7 @@ The Make targets are listed below.
 | design | sizing records, reports, schematics and netlists of both kits |
 | tables | kit tables of both kits by ngspice (22.2 s of wall time on 8 cores by `time make tables`); committed, remade only after a kit change |
 | layout | SKY130 switch layouts into build/layout/sky130/ with Magic's device generators |
-| sim | benches; none is built yet, so the target fails |
+| sim | amplifier benches at tt, ss_hot and ff_cold by `signoff run --only spec,goals`; keeps their figures in results/<kit>/ota_benches.csv and remakes the reports |
 | signoff | `signoff run` on each configuration, with its time |
 | test | design, layout, pytest and signoff |
 | clean | removes build/ |
@@ -75,5 +82,6 @@ command and never edited, and `signoff run` compares them with the locked origin
 ## 5. Documents
 
 The documents are in doc/. structure.rst gives the phase plan of nave_dec8 with its timing diagram and switch
-positions, and method.rst derives the relations that the engine uses. design_review.rst lists the findings on the
-plan with the test or run that covers each, and benches.rst states the rules that every bench follows.
+positions, method.rst derives the relations that the engine uses, and ota.rst is the datasheet of the amplifier
+cells with their benches. design_review.rst lists the findings on the plan with the test or run that covers each,
+and benches.rst states the rules that every bench follows.

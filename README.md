@@ -36,8 +36,8 @@ the kit tables in src/nave_sizer/kits/tables/, and writes for both kits design/<
 report design/<kit>/sizing.md, the xschem schematics and symbols in design/<kit>/xschem/, their netlists in
 design/<kit>/netlist/, the amplifier testbench decks in design/<kit>/bench/ with their sign-off entries
 design/<kit>/ota_signoff.toml, and the datasheet tables design/<kit>/ota_tables.rst. These files are generated
-and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 6.4 s of wall time for both kits
-(`/usr/bin/time python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
+and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 4.4 s of wall time for both kits
+(`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the

@@ -72,8 +72,9 @@ Every amplifier cell has the pins below, in this order.
 
 The folded cascode has a PMOS input pair, because the summing node sits at 0.10 of the supply on sky130. The
 pair folds into NMOS sinks with NMOS cascodes above them and PMOS cascodes and sources above the outputs. The
-ibias current enters a long diode, whose mirrors feed three branches: the tail and source gate vbp from a
-cascoded PMOS reference, and the two cascode gates. Each cascode gate comes from a replica of its cascode standing
+ibias current enters a long diode, whose mirrors feed the tail and source gate vbp through a cascoded PMOS
+reference, and the PMOS cascode gate vcp. Mirrors of vbp feed the NMOS cascode gate vcn and the common-mode
+reference. Each cascode gate comes from a replica of its cascode standing
 on a triode device whose gate is the same cascode gate (a Sooch bias). The triode device is aimed 12.5 mV above
 the engine's bias margin at the typical corner, because the sources lose about 30 mV of VDS at ff_cold.
 
@@ -98,13 +99,317 @@ millivolts of output common mode.
 
 No ideal element is in a cell. The capacitors are the kit's MIM devices and the resistors its poly resistors.
 
+The transistors of the folded cascode (nave_ota) and their nets are below. A part is the device record of
+section 6, and Mtrioden and Mtriodep are series strings when the record gives more than one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - instance
+     - part
+     - drain
+     - gate
+     - source
+     - bulk
+   * - Mtail
+     - tail
+     - tail
+     - vbp
+     - vdd
+     - vdd
+   * - Minp
+     - pair
+     - foldn
+     - inp
+     - tail
+     - tail
+   * - Minn
+     - pair
+     - foldp
+     - inn
+     - tail
+     - tail
+   * - Msourcep
+     - source
+     - upp
+     - vbp
+     - vdd
+     - vdd
+   * - Msourcen
+     - source
+     - upn
+     - vbp
+     - vdd
+     - vdd
+   * - Mpcascodep
+     - pcascode
+     - outp
+     - vcp
+     - upp
+     - vdd
+   * - Mpcascoden
+     - pcascode
+     - outn
+     - vcp
+     - upn
+     - vdd
+   * - Mncascodep
+     - ncascode
+     - outp
+     - vcn
+     - foldp
+     - vss
+   * - Mncascoden
+     - ncascode
+     - outn
+     - vcn
+     - foldn
+     - vss
+   * - Msinkp
+     - sink
+     - foldp
+     - cmfb
+     - vss
+     - vss
+   * - Msinkn
+     - sink
+     - foldn
+     - cmfb
+     - vss
+     - vss
+   * - Mbiasn
+     - bias_n
+     - ibias
+     - ibias
+     - vss
+     - vss
+   * - Mmirrorpn
+     - bias_n
+     - vbp
+     - ibias
+     - vss
+     - vss
+   * - Mbiasp
+     - bias_p
+     - referencep
+     - vbp
+     - vdd
+     - vdd
+   * - Mbiascascodep
+     - cascode_p
+     - vbp
+     - vcp
+     - referencep
+     - vdd
+   * - Mmirrorcn
+     - bias_p
+     - vcn
+     - vbp
+     - vdd
+     - vdd
+   * - Mcascoden
+     - cascode_n
+     - vcn
+     - vcn
+     - replican
+     - vss
+   * - Mtrioden
+     - triode_n
+     - replican
+     - vcn
+     - vss
+     - vss
+   * - Mtriodep
+     - triode_p
+     - replicap
+     - vcp
+     - vdd
+     - vdd
+   * - Mcascodep
+     - cascode_p
+     - vcp
+     - vcp
+     - replicap
+     - vdd
+   * - Mmirrorcp
+     - bias_n
+     - vcp
+     - ibias
+     - vss
+     - vss
+   * - Mreferencep
+     - bias_p
+     - cmref
+     - vbp
+     - vdd
+     - vdd
+   * - Mreferencecascode
+     - cascode_n
+     - cmref
+     - vcn
+     - referencen
+     - vss
+   * - Mreferencen
+     - sink_reference
+     - referencen
+     - cmref
+     - vss
+     - vss
+
+The transistors of the two-stage amplifier (nave_ota2) and their nets are below. Rnullp runs from firstp to
+zerop and Cmillerp from zerop (top plate) to outp (bottom plate), and the same on the n side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - instance
+     - part
+     - drain
+     - gate
+     - source
+     - bulk
+   * - Mtail
+     - tail
+     - tail
+     - vbp
+     - vdd
+     - vdd
+   * - Minp
+     - pair
+     - firstp
+     - inp
+     - tail
+     - tail
+   * - Minn
+     - pair
+     - firstn
+     - inn
+     - tail
+     - tail
+   * - Mloaddiodep
+     - load_diode
+     - firstp
+     - firstp
+     - vss
+     - vss
+   * - Mloadcrossp
+     - load_cross
+     - firstp
+     - firstn
+     - vss
+     - vss
+   * - Mloadcrossn
+     - load_cross
+     - firstn
+     - firstp
+     - vss
+     - vss
+   * - Mloaddioden
+     - load_diode
+     - firstn
+     - firstn
+     - vss
+     - vss
+   * - Msourcep
+     - source
+     - outp
+     - cmfb
+     - vdd
+     - vdd
+   * - Msourcen
+     - source
+     - outn
+     - cmfb
+     - vdd
+     - vdd
+   * - Mdriverp
+     - driver
+     - outp
+     - firstp
+     - vss
+     - vss
+   * - Mdrivern
+     - driver
+     - outn
+     - firstn
+     - vss
+     - vss
+   * - Mbiasn
+     - bias_n
+     - ibias
+     - ibias
+     - vss
+     - vss
+   * - Mmirrorpn
+     - bias_n
+     - vbp
+     - ibias
+     - vss
+     - vss
+   * - Mbiasp
+     - bias_p
+     - vbp
+     - vbp
+     - vdd
+     - vdd
+   * - Mreplicasource
+     - replica_source
+     - cmref
+     - cmref
+     - vdd
+     - vdd
+   * - Mreplicadriverp
+     - replica_driver
+     - cmref
+     - firstp
+     - vss
+     - vss
+   * - Mreplicadrivern
+     - replica_driver
+     - cmref
+     - firstn
+     - vss
+     - vss
+
+The common-mode feedback of both topologies is below. Each switch is a transmission gate of the switch parts,
+whose NMOS gate is the phase and PMOS gate its complement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - element
+     - first terminal
+     - second terminal
+   * - Csensep, Csensen
+     - cmfb (top plate)
+     - outp, outn (bottom plate)
+   * - Choldp, Choldn
+     - holdtopp, holdtopn (top plate)
+     - holdbotp, holdbotn (bottom plate)
+   * - Mrefbotp, Mrefbotn (phi1)
+     - holdbotp, holdbotn
+     - vcm
+   * - Mreftopp, Mreftopn (phi1)
+     - holdtopp, holdtopn
+     - cmref
+   * - Msetbotp, Msetbotn (phi2)
+     - holdbotp, holdbotn
+     - outp, outn
+   * - Msettopp, Msettopn (phi2)
+     - holdtopp, holdtopn
+     - cmfb
+
 4. Benches
 ==========
 
 Each cell has four testbenches, drawn by the templates ``templates/xschem/ota_*.sch.j2`` into
 ``design/<kit>/xschem/tb_*.sch`` and netlisted by xschem into the ngspice decks ``design/<kit>/bench/*.spice``. The decks are the [[bench]] entries of
 design/<kit>/ota_signoff.toml, which both decimator configurations include, and signoff runs them at tt, ss_hot
-and ff_cold on the schematic netlists. The feedback network of the loop, step and start-up benches is the role's
+and ff_cold. The amplifier cells enter as their schematic netlists. On sky130 the switch cells, which have
+layouts, enter as signoff's extraction of them. The feedback network of the loop, step and start-up benches is the role's
 own. It holds the summing capacitor from the input to the other output through the cell nave_sw_feedback (or
 nave_sw_adder_out), and the due copies as MIM capacitors with their sample, dump, clamp and charge switches drawn
 from the sized switch cells. The switch and wiring capacitance that the engine estimates on each node is added as
@@ -124,8 +429,9 @@ an ideal capacitor.
      - Twelve output periods of zero input warm the circuit up. The copies then sample the role's largest step
        and dump it, and the last dump phase lasts ten slots. The settling error is the difference at the end of
        the normal slot from the end of the long one, over the output's own movement. The bench also gives the
-       differential slew rate from 20 to 80 % of the movement, the output common-mode error after the warm-up
-       and at the slot end, and the mean supply current over the last warm-up period with the bias current.
+       differential slew rate, the output common-mode error after the warm-up and at the slot end, and the
+       mean supply current over the last warm-up period with the bias current. The slew rate is the steepest
+       slope of the differential output from 30 ns into the slot, after the switches' own transient.
    * - ota_op
      - Resistive feedback of 1 GOhm sets the outputs at mid-swing and at both peaks of the role's swing. The
        figures are the input pair's gm at mid-swing and the least VDS - VDsat over every device that must stay
@@ -134,7 +440,7 @@ an ideal capacitor.
      - The same circuit starts with no operating point (ngspice uic). With start = 0 avdd and the bias supply
        ramp from zero over 1 us and every node starts discharged. With start = 1 or 2 the supply is up and the
        outputs start at vdd or at ground. The figure is the output common-mode error 12 output periods after
-       the ramp.
+       the ramp. The bias current is an ideal source, so it flows from the start of the ramp.
 
 The loop, step and operating-point benches hold the control node through a bench-only source that follows the
 feedback's settled law, cmref + (v(outp) + v(outn)) / 2 - vcm. It is connected through 1 MOhm in the loop and
@@ -182,7 +488,7 @@ signoff/pending with its measured value.
 
 The tables below are generated by ``nave-sizer design`` into design/<kit>/ota_tables.rst. The bench figures in
 them are those that ``make sim`` kept in results/<kit>/ota_benches.csv, and design/<kit>/sizing.md section 11
-names the run.
+names the run. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 6.1 SKY130
 ----------

@@ -119,3 +119,16 @@ def test_amplifier_cells_follow_their_topology(kit_name):
         text = (ROOT / "design" / kit_name / "netlist" / f"{name}.spice").read_text()
         assert ("XMtriode" in text) == (amplifier["topology"] == "folded_cascode")
         assert ("XRnull" in text) == (amplifier["topology"] == "two_stage")
+
+
+# ---------------------------------------------------------------------- datasheet
+@pytest.mark.parametrize("template", ["nave_ota.sch.j2", "nave_ota2.sch.j2"])
+def test_datasheet_connections_follow_the_templates(template):
+    text = (ROOT / "templates" / "xschem" / template).read_text()
+    drawn = re.findall(r"draw\.(?:mos|string)\('(\w+)', parts\.(\w+), -?\d+, -?\d+, '(\w+)', '(\w+)', '(\w+)', "
+                       r"'(\w+)'\)", text)
+    assert drawn
+    sheet = (ROOT / "doc" / "ota.rst").read_text()
+    for row in drawn:
+        listed = "\n".join([f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]])
+        assert listed in sheet, row[0]

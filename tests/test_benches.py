@@ -105,9 +105,11 @@ def test_saturated_devices_leave_out_switches_and_triode_devices():
     kit = load_kit("sky130")
     text = ("XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3 nf=1 m=1\n"
             "XMsettopp holdtopp phi2b cmfb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1\n"
-            "XMtrioden1 replican vcn x vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 m=1\n")
+            "XMtrioden1 replican vcn x vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 m=1\n"
+            "XMreftopp holdtopp phi1 cmref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1\n"
+            "XMreferencep cmref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3 nf=1 m=1\n")
     found = schematic.saturated_devices(kit, text)
-    assert [name for name, _, _ in found] == ["Mtail"]
+    assert [name for name, _, _ in found] == ["Mtail", "Mreferencep"]
     assert found[0][2] == "@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]"
 
 
@@ -198,3 +200,25 @@ def test_step_bench_reads_the_hand_settling_error_and_slew_rate(tmp_path):
     simulated = read_value(printed, "slew_v_us")
     assert within(predicted, simulated, 0.25)
     assert not within(predicted / 2, simulated, 0.25)
+
+
+# ---------------------------------------------------------------------- known weakness
+@pytest.mark.xfail(strict=True, reason="equal diode and cross-coupled load halves: a cross half 6 % wider, "
+                   "within 2 sigma of their mismatch, gives the first stage a negative differential "
+                   "conductance and the open loop a right-half-plane pole (pending case:two-stage-cross-load)")
+def test_two_stage_first_stage_keeps_its_sign_with_a_wider_cross_half(tmp_path):
+    kit = load_kit("sky130")
+    corner = kit["corner"]["tt"]
+    deck = (ROOT / "design" / "sky130" / "bench" / "ota_loop_adder.spice").read_text()
+
+    def widened(match):
+        return f"{match.group(1)}W={float(match.group(2)) * 1.06:.4g}"
+
+    deck, changed = re.subn(r"^(XMloadcross[pn] .*?)W=([0-9.]+)", widened, deck, flags=re.MULTILINE)
+    assert changed == 2
+    models = kit["pdk_path"] / kit["models"]["library"]
+    lines = ["* two-stage adder loop with wider cross-coupled load halves",
+             f".lib {models} {corner['process']}", f".temp {corner['temp_c']}",
+             f".param vdd={corner['supply_v']}"] + deck.splitlines()[1:]
+    printed = run_deck(kit, lines, tmp_path)
+    assert abs(read_value(printed, "loop_phase_deg")) < 90

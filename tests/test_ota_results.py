@@ -3,7 +3,6 @@
 # ======================================================================
 
 import importlib.util
-import json
 
 import pytest
 
@@ -58,15 +57,40 @@ def test_entries_without_rows_fail():
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_kept_figures_are_from_the_current_sizing(kit):
-    """make sim must be run again after any change of the sizing inputs."""
-    inputs_hash, found = read_results((ROOT / "results" / kit / "ota_benches.csv").read_text())
-    record = json.loads((ROOT / "design" / kit / "sizing.json").read_text())
-    assert inputs_hash == record["inputs_hash"]
+def test_kept_figures_are_from_the_current_decks(kit):
+    """make sim must be run again after any change of a cell netlist, a deck or the entries."""
+    digest, found = read_results((ROOT / "results" / kit / "ota_benches.csv").read_text())
+    assert digest == tool().simulated_digest(kit)
     rows = tool().expected_rows((ROOT / "design" / kit / "ota_signoff.toml").read_text())
     assert sorted(found) == sorted(rows)
 
 
-def test_results_without_their_sizing_inputs_are_refused():
+def test_digest_follows_a_changed_deck(tmp_path):
+    module = tool()
+    folder = tmp_path / "design" / "sky130"
+    for part in ("netlist", "bench"):
+        (folder / part).mkdir(parents=True)
+    (folder / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    (folder / "bench" / "ota_op_adder.spice").write_text("* bench\nV1 a 0 1\n")
+    (folder / "ota_signoff.toml").write_text("")
+    before = module.simulated_digest("sky130", tmp_path)
+    (folder / "bench" / "ota_op_adder.spice").write_text("* bench\nV1 a 0 2\n")
+    assert module.simulated_digest("sky130", tmp_path) != before
+
+
+def test_results_without_their_digest_are_refused():
     with pytest.raises(ValueError):
         read_results("row,where,value\nadder_pm_deg,tt,70\n")
+
+
+def test_design_refuses_a_garbled_results_file(tmp_path, monkeypatch):
+    from nave_sizer import design
+    from nave_sizer.exceptions import InputError
+    from nave_sizer.spec import load_spec
+
+    (tmp_path / "sky130").mkdir()
+    (tmp_path / "sky130" / "ota_benches.csv").write_text("row,where,value\nadder_pm_deg,tt,70\n")
+    monkeypatch.setattr(design, "RESULTS", tmp_path)
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(InputError, match="run make sim"):
+        design.sizing(load_spec("specs/decimator.toml"), "sky130")

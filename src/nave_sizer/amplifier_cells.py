@@ -10,9 +10,8 @@ from .exceptions import InfeasibleError
 
 TEMPLATES = {"folded_cascode": "nave_ota", "two_stage": "nave_ota2"}
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss")
-SERIES_MOST     = 12
-DIODE_PASSES    = 4
-REPLICA_DRIVERS = (2,)
+SERIES_MOST  = 12
+DIODE_PASSES = 4
 
 
 def cmfb_capacitance(design, feedback_f):
@@ -118,15 +117,15 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels):
     lengths = [length for length in shared_device(kit, "n", typical).lengths]
     least = 2 * max(kit["device"]["n"]["w_min_um"], kit["device"]["p"]["w_min_um"])
 
-    # Mirrors are drawn in fingers of one width, since the kit's models are binned by finger
-    # width and a mirror of unequal fingers misses its ratio by up to 15 %.
     parts = {name: drawn(kit, device["role"], device["w_um"], device["l_um"])
              for name, device in devices.items()}
     # The input diode and its mirrors are long, because their drains sit at different
     # voltages and a short device would carry 20 % more at the higher one.
     parts["bias_n"] = drawn(kit, "n", kit["fingers"]["min_um"], lengths[-1])
-    # The tail's drain sits far from its reference's, so its finger count takes the table's
-    # current change with VDS into account.
+    # Mirrors are drawn in fingers of their reference's width, since the kit's models are binned
+    # by finger width and a mirror of unequal fingers missed its ratio by up to 15 %. The tail's
+    # drain sits far from its reference's, so its finger count takes the table's current change
+    # with VDS into account.
     supply = kit["corner"][typical]["supply_v"]
     nodes = amplifier["corners"][typical]["nodes"]
     parts["bias_p"] = reference(kit, devices["source"], bias_a, currents["source"])
@@ -154,11 +153,11 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels):
         parts["triode_p"] = triode(kit, "p", typical, bias_a, supply - targets["pcascode_gate_v"] + trim,
                                    supply - targets["upper_v"] + trim, lengths, least)
     else:
-        # the load is split into a diode half and a cross-coupled half, which sets the first
-        # stage's common mode and leaves its differential gain to the output conductances
-        # The driver is drawn in fingers of the load half's width, as many as the current
-        # ratio asks. The half is at least the layout's least finger, because sky130's
-        # models fail their parameter check for several fingers of 0.42 to 0.5 um at L 0.5 um.
+        # The load is split into a diode half and a cross-coupled half, which sets the first
+        # stage's common mode and leaves its differential gain to the output conductances. The
+        # driver takes as many fingers of the half's width as its current asks at its own VDS.
+        # The half is at least the layout's least finger, because sky130's models fail their
+        # parameter check for several fingers of 0.42 to 0.5 um at L 0.5 um.
         half = drawn(kit, "n", max(devices["load"]["w_um"] / 2, kit["fingers"]["min_um"]), devices["load"]["l_um"])
         parts.pop("load")
         parts["load_diode"] = half
@@ -171,16 +170,10 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels):
         # first-stage node under a diode of source fingers in the leg's ratio, so the feedback
         # holds the output where the sources carry what the drivers sink.
         sources = parts["source"]["fingers"]
-
-        def miss(drivers):
-            return abs(max(1, round(drivers * sources / count)) / drivers - sources / count)
-
-        drivers = min(REPLICA_DRIVERS, key=lambda drivers: (miss(drivers), drivers))
-        ratio = max(1, round(drivers * sources / count))
-        finger = parts["source"]["w_um"] / sources
-        parts["replica_driver"] = dict(half, w_um=round(drivers // 2 * half["w_um"], 6), fingers=drivers // 2)
-        parts["replica_source"] = dict(parts["source"], w_um=round(ratio * finger, 6), fingers=ratio)
-
+        ratio = max(1, round(2 * sources / count))
+        parts["replica_driver"] = dict(half)
+        parts["replica_source"] = dict(parts["source"], w_um=round(ratio * parts["source"]["w_um"] / sources, 6),
+                                       fingers=ratio)
 
     switch = {kind: {"role": kind, "w_um": max(kit["fingers"]["min_um"], kit["device"][kind]["w_min_um"]),
                      "l_um": kit["device"][kind]["l_min_um"], "fingers": 1} for kind in ("n", "p")}

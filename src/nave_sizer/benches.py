@@ -11,8 +11,9 @@ LOOPS        = {"accumulator": ("top", "bottom", "feedback"), "adder": ("reset",
 LEVELS       = {"accumulator": ("input", "path"), "adder": ("output", "output")}
 WARM_PERIODS = 12
 LONG_SLOTS   = 10
-START_US     = 2.0
+RAMP_NS      = 1000.0
 EDGE_NS      = 1.0
+SLEW_SKIP_NS = 30.0
 
 
 # ---------------------------------------------------------------------- clocks
@@ -61,8 +62,7 @@ def bench_values(kit, record, name, cell):
     cmfb_f = 2 * cell["capacitors"]["cmfb"]["ff"] * 1e-15
     first, second = phases(record, WARM_PERIODS, LONG_SLOTS)
     stop = second[-1][1] + record["phases"]["nonoverlap_ns"] + 10
-    start_first, start_second = phases(record, int(START_US * 1e3 / record["phases"]["output_period_ns"])
-                                       + WARM_PERIODS)
+    start_first, start_second = phases(record, WARM_PERIODS)
     start_stop = start_second[-1][1] + 10
     output_level = kit["level"][LEVELS[role][1]]["common_mode"]
     return {
@@ -95,7 +95,7 @@ def bench_values(kit, record, name, cell):
         "start": {
             "sample":  {"on": clock(start_first), "off": clock(start_first, inverse=True)},
             "dump":    {"on": clock(start_second), "off": clock(start_second, inverse=True)},
-            "ramp_ns": START_US * 1e3 / 2,
+            "ramp_ns": RAMP_NS,
             "check_ns": start_second[-1][1],
             "stop_ns": start_stop,
             "periods": WARM_PERIODS,
@@ -130,11 +130,13 @@ def loop_control():
         "let loop_db = db(loop)",
         "let loop_deg = 180/pi*cph(loop)",
         "meas ac gain_at_low find loop_db at=300",
+        "meas ac phase_at_low find loop_deg at=300",
         "meas ac crossing when loop_db=0",
         "meas ac crossing_deg find loop_deg when loop_db=0",
         "let ugf_mhz = crossing/1e6",
         "let pm_deg = 180+crossing_deg",
         'echo "loop_gain_db = $&gain_at_low"',
+        'echo "loop_phase_deg = $&phase_at_low"',
         'echo "ugf_mhz = $&ugf_mhz"',
         'echo "pm_deg = $&pm_deg"',
         ".endc",
@@ -152,13 +154,9 @@ def step_control(v):
         f"meas tran slot_diff find v(difference) at={at['slot_end_ns']}",
         f"meas tran long_diff find v(difference) at={at['long_end_ns']}",
         "let err_pct = 100*abs(slot_diff-long_diff)/abs(long_diff-start_diff)",
-        "let low_level = start_diff+0.2*(long_diff-start_diff)",
-        "let high_level = start_diff+0.8*(long_diff-start_diff)",
-        f"meas tran low_time when v(difference)=$&low_level cross=LAST from={at['dump_start_ns']} "
-        f"to={at['slot_end_ns']}",
-        f"meas tran high_time when v(difference)=$&high_level cross=1 from={at['dump_start_ns']} "
-        f"to={at['long_end_ns']}",
-        "let slew_v_us = 0.6*abs(long_diff-start_diff)/abs(high_time-low_time)/1e6",
+        "let rate = abs(deriv(v(difference)))",
+        f"meas tran fastest max rate from={v['dump_start_ns'] + SLEW_SKIP_NS:g}n to={at['slot_end_ns']}",
+        "let slew_v_us = fastest/1e6",
         f"meas tran common_warm find v(common) at={at['warm_to_ns']}",
         f"meas tran common_slot find v(common) at={at['slot_end_ns']}",
         f"meas tran level find v(vcm) at={at['slot_end_ns']}",
@@ -277,7 +275,8 @@ def goals(kit, record, role, design):
         ("ota_loop",  "pm_deg",          "min", 60.0, "phase margin"),
         ("ota_step",  "err_pct",         "max", round(design["error"] * 100, 6),
          "settling error at the end of the slot against a ten-times-longer slot"),
-        ("ota_step",  "slew_v_us",       None, None, "differential slew rate from 20 to 80 % of the step"),
+        ("ota_step",  "slew_v_us",       None, None,
+         "steepest differential slope in the slot, from 30 ns after its start"),
         ("ota_step",  "cm_error_mv",     "max", 10.0, "output common-mode error after warm-up and at the slot end"),
         ("ota_step",  "idd_ua",          "max", round(found["idd_ua"] * (1 + TOLERANCE), 2),
          "mean supply current with the bias current, at most the engine's estimate plus 20 %"),

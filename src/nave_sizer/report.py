@@ -372,15 +372,16 @@ SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def read_results(text):
-    """(inputs hash, {row: {where: value}}) of a results file, or raises ValueError."""
+    """(digest of what was simulated, {row: {where: value}}) of a results file, or raises
+    ValueError."""
     lines = text.splitlines()
-    if not lines or "sizing inputs" not in lines[0]:
-        raise ValueError("results: first line does not name the sizing inputs")
-    inputs_hash = lines[0].split("sizing inputs", 1)[1].split(";")[0].strip()
+    if not lines or "decks and netlists" not in lines[0]:
+        raise ValueError("results: first line does not name the digest of the decks and netlists")
+    digest = lines[0].split("decks and netlists", 1)[1].split(";")[0].strip()
     found = {}
     for line in csv.DictReader(lines[1:]):
         found.setdefault(line["row"], {})[line["where"]] = float(line["value"])
-    return inputs_hash, found
+    return digest, found
 
 
 def _engine_figures(kit, record, role):
@@ -411,16 +412,13 @@ def _amplifier_cells(record, kit, results):
     lines += [""]
     if results is None:
         return lines + [f"No bench figures are kept yet in {source}; `make sim` writes them.", ""]
-    inputs_hash, found = results
+    digest, _ = results
     lines += [f"The simulated figures below were written to {source} by `make sim`, which runs `signoff run "
               f"signoff/decimator_{kit['signoff_name']}.toml --only spec,goals` on the schematic netlists at the "
-              f"three sign-off corners. Beside them stands the engine's figure, the least (or, for the "
-              f"error, the greatest) over the same corners, and the goal that signoff holds the worst "
-              f"corner to."]
-    if inputs_hash != record["inputs_hash"]:
-        lines += ["", f"These figures were simulated from other sizing inputs ({inputs_hash[:12]}) than this "
-                  f"report's ({record['inputs_hash'][:12]}), so they are out of date."]
-    lines += [""]
+              f"three sign-off corners, from decks and netlists of digest {digest[:12]}. Beside them stands the "
+              f"engine's figure, the least (or, for the error, the greatest) over the same corners, and the "
+              f"goal that signoff holds the worst corner to. A settling error below the printed resolution, "
+              f"1e-7 of the movement, reads 0.", ""]
     for name, cell in record["amplifier_cells"].items():
         lines += [f"The {cell['role']} ({name}) is below.", ""]
         lines += _table(["bench figure", "engine", *SIGNOFF_CORNERS, "goal"], bench_rows(kit, record, cell, results))

@@ -111,7 +111,7 @@ def symbol(ports, banner):
 
 # ---------------------------------------------------------------------- testbenches
 INSTANCE  = re.compile(r"^X(M\w+)\s+(?:\S+\s+){4}(\S+)", re.MULTILINE)
-UNSIZED   = ("Mref", "Mset", "Mtriode")
+UNSIZED   = ("Mrefbot", "Mreftop", "Msetbot", "Msettop", "Mtriode")
 REFERENCE = "xdut.cmref"
 
 

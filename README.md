@@ -44,9 +44,9 @@ runs `signoff run` on every configuration in signoff/. One of the tests compares
 committed one, so a stale generated file fails.
 
 `make sim` runs the amplifier testbenches and keeps their figures in results/<kit>/ota_benches.csv, with the
-digest of the sizing inputs that they were simulated from. A test compares that digest with the current sizing's,
-so after any change of the specification, the kit descriptions or the templates `make sim` must be run again and
-its files committed. Section 11 of each sizing report sets these figures beside the engine's.
+digest of the cell netlists, decks and sign-off entries that were simulated. A test compares that digest with the
+committed files', so after any change that reaches a netlist or a deck `make sim` must be run again and its files
+committed. Section 11 of each sizing report sets these figures beside the engine's.
 
 ## 3. Targets
 

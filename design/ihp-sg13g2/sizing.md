@@ -302,7 +302,7 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 | nave_ota2_accumulator | accumulator | two stage | 0.880 | 176.0 | 857.8 | 3.03 |
 | nave_ota2_adder | adder | two stage | 1.102 | 176.0 | 1081.7 | 2.75 |
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 735930d472e4. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
@@ -312,12 +312,12 @@ The accumulator (nave_ota2_accumulator) is below.
 | ota_loop ugf_mhz | 4.819 | 5.69 | 4.104 | 7.741 |  |
 | ota_loop pm_deg |  | 80.91 | 81.51 | 80.59 | >= 60 |
 | ota_step err_pct | 0.01253 | 0.0002753 | 0.0006553 | 0.0004123 | <= 0.1 |
-| ota_step slew_v_us | 9.33 | 7.608 | 4.873 | 10.76 |  |
+| ota_step slew_v_us | 9.33 | 8.677 | 6.853 | 9.34 |  |
 | ota_step cm_error_mv |  | 3.125 | 1.001 | 5.459 | <= 10 |
 | ota_step idd_ua | 75.75 | 79.57 | 73.65 | 88.09 | <= 90.9 |
 | ota_op gm_us | 50.11 | 63.03 | 50.25 | 76.62 | >= 40.09 |
 | ota_op headroom_min_mv | 112 | 164.2 | 87.35 | 204.2 | >= 50 |
-| ota_start cm_error_mv |  | 2.672 | 0.4673 | 5.218 | <= 10 |
+| ota_start cm_error_mv |  | 3.128 | 0.7497 | 5.967 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
@@ -327,9 +327,9 @@ The adder (nave_ota2_adder) is below.
 | ota_loop ugf_mhz | 4.19 | 4.822 | 3.389 | 6.75 |  |
 | ota_loop pm_deg |  | 78.12 | 79.01 | 82.96 | >= 60 |
 | ota_step err_pct | 0.01643 | 0.0003216 | 0.000262 | 0.0004216 | <= 0.1 |
-| ota_step slew_v_us | 9.268 | 8.55 | 5.683 | 11.42 |  |
+| ota_step slew_v_us | 9.268 | 10.71 | 8.606 | 12.88 |  |
 | ota_step cm_error_mv |  | 1.76 | 3.025 | 4.295 | <= 10 |
 | ota_step idd_ua | 85.47 | 92.41 | 85.64 | 102.1 | <= 102.6 |
 | ota_op gm_us | 62.75 | 79.06 | 63.04 | 96 | >= 50.2 |
 | ota_op headroom_min_mv | 83.65 | 157 | 79.91 | 207.3 | >= 50 |
-| ota_start cm_error_mv |  | 0.2203 | 2.871 | 2.932 | <= 10 |
+| ota_start cm_error_mv |  | 0.5976 | 2.93 | 3.836 | <= 10 |

@@ -300,7 +300,7 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 | nave_ota_accumulator | accumulator | folded cascode | 2.203 | 175.2 |  |  |
 | nave_ota2_adder | adder | two stage | 0.603 | 175.2 | 549.1 | 4.19 |
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 518496062b44. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
@@ -310,12 +310,12 @@ The accumulator (nave_ota_accumulator) is below.
 | ota_loop ugf_mhz | 5.155 | 7.552 | 5.599 | 9.568 |  |
 | ota_loop pm_deg |  | 106.5 | 108.2 | 99.19 | >= 60 |
 | ota_step err_pct | 0.01084 | 0 | 0.005521 | 0.0001504 | <= 0.1 |
-| ota_step slew_v_us | 9.949 | 5.825 | 4.219 | 8.329 |  |
+| ota_step slew_v_us | 9.949 | 10.65 | 9.54 | 11.76 |  |
 | ota_step cm_error_mv |  | 2.799 | 7.784 | 7.867 | <= 10 |
 | ota_step idd_ua | 52.87 | 55.73 | 55.67 | 55.97 | <= 63.44 |
 | ota_op gm_us | 126.8 | 160.9 | 130.8 | 196.1 | >= 101.4 |
 | ota_op headroom_min_mv | 74.98 | 63.56 | 78.98 | 52.1 | >= 50 |
-| ota_start cm_error_mv |  | 2.77 | 7.808 | 2.548 | <= 10 |
+| ota_start cm_error_mv |  | 2.773 | 7.806 | 2.709 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
@@ -325,9 +325,9 @@ The adder (nave_ota2_adder) is below.
 | ota_loop ugf_mhz | 4.349 | 5.305 | 3.919 | 7.212 |  |
 | ota_loop pm_deg |  | 75.5 | 78.89 | 71.08 | >= 60 |
 | ota_step err_pct | 0.01534 | 0.0002499 | 0.0002625 | 0.0001124 | <= 0.1 |
-| ota_step slew_v_us | 9.637 | 10.51 | 8.367 | 12.2 |  |
+| ota_step slew_v_us | 9.637 | 12.75 | 11.34 | 13.51 |  |
 | ota_step cm_error_mv |  | 2.613 | 3.243 | 7.739 | <= 10 |
 | ota_step idd_ua | 50.32 | 50.08 | 52.71 | 46.91 | <= 60.39 |
 | ota_op gm_us | 34.37 | 42.32 | 34.68 | 51.1 | >= 27.5 |
 | ota_op headroom_min_mv | 221.1 | 357.1 | 212.7 | 466.6 | >= 50 |
-| ota_start cm_error_mv |  | 2.022 | 3.406 | 7.667 | <= 10 |
+| ota_start cm_error_mv |  | 2.925 | 3.694 | 9.232 | <= 10 |

@@ -245,6 +245,11 @@ def stimulus(v):
 TOLERANCE = 0.2
 
 
+def row_name(role, bench, figure):
+    """Name of the stretch [[spec]] row that carries one bench figure of one role."""
+    return f"{role}_start_{figure}" if bench == "ota_start" else f"{role}_{figure}"
+
+
 def signoff_corners(kit):
     return [name for name, corner in kit["corner"].items() if corner["signoff"]]
 
@@ -299,7 +304,7 @@ def signoff_text(kit, record, banner):
             lines += ["[[bench]]", f'name = "{bench}_{role}"',
                       f'deck = "design/{kit["name"]}/bench/{bench}_{role}.spice"', ""]
         for bench, figure, kind, bound, words in goals(kit, record, role, cell["budgets"]):
-            row = f"{role}_start_{figure}" if bench == "ota_start" else f"{role}_{figure}"
+            row = row_name(role, bench, figure)
             lines += ["[[spec]]", f'name    = "{row}"', f'figure  = "{bench}_{role}.{figure}"',
                       f'cell    = "{name}"', "stretch = true", f'about   = "{words}"']
             if kind:

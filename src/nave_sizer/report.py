@@ -368,7 +368,6 @@ def _cascade(record, spec):
 
 # ---------------------------------------------------------------------- amplifier cells
 RESULTS_SOURCE = "results/{kit}/ota_benches.csv"
-SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def read_results(text):
@@ -387,7 +386,7 @@ def read_results(text):
 def _engine_figures(kit, record, role):
     amplifier = record["amplifiers"][role]
     predicted = benches.predicted(kit, record, role)
-    corners = [amplifier["corners"][name] for name in SIGNOFF_CORNERS]
+    corners = [amplifier["corners"][name] for name in benches.signoff_corners(kit)]
     predicted["slew_v_us"] = 2 * min(figures["slew_rate_v_s"] for figures in corners) / 1e6
     predicted["headroom_min_mv"] = min(figures["headroom_min_v"] for figures in corners) * 1e3
     return predicted
@@ -421,7 +420,8 @@ def _amplifier_cells(record, kit, results):
               f"1e-7 of the movement, reads 0.", ""]
     for name, cell in record["amplifier_cells"].items():
         lines += [f"The {cell['role']} ({name}) is below.", ""]
-        lines += _table(["bench figure", "engine", *SIGNOFF_CORNERS, "goal"], bench_rows(kit, record, cell, results))
+        lines += _table(["bench figure", "engine", *benches.signoff_corners(kit), "goal"],
+                        bench_rows(kit, record, cell, results))
         lines += [""]
     return lines
 
@@ -470,10 +470,10 @@ def bench_rows(kit, record, cell, results):
     found = results[1] if results else {}
     rows = []
     for bench, figure, kind, bound, _ in benches.goals(kit, record, role, cell["budgets"]):
-        row = f"{role}_start_{figure}" if bench == "ota_start" else f"{role}_{figure}"
+        row = benches.row_name(role, bench, figure)
         values = found.get(row, {})
         cells = []
-        for corner in SIGNOFF_CORNERS:
+        for corner in benches.signoff_corners(kit):
             at = [value for where, value in values.items() if where == corner or where.startswith(corner + " ")]
             cells.append(_g(max(at), 4) if at else "")
         goal = f"{'>=' if kind == 'min' else '<='} {_g(bound, 4)}" if kind else ""
@@ -501,6 +501,6 @@ def ota_tables(record, kit, results, banner):
         lines += _list_table(["part", "size", "value"], parts)
         lines += [f"The bench figures of {name} are below, beside the engine's figure over the same corners."
                   + ("" if results else " No bench figures are kept yet."), ""]
-        lines += _list_table(["bench figure", "engine", *SIGNOFF_CORNERS, "goal"],
+        lines += _list_table(["bench figure", "engine", *benches.signoff_corners(kit), "goal"],
                              bench_rows(kit, record, cell, results))
     return "\n".join(lines).rstrip() + "\n"

@@ -72,8 +72,7 @@ def amplifier_schematic(name, cell, kit, banner):
     parts["switch_n"] = _transistor(kit, cell["switch"]["n"])
     parts["switch_p"] = _transistor(kit, cell["switch"]["p"])
     for part, capacitor in cell["capacitors"].items():
-        parts[part] = {"symbol": kit["capacitor"]["symbol"],
-                       "properties": kit["capacitor"]["properties"].format(side_um=_number(capacitor["side_um"]))}
+        parts[part] = _capacitor(kit, capacitor["side_um"])
     for part, resistor in cell["resistors"].items():
         described = kit["resistor"]
         parts[part] = {"symbol": described["symbol"], "body_pin": described.get("body_pin"),
@@ -84,6 +83,16 @@ def amplifier_schematic(name, cell, kit, banner):
 
 def amplifier_ports():
     return [{"name": port, "kind": AMPLIFIER_DIRECTIONS.get(port, "ipin")} for port in AMPLIFIER_PORTS]
+
+
+def amplifier_symbol_ports():
+    """(port, direction) of the amplifier cells, as the symbol takes them."""
+    return [(port["name"], PIN_KINDS[port["kind"]]) for port in amplifier_ports()]
+
+
+def _capacitor(kit, side_um):
+    return {"symbol": kit["capacitor"]["symbol"],
+            "properties": kit["capacitor"]["properties"].format(side_um=_number(side_um))}
 
 
 # ---------------------------------------------------------------------- symbol
@@ -119,11 +128,6 @@ def _pins(ports):
     return {pin["name"]: (pin["x"], pin["y"]) for pin in symbol_pins(ports)[0]}
 
 
-def _capacitor(kit, side_um):
-    return {"symbol": kit["capacitor"]["symbol"],
-            "properties": kit["capacitor"]["properties"].format(side_um=_number(side_um))}
-
-
 def saturated_devices(kit, netlist_text):
     """(instance, VDS vector, VDsat vector) of each amplifier device that must stay saturated."""
     models = {device["model"]: role for role, device in kit["device"].items()}
@@ -145,8 +149,7 @@ def saturated_devices(kit, netlist_text):
 def bench_schematics(kit, record, name, cell, netlist_text, command):
     """xschem text of each testbench of one amplifier cell."""
     values = benches.bench_values(kit, record, name, cell)
-    ports = [(port["name"], PIN_KINDS[port["kind"]]) for port in amplifier_ports()]
-    pins = {name: _pins(ports)}
+    pins = {name: _pins(amplifier_symbol_ports())}
     for switch in ("drive", "inner", "feedback"):
         switched = record["cells"][values[switch]["cell"]]
         pins[values[switch]["cell"]] = _pins(PORTS[switched["kind"]])

@@ -72,7 +72,7 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
    * - 10
      - response measured before the output adder
      - blocks the attenuation rows (they read optimistic)
-     - open until item 6
+     - covered on the schematic; the extracted block follows with its layout
    * - 11
      - settling row fixes neither the dump nor the divisor
      - blocks the settling row (reads optimistic)
@@ -99,8 +99,9 @@ and fft, supply and noise share one deck. The bench work times the extracted blo
 CI stays within 100 CPU-min, and .ci/run prints its CPU time.
 
 **Cover.** Partly now: .ci/run prints its own CPU time (user + sys), and the locked limits fix the sign-off corners
-to tt, ss_hot and ff_cold. The short forms and their timing come with item 6, and the pending rows bench:response,
-bench:settle and bench:fft hold them open.
+to tt, ss_hot and ff_cold. The response bench is one transient of 61 us per corner or seed, and its CPU time on
+the schematic and the projection for the extracted block are in doc/benches.rst, section 3.6. The short forms of
+the settle and fft benches are still to come, and the pending rows bench:settle and bench:fft hold them open.
 
 3.2 Kit tables without temperature or capacitor corner
 ------------------------------------------------------
@@ -242,8 +243,12 @@ pass, and attenuation_mc leaves out adder capacitor mismatch.
 **Fix.** h is computed from the adder output y, with impulses on one input phase at a time over the full 12-period
 rotation. P0 and P1 stay as diagnostic probes, and the second impulse sequence is counted in the CI budget.
 
-**Cover.** Open until item 6 (response bench). It is held open by the pending rows bench:response and
-case:response-from-adder.
+**Cover.** Covered on the schematic. The response bench (doc/benches.rst, section 3) reads every tap from y
+alone, over the whole rotation, with P0 and P1 printed for diagnosis only. The planted case tests/faults/
+adder_shift.patch makes the adder pair P0[m] with P1[m+1], and is a [[fault]] of both decimator configurations
+that must fail the attenuation row. On SKY130 at tt it read 15.99 dB against the 40 dB limit, where the design
+reads 77 to 78 dB. The attenuation_mc row now takes in the adder's capacitor mismatch. The rows stay pending for
+the extracted block, which needs the layout.
 
 3.11 Settling row fixes neither the dump nor the divisor
 --------------------------------------------------------

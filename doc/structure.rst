@@ -44,8 +44,8 @@ are listed below.
      - the four due copies are switched between the input reference and the accumulator input
    * - park
      - the half in which a path does not dump
-     - the accumulator input is clamped to the summing reference and its output is shorted across the pair, so
-       the summing capacitor across it is reset to zero differential charge
+     - the accumulator input is clamped to the summing reference and its output is shorted across the pair, and
+       the summing capacitor due next is cleared between the clamped input and the output reference
    * - adder
      - first half of each output period
      - path 0's newest summing capacitor is flipped round the adder and path 1's is dumped into it
@@ -76,7 +76,11 @@ they are asserted, counted from the start of the rotation.
    * - d{p}_{j}_{c}
      - that copy dumps, j output periods later on path 0 and j + 1 on path 1
    * - i{p}{k}
-     - summing capacitor k of path p is across accumulator p (accumulating or parked)
+     - the summing plate of summing capacitor k of path p is on accumulator p's input (accumulating or cleared)
+   * - f{p}{k}
+     - the output plate of that capacitor is on accumulator p's output (accumulating only)
+   * - r{p}{k}
+     - the output plate of that capacitor is on the output reference (cleared, in the park of path p)
    * - r{p}
      - accumulator p is parked
    * - x0{k}
@@ -101,6 +105,8 @@ diagram is made by ``phases.diagram`` and tests/test_phases.py holds this copy t
    d0_1_1          .....  #####  .....  .....  .....  #####  .....  .....
    i0a             #####  #####  .....  .....  #####  #####  .....  .....
    i0b             .....  .....  #####  #####  .....  .....  #####  #####
+   f0a             .....  #####  .....  .....  .....  #####  .....  .....
+   r0a             #####  .....  .....  .....  #####  .....  .....  .....
    r0              #####  .....  #####  .....  #####  .....  #####  .....
    x0a             .....  .....  #####  #####  .....  .....  #####  #####
    x0b             #####  #####  .....  .....  #####  #####  .....  .....
@@ -140,9 +146,10 @@ The positions of each role on one side are listed below.
        park clamp
      - 10
    * - reset
-     - output plate of a path 1 summing capacitor to the output reference in the adder phase, and the
-       park short across each accumulator output (one switch for both sides)
-     - 3
+     - output plate of a summing capacitor to the output reference while it is cleared, output plate of a path
+       1 summing capacitor to the output reference in the adder phase, and the park short across each
+       accumulator output (one switch for both sides)
+     - 7
    * - adder_out
      - output plate of a path 0 summing capacitor to the adder output
      - 2
@@ -150,3 +157,124 @@ The positions of each role on one side are listed below.
 The summing-side switch of every capacitor opens first, so the far plate's switches leave no charge on the summing
 capacitor. The amplifiers' input nodes sit at the summing reference, level.summing of the kit description, and
 their outputs at the output reference, level.path and level.output.
+
+A parked summing capacitor is cleared between the clamped amplifier input and the output reference, with its
+feedback switch open, and not across the shorted amplifier. A two-stage amplifier's output stage outdrives the
+short, so a capacitor cleared across it kept part of its charge, and on SG13G2 part of each result passed to the
+next one (the passband read 0.51 dB at ss_hot before this change).
+
+5. Cells and ports
+==================
+
+nave_capbank holds every coefficient copy of both paths and both sides with its four switches, and the four
+summing capacitors of each side. Each capacitor is drawn as its count of unit capacitors, repeated instances of
+the kit's MIM device. A copy's input plate is the MIM bottom plate, and a summing capacitor's bottom plate is its
+output plate. A positive tap's copy samples the other side's input, because the summing capacitor that it dumps
+into crosses from one side's amplifier input to the other side's output. nave_dec8 holds nave_capbank, the two
+accumulators, the adder, the switches of the summing capacitors and the bias mirror.
+
+The counts of both kits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - item
+     - nave_capbank
+     - nave_dec8
+   * - unit capacitors
+     - 372
+     - 372
+   * - switch instances
+     - 160
+     - 206
+   * - amplifiers
+     - 0
+     - 3
+   * - ports
+     - 146
+     - 167
+   * - phase pins among the ports
+     - 120
+     - 158
+
+The ports of nave_dec8 are listed below. Its symbol and netlist are generated into design/<kit>/xschem/ and
+design/<kit>/netlist/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - port
+     - dir
+     - function
+   * - inp, inn
+     - in
+     - differential input, held for each input period about level.input
+   * - vcm
+     - in
+     - input and output reference (half the supply on both kits)
+   * - vsum
+     - in
+     - summing reference, the amplifiers' input common mode (0.18 V on SKY130, 0.24 V on SG13G2)
+   * - ibias
+     - in
+     - bias reference, the drain and gate of the PMOS mirror's reference device; the bench sinks 5 uA from it
+   * - outp, outn
+     - out
+     - differential output y, valid in the hold phase
+   * - phase pins
+     - in
+     - three pins for each switch control that the block uses (section 6)
+   * - avdd, avss
+     - inout
+     - supply
+
+The ports of nave_capbank are the input pair, vcm, vsum, the accumulator inputs sum{p}{s}, both plates of every
+summing capacitor (sumplate{p}{k}{s} and outplate{p}{k}{s}), the phase pins of the copies, avdd and avss. This
+port list is what the layout will match in LVS.
+
+The bias mirror is a PMOS mirror at 2 um length, in whole fingers of the reference device's finger width, so that
+each amplifier's tail current is a ratio of finger counts. The engine picks the fewest reference fingers that put
+every current within 1 % of its sized value. The fingers of both kits are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - kit
+     - reference
+     - accumulator 0
+     - accumulator 1
+     - adder
+   * - SKY130
+     - 25
+     - 11
+     - 11
+     - 3
+   * - SG13G2
+     - 63
+     - 11
+     - 11
+     - 14
+
+6. Phase pins
+=============
+
+Each switch control comes in three pins. The plain pin drives the NMOS switches on a summing plate. The far pair,
+named with _far and _farb, drives the transmission gates on a far plate, the input plate of a copy or the output
+plate of a summing capacitor. A far pin rises with the plain pin and falls far_delay_ns (2 ns) later, so that the
+summing plate is already open when the far plate's switches inject their charge. The far delay must stay below the
+non-overlap, and the engine refuses a plan where it does not.
+
+The amplifiers take the far pins of r0 and r1 as their two clock phases. An accumulator's switched-capacitor CMFB
+samples its reference while parked and is applied in its dump, and the adder's is applied in the hold phase, where
+the next stage samples y. With the adder's CMFB applied in the adder phase instead, the response bench read an
+output common-mode error of 12.0 mV at ff_cold on SKY130, against 7.8 mV now.
+
+src/nave_sizer/phase_pins.py writes one PULSE source for each pin from the engine's phase plan, with 1 ns edges.
+The high level of each asserted run starts one non-overlap after its first input period begins and ends one
+non-overlap before its last one ends, and the far pins end 2 ns later. Each source's delay is taken one repeat early,
+so that the waveform is already periodic at time zero. tests/test_phase_pins.py reads the sources back and checks
+that no two pins on a shared node conduct at once and that every copy of the 12-period rotation samples and dumps
+once in each cycle of its tap, and it holds six decoded sources to ngspice's own waveforms.

@@ -18,7 +18,8 @@ TONE_HZ  = 20.0e3
 COUNTS   = [-1, -2, 3, 12, 12, 3, -2, -1]
 SUMMING  = 24
 NOMINAL  = np.array(COUNTS) / SUMMING
-SPEC     = {"block": {"decimation": 2, "input_rate_hz": RATE, "taps": 8}, "phases": {"nonoverlap_ns": 5.0}}
+SPEC     = {"block":  {"decimation": 2, "input_rate_hz": RATE, "taps": 8},
+            "phases": {"nonoverlap_ns": 5.0, "far_delay_ns": 2.0}}
 
 
 @pytest.fixture(scope="module")

@@ -8,6 +8,8 @@ import subprocess
 
 import pytest
 
+from nave_sizer.block_cells import BLOCK, CAPBANK
+
 from conftest import ROOT
 
 KITS = ("sky130", "ihp-sg13g2")
@@ -23,7 +25,8 @@ def drawn(kit):
 def test_netlist_defines_subckt(kit):
     netlists = sorted((ROOT / "design" / kit / "netlist").glob("*.spice"))
     record = json.loads((ROOT / "design" / kit / "sizing.json").read_text())
-    assert sorted(path.stem for path in netlists) == sorted([*record["cells"], *record["amplifier_cells"]])
+    expected = [*record["cells"], *record["amplifier_cells"], CAPBANK, BLOCK]
+    assert sorted(path.stem for path in netlists) == sorted(expected)
     for path in netlists:
         text = path.read_text()
         assert re.search(rf"^\.subckt {path.stem} ", text, re.MULTILINE), path

@@ -12,7 +12,8 @@ from nave_sizer.exceptions import InfeasibleError, InputError
 
 COUNTS  = [-1, -2, 3, 12, 12, 3, -2, -1]
 SUMMING = 24
-SPEC    = {"block": {"decimation": 2, "input_rate_hz": 2e6, "taps": 8}, "phases": {"nonoverlap_ns": 5.0}}
+SPEC    = {"block":  {"decimation": 2, "input_rate_hz": 2e6, "taps": 8},
+           "phases": {"nonoverlap_ns": 5.0, "far_delay_ns": 2.0}}
 
 
 def schedule():
@@ -53,6 +54,15 @@ def test_non_overlap_just_inside_and_past_the_period():
     assert phases.plan(spec)["slot_ns"] == pytest.approx(0.2)
     spec["phases"]["nonoverlap_ns"] = 250.0
     with pytest.raises(InfeasibleError, match="used up"):
+        phases.plan(spec)
+
+
+def test_far_delay_just_inside_and_at_the_non_overlap():
+    spec = copy.deepcopy(SPEC)
+    spec["phases"]["far_delay_ns"] = 4.9
+    assert phases.plan(spec)["far_delay_ns"] == pytest.approx(4.9)
+    spec["phases"]["far_delay_ns"] = 5.0
+    with pytest.raises(InfeasibleError, match="far_delay_ns"):
         phases.plan(spec)
 
 

@@ -127,3 +127,21 @@ def test_settling_row_is_the_accumulator_error(kit_name):
     row = next(row for row in found["rows"]["rows"] if row["name"] == "settling")
     worst = max(found["amplifiers"]["accumulator"]["corners"][name]["error"] for name in ("tt", "ss_hot", "ff_cold"))
     assert row["value"] == pytest.approx(100 * worst, rel=1e-4)
+
+
+# ---------------------------------------------------------------------- against the response bench
+# Least attenuation over the 8 mismatch seeds of the response bench on the schematic, from
+# signoff sim signoff/decimator_<kit>.toml response --schematic (doc/benches.rst, section 3.4).
+BENCH_ATTENUATION_MC_DB = {"sky130": 74.69, "ihp-sg13g2": 57.79}
+
+
+@pytest.mark.parametrize("kit_name", [
+    "sky130",
+    pytest.param("ihp-sg13g2", marks=pytest.mark.xfail(strict=True, reason=(
+        "the engine's Monte Carlo draws capacitors only, and the SG13G2 bench loses 13 dB more to the "
+        "accumulators' finite gain under device mismatch; case:attenuation-mc-amplifier-gain"))),
+])
+def test_mismatch_quantile_is_no_higher_than_the_bench(kit_name):
+    rows = {row["name"]: row for row in record(kit_name)["rows"]["rows"]}
+    predicted = rows["attenuation_mc"]["value"]
+    assert predicted <= BENCH_ATTENUATION_MC_DB[kit_name]

@@ -204,3 +204,40 @@ def amplifier_cells(kit, design, amplifiers, feedback_f, levels):
     return {cell_name(found["topology"], role): amplifier_cell(kit, design, role, found, feedback_f,
                                                                 levels[role])
             for role, found in amplifiers.items()}
+
+
+# ---------------------------------------------------------------------- block bias
+MIRROR_MOST  = 64
+MIRROR_ERROR = 0.01
+
+
+def bias_mirror(kit, reference_a, cells):
+    """PMOS mirror from the block's ibias pin to the bias input of every amplifier instance.
+
+    Every device is whole fingers of one width at the longest table length, because the
+    drains sit half a supply apart. The reference takes the fewest fingers that give every
+    amplifier its bias current within MIRROR_ERROR."""
+    typical = kit["typical"]
+    length = shared_device(kit, "p", typical).lengths[-1]
+    width = max(kit["fingers"]["min_um"], kit["device"]["p"]["w_min_um"])
+    wanted = {}
+    for name, cell in cells.items():
+        if cell["role"] == "accumulator":
+            wanted |= {f"bias_accumulator{path}": cell["bias_a"] for path in range(2)}
+        else:
+            wanted[f"bias_{cell['role']}"] = cell["bias_a"]
+    for reference in range(1, MIRROR_MOST + 1):
+        unit = reference_a / reference
+        counts = {target: max(1, round(current / unit)) for target, current in wanted.items()}
+        if all(abs(counts[target] * unit / current - 1) <= MIRROR_ERROR for target, current in wanted.items()):
+            break
+    else:
+        raise InfeasibleError(f"bias mirror: no reference of up to {MIRROR_MOST} fingers gives every amplifier "
+                              f"its bias current from {reference_a * 1e6:g} uA within {MIRROR_ERROR:.0%}")
+
+    def device(fingers):
+        return {"role": "p", "w_um": round(fingers * width, 6), "l_um": length, "fingers": fingers}
+
+    return {"reference_a": reference_a, "reference": device(reference),
+            "outputs": {target: device(count) for target, count in counts.items()},
+            "currents_a": {target: count * unit for target, count in counts.items()}}

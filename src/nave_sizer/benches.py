@@ -15,6 +15,10 @@ RAMP_NS      = 1000.0
 EDGE_NS      = 1.0
 SLEW_SKIP_NS = 30.0
 
+# ngspice evaluates the devices on two OpenMP threads unless told otherwise; signoff runs
+# corners and seeds side by side, so each run keeps to one.
+ONE_THREAD   = "set num_threads=1"
+
 
 # ---------------------------------------------------------------------- clocks
 def clock(points_ns, inverse=False, edge_ns=EDGE_NS):
@@ -125,6 +129,7 @@ AID_OHM = {"ota_loop": "1meg", "ota_op": "1meg", "ota_step": "1G"}
 def loop_control():
     return "\n".join([
         ".control",
+        ONE_THREAD,
         "ac dec 40 10 1G",
         "let loop = -(v(sump)-v(sumn))/(v(inp)-v(inn))",
         "let loop_db = db(loop)",
@@ -149,6 +154,7 @@ def step_control(v):
     before = f"{v['dump_start_ns'] - 3 * EDGE_NS:g}n"
     return "\n".join([
         ".control",
+        ONE_THREAD,
         f"tran 0.5n {v['stop_ns']:g}n",
         f"meas tran start_diff find v(difference) at={before}",
         f"meas tran slot_diff find v(difference) at={at['slot_end_ns']}",
@@ -179,6 +185,7 @@ def op_control(v, pair_vector, devices):
     Each op makes a new plot, so the figures pass between them as variables."""
     lines = [
         ".control",
+        ONE_THREAD,
         "op",
         f"let gm = 1e6*{pair_vector}",
         f"let supply = 1e6*(abs(i(vdda))+{v['bias_a']:g})",
@@ -221,6 +228,7 @@ def start_control(v):
         ".ic v(outp)={start==1 ? vdd : 0} v(outn)={start==1 ? vdd : 0}",
         "Bcommon common 0 V=(v(outp)+v(outn))/2",
         ".control",
+        ONE_THREAD,
         f"tran 1n {v['start']['stop_ns']:g}n uic",
         f"meas tran common_end find v(common) at={v['start']['check_ns']:g}n",
         f"meas tran level find v(vcm) at={v['start']['check_ns']:g}n",

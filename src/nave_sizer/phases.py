@@ -41,12 +41,18 @@ def plan(spec):
     if slot <= 0:
         raise InfeasibleError(f"phases: the input period of {input_period * 1e9:g} ns is used up by "
                               f"{spec['phases']['nonoverlap_ns']:g} ns of non-overlap at both ends")
+    far_delay = spec["phases"]["far_delay_ns"]
+    if far_delay >= spec["phases"]["nonoverlap_ns"]:
+        raise InfeasibleError(f"phases.far_delay_ns: {far_delay:g} ns is not less than the "
+                              f"{spec['phases']['nonoverlap_ns']:g} ns non-overlap, so a far plate would "
+                              f"still be connected when the next phase starts")
     taps = block["taps"] // PATHS
     rotation = math.lcm(*range(1, taps + 1), len(CAPS))
     return {
         "input_period_ns":  input_period * 1e9,
         "output_period_ns": PATHS * input_period * 1e9,
         "nonoverlap_ns":    spec["phases"]["nonoverlap_ns"],
+        "far_delay_ns":     far_delay,
         "slot_ns":          slot * 1e9,
         "path_taps":        taps,
         "rotation_outputs": rotation,
@@ -86,6 +92,7 @@ def signals(taps, rotation):
                 for step, state in enumerate(CYCLE[p]):
                     states[state].append((start + step) % periods)
             found[f"i{p}{cap}"] = sorted(states["accumulate"] + states["park"])
+            found[f"f{p}{cap}"] = sorted(states["accumulate"])
             found[f"r{p}{cap}"] = sorted(states["park"])
             if p == 0:
                 found[f"x0{cap}"] = sorted(states["flip"])
@@ -233,15 +240,17 @@ def switch_counts(path_taps):
 
     Each copy has its sampling and dumping switches and two on its summing plate. Each
     summing capacitor has one feedback switch and two on its summing plate, one to its
-    accumulator and one to the adder; a path 0 capacitor also has its adder output
-    switch, and a path 1 capacitor its reference switch. Each accumulator has an input
+    accumulator and one to the adder, and a reference switch that holds its output plate
+    while it is parked; a path 0 capacitor also has its adder output switch, and a path 1
+    capacitor a second reference switch for its transfer. Each accumulator has an input
     clamp and an output short, the short being one switch between the two sides, which is
     counted as half on each.
     """
     copies = PATHS * sum(j + 1 for j in range(path_taps))
     summing_caps = PATHS * len(CAPS)
     return {"sample": copies, "top": copies, "bottom": 2 * copies, "feedback": summing_caps,
-            "summing": 2 * summing_caps + PATHS, "reset": len(CAPS) + PATHS // 2, "adder_out": len(CAPS)}
+            "summing": 2 * summing_caps + PATHS, "reset": summing_caps + len(CAPS) + PATHS // 2,
+            "adder_out": len(CAPS)}
 
 
 def network(role, unit_f, counts, summing_units, input_f, output_f, cases=None):
@@ -338,6 +347,8 @@ DIAGRAM_ROWS = (
     ("d0_1_1",              lambda name: name == "d0_1_1"),
     ("i0a",                 lambda name: name == "i0a"),
     ("i0b",                 lambda name: name == "i0b"),
+    ("f0a",                 lambda name: name == "f0a"),
+    ("r0a",                 lambda name: name == "r0a"),
     ("r0",                  lambda name: name == "r0"),
     ("x0a",                 lambda name: name == "x0a"),
     ("x0b",                 lambda name: name == "x0b"),

@@ -5,7 +5,7 @@
 import numpy as np
 
 from . import capacitors, fir, ota, phases, predictions, settling
-from .amplifier_cells import amplifier_cells, cmfb_capacitance
+from .amplifier_cells import amplifier_cells, bias_mirror, cmfb_capacitance
 from .exceptions import InputError
 from .kits import corner_names, load_kit
 from .switches import node_capacitance, size_switches
@@ -64,6 +64,8 @@ def coefficients(spec):
     paths = fir.polyphase(list(counts), decimation)
     fir.check_paths(paths)
     return {
+        "passband_hz":         response["passband_hz"],
+        "grid_hz":             response["grid_hz"],
         "stopbands_hz":        stopbands,
         "ideal":               ideal,
         "ideal_figures":       scalar_figures(ideal_found),
@@ -238,6 +240,7 @@ def size(spec, kit_name):
                      for role, level in LEVELS_OF.items()}
     feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
     ota_cells = amplifier_cells(kit, spec["ota"], amplifiers_found, feedback_f, output_levels)
+    bias = bias_mirror(kit, spec["ota"]["ibias_ua"] * 1e-6, ota_cells)
     del units["counts"]
 
     limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
@@ -247,8 +250,8 @@ def size(spec, kit_name):
         "corners":      {name: dict(kit["corner"][name]) for name in corner_names(kit)},
         "coefficients": found,
         "phases":       {key: schedule[key] for key in ("input_period_ns", "output_period_ns",
-                                                         "nonoverlap_ns", "slot_ns", "rotation_outputs",
-                                                         "phases")},
+                                                         "nonoverlap_ns", "far_delay_ns", "slot_ns",
+                                                         "path_taps", "rotation_outputs", "phases")},
         "movements":    moves,
         "capacitors":   units,
         "switches":     switches,
@@ -257,6 +260,7 @@ def size(spec, kit_name):
         "cascade":      study,
         "cells":        cells,
         "amplifier_cells": ota_cells,
+        "bias":         bias,
     }
     record["errors"] = predictions.errors(kit, spec, schedule, record)
     record["rows"] = predictions.rows(kit, spec, record)

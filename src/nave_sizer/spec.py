@@ -49,6 +49,7 @@ SWITCH_KEYS = {
 
 PHASE_KEYS = {
     "nonoverlap_ns": (float, "zero"),
+    "far_delay_ns":  (float, "zero"),
 }
 
 ROLE_KEYS = {

@@ -1,0 +1,146 @@
+# ======================================================================
+#  block_benches.py  nave_dec8 testbench values and sign-off entries
+# ======================================================================
+
+import math
+
+import numpy as np
+
+from . import phase_pins
+from .benches import ONE_THREAD
+from .block_cells import BLOCK, PATHS
+
+BENCHES        = ("response",)
+WARM_PERIODS   = 12
+AID_OHM        = "1G"
+SHUNT_OHM      = "1e12"
+POST           = "benches/post/response.py"
+
+# The taps are read by least squares from this many outputs of a random input that takes
+# five levels up to half of full scale. The largest time step of 50 ns moved no sampled
+# output by more than 5 uV against a 1 ns step (doc/benches.rst).
+RESPONSE_OUTPUTS = 48
+RESPONSE_LEVELS  = (-1.0, -0.5, 0.0, 0.5, 1.0)
+RESPONSE_SHARE   = 0.5
+RESPONSE_SEED    = 1
+MAX_STEP_NS      = 50.0
+GUARDS           = (-2, -1, 8, 9)
+
+
+# ---------------------------------------------------------------------- stimulus
+def response_input(kit, outputs=RESPONSE_OUTPUTS, seed=RESPONSE_SEED):
+    """Differential input x[n] in volts: zero over the warm-up, then random levels, and held
+    long enough for the guard taps of the last output."""
+    periods = 2 * (WARM_PERIODS + outputs) + max(0, -min(GUARDS))
+    peak = RESPONSE_SHARE * kit["full_scale_vppd"] / 2
+    x = np.zeros(periods)
+    x[2 * WARM_PERIODS:] = np.random.default_rng(seed).choice(RESPONSE_LEVELS, periods - 2 * WARM_PERIODS) * peak
+    return x
+
+
+def staircase(x, input_ns, sign, edge_ns=phase_pins.EDGE_NS):
+    """PWL of one input side about the common mode, stepping at each input period's start; sign is +1
+    for inp and -1 for inn."""
+    def level(value):
+        return f"{{cm_level{sign * value / 2:+.6g}}}"
+
+    steps = [f"0 {level(x[0])}"]
+    for n in range(1, len(x)):
+        if x[n] != x[n - 1]:
+            steps += [f"{n * input_ns:g}n {level(x[n - 1])}", f"{n * input_ns + edge_ns:g}n {level(x[n])}"]
+    return "PWL(" + " ".join(steps) + ")"
+
+
+# ---------------------------------------------------------------------- bench-only aids
+def amplifier_outputs(name):
+    """Output nets of an amplifier instance, as the deck reaches them."""
+    if name == "xadder":
+        return "outp", "outn"
+    path = name.removeprefix("xaccumulator")
+    return f"xdut.path{path}p", f"xdut.path{path}n"
+
+
+def aids(amplifiers):
+    """Each common-mode feedback node held at its settled law through 1 GOhm, so that the
+    operating point starts every amplifier at its common mode, and every node shunted by
+    1 TOhm, since with every switch open at time zero the capacitor plates float."""
+    lines = [f".option rshunt={SHUNT_OHM}"]
+    for amplifier in amplifiers:
+        name = amplifier["name"]
+        positive, negative = amplifier_outputs(name)
+        lines += [f"Baid{name} aid{name} 0 V=v(xdut.{name}.cmref)+(v({positive})+v({negative}))/2-v(vcm)",
+                  f"Raid{name} aid{name} xdut.{name}.cmfb {AID_OHM}"]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------- response
+def tap_periods(record):
+    """Outputs after which each tap's coefficient repeats: its copies against the two
+    flipped capacitors of path 0."""
+    found = [0] * record["rates"]["taps"]
+    for path, bank in enumerate(record["capacitors"]["banks"]):
+        for tap in bank:
+            found[tap["tap"]] = math.lcm(tap["copies"], 2)
+    return found
+
+
+def response_values(kit, record, plan, outputs=RESPONSE_OUTPUTS):
+    x = response_input(kit, outputs)
+    input_ns = plan["input_period_ns"]
+    return {
+        "x":        x,
+        "inputs":   {"p": staircase(x, input_ns, 1), "n": staircase(x, input_ns, -1)},
+        "stop_ns":  len(x) * input_ns,
+        "outputs":  outputs,
+        "summing":  kit["level"]["summing"]["common_mode"],
+        "common":   kit["level"]["output"]["common_mode"],
+        "bias_a":   record["bias"]["reference_a"],
+    }
+
+
+def response_control(values):
+    return "\n".join([
+        ".control",
+        ONE_THREAD,
+        f"tran 5n {values['stop_ns']:g}n 0 {MAX_STEP_NS:g}n",
+        "rusage time",
+        "let x = v(inp)-v(inn)",
+        "let y = v(outp)-v(outn)",
+        "let y_cm = (v(outp)+v(outn))/2-v(vcm)",
+        "let p0 = v(xdut.path0p)-v(xdut.path0n)",
+        "let p0_cm = (v(xdut.path0p)+v(xdut.path0n))/2-v(vcm)",
+        "let p1 = v(xdut.path1p)-v(xdut.path1n)",
+        "let p1_cm = (v(xdut.path1p)+v(xdut.path1n))/2-v(vcm)",
+        "write response.raw x y y_cm p0 p0_cm p1 p1_cm",
+        ".endc",
+    ])
+
+
+def response_post(record, plan, outputs=RESPONSE_OUTPUTS):
+    bands = record["coefficients"]
+    (low, high), = bands["stopbands_hz"]
+    words = [
+        "python3", POST, "--data", "$SIGNOFF_DIR/response.raw",
+        "--input-period-ns", f"{plan['input_period_ns']:g}", "--gap-ns", f"{plan['nonoverlap_ns']:g}",
+        "--warm", str(WARM_PERIODS), "--outputs", str(outputs),
+        "--rate-hz", f"{record['rates']['input_hz']:g}", "--grid-hz", f"{bands['grid_hz']:g}",
+        "--passband-hz", f"{bands['passband_hz']:g}", "--stopband-hz", f"{low:g},{high:g}",
+        "--periods", ",".join(str(period) for period in tap_periods(record)),
+        f"--guards={','.join(str(k) for k in GUARDS)}",
+    ]
+    return " ".join(words)
+
+
+# ---------------------------------------------------------------------- sign-off entries
+def signoff_text(kit, record, posts, banner):
+    """TOML of the block benches and the goal on each bench's common-mode error."""
+    lines = [f"# {banner}", ""]
+    for bench in BENCHES:
+        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "design/{kit["name"]}/bench/{bench}.spice"',
+                  f'post = "{posts[bench]}"', "",
+                  "[[spec]]", f'name    = "{bench}_cm_error_mv"', f'figure  = "{bench}.cm_error_mv"',
+                  f'cell    = "{BLOCK}"', "stretch = true",
+                  'about   = "largest output common-mode error of the three amplifiers at their sample times"',
+                  "max     = 10.0", "",
+                  "[[goal]]", f'figure = "spec.{bench}_cm_error_mv.schematic"', "max    = 10.0", ""]
+    return "\n".join(lines)

@@ -17,7 +17,9 @@ corner, from ngspice tables of each kit's devices at every corner. It lays down 
 (doc/structure.rst), sizes each amplifier from its slot, feedback factor, load and step with a headroom check at
 every corner, studies gain, settling and capacitor mismatch errors, and predicts every row of the specification
 in the sizing report. The switch cells nave_sw_* and the amplifier cells nave_ota* are drawn from these sizes, and
-each amplifier cell has its own testbenches, which signoff runs at the sign-off corners. Every row, cell, bench and
+each amplifier cell has its own testbenches, which signoff runs at the sign-off corners. The capacitor bank
+nave_capbank and the block nave_dec8 are drawn from the same sizes and the phase plan, and the block's response
+bench measures the passband and attenuation rows on its output at every sign-off corner and mismatch seed. Every row, cell, bench and
 view that is not met or built yet stands in signoff/pending with its reason.
 
 ## 2. Set-up and use
@@ -34,8 +36,9 @@ make test
 `make design` is the main job. It reads specs/decimator.toml, the kit descriptions in src/nave_sizer/kits/ and
 the kit tables in src/nave_sizer/kits/tables/, and writes for both kits design/<kit>/sizing.json, the sizing
 report design/<kit>/sizing.md, the xschem schematics and symbols in design/<kit>/xschem/, their netlists in
-design/<kit>/netlist/, the amplifier testbench decks in design/<kit>/bench/ with their sign-off entries
-design/<kit>/ota_signoff.toml, and the datasheet tables design/<kit>/ota_tables.rst. These files are generated
+design/<kit>/netlist/, the amplifier testbench decks and the block's response deck in design/<kit>/bench/ with
+their sign-off entries design/<kit>/ota_signoff.toml and design/<kit>/block_signoff.toml, and the datasheet tables
+design/<kit>/ota_tables.rst. These files are generated
 and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 4.4 s of wall time for both kits
 (`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
 
@@ -47,6 +50,12 @@ committed one, so a stale generated file fails.
 digest of the cell netlists, decks and sign-off entries that were simulated. A test compares that digest with the
 committed files', so after any change that reaches a netlist or a deck `make sim` must be run again and its files
 committed. Section 11 of each sizing report sets these figures beside the engine's.
+
+The response bench of nave_dec8 is run on the schematic by
+`signoff sim signoff/decimator_sky130.toml response --schematic` (and the same for sg13g2), which prints each
+row's worst corner and seed. Its post script benches/post/response.py reads the taps from the output record.
+`python3 tools/response_impulse.py --kit sky130 --run RUN --folder FOLDER` reads the same taps a second way, from
+impulses, taking the deck of a response run folder RUN; doc/benches.rst gives both.
 
 ## 3. Targets
 
@@ -84,4 +93,4 @@ command and never edited, and `signoff run` compares them with the locked origin
 The documents are in doc/. structure.rst gives the phase plan of nave_dec8 with its timing diagram and switch
 positions, method.rst derives the relations that the engine uses, and ota.rst is the datasheet of the amplifier
 cells with their benches. design_review.rst lists the findings on the plan with the test or run that covers each,
-and benches.rst states the rules that every bench follows.
+and benches.rst states the rules that every bench follows and gives the response bench's method, figures and time.

@@ -155,10 +155,10 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | settling time (ns) | 343 | 343 |
 | max. V_o step (V) | 0.233 | 0.400 |
 | travel from the phase start (V) | 0.475 | 0.373 |
-| SR (V/us) | 4.97 | 4.82 |
+| SR (V/us) | 4.98 | 4.82 |
 | FB factor | 0.566 | 0.497 |
 | equivalent C_L (pF) | 2.21 | 3.00 |
-| g_m (uS) | 126.8 | 34.4 |
+| g_m (uS) | 126.7 | 34.4 |
 | I (uA) | 52.9 | 50.3 |
 | no. of use | x2 | x1 |
 
@@ -166,44 +166,44 @@ In a two-stage amplifier the Miller capacitor takes the place of the load in the
 
 | amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 154.7 | 22.9 | 62 | 151 | 343 | 130 | 3.46e-04 | 845 | 75 (sink) |
-| accumulator | ss_hot | 126.8 | 30.9 | 65 | 210 | 343 | 69 | 1.08e-02 | 592 | 75 (sink) |
-| accumulator | ff_cold | 186.7 | 17.1 | 58 | 110 | 343 | 175 | 3.67e-06 | 1448 | 75 (source) |
-| accumulator | sf | 154.8 | 22.9 | 62 | 151 | 343 | 130 | 3.43e-04 | 847 | 75 (sink) |
-| accumulator | fs | 154.9 | 22.9 | 62 | 151 | 343 | 130 | 3.39e-04 | 850 | 75 (sink) |
-| accumulator | ss_cold | 183.8 | 21.3 | 74 | 137 | 343 | 132 | 2.08e-04 | 987 | 75 (sink) |
-| accumulator | ff_hot | 128.7 | 24.8 | 50 | 168 | 343 | 124 | 6.68e-04 | 570 | 75 (sink) |
-| accumulator | ss_hot_low_c | 126.8 | 25.2 | 50 | 171 | 343 | 122 | 8.06e-04 | 592 | 75 (sink) |
-| accumulator | ff_cold_high_c | 186.7 | 21.0 | 75 | 134 | 343 | 134 | 1.68e-04 | 1448 | 75 (source) |
-| adder | tt | 42.1 | 26.2 | 41 | 162 | 343 | 140 | 4.86e-04 | 7644 | 356 (source) |
-| adder | ss_hot | 34.4 | 36.6 | 41 | 234 | 343 | 69 | 1.53e-02 | 4892 | 221 (pair) |
-| adder | ff_cold | 50.8 | 19.0 | 38 | 114 | 343 | 191 | 4.25e-06 | 9793 | 467 (source) |
-| adder | sf | 42.2 | 26.2 | 41 | 162 | 343 | 140 | 4.70e-04 | 7914 | 356 (source) |
-| adder | fs | 42.0 | 26.3 | 41 | 163 | 343 | 140 | 4.93e-04 | 7291 | 305 (pair) |
-| adder | ss_cold | 49.9 | 25.2 | 52 | 152 | 343 | 139 | 4.08e-04 | 8871 | 187 (tail) |
-| adder | ff_hot | 34.9 | 27.5 | 30 | 175 | 343 | 138 | 6.68e-04 | 4834 | 227 (pair) |
-| adder | ss_hot_low_c | 34.4 | 28.0 | 29 | 179 | 343 | 135 | 8.04e-04 | 4892 | 221 (pair) |
-| adder | ff_cold_high_c | 50.8 | 24.8 | 53 | 149 | 343 | 142 | 3.30e-04 | 9793 | 467 (source) |
+| accumulator | tt | 154.8 | 22.9 | 62 | 151 | 343 | 130 | 3.43e-04 | 845 | 75 (sink) |
+| accumulator | ss_hot | 126.7 | 30.9 | 65 | 210 | 343 | 69 | 1.08e-02 | 581 | 75 (sink) |
+| accumulator | ff_cold | 186.9 | 17.1 | 58 | 110 | 343 | 175 | 3.60e-06 | 1477 | 75 (source) |
+| accumulator | sf | 154.9 | 22.9 | 62 | 151 | 343 | 130 | 3.39e-04 | 847 | 75 (sink) |
+| accumulator | fs | 155.0 | 22.9 | 62 | 151 | 343 | 130 | 3.36e-04 | 850 | 75 (sink) |
+| accumulator | ss_cold | 183.8 | 21.3 | 74 | 137 | 343 | 132 | 2.08e-04 | 972 | 75 (sink) |
+| accumulator | ff_hot | 128.9 | 24.8 | 50 | 168 | 343 | 125 | 6.55e-04 | 586 | 75 (sink) |
+| accumulator | ss_hot_low_c | 126.7 | 25.2 | 50 | 171 | 343 | 122 | 8.07e-04 | 581 | 75 (sink) |
+| accumulator | ff_cold_high_c | 186.9 | 21.0 | 74 | 134 | 343 | 134 | 1.65e-04 | 1477 | 75 (source) |
+| adder | tt | 42.1 | 26.2 | 41 | 162 | 343 | 140 | 4.83e-04 | 7644 | 356 (source) |
+| adder | ss_hot | 34.4 | 36.6 | 41 | 234 | 343 | 69 | 1.53e-02 | 5019 | 223 (pair) |
+| adder | ff_cold | 50.8 | 18.9 | 38 | 114 | 343 | 191 | 4.20e-06 | 9471 | 467 (source) |
+| adder | sf | 42.2 | 26.2 | 41 | 162 | 343 | 140 | 4.67e-04 | 7914 | 356 (source) |
+| adder | fs | 42.1 | 26.3 | 41 | 163 | 343 | 140 | 4.90e-04 | 7291 | 305 (pair) |
+| adder | ss_cold | 49.9 | 25.2 | 52 | 152 | 343 | 139 | 4.06e-04 | 9147 | 187 (tail) |
+| adder | ff_hot | 35.0 | 27.5 | 30 | 175 | 343 | 138 | 6.61e-04 | 4700 | 225 (pair) |
+| adder | ss_hot_low_c | 34.4 | 28.0 | 29 | 179 | 343 | 135 | 8.05e-04 | 5019 | 223 (pair) |
+| adder | ff_cold_high_c | 50.8 | 24.8 | 53 | 149 | 343 | 142 | 3.27e-04 | 9471 | 467 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 16.15 | 0.5 | 11.01 | 14 |
-| accumulator | tail | p | 33.45 | 1 | 22.03 | 12 |
-| accumulator | sink | n | 7.96 | 1 | 22.03 | 12 |
-| accumulator | ncascode | n | 3.22 | 0.5 | 11.01 | 14 |
-| accumulator | pcascode | p | 16.15 | 0.5 | 11.01 | 14 |
-| accumulator | source | p | 16.72 | 1 | 11.01 | 12 |
+| accumulator | pair | p | 16.16 | 0.5 | 11.02 | 14 |
+| accumulator | tail | p | 33.47 | 1 | 22.04 | 12 |
+| accumulator | sink | n | 7.97 | 1 | 22.04 | 12 |
+| accumulator | ncascode | n | 3.22 | 0.5 | 11.02 | 14 |
+| accumulator | pcascode | p | 16.16 | 0.5 | 11.02 | 14 |
+| accumulator | source | p | 16.74 | 1 | 11.02 | 12 |
 | adder | pair | p | 4.42 | 0.5 | 3.02 | 14 |
-| adder | tail | p | 18.47 | 2 | 6.03 | 12 |
+| adder | tail | p | 18.48 | 2 | 6.03 | 12 |
 | adder | load | n | 1.70 | 1 | 3.02 | 14 |
 | adder | driver | n | 11.47 | 1 | 20.34 | 14 |
-| adder | source | p | 62.28 | 2 | 20.34 | 12 |
+| adder | source | p | 62.31 | 2 | 20.34 | 12 |
 
-The adder has a Miller capacitor of 0.549 pF at the nominal capacitor corner and a nulling resistance of 4.19 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.549 pF at the nominal capacitor corner and a nulling resistance of 4.18 kOhm (1/g_m of the output device at ss_hot).
 
-The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.162 V at ss_hot with the output at 0.404 V, short of the headroom.
+The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.161 V at ss_hot with the output at 0.404 V, short of the headroom.
 
 ## 7. Supply estimate
 
@@ -212,9 +212,9 @@ The bias currents are mirrored from the ibias pin, so they do not change with th
 | part | current (uA) |
 |---|---|
 | ibias | 5.0 |
-| accumulator | 105.7 |
+| accumulator | 105.8 |
 | adder | 50.3 |
-| total | 161.1 |
+| total | 161.2 |
 
 ## 8. Errors
 
@@ -222,23 +222,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.997902 | 0.999732 | 0.1086 | -0.0206 | 77.0 |
-| ss_hot | 0.996908 | 0.999436 | 0.0973 | -0.0318 | 77.0 |
-| ff_cold | 0.998774 | 0.999794 | 0.1167 | -0.0124 | 77.0 |
-| sf | 0.997907 | 0.999741 | 0.1087 | -0.0204 | 77.0 |
+| tt | 0.997903 | 0.999732 | 0.1086 | -0.0206 | 77.0 |
+| ss_hot | 0.996851 | 0.999446 | 0.0969 | -0.0322 | 77.0 |
+| ff_cold | 0.998799 | 0.999787 | 0.1168 | -0.0123 | 77.0 |
+| sf | 0.997908 | 0.999741 | 0.1087 | -0.0204 | 77.0 |
 | fs | 0.997912 | 0.999719 | 0.1085 | -0.0206 | 77.0 |
-| ss_cold | 0.998206 | 0.999769 | 0.1115 | -0.0176 | 77.0 |
-| ff_hot | 0.996882 | 0.999577 | 0.0983 | -0.0308 | 77.0 |
-| ss_hot_low_c | 0.996999 | 0.999580 | 0.0994 | -0.0297 | 77.0 |
-| ff_cold_high_c | 0.998777 | 0.999791 | 0.1167 | -0.0124 | 77.0 |
+| ss_cold | 0.998178 | 0.999776 | 0.1113 | -0.0178 | 77.0 |
+| ff_hot | 0.996967 | 0.999565 | 0.0990 | -0.0302 | 77.0 |
+| ss_hot_low_c | 0.996942 | 0.999591 | 0.0990 | -0.0302 | 77.0 |
+| ff_cold_high_c | 0.998801 | 0.999784 | 0.1168 | -0.0123 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.996908, 0.996908 | 0.0973 | -0.0318 | 77.0 |
-| both | 0.994962, 0.994962 | 0.0803 | -0.0488 | 77.0 |
-| one | 0.994962, 0.996908 | 0.0888 | -0.0403 | 60.0 |
+| nominal | 0.996851, 0.996851 | 0.0969 | -0.0322 | 77.0 |
+| both | 0.994885, 0.994885 | 0.0798 | -0.0494 | 77.0 |
+| one | 0.994885, 0.996851 | 0.0883 | -0.0408 | 59.9 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -257,7 +257,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.75 mV for each accumulator and 16.72 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 46.57 mV and the largest tone -83.9 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.75 mV for each accumulator and 16.72 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 46.56 mV and the largest tone -83.9 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -265,14 +265,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1167 | ff_cold | 0.1333 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.0318 | ss_hot | 0.2182 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1168 | ff_cold | 0.1332 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03221 | ss_hot | 0.2178 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
 | sfdr | fft.sfdr_db | >= 60 dB | 72.88 | ss_hot | 12.88 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.01084 | ss_hot | 0.08916 | met |
-| supply | supply.idd_ua | <= 250 uA | 161.1 | every corner | 88.94 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.956e+04 | estimate | 2.044e+04 | met |
+| supply | supply.idd_ua | <= 250 uA | 161.2 | every corner | 88.85 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.972e+04 | estimate | 2.028e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -297,37 +297,37 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota_accumulator | accumulator | folded cascode | 2.203 | 175.2 |  |  |
-| nave_ota2_adder | adder | two stage | 0.603 | 175.2 | 549.1 | 4.19 |
+| nave_ota_accumulator | accumulator | folded cascode | 2.204 | 175.2 |  |  |
+| nave_ota2_adder | adder | two stage | 0.603 | 175.2 | 549.1 | 4.18 |
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 518496062b44. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest cd3a5c036efb. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 50.51 | 58.71 | 56.2 | 59.27 | >= 48.57 |
-| ota_loop ugf_mhz | 5.155 | 7.552 | 5.599 | 9.568 |  |
-| ota_loop pm_deg |  | 106.5 | 108.2 | 99.19 | >= 60 |
-| ota_step err_pct | 0.01084 | 0 | 0.005521 | 0.0001504 | <= 0.1 |
-| ota_step slew_v_us | 9.949 | 10.65 | 9.54 | 11.76 |  |
-| ota_step cm_error_mv |  | 2.799 | 7.784 | 7.867 | <= 10 |
-| ota_step idd_ua | 52.87 | 55.73 | 55.67 | 55.97 | <= 63.44 |
-| ota_op gm_us | 126.8 | 160.9 | 130.8 | 196.1 | >= 101.4 |
-| ota_op headroom_min_mv | 74.98 | 63.56 | 78.98 | 52.1 | >= 50 |
-| ota_start cm_error_mv |  | 2.773 | 7.806 | 2.709 | <= 10 |
+| ota_loop loop_gain_db | 50.34 | 58.69 | 56.18 | 59.26 | >= 48.4 |
+| ota_loop ugf_mhz | 5.154 | 7.559 | 5.604 | 9.575 |  |
+| ota_loop pm_deg |  | 106.6 | 108.2 | 99.2 | >= 60 |
+| ota_step err_pct | 0.01084 | 0 | 0.0055 | 0.0001289 | <= 0.1 |
+| ota_step slew_v_us | 9.955 | 10.66 | 9.546 | 11.77 |  |
+| ota_step cm_error_mv |  | 2.806 | 7.794 | 7.862 | <= 10 |
+| ota_step idd_ua | 52.9 | 55.77 | 55.71 | 56.01 | <= 63.48 |
+| ota_op gm_us | 126.7 | 161 | 130.9 | 196.2 | >= 101.4 |
+| ota_op headroom_min_mv | 74.98 | 63.16 | 78.44 | 51.81 | >= 50 |
+| ota_start cm_error_mv |  | 2.781 | 7.815 | 2.704 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 67.73 | 69.78 | 66.04 | 71.38 | >= 65.79 |
-| ota_loop ugf_mhz | 4.349 | 5.305 | 3.919 | 7.212 |  |
-| ota_loop pm_deg |  | 75.5 | 78.89 | 71.08 | >= 60 |
-| ota_step err_pct | 0.01534 | 0.0002499 | 0.0002625 | 0.0001124 | <= 0.1 |
-| ota_step slew_v_us | 9.637 | 12.75 | 11.34 | 13.51 |  |
-| ota_step cm_error_mv |  | 2.613 | 3.243 | 7.739 | <= 10 |
-| ota_step idd_ua | 50.32 | 50.08 | 52.71 | 46.91 | <= 60.39 |
-| ota_op gm_us | 34.37 | 42.32 | 34.68 | 51.1 | >= 27.5 |
-| ota_op headroom_min_mv | 221.1 | 357.1 | 212.7 | 466.6 | >= 50 |
+| ota_loop loop_gain_db | 67.95 | 69.78 | 66.04 | 71.38 | >= 66.01 |
+| ota_loop ugf_mhz | 4.348 | 5.307 | 3.921 | 7.214 |  |
+| ota_loop pm_deg |  | 75.49 | 78.88 | 71.07 | >= 60 |
+| ota_step err_pct | 0.01535 | 0.0002374 | 0.0002625 | 0.0001124 | <= 0.1 |
+| ota_step slew_v_us | 9.641 | 12.76 | 11.35 | 13.51 |  |
+| ota_step cm_error_mv |  | 2.612 | 3.243 | 7.739 | <= 10 |
+| ota_step idd_ua | 50.34 | 50.1 | 52.73 | 46.93 | <= 60.41 |
+| ota_op gm_us | 34.37 | 42.33 | 34.69 | 51.11 | >= 27.5 |
+| ota_op headroom_min_mv | 222.5 | 357.1 | 212.7 | 466.6 | >= 50 |
 | ota_start cm_error_mv |  | 2.925 | 3.694 | 9.232 | <= 10 |

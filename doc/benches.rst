@@ -19,9 +19,9 @@ design_review.rst.
 
 Each measurement has one xschem testbench, netlisted to a plain ngspice deck for signoff. A deck instantiates the
 cells by name, takes the supply from {vdd} and prints each figure as ``name = value``. Each deck runs ngspice on
-one thread, since signoff runs the corners and seeds side by side. Post scripts compute
-figures from the data that a deck writes and exit non-zero on missing or garbled data. Every bench warms up for 12
-output periods before it measures and prints the output common-mode error, which a goal holds to 10 mV.
+one thread, since signoff runs the corners and seeds side by side. Post scripts compute figures from the data that
+a deck writes and exit non-zero on missing or garbled data. Every bench warms up for 12 output periods before it
+measures and prints the output common-mode error, which a goal holds to 10 mV.
 
 The benches and their pending rows are listed below.
 
@@ -96,13 +96,15 @@ step of 1 ns, no sampled output moved by more than 5 uV with 50 ns, 3 uV with 20
 
 Every switch is open at time zero, which falls in a non-overlap gap, so no capacitor plate has a DC path. The deck
 therefore sets ``.option rshunt=1e12``, and without it the SG13G2 operating point did not converge. Each
-amplifier's CMFB node is preset by a bench-only aid instead of an ``.ic`` line: a behavioural source at the settled
-CMFB law drives the node through 1 GOhm, so that the operating point starts every amplifier at its common mode. The
-aid stays in the run, and an error of 10 mV moves only 10 pA through it.
+amplifier's CMFB node is preset by a bench-only aid instead of an ``.ic`` line, because an ``.ic`` value would
+have to be the settled level of each corner and seed. A behavioural source at the settled CMFB law drives the node
+through 1 GOhm, so that the operating point starts every amplifier at its common mode. The aid stays in the run,
+and an error of 10 mV moves only 10 pA through it.
 
-Every project run of ngspice takes the kit's own start-up file, as signoff does. For SKY130 that file sets
-ngbehavior=hsa, under which a device of several fingers takes W as its total width. Without it a 4-finger NMOS drew
-21 % less current, and the response read at tt lost 0.012 dB of DC gain (-0.0212 dB against -0.0092 dB).
+The kit tables, the proof decks and the impulse reading of section 3.5 take the kit's own start-up file, as
+signoff does. For SKY130 that file sets ngbehavior=hsa, under which a device of several fingers takes W as its
+total width. Without it a 4-finger NMOS drew 21 % less current, and the response read at tt lost 0.012 dB of DC
+gain (-0.021 dB against -0.009 dB).
 
 3.4 Results on the schematic
 ----------------------------
@@ -157,8 +159,9 @@ Every row is met on the schematic of both kits. The rows stay pending in signoff
 which needs the layout.
 
 The passband figures agree with the engine within 0.023 dB on SKY130 and 0.047 dB on SG13G2, and the engine reads
-the larger droop at ss_hot on both. The attenuation at the corners is that of the quantised coefficients, 77.0 dB,
-within the identification's scatter of about 2 dB at that depth.
+the larger droop at ss_hot on both. The engine's attenuation at the corners is that of the quantised
+coefficients, 77.0 dB, and the bench reads 77.1 to 78.4 dB, within the scatter of the identification at that depth
+(section 3.5).
 
 On SG13G2 the least attenuation over the seeds, 57.79 dB, lies 13 dB below the engine's 0.1 % quantile. The
 engine's Monte Carlo draws the capacitors only, while the bench's seeds also move the amplifiers' finite gain. The
@@ -247,8 +250,8 @@ with no other run on the machine, twice for SG13G2.
    * - one run, CPU seconds
      - 26.8
      - 65.4 and 72.9
-   * - 11 runs, CPU seconds
-     - 290
+   * - 11 runs, user CPU seconds
+     - 284
      - 536
    * - 11 runs on 8 cores, wall seconds
      - 66
@@ -259,8 +262,13 @@ The 11-run figures are those of the runs of section 3.4, with 8 runs side by sid
 SG13G2 stays on the schematic until its layout is drawn. For the extracted SKY130 block, the design review's probe
 of 320 switches and 160 capacitors ran at 1.3 to 1.6 CPU seconds per simulated us (design_review.rst, section 3.1),
 against 0.44 s per us here (26.8 s for 61 us). At that rate one extracted run takes 80 to 98 CPU seconds, and the
-11 runs take 15 to 18 CPU minutes, 10 to 13 CPU minutes more than on the schematic. The same factor applies to the
+11 runs take 14.5 to 17.9 CPU minutes, 10 to 13 CPU minutes more than on the schematic. The same factor applies to the
 three corners of the fault check if signoff runs it on the extracted block, which adds 3 to 4 CPU minutes more.
+
+The clean-clone run of .ci/run with an empty HOME for this bench took 2043 CPU seconds (34.0 CPU minutes, user and
+system) and 461 s of wall time on 8 cores, with the response bench on the schematic of both kits and the fault
+check. With the extracted SKY130 block the projection is 47 to 51 CPU minutes, within the 100 CPU-minute budget,
+and at least 24 to 26 minutes of wall time on 2 cores, within the 60 minutes.
 
 4. Settling at the fourth dump
 ==============================

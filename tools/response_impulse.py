@@ -170,8 +170,7 @@ def main(argv=None):
     except (ImpulseError, response.ResponseError, OSError) as error:
         print(f"response_impulse: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.7g}")
+    response.report(results)
     return 0
 
 

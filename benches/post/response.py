@@ -288,6 +288,11 @@ def measure(options):
     return results
 
 
+def report(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.7g}")
+
+
 def main(argv=None):
     try:
         options = arguments(argv)
@@ -298,8 +303,7 @@ def main(argv=None):
     except ResponseError as error:
         print(f"response: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.7g}")
+    report(results)
     return 0
 
 

@@ -182,7 +182,7 @@ The counts of both kits are listed below.
    * - item
      - nave_capbank
      - nave_dec8
-   * - unit capacitors
+   * - unit capacitors of the bank
      - 372
      - 372
    * - switch instances

@@ -265,10 +265,11 @@ against 0.44 s per us here (26.8 s for 61 us). At that rate one extracted run ta
 11 runs take 14.5 to 17.9 CPU minutes, 10 to 13 CPU minutes more than on the schematic. The same factor applies to the
 three corners of the fault check if signoff runs it on the extracted block, which adds 3 to 4 CPU minutes more.
 
-The clean-clone run of .ci/run with an empty HOME for this bench took 2043 CPU seconds (34.0 CPU minutes, user and
-system) and 461 s of wall time on 8 cores, with the response bench on the schematic of both kits and the fault
-check. With the extracted SKY130 block the projection is 47 to 51 CPU minutes, within the 100 CPU-minute budget,
-and at least 24 to 26 minutes of wall time on 2 cores, within the 60 minutes.
+Two clean-clone runs of .ci/run with an empty HOME, on the commits that brought this bench, took 1879 and 2043 CPU
+seconds (31.3 and 34.0 CPU minutes, user and system) and 430 and 461 s of wall time on 8 cores, with the response
+bench on the schematic of both kits and the fault check. With the extracted SKY130 block the projection is 45 to
+51 CPU minutes, within the 100 CPU-minute budget, and at least 23 to 26 minutes of wall time on 2 cores, within the
+60 minutes.
 
 4. Settling at the fourth dump
 ==============================

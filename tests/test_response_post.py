@@ -3,6 +3,7 @@
 # ======================================================================
 
 import importlib.util
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 from spicelib.raw.raw_write import RawWrite, Trace
+
+from nave_sizer import fir
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "response.py"
 _spec = importlib.util.spec_from_file_location("response_post", SCRIPT)
@@ -244,3 +247,19 @@ def test_command_line_prints_every_figure(writer, tmp_path):
     assert values["cm_error_mv"] == pytest.approx(2.0, abs=1e-3)
     assert values["path0_gain"] == pytest.approx(0.5, abs=1e-6)
     assert values["path1_gain"] == pytest.approx(0.5, abs=1e-6)
+
+
+# ---------------------------------------------------------------------- against the engine
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_figures_match_the_engine_on_the_sized_taps(kit):
+    """The bench and the engine compute H(f) apart, so one of them cannot hide the other's error."""
+    record = json.loads((SCRIPT.parents[2] / "design" / kit / "sizing.json").read_text())
+    bands = record["coefficients"]
+    counts = np.array(bands["counts"], dtype=float)
+    taps = counts / counts.sum()
+    rate = record["rates"]["input_hz"]
+    (low, high), = bands["stopbands_hz"]
+    engine = fir.figures(taps, rate, bands["passband_hz"], bands["stopbands_hz"], bands["grid_hz"])
+    bench = post.figures(dict(enumerate(taps)), rate, bands["grid_hz"], bands["passband_hz"], (low, high))
+    for name in ("passband_max_db", "passband_min_db", "atten_min_db"):
+        assert bench[name] == pytest.approx(float(engine[name]), abs=1e-9), name

@@ -112,16 +112,21 @@ def impulse_taps(x, y, first, peak, warm=block_benches.WARM_PERIODS, count=ROTAT
     return dict(sorted(found.items()))
 
 
-def measure(raw, options, peak):
-    period, gap = options.input_period_ns * 1e-9, options.gap_ns * 1e-9
+def measure(raw, record, peak):
+    """Figures, taps and each tap's spread over the rotation from the impulse run's record."""
+    period = record["phases"]["input_period_ns"] * 1e-9
+    gap = record["phases"]["nonoverlap_ns"] * 1e-9
+    bands = record["coefficients"]
+    (low, high), = bands["stopbands_hz"]
     time, traces = response.read_record(raw)
     x_count = int(round(time[-1] / period))
     outputs = x_count // 2 - 2
     x = response.sample(time, traces["x"], (np.arange(x_count) + 0.5) * period, "x", 0)
-    y = response.sample(time, traces["y"], (2 * np.arange(outputs) + 4) * period - gap, "y", 0)
+    y = response.sample(time, traces["y"], response.output_instants(np.arange(outputs), period, gap), "y", 0)
     estimates = impulse_taps(x, y, 0, peak)
     taps = {k: float(np.mean(values)) for k, values in estimates.items()}
-    results = response.figures(taps, options.rate_hz, options.grid_hz, options.passband_hz, options.stopband_hz)
+    results = response.figures(taps, record["rates"]["input_hz"], bands["grid_hz"], bands["passband_hz"],
+                               (low, high))
     results.update({response.tap_name(k): value for k, value in taps.items()})
     results.update({f"{response.tap_name(k)}_spread": float(np.ptp(values)) for k, values in estimates.items()})
     return results
@@ -144,12 +149,6 @@ def main(argv=None):
     options = arguments(argv)
     record = json.loads((ROOT / "design" / options.kit / "sizing.json").read_text())
     kit = load_kit(options.kit)
-    bands = record["coefficients"]
-    (low, high), = bands["stopbands_hz"]
-    options.input_period_ns = record["phases"]["input_period_ns"]
-    options.gap_ns = record["phases"]["nonoverlap_ns"]
-    options.rate_hz, options.grid_hz = record["rates"]["input_hz"], bands["grid_hz"]
-    options.passband_hz, options.stopband_hz = bands["passband_hz"], (low, high)
     peak = options.share * kit["full_scale_vppd"] / 2
 
     try:
@@ -157,7 +156,7 @@ def main(argv=None):
         options.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(options.run / "cells.spice", options.folder / "cells.spice")
         x = impulse_input(peak)
-        (options.folder / "run.sp").write_text(impulse_deck(deck, x, options.input_period_ns))
+        (options.folder / "run.sp").write_text(impulse_deck(deck, x, record["phases"]["input_period_ns"]))
         if kit["models"]["spiceinit"]:
             shutil.copy(kit["pdk_path"] / kit["models"]["spiceinit"], options.folder / ".spiceinit")
         environment = dict(os.environ, PDK=kit["pdk"], PDK_ROOT=str(kit["pdk_path"].parent))
@@ -166,7 +165,7 @@ def main(argv=None):
                                   stderr=subprocess.STDOUT, env=environment)
         if done.returncode != 0:
             raise ImpulseError(f"ngspice exited with {done.returncode}; see {options.folder / 'run.log'}")
-        results = measure(options.folder / response.FILE, options, peak)
+        results = measure(options.folder / response.FILE, record, peak)
     except (ImpulseError, response.ResponseError, OSError) as error:
         print(f"response_impulse: {error}", file=sys.stderr)
         return 1

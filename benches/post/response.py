@@ -194,6 +194,11 @@ def read_record(path):
     return time, traces
 
 
+def output_instants(m, period, gap):
+    """Where y[m] is read: one non-overlap before the end of its hold phase."""
+    return (2 * m + 4) * period - gap
+
+
 def sample(time, values, instants, label, first):
     """values at the instants by linear interpolation; label[first + i] names instant i."""
     tolerance = 1e-3 * np.median(np.diff(time))
@@ -265,7 +270,7 @@ def measure(options):
     m = first + np.arange(outputs)
     x_first, x_last = inputs_needed(first, outputs, list(lengths))
     x = sample(time, traces["x"], (np.arange(x_first, x_last + 1) + 0.5) * period, "x", x_first)
-    y_at = (2 * m + 4) * period - gap
+    y_at = output_instants(m, period, gap)
     p0_at = (2 * m + 2) * period - gap
     p1_at = (2 * m + 1) * period - gap
     y = sample(time, traces["y"], y_at, "y", first)

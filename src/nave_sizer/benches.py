@@ -108,12 +108,18 @@ def bench_values(kit, record, name, cell):
 
 
 # ---------------------------------------------------------------------- measurement aids
+def common_mode_aid(label, reference, cmfb, outputs, ohm):
+    """A common-mode feedback node held at its settled law through ohm."""
+    positive, negative = outputs
+    return [f"Baid{label} aid{label} 0 V=v({reference})+(v({positive})+v({negative}))/2-v(vcm)",
+            f"Raid{label} aid{label} {cmfb} {ohm}"]
+
+
 def aid(reference, ohm):
     """Bench-only elements: the common-mode feedback held at its settled law through ohm for
     the operating point, and the output common mode and difference for the measurements."""
     return "\n".join([
-        f"Baid aid 0 V=v({reference})+(v(outp)+v(outn))/2-v(vcm)",
-        f"Raid aid xdut.cmfb {ohm}",
+        *common_mode_aid("", reference, "xdut.cmfb", ("outp", "outn"), ohm),
         "Bcommon common 0 V=(v(outp)+v(outn))/2",
         "Bdifference difference 0 V=v(outp)-v(outn)",
     ])

@@ -7,8 +7,8 @@ import math
 import numpy as np
 
 from . import phase_pins
-from .benches import ONE_THREAD
-from .block_cells import BLOCK, PATHS
+from .benches import ONE_THREAD, common_mode_aid
+from .block_cells import BLOCK, PATHS, SIDES, accumulator_output
 
 BENCHES        = ("response",)
 WARM_PERIODS   = 12
@@ -52,12 +52,9 @@ def staircase(x, input_ns, sign, edge_ns=phase_pins.EDGE_NS):
 
 
 # ---------------------------------------------------------------------- bench-only aids
-def amplifier_outputs(name):
-    """Output nets of an amplifier instance, as the deck reaches them."""
-    if name == "xadder":
-        return "outp", "outn"
-    path = name.removeprefix("xaccumulator")
-    return f"xdut.path{path}p", f"xdut.path{path}n"
+def probed(net):
+    """A net inside the block, as the deck reaches it."""
+    return net if net in ("outp", "outn") else f"xdut.{net}"
 
 
 def aids(amplifiers):
@@ -66,10 +63,9 @@ def aids(amplifiers):
     1 TOhm, since with every switch open at time zero the capacitor plates float."""
     lines = [f".option rshunt={SHUNT_OHM}"]
     for amplifier in amplifiers:
-        name = amplifier["name"]
-        positive, negative = amplifier_outputs(name)
-        lines += [f"Baid{name} aid{name} 0 V=v(xdut.{name}.cmref)+(v({positive})+v({negative}))/2-v(vcm)",
-                  f"Raid{name} aid{name} xdut.{name}.cmfb {AID_OHM}"]
+        name, nets = amplifier["name"], amplifier["nets"]
+        lines += common_mode_aid(name, f"xdut.{name}.cmref", f"xdut.{name}.cmfb",
+                                 (probed(nets["outp"]), probed(nets["outn"])), AID_OHM)
     return "\n".join(lines)
 
 
@@ -92,6 +88,7 @@ def response_values(kit, record, plan, outputs=RESPONSE_OUTPUTS):
         "inputs":   {"p": staircase(x, input_ns, 1), "n": staircase(x, input_ns, -1)},
         "stop_ns":  len(x) * input_ns,
         "outputs":  outputs,
+        "input":    kit["level"]["input"]["common_mode"],
         "summing":  kit["level"]["summing"]["common_mode"],
         "common":   kit["level"]["output"]["common_mode"],
         "bias_a":   record["bias"]["reference_a"],
@@ -107,13 +104,20 @@ def response_control(values):
         "let x = v(inp)-v(inn)",
         "let y = v(outp)-v(outn)",
         "let y_cm = (v(outp)+v(outn))/2-v(vcm)",
-        "let p0 = v(xdut.path0p)-v(xdut.path0n)",
-        "let p0_cm = (v(xdut.path0p)+v(xdut.path0n))/2-v(vcm)",
-        "let p1 = v(xdut.path1p)-v(xdut.path1n)",
-        "let p1_cm = (v(xdut.path1p)+v(xdut.path1n))/2-v(vcm)",
+        *path_vectors(),
         "write response.raw x y y_cm p0 p0_cm p1 p1_cm",
         ".endc",
     ])
+
+
+def path_vectors():
+    """Difference and common mode of each accumulator output, for diagnosis."""
+    lines = []
+    for path in range(PATHS):
+        positive, negative = (probed(accumulator_output(path, side)) for side in SIDES)
+        lines += [f"let p{path} = v({positive})-v({negative})",
+                  f"let p{path}_cm = (v({positive})+v({negative}))/2-v(vcm)"]
+    return lines
 
 
 def response_post(record, plan, outputs=RESPONSE_OUTPUTS):

@@ -13,7 +13,7 @@ T {nave_dec8: taps read from the output y by least squares, after a warm-up, fro
 {{ bench.two('isource', 'Ibias', 300, -200, 'ibias', '0', 'value=' ~ v.bias_a) -}}
 {{ bench.source('Vinputp', 400, -200, 'inp', v.inputs.p | replace('{', '\\{') | replace('}', '\\}')) -}}
 {{ bench.source('Vinputn', 500, -200, 'inn', v.inputs.n | replace('{', '\\{') | replace('}', '\\}')) -}}
-{{ bench.code('common', 700, -300, '.param cm_level={vdd*' ~ v.common ~ '}') -}}
+{{ bench.code('common', 700, -300, '.param cm_level={vdd*' ~ v.input ~ '}') -}}
 {{ bench.block('xdut', 'nave_dec8', pins, 0, 300, nets) -}}
 T {phase pins from the phase plan} 800 100 0 0 0.4 0.4 {}
 {% for pin, value in phases.items() %}

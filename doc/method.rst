@@ -140,8 +140,10 @@ section 2.3, between a switch too small for settling and one too large for injec
 tools/kit_tables.py sweeps each signal device in ngspice at every corner of the kit description that has a table of
 its own, at that corner's temperature and over its supply. The saturation table holds, per um of width at W = 2 um,
 the drain current, gm, gds, V_T, V_Dsat, c_gg, c_gd and the drain junction capacitance over L, V_SB, V_DS and V_GS,
-in 40 steps of the supply in V_GS, 10 in V_DS and at 0, 1/6 and 1/3 of it in V_SB. Currents and conductances are
-interpolated in their logarithm, because they fall steeply with V_SB near threshold. The switch table holds the
+in 40 steps of the supply in V_GS and at 0, 1/6 and 1/3 of it in V_SB (SG13G2 also at 1/2). V_DS takes 21 fractions
+of the supply, in steps of 1/80 from 1/80 (sky130) or 0.01875 (SG13G2) up to 0.15, so that the first step is about
+20 mV at ss_hot, and then in steps of 0.1 up to the supply. Each V_DS step is a V_GS sweep of its own. Currents and
+conductances are interpolated in their logarithm, because they fall steeply with V_SB near threshold. The switch table holds the
 on-conductance with a 5 mV drain step, c_gg and V_T with the gate on, and c_gg with the gate off, against the source
 voltage in 200 steps of the supply. Each table records a digest of the kit entries that it depends on, and the
 engine refuses a table whose digest differs from the kit description. The quantities are stored as float32 kept to

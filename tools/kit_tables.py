@@ -37,7 +37,7 @@ def grids(kit, corner):
     return {
         "l_um":      np.array(tables["lengths_um"], dtype=float),
         "vgs":       supply * np.arange(tables["vgs_steps"] + 1) / tables["vgs_steps"],
-        "vds":       supply * np.arange(1, tables["vds_steps"] + 1) / tables["vds_steps"],
+        "vds":       supply * np.array(tables["vds_fractions"], dtype=float),
         "vsb":       supply * np.array(tables["vsb_fractions"], dtype=float),
         "switch_vs": supply * np.arange(tables["switch_steps"] + 1) / tables["switch_steps"],
     }
@@ -69,10 +69,9 @@ def vectors(kit, role, count, quantities):
 
 
 def saturation_deck(kit, corner, role, grid):
-    """Sweeps |VGS| inside |VDS| at each |VSB|; a PMOS is swept with negative gate and drain."""
+    """Sweeps |VGS| at each |VDS| and |VSB|; a PMOS is swept with negative gate and drain."""
     sign = 1.0 if role == "n" else -1.0
     supply = corner["supply_v"]
-    steps = kit["tables"]
     lines = deck_head(kit, corner, f"kit table saturation {kit['name']} {corner['name']} {role}")
     lines += ["vg g 0 0", "vd d 0 0", "vb b 0 0"]
     lines += instances(kit, role, grid["l_um"], "d", "g", "0", "b")
@@ -80,13 +79,14 @@ def saturation_deck(kit, corner, role, grid):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(g) v(d) " + " ".join(saved)]
 
-    vgs_step = sign * supply / steps["vgs_steps"]
-    vds_step = sign * supply / steps["vds_steps"]
-    for index, vsb in enumerate(grid["vsb"]):
+    # The VDS steps are a list, which a nested dc sweep cannot take, so each one is a sweep of its own.
+    vgs_step = sign * supply / kit["tables"]["vgs_steps"]
+    for b, vsb in enumerate(grid["vsb"]):
         lines.append(f"alter vb dc={-sign * vsb:.9g}")
-        lines.append(f"dc vg 0 {sign * supply * (1 + 1e-7):.9g} {vgs_step:.9g} "
-                     f"vd {vds_step:.9g} {sign * supply * (1 + 1e-7):.9g} {vds_step:.9g}")
-        lines.append(f"wrdata saturation_{index}.txt v(g) v(d) " + " ".join(saved))
+        for d, vds in enumerate(grid["vds"]):
+            lines.append(f"alter vd dc={sign * vds:.9g}")
+            lines.append(f"dc vg 0 {sign * supply * (1 + 1e-7):.9g} {vgs_step:.9g}")
+            lines.append(f"wrdata saturation_{b}_{d}.txt v(g) v(d) " + " ".join(saved))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -167,17 +167,16 @@ def saturation_table(kit, corner, role, grid, folder):
     table = {q: np.zeros(shape) for q in SAT_QUANTITIES}
     width = kit["tables"]["width_um"]
     for b in range(len(grid["vsb"])):
-        path = folder / f"saturation_{b}.txt"
-        columns = read_columns(path, ["v(g)", "v(d)"] + saved)
-        vg = sign * columns["v(g)"].reshape(len(grid["vds"]), len(grid["vgs"]))
-        vd = sign * columns["v(d)"].reshape(len(grid["vds"]), len(grid["vgs"]))
-        expect_grid(vg[0], grid["vgs"], "VGS", path)
-        expect_grid(vd[:, 0], grid["vds"], "VDS", path)
-        for index in range(count):
-            for quantity, name in zip(SAT_QUANTITIES, saved[index * len(SAT_QUANTITIES):]):
-                value = np.abs(columns[name].reshape(len(grid["vds"]), len(grid["vgs"])))
-                per_width = quantity not in ("vth", "vdsat")
-                table[quantity][index, b] = value / width if per_width else value
+        for d, vds in enumerate(grid["vds"]):
+            path = folder / f"saturation_{b}_{d}.txt"
+            columns = read_columns(path, ["v(g)", "v(d)"] + saved)
+            expect_grid(sign * columns["v(g)"], grid["vgs"], "VGS", path)
+            expect_grid(sign * columns["v(d)"], np.full(len(grid["vgs"]), vds), "VDS", path)
+            for index in range(count):
+                for quantity, name in zip(SAT_QUANTITIES, saved[index * len(SAT_QUANTITIES):]):
+                    value = np.abs(columns[name])
+                    per_width = quantity not in ("vth", "vdsat")
+                    table[quantity][index, b, d] = value / width if per_width else value
     return table
 
 

@@ -120,3 +120,45 @@ def worst_ron(kit, corner, cell, netlist, low_v, high_v, folder):
                      "print ron_worst")
     printed = run_deck(kit, lines, folder)
     return read_value(printed, "ron_worst")
+
+
+# ---------------------------------------------------------------------- saturation edge
+EDGE_STEP_V = 0.001
+
+
+def drain_sweep(kit, corner, role, l_um, vgs, vsb, folder):
+    """VDS, drain current and gds of one table-width device from one step up to half the supply,
+    VGS and VSB held; magnitudes, the current and gds per um."""
+    sign = 1.0 if role == "n" else -1.0
+    half = corner["supply_v"] / 2
+    described = kit["device"][role]
+    width = kit["tables"]["width_um"]
+    instance = described["instance"].format(name="xm", w_um=f"{width:g}", l_um=f"{l_um:g}")
+    vectors = [described["vector"].format(name="xm", quantity=described["quantities"][quantity])
+               for quantity in ("id", "gds")]
+    lines = deck_head(kit, corner, "proof of the saturation edge")
+    lines += [f"vg g 0 {sign * vgs:.9g}", "vd d 0 0", f"vb b 0 {-sign * vsb + 0.0:.9g}",
+              instance.replace(" d g s b ", " d g 0 b ", 1)]
+    lines += control("save v(d) " + " ".join(vectors),
+                     f"dc vd {sign * EDGE_STEP_V:.9g} {sign * (half + EDGE_STEP_V / 2):.9g} "
+                     f"{sign * EDGE_STEP_V:.9g}",
+                     "set wr_singlescale", "set wr_vecnames",
+                     "wrdata sweep.txt v(d) " + " ".join(vectors))
+    run_deck(kit, lines, folder)
+    rows = (folder / "sweep.txt").read_text().splitlines()[1:]
+    data = [[abs(float(value)) for value in row.split()[1:]] for row in rows]
+    if not data or any(len(row) != 3 or not all(math.isfinite(value) for value in row) for row in data):
+        raise ToolError(f"ngspice: unreadable sweep in {folder}")
+    vds, current, gds = (list(column) for column in zip(*data))
+    return {"vds": vds, "id": [value / width for value in current], "gds": [value / width for value in gds]}
+
+
+def sweep_edge(sweep):
+    """VDS below the sweep's last point where gds first reaches twice its value there."""
+    vds, gds = sweep["vds"], sweep["gds"]
+    target = 2 * gds[-1]
+    for upper in range(len(vds) - 1, 0, -1):
+        if gds[upper - 1] >= target > gds[upper]:
+            fraction = (gds[upper - 1] - target) / (gds[upper - 1] - gds[upper])
+            return vds[upper - 1] + fraction * (vds[upper] - vds[upper - 1])
+    raise ToolError("ngspice: gds does not reach twice its end value in the sweep")

@@ -18,6 +18,7 @@ from nave_sizer import devices
 from nave_sizer.devices import Device
 from nave_sizer.exceptions import InputError
 from nave_sizer.kits import load_kit, table_corners, table_folder, table_source_hash
+from proof_decks import drain_sweep, sweep_edge
 
 KITS          = ("sky130", "ihp-sg13g2")
 TOLERANCE     = 0.03
@@ -25,6 +26,7 @@ WIDTH_UM      = 2.0
 SWITCH_STEP_V = 0.005
 NGSPICE_S     = 60
 TOOL_S        = 120
+EDGE_LIMIT_V  = 0.010
 
 # The ss 125 C decks are spelled out here rather than taken from the kit descriptions,
 # so that a wrong section or temperature in a description cannot pass unnoticed.
@@ -259,3 +261,63 @@ def test_table_without_an_array_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(devices, "table_folder", lambda kit_name: tmp_path)
     with pytest.raises(InputError, match="no array p_switch_g_on"):
         Device(load_kit("sky130"), "n", "ss_hot")
+
+
+# ---------------------------------------------------------------------- saturation edge
+@pytest.mark.parametrize("kit_name, l_um, current_a", [
+    pytest.param("ihp-sg13g2", 0.5, 1.56e-6, id="sg13g2-n"),
+    pytest.param("sky130",     0.5, 3.0e-6,  id="sky130-n"),
+])
+def test_saturation_edge_matches_a_drain_sweep(kit_name, l_um, current_a, tmp_path):
+    """The NMOS at ss_hot, with VGS set for the current at half the supply and held."""
+    kit = load_kit(kit_name)
+    corner = dict(kit["corner"]["ss_hot"], name="ss_hot")
+    device = Device(kit, "n", "ss_hot")
+    half = corner["supply_v"] / 2
+    vgs = device.at_current(current_a / WIDTH_UM, l_um, half)["vgs"]
+    sweep = drain_sweep(kit, corner, "n", l_um, vgs, 0.0, tmp_path / "ngspice")
+    assert sweep["vds"][-1] == pytest.approx(half, abs=1e-6)
+    assert sweep["id"][-1] * WIDTH_UM == pytest.approx(current_a, rel=TOLERANCE)
+
+    simulated = sweep_edge(sweep)
+    edge = device.saturation_edge(l_um, vgs)
+    assert abs(edge - simulated) <= EDGE_LIMIT_V, (edge, simulated)
+    for wrong in (2 * edge, edge / 2):
+        assert abs(wrong - simulated) > EDGE_LIMIT_V, (wrong, simulated)
+
+
+def test_saturation_edge_is_found_on_the_table():
+    kit = load_kit("ihp-sg13g2")
+    device = Device(kit, "n", "ss_hot")
+    half = kit["corner"]["ss_hot"]["supply_v"] / 2
+    vgs = device.at_current(0.78e-6, 0.5, half)["vgs"]
+    edge = device.saturation_edge(0.5, vgs)
+    ratio = device.value("gds", 0.5, vgs, edge) / device.value("gds", 0.5, vgs, half)
+    assert ratio == pytest.approx(2.0, rel=1e-3)
+    assert device.data["vds"][0] < edge < half
+
+
+@pytest.mark.parametrize("l_um, vgs, vsb, words", [
+    (0.3,  0.3,  0.0,  ("L = 0.3 um", "length not on the table grid")),
+    (0.5,  1.5,  0.0,  ("VGS = 1.5 V", "vgs outside the table")),
+    (0.5, -0.1,  0.0,  ("VGS = -0.1 V", "vgs outside the table")),
+    (0.5,  0.3,  0.7,  ("VSB = 0.7 V", "vsb outside the table")),
+    (0.5,  0.3, -0.1,  ("VSB = -0.1 V", "vsb outside the table")),
+    (0.5,  float("nan"), 0.0, ("VGS = nan V", "not a finite input")),
+])
+def test_saturation_edge_refuses_inputs_off_the_table(l_um, vgs, vsb, words):
+    device = Device(load_kit("ihp-sg13g2"), "n", "ss_hot")
+    with pytest.raises(InputError) as refusal:
+        device.saturation_edge(l_um, vgs, vsb)
+    message = str(refusal.value)
+    for word in ("device n (sg13_lv_nmos) at ss_hot", *words):
+        assert word in message, message
+
+
+def test_saturation_edge_without_a_crossing_is_refused():
+    device = Device(load_kit("ihp-sg13g2"), "n", "ss_hot")
+    flat = dict(device.data)
+    flat["n_gds"] = np.full_like(device.data["n_gds"], 1e-6)
+    device.data = flat
+    with pytest.raises(InputError, match="gds does not reach twice its value at 0.540 V"):
+        device.saturation_edge(0.5, 0.3)

@@ -146,11 +146,46 @@ class Device:
         grid = self.data["vds"]
         return float(grid[0]), float(grid[-1])
 
+    def saturation_edge(self, l_um, vgs, vsb=0.0):
+        """VDS at which gds is twice its value at half the supply, at the same VGS and VSB.
+
+        gds is read on the table's VDS steps and interpolated in its logarithm between the
+        two steps that straddle the crossing nearest below half the supply.
+        """
+        supply = float(self.kit["corner"][self.corner]["supply_v"])
+        where = (f"device {self.role} ({self.kit['device'][self.role]['model']}) at {self.corner}: "
+                 f"saturation edge at L = {l_um:g} um, VGS = {vgs:.4g} V, VSB = {vsb:.4g} V")
+        if not all(math.isfinite(value) for value in (l_um, vgs, vsb)):
+            raise InputError(f"{where}: not a finite input")
+        try:
+            index = self._length_index(l_um)
+        except InputError:
+            raise InputError(f"{where}: length not on the table grid "
+                             f"({', '.join(f'{v:g}' for v in self.lengths)} um)") from None
+        for name, value in (("vgs", vgs), ("vsb", vsb)):
+            grid = self.data[name]
+            if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+                raise InputError(f"{where}: {name} outside the table ({grid[0]:g} to {grid[-1]:g} V)")
+
+        grid = np.asarray(self.data["vds"], dtype=float)
+        steps = np.append(grid[grid < supply / 2 - 1e-9], supply / 2)
+        points = np.column_stack([np.full_like(steps, vsb), steps, np.full_like(steps, vgs)])
+        column = SATURATION.index("gds")
+        log_gds = self._saturation[index](points)[:, column]
+        target = log_gds[-1] + math.log(2.0)
+        for upper in range(len(steps) - 1, 0, -1):
+            lower = upper - 1
+            if log_gds[lower] >= target > log_gds[upper]:
+                fraction = (log_gds[lower] - target) / (log_gds[lower] - log_gds[upper])
+                return float(steps[lower] + fraction * (steps[upper] - steps[lower]))
+        raise InputError(f"{where}: gds does not reach twice its value at {supply / 2:.3f} V "
+                         f"between {steps[0]:.3f} V and {steps[-1]:.3f} V")
+
     def at_current(self, density, l_um, vds, vsb=0.0):
         """Operating point at a drain current per um, found on the VGS grid in log current.
 
-        A VDS below the table's first step is looked up at that step, where a device in
-        saturation carries nearly the same current; the caller keeps the true VDS.
+        A VDS below the table's first step is looked up at that step; the caller keeps the
+        true VDS, which is then far short of any headroom.
         """
         low, high = self.vds_range()
         looked = min(max(vds, low), high)

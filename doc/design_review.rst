@@ -152,12 +152,14 @@ falls about nine times, the closed-loop error rises from 0.23 % to about 2 %, an
 
 **Fix.** Coefficients are not doubled: the adder sums P0 and P1 by charge transfer, so each accumulator swings half
 of full scale. The adder is a folded cascode where the headroom check passes and a two-stage OTA where it does not.
-ota.py stops with exit 3 unless every device keeps VDS >= VDsat + 50 mV at the signal peak at every corner.
+ota.py stops with exit 3 unless every device keeps VDS at least 50 mV above its saturation edge at the signal peak at
+every corner.
 
 **Cover.** Covered in the sizing. Each accumulator swings half of full scale, because the adder flips path 0's
-summing capacitor round itself and dumps path 1's into it (doc/structure.rst). ota.py checks VDS >= VDsat + 50 mV
-for every device at both signal peaks at every corner of the kit description and takes the first topology that
-passes, or stops with exit 3 naming the device and corner (tests/cases/spec_no_headroom.toml). On SG13G2 the folded
+summing capacitor round itself and dumps path 1's into it (doc/structure.rst). ota.py checks that VDS is at least
+50 mV above the saturation edge (doc/method.rst, section 8) for every device at both signal peaks at every corner
+of the kit description and takes the first topology that passes, or stops with exit 3 naming the device and corner
+(tests/cases/spec_no_headroom.toml). On SG13G2 the folded
 cascode misses the limit in its NMOS cascode at ss_hot for both roles, so the accumulators and the adder are
 two-stage amplifiers; on sky130 the accumulators are folded cascodes and the adder is a two-stage amplifier. The
 half swing is thus not enough on SG13G2, where the model's VDsat stays near 0.15 V even in weak inversion at 125 C

@@ -266,16 +266,29 @@ the place of C_L,eff in tau and SR.
 =============
 
 Each amplifier role tries its topologies in order, a folded cascode first, and takes the first whose every device
-keeps VDS >= VDsat + 50 mV at both signal peaks at every corner of the kit description. If none does, the engine
-stops with exit 3 and names the device and corner of the last topology. Each device class takes its current
-density from its gm/ID at the typical corner, and the currents and widths are scaled together until every sized
-corner meets its g_m. At each corner the gate voltages follow from the fixed currents on the kit tables. The
-current sources are held at VDsat plus bias_margin_v by their replica bias, the input pair's bulk is tied to its
-source, and the input common mode is level.summing of the kit description.
+keeps V_DS >= V_E + headroom_v (50 mV) at both signal peaks at every corner of the kit description, V_E being the
+device's saturation edge at its own V_GS and V_SB. If none does, the engine stops with exit 3 and names the device
+and corner of the last topology. Each device class takes its current density from its gm/ID at the typical corner,
+and the currents and widths are scaled together until every sized corner meets its g_m. At each corner the gate
+voltages follow from the fixed currents on the kit tables. The current sources are held at V_E plus bias_margin_v
+by their replica bias, the input pair's bulk is tied to its source, and the input common mode is level.summing of
+the kit description.
+
+The saturation edge V_E is the V_DS at which g_ds is twice its value at half the supply, at the same V_GS and V_SB.
+It is read on the kit table's V_DS steps below half the supply, with log g_ds interpolated between the two steps
+that straddle the crossing nearest below half the supply. An input off the table, or no crossing on it, stops the
+engine. The model's own V_Dsat is not used, because PSP holds it near 145 to 155 mV at 125 C even in weak
+inversion. On the SG13G2 ss_hot table at L = 0.5 um and V_DS = 0.54 V, V_Dsat is 145 mV (NMOS) and 144 mV (PMOS)
+at a gm/ID of 20, and 151 and 153 mV at 17. A drain sweep of sg13_lv_nmos (W = 2 um, mos_ss, 125 C, V_GS held at
+0.256 V, where it carries 1.56 uA at 0.54 V) puts V_E at 108.9 mV, and the table gives 109.4 mV
+(test_saturation_edge_matches_a_drain_sweep in tests/test_devices.py). On sky130 and for the SG13G2 PMOS, g_ds
+keeps falling well past V_Dsat, so V_E lies above V_Dsat. For nfet_01v8 at L = 0.5 um and 3 uA at ss_hot, the same
+test gives 303.5 mV from the sweep and 308.1 mV from the table, where V_Dsat is 111 mV. sizing.md gives the least
+V_DS - V_E and the least V_DS - V_Dsat of every amplifier at every corner.
 
 In the folded cascode the input pair carries I_1 a side, the tail 2 I_1, the cascode branches fold_ratio I_1 and
-the sinks the sum. The node voltages are V_S = V_in + V_GS,1 at the pair's sources, V_F = VDsat,sink + bias_margin
-at the folding node and V_P = V_DD - VDsat,source - bias_margin at the upper sources, and the cascodes take the
+the sinks the sum. The node voltages are V_S = V_in + V_GS,1 at the pair's sources, V_F = V_E,sink + bias_margin
+at the folding node and V_P = V_DD - V_E,source - bias_margin at the upper sources, and the cascodes take the
 rest at each output peak. The DC gain is
 
 .. math::

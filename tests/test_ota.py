@@ -45,6 +45,56 @@ def test_least_headroom_in_both_orders():
         ota.headroom_short([])
 
 
+def entries(*devices):
+    """Headroom entries of (name, VDS, edge, VDsat) at the specification's headroom."""
+    found = []
+    for name, vds, edge, vdsat in devices:
+        ota._headroom(found, name, {"vds": vds, "edge": edge, "vdsat": vdsat}, design())
+    return found
+
+
+def test_margin_is_taken_over_the_edge_just_past_its_limit():
+    headroom = design()["headroom_v"]
+    assert headroom == pytest.approx(0.05)
+    short, kept = entries(("sink", 0.2499, 0.2, 0.05), ("sink", 0.2501, 0.2, 0.05))
+    assert short["margin_v"] < 0 < kept["margin_v"]
+    assert not ota.check_headroom(short["vds_v"], short["edge_v"], headroom)
+    assert ota.check_headroom(kept["vds_v"], kept["edge_v"], headroom)
+
+
+def test_unequal_edges_are_picked_in_both_orders():
+    """Equal VDS and VDsat, so only the edge tells the devices apart; the VDsat figure picks by VDsat alone."""
+    wide = ("pair", 0.30, 0.10, 0.15)
+    narrow = ("tail", 0.30, 0.20, 0.12)
+    for order in ((wide, narrow), (narrow, wide)):
+        assert ota.headroom_short(entries(*order))["device"] == "tail"
+        assert ota.vdsat_short(entries(*order))["device"] == "pair"
+    with pytest.raises(InputError, match="no headroom entry"):
+        ota.vdsat_short([])
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss_hot"], ["ss_hot", "tt"]])
+def test_refusal_holds_the_edge_not_vdsat(corners, monkeypatch):
+    """One topology is short only over its edge, the other only over VDsat; the second is taken,
+    and a refused topology names the corner where it is shortest."""
+    short_by_edge = {"tt": entries(("sink", 0.30, 0.26, 0.10)), "ss_hot": entries(("sink", 0.30, 0.28, 0.10))}
+    short_by_vdsat = {"tt": entries(("pair", 0.30, 0.20, 0.29)), "ss_hot": entries(("pair", 0.30, 0.20, 0.29))}
+    fake = {"folded_cascode": short_by_edge, "two_stage": short_by_vdsat}
+    monkeypatch.setattr(ota, "size_topology", lambda kit, topology, *rest: {"headroom": fake[topology]})
+
+    role = {"name": "adder", "topologies": ["folded_cascode", "two_stage"]}
+    chosen = ota.size_role({}, design(), role, None, None, None, corners, corners)
+    assert chosen["headroom"] is short_by_vdsat
+    refused = chosen["refused"][0]
+    assert refused["topology"] == "folded_cascode"
+    assert (refused["corner"], refused["edge_v"]) == ("ss_hot", 0.28)
+    assert refused["short_v"] == pytest.approx(0.03)
+
+    role = dict(role, topologies=["folded_cascode"])
+    with pytest.raises(InfeasibleError, match="sink at ss_hot has 0.300 V against an edge of 0.280 V"):
+        ota.size_role({}, design(), role, None, None, None, corners, corners)
+
+
 @pytest.mark.parametrize("kit_name", KITS)
 def test_every_device_keeps_its_headroom_at_every_corner(kit_name):
     found = record(kit_name)
@@ -60,7 +110,7 @@ def test_adder_falls_back_to_two_stages_where_the_cascode_runs_short():
     assert found["topology"] == "two_stage"
     refused = found["refused"][0]
     assert refused["topology"] == "folded_cascode"
-    assert refused["vds_v"] - refused["vdsat_v"] < design()["headroom_v"]
+    assert refused["vds_v"] - refused["edge_v"] < design()["headroom_v"]
 
 
 # ---------------------------------------------------------------------- currents

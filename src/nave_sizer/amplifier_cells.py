@@ -79,7 +79,8 @@ def triode(kit, role, corner, current_a, vgs_v, vds_v, lengths, least_um):
 
 # ---------------------------------------------------------------------- bias voltages
 def cascode_targets(kit, amplifier, corner, output_cm_v):
-    """Gate voltages that put the folded cascode's sink and source at VDsat plus the bias margin."""
+    """Gate voltages that put the folded cascode's sink and source at their saturation edge plus
+    the bias margin."""
     supply = kit["corner"][corner]["supply_v"]
     figures = amplifier["corners"][corner]["nodes"]
     devices, currents = amplifier["devices"], amplifier["currents_a"]

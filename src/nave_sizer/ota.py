@@ -62,15 +62,18 @@ def densities(kit, topology, design, typical):
 
 # ---------------------------------------------------------------------- one corner
 def _point(kit, role, corner, density, l_um, vds, vsb=0.0):
-    return shared_device(kit, role, corner).at_current(density, l_um, vds, vsb)
+    device = shared_device(kit, role, corner)
+    point = device.at_current(density, l_um, vds, vsb)
+    point["edge"] = device.saturation_edge(l_um, point["vgs"], vsb)
+    return point
 
 
 def _biased(kit, role, corner, density, l_um, margin):
-    """Current source held at VDsat plus the bias margin by its replica bias."""
+    """Current source held at its saturation edge plus the bias margin by its replica bias."""
     vds = 0.3 * kit["corner"][corner]["supply_v"]
     for _ in range(REFINEMENTS):
         point = _point(kit, role, corner, density, l_um, vds)
-        vds = point["vdsat"] + margin
+        vds = point["edge"] + margin
     point = _point(kit, role, corner, density, l_um, vds)
     point["vds"] = vds
     return point
@@ -90,8 +93,9 @@ def _input_pair(kit, corner, density, length, input_v, drain_v):
 
 
 def _headroom(entries, name, point, design, output_v=None):
-    entries.append({"device": name, "output_v": output_v, "vds_v": point["vds"], "vdsat_v": point["vdsat"],
-                    "margin_v": point["vds"] - point["vdsat"] - design["headroom_v"]})
+    """Margin over the saturation edge; the model's VDsat stands beside it for the report only."""
+    entries.append({"device": name, "output_v": output_v, "vds_v": point["vds"], "edge_v": point["edge"],
+                    "vdsat_v": point["vdsat"], "margin_v": point["vds"] - point["edge"] - design["headroom_v"]})
 
 
 def evaluate(kit, topology, design, corner, widths, flowing, levels):
@@ -178,7 +182,8 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
     else:
         output_f = sum(total(name, "cjd") for name in ("driver", "source"))
         inner_f = total("driver", "cgg") + total("load", "cjd") + total("pair", "cjd")
-    least = min(headroom, key=lambda entry: entry["margin_v"])
+    least = headroom_short(headroom)
+    least_vdsat = vdsat_short(headroom)
     return {
         "gm_s":         gm,
         "gm_id":        points["pair"]["gm_id"],
@@ -192,8 +197,10 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
         "nodes":        nodes,
         "headroom":     headroom,
         "least":        least,
+        "least_vdsat":  least_vdsat,
         "vgs_v":        {name: point["vgs"] for name, point in points.items()},
         "vdsat_v":      {name: point["vdsat"] for name, point in points.items()},
+        "edge_v":       {name: point["edge"] for name, point in points.items()},
     }
 
 
@@ -269,6 +276,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         start = network[name]["start_v"]
         timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing, start)
         left = settling.error_after(time_s[name], role["step_v"][name], load, beta, gm, slewing, start)
+        vdsat_least = found[name]["least_vdsat"]
         figures[name] = {
             "beta":              beta,
             "start_v":           start,
@@ -289,6 +297,8 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             "error":             left,
             "headroom_min_v":    found[name]["least"]["margin_v"] + design["headroom_v"],
             "headroom_device":   found[name]["least"]["device"],
+            "headroom_vdsat_v":  vdsat_least["vds_v"] - vdsat_least["vdsat_v"],
+            "vdsat_device":      vdsat_least["device"],
             "nodes":             found[name]["nodes"],
             "input_f":           found[name]["input_f"],
             "output_f":          found[name]["output_f"],
@@ -321,21 +331,21 @@ def size_role(kit, design, role, loads, levels, time_s, sized, corners):
         if topology not in CLASSES:
             raise InputError(f"ota.role {role['name']}: unknown topology {topology!r}")
         sized_role = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners)
-        short = {name: headroom_short(sized_role["headroom"][name]) for name in corners}
-        short = {name: entry for name, entry in short.items()
-                 if not check_headroom(entry["vds_v"], entry["vdsat_v"], design["headroom_v"])}
+        short = [dict(headroom_short(sized_role["headroom"][name]), corner=name) for name in corners]
+        short = [entry for entry in short
+                 if not check_headroom(entry["vds_v"], entry["edge_v"], design["headroom_v"])]
         if not short:
             sized_role["refused"] = refused
             return sized_role
-        name = min(short, key=lambda key: short[key]["margin_v"])
-        entry = short[name]
-        refused.append({"topology": topology, "corner": name, "device": entry["device"],
-                        "vds_v": entry["vds_v"], "vdsat_v": entry["vdsat_v"], "output_v": entry["output_v"],
-                        "short_v": -entry["margin_v"]})
+        entry = headroom_short(short)
+        refused.append({"topology": topology, "corner": entry["corner"], "device": entry["device"],
+                        "vds_v": entry["vds_v"], "edge_v": entry["edge_v"], "vdsat_v": entry["vdsat_v"],
+                        "output_v": entry["output_v"], "short_v": -entry["margin_v"]})
     last = refused[-1]
-    raise InfeasibleError(f"ota: {role['name']}: no topology keeps VDS >= VDsat + "
+    raise InfeasibleError(f"ota: {role['name']}: no topology keeps VDS >= saturation edge + "
                           f"{design['headroom_v'] * 1e3:.0f} mV; {last['topology']} {last['device']} at "
-                          f"{last['corner']} has {last['vds_v']:.3f} V against VDsat {last['vdsat_v']:.3f} V")
+                          f"{last['corner']} has {last['vds_v']:.3f} V against an edge of {last['edge_v']:.3f} V "
+                          f"(VDsat {last['vdsat_v']:.3f} V)")
 
 
 def headroom_short(entries):
@@ -345,9 +355,16 @@ def headroom_short(entries):
     return min(entries, key=lambda entry: entry["margin_v"])
 
 
-def check_headroom(vds_v, vdsat_v, headroom_v):
-    """True where a device keeps VDS >= VDsat + the headroom."""
-    for value in (vds_v, vdsat_v, headroom_v):
+def vdsat_short(entries):
+    """Device with the least VDS - VDsat, which is reported beside the edge and never checked."""
+    if not entries:
+        raise InputError("ota: no headroom entry to check")
+    return min(entries, key=lambda entry: entry["vds_v"] - entry["vdsat_v"])
+
+
+def check_headroom(vds_v, edge_v, headroom_v):
+    """True where a device keeps VDS >= its saturation edge + the headroom."""
+    for value in (vds_v, edge_v, headroom_v):
         if not math.isfinite(value):
             raise InputError(f"ota: headroom figure {value!r} is not finite")
-    return vds_v - vdsat_v >= headroom_v
+    return vds_v - edge_v >= headroom_v

@@ -184,7 +184,7 @@ def _phases(record):
     return lines
 
 
-def _amplifiers(record):
+def _amplifiers(record, spec):
     amplifiers = record["amplifiers"]
     lines = ["## 6. Amplifiers", "",
              f"Each amplifier is sized from its slot, feedback factor, effective load and largest step, in "
@@ -217,8 +217,11 @@ def _amplifiers(record):
               "time constant, and the output stage is sized so that its pole stays above the loop's "
               "unity-gain frequency by the pole ratio. The settling and gain figures at every corner are "
               "below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between "
-              "them included. The margin is the time left once the step has settled to the error limit, and "
-              "the headroom is the least VDS - VDsat over every device at both signal peaks.",
+              "them included. The margin is the time left once the step has settled to the error limit. The "
+              "headroom is the least VDS less the saturation edge over every device at both signal peaks, "
+              f"which the engine holds at {spec['ota']['headroom_v'] * 1e3:g} mV or more (doc/method.rst, "
+              "section 8). The least VDS - VDsat, from the model's own VDsat, is given beside it for "
+              "comparison only.",
               ""]
     rows = []
     for name in names:
@@ -226,9 +229,11 @@ def _amplifiers(record):
             rows.append([name, corner, _f(figures["gm_s"] * 1e6, 1), _f(figures["tau_s"] * 1e9, 1),
                          _ns(figures["slewing_s"]), _ns(figures["linear_s"]), _ns(figures["available_s"]),
                          _ns(figures["margin_s"]), f"{figures['error'] * 100:.2e}", _f(figures["gain"], 0),
-                         _f(figures["headroom_min_v"] * 1e3, 0) + f" ({figures['headroom_device']})"])
+                         _f(figures["headroom_min_v"] * 1e3, 0) + f" ({figures['headroom_device']})",
+                         _f(figures["headroom_vdsat_v"] * 1e3, 0) + f" ({figures['vdsat_device']})"])
     lines += _table(["amplifier", "corner", "g_m (uS)", "tau (ns)", "slewing (ns)", "linear (ns)",
-                     "available (ns)", "margin (ns)", "error (%)", "DC gain", "headroom (mV)"], rows)
+                     "available (ns)", "margin (ns)", "error (%)", "DC gain", "VDS - edge (mV)",
+                     "VDS - VDsat (mV)"], rows)
     lines += ["", "The devices of one side are below, with the current density of each class taken at its "
               "gm/ID at the typical corner. The input pair's bulk is tied to its source.", ""]
     rows = []
@@ -248,8 +253,9 @@ def _amplifiers(record):
                       f"device at {corner})."]
         for refused in amplifier["refused"]:
             lines += ["", f"The {name} is not a {refused['topology'].replace('_', ' ')}: its "
-                      f"{refused['device']} has VDS = {_f(refused['vds_v'], 3)} V against VDsat = "
-                      f"{_f(refused['vdsat_v'], 3)} V at {refused['corner']}"
+                      f"{refused['device']} has VDS = {_f(refused['vds_v'], 3)} V against a saturation edge "
+                      f"of {_f(refused['edge_v'], 3)} V (VDsat {_f(refused['vdsat_v'], 3)} V) at "
+                      f"{refused['corner']}"
                       + (f" with the output at {_f(refused['output_v'], 3)} V" if refused["output_v"] is not None
                          else "") + ", short of the headroom."]
     lines += [""]
@@ -388,7 +394,8 @@ def _engine_figures(kit, record, role):
     predicted = benches.predicted(kit, record, role)
     corners = [amplifier["corners"][name] for name in benches.signoff_corners(kit)]
     predicted["slew_v_us"] = 2 * min(figures["slew_rate_v_s"] for figures in corners) / 1e6
-    predicted["headroom_min_mv"] = min(figures["headroom_min_v"] for figures in corners) * 1e3
+    # ota_op measures VDS - VDsat, so the engine's VDsat figure stands beside it
+    predicted["headroom_min_mv"] = min(figures["headroom_vdsat_v"] for figures in corners) * 1e3
     return predicted
 
 
@@ -446,7 +453,7 @@ def sizing_report(record, spec, kit, banner, command, results=None):
     lines += _capacitors(record, spec, kit)
     lines += _switches(record)
     lines += _phases(record)
-    lines += _amplifiers(record)
+    lines += _amplifiers(record, spec)
     lines += _supply(record, spec)
     lines += _errors(record, spec, kit)
     lines += _rows(record)

@@ -304,6 +304,7 @@ def test_saturation_edge_is_found_on_the_table():
     (0.5,  0.3,  0.7,  ("VSB = 0.7 V", "vsb outside the table")),
     (0.5,  0.3, -0.1,  ("VSB = -0.1 V", "vsb outside the table")),
     (0.5,  float("nan"), 0.0, ("VGS = nan V", "not a finite input")),
+    (0.5,  None, 0.0,  ("VGS = None V", "not a number")),
 ])
 def test_saturation_edge_refuses_inputs_off_the_table(l_um, vgs, vsb, words):
     device = Device(load_kit("ihp-sg13g2"), "n", "ss_hot")

@@ -153,8 +153,13 @@ class Device:
         two steps that straddle the crossing nearest below half the supply.
         """
         supply = float(self.kit["corner"][self.corner]["supply_v"])
-        where = (f"device {self.role} ({self.kit['device'][self.role]['model']}) at {self.corner}: "
-                 f"saturation edge at L = {l_um:g} um, VGS = {vgs:.4g} V, VSB = {vsb:.4g} V")
+        device = f"device {self.role} ({self.kit['device'][self.role]['model']}) at {self.corner}"
+        try:
+            l_um, vgs, vsb = float(l_um), float(vgs), float(vsb)
+        except (TypeError, ValueError):
+            raise InputError(f"{device}: saturation edge at L = {l_um!r} um, VGS = {vgs!r} V, VSB = {vsb!r} V: "
+                             f"not a number") from None
+        where = f"{device}: saturation edge at L = {l_um:g} um, VGS = {vgs:.4g} V, VSB = {vsb:.4g} V"
         if not all(math.isfinite(value) for value in (l_um, vgs, vsb)):
             raise InputError(f"{where}: not a finite input")
         try:

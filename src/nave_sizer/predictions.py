@@ -170,7 +170,7 @@ def rows(kit, spec, record):
                                        monte["attenuation"]["quantile_01_db"]},
         "sfdr": lambda: {name: sfdr(record, name) for name in signoff},
         "settling": lambda: {name: 100 * accumulator["corners"][name]["error"] for name in signoff},
-        "supply": lambda: {"every corner": record["supply"]["total_a"] * 1e6},
+        "supply": lambda: {name: record["supply"]["corners"][name]["total_a"] * 1e6 for name in signoff},
         "area": lambda: {"estimate": area(record, spec)},
         "dr": lambda: {name: record["capacitors"]["corners"][name]["dr_db"] for name in signoff},
         "mismatch_spur": lambda: {"first 8 runs": max(monte["first_runs"]["tone_dbfs"]),

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from . import capacitors, fir, ota, phases, predictions, settling
+from . import capacitors, fir, ota, phases, predictions, settling, supply
 from .amplifier_cells import amplifier_cells, bias_mirror, cmfb_capacitance
 from .exceptions import InputError
 from .kits import corner_names, load_kit
@@ -188,14 +188,9 @@ def cached_node_capacitance(kit, sized, corner, level):
     return _NODE_CACHE[key]
 
 
-def supply_estimate(spec, amplifiers_found):
-    """Mean avdd current: every amplifier with its bias branches, and the reference current."""
-    total = spec["ota"]["ibias_ua"] * 1e-6
-    parts = {"ibias": total}
-    for name, found in amplifiers_found.items():
-        parts[name] = found["count"] * found["supply_a"]
-        total += parts[name]
-    return {"total_a": total, "parts_a": parts}
+def supply_estimate(kit, spec, amplifiers_found, ota_cells, bias):
+    """Mean avdd current of the drawn block at every corner, the reference current included."""
+    return supply.block_supply(kit, spec["ota"]["ibias_ua"] * 1e-6, amplifiers_found, ota_cells, bias, LEVELS_OF)
 
 
 # ---------------------------------------------------------------------- one kit
@@ -234,13 +229,13 @@ def size(spec, kit_name):
             raise InputError(f"switch.role {name}: the phase plan places no switch of this role")
         switch["instances"] = placed[name]
     amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches)
-    supply = supply_estimate(spec, amplifiers_found)
     typical_supply = kit["corner"][kit["typical"]]["supply_v"]
     output_levels = {role: {"output_cm_v": kit["level"][level]["common_mode"] * typical_supply}
                      for role, level in LEVELS_OF.items()}
     feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
     ota_cells = amplifier_cells(kit, spec["ota"], amplifiers_found, feedback_f, output_levels)
     bias = bias_mirror(kit, spec["ota"]["ibias_ua"] * 1e-6, ota_cells)
+    drawn_supply = supply_estimate(kit, spec, amplifiers_found, ota_cells, bias)
     del units["counts"]
 
     limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
@@ -256,7 +251,7 @@ def size(spec, kit_name):
         "capacitors":   units,
         "switches":     switches,
         "amplifiers":   amplifiers_found,
-        "supply":       supply,
+        "supply":       drawn_supply,
         "cascade":      study,
         "cells":        cells,
         "amplifier_cells": ota_cells,

@@ -256,14 +256,49 @@ def _amplifiers(record):
     return lines
 
 
-def _supply(record, spec):
+SUPPLY_PARTS = {"input_a": "bias input", "bias_a": "bias branches", "tail_a": "tail",
+                "output_a": "output stage", "reference_a": "common-mode reference"}
+
+
+def _supply(record, kit):
     supply = record["supply"]
+    corners = supply["corners"]
+    amplifiers = record["amplifiers"]
+    names = list(amplifiers)
     lines = ["## 7. Supply estimate", "",
-             "The bias currents are mirrored from the ibias pin, so they do not change with the corner. The "
-             "mean avdd current is below, the reference current included.", ""]
-    rows = [[name, _f(value * 1e6, 1)] for name, value in supply["parts_a"].items()]
-    rows.append(["total", _f(supply["total_a"] * 1e6, 1)])
-    lines += _table(["part", "current (uA)"], rows)
+             "The mean avdd current is estimated from the drawn cells. The block's mirror feeds each "
+             "amplifier's bias input from the ibias pin, and every branch carries its reference's current "
+             "in the ratio of their fingers, read from the kit tables at its own drain voltage at that "
+             "corner. The estimate at every corner is below, with the reference current included.", ""]
+    head = ["corner", "ibias (uA)"] + [f"{name} x{amplifiers[name]['count']} (uA)" for name in names] + ["total (uA)"]
+    rows = [[corner, _f(found["parts_a"]["ibias"] * 1e6, 1)]
+            + [_f(found["parts_a"][name] * 1e6, 1) for name in names] + [_f(found["total_a"] * 1e6, 1)]
+            for corner, found in corners.items()]
+    lines += _table(head, rows)
+
+    signoff = benches.signoff_corners(kit)
+    totals = {corner: corners[corner]["total_a"] for corner in signoff}
+    least, most = min(totals, key=totals.get), max(totals, key=totals.get)
+
+    def spread(part):
+        values = [sum(amplifiers[name]["count"] * corners[corner]["amplifiers"][name][part] for name in names)
+                  for corner in (least, most)]
+        return values[1] - values[0]
+
+    moving = max(SUPPLY_PARTS, key=lambda part: abs(spread(part)))
+    lines += ["", f"Over the sign-off corners the total runs from {_f(totals[least] * 1e6, 1)} uA at {least} to "
+              f"{_f(totals[most] * 1e6, 1)} uA at {most}, and the {SUPPLY_PARTS[moving]} moves most, by "
+              f"{_f(spread(moving) * 1e6, 1)} uA. A mirror moves with the corner where its drain and its "
+              f"reference sit at different voltages, because both follow the supply and the thresholds."
+              + (" The kit scales each corner's threshold shift by the whole width of a device, so a mirror "
+                 "of many fingers also moves against a reference of one finger."
+                 if any("threshold_shift" in device for device in kit["device"].values()) else ""), ""]
+    lines += ["The branches of one instance of each amplifier at the sign-off corners are below.", ""]
+    rows = [[name, corner] + [_f(corners[corner]["amplifiers"][name][part] * 1e6, 2) for part in SUPPLY_PARTS]
+            + [_f(corners[corner]["amplifiers"][name]["total_a"] * 1e6, 2)]
+            for name in names for corner in signoff]
+    lines += _table(["amplifier", "corner"] + [f"{words} (uA)" for words in SUPPLY_PARTS.values()] + ["total (uA)"],
+                    rows)
     lines += [""]
     return lines
 
@@ -447,7 +482,7 @@ def sizing_report(record, spec, kit, banner, command, results=None):
     lines += _switches(record)
     lines += _phases(record)
     lines += _amplifiers(record)
-    lines += _supply(record, spec)
+    lines += _supply(record, kit)
     lines += _errors(record, spec, kit)
     lines += _rows(record)
     lines += _cascade(record, spec)

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from nave_sizer import predictions, sizing
+from nave_sizer import predictions, supply
 from nave_sizer.exceptions import InputError
 
 from conftest import ROOT
@@ -104,10 +104,24 @@ def test_path_gain_by_hand():
 @pytest.mark.parametrize("kit_name", KITS)
 def test_supply_by_hand(kit_name):
     found = record(kit_name)
-    spec = {"ota": {"ibias_ua": 5.0}}
-    hand = 5e-6 + sum(amplifier["count"] * amplifier["supply_a"] for amplifier in found["amplifiers"].values())
-    assert sizing.supply_estimate(spec, found["amplifiers"])["total_a"] == pytest.approx(hand)
-    assert found["supply"]["total_a"] == pytest.approx(hand, rel=1e-5)
+    amplifiers = found["amplifiers"]
+    for corner, figures in found["supply"]["corners"].items():
+        for role, parts in figures["amplifiers"].items():
+            assert parts["total_a"] == pytest.approx(sum(parts[name] for name in supply.PARTS), rel=1e-5)
+        hand = 5e-6 + sum(amplifier["count"] * figures["amplifiers"][role]["total_a"]
+                          for role, amplifier in amplifiers.items())
+        assert figures["total_a"] == pytest.approx(hand, rel=1e-5)
+    assert found["supply"]["total_a"] == found["supply"]["corners"]["tt"]["total_a"]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_supply_row_is_the_largest_sign_off_corner(kit_name):
+    found = record(kit_name)
+    corners = found["supply"]["corners"]
+    row = next(row for row in found["rows"]["rows"] if row["name"] == "supply")
+    largest = max(("tt", "ss_hot", "ff_cold"), key=lambda corner: corners[corner]["total_a"])
+    assert row["where"] == largest == found["supply"]["largest"]["corner"]
+    assert row["value"] == pytest.approx(corners[largest]["total_a"] * 1e6, rel=1e-5)
 
 
 def test_area_by_hand():

@@ -295,9 +295,23 @@ stage does not slew before the first. A nulling resistance of 1 / g_m2 moves the
 with pole_ratio 2.2 the phase margin is 90 - atan(1 / 2.2), or 65 degrees, before other poles. A = (g_m1 / (g_ds,1
 + g_ds,load)) (g_m2 / (g_ds,driver + g_ds,source)).
 
-The supply estimate is the sum over the amplifiers of their tail and output branch currents and bias branches
-(bias_branches of bias_fraction times the tail each), and the reference current. The currents are mirrored from
-ibias, so the estimate holds at every corner.
+The supply estimate is taken from the drawn cells at every corner. The block's bias mirror feeds each amplifier's
+bias input from ibias. In each cell the input diode sets the gate of the NMOS mirrors, the branch into the PMOS
+reference sets the gate of the tail and the PMOS sources, and in a two-stage amplifier the load halves, which share
+the pair current, set the gate of the drivers and of the common-mode reference leg. Every device then carries the
+current that the kit table gives for its width at that gate voltage and at its own drain voltage. The drain
+voltages are the node voltages of the amplifier at that corner (the pair's source, the fold and upper nodes), the
+output common mode, the cascode gate targets or a diode's own gate. A mirror therefore moves with the corner where
+its drain and its reference sit at different voltages. Where the kit scales a corner's threshold shift s by the
+device's length and whole width, as sky130 does in its delvto,
+
+.. math::
+
+   \Delta V_T = s \prod_{x \in \{L,\,W,\,WL\}} \left(k_x \frac{x_0}{x} + 1 - k_x\right),
+
+the drawn device is read from the table with its gate voltage less its own shift and plus that of the table's
+device (threshold_shift of the kit's device entry). A device of many fingers then moves less with the process corner
+than a single finger. The estimate is the reference current plus every instance's branches and bias input.
 
 9. Errors
 =========
@@ -341,5 +355,6 @@ output error of a sine of peak V has a third harmonic of a_2 V^2 / (12 beta), an
 from the middle of the swing to its peaks. Each path carries half of y with the same relative harmonic, so the
 accumulators count once, and their harmonic and the adder's are added. The change of the settling error between a
 small and the largest step is added whole. Switch and capacitor nonlinearity are not counted. The supply row is the
-estimate of section 8, dr comes from section 3, and the area is the array with capbank_overhead for its ring and
-routing plus device_overhead times the drawn area of every amplifier and switch device.
+largest estimate of section 8 over the sign-off corners, dr comes from section 3, and the area is the array with
+capbank_overhead for its ring and routing plus device_overhead times the drawn area of every amplifier and switch
+device.

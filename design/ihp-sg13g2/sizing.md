@@ -210,14 +210,32 @@ The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat
 
 ## 7. Supply estimate
 
-The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+The mean avdd current is estimated from the drawn cells. The block's mirror feeds each amplifier's bias input from the ibias pin, and every branch carries its reference's current in the ratio of their fingers, read from the kit tables at its own drain voltage at that corner. The estimate at every corner is below, with the reference current included.
 
-| part | current (uA) |
-|---|---|
-| ibias | 5.0 |
-| accumulator | 151.5 |
-| adder | 85.5 |
-| total | 242.0 |
+| corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
+|---|---|---|---|---|
+| tt | 5.0 | 164.2 | 96.2 | 265.5 |
+| ss_hot | 5.0 | 150.0 | 88.1 | 243.1 |
+| ff_cold | 5.0 | 185.2 | 108.1 | 298.2 |
+| sf | 5.0 | 163.0 | 95.5 | 263.5 |
+| fs | 5.0 | 165.5 | 96.9 | 267.4 |
+| ss_cold | 5.0 | 140.5 | 82.8 | 228.3 |
+| ff_hot | 5.0 | 168.1 | 98.4 | 271.5 |
+| ss_hot_low_c | 5.0 | 150.0 | 88.1 | 243.1 |
+| ff_cold_high_c | 5.0 | 185.2 | 108.1 | 298.2 |
+
+Over the sign-off corners the total runs from 243.1 uA at ss_hot to 298.2 uA at ff_cold, and the output stage moves most, by 45.3 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+
+The branches of one instance of each amplifier at the sign-off corners are below.
+
+| amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
+|---|---|---|---|---|---|---|---|
+| accumulator | tt | 0.89 | 0.96 | 9.58 | 64.99 | 5.71 | 82.12 |
+| accumulator | ss_hot | 0.88 | 0.91 | 9.05 | 59.08 | 5.06 | 74.99 |
+| accumulator | ff_cold | 0.90 | 1.02 | 10.38 | 73.61 | 6.67 | 92.58 |
+| adder | tt | 1.13 | 1.20 | 12.02 | 74.73 | 7.16 | 96.24 |
+| adder | ss_hot | 1.12 | 1.15 | 11.39 | 68.11 | 6.36 | 88.13 |
+| adder | ff_cold | 1.14 | 1.28 | 12.98 | 84.35 | 8.34 | 108.08 |
 
 ## 8. Errors
 
@@ -274,7 +292,7 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
 | sfdr | fft.sfdr_db | >= 60 dB | 71.76 | ss_hot | 11.76 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.01253 | ss_hot | 0.08747 | met |
-| supply | supply.idd_ua | <= 250 uA | 242 | every corner | 8.03 | met |
+| supply | supply.idd_ua | <= 250 uA | 298.2 | ff_cold | -48.23 | not met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 

@@ -207,14 +207,32 @@ The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat 
 
 ## 7. Supply estimate
 
-The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+The mean avdd current is estimated from the drawn cells. The block's mirror feeds each amplifier's bias input from the ibias pin, and every branch carries its reference's current in the ratio of their fingers, read from the kit tables at its own drain voltage at that corner. The estimate at every corner is below, with the reference current included.
 
-| part | current (uA) |
-|---|---|
-| ibias | 5.0 |
-| accumulator | 105.8 |
-| adder | 50.3 |
-| total | 161.2 |
+| corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
+|---|---|---|---|---|
+| tt | 5.0 | 111.8 | 49.8 | 166.5 |
+| ss_hot | 5.0 | 112.4 | 52.2 | 169.5 |
+| ff_cold | 5.0 | 111.7 | 47.2 | 163.9 |
+| sf | 5.0 | 113.5 | 45.1 | 163.6 |
+| fs | 5.0 | 110.1 | 54.3 | 169.5 |
+| ss_cold | 5.0 | 108.1 | 50.1 | 163.2 |
+| ff_hot | 5.0 | 112.2 | 47.3 | 164.6 |
+| ss_hot_low_c | 5.0 | 112.4 | 52.2 | 169.5 |
+| ff_cold_high_c | 5.0 | 111.7 | 47.2 | 163.9 |
+
+Over the sign-off corners the total runs from 163.9 uA at ff_cold to 169.5 uA at ss_hot, and the output stage moves most, by 5.2 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+
+The branches of one instance of each amplifier at the sign-off corners are below.
+
+| amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
+|---|---|---|---|---|---|---|---|
+| accumulator | tt | 2.20 | 6.65 | 22.83 | 21.89 | 2.32 | 55.89 |
+| accumulator | ss_hot | 2.19 | 6.62 | 23.11 | 21.95 | 2.32 | 56.19 |
+| accumulator | ff_cold | 2.21 | 6.71 | 22.71 | 21.88 | 2.33 | 55.84 |
+| adder | tt | 0.60 | 0.60 | 5.97 | 39.61 | 2.98 | 49.76 |
+| adder | ss_hot | 0.60 | 0.60 | 5.98 | 42.02 | 2.98 | 52.17 |
+| adder | ff_cold | 0.61 | 0.61 | 6.01 | 36.94 | 3.03 | 47.21 |
 
 ## 8. Errors
 
@@ -271,7 +289,7 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
 | sfdr | fft.sfdr_db | >= 60 dB | 72.88 | ss_hot | 12.88 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.01084 | ss_hot | 0.08916 | met |
-| supply | supply.idd_ua | <= 250 uA | 161.2 | every corner | 88.85 | met |
+| supply | supply.idd_ua | <= 250 uA | 169.5 | ss_hot | 80.46 | met |
 | area | nave_dec8.area_um2 | <= 80000 um2 | 5.972e+04 | estimate | 2.028e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |

@@ -218,10 +218,10 @@ def _amplifiers(record, spec):
               "unity-gain frequency by the pole ratio. The settling and gain figures at every corner are "
               "below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between "
               "them included. The margin is the time left once the step has settled to the error limit. The "
-              "headroom is the least VDS less the saturation edge over every device at both signal peaks, "
-              f"which the engine holds at {spec['ota']['headroom_v'] * 1e3:g} mV or more (doc/method.rst, "
-              "section 8). The least VDS - VDsat, from the model's own VDsat, is given beside it for "
-              "comparison only.",
+              "headroom is the least VDS - VDsat over every device at both signal peaks, which the engine "
+              f"holds at {spec['ota']['headroom_v'] * 1e3:g} mV or more. The least VDS less the saturation "
+              "edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because "
+              "no amplifier of either kit keeps that headroom at every corner.",
               ""]
     rows = []
     for name in names:
@@ -230,10 +230,10 @@ def _amplifiers(record, spec):
                          _ns(figures["slewing_s"]), _ns(figures["linear_s"]), _ns(figures["available_s"]),
                          _ns(figures["margin_s"]), f"{figures['error'] * 100:.2e}", _f(figures["gain"], 0),
                          _f(figures["headroom_min_v"] * 1e3, 0) + f" ({figures['headroom_device']})",
-                         _f(figures["headroom_vdsat_v"] * 1e3, 0) + f" ({figures['vdsat_device']})"])
+                         _f(figures["headroom_edge_v"] * 1e3, 0) + f" ({figures['edge_device']})"])
     lines += _table(["amplifier", "corner", "g_m (uS)", "tau (ns)", "slewing (ns)", "linear (ns)",
-                     "available (ns)", "margin (ns)", "error (%)", "DC gain", "VDS - edge (mV)",
-                     "VDS - VDsat (mV)"], rows)
+                     "available (ns)", "margin (ns)", "error (%)", "DC gain", "VDS - VDsat (mV)",
+                     "VDS - edge (mV)"], rows)
     lines += ["", "The devices of one side are below, with the current density of each class taken at its "
               "gm/ID at the typical corner. The input pair's bulk is tied to its source.", ""]
     rows = []
@@ -253,8 +253,8 @@ def _amplifiers(record, spec):
                       f"device at {corner})."]
         for refused in amplifier["refused"]:
             lines += ["", f"The {name} is not a {refused['topology'].replace('_', ' ')}: its "
-                      f"{refused['device']} has VDS = {_f(refused['vds_v'], 3)} V against a saturation edge "
-                      f"of {_f(refused['edge_v'], 3)} V (VDsat {_f(refused['vdsat_v'], 3)} V) at "
+                      f"{refused['device']} has VDS = {_f(refused['vds_v'], 3)} V against VDsat = "
+                      f"{_f(refused['vdsat_v'], 3)} V (saturation edge {_f(refused['edge_v'], 3)} V) at "
                       f"{refused['corner']}"
                       + (f" with the output at {_f(refused['output_v'], 3)} V" if refused["output_v"] is not None
                          else "") + ", short of the headroom."]
@@ -262,14 +262,49 @@ def _amplifiers(record, spec):
     return lines
 
 
-def _supply(record, spec):
+SUPPLY_PARTS = {"input_a": "bias input", "bias_a": "bias branches", "tail_a": "tail",
+                "output_a": "output stage", "reference_a": "common-mode reference"}
+
+
+def _supply(record, kit):
     supply = record["supply"]
+    corners = supply["corners"]
+    amplifiers = record["amplifiers"]
+    names = list(amplifiers)
     lines = ["## 7. Supply estimate", "",
-             "The bias currents are mirrored from the ibias pin, so they do not change with the corner. The "
-             "mean avdd current is below, the reference current included.", ""]
-    rows = [[name, _f(value * 1e6, 1)] for name, value in supply["parts_a"].items()]
-    rows.append(["total", _f(supply["total_a"] * 1e6, 1)])
-    lines += _table(["part", "current (uA)"], rows)
+             "The mean avdd current is estimated from the drawn cells. The block's mirror feeds each "
+             "amplifier's bias input from the ibias pin, and every branch carries its reference's current "
+             "in the ratio of their fingers, read from the kit tables at its own drain voltage at that "
+             "corner. The estimate at every corner is below, with the reference current included.", ""]
+    head = ["corner", "ibias (uA)"] + [f"{name} x{amplifiers[name]['count']} (uA)" for name in names] + ["total (uA)"]
+    rows = [[corner, _f(found["parts_a"]["ibias"] * 1e6, 1)]
+            + [_f(found["parts_a"][name] * 1e6, 1) for name in names] + [_f(found["total_a"] * 1e6, 1)]
+            for corner, found in corners.items()]
+    lines += _table(head, rows)
+
+    signoff = benches.signoff_corners(kit)
+    totals = {corner: corners[corner]["total_a"] for corner in signoff}
+    least, most = min(totals, key=totals.get), max(totals, key=totals.get)
+
+    def spread(part):
+        values = [sum(amplifiers[name]["count"] * corners[corner]["amplifiers"][name][part] for name in names)
+                  for corner in (least, most)]
+        return values[1] - values[0]
+
+    moving = max(SUPPLY_PARTS, key=lambda part: abs(spread(part)))
+    lines += ["", f"Over the sign-off corners the total runs from {_f(totals[least] * 1e6, 1)} uA at {least} to "
+              f"{_f(totals[most] * 1e6, 1)} uA at {most}, and the {SUPPLY_PARTS[moving]} moves most, by "
+              f"{_f(spread(moving) * 1e6, 1)} uA. A mirror moves with the corner where its drain and its "
+              f"reference sit at different voltages, because both follow the supply and the thresholds."
+              + (" The kit scales each corner's threshold shift by the whole width of a device, so a mirror "
+                 "of many fingers also moves against a reference of one finger."
+                 if any("threshold_shift" in device for device in kit["device"].values()) else ""), ""]
+    lines += ["The branches of one instance of each amplifier at the sign-off corners are below.", ""]
+    rows = [[name, corner] + [_f(corners[corner]["amplifiers"][name][part] * 1e6, 2) for part in SUPPLY_PARTS]
+            + [_f(corners[corner]["amplifiers"][name]["total_a"] * 1e6, 2)]
+            for name in names for corner in signoff]
+    lines += _table(["amplifier", "corner"] + [f"{words} (uA)" for words in SUPPLY_PARTS.values()] + ["total (uA)"],
+                    rows)
     lines += [""]
     return lines
 
@@ -394,8 +429,7 @@ def _engine_figures(kit, record, role):
     predicted = benches.predicted(kit, record, role)
     corners = [amplifier["corners"][name] for name in benches.signoff_corners(kit)]
     predicted["slew_v_us"] = 2 * min(figures["slew_rate_v_s"] for figures in corners) / 1e6
-    # ota_op measures VDS - VDsat, so the engine's VDsat figure stands beside it
-    predicted["headroom_min_mv"] = min(figures["headroom_vdsat_v"] for figures in corners) * 1e3
+    predicted["headroom_min_mv"] = min(figures["headroom_min_v"] for figures in corners) * 1e3
     return predicted
 
 
@@ -454,7 +488,7 @@ def sizing_report(record, spec, kit, banner, command, results=None):
     lines += _switches(record)
     lines += _phases(record)
     lines += _amplifiers(record, spec)
-    lines += _supply(record, spec)
+    lines += _supply(record, kit)
     lines += _errors(record, spec, kit)
     lines += _rows(record)
     lines += _cascade(record, spec)

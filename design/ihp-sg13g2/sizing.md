@@ -162,28 +162,28 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | I (uA) | 75.8 | 85.5 |
 | no. of use | x2 | x1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
 
-| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.65e-04 | 351 | 182 (pair) |
-| accumulator | ss_hot | 50.1 | 33.0 | 35 | 240 | 343 | 69 | 1.25e-02 | 249 | 112 (pair) |
-| accumulator | ff_cold | 71.8 | 18.9 | 36 | 131 | 343 | 176 | 8.97e-06 | 452 | 226 (pair) |
-| accumulator | sf | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.69e-04 | 335 | 131 (pair) |
-| accumulator | fs | 61.3 | 24.6 | 37 | 173 | 343 | 132 | 4.56e-04 | 364 | 196 (load) |
-| accumulator | ss_cold | 70.5 | 23.5 | 44 | 163 | 343 | 136 | 3.06e-04 | 381 | 170 (pair) |
-| accumulator | ff_hot | 51.4 | 26.4 | 29 | 191 | 343 | 124 | 9.24e-04 | 232 | 78 (load) |
-| accumulator | ss_hot_low_c | 50.1 | 27.1 | 28 | 196 | 343 | 119 | 1.25e-03 | 249 | 112 (pair) |
-| accumulator | ff_cold_high_c | 71.8 | 23.1 | 45 | 159 | 343 | 139 | 2.42e-04 | 452 | 226 (pair) |
-| adder | tt | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.55e-04 | 351 | 182 (pair) |
-| adder | ss_hot | 62.8 | 38.0 | 16 | 258 | 343 | 69 | 1.64e-02 | 249 | 84 (source) |
-| adder | ff_cold | 89.9 | 21.7 | 22 | 141 | 343 | 180 | 2.53e-05 | 452 | 226 (pair) |
-| adder | sf | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.62e-04 | 335 | 131 (pair) |
-| adder | fs | 76.8 | 28.3 | 21 | 187 | 343 | 135 | 8.40e-04 | 364 | 182 (source) |
-| adder | ss_cold | 88.3 | 27.0 | 27 | 176 | 343 | 140 | 5.53e-04 | 381 | 148 (source) |
-| adder | ff_hot | 64.4 | 30.3 | 13 | 206 | 343 | 124 | 1.68e-03 | 232 | 78 (load) |
-| adder | ss_hot_low_c | 62.8 | 31.1 | 13 | 212 | 343 | 119 | 2.21e-03 | 249 | 84 (source) |
-| adder | ff_cold_high_c | 89.9 | 26.5 | 27 | 172 | 343 | 144 | 4.46e-04 | 452 | 226 (pair) |
+| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| accumulator | tt | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.65e-04 | 351 | 182 (pair) | 20 (pair) |
+| accumulator | ss_hot | 50.1 | 33.0 | 35 | 240 | 343 | 69 | 1.25e-02 | 249 | 112 (pair) | -10 (pair) |
+| accumulator | ff_cold | 71.8 | 18.9 | 36 | 131 | 343 | 176 | 8.97e-06 | 452 | 226 (pair) | 25 (pair) |
+| accumulator | sf | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.69e-04 | 335 | 131 (pair) | -30 (pair) |
+| accumulator | fs | 61.3 | 24.6 | 37 | 173 | 343 | 132 | 4.56e-04 | 364 | 196 (load) | 68 (pair) |
+| accumulator | ss_cold | 70.5 | 23.5 | 44 | 163 | 343 | 136 | 3.06e-04 | 381 | 170 (pair) | 18 (pair) |
+| accumulator | ff_hot | 51.4 | 26.4 | 29 | 191 | 343 | 124 | 9.24e-04 | 232 | 78 (load) | -6 (pair) |
+| accumulator | ss_hot_low_c | 50.1 | 27.1 | 28 | 196 | 343 | 119 | 1.25e-03 | 249 | 112 (pair) | -10 (pair) |
+| accumulator | ff_cold_high_c | 71.8 | 23.1 | 45 | 159 | 343 | 139 | 2.42e-04 | 452 | 226 (pair) | 25 (pair) |
+| adder | tt | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.55e-04 | 351 | 182 (pair) | 6 (source) |
+| adder | ss_hot | 62.8 | 38.0 | 16 | 258 | 343 | 69 | 1.64e-02 | 249 | 84 (source) | -45 (source) |
+| adder | ff_cold | 89.9 | 21.7 | 22 | 141 | 343 | 180 | 2.53e-05 | 452 | 226 (pair) | 25 (pair) |
+| adder | sf | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.62e-04 | 335 | 131 (pair) | -30 (pair) |
+| adder | fs | 76.8 | 28.3 | 21 | 187 | 343 | 135 | 8.40e-04 | 364 | 182 (source) | 6 (source) |
+| adder | ss_cold | 88.3 | 27.0 | 27 | 176 | 343 | 140 | 5.53e-04 | 381 | 148 (source) | -17 (source) |
+| adder | ff_hot | 64.4 | 30.3 | 13 | 206 | 343 | 124 | 1.68e-03 | 232 | 78 (load) | -41 (source) |
+| adder | ss_hot_low_c | 62.8 | 31.1 | 13 | 212 | 343 | 119 | 2.21e-03 | 249 | 84 (source) | -45 (source) |
+| adder | ff_cold_high_c | 89.9 | 26.5 | 27 | 172 | 343 | 144 | 4.46e-04 | 452 | 226 (pair) | 25 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -202,22 +202,40 @@ The devices of one side are below, with the current density of each class taken 
 
 The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.03 kOhm (1/g_m of the output device at ss_hot).
 
-The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.203 V at ss_hot with the output at 0.413 V, short of the headroom.
+The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.202 V (saturation edge 0.197 V) at ss_hot with the output at 0.413 V, short of the headroom.
 
 The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.75 kOhm (1/g_m of the output device at ss_hot).
 
-The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.205 V at ss_hot with the output at 0.286 V, short of the headroom.
+The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.399 V (saturation edge 0.395 V) at ss_hot with the output at 0.286 V, short of the headroom.
 
 ## 7. Supply estimate
 
-The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+The mean avdd current is estimated from the drawn cells. The block's mirror feeds each amplifier's bias input from the ibias pin, and every branch carries its reference's current in the ratio of their fingers, read from the kit tables at its own drain voltage at that corner. The estimate at every corner is below, with the reference current included.
 
-| part | current (uA) |
-|---|---|
-| ibias | 5.0 |
-| accumulator | 151.5 |
-| adder | 85.5 |
-| total | 242.0 |
+| corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
+|---|---|---|---|---|
+| tt | 5.0 | 164.2 | 96.2 | 265.5 |
+| ss_hot | 5.0 | 150.0 | 88.1 | 243.1 |
+| ff_cold | 5.0 | 185.2 | 108.1 | 298.2 |
+| sf | 5.0 | 163.0 | 95.5 | 263.5 |
+| fs | 5.0 | 165.5 | 96.9 | 267.4 |
+| ss_cold | 5.0 | 140.5 | 82.8 | 228.3 |
+| ff_hot | 5.0 | 168.1 | 98.4 | 271.5 |
+| ss_hot_low_c | 5.0 | 150.0 | 88.1 | 243.1 |
+| ff_cold_high_c | 5.0 | 185.2 | 108.1 | 298.2 |
+
+Over the sign-off corners the total runs from 243.1 uA at ss_hot to 298.2 uA at ff_cold, and the output stage moves most, by 45.3 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+
+The branches of one instance of each amplifier at the sign-off corners are below.
+
+| amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
+|---|---|---|---|---|---|---|---|
+| accumulator | tt | 0.89 | 0.96 | 9.58 | 64.99 | 5.71 | 82.12 |
+| accumulator | ss_hot | 0.88 | 0.91 | 9.05 | 59.08 | 5.06 | 74.99 |
+| accumulator | ff_cold | 0.90 | 1.02 | 10.38 | 73.61 | 6.67 | 92.58 |
+| adder | tt | 1.13 | 1.20 | 12.02 | 74.73 | 7.16 | 96.24 |
+| adder | ss_hot | 1.12 | 1.15 | 11.39 | 68.11 | 6.36 | 88.13 |
+| adder | ff_cold | 1.14 | 1.28 | 12.98 | 84.35 | 8.34 | 108.08 |
 
 ## 8. Errors
 
@@ -274,7 +292,7 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
 | sfdr | fft.sfdr_db | >= 60 dB | 71.76 | ss_hot | 11.76 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.01253 | ss_hot | 0.08747 | met |
-| supply | supply.idd_ua | <= 250 uA | 242 | every corner | 8.03 | met |
+| supply | supply.idd_ua | <= 250 uA | 298.2 | ff_cold | -48.23 | not met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 

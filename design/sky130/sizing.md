@@ -162,28 +162,28 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | I (uA) | 52.9 | 50.3 |
 | no. of use | x2 | x1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
 
-| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 154.8 | 22.9 | 62 | 151 | 343 | 130 | 3.43e-04 | 845 | 75 (sink) |
-| accumulator | ss_hot | 126.7 | 30.9 | 65 | 210 | 343 | 69 | 1.08e-02 | 581 | 75 (sink) |
-| accumulator | ff_cold | 186.9 | 17.1 | 58 | 110 | 343 | 175 | 3.60e-06 | 1477 | 75 (source) |
-| accumulator | sf | 154.9 | 22.9 | 62 | 151 | 343 | 130 | 3.39e-04 | 847 | 75 (sink) |
-| accumulator | fs | 155.0 | 22.9 | 62 | 151 | 343 | 130 | 3.36e-04 | 850 | 75 (sink) |
-| accumulator | ss_cold | 183.8 | 21.3 | 74 | 137 | 343 | 132 | 2.08e-04 | 972 | 75 (sink) |
-| accumulator | ff_hot | 128.9 | 24.8 | 50 | 168 | 343 | 125 | 6.55e-04 | 586 | 75 (sink) |
-| accumulator | ss_hot_low_c | 126.7 | 25.2 | 50 | 171 | 343 | 122 | 8.07e-04 | 581 | 75 (sink) |
-| accumulator | ff_cold_high_c | 186.9 | 21.0 | 74 | 134 | 343 | 134 | 1.65e-04 | 1477 | 75 (source) |
-| adder | tt | 42.1 | 26.2 | 41 | 162 | 343 | 140 | 4.83e-04 | 7644 | 356 (source) |
-| adder | ss_hot | 34.4 | 36.6 | 41 | 234 | 343 | 69 | 1.53e-02 | 5019 | 223 (pair) |
-| adder | ff_cold | 50.8 | 18.9 | 38 | 114 | 343 | 191 | 4.20e-06 | 9471 | 467 (source) |
-| adder | sf | 42.2 | 26.2 | 41 | 162 | 343 | 140 | 4.67e-04 | 7914 | 356 (source) |
-| adder | fs | 42.1 | 26.3 | 41 | 163 | 343 | 140 | 4.90e-04 | 7291 | 305 (pair) |
-| adder | ss_cold | 49.9 | 25.2 | 52 | 152 | 343 | 139 | 4.06e-04 | 9147 | 187 (tail) |
-| adder | ff_hot | 35.0 | 27.5 | 30 | 175 | 343 | 138 | 6.61e-04 | 4700 | 225 (pair) |
-| adder | ss_hot_low_c | 34.4 | 28.0 | 29 | 179 | 343 | 135 | 8.05e-04 | 5019 | 223 (pair) |
-| adder | ff_cold_high_c | 50.8 | 24.8 | 53 | 149 | 343 | 142 | 3.27e-04 | 9471 | 467 (source) |
+| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| accumulator | tt | 154.8 | 22.9 | 62 | 151 | 343 | 130 | 3.43e-04 | 1100 | 75 (sink) | -242 (source) |
+| accumulator | ss_hot | 126.7 | 30.9 | 65 | 210 | 343 | 69 | 1.08e-02 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold | 186.9 | 17.1 | 58 | 110 | 343 | 175 | 3.60e-06 | 1392 | 75 (sink) | -275 (source) |
+| accumulator | sf | 154.9 | 22.9 | 62 | 151 | 343 | 130 | 3.39e-04 | 1105 | 75 (sink) | -242 (source) |
+| accumulator | fs | 155.0 | 22.9 | 62 | 151 | 343 | 130 | 3.36e-04 | 1106 | 75 (sink) | -242 (source) |
+| accumulator | ss_cold | 183.8 | 21.3 | 74 | 137 | 343 | 132 | 2.08e-04 | 1234 | 75 (sink) | -218 (source) |
+| accumulator | ff_hot | 128.9 | 24.8 | 50 | 168 | 343 | 125 | 6.55e-04 | 753 | 75 (sink) | -203 (source) |
+| accumulator | ss_hot_low_c | 126.7 | 25.2 | 50 | 171 | 343 | 122 | 8.07e-04 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold_high_c | 186.9 | 21.0 | 74 | 134 | 343 | 134 | 1.65e-04 | 1392 | 75 (sink) | -275 (source) |
+| adder | tt | 42.1 | 26.2 | 41 | 162 | 343 | 140 | 4.83e-04 | 7644 | 356 (source) | -17 (source) |
+| adder | ss_hot | 34.4 | 36.6 | 41 | 234 | 343 | 69 | 1.53e-02 | 5019 | 223 (pair) | -82 (source) |
+| adder | ff_cold | 50.8 | 18.9 | 38 | 114 | 343 | 191 | 4.20e-06 | 9471 | 467 (source) | 51 (source) |
+| adder | sf | 42.2 | 26.2 | 41 | 162 | 343 | 140 | 4.67e-04 | 7914 | 356 (source) | -18 (source) |
+| adder | fs | 42.1 | 26.3 | 41 | 163 | 343 | 140 | 4.90e-04 | 7291 | 305 (pair) | -17 (source) |
+| adder | ss_cold | 49.9 | 25.2 | 52 | 152 | 343 | 139 | 4.06e-04 | 9147 | 187 (tail) | -156 (tail) |
+| adder | ff_hot | 35.0 | 27.5 | 30 | 175 | 343 | 138 | 6.61e-04 | 4700 | 225 (pair) | -81 (source) |
+| adder | ss_hot_low_c | 34.4 | 28.0 | 29 | 179 | 343 | 135 | 8.05e-04 | 5019 | 223 (pair) | -82 (source) |
+| adder | ff_cold_high_c | 50.8 | 24.8 | 53 | 149 | 343 | 142 | 3.27e-04 | 9471 | 467 (source) | 51 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -203,18 +203,36 @@ The devices of one side are below, with the current density of each class taken 
 
 The adder has a Miller capacitor of 0.549 pF at the nominal capacitor corner and a nulling resistance of 4.18 kOhm (1/g_m of the output device at ss_hot).
 
-The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.161 V at ss_hot with the output at 0.404 V, short of the headroom.
+The adder is not a folded cascode: its ncascode has VDS = 0.140 V against VDsat = 0.165 V (saturation edge 0.394 V) at ss_hot with the output at 0.404 V, short of the headroom.
 
 ## 7. Supply estimate
 
-The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+The mean avdd current is estimated from the drawn cells. The block's mirror feeds each amplifier's bias input from the ibias pin, and every branch carries its reference's current in the ratio of their fingers, read from the kit tables at its own drain voltage at that corner. The estimate at every corner is below, with the reference current included.
 
-| part | current (uA) |
-|---|---|
-| ibias | 5.0 |
-| accumulator | 105.8 |
-| adder | 50.3 |
-| total | 161.2 |
+| corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
+|---|---|---|---|---|
+| tt | 5.0 | 111.3 | 49.8 | 166.1 |
+| ss_hot | 5.0 | 111.3 | 52.2 | 168.4 |
+| ff_cold | 5.0 | 111.7 | 47.2 | 163.9 |
+| sf | 5.0 | 113.0 | 45.1 | 163.1 |
+| fs | 5.0 | 109.6 | 54.3 | 169.0 |
+| ss_cold | 5.0 | 107.8 | 50.1 | 162.9 |
+| ff_hot | 5.0 | 111.2 | 47.3 | 163.5 |
+| ss_hot_low_c | 5.0 | 111.3 | 52.2 | 168.4 |
+| ff_cold_high_c | 5.0 | 111.7 | 47.2 | 163.9 |
+
+Over the sign-off corners the total runs from 163.9 uA at ff_cold to 168.4 uA at ss_hot, and the output stage moves most, by 5.2 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+
+The branches of one instance of each amplifier at the sign-off corners are below.
+
+| amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
+|---|---|---|---|---|---|---|---|
+| accumulator | tt | 2.20 | 6.63 | 22.64 | 21.89 | 2.30 | 55.66 |
+| accumulator | ss_hot | 2.19 | 6.57 | 22.65 | 21.95 | 2.27 | 55.64 |
+| accumulator | ff_cold | 2.21 | 6.71 | 22.70 | 21.88 | 2.33 | 55.83 |
+| adder | tt | 0.60 | 0.60 | 5.97 | 39.61 | 2.98 | 49.76 |
+| adder | ss_hot | 0.60 | 0.60 | 5.98 | 42.02 | 2.98 | 52.17 |
+| adder | ff_cold | 0.61 | 0.61 | 6.01 | 36.94 | 3.03 | 47.21 |
 
 ## 8. Errors
 
@@ -222,23 +240,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.997903 | 0.999732 | 0.1086 | -0.0206 | 77.0 |
-| ss_hot | 0.996851 | 0.999446 | 0.0969 | -0.0322 | 77.0 |
-| ff_cold | 0.998799 | 0.999787 | 0.1168 | -0.0123 | 77.0 |
-| sf | 0.997908 | 0.999741 | 0.1087 | -0.0204 | 77.0 |
-| fs | 0.997912 | 0.999719 | 0.1085 | -0.0206 | 77.0 |
-| ss_cold | 0.998178 | 0.999776 | 0.1113 | -0.0178 | 77.0 |
-| ff_hot | 0.996967 | 0.999565 | 0.0990 | -0.0302 | 77.0 |
-| ss_hot_low_c | 0.996942 | 0.999591 | 0.0990 | -0.0302 | 77.0 |
-| ff_cold_high_c | 0.998801 | 0.999784 | 0.1168 | -0.0123 | 77.0 |
+| tt | 0.998388 | 0.999732 | 0.1128 | -0.0163 | 77.0 |
+| ss_hot | 0.997488 | 0.999446 | 0.1025 | -0.0267 | 77.0 |
+| ff_cold | 0.998726 | 0.999787 | 0.1162 | -0.0129 | 77.0 |
+| sf | 0.998395 | 0.999741 | 0.1129 | -0.0162 | 77.0 |
+| fs | 0.998395 | 0.999719 | 0.1127 | -0.0164 | 77.0 |
+| ss_cold | 0.998564 | 0.999776 | 0.1147 | -0.0144 | 77.0 |
+| ff_hot | 0.997639 | 0.999565 | 0.1048 | -0.0243 | 77.0 |
+| ss_hot_low_c | 0.997580 | 0.999591 | 0.1045 | -0.0246 | 77.0 |
+| ff_cold_high_c | 0.998728 | 0.999784 | 0.1162 | -0.0129 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.996851, 0.996851 | 0.0969 | -0.0322 | 77.0 |
-| both | 0.994885, 0.994885 | 0.0798 | -0.0494 | 77.0 |
-| one | 0.994885, 0.996851 | 0.0883 | -0.0408 | 59.9 |
+| nominal | 0.997488, 0.997488 | 0.1025 | -0.0267 | 77.0 |
+| both | 0.995733, 0.995733 | 0.0872 | -0.0420 | 77.0 |
+| one | 0.995733, 0.997488 | 0.0948 | -0.0343 | 60.9 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -265,13 +283,13 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1168 | ff_cold | 0.1332 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03221 | ss_hot | 0.2178 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.02666 | ss_hot | 0.2233 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 72.88 | ss_hot | 12.88 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 73.33 | ss_hot | 13.33 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.01084 | ss_hot | 0.08916 | met |
-| supply | supply.idd_ua | <= 250 uA | 161.2 | every corner | 88.85 | met |
+| supply | supply.idd_ua | <= 250 uA | 168.4 | ss_hot | 81.56 | met |
 | area | nave_dec8.area_um2 | <= 80000 um2 | 5.972e+04 | estimate | 2.028e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
@@ -306,7 +324,7 @@ The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 50.34 | 58.69 | 56.18 | 59.26 | >= 48.4 |
+| ota_loop loop_gain_db | 52.38 | 58.69 | 56.18 | 59.26 | >= 50.44 |
 | ota_loop ugf_mhz | 5.154 | 7.559 | 5.604 | 9.575 |  |
 | ota_loop pm_deg |  | 106.6 | 108.2 | 99.2 | >= 60 |
 | ota_step err_pct | 0.01084 | 0 | 0.0055 | 0.0001289 | <= 0.1 |
@@ -314,7 +332,7 @@ The accumulator (nave_ota_accumulator) is below.
 | ota_step cm_error_mv |  | 2.806 | 7.794 | 7.862 | <= 10 |
 | ota_step idd_ua | 52.9 | 55.77 | 55.71 | 56.01 | <= 63.48 |
 | ota_op gm_us | 126.7 | 161 | 130.9 | 196.2 | >= 101.4 |
-| ota_op headroom_min_mv | 74.98 | 63.16 | 78.44 | 51.81 | >= 50 |
+| ota_op headroom_min_mv | 74.99 | 63.16 | 78.44 | 51.81 | >= 50 |
 | ota_start cm_error_mv |  | 2.781 | 7.815 | 2.704 | <= 10 |
 
 The adder (nave_ota2_adder) is below.

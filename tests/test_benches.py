@@ -85,6 +85,7 @@ def test_goal_bounds_follow_the_engine_and_the_budgets():
     assert rows[("ota_loop", "pm_deg")] == ("min", 60.0)
     assert rows[("ota_step", "err_pct")] == ("max", pytest.approx(100 * cell["budgets"]["error"]))
     assert rows[("ota_op", "headroom_min_mv")] == ("min", pytest.approx(1e3 * cell["budgets"]["headroom_v"]))
+    assert rows[("ota_op", "headroom_edge_min_mv")] == ("min", pytest.approx(1e3 * cell["budgets"]["headroom_v"]))
     assert rows[("ota_start", "cm_error_mv")] == ("max", 10.0)
 
 
@@ -109,8 +110,8 @@ def test_saturated_devices_leave_out_switches_and_triode_devices():
             "XMreftopp holdtopp phi1 cmref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1\n"
             "XMreferencep cmref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3 nf=1 m=1\n")
     found = schematic.saturated_devices(kit, text)
-    assert [name for name, _, _ in found] == ["Mtail", "Mreferencep"]
-    assert found[0][2] == "@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]"
+    assert [device["instance"] for device in found] == ["Mtail", "Mreferencep"]
+    assert found[0]["vdsat"] == "@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]"
 
 
 @pytest.mark.parametrize("text", ["", "XMtail tail vbp vdd vdd nokit_pfet L=1 W=3\n",

@@ -4,7 +4,9 @@
 
 import math
 
+from .amplifier_cells import PORTS
 from .capacitors import side_for
+from .exceptions import ToolError
 
 BENCHES      = ("ota_loop", "ota_step", "ota_op", "ota_start")
 LOOPS        = {"accumulator": ("top", "bottom", "feedback"), "adder": ("reset", "summing", "adder_out")}
@@ -186,12 +188,88 @@ def step_control(v):
     ])
 
 
-def op_control(v, pair_vector, devices):
-    """devices: (instance, VDS vector, VDsat vector) of every device held in saturation.
+# ---------------------------------------------------------------------- saturation edge
+# Bench nets on the amplifier ports in the operating-point bench (templates/xschem/ota_op.sch.j2)
+OP_NETS      = {"vdd": "vdda", "vss": "0", "phi1": "off", "phi1b": "on", "phi2": "on", "phi2b": "off"}
+EDGE_RAMP_NS = 1000.0
+EDGE_STEP_NS = 2.0
+# meas prints its result as "name = value", which signoff would take for a figure
+QUIET        = "> /dev/null"
+
+
+def op_voltage(net):
+    """Expression of a cell net's voltage in the operating-point bench."""
+    if net in PORTS:
+        net = OP_NETS.get(net, net)
+        return "0" if net == "0" else f"v({net})"
+    return f"v(xdut.{net})"
+
+
+def edge_replicas(kit, devices):
+    """Netlist lines of one replica finger of every device, and the gds vector of each.
+
+    Behavioural sources copy each device's VGS, VSB and VDS, so the replicas follow whatever
+    operating point the bench has solved. The drains of all replicas ramp together from 0 to
+    the supply over EDGE_RAMP_NS, the PMOS ones negative."""
+    lines = [f"Vedge edgen 0 PWL(0 0 {EDGE_RAMP_NS:g}n {{vdd}})", "Eedge edgep 0 edgen 0 -1"]
+    vectors = []
+    for index, device in enumerate(devices, start=1):
+        described = kit["device"][device["role"]]
+        name = f"xedge{index}"
+        voltage = {terminal: op_voltage(net) for terminal, net in device["nets"].items()}
+        drain = "edgen" if device["role"] == "n" else "edgep"
+        instance = described["instance"].format(name=name, w_um=f"{device['finger_um']:g}",
+                                                l_um=f"{device['l_um']:g}")
+        if " d g s b " not in instance:
+            raise ToolError(f"kit {kit['name']}: device instance has no ' d g s b ' nets")
+        lines += [f"Bedgegate{index} edgegate{index} 0 V={voltage['g']}-{voltage['s']}",
+                  f"Bedgebody{index} edgebody{index} 0 V={voltage['b']}-{voltage['s']}",
+                  f"Bedgedrain{index} edgedrain{index} 0 V={voltage['d']}-{voltage['s']}",
+                  instance.replace(" d g s b ", f" {drain} edgegate{index} 0 edgebody{index} ", 1)]
+        vectors.append(described["vector"].format(name=name, quantity=described["quantities"]["gds"]))
+    return lines, vectors
+
+
+def edge_margins(devices, vectors, peak):
+    """Control lines that find each replica's edge and keep the least VDS - edge. Only margins
+    that were found are counted, so a failed measure leaves the figure unprinted."""
+    half = f"{EDGE_RAMP_NS / 2:g}n"
+
+    # The drains are ramped in a transient, not swept with dc: a dc sweep of this bench falls
+    # back to gmin stepping at every point and took 30 s a run, against 2 iterations a step here.
+    lines = [f"tran {EDGE_STEP_NS:g}n {EDGE_RAMP_NS / 2 + 5 * EDGE_STEP_NS:g}n 0 {EDGE_STEP_NS:g}n",
+             "let edge_least = $edge_least",
+             "let found = $found"]
+    for index, (device, vector) in enumerate(zip(devices, vectors), start=1):
+        lines += [
+            f"let gds{index} = {vector}",
+            f"meas tran reference{index} find gds{index} at={half} {QUIET}",
+            f"let limit{index} = 2*reference{index}",
+            f"meas tran edge{index} find v(edgen) when gds{index}=$&limit{index} cross=LAST {QUIET}",
+            f"let margin{index} = 1e3*(abs(v(edgedrain{index})[0])-edge{index})",
+            f"let found = found + length(margin{index})",
+            f"if margin{index} < edge_least",
+            f"  let edge_least = margin{index}",
+            f"  let vgs = v(edgegate{index})[0]",
+            f"  let vsb = 0-v(edgebody{index})[0]",
+            f"  let vds = v(edgedrain{index})[0]",
+            f'  echo "least edge margin so far in {device["instance"]} at {peak:.6g} V: '
+            f'VGS $&vgs V, VSB $&vsb V, VDS $&vds V, edge $&edge{index} V"',
+            "end",
+        ]
+    return lines + ["set edge_least = $&edge_least", "set found = $&found"]
+
+
+def op_control(v, pair_vector, devices, kit):
+    """devices: every device held in saturation, as schematic.saturated_devices gives them.
     Each op makes a new plot, so the figures pass between them as variables."""
+    replicas, vectors = edge_replicas(kit, devices)
     lines = [
+        *replicas,
         ".control",
         ONE_THREAD,
+        "option noinit",
+        "save all " + " ".join(vectors),
         "op",
         f"let gm = 1e6*{pair_vector}",
         f"let supply = 1e6*(abs(i(vdda))+{v['bias_a']:g})",
@@ -202,6 +280,8 @@ def op_control(v, pair_vector, devices):
         "set sum_level = $&sum_level",
         "set cm_level = $&cm_level",
         "set least = 1000",
+        "set edge_least = 1000",
+        "set found = 0",
     ]
     for peak in (v["swing_v"], -v["swing_v"]):
         lines += [
@@ -212,16 +292,22 @@ def op_control(v, pair_vector, devices):
             "op",
             "let least = $least",
         ]
-        for instance, vds, vdsat in devices:
-            lines += [f"let margin = 1e3*(abs({vds})-abs({vdsat}))",
+        for device in devices:
+            lines += [f"let margin = 1e3*(abs({device['vds']})-abs({device['vdsat']}))",
                       "if margin < least",
                       "  let least = margin",
-                      f'  echo "least so far in {instance} at {peak:.6g} V"',
+                      f'  echo "least so far in {device["instance"]} at {peak:.6g} V"',
                       "end"]
         lines += ["set least = $&least"]
+        lines += edge_margins(devices, vectors, peak)
     lines += [
         'echo "gm_us = $gm_us"',
         'echo "headroom_min_mv = $least"',
+        f"if $found = {2 * len(devices)}",
+        '  echo "headroom_edge_min_mv = $edge_least"',
+        "else",
+        f'  echo "headroom_edge_min_mv not given: $found of {2 * len(devices)} edges found"',
+        "end",
         'echo "idd_ua = $idd_ua"',
         ".endc",
     ]
@@ -288,22 +374,27 @@ def goals(kit, record, role, design):
     """(bench, figure, bound kind, bound, words) of every goal of one role."""
     found = predicted(kit, record, role)
     return [
-        ("ota_loop",  "loop_gain_db",    "min", round(found["loop_gain_db"] + 20 * math.log10(1 - TOLERANCE), 2),
+        ("ota_loop",  "loop_gain_db",         "min",
+         round(found["loop_gain_db"] + 20 * math.log10(1 - TOLERANCE), 2),
          "loop gain at 300 Hz, at least the engine's least over the corners less 20 %"),
-        ("ota_loop",  "ugf_mhz",         None, None, "loop unity-gain frequency"),
-        ("ota_loop",  "pm_deg",          "min", 60.0, "phase margin"),
-        ("ota_step",  "err_pct",         "max", round(design["error"] * 100, 6),
+        ("ota_loop",  "ugf_mhz",              None, None, "loop unity-gain frequency"),
+        ("ota_loop",  "pm_deg",               "min", 60.0, "phase margin"),
+        ("ota_step",  "err_pct",              "max", round(design["error"] * 100, 6),
          "settling error at the end of the slot against a ten-times-longer slot"),
-        ("ota_step",  "slew_v_us",       None, None,
+        ("ota_step",  "slew_v_us",            None, None,
          "steepest differential slope in the slot, from 30 ns after its start"),
-        ("ota_step",  "cm_error_mv",     "max", 10.0, "output common-mode error after warm-up and at the slot end"),
-        ("ota_step",  "idd_ua",          "max", round(found["idd_ua"] * (1 + TOLERANCE), 2),
+        ("ota_step",  "cm_error_mv",          "max", 10.0,
+         "output common-mode error after warm-up and at the slot end"),
+        ("ota_step",  "idd_ua",               "max", round(found["idd_ua"] * (1 + TOLERANCE), 2),
          "mean supply current with the bias current, at most the engine's estimate plus 20 %"),
-        ("ota_op",    "gm_us",           "min", round(found["gm_us"] * (1 - TOLERANCE), 2),
+        ("ota_op",    "gm_us",                "min", round(found["gm_us"] * (1 - TOLERANCE), 2),
          "input pair gm, at least the engine's least over the corners less 20 %"),
-        ("ota_op",    "headroom_min_mv", "min", round(design["headroom_v"] * 1e3, 3),
+        ("ota_op",    "headroom_min_mv",      "min", round(design["headroom_v"] * 1e3, 3),
          "least VDS - VDsat over every saturated device at both output peaks"),
-        ("ota_start", "cm_error_mv",     "max", 10.0,
+        ("ota_op",    "headroom_edge_min_mv", "min", round(design["headroom_v"] * 1e3, 3),
+         "least VDS less the saturation edge (gds twice its value at half the supply) over every saturated "
+         "device at both output peaks"),
+        ("ota_start", "cm_error_mv",          "max", 10.0,
          f"output common-mode error {WARM_PERIODS} output periods after start-up"),
     ]
 

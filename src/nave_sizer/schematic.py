@@ -157,7 +157,8 @@ def symbol(ports, banner):
 
 
 # ---------------------------------------------------------------------- testbenches
-INSTANCE  = re.compile(r"^X(M\w+)\s+(?:\S+\s+){4}(\S+)", re.MULTILINE)
+INSTANCE  = re.compile(r"^X(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.MULTILINE)
+SIZE      = re.compile(r"(?:^|\s)(w|l|nf|ng)=([0-9.eE+-]+)(u?)(?=\s|$)", re.IGNORECASE)
 UNSIZED   = ("Mrefbot", "Mreftop", "Msetbot", "Msettop", "Mtriode")
 REFERENCE = "xdut.cmref"
 
@@ -166,19 +167,47 @@ def _pins(ports):
     return {pin["name"]: (pin["x"], pin["y"]) for pin in symbol_pins(ports)[0]}
 
 
+def _sizes(instance, parameters):
+    """Length and finger width in um of one netlisted device; sky130 gives bare um, SG13G2 a u suffix."""
+    found = {}
+    for key, value, _ in SIZE.findall(parameters):
+        key = key.lower()
+        key = "fingers" if key in ("nf", "ng") else key
+        if key in found:
+            raise ToolError(f"amplifier netlist: instance X{instance} gives {key} twice")
+        found[key] = float(value)
+    if "w" not in found or "l" not in found:
+        raise ToolError(f"amplifier netlist: instance X{instance} has no W or L")
+    fingers = found.get("fingers", 1.0)
+    if fingers < 1 or fingers != int(fingers):
+        raise ToolError(f"amplifier netlist: instance X{instance} has {fingers:g} fingers")
+    return found["l"], found["w"] / fingers
+
+
 def saturated_devices(kit, netlist_text):
-    """(instance, VDS vector, VDsat vector) of each amplifier device that must stay saturated."""
+    """Each amplifier device that must stay saturated: its instance, kind, nets, length and finger
+    width, and its VDS and VDsat vectors in the bench."""
     models = {device["model"]: role for role, device in kit["device"].items()}
+    joined = re.sub(r"\n\+", " ", netlist_text)
     found = []
-    for instance, model in INSTANCE.findall(netlist_text):
+    for instance, drain, gate, source, bulk, model, parameters in INSTANCE.findall(joined):
         if model not in models:
             raise ToolError(f"amplifier netlist: instance X{instance} has no signal device model ({model})")
         if instance.startswith(UNSIZED):
             continue
-        device = kit["device"][models[model]]
+        role = models[model]
+        device = kit["device"][role]
         name = f"xdut.x{instance.lower()}"
-        found.append((instance, device["vector"].format(name=name, quantity="vds"),
-                      device["vector"].format(name=name, quantity=device["quantities"]["vdsat"])))
+        length, finger = _sizes(instance, parameters)
+        found.append({
+            "instance":  instance,
+            "role":      role,
+            "nets":      {"d": drain, "g": gate, "s": source, "b": bulk},
+            "l_um":      length,
+            "finger_um": round(finger, 6),
+            "vds":       device["vector"].format(name=name, quantity="vds"),
+            "vdsat":     device["vector"].format(name=name, quantity=device["quantities"]["vdsat"]),
+        })
     if not found:
         raise ToolError("amplifier netlist: no device found")
     return found
@@ -199,7 +228,7 @@ def bench_schematics(kit, record, name, cell, netlist_text, command):
     controls = {
         "ota_loop":  benches.loop_control(),
         "ota_step":  benches.step_control(values),
-        "ota_op":    benches.op_control(values, pair, saturated_devices(kit, netlist_text)),
+        "ota_op":    benches.op_control(values, pair, saturated_devices(kit, netlist_text), kit),
         "ota_start": benches.start_control(values),
     }
     ramp = f"PWL(0 \\{{start==0 ? 0 : vdd\\}} {values['start']['ramp_ns']:g}n \\{{vdd\\}})"

@@ -120,3 +120,85 @@ def worst_ron(kit, corner, cell, netlist, low_v, high_v, folder):
                      "print ron_worst")
     printed = run_deck(kit, lines, folder)
     return read_value(printed, "ron_worst")
+
+
+# ---------------------------------------------------------------------- saturation edge
+EDGE_STEP_V = 0.0005
+EDGE_LINE   = re.compile(r"^least edge margin so far in (\w+) at (\S+) V: VGS (\S+) V, VSB (\S+) V, "
+                         r"VDS (\S+) V, edge (\S+) V$", re.MULTILINE)
+
+
+def amplifier_head(kit, corner, title):
+    """deck_head with the SG13G2 capacitor and resistor sections that the amplifier cells use,
+    at nominal capacitance."""
+    lines = deck_head(kit, corner, title)
+    if kit["name"] == "ihp-sg13g2":
+        models = kit["pdk_path"] / "libs.tech" / "ngspice" / "models"
+        lines[2:2] = [f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerRES.lib res_typ"]
+    return lines
+
+
+def op_bench(kit, role, folder):
+    """What the generated operating-point bench of one role prints at the typical corner."""
+    corner = kit["corner"][kit["typical"]]
+    deck = (ROOT / "design" / kit["name"] / "bench" / f"ota_op_{role}.spice").read_text()
+    lines = amplifier_head(kit, corner, f"ota_op_{role} at {kit['typical']}")
+    lines += [f".param vdd={corner['supply_v']:.9g}"] + deck.splitlines()[1:]
+    return run_deck(kit, lines, folder)
+
+
+def least_edge(printed):
+    """Instance, peak, VGS, VSB, VDS and edge of the device that sets the least edge margin."""
+    found = EDGE_LINE.findall(printed)
+    if not found:
+        raise ToolError("ngspice: no least edge margin printed")
+    instance, *values = found[-1]
+    return (instance, *(float(value) for value in values))
+
+
+def device_line(netlist_text, instance):
+    """The netlist line of one instance, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"^X{re.escape(instance)}\s.*$", joined, re.MULTILINE)
+    if match is None:
+        raise ToolError(f"netlist: no instance X{instance}")
+    return match.group(0)
+
+
+def crossing_from_top(drain_v, gds, limit):
+    """The largest VDS where gds comes down through limit, linearly interpolated."""
+    for index in range(len(gds) - 1, 0, -1):
+        if gds[index - 1] >= limit > gds[index]:
+            share = (gds[index - 1] - limit) / (gds[index - 1] - gds[index])
+            return drain_v[index - 1] + share * (drain_v[index] - drain_v[index - 1])
+    raise ToolError("direct sweep: gds never falls through twice its value at half the supply")
+
+
+def direct_edge(kit, corner, netlist_text, instance, vgs, vsb, folder):
+    """Edge of one amplifier device alone, as netlisted with all its fingers, at the given VGS and
+    VSB: its drain is swept with dc from 0 past half the supply and the edge is read from the
+    model's own gds."""
+    line = device_line(netlist_text, instance)
+    name, _, _, _, _, model, *parameters = line.split()
+    roles = {device["model"]: role for role, device in kit["device"].items()}
+    described = kit["device"][roles[model]]
+    sign = 1.0 if roles[model] == "n" else -1.0
+    vector = described["vector"].format(name=name.lower(), quantity=described["quantities"]["gds"])
+    half = corner["supply_v"] / 2
+
+    lines = deck_head(kit, corner, f"direct saturation edge of {instance}")
+    lines += [f"vg g 0 {vgs:.9g}", f"vb b 0 {-vsb:.9g}", "vd d 0 0",
+              " ".join([name, "d g 0 b", model, *parameters])]
+    lines += control("set wr_singlescale", "set wr_vecnames", f"save v(d) {vector}",
+                     f"dc vd 0 {sign * (half + 10 * EDGE_STEP_V):.9g} {sign * EDGE_STEP_V:.9g}",
+                     f"wrdata sweep.txt v(d) {vector}")
+    run_deck(kit, lines, folder)
+
+    rows = (folder / "sweep.txt").read_text().split("\n")[1:]
+    points = [[float(value) for value in row.split()] for row in rows if row.strip()]
+    drain_v = [abs(point[0]) for point in points]
+    gds = [point[-1] for point in points]
+    above = next(index for index, value in enumerate(drain_v) if value >= half)
+    share = (half - drain_v[above - 1]) / (drain_v[above] - drain_v[above - 1])
+    reference = gds[above - 1] + share * (gds[above] - gds[above - 1])
+    return crossing_from_top(drain_v, gds, 2 * reference)

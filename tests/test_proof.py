@@ -10,12 +10,14 @@ import pytest
 from conftest import ROOT
 from nave_sizer.exceptions import ToolError
 from nave_sizer.kits import load_kit
-from proof_decks import pair_gm, read_value, run_deck, worst_ron, within
+from proof_decks import (crossing_from_top, direct_edge, least_edge, op_bench, pair_gm, read_value,
+                         run_deck, worst_ron, within)
 
 KITS        = ("sky130", "ihp-sg13g2")
 AMPLIFIERS  = ("accumulator", "adder")
 SWITCHES    = ("top", "sample", "bottom", "reset", "adder_out")
 TOLERANCE   = 0.20
+EDGE_V      = 0.010
 BOLTZMANN   = 1.380649e-23
 CHARGE      = 1.602176634e-19
 KELVIN      = 273.15
@@ -130,3 +132,31 @@ def test_sg13g2_cell_netlist_loads_unchanged(tmp_path):
     netlist = ROOT / "design" / "ihp-sg13g2" / "netlist" / f"{switch['cell']}.spice"
     low_v, high_v = corner["supply_v"] / 2, corner["supply_v"] / 2
     worst_ron(kit, corner, switch["cell"], netlist, low_v, high_v, tmp_path)
+
+
+# ---------------------------------------------------------------------- saturation edge
+def test_crossing_is_read_from_the_top():
+    drain_v = [0.0, 0.1, 0.2, 0.3, 0.4]
+    gds = [9.0, 1.0, 3.0, 1.5, 1.0]
+    assert crossing_from_top(drain_v, gds, 2.0) == pytest.approx(0.2 + 0.1 * (1.0 / 1.5))
+    with pytest.raises(ToolError):
+        crossing_from_top(drain_v, [1.0] * 5, 2.0)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_bench_edge_against_a_direct_sweep(kit_name, tmp_path):
+    """The edge of the device that sets the accumulator's least edge margin at tt, against a dc
+    sweep of that device alone, with all its fingers, at the VGS and VSB that the bench echoed."""
+    kit = load_kit(kit_name)
+    corner = kit["corner"][kit["typical"]]
+    record = sizing(kit_name)
+    (name,) = [name for name, cell in record["amplifier_cells"].items() if cell["role"] == "accumulator"]
+    printed = op_bench(kit, "accumulator", tmp_path / "bench")
+    instance, peak, vgs, vsb, vds, edge = least_edge(printed)
+
+    netlist = (ROOT / "design" / kit_name / "netlist" / f"{name}.spice").read_text()
+    direct = direct_edge(kit, corner, netlist, instance, vgs, vsb, tmp_path / "direct")
+    print(f"{kit_name} {instance} at {peak:g} V (VGS {vgs:g} V, VSB {vsb:g} V, VDS {vds:g} V): bench edge "
+          f"{edge * 1e3:.3f} mV, direct sweep {direct * 1e3:.3f} mV, difference {(edge - direct) * 1e3:.3f} mV")
+    assert abs(edge - direct) <= EDGE_V
+    assert read_value(printed, "headroom_edge_min_mv") == pytest.approx(1e3 * (abs(vds) - edge), abs=0.01)

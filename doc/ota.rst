@@ -434,8 +434,9 @@ an ideal capacitor.
        slope of the differential output from 30 ns into the slot, after the switches' own transient.
    * - ota_op
      - Resistive feedback of 1 GOhm sets the outputs at mid-swing and at both peaks of the role's swing. The
-       figures are the input pair's gm at mid-swing and the least VDS - VDsat over every device that must stay
-       saturated, at both peaks. The switches and the triode bias devices are left out.
+       figures are the input pair's gm at mid-swing and, over every device that must stay saturated at both
+       peaks, the least VDS - VDsat and the least VDS less the saturation edge. The switches and the triode
+       bias devices are left out.
    * - ota_start
      - The same circuit starts with no operating point (ngspice uic). With start = 0 avdd and the bias supply
        ramp from zero over 1 us and every node starts discharged. With start = 1 or 2 the supply is up and the
@@ -449,9 +450,23 @@ circuit is warmed up. The loop bench runs with phi2 closed and phi1 open. At 125
 enough to move the node through 1 GOhm, which put the output 100 mV low at ss_hot in an earlier operating-point
 run. The start-up bench has no such source.
 
+The saturation edge of a device is the VDS at which its gds is twice its gds at half the supply, at the same
+VGS and VSB. The operating-point bench holds one replica finger of each saturated device, of the same model,
+length and finger width, whose gate and bulk follow that device's VGS and VSB through behavioural sources. After
+the operating point at each peak, a transient ramps every replica drain from 0 to just past half the supply in
+steps of a five-hundredth of the supply. The edge is the last VDS where the replica's gds comes down through twice
+its value at half the supply. The drains are ramped in a transient because a dc sweep of this bench falls back to
+gmin stepping at every point. The bench echoes the device that sets the least margin with its VGS, VSB, VDS and
+edge. If any edge is not found, the figure is not printed and ngspice reports the error, so that signoff voids the
+run. The VDsat figure is kept beside it. The model's vdsat is not a saturation edge on PSP, which holds it near 145
+to 155 mV at 125 C even in weak inversion.
+
 The measurements themselves are checked against hand figures in tests/test_benches.py. A transconductor in place
 of the SG13G2 accumulator cell gives the loop gain, crossing and phase margin of a single pole, the settling error
 of a linear stage from the kick at the phase start, and the slew rate I / C of a current-limited one.
+tests/test_op_edge.py runs the edge search on a cell of two devices in either order, and with a missing gds vector
+or a failed measure. tests/test_proof.py holds the edge of the device that sets each accumulator's least margin at
+tt within 10 mV of a dc sweep of that device alone, with all its fingers.
 
 5. Goals
 ========
@@ -480,6 +495,8 @@ signoff/pending with its measured value.
      - at least the engine's least gm over the three corners, less 20 %
    * - ota_op headroom_min_mv
      - at least 50 mV
+   * - ota_op headroom_edge_min_mv
+     - at least the engine's headroom requirement, 50 mV
    * - ota_loop ugf_mhz, ota_step slew_v_us
      - recorded beside the engine's figure, with no bound
 

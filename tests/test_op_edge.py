@@ -41,7 +41,9 @@ def test_devices_carry_nets_length_and_finger_width():
 
 @pytest.mark.parametrize("text", ["XMtail tail vbp vdd vdd sg13_lv_pmos l=1u ng=10 m=1\n",
                                   "XMtail tail vbp vdd vdd sg13_lv_pmos w=1u w=2u l=1u\n",
-                                  "XMtail tail vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=0\n"])
+                                  "XMtail tail vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=0\n",
+                                  "XMtail tail vbp vdd vdd sg13_lv_pmos w=1e-6 l=1u ng=1\n",
+                                  "XMtail tail vbp vdd vdd sg13_lv_pmos w=1n l=1u ng=1\n"])
 def test_unreadable_sizes_are_refused(text):
     with pytest.raises(ToolError):
         schematic.saturated_devices(load_kit("ihp-sg13g2"), text)
@@ -145,7 +147,7 @@ def test_a_missing_device_vector_leaves_the_figure_unprinted(tmp_path):
 
 def test_a_failed_measure_leaves_the_figure_unprinted(tmp_path):
     def held(text):
-        # drains held still: gds never reaches twice its value at half the supply
+        # With the drains held still, gds never comes down through twice its own value.
         assert "Vedge edgen 0 PWL(" in text
         return re.sub(r"^Vedge edgen 0 PWL\(.*\)$", "Vedge edgen 0 0.5", text, flags=re.MULTILINE)
 

@@ -158,7 +158,7 @@ def symbol(ports, banner):
 
 # ---------------------------------------------------------------------- testbenches
 INSTANCE  = re.compile(r"^X(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.MULTILINE)
-SIZE      = re.compile(r"(?:^|\s)(w|l|nf|ng)=([0-9.eE+-]+)(u?)(?=\s|$)", re.IGNORECASE)
+SIZE      = re.compile(r"(?:^|\s)(w|l|nf|ng)=([0-9.eE+-]+)([a-z]?)(?=\s|$)", re.IGNORECASE)
 UNSIZED   = ("Mrefbot", "Mreftop", "Msetbot", "Msettop", "Mtriode")
 REFERENCE = "xdut.cmref"
 
@@ -167,14 +167,17 @@ def _pins(ports):
     return {pin["name"]: (pin["x"], pin["y"]) for pin in symbol_pins(ports)[0]}
 
 
-def _sizes(instance, parameters):
-    """Length and finger width in um of one netlisted device; sky130 gives bare um, SG13G2 a u suffix."""
+def _sizes(instance, parameters, unit):
+    """Length and finger width in um of one netlisted device. Sizes carry the unit suffix of the
+    kit's properties (none on sky130, u on SG13G2), and any other suffix is refused."""
     found = {}
-    for key, value, _ in SIZE.findall(parameters):
+    for key, value, suffix in SIZE.findall(parameters):
         key = key.lower()
         key = "fingers" if key in ("nf", "ng") else key
         if key in found:
             raise ToolError(f"amplifier netlist: instance X{instance} gives {key} twice")
+        if key != "fingers" and suffix.lower() != unit:
+            raise ToolError(f"amplifier netlist: instance X{instance} gives {key} as {value}{suffix}")
         found[key] = float(value)
     if "w" not in found or "l" not in found:
         raise ToolError(f"amplifier netlist: instance X{instance} has no W or L")
@@ -198,7 +201,8 @@ def saturated_devices(kit, netlist_text):
         role = models[model]
         device = kit["device"][role]
         name = f"xdut.x{instance.lower()}"
-        length, finger = _sizes(instance, parameters)
+        unit = "u" if "{w_um}u" in device["properties"] else ""
+        length, finger = _sizes(instance, parameters, unit)
         found.append({
             "instance":  instance,
             "role":      role,

@@ -317,6 +317,7 @@ The accumulator (nave_ota2_accumulator) is below.
 | ota_step idd_ua | 75.75 | 79.57 | 73.65 | 88.09 | <= 90.9 |
 | ota_op gm_us | 50.11 | 63.03 | 50.25 | 76.62 | >= 40.09 |
 | ota_op headroom_min_mv | 112 | 164.2 | 87.35 | 204.2 | >= 50 |
+| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
 | ota_start cm_error_mv |  | 3.128 | 0.7497 | 5.967 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
@@ -332,4 +333,5 @@ The adder (nave_ota2_adder) is below.
 | ota_step idd_ua | 85.47 | 92.41 | 85.64 | 102.1 | <= 102.6 |
 | ota_op gm_us | 62.75 | 79.06 | 63.04 | 96 | >= 50.2 |
 | ota_op headroom_min_mv | 83.65 | 157 | 79.91 | 207.3 | >= 50 |
+| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
 | ota_start cm_error_mv |  | 0.5976 | 2.93 | 3.836 | <= 10 |

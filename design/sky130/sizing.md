@@ -315,6 +315,7 @@ The accumulator (nave_ota_accumulator) is below.
 | ota_step idd_ua | 52.9 | 55.77 | 55.71 | 56.01 | <= 63.48 |
 | ota_op gm_us | 126.7 | 161 | 130.9 | 196.2 | >= 101.4 |
 | ota_op headroom_min_mv | 74.98 | 63.16 | 78.44 | 51.81 | >= 50 |
+| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
 | ota_start cm_error_mv |  | 2.781 | 7.815 | 2.704 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
@@ -330,4 +331,5 @@ The adder (nave_ota2_adder) is below.
 | ota_step idd_ua | 50.34 | 50.1 | 52.73 | 46.93 | <= 60.41 |
 | ota_op gm_us | 34.37 | 42.33 | 34.69 | 51.11 | >= 27.5 |
 | ota_op headroom_min_mv | 222.5 | 357.1 | 212.7 | 466.6 | >= 50 |
+| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
 | ota_start cm_error_mv |  | 2.925 | 3.694 | 9.232 | <= 10 |

@@ -109,10 +109,10 @@ gain (-0.021 dB against -0.009 dB).
 3.4 Results on the schematic
 ----------------------------
 
-The rows were measured by ``signoff sim signoff/decimator_<kit>.toml response --schematic``, which runs tt, ss_hot,
-ff_cold and 8 mismatch seeds at tt. The worst value of each row is listed below beside the engine's prediction in
-design/<kit>/sizing.json. For attenuation_mc the engine gives the least of its first 8 capacitor draws and the
-0.1 % quantile of 10000.
+The rows were measured by ``make sim`` (``signoff run signoff/decimator_<kit>.toml --only spec,goals``) on the
+amplifiers resized with the settling network, which runs tt, ss_hot, ff_cold and 8 mismatch seeds at tt. The worst
+value of each row is listed below beside the engine's prediction in design/<kit>/sizing.json. For attenuation_mc
+the engine gives the least of its first 8 capacitor draws and the 0.1 % quantile of 10000.
 
 .. list-table::
    :header-rows: 1
@@ -126,51 +126,51 @@ design/<kit>/sizing.json. For attenuation_mc the engine gives the least of its f
      - SG13G2 engine
    * - passband_hi (dB)
      - at most 0.25
-     - 0.120 at ff_cold
-     - 0.117 at ff_cold
-     - 0.080 at ff_cold
+     - 0.121 at ff_cold
+     - 0.116 at ff_cold
+     - 0.084 at ff_cold
      - 0.057 at ff_cold
    * - passband_lo (dB)
      - at least -0.25
-     - -0.010 at tt
-     - -0.032 at ss_hot
-     - -0.087 at ss_hot
+     - -0.009 at tt
+     - -0.026 at ss_hot
+     - -0.084 at ss_hot
      - -0.134 at ss_hot
    * - attenuation (dB)
      - at least 40
-     - 77.19 at ss_hot
+     - 76.97 at ss_hot
      - 77.00
-     - 77.11 at ff_cold
+     - 75.18 at ss_hot
      - 77.00
    * - attenuation_mc (dB)
      - at least 40
-     - 74.69 at seed 4
+     - 73.71 at seed 4
      - 63.1 and 57.8
-     - 57.79 at seed 1
+     - 56.91 at seed 1
      - 73.4 and 70.7
    * - response_cm_error_mv (goal)
      - at most 10
-     - 7.80 at ff_cold
+     - 9.79 at ss_hot
      - none
-     - 5.62 at ff_cold
+     - 9.17 at ff_cold
      - none
 
 Every row is met on the schematic of both kits. The rows stay pending in signoff/pending for the extracted block,
 which needs the layout.
 
-The passband figures agree with the engine within 0.023 dB on SKY130 and 0.047 dB on SG13G2, and the engine reads
+The passband figures agree with the engine within 0.017 dB on SKY130 and 0.050 dB on SG13G2, and the engine reads
 the larger droop at ss_hot on both. The engine's attenuation at the corners is that of the quantised
-coefficients, 77.0 dB, and the bench reads 77.1 to 78.4 dB, within the scatter of the identification at that depth
-(section 3.5).
+coefficients, 77.0 dB, and the bench reads 75.2 to 77.0 dB at the corners where the stopband is least, within the
+scatter of the identification at that depth (section 3.5).
 
-On SG13G2 the least attenuation over the seeds, 57.79 dB, lies 13 dB below the engine's 0.1 % quantile. The
-engine's Monte Carlo draws the capacitors only, while the bench's seeds also move the amplifiers' finite gain. The
-SG13G2 accumulators lose 0.7 % of gain at tt (the centre taps read 0.4964 against 0.5), and across the seeds the
-DC gains of P0 and P1 move between 0.4966 and 0.5000. Near 1 MHz the even and odd taps cancel, so a gain
-difference between the paths sets the attenuation there. The gap stands as case:attenuation-mc-amplifier-gain in
-signoff/pending and as an expected failure in tests/test_predictions.py.
+On SG13G2 the least attenuation over the seeds, 56.91 dB, lies 14 dB below the engine's 0.1 % quantile. The
+engine's Monte Carlo draws the capacitors only, while the bench's seeds also move the amplifiers' finite gain. In
+the run before the amplifiers were resized, the SG13G2 accumulators lost 0.7 % of gain at tt (the centre taps read
+0.4964 against 0.5), and across the seeds the DC gains of P0 and P1 moved between 0.4966 and 0.5000. Near 1 MHz the
+even and odd taps cancel, so a gain difference between the paths sets the attenuation there. The gap stands as
+case:attenuation-mc-amplifier-gain in signoff/pending and as an expected failure in tests/test_predictions.py.
 
-Over the 8 seeds the output common-mode error reaches 11.1 mV on SKY130 and 14.6 mV on SG13G2, above the 10 mV
+In the run before the amplifiers were resized, over the 8 seeds the output common-mode error reached 11.1 mV on SKY130 and 14.6 mV on SG13G2, above the 10 mV
 goal, which signoff judges at the corners only. This stands as case:cm-error-mismatch in signoff/pending.
 
 3.5 Second reading by impulses

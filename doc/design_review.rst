@@ -15,7 +15,8 @@ this table follows it and adds the cover.
 Findings 1 to 9 come from the plan's review, which three reviewers made before any design work. The claims that it
 marks "checked" were confirmed by a run, and the others are the reviewers' hand calculations. Findings 10 to 12 were
 found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
-as written.
+as written. Findings 14 and 16 come from the review's later record and are entered with the amplifier repairs of
+item 4a. Findings 13, 15 and 17 are not entered yet.
 
 A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the plan's
 order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton, CI,
@@ -81,6 +82,14 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
      - no bench starts the block from power-up
      - blocks the release
      - covered at the amplifier cells; open for the block until item 7
+   * - 14
+     - SG13G2 topology and supply
+     - blocks the supply row
+     - supply at every corner covered; topology by the rows open until item 4a
+   * - 16
+     - settling dump and adder proof
+     - blocks the settling row and its proof
+     - proof covered for three of four amplifiers; the SG13G2 accumulator and the fourth dump open
 
 3. Findings
 ===========
@@ -283,3 +292,35 @@ the cell in its own feedback network (doc/ota.rst, section 4). It starts with no
 ramped supply with every node discharged and again with both outputs at vdd and at ground, and a [[goal]] holds
 the output common-mode error 12 output periods after the ramp to 10 mV. The figures are in design/<kit>/sizing.md
 section 11. For the block the finding is open until item 7, held open by the pending row bench:startup.
+
+3.14 SG13G2 topology and supply
+-------------------------------
+
+**Failing case.** With the headroom test bypassed, the engine sized an SG13G2 folded cascode accumulator at
+104.9 uA against 75.8 uA for the two-stage amplifier, and the benches read 10.4 % more supply at ff_cold than at tt
+while the engine took the supply as the same at every corner.
+
+**Fix.** Supply is estimated from the drawn cells at every corner, and the settling model is held at a shortened
+slot before the amplifiers are resized, so that current the benches show spare is taken back. The topology chosen
+by the binding rows is later work.
+
+**Cover.** tests/test_supply.py holds the engine's supply within 10 % of the amplifier benches' sum at tt, ss_hot
+and ff_cold for both kits, and its change from tt within 5 %. The figures and what moves them are in
+doc/method.rst, section 8. The resized amplifiers draw 33.5 to 60.9 uA where they drew 50.3 to 85.5 uA
+(design/<kit>/sizing.md, section 6). The topology by the rows stays open until item 4a.
+
+3.16 Settling dump and adder proof
+----------------------------------
+
+**Failing case.** The block's settle bench shortens only the dump, so it cannot hold the adder's settling
+prediction, and at the errors of a full slot the comparison says little. The engine's error at ss_hot read 2 to
+60 times the step benches'.
+
+**Fix.** The proof is taken on each amplifier's own step bench at ss_hot, with the slot shortened so that the
+error lies between 5 and 15 %.
+
+**Cover.** The step bench of each amplifier measures the error at the instant where the engine's settling network
+leaves 10 % of the step (doc/method.rst, section 7.3), and tests/test_proof.py holds the engine within 20 % with
+its double and half outside. The sky130 accumulator and adder and the SG13G2 adder pass. The SG13G2 accumulator
+misses at a ratio of 1.45 and stays open in the pending row proof:settling. Reading every dump up to the fourth
+stays open with the settle bench (case:settle-fourth-dump).

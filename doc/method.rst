@@ -202,72 +202,112 @@ against the several hundred fF of plates, CMFB capacitors and wiring, and the es
 7. Settling
 ===========
 
-The settling of one amplifier side follows "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL
-Digital Video Filtering", section 2.2. With a slewing current I into the load,
+7.1 Closed form. The first estimate of each amplifier follows "High-Frequency Low-Power Multirate SC Realizations
+for NTSC/PAL Digital Video Filtering", section 2.2. With a slewing current I into the load,
 
 .. math::
 
    \tau = \frac{C_{L,eff}}{\beta g_m}, \qquad SR = \frac{I}{C_{L,eff}}, \qquad V_{lin} = \frac{I}{\beta g_m},
 
 where V_lin is the output error at which the input pair leaves slewing. The pair gives I tanh(g_m v / I) for an
-input v, exactly in weak inversion and roughly in moderate inversion, so an output error e obeys
-C_L,eff de/dt = -I tanh(e / V_lin), and the time from an error V_0 to an error epsilon V_step is
+input v, so an output error e obeys C_L,eff de/dt = -I tanh(e / V_lin), and the time from an error V_0 to an error
+epsilon V_step is
 
 .. math::
 
    t = \tau \ln \frac{\sinh(V_0 / V_{lin})}{\sinh(\epsilon V_{step} / V_{lin})}.
 
-For V_0 well beyond V_lin this is the slewing time t_slew = (V_0 - V_lin) / SR, the linear time
-t_lin = tau ln(V_lin / (epsilon V_step)) and (1 - ln 2) tau in the knee between them; for V_0 well inside V_lin
-it is tau ln(V_0 / (epsilon V_step)). The time must fit the settling time, which is the slot less the shares of the
-switches in series with the load (the copies' top and bottom switches for an accumulator, the reset and summing
-switches for the adder). With I = g_m / (g_m/I_D), V_lin = 1 / (beta g_m/I_D) does not depend on g_m and t is tau
-times a number, so the least g_m is
-
-.. math::
-
-   g_{m,min} = \frac{C_{L,eff}}{\beta\, t} \ln \frac{\sinh(V_0 / V_{lin})}{\sinh(\epsilon V_{step} / V_{lin})}.
-
-The error left after a time t is V_lin asinh(sinh(V_0 / V_lin) exp(-t / tau)) over V_step.
-
-The output does not start its move from where it stands. When a dump begins, the copies' charge -C_F P lands on
-the input node before the amplifier can answer, and the output node, which holds only C_out to ground, follows
-the input node through C_F. The input node moves by -C_F P / (C_D + C_in + C_F || C_out) and the output by
-C_F / (C_F + C_out) of that, so the output travels
+When a dump begins, the copies' charge -C_F P lands on the input node before the amplifier can answer, and the
+output node, which holds only C_out to ground, follows the input node through C_F. With switches of no resistance
+the output travels
 
 .. math::
 
    V_{start} = k V_{step}, \qquad k = \frac{C_D + C_{in} + C_F}{C_D + C_{in} + C_F \parallel C_{out}},
 
 which is about 2.1 on both kits. In the adder the output, held at y[m - 1] on C_out, meets the flipped capacitor
-holding P0 while the input node meets path 1's capacitor holding P1. With the charge of both nodes kept, the output
-lands at
+holding P0 while the input node meets path 1's capacitor holding P1, and the engine takes the largest distance from
+where the output lands to y[m] over full-scale steps and passband sines. The closed form with V_0 = V_start gives
+the widths, capacitances and currents from which the search of 7.2 starts.
 
-.. math::
+7.2 Settling network. The closed form leaves out the switches in series with the capacitors, which slow the linear
+settling and soften the kick, and a two-stage amplifier's own dynamics while it slews. Held against the step
+benches at ss_hot with the slot shortened to an error of 5 to 15 %, it read 2.36 (sky130 accumulator), 1.84 (sky130
+adder), 8.5 (SG13G2 accumulator) and 1.86 (SG13G2 adder) times the bench's error, and 0.56 to 4.3 times without
+the switch shares of the slot. The engine therefore solves the phase of one side as a nodal transient
+(src/nave_sizer/settling_network.py). Each copy that dumps, held at the drive level, reaches the summing node
+through the on-resistance of the switches on both its plates (the top and bottom switches for an accumulator, the
+reset and summing switches for the adder, at the corner's on-resistance). The feedback capacitor meets the output
+through its own switch, and the input and output nodes carry the amplifier's devices, the switches and the wiring.
+A folded cascode delivers I tanh(g_m v / I) into its output with an output conductance of g_m / A. A two-stage
+amplifier delivers it into its first-stage node, whose capacitance and conductance come from the tables, and that
+node drives the output through the Miller capacitor and nulling resistor and through the output device, which can
+sink any current but source no more than its standing current. The error is |v_o(t) - v_o(infinity)| / V_step,
+with the final value from the charge kept on the summing node and the finite gain. LSODA solves the network in
+about 15 ms.
 
-   v_o = \frac{C_{out}\, y[m-1] + C_F P_0 (1 - C_F / A) - C_F C_T P_1 / A}{C_{out} + C_F (1 - C_F / A)},
-   \qquad A = C_{in} + C_T + C_F,
+The engine finds the least input current at which the network settles to the error limit within the whole slot
+at the binding corner, and then at every sized corner, by bracketing and bisection in the logarithm of the
+current, and draws the amplifier at gm_margin (1.25) times that current. The report gives the network's error at
+the slot end and the last instant at which the error exceeds the limit.
 
-and the engine takes the largest :math:`|y[m] - v_o|` over full-scale steps and passband sines. For a held DC level
-it is nearly the whole level, because a small C_out lets the flip pull the output to about zero. In both cases V_0 =
-V_start, while the error is still taken against V_step, the output's own movement in the phase.
-tests/test_settling_circuit.py holds this prediction to a nodal model of the sky130 accumulator's dump (every copy,
-its switches, the summing capacitor and an amplifier of output current I tanh(g_m v / I)) within 10 % where the
-error is 5 to 15 %, and the prediction without the kick reads more than 20 % low there. A two-stage amplifier's
-output is driven by its output stage, so this model of a floating output reads its kick high.
+7.3 Proof. At ss_hot the engine finds the instant at which its network leaves 10 % of the step, and each
+amplifier's step bench measures its error at that instant, counted from the middle of the dump clock's edge
+(row <role>_proof_err_pct, with the window of 20 % about the engine's figure as its goal). make sim gave the
+figures below.
 
-The engine sizes each amplifier for gm_margin times this g_m at every sized corner, each with its own tables and
-capacitor corner, and reports the time left in the slot and the error at its end at every corner. In a folded
-cascode the current into one output is at most the input device current while the cascode branch carries at least
-as much, and in a two-stage amplifier the input device current charges the Miller capacitor C_c, which then takes
-the place of C_L,eff in tau and SR.
+.. list-table::
+   :header-rows: 1
+
+   * - amplifier
+     - instant (ns)
+     - engine (%)
+     - bench (%)
+     - engine / bench
+   * - sky130 accumulator
+     - 164.3
+     - 10.0
+     - 11.65
+     - 0.858
+   * - sky130 adder
+     - 160.9
+     - 10.0
+     - 10.35
+     - 0.966
+   * - SG13G2 accumulator
+     - 123.7
+     - 10.0
+     - 6.91
+     - 1.448
+   * - SG13G2 adder
+     - 147.9
+     - 10.0
+     - 8.38
+     - 1.194
+
+The SG13G2 accumulator misses. Its bench error follows the network within 6 % up to 100 ns, then falls faster and
+overshoots by 4.5 % of the step at 200 ns, where the network overshoots by 2.2 %. Two further changes of the
+network were tried on the stored phase and left out. The nulling resistor at its value at ss_hot (6.16 kOhm from
+an ngspice operating point of rppd, against 5.51 kOhm drawn) moved the engine's error by +0.6 %, and a square-law
+output device of the same g_m and standing current moved it by -4 %. On the sky130 accumulator the bench's linear
+settling is 7 % slower than the network's although g_m (100.3 against 101.0 uS) and the steepest slope
+(7.47 V/us) agree. The sky130 bottom switch of 0.84 um carries 2.03 kOhm at the summing level in an ngspice
+operating point against the engine's 1.79 kOhm, a narrow-width threshold shift that the switch tables leave out,
+and explains about a sixth of it. tests/test_proof.py holds each ratio within 20 % and its double and half
+outside, with the SG13G2 accumulator as a listed miss (signoff/pending, proof:settling).
+
+tests/test_settling_network.py holds the network to a capacitance-matrix nodal model of the sky130 accumulator's
+dump within 2 % where the error is 5 to 15 %, and to the closed form of 7.1 within 1 % where the switches have no
+resistance and the pair never slews.
 
 8. Amplifiers
 =============
 
 Each amplifier role tries its topologies in order, a folded cascode first, and takes the first whose every device
-keeps V_DS >= V_E + headroom_v (50 mV) at both signal peaks at every corner of the kit description, V_E being the
-device's saturation edge at its own V_GS and V_SB. If none does, the engine stops with exit 3 and names the device
+keeps V_DS >= V_Dsat + headroom_v (50 mV) at both signal peaks at every corner of the kit description. V_DS less the
+device's saturation edge V_E at its own V_GS and V_SB is reported beside it. Held by the sizing, it stops both kits,
+because V_E lies 0.1 to 0.35 V above V_Dsat for every PMOS and the sky130 NMOS (signoff/pending,
+case:saturation-edge-headroom). If no topology keeps the headroom, the engine stops with exit 3 and names the device
 and corner of the last topology. Each device class takes its current density from its gm/ID at the typical corner,
 and the currents and widths are scaled together until every sized corner meets its g_m. At each corner the gate
 voltages follow from the fixed currents on the kit tables. The current sources are held at V_E plus bias_margin_v
@@ -327,6 +367,33 @@ device's length and whole width, as sky130 does in its delvto,
 the drawn device is read from the table with its gate voltage less its own shift and plus that of the table's
 device (threshold_shift of the kit's device entry). A device of many fingers then moves less with the process corner
 than a single finger. The estimate is the reference current plus every instance's branches and bias input.
+
+The block's supply by the engine and by the sum of the amplifier benches (two accumulators, the adder and the
+5 uA reference, results/<kit>/ota_benches.csv from make sim) is below at each sign-off corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - tt engine / bench (uA)
+     - ss_hot engine / bench (uA)
+     - ff_cold engine / bench (uA)
+   * - sky130
+     - 134.7 / 134.8
+     - 136.6 / 137.0
+     - 132.7 / 132.5
+   * - SG13G2
+     - 180.6 / 173.6
+     - 164.9 / 160.7
+     - 203.7 / 192.4
+
+On SG13G2 the output stages move most, by -9 % at ss_hot and +14 % at ff_cold against tt. Each driver copies the
+current of a load half whose drain sits at its own gate voltage, while the driver's drain sits at the output common
+mode, and the short channel's output conductance carries that difference into the current as the threshold moves.
+The tails and bias branches move by -6 % and +9 % with the NMOS input diode and the PMOS reference, whose drains
+also sit away from their mirrors'. On sky130 the accumulator stays within 0.3 %, because its references are
+cascoded, and the adder's output stage moves by +6 % at ss_hot and -9 % at ff_cold, because the kit's threshold
+shift shrinks with the width and the 13-finger driver copies a single-finger load half.
 
 9. Errors
 =========

@@ -431,7 +431,10 @@ an ideal capacitor.
        the normal slot from the end of the long one, over the output's own movement. The bench also gives the
        differential slew rate, the output common-mode error after the warm-up and at the slot end, and the
        mean supply current over the last warm-up period with the bias current. The slew rate is the steepest
-       slope of the differential output from 30 ns into the slot, after the switches' own transient.
+       slope of the differential output from 30 ns into the slot, after the switches' own transient. The proof
+       error is the same difference at the instant, counted from the middle of the dump clock's edge, where
+       the engine's settling network leaves 10 % of the step at ss_hot (doc/method.rst, section 7.3), and
+       signoff runs it at ss_hot alone.
    * - ota_op
      - Resistive feedback of 1 GOhm sets the outputs at mid-swing and at both peaks of the role's swing. The
        figures are the input pair's gm at mid-swing and, over every device that must stay saturated at both
@@ -487,10 +490,12 @@ signoff/pending with its measured value.
      - at least 60 degrees
    * - ota_step err_pct
      - at most the amplifier settling budget, 0.1 %
+   * - ota_step proof_err_pct
+     - within 20 % of the engine's error at the proof instant at ss_hot, that is from 8.33 to 12.5 %
    * - ota_step cm_error_mv, ota_start cm_error_mv
      - at most 10 mV
    * - ota_step idd_ua
-     - at most the engine's supply estimate plus 20 %
+     - at most the engine's largest supply estimate of the amplifier over the three corners, plus 20 %
    * - ota_op gm_us
      - at least the engine's least gm over the three corners, less 20 %
    * - ota_op headroom_min_mv

@@ -55,6 +55,9 @@ def refused_source(command, case, words, tmp_path, home, run_sizer):
     ("spec_unknown_topology.toml", ("ota.role[0].topologies", "folded_cascode, two_stage")),
     ("spec_missing_device.toml", ("ota.two_stage.driver", "missing")),
     ("spec_unknown_loop.toml",   ("ota.role[0].loop", "bottoms")),
+    ("spec_unknown_feedback.toml", ("ota.role[0].feedback", "feedbacks")),
+    ("spec_whole_proof_error.toml", ("ota.proof_error", "not a fraction")),
+    ("spec_unknown_proof_corner.toml", ("ota.proof_corner", "ss_warm")),
     ("spec_half_adder.toml",     ("capacitors.adder_ratio", "take turns")),
     ("spec_no_limits.toml",      ("rows.limits", "signoff/nofile_", "no such file")),
 ])

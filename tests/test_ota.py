@@ -7,10 +7,11 @@ import json
 
 import pytest
 
-from nave_sizer import ota, settling
+from nave_sizer import ota
 from nave_sizer.devices import Device
 from nave_sizer.exceptions import InfeasibleError, InputError
 from nave_sizer.kits import corner_names, load_kit
+from nave_sizer.settling_network import Network, rebuilt
 from nave_sizer.spec import load_spec
 
 from conftest import ROOT
@@ -155,14 +156,19 @@ def test_slewing_current_is_the_smaller_branch(fold, expected):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_binding_corner_settles_with_the_gm_margin(kit_name):
     settings = design()
+    kit = load_kit(kit_name)
     for name, amplifier in record(kit_name)["amplifiers"].items():
-        figures = amplifier["corners"][amplifier["binding_corner"]]
-        load = figures["settling_load_f"]
-        least = settling.gm_needed(figures["available_s"], amplifier["step_v"], settings["error"], load,
-                                   figures["beta"], figures["gm_id"], figures["start_v"])
-        assert figures["gm_s"] == pytest.approx(settings["gm_margin"] * least, rel=2e-3), name
-        assert figures["error"] < settings["error"]
-        assert figures["gain_error"] == pytest.approx(1 / (figures["gain"] * figures["beta"]), rel=1e-4)
+        assert amplifier["currents_a"]["pair"] == pytest.approx(settings["gm_margin"] * amplifier["least_a"],
+                                                                rel=1e-5), name
+        sized = {corner: amplifier["corners"][corner] for corner in corner_names(kit, only="sized")}
+        binding = sized[amplifier["binding_corner"]]
+        assert binding["error"] == max(figures["error"] for figures in sized.values())
+        assert binding["error"] < settings["error"]
+        model = Network(**binding["network"])
+        assert model.error_after(binding["available_s"]) == pytest.approx(binding["error"], rel=2e-3)
+        assert rebuilt(binding["network"], 1 - 1 / settings["gm_margin"]).error_after(
+            binding["available_s"]) > binding["error"]
+        assert binding["gain_error"] == pytest.approx(1 / (binding["gain"] * binding["beta"]), rel=1e-4)
 
 
 def test_folded_cascode_gain_by_hand():
@@ -227,7 +233,9 @@ def test_slot_too_short_for_any_current_is_infeasible():
         feedback = 4e-12
         around = 3e-12 + input_f
         return {"beta": feedback / (feedback + around), "capacitor_scale": 1.0, "start_v": 0.5,
-                "load_f": 0.5e-12 + output_f + feedback * around / (feedback + around)}
+                "load_f": 0.5e-12 + output_f + feedback * around / (feedback + around),
+                "feedback_f": feedback, "copies_f": [1e-12, 2e-12], "series_ohm": 4000.0,
+                "feedback_ohm": 2000.0, "input_node_f": input_f, "output_node_f": 0.5e-12 + output_f}
 
     short = {name: 3e-9 for name in corners}
     with pytest.raises(InfeasibleError, match="slot of 3.0 ns is too short for any current"):

@@ -20,11 +20,13 @@ def tool():
     return module
 
 
-ENTRIES = 'name    = "adder_pm_deg"\nname    = "adder_start_cm_error_mv"\n'
+ENTRIES = ('[[spec]]\nname    = "adder_pm_deg"\n\n[[spec]]\nname    = "adder_start_cm_error_mv"\n\n'
+           '[[spec]]\nname    = "adder_proof_err_pct"\ncorners = ["ss_hot"]\n')
 GOOD = ["row,where,value,unit,netlist"]
 GOOD += [f"adder_pm_deg,{corner},70.5,,schematic" for corner in ("tt", "ss_hot", "ff_cold")]
 GOOD += [f"adder_start_cm_error_mv,{corner} start={start},3.1,,schematic"
          for corner in ("tt", "ss_hot", "ff_cold") for start in (0, 1, 2)]
+GOOD += ["adder_proof_err_pct,ss_hot,9.7,,schematic"]
 
 
 def test_every_row_at_every_corner_is_kept():
@@ -32,9 +34,10 @@ def test_every_row_at_every_corner_is_kept():
     found = module.collect("\n".join(GOOD), module.expected_rows(ENTRIES))
     assert found["adder_pm_deg"] == {"tt": 70.5, "ss_hot": 70.5, "ff_cold": 70.5}
     assert len(found["adder_start_cm_error_mv"]) == 9
+    assert found["adder_proof_err_pct"] == {"ss_hot": 9.7}
 
 
-@pytest.mark.parametrize("dropped", [1, 5])
+@pytest.mark.parametrize("dropped", [1, 5, 13])
 def test_a_missing_corner_or_start_fails(dropped):
     module = tool()
     lines = GOOD[:dropped] + GOOD[dropped + 1:]
@@ -54,6 +57,8 @@ def test_a_garbled_value_fails(value):
 def test_entries_without_rows_fail():
     with pytest.raises(ValueError):
         tool().expected_rows("[[bench]]\n")
+    with pytest.raises(ValueError):
+        tool().expected_rows('[[spec]]\nfigure  = "ota_op_adder.gm_us"\n')
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -8,7 +8,9 @@ import math
 import pytest
 
 from conftest import ROOT
+from nave_sizer import benches
 from nave_sizer.exceptions import ToolError
+from nave_sizer.report import read_results
 from nave_sizer.kits import load_kit
 from proof_decks import (crossing_from_top, direct_edge, least_edge, op_bench, pair_gm, read_value,
                          run_deck, worst_ron, within)
@@ -160,3 +162,47 @@ def test_bench_edge_against_a_direct_sweep(kit_name, tmp_path):
           f"{edge * 1e3:.3f} mV, direct sweep {direct * 1e3:.3f} mV, difference {(edge - direct) * 1e3:.3f} mV")
     assert abs(edge - direct) <= EDGE_V
     assert read_value(printed, "headroom_edge_min_mv") == pytest.approx(1e3 * (abs(vds) - edge), abs=0.01)
+
+
+# ---------------------------------------------------------------------- settling at a shortened slot
+PROOF_MISSES = {
+    ("ihp-sg13g2", "accumulator"): "the step bench approaches faster after slewing and overshoots 4.5 % of the "
+                                   "step where the settling network overshoots 2.2 %, so at the proof instant "
+                                   "the engine reads 10.0 % against 6.91 % (signoff/pending proof:settling)",
+}
+
+
+def proof_cases():
+    cases = []
+    for kit_name in KITS:
+        for role in AMPLIFIERS:
+            reason = PROOF_MISSES.get((kit_name, role))
+            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+            cases.append(pytest.param(kit_name, role, marks=marks, id=f"{kit_name}-{role}"))
+    return cases
+
+
+@pytest.mark.parametrize("kit_name, role", proof_cases())
+def test_settling_at_the_shortened_slot_against_the_step_bench(kit_name, role):
+    """The engine's error at the instant where its network leaves 10 % of the step, against the
+    step bench's error at that instant at the proof corner, as make sim kept it."""
+    amplifier = sizing(kit_name)["amplifiers"][role]
+    proof = amplifier["proof"]
+    _, found = read_results((ROOT / "results" / kit_name / "ota_benches.csv").read_text())
+    simulated = found[f"{role}_proof_err_pct"][proof["corner"]] / 100
+    print(f"{kit_name} {role} at {proof['corner']}, {proof['time_s'] * 1e9:.1f} ns: engine "
+          f"{proof['error'] * 100:.2f} %, bench {simulated * 100:.2f} %, ratio {proof['error'] / simulated:.3f}")
+    assert 0.05 <= simulated <= 0.15
+    assert verdicts(proof["error"], simulated) == (True, False, False)
+
+
+def test_proof_window_holds_the_engine_within_twenty_per_cent():
+    low, high = benches.proof_window(0.10)
+    assert (low, high) == (pytest.approx(8.3333, abs=1e-4), pytest.approx(12.5, abs=1e-4))
+    for simulated_pct, expected in ((8.34, True), (8.32, False), (12.49, True), (12.51, False)):
+        assert within(0.10, simulated_pct / 100, TOLERANCE) is expected
+        assert (low <= simulated_pct <= high) is expected
+    low, high = benches.proof_window(0.20)
+    assert not low <= 10.0 <= high
+    low, high = benches.proof_window(0.05)
+    assert not low <= 10.0 <= high

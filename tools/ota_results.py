@@ -22,8 +22,15 @@ def fail(message):
 
 
 def expected_rows(entries):
-    """Row names of the amplifier benches, from the generated sign-off entries."""
-    rows = re.findall(r'^name    = "(.*)"$', entries, re.MULTILINE)
+    """Row names of the amplifier benches, from the generated sign-off entries, each with the
+    corners that it is run at."""
+    rows = {}
+    for block in entries.split("[[spec]]")[1:]:
+        name = re.search(r'^name    = "(.*)"$', block, re.MULTILINE)
+        if not name:
+            raise ValueError("a [[spec]] row of the amplifier sign-off entries has no name")
+        named = re.search(r'^corners = \[(.*)\]$', block, re.MULTILINE)
+        rows[name.group(1)] = tuple(re.findall(r'"([^"]+)"', named.group(1))) if named else CORNERS
     if not rows:
         raise ValueError("no [[spec]] row in the amplifier sign-off entries")
     return rows
@@ -42,9 +49,9 @@ def collect(values_text, rows):
         if not math.isfinite(value):
             raise ValueError(f"{line['row']} at {line['where']}: value {value}")
         found.setdefault(line["row"], {})[line["where"]] = value
-    for row in rows:
-        wanted = [f"{corner} start={start}" for corner in CORNERS for start in STARTS] if "_start_" in row \
-            else list(CORNERS)
+    for row, corners in rows.items():
+        wanted = [f"{corner} start={start}" for corner in corners for start in STARTS] if "_start_" in row \
+            else list(corners)
         missing = [where for where in wanted if where not in found.get(row, {})]
         if missing:
             raise ValueError(f"{row}: no value at {', '.join(missing)}")

@@ -6,7 +6,7 @@ import math
 
 from .capacitors import side_for, unit_capacitance_ff
 from .devices import shared_device
-from .exceptions import InfeasibleError
+from .exceptions import InfeasibleError, InputError
 
 TEMPLATES = {"folded_cascode": "nave_ota", "two_stage": "nave_ota2"}
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss")
@@ -108,13 +108,35 @@ def resistor(kit, target_ohm):
             "ohm": round(length * described["ohm_per_um"], 1)}
 
 
+# ---------------------------------------------------------------------- common-mode replica
+REPLICA_MOST  = 3
+REPLICA_ERROR = 0.03
+
+
+def replica_fingers(sources, drivers):
+    """Driver fingers on each first-stage node and source fingers of the two-stage common-mode
+    replica: the fewest driver fingers whose source ratio is within REPLICA_ERROR of the output
+    leg's, else the closest."""
+    if sources < 1 or drivers < 1:
+        raise InputError(f"replica: {sources} source and {drivers} driver fingers")
+    wanted = sources / drivers
+    best = None
+    for share in range(1, REPLICA_MOST + 1):
+        ratio = max(1, round(2 * share * wanted))
+        error = abs(ratio / (2 * share * wanted) - 1)
+        if best is None or error < best[0]:
+            best = (error, share, ratio)
+        if error <= REPLICA_ERROR:
+            break
+    return best[1], best[2]
+
+
 # ---------------------------------------------------------------------- one amplifier
-def amplifier_cell(kit, design, role, amplifier, feedback_f, levels):
-    """Every device, capacitor and resistor of one amplifier cell, with its bias current."""
+def amplifier_cell(kit, design, role, amplifier, feedback_f, levels, bias_a):
+    """Every device, capacitor and resistor of one amplifier cell, fed bias_a at its bias input."""
     typical = kit["typical"]
     topology = amplifier["topology"]
     devices, currents = amplifier["devices"], amplifier["currents_a"]
-    bias_a = design["bias_fraction"] * currents["tail"]
     lengths = [length for length in shared_device(kit, "n", typical).lengths]
     least = 2 * max(kit["device"]["n"]["w_min_um"], kit["device"]["p"]["w_min_um"])
 
@@ -167,12 +189,14 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels):
         count = max(1, round(currents["driver"] / (currents["load"] / 2 * factor)))
         parts["driver"] = dict(half, w_um=round(count * half["w_um"], 6), fingers=count)
 
-        # The common-mode reference is a scaled copy of one output leg: a driver finger on each
+        # The common-mode reference is a scaled copy of one output leg: driver fingers on each
         # first-stage node under a diode of source fingers in the leg's ratio, so the feedback
-        # holds the output where the sources carry what the drivers sink.
+        # holds the output where the sources carry what the drivers sink. A ratio off by a few
+        # per cent moves the output common mode by tens of millivolts, so the replica takes
+        # more driver fingers where one misses it.
         sources = parts["source"]["fingers"]
-        ratio = max(1, round(2 * sources / count))
-        parts["replica_driver"] = dict(half)
+        share, ratio = replica_fingers(sources, count)
+        parts["replica_driver"] = dict(half, w_um=round(share * half["w_um"], 6), fingers=share)
         parts["replica_source"] = dict(parts["source"], w_um=round(ratio * parts["source"]["w_um"] / sources, 6),
                                        fingers=ratio)
 
@@ -200,16 +224,33 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels):
     return cell
 
 
-def amplifier_cells(kit, design, amplifiers, feedback_f, levels):
-    """Cell records of every amplifier role, named by topology and role."""
+def amplifier_cells(kit, design, amplifiers, feedback_f, levels, biases):
+    """Cell records of every amplifier role, named by topology and role; biases gives each
+    role's bias input current."""
     return {cell_name(found["topology"], role): amplifier_cell(kit, design, role, found, feedback_f,
-                                                                levels[role])
+                                                                levels[role], biases[role])
             for role, found in amplifiers.items()}
 
 
 # ---------------------------------------------------------------------- block bias
 MIRROR_MOST  = 64
 MIRROR_ERROR = 0.01
+BIAS_SPREAD  = 0.10
+
+
+def bias_currents(kit, design, reference_a, amplifiers):
+    """Bias input current of each role, as the block's mirror can give it from ibias.
+
+    Each role wants bias_fraction of its tail current. The fewest reference fingers that give
+    every role that current or up to BIAS_SPREAD more in whole fingers are taken."""
+    wanted = {role: design["bias_fraction"] * found["currents_a"]["tail"] for role, found in amplifiers.items()}
+    for reference in range(1, MIRROR_MOST + 1):
+        unit = reference_a / reference
+        counts = {role: max(1, math.ceil(current / unit * (1 - 1e-9))) for role, current in wanted.items()}
+        if all(counts[role] * unit / current - 1 <= BIAS_SPREAD for role, current in wanted.items()):
+            return {role: counts[role] * unit for role in wanted}
+    raise InfeasibleError(f"bias mirror: no reference of up to {MIRROR_MOST} fingers gives every amplifier "
+                          f"its bias current from {reference_a * 1e6:g} uA within {BIAS_SPREAD:.0%}")
 
 
 def bias_mirror(kit, reference_a, cells):

@@ -51,7 +51,10 @@ def phases(record, periods, long_slots=0):
 
 # ---------------------------------------------------------------------- one role
 def bench_values(kit, record, name, cell):
-    """Everything a testbench of one amplifier cell needs, at the typical corner."""
+    """Everything a testbench of one amplifier cell needs, at the typical corner.
+
+    The settling network's phase starts where the dump clock is half way up its edge, so the
+    proof instant is counted from there."""
     role = cell["role"]
     typical = kit["typical"]
     amplifier = record["amplifiers"][role]
@@ -94,6 +97,7 @@ def bench_values(kit, record, name, cell):
         "step_at_ns":    first[-1][0] - 3 * EDGE_NS,
         "dump_start_ns": second[-1][0],
         "slot_end_ns":   second[-1][0] + record["phases"]["slot_ns"],
+        "proof_ns":      second[-1][0] - EDGE_NS / 2 + amplifier["proof"]["time_s"] * 1e9,
         "long_end_ns":   second[-1][1],
         "warm_from_ns":  first[-2][0] - record["phases"]["nonoverlap_ns"],
         "warm_to_ns":    first[-1][0] - record["phases"]["nonoverlap_ns"],
@@ -166,8 +170,10 @@ def step_control(v):
         f"tran 0.5n {v['stop_ns']:g}n",
         f"meas tran start_diff find v(difference) at={before}",
         f"meas tran slot_diff find v(difference) at={at['slot_end_ns']}",
+        f"meas tran proof_diff find v(difference) at={v['proof_ns']:.3f}n",
         f"meas tran long_diff find v(difference) at={at['long_end_ns']}",
         "let err_pct = 100*abs(slot_diff-long_diff)/abs(long_diff-start_diff)",
+        "let proof_err_pct = 100*abs(proof_diff-long_diff)/abs(long_diff-start_diff)",
         "let rate = abs(deriv(v(difference)))",
         f"meas tran fastest max rate from={v['dump_start_ns'] + SLEW_SKIP_NS:g}n to={at['slot_end_ns']}",
         "let slew_v_us = fastest/1e6",
@@ -181,6 +187,7 @@ def step_control(v):
         f"meas tran supply avg i(vdda) from={at['warm_from_ns']} to={at['warm_to_ns']}",
         f"let idd_ua = 1e6*(abs(supply)+{v['bias_a']:g})",
         'echo "err_pct = $&err_pct"',
+        'echo "proof_err_pct = $&proof_err_pct"',
         'echo "slew_v_us = $&slew_v_us"',
         'echo "cm_error_mv = $&cm_error_mv"',
         'echo "idd_ua = $&idd_ua"',
@@ -363,16 +370,23 @@ def predicted(kit, record, role):
     return {
         "loop_gain_db": 20 * math.log10(loop),
         "gm_us":        min(figures["gm_s"] for figures in corners) * 1e6,
-        "idd_ua":       amplifier["supply_a"] * 1e6,
+        "idd_ua":       max(record["supply"]["corners"][name]["amplifiers"][role]["total_a"]
+                            for name in signoff_corners(kit)) * 1e6,
         "err_pct":      max(figures["error"] for figures in corners) * 100,
         "ugf_mhz":      min(figures["beta"] * figures["gm_s"] / (2 * math.pi * figures["settling_load_f"])
                             for figures in corners) / 1e6,
     }
 
 
+def proof_window(error):
+    """Bench errors in percent that the engine's error lies within 20 % of."""
+    return (round(100 * error / (1 + TOLERANCE), 4), round(100 * error / (1 - TOLERANCE), 4))
+
+
 def goals(kit, record, role, design):
     """(bench, figure, bound kind, bound, words) of every goal of one role."""
     found = predicted(kit, record, role)
+    amplifier = record["amplifiers"][role]
     return [
         ("ota_loop",  "loop_gain_db",         "min",
          round(found["loop_gain_db"] + 20 * math.log10(1 - TOLERANCE), 2),
@@ -381,12 +395,16 @@ def goals(kit, record, role, design):
         ("ota_loop",  "pm_deg",               "min", 60.0, "phase margin"),
         ("ota_step",  "err_pct",              "max", round(design["error"] * 100, 6),
          "settling error at the end of the slot against a ten-times-longer slot"),
+        ("ota_step",  "proof_err_pct",        "window", proof_window(amplifier["proof"]["error"]),
+         f"settling error {amplifier['proof']['time_s'] * 1e9:.1f} ns into the slot, where the engine's "
+         f"settling network leaves {amplifier['proof']['error'] * 100:.1f} %, within 20 % of that"),
         ("ota_step",  "slew_v_us",            None, None,
          "steepest differential slope in the slot, from 30 ns after its start"),
         ("ota_step",  "cm_error_mv",          "max", 10.0,
          "output common-mode error after warm-up and at the slot end"),
         ("ota_step",  "idd_ua",               "max", round(found["idd_ua"] * (1 + TOLERANCE), 2),
-         "mean supply current with the bias current, at most the engine's estimate plus 20 %"),
+         "mean supply current with the bias current, at most the engine's largest estimate over the "
+         "corners plus 20 %"),
         ("ota_op",    "gm_us",                "min", round(found["gm_us"] * (1 - TOLERANCE), 2),
          "input pair gm, at least the engine's least over the corners less 20 %"),
         ("ota_op",    "headroom_min_mv",      "min", round(design["headroom_v"] * 1e3, 3),
@@ -397,6 +415,13 @@ def goals(kit, record, role, design):
         ("ota_start", "cm_error_mv",          "max", 10.0,
          f"output common-mode error {WARM_PERIODS} output periods after start-up"),
     ]
+
+
+def bound_lines(kind, bound):
+    """(key, value) of a row's bounds: one bound, or min and max of a window."""
+    if kind == "window":
+        return [("min", bound[0]), ("max", bound[1])]
+    return [(kind, bound)] if kind else []
 
 
 def signoff_text(kit, record, banner):
@@ -412,12 +437,15 @@ def signoff_text(kit, record, banner):
             row = row_name(role, bench, figure)
             lines += ["[[spec]]", f'name    = "{row}"', f'figure  = "{bench}_{role}.{figure}"',
                       f'cell    = "{name}"', "stretch = true", f'about   = "{words}"']
-            if kind:
-                lines += [f"{kind:<7} = {bound!r}"]
+            bounds = bound_lines(kind, bound)
+            lines += [f"{key:<7} = {value!r}" for key, value in bounds]
             if bench == "ota_start":
                 lines += ["at      = {start = [0, 1, 2]}"]
+            if figure == "proof_err_pct":
+                proof = record["amplifiers"][role]["proof"]
+                lines += [f'corners = ["{proof["corner"]}"]',
+                          f'reason  = "the engine\'s proof instant is found at {proof["corner"]} alone"']
             lines += ["", "[[goal]]", f'figure = "spec.{row}.schematic"']
-            if kind:
-                lines += [f"{kind:<6} = {bound!r}"]
+            lines += [f"{key:<6} = {value!r}" for key, value in bounds]
             lines += [""]
     return "\n".join(lines)

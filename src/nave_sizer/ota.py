@@ -5,6 +5,7 @@
 import math
 
 from . import settling
+from .settling_network import Network, least_current
 from .capacitors import worst
 from .devices import shared_device
 from .exceptions import InfeasibleError, InputError
@@ -195,6 +196,7 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
         "driver_gm_s":  total("driver", "gm") if topology == "two_stage" else None,
         "driver_gm_id": points["driver"]["gm_id"] if topology == "two_stage" else None,
         "gain":         gain,
+        "first_gain":   (gm / (total("pair", "gds") + total("load", "gds"))) if topology == "two_stage" else None,
         "gain_peaks":   [gain_at(at) for at in outer],
         "input_f":      total("pair", "cgg"),
         "output_f":     output_f,
@@ -209,12 +211,51 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
     }
 
 
+def second_stage(topology, design, network, found, miller, input_a, sized):
+    """Output-stage current of a two-stage amplifier that keeps its pole the pole ratio above
+    the loop's unity-gain frequency and slews the load as fast as the Miller capacitor."""
+    if topology != "two_stage":
+        return 0.0
+    second = {}
+    for name in sized:
+        compensation = miller * network[name]["capacitor_scale"]
+        load = network[name]["load_f"]
+        inner = found[name]["inner_f"]
+        gm = found[name]["gm_id"] * input_a
+        pole = design["pole_ratio"] * network[name]["beta"] * gm / compensation
+        wanted = pole * (load * compensation + inner * (load + compensation)) / compensation
+        slewing = input_a * (load + compensation) / compensation
+        second[name] = max(wanted / found[name]["driver_gm_id"], slewing)
+    _, output_a = worst(second)
+    return output_a
+
+
+def nulling_resistance(found, names):
+    """The cell's nulling resistor, 1/gm of the output device at the corner where that is largest."""
+    return max(1 / found[name]["driver_gm_s"] for name in names)
+
+
+def phase_network(topology, network, found, flowing, miller, nulling, step_v):
+    """Arguments of the phase's settling network at one corner, as plain numbers."""
+    amplifier = {"topology": topology, "gm_s": found["gm_s"], "slewing_a": slewing_current(topology, flowing),
+                 "gain": found["gain"]}
+    if topology == "two_stage":
+        amplifier.update(first_gain=found["first_gain"], driver_gm_s=found["driver_gm_s"],
+                         driver_a=flowing["driver"], miller_f=miller * network["capacitor_scale"],
+                         nulling_ohm=nulling, inner_f=found["inner_f"])
+    return {"copies_f": list(network["copies_f"]), "series_ohm": network["series_ohm"],
+            "feedback_f": network["feedback_f"], "feedback_ohm": network["feedback_ohm"],
+            "input_f": network["input_node_f"], "output_f": network["output_node_f"],
+            "amplifier": amplifier, "step_v": step_v}
+
+
 # ---------------------------------------------------------------------- one role, one topology
-def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners):
+def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners, least_a=None):
     """Currents and widths that settle the role at every sized corner, then every corner's figures.
 
     loads(corner, input_f, output_f) gives the feedback factor and the effective load at a
-    corner; time_s maps each corner to the time left for the amplifier in its slot.
+    corner; time_s maps each corner to the time left for the amplifier in its slot. A given
+    least_a takes the place of the least settling current that the search would find.
     """
     typical = kit["typical"]
     per_um = densities(kit, topology, design, typical)
@@ -241,19 +282,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             needed[name] = design["gm_margin"] * need / found[name]["gm_id"]
         binding, input_a = worst(needed)
 
-        output_a = 0.0
-        if topology == "two_stage":
-            second = {}
-            for name in sized:
-                compensation = miller * network[name]["capacitor_scale"]
-                load = network[name]["load_f"]
-                inner = found[name]["inner_f"]
-                gm = found[name]["gm_id"] * input_a
-                pole = design["pole_ratio"] * network[name]["beta"] * gm / compensation
-                wanted = pole * (load * compensation + inner * (load + compensation)) / compensation
-                slewing = input_a * (load + compensation) / compensation
-                second[name] = max(wanted / found[name]["driver_gm_id"], slewing)
-            _, output_a = worst(second)
+        output_a = second_stage(topology, design, network, found, miller, input_a, sized)
 
         if not (math.isfinite(input_a) and math.isfinite(output_a)):
             raise InfeasibleError(too_short)
@@ -271,16 +300,50 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         raise InfeasibleError(f"ota: {role['name']} {topology}: the sizing did not settle in "
                               f"{design['iterations']} passes")
 
-    network = {name: loads(name, found[name]["input_f"], found[name]["output_f"]) for name in corners}
+    # The closed form above leaves out the switches in series with the capacitors, which both
+    # slow the linear settling and soften the kick, so the current is found again on the
+    # phase network and the margin is laid on that.
+    def build(current_a, names):
+        nonlocal flowing, widths, found
+        output_a = second_stage(topology, design, network, found, miller, current_a, sized)
+        flowing = currents(topology, design, current_a, output_a)
+        widths = {name: flowing[name] / per_um[name] for name in flowing}
+        found.update({name: evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in names})
+        return [Network(**phase_network(topology, loads(name, found[name]["input_f"], found[name]["output_f"]),
+                                        found[name], flowing, miller,
+                                        nulling_resistance(found, names) if topology == "two_stage" else None,
+                                        role["step_v"][name]))
+                for name in names]
+
+    if least_a is None:
+        least = least_current(lambda current_a: build(current_a, [binding]), time_s[binding], design["error"],
+                              input_a / design["gm_margin"])
+        worst_error = max(network_model.error_after(time_s[name])
+                          for name, network_model in zip(sized, build(least, list(sized))))
+        if worst_error > design["error"]:
+            least = least_current(lambda current_a: build(current_a, list(sized)), time_s[binding],
+                                  design["error"], least)
+    else:
+        least = least_a
+    for _ in range(REFINEMENTS):
+        build(design["gm_margin"] * least, list(corners))
+        network = {name: loads(name, found[name]["input_f"], found[name]["output_f"]) for name in corners}
+    nulling = nulling_resistance(found, corners) if topology == "two_stage" else None
+
     slewing = slewing_current(topology, flowing)
     figures = {}
+    settled = {}
     for name in corners:
         load = network[name]["load_f"] if miller is None else miller * network[name]["capacitor_scale"]
         beta = network[name]["beta"]
         gm = found[name]["gm_s"]
         start = network[name]["start_v"]
         timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing, start)
-        left = settling.error_after(time_s[name], role["step_v"][name], load, beta, gm, slewing, start)
+        phase = phase_network(topology, network[name], found[name], flowing, miller, nulling, role["step_v"][name])
+        model = Network(**phase)
+        left = model.error_after(time_s[name])
+        needed = model.time_to(design["error"], time_s[name])
+        settled[name] = left
         edge_least = found[name]["least_edge"]
         figures[name] = {
             "beta":              beta,
@@ -296,10 +359,11 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             "slew_rate_v_s":     timing["slew_rate_v_s"],
             "slewing_s":         timing["slewing_s"],
             "linear_s":          timing["linear_s"],
-            "needed_s":          timing["total_s"],
+            "needed_s":          needed,
             "available_s":       time_s[name],
-            "margin_s":          time_s[name] - timing["total_s"],
+            "margin_s":          time_s[name] - needed,
             "error":             left,
+            "network":           phase,
             "headroom_min_v":    found[name]["least"]["margin_v"] + design["headroom_v"],
             "headroom_device":   found[name]["least"]["device"],
             "headroom_edge_v":   edge_least["vds_v"] - edge_least["edge_v"],
@@ -312,8 +376,10 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             figures[name]["inner_f"] = found[name]["inner_f"]
             figures[name]["driver_gm_s"] = found[name]["driver_gm_s"]
             figures[name]["nulling_ohm"] = 1 / found[name]["driver_gm_s"]
+    binding, _ = worst({name: settled[name] for name in sized})
     return {
         "topology":        topology,
+        "least_a":         least,
         "binding_corner":  binding,
         "currents_a":      flowing,
         "slewing_a":       slewing,
@@ -329,8 +395,16 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
 
 
 # ---------------------------------------------------------------------- one role
-def size_role(kit, design, role, loads, levels, time_s, sized, corners):
-    """The first topology of the role's list whose every device keeps its headroom at every corner."""
+def size_role(kit, design, role, loads, levels, time_s, sized, corners, fixed=None):
+    """The first topology of the role's list whose every device keeps its headroom at every corner.
+
+    fixed, from an earlier pass, names the topology, its refused predecessors and the input
+    current to draw it at; the role is then drawn at that current alone."""
+    if fixed is not None:
+        sized_role = size_topology(kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
+                                   fixed["least_a"])
+        sized_role["refused"] = fixed["refused"]
+        return sized_role
     refused = []
     for topology in role["topologies"]:
         if topology not in CLASSES:

@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from . import errors as study
-from . import settling
+from .settling_network import rebuilt
 from .exceptions import InputError
 from .kits import corner_names
 from .spec import read_toml
@@ -23,9 +23,7 @@ def path_gain(figures):
 def dropped(amplifier, corner, drop):
     """Accumulator figures at a corner with gm, and so gain and speed, lowered by drop."""
     figures = amplifier["corners"][corner]
-    gm = figures["gm_s"] * (1 - drop)
-    left = settling.error_after(figures["available_s"], amplifier["step_v"], figures["settling_load_f"],
-                                figures["beta"], gm, amplifier["slewing_a"], figures["start_v"])
+    left = rebuilt(figures["network"], drop).error_after(figures["available_s"])
     gain = figures["gain"] * (1 - drop)
     return (1 - 1 / (gain * figures["beta"])) * (1 - left)
 
@@ -115,13 +113,10 @@ def third_harmonic(amplifier, corner):
     middle = 1 / figures["gain"]
     peaks = sum(1 / gain for gain in figures["gain_peaks"]) / len(figures["gain_peaks"])
     static = abs(peaks - middle) / (12 * beta)
-    kick = figures["start_v"] / amplifier["step_v"]
-    small = amplifier["step_v"] * 1e-3
-    load = figures["settling_load_f"]
-    slewing = abs(settling.error_after(figures["available_s"], amplifier["step_v"], load, beta, figures["gm_s"],
-                                       amplifier["slewing_a"], figures["start_v"])
-                  - settling.error_after(figures["available_s"], small, load, beta, figures["gm_s"],
-                                         amplifier["slewing_a"], kick * small))
+    phase = figures["network"]
+    small = phase["step_v"] * 1e-3
+    slewing = abs(rebuilt(phase).error_after(figures["available_s"])
+                  - rebuilt(phase, step_v=small).error_after(figures["available_s"]))
     return static + slewing
 
 

@@ -184,15 +184,33 @@ def _phases(record):
     return lines
 
 
-def _amplifiers(record, spec):
+def read_earlier(text):
+    """(revision, {role: supply current}) of an earlier sizing's currents, or raises ValueError."""
+    lines = text.splitlines()
+    if not lines or "--revision" not in lines[0]:
+        raise ValueError("first line does not name the revision")
+    revision = lines[0].split("--revision", 1)[1].split()[0]
+    found = {}
+    for line in csv.DictReader(lines[1:]):
+        try:
+            found[line["role"]] = float(line["supply_a"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"unreadable row {line}") from None
+    if not found:
+        raise ValueError("no amplifier current")
+    return revision, found
+
+
+def _amplifiers(record, spec, earlier=None):
     amplifiers = record["amplifiers"]
     lines = ["## 6. Amplifiers", "",
              f"Each amplifier is sized from its slot, feedback factor, effective load and largest step, in "
              f"the form of Table I of \"{SEED_TITLE}\", section 2.2. The figures below are per side at the "
-             f"binding corner of each amplifier. The settling time is the slot less the shares of the "
-             f"switches in series with the load, and I is the amplifier's supply current with its bias "
-             f"branches. The travel is the distance that the output covers once the capacitors have "
-             f"kicked it at the phase start (doc/method.rst, section 7).", ""]
+             f"binding corner of each amplifier. The settling time is the whole slot, because the switches "
+             f"in series with the capacitors are part of the settling network (doc/method.rst, section 7), "
+             f"and I is the amplifier's supply current with its bias branches. The travel is the distance "
+             f"that the output covers once the capacitors have kicked it through switches of no "
+             f"resistance.", ""]
     names = list(amplifiers)
     binding = {name: amplifiers[name]["binding_corner"] for name in names}
 
@@ -213,11 +231,20 @@ def _amplifiers(record, spec):
         ["no. of use"] + [f"x{amplifiers[name]['count']}" for name in names],
     ]
     lines += _table(["figure"] + names, rows)
+    if earlier:
+        revision, found = earlier
+        lines += ["", f"The supply current of each amplifier at the sizing of revision {revision}, which took "
+                  f"the settling time as the slot less the switch shares and settled in closed form, is "
+                  f"below beside the present one (results/{record['kit']}/earlier_currents.csv).", ""]
+        lines += _table(["amplifier", f"I at {revision} (uA)", "I now (uA)"],
+                        [[name, _f(found[name] * 1e6, 1) if name in found else "",
+                          _f(amplifiers[name]["supply_a"] * 1e6, 1)] for name in names])
     lines += ["", "In a two-stage amplifier the Miller capacitor takes the place of the load in the settling "
               "time constant, and the output stage is sized so that its pole stays above the loop's "
               "unity-gain frequency by the pole ratio. The settling and gain figures at every corner are "
-              "below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between "
-              "them included. The margin is the time left once the step has settled to the error limit. The "
+              "below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is "
+              "the last instant at which the settling network's error exceeds the error limit, and the "
+              "margin is the slot less that time. The error is the network's at the slot end. The "
               "headroom is the least VDS - VDsat over every device at both signal peaks, which the engine "
               f"holds at {spec['ota']['headroom_v'] * 1e3:g} mV or more. The least VDS less the saturation "
               "edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because "
@@ -227,11 +254,11 @@ def _amplifiers(record, spec):
     for name in names:
         for corner, figures in amplifiers[name]["corners"].items():
             rows.append([name, corner, _f(figures["gm_s"] * 1e6, 1), _f(figures["tau_s"] * 1e9, 1),
-                         _ns(figures["slewing_s"]), _ns(figures["linear_s"]), _ns(figures["available_s"]),
+                         _ns(figures["needed_s"]), _ns(figures["available_s"]),
                          _ns(figures["margin_s"]), f"{figures['error'] * 100:.2e}", _f(figures["gain"], 0),
                          _f(figures["headroom_min_v"] * 1e3, 0) + f" ({figures['headroom_device']})",
                          _f(figures["headroom_edge_v"] * 1e3, 0) + f" ({figures['edge_device']})"])
-    lines += _table(["amplifier", "corner", "g_m (uS)", "tau (ns)", "slewing (ns)", "linear (ns)",
+    lines += _table(["amplifier", "corner", "g_m (uS)", "tau (ns)", "settled (ns)",
                      "available (ns)", "margin (ns)", "error (%)", "DC gain", "VDS - VDsat (mV)",
                      "VDS - edge (mV)"], rows)
     lines += ["", "The devices of one side are below, with the current density of each class taken at its "
@@ -430,6 +457,7 @@ def _engine_figures(kit, record, role):
     corners = [amplifier["corners"][name] for name in benches.signoff_corners(kit)]
     predicted["slew_v_us"] = 2 * min(figures["slew_rate_v_s"] for figures in corners) / 1e6
     predicted["headroom_min_mv"] = min(figures["headroom_min_v"] for figures in corners) * 1e3
+    predicted["proof_err_pct"] = amplifier["proof"]["error"] * 100
     return predicted
 
 
@@ -468,7 +496,7 @@ def _amplifier_cells(record, kit, results):
 
 
 # ---------------------------------------------------------------------- report
-def sizing_report(record, spec, kit, banner, command, results=None):
+def sizing_report(record, spec, kit, banner, command, results=None, earlier=None):
     block = spec["block"]
     lines = [f"<!-- {banner} -->", "", f"# {block['name']} sizing, {kit['name']}", "",
              "## 1. Design", "",
@@ -487,7 +515,7 @@ def sizing_report(record, spec, kit, banner, command, results=None):
     lines += _capacitors(record, spec, kit)
     lines += _switches(record)
     lines += _phases(record)
-    lines += _amplifiers(record, spec)
+    lines += _amplifiers(record, spec, earlier)
     lines += _supply(record, kit)
     lines += _errors(record, spec, kit)
     lines += _rows(record)
@@ -517,7 +545,10 @@ def bench_rows(kit, record, cell, results):
         for corner in benches.signoff_corners(kit):
             at = [value for where, value in values.items() if where == corner or where.startswith(corner + " ")]
             cells.append(_g(max(at), 4) if at else "")
-        goal = f"{'>=' if kind == 'min' else '<='} {_g(bound, 4)}" if kind else ""
+        if kind == "window":
+            goal = f"{_g(bound[0], 4)} to {_g(bound[1], 4)}"
+        else:
+            goal = f"{'>=' if kind == 'min' else '<='} {_g(bound, 4)}" if kind else ""
         rows.append([f"{bench} {figure}", _g(engine[figure], 4) if figure in engine else ""] + cells + [goal])
     return rows
 

@@ -5,9 +5,10 @@
 import numpy as np
 
 from . import capacitors, fir, ota, phases, predictions, settling, supply
-from .amplifier_cells import amplifier_cells, bias_mirror, cmfb_capacitance
+from .amplifier_cells import amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
 from .exceptions import InputError
 from .kits import corner_names, load_kit
+from .settling_network import Network
 from .switches import node_capacitance, size_switches
 
 SIGNIFICANT = 6
@@ -92,12 +93,15 @@ def plate_capacitance(kit, side_um, units):
     return units * one * 1e-15
 
 
-def amplifiers(kit, spec, schedule, moves, units, switches):
-    """Every amplifier role sized from its phase, feedback network and step."""
+def amplifiers(kit, spec, schedule, moves, units, switches, fixed=None):
+    """Every amplifier role sized from its phase, feedback network and step; fixed maps a role
+    to the topology and input current of an earlier pass."""
     design = kit_design(kit, spec["ota"])
     block = spec["block"]
     response = spec["response"]
     corners = corner_names(kit)
+    if design["proof_corner"] not in corners:
+        raise InputError(f"ota.proof_corner: no corner {design['proof_corner']!r} in the kit")
     sized = corner_names(kit, only="sized")
     counts = units["counts"]
     summing = units["summing_units"]
@@ -112,8 +116,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
         if role["phase"] not in schedule["phases"]:
             raise InputError(f"ota.role {name}: no phase {role['phase']!r} in the phase plan")
         slot = schedule["phases"][role["phase"]]["slot_ns"] * 1e-9
-        share = sum(switches[loop]["ron_share"] for loop in role["loop"])
-        time_s = {corner: settling.check_slot(slot * (1 - share), f"ota.role {name}") for corner in corners}
+        time_s = {corner: settling.check_slot(slot, f"ota.role {name}") for corner in corners}
         levels = {}
         for corner in corners:
             supply = kit["corner"][corner]["supply_v"]
@@ -148,19 +151,40 @@ def amplifiers(kit, spec, schedule, moves, units, switches):
             found_network["capacitor_scale"] = unit_f / nominal
             found_network["parasitic_input_f"] = node["input"]
             found_network["parasitic_output_f"] = node["output"]
+            found_network["input_node_f"] = input_f + node["input"]
+            found_network["output_node_f"] = output_f + node["output"]
+            if name == "accumulator":
+                found_network["copies_f"] = [abs(count) * unit_f for count in counts[0::phases.PATHS]]
+            else:
+                found_network["copies_f"] = [summing * unit_f]
+            found_network["series_ohm"] = sum(switches[loop]["ron_ohm"][corner] for loop in role["loop"])
+            found_network["feedback_ohm"] = switches[role["feedback"]]["ron_ohm"][corner]
             return found_network
 
-        chosen = ota.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners)
+        chosen = ota.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
+                               (fixed or {}).get(name))
         chosen.update(count=role["count"], phase=role["phase"], loop=role["loop"], slot_s=slot,
                       step_v=step[kit["typical"]], swing_v=moves[name]["peak"] * peak,
-                      time_s=time_s[kit["typical"]], loop_share=share)
+                      time_s=time_s[kit["typical"]], feedback=role["feedback"])
         for corner in corners:
             network = loads(corner, chosen["corners"][corner]["input_f"], chosen["corners"][corner]["output_f"])
             chosen["corners"][corner]["parasitic_input_f"] = network["parasitic_input_f"]
             chosen["corners"][corner]["parasitic_output_f"] = network["parasitic_output_f"]
             chosen["corners"][corner]["start_v"] = network["start_v"]
+        chosen["proof"] = settling_proof(design, chosen, slot, name)
         found[name] = chosen
     return found
+
+
+def settling_proof(design, amplifier, slot_s, name):
+    """Instant after the phase start at which the settling network leaves proof_error of the
+    step at the proof corner, for the step bench to measure."""
+    corner = design["proof_corner"]
+    model = Network(**amplifier["corners"][corner]["network"])
+    instant = model.time_to(design["proof_error"], slot_s)
+    if not 0 < instant < slot_s:
+        raise InputError(f"ota.role {name}: the error never crosses {design['proof_error']:g} within the slot")
+    return {"corner": corner, "time_s": instant, "error": model.error_after(instant)}
 
 
 def kit_design(kit, design):
@@ -233,8 +257,19 @@ def size(spec, kit_name):
     output_levels = {role: {"output_cm_v": kit["level"][level]["common_mode"] * typical_supply}
                      for role, level in LEVELS_OF.items()}
     feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
-    ota_cells = amplifier_cells(kit, spec["ota"], amplifiers_found, feedback_f, output_levels)
-    bias = bias_mirror(kit, spec["ota"]["ibias_ua"] * 1e-6, ota_cells)
+    reference_a = spec["ota"]["ibias_ua"] * 1e-6
+
+    # The block's mirror gives each amplifier a whole number of its reference fingers, at or
+    # above what the amplifier asks, so each amplifier is drawn again at the current that its
+    # bias then sets. Its own mirrors then keep whole-finger ratios.
+    biases = bias_currents(kit, spec["ota"], reference_a, amplifiers_found)
+    fixed = {role: {"topology": found["topology"], "refused": found["refused"],
+                    "least_a": found["least_a"] * biases[role]
+                    / (spec["ota"]["bias_fraction"] * found["currents_a"]["tail"])}
+             for role, found in amplifiers_found.items()}
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, fixed)
+    ota_cells = amplifier_cells(kit, spec["ota"], amplifiers_found, feedback_f, output_levels, biases)
+    bias = bias_mirror(kit, reference_a, ota_cells)
     drawn_supply = supply_estimate(kit, spec, amplifiers_found, ota_cells, bias)
     del units["counts"]
 

@@ -79,6 +79,8 @@ OTA_KEYS = {
     "output_load_ff": (float, "zero"),
     "ibias_ua":       (float, "zero"),
     "iterations":     (int, "positive"),
+    "proof_corner":   (str, None),
+    "proof_error":    (float, "positive"),
     "role":           (list, None),
     "folded_cascode": (dict, None),
     "two_stage":      (dict, None),
@@ -89,6 +91,7 @@ OTA_ROLE_KEYS = {
     "count":      (int, "positive"),
     "phase":      (str, None),
     "loop":       (list, None),
+    "feedback":   (str, None),
     "topologies": (list, None),
 }
 
@@ -199,8 +202,9 @@ def _roles(entries):
 
 
 def _ota(ota):
-    if ota["error"] >= 1:
-        raise InputError(f"ota.error: {ota['error']} is not a fraction below 1")
+    for key in ("error", "proof_error"):
+        if ota[key] >= 1:
+            raise InputError(f"ota.{key}: {ota[key]} is not a fraction below 1")
     for topology, classes in OTA_CLASSES.items():
         devices = ota[topology]
         for key in devices:
@@ -286,6 +290,8 @@ def load_spec(path):
         for name in role["loop"]:
             if name not in switch_roles:
                 raise InputError(f"ota.role[{index}].loop: no switch role {name!r}")
+        if role["feedback"] not in switch_roles:
+            raise InputError(f"ota.role[{index}].feedback: no switch role {role['feedback']!r}")
     if spec["errors"]["gm_drop"] >= 1:
         raise InputError(f"errors.gm_drop: {spec['errors']['gm_drop']} is not a fraction below 1")
     spec["path"] = path

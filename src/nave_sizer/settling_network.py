@@ -1,0 +1,231 @@
+# ======================================================================
+#  settling_network.py  one amplifier phase as a nodal transient
+# ======================================================================
+
+import math
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+from .exceptions import InputError
+
+# Every voltage is a deviation of one side from its operating point. The capacitors that
+# dump each sit in series with the on-resistance of the switches on both their plates, and
+# the feedback capacitor meets the output through its own switch. The input pair delivers
+# I tanh(gm v / I); a two-stage amplifier's output device can sink any current but source
+# no more than its standing current, and its Miller capacitor meets the output through the
+# nulling resistor.
+
+RELATIVE  = 1e-8
+ABSOLUTE  = 1e-10
+GRID      = 2000
+SEARCH    = 60
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise InputError(f"settling network: {name} {value!r} is not a positive number")
+
+
+class Network:
+    """The phase of one amplifier side: copies dump a step into the summing node."""
+
+    def __init__(self, copies_f, series_ohm, feedback_f, feedback_ohm, input_f, output_f, amplifier, step_v):
+        if not copies_f:
+            raise InputError("settling network: no capacitor dumps in the phase")
+        for index, value in enumerate(copies_f):
+            _positive(f"copy {index}", value)
+        for name, value in (("series resistance", series_ohm), ("feedback capacitor", feedback_f),
+                            ("feedback switch", feedback_ohm), ("input node", input_f),
+                            ("output node", output_f), ("step", step_v)):
+            _positive(name, value)
+        self.copies = np.asarray(copies_f, dtype=float)
+        self.series = float(series_ohm)
+        self.feedback = float(feedback_f)
+        self.feedback_ohm = float(feedback_ohm)
+        self.input = float(input_f)
+        self.output = float(output_f)
+        self.step = float(step_v)
+        self.two_stage = amplifier["topology"] == "two_stage"
+        for name in ("gm_s", "slewing_a", "gain"):
+            _positive(f"amplifier {name}", amplifier[name])
+        self.gm = amplifier["gm_s"]
+        self.current = amplifier["slewing_a"]
+        self.gain = amplifier["gain"]
+        if self.two_stage:
+            for name in ("first_gain", "driver_gm_s", "driver_a", "miller_f", "nulling_ohm", "inner_f"):
+                _positive(f"amplifier {name}", amplifier[name])
+            self.first_conductance = self.gm / amplifier["first_gain"]
+            self.driver_gm = amplifier["driver_gm_s"]
+            self.driver_current = amplifier["driver_a"]
+            self.output_conductance = self.driver_gm / (self.gain / amplifier["first_gain"])
+            self.miller = amplifier["miller_f"]
+            self.nulling = amplifier["nulling_ohm"]
+            self.inner = amplifier["inner_f"]
+        else:
+            self.output_conductance = self.gm / self.gain
+        count = len(self.copies)
+        # states: copy voltages, feedback capacitor, summing node, output, then first stage and Miller
+        self.size = count + 3 + (2 if self.two_stage else 0)
+        self.index = {"feedback": count, "input": count + 1, "output": count + 2, "inner": count + 3,
+                      "miller": count + 4}
+        self.drive = self.step * self.feedback / self.copies.sum()
+
+    # ------------------------------------------------------------------ levels
+    def beta(self):
+        return self.feedback / (self.feedback + self.copies.sum() + self.input)
+
+    def final(self):
+        """Output once every current has stopped: the island's charge is kept and the summing
+        node sits at -output / gain."""
+        return self.drive * self.copies.sum() / (self.feedback * (1 + 1 / (self.gain * self.beta())))
+
+    def start(self):
+        state = np.zeros(self.size)
+        state[:len(self.copies)] = self.drive
+        return state
+
+    # ------------------------------------------------------------------ equations
+    def _rates(self, _, state):
+        count = len(self.copies)
+        at = self.index
+        held, across, node, out = state[:count], state[at["feedback"]], state[at["input"]], state[at["output"]]
+        arriving = -(node + held) / self.series
+        through = (node - across - out) / self.feedback_ohm
+        rates = np.empty(self.size)
+        rates[:count] = arriving / self.copies
+        rates[at["feedback"]] = through / self.feedback
+        rates[at["input"]] = (arriving.sum() - through) / self.input
+        pulled = self.current * math.tanh(self.gm * node / self.current)
+        if self.two_stage:
+            inner, miller = state[at["inner"]], state[at["miller"]]
+            compensating = (inner - miller - out) / self.nulling
+            rates[at["inner"]] = (pulled - self.first_conductance * inner - compensating) / self.inner
+            rates[at["miller"]] = compensating / self.miller
+            driven = min(-self.driver_gm * inner, self.driver_current)
+            rates[at["output"]] = (through + compensating + driven - self.output_conductance * out) / self.output
+        else:
+            rates[at["output"]] = (through - pulled - self.output_conductance * out) / self.output
+        return rates
+
+    def _jacobian(self, _, state):
+        count = len(self.copies)
+        at = self.index
+        jacobian = np.zeros((self.size, self.size))
+        for k in range(count):
+            jacobian[k, k] = -1 / (self.series * self.copies[k])
+            jacobian[k, at["input"]] = -1 / (self.series * self.copies[k])
+        row = at["feedback"]
+        jacobian[row, at["input"]] = 1 / (self.feedback_ohm * self.feedback)
+        jacobian[row, row] = -1 / (self.feedback_ohm * self.feedback)
+        jacobian[row, at["output"]] = -1 / (self.feedback_ohm * self.feedback)
+        row = at["input"]
+        jacobian[row, :count] = -1 / (self.series * self.input)
+        jacobian[row, row] = (-count / self.series - 1 / self.feedback_ohm) / self.input
+        jacobian[row, at["feedback"]] = 1 / (self.feedback_ohm * self.input)
+        jacobian[row, at["output"]] = 1 / (self.feedback_ohm * self.input)
+        slope = self.gm / math.cosh(self.gm * state[at["input"]] / self.current) ** 2
+        row = at["output"]
+        jacobian[row, at["input"]] = 1 / (self.feedback_ohm * self.output)
+        jacobian[row, at["feedback"]] = -1 / (self.feedback_ohm * self.output)
+        jacobian[row, row] = (-1 / self.feedback_ohm - self.output_conductance) / self.output
+        if self.two_stage:
+            inner = at["inner"]
+            miller = at["miller"]
+            jacobian[inner, at["input"]] = slope / self.inner
+            jacobian[inner, inner] = (-self.first_conductance - 1 / self.nulling) / self.inner
+            jacobian[inner, miller] = 1 / (self.nulling * self.inner)
+            jacobian[inner, row] = 1 / (self.nulling * self.inner)
+            jacobian[miller, inner] = 1 / (self.nulling * self.miller)
+            jacobian[miller, miller] = -1 / (self.nulling * self.miller)
+            jacobian[miller, row] = -1 / (self.nulling * self.miller)
+            jacobian[row, inner] += 1 / (self.nulling * self.output)
+            jacobian[row, miller] -= 1 / (self.nulling * self.output)
+            jacobian[row, row] -= 1 / (self.nulling * self.output)
+            if -self.driver_gm * state[inner] < self.driver_current:
+                jacobian[row, inner] -= self.driver_gm / self.output
+        else:
+            jacobian[row, at["input"]] -= slope / self.output
+        return jacobian
+
+    # ------------------------------------------------------------------ transient
+    def solve(self, end_s, dense=False):
+        _positive("time", end_s)
+        found = solve_ivp(self._rates, (0.0, end_s), self.start(), method="LSODA", jac=self._jacobian,
+                          rtol=RELATIVE, atol=ABSOLUTE * self.step, dense_output=dense)
+        if not found.success:
+            raise InputError(f"settling network: the transient did not finish ({found.message})")
+        return found
+
+    def error_after(self, time_s):
+        """|output - final| / step at time_s."""
+        found = self.solve(time_s)
+        return abs(found.y[self.index["output"], -1] - self.final()) / self.step
+
+    def errors(self, end_s, points=GRID):
+        """Instants from 0 to end_s and the error at each."""
+        found = self.solve(end_s, dense=True)
+        times = np.linspace(0.0, end_s, points + 1)
+        return times, np.abs(found.sol(times)[self.index["output"]] - self.final()) / self.step
+
+    def time_to(self, error, end_s):
+        """Last instant up to end_s at which the error is still above error; end_s if it never
+        falls below it."""
+        times, found = self.errors(end_s)
+        above = np.nonzero(found > error)[0]
+        if above.size == 0:
+            return 0.0
+        last = above[-1]
+        if last == len(times) - 1:
+            return end_s
+        fraction = (found[last] - error) / (found[last] - found[last + 1])
+        return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def rebuilt(phase, drop=0.0, step_v=None):
+    """The network of a stored phase, with the input pair's gm and the gains it sets lowered by
+    drop, and with another step if one is given."""
+    amplifier = dict(phase["amplifier"])
+    for name in ("gm_s", "gain", "first_gain"):
+        if amplifier.get(name) is not None:
+            amplifier[name] = amplifier[name] * (1 - drop)
+    return Network(**dict(phase, amplifier=amplifier, step_v=phase["step_v"] if step_v is None else step_v))
+
+
+# ---------------------------------------------------------------------- current search
+def least_current(build, time_s, error, start_a):
+    """Least input-pair current whose network settles to error within time_s.
+
+    build(current_a) returns the networks of every sized corner for that current. The error
+    falls as the current grows, so the search brackets it by doubling and then bisects in the
+    logarithm of the current.
+    """
+    _positive("start current", start_a)
+
+    def worst(current_a):
+        return max(network.error_after(time_s) for network in build(current_a))
+
+    low, high = start_a, start_a
+    if worst(start_a) > error:
+        for _ in range(SEARCH):
+            low, high = high, 2 * high
+            if worst(high) <= error:
+                break
+        else:
+            raise InputError("settling network: no current up to 2^60 times the start settles the phase")
+    else:
+        for _ in range(SEARCH):
+            high, low = low, low / 2
+            if worst(low) > error:
+                break
+        else:
+            raise InputError("settling network: the phase settles at every current tried")
+    for _ in range(SEARCH):
+        if high / low - 1 < 1e-3:
+            return high
+        middle = math.sqrt(low * high)
+        if worst(middle) > error:
+            low = middle
+        else:
+            high = middle
+    return high

@@ -14,8 +14,8 @@ fully differential 8-tap FIR decimator by 2 with 2 MS/s in and 1 MS/s out.
 The engine designs the coefficients with the capacitor quantisation in the loop, sizes the unit capacitor from
 kT/C and the kit's density, and sizes every switch role between on-resistance and charge injection at its worst
 corner, from ngspice tables of each kit's devices at every corner. It lays down the phase plan of nave_dec8
-(doc/structure.rst), sizes each amplifier from its slot, feedback factor, load and step with a headroom check at
-every corner, studies gain, settling and capacitor mismatch errors, and predicts every row of the specification
+(doc/structure.rst), sizes each amplifier on a nodal model of its phase (its copies, switches, feedback and load)
+with a headroom check at every corner, estimates the supply from the drawn cells at every corner, studies gain, settling and capacitor mismatch errors, and predicts every row of the specification
 in the sizing report. The switch cells nave_sw_* and the amplifier cells nave_ota* are drawn from these sizes, and
 each amplifier cell has its own testbenches, which signoff runs at the sign-off corners. The capacitor bank
 nave_capbank and the block nave_dec8 are drawn from the same sizes and the phase plan, and the block's response
@@ -39,8 +39,10 @@ report design/<kit>/sizing.md, the xschem schematics and symbols in design/<kit>
 design/<kit>/netlist/, the amplifier testbench decks and the block's response deck in design/<kit>/bench/ with
 their sign-off entries design/<kit>/ota_signoff.toml and design/<kit>/block_signoff.toml, and the datasheet tables
 design/<kit>/ota_tables.rst. These files are generated
-and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 4.4 s of wall time for both kits
-(`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the amplifier sizing at every corner.
+and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 16.8 s of wall time for both kits
+(`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the search
+for each amplifier's least current on its settling network, which runs twice, the second time at the current that
+the block's bias mirror gives.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the

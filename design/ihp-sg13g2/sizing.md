@@ -146,65 +146,72 @@ The values after a step exceed the signal peak while the step passes through the
 
 ## 6. Amplifiers
 
-Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches. The travel is the distance that the output covers once the capacitors have kicked it at the phase start (doc/method.rst, section 7).
+Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the whole slot, because the switches in series with the capacitors are part of the settling network (doc/method.rst, section 7), and I is the amplifier's supply current with its bias branches. The travel is the distance that the output covers once the capacitors have kicked it through switches of no resistance.
 
 | figure | accumulator | adder |
 |---|---|---|
 | topology | two stage | two stage |
 | binding corner | ss_hot | ss_hot |
-| settling time (ns) | 343 | 343 |
+| settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.146 | 0.250 |
 | travel from the phase start (V) | 0.317 | 0.250 |
-| SR (V/us) | 4.67 | 4.63 |
+| SR (V/us) | 2.79 | 3.32 |
 | FB factor | 0.570 | 0.499 |
 | equivalent C_L (pF) | 4.70 | 5.88 |
-| g_m (uS) | 50.1 | 62.8 |
-| I (uA) | 75.8 | 85.5 |
+| g_m (uS) | 30.0 | 45.0 |
+| I (uA) | 44.8 | 60.9 |
 | no. of use | x2 | x1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
+The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/ihp-sg13g2/earlier_currents.csv).
 
-| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.65e-04 | 351 | 182 (pair) | 20 (pair) |
-| accumulator | ss_hot | 50.1 | 33.0 | 35 | 240 | 343 | 69 | 1.25e-02 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold | 71.8 | 18.9 | 36 | 131 | 343 | 176 | 8.97e-06 | 452 | 226 (pair) | 25 (pair) |
-| accumulator | sf | 61.2 | 24.6 | 37 | 174 | 343 | 132 | 4.69e-04 | 335 | 131 (pair) | -30 (pair) |
-| accumulator | fs | 61.3 | 24.6 | 37 | 173 | 343 | 132 | 4.56e-04 | 364 | 196 (load) | 68 (pair) |
-| accumulator | ss_cold | 70.5 | 23.5 | 44 | 163 | 343 | 136 | 3.06e-04 | 381 | 170 (pair) | 18 (pair) |
-| accumulator | ff_hot | 51.4 | 26.4 | 29 | 191 | 343 | 124 | 9.24e-04 | 232 | 78 (load) | -6 (pair) |
-| accumulator | ss_hot_low_c | 50.1 | 27.1 | 28 | 196 | 343 | 119 | 1.25e-03 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold_high_c | 71.8 | 23.1 | 45 | 159 | 343 | 139 | 2.42e-04 | 452 | 226 (pair) | 25 (pair) |
-| adder | tt | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.55e-04 | 351 | 182 (pair) | 6 (source) |
-| adder | ss_hot | 62.8 | 38.0 | 16 | 258 | 343 | 69 | 1.64e-02 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold | 89.9 | 21.7 | 22 | 141 | 343 | 180 | 2.53e-05 | 452 | 226 (pair) | 25 (pair) |
-| adder | sf | 76.6 | 28.3 | 21 | 188 | 343 | 135 | 8.62e-04 | 335 | 131 (pair) | -30 (pair) |
-| adder | fs | 76.8 | 28.3 | 21 | 187 | 343 | 135 | 8.40e-04 | 364 | 182 (source) | 6 (source) |
-| adder | ss_cold | 88.3 | 27.0 | 27 | 176 | 343 | 140 | 5.53e-04 | 381 | 148 (source) | -17 (source) |
-| adder | ff_hot | 64.4 | 30.3 | 13 | 206 | 343 | 124 | 1.68e-03 | 232 | 78 (load) | -41 (source) |
-| adder | ss_hot_low_c | 62.8 | 31.1 | 13 | 212 | 343 | 119 | 2.21e-03 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold_high_c | 89.9 | 26.5 | 27 | 172 | 343 | 144 | 4.46e-04 | 452 | 226 (pair) | 25 (pair) |
+| amplifier | I at c788753 (uA) | I now (uA) |
+|---|---|---|
+| accumulator | 75.8 | 44.8 |
+| adder | 85.5 | 60.9 |
+
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
+
+| amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| accumulator | tt | 36.6 | 41.1 | 269 | 490 | 221 | 1.81e-05 | 351 | 182 (pair) | 20 (pair) |
+| accumulator | ss_hot | 30.0 | 55.1 | 382 | 490 | 108 | 2.09e-02 | 249 | 112 (pair) | -10 (pair) |
+| accumulator | ff_cold | 42.9 | 31.5 | 206 | 490 | 284 | 1.73e-06 | 452 | 226 (pair) | 25 (pair) |
+| accumulator | sf | 36.6 | 41.1 | 270 | 490 | 220 | 1.78e-05 | 335 | 131 (pair) | -30 (pair) |
+| accumulator | fs | 36.7 | 41.0 | 268 | 490 | 222 | 3.95e-05 | 364 | 196 (load) | 68 (pair) |
+| accumulator | ss_cold | 42.2 | 39.2 | 490 | 490 | 0 | 1.11e-01 | 381 | 170 (pair) | 18 (pair) |
+| accumulator | ff_hot | 30.8 | 44.0 | 280 | 490 | 210 | 1.72e-04 | 232 | 78 (load) | -6 (pair) |
+| accumulator | ss_hot_low_c | 30.0 | 45.2 | 313 | 490 | 177 | 3.95e-03 | 249 | 112 (pair) | -10 (pair) |
+| accumulator | ff_cold_high_c | 42.9 | 38.5 | 252 | 490 | 238 | 4.08e-05 | 452 | 226 (pair) | 25 (pair) |
+| adder | tt | 54.9 | 39.4 | 288 | 490 | 202 | 3.07e-04 | 351 | 182 (pair) | 6 (source) |
+| adder | ss_hot | 45.0 | 52.9 | 404 | 490 | 86 | 3.09e-03 | 249 | 84 (source) | -45 (source) |
+| adder | ff_cold | 64.4 | 30.3 | 230 | 490 | 260 | 7.45e-06 | 452 | 226 (pair) | 25 (pair) |
+| adder | sf | 54.9 | 39.5 | 289 | 490 | 201 | 3.21e-04 | 335 | 131 (pair) | -30 (pair) |
+| adder | fs | 55.0 | 39.4 | 288 | 490 | 202 | 2.91e-04 | 364 | 182 (source) | 6 (source) |
+| adder | ss_cold | 63.2 | 37.6 | 490 | 490 | 0 | 1.75e-01 | 381 | 148 (source) | -17 (source) |
+| adder | ff_hot | 46.2 | 42.3 | 294 | 490 | 196 | 5.45e-04 | 232 | 78 (load) | -41 (source) |
+| adder | ss_hot_low_c | 45.0 | 43.4 | 332 | 490 | 158 | 3.03e-03 | 249 | 84 (source) | -45 (source) |
+| adder | ff_cold_high_c | 64.4 | 37.0 | 278 | 490 | 212 | 4.79e-05 | 452 | 226 (pair) | 25 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 3.92 | 0.5 | 4.40 | 14 |
-| accumulator | tail | p | 9.87 | 1 | 8.80 | 12 |
-| accumulator | load | n | 1.14 | 0.5 | 4.40 | 14 |
-| accumulator | driver | n | 7.96 | 0.5 | 30.84 | 14 |
-| accumulator | source | p | 34.58 | 1 | 30.84 | 12 |
-| adder | pair | p | 4.90 | 0.5 | 5.51 | 14 |
-| adder | tail | p | 12.35 | 1 | 11.02 | 12 |
-| adder | load | n | 1.42 | 0.5 | 5.51 | 14 |
-| adder | driver | n | 8.75 | 0.5 | 33.92 | 14 |
-| adder | source | p | 38.04 | 1 | 33.92 | 12 |
+| accumulator | pair | p | 2.34 | 0.5 | 2.63 | 14 |
+| accumulator | tail | p | 5.90 | 1 | 5.26 | 12 |
+| accumulator | load | n | 0.68 | 0.5 | 2.63 | 14 |
+| accumulator | driver | n | 4.70 | 0.5 | 18.20 | 14 |
+| accumulator | source | p | 20.41 | 1 | 18.20 | 12 |
+| adder | pair | p | 3.51 | 0.5 | 3.95 | 14 |
+| adder | tail | p | 8.85 | 1 | 7.89 | 12 |
+| adder | load | n | 1.02 | 0.5 | 3.95 | 14 |
+| adder | driver | n | 6.22 | 0.5 | 24.11 | 14 |
+| adder | source | p | 27.04 | 1 | 24.11 | 12 |
 
-The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 3.03 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.857 pF at the nominal capacitor corner and a nulling resistance of 5.13 kOhm (1/g_m of the output device at ss_hot).
 
 The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.202 V (saturation edge 0.197 V) at ss_hot with the output at 0.413 V, short of the headroom.
 
-The adder has a Miller capacitor of 1.081 pF at the nominal capacitor corner and a nulling resistance of 2.75 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.080 pF at the nominal capacitor corner and a nulling resistance of 3.87 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.399 V (saturation edge 0.395 V) at ss_hot with the output at 0.286 V, short of the headroom.
 
@@ -214,28 +221,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 164.2 | 96.2 | 265.5 |
-| ss_hot | 5.0 | 150.0 | 88.1 | 243.1 |
-| ff_cold | 5.0 | 185.2 | 108.1 | 298.2 |
-| sf | 5.0 | 163.0 | 95.5 | 263.5 |
-| fs | 5.0 | 165.5 | 96.9 | 267.4 |
-| ss_cold | 5.0 | 140.5 | 82.8 | 228.3 |
-| ff_hot | 5.0 | 168.1 | 98.4 | 271.5 |
-| ss_hot_low_c | 5.0 | 150.0 | 88.1 | 243.1 |
-| ff_cold_high_c | 5.0 | 185.2 | 108.1 | 298.2 |
+| tt | 5.0 | 101.2 | 74.4 | 180.6 |
+| ss_hot | 5.0 | 92.1 | 67.8 | 164.9 |
+| ff_cold | 5.0 | 114.7 | 84.0 | 203.7 |
+| sf | 5.0 | 100.4 | 73.8 | 179.2 |
+| fs | 5.0 | 102.0 | 74.9 | 181.9 |
+| ss_cold | 5.0 | 85.8 | 63.4 | 154.2 |
+| ff_hot | 5.0 | 103.9 | 76.2 | 185.1 |
+| ss_hot_low_c | 5.0 | 92.1 | 67.8 | 164.9 |
+| ff_cold_high_c | 5.0 | 114.7 | 84.0 | 203.7 |
 
-Over the sign-off corners the total runs from 243.1 uA at ss_hot to 298.2 uA at ff_cold, and the output stage moves most, by 45.3 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+Over the sign-off corners the total runs from 164.9 uA at ss_hot to 203.7 uA at ff_cold, and the output stage moves most, by 30.6 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.89 | 0.96 | 9.58 | 64.99 | 5.71 | 82.12 |
-| accumulator | ss_hot | 0.88 | 0.91 | 9.05 | 59.08 | 5.06 | 74.99 |
-| accumulator | ff_cold | 0.90 | 1.02 | 10.38 | 73.61 | 6.67 | 92.58 |
-| adder | tt | 1.13 | 1.20 | 12.02 | 74.73 | 7.16 | 96.24 |
-| adder | ss_hot | 1.12 | 1.15 | 11.39 | 68.11 | 6.36 | 88.13 |
-| adder | ff_cold | 1.14 | 1.28 | 12.98 | 84.35 | 8.34 | 108.08 |
+| accumulator | tt | 0.53 | 0.59 | 5.92 | 40.04 | 3.51 | 50.59 |
+| accumulator | ss_hot | 0.53 | 0.56 | 5.57 | 36.30 | 3.11 | 46.06 |
+| accumulator | ff_cold | 0.54 | 0.64 | 6.45 | 45.59 | 4.12 | 57.34 |
+| adder | tt | 0.80 | 0.87 | 8.66 | 53.80 | 10.27 | 74.39 |
+| adder | ss_hot | 0.79 | 0.82 | 8.18 | 48.91 | 9.11 | 67.81 |
+| adder | ff_cold | 0.80 | 0.92 | 9.38 | 60.90 | 12.00 | 84.01 |
 
 ## 8. Errors
 
@@ -243,23 +250,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.994998 | 0.994282 | 0.0358 | -0.0934 | 77.0 |
-| ss_hot | 0.992817 | 0.991773 | -0.0052 | -0.1344 | 77.0 |
-| ff_cold | 0.996114 | 0.995561 | 0.0567 | -0.0725 | 77.0 |
-| sf | 0.994747 | 0.993997 | 0.0311 | -0.0980 | 77.0 |
-| fs | 0.995169 | 0.994478 | 0.0390 | -0.0902 | 77.0 |
-| ss_cold | 0.995391 | 0.994733 | 0.0431 | -0.0860 | 77.0 |
-| ff_hot | 0.992433 | 0.991350 | -0.0123 | -0.1414 | 77.0 |
-| ss_hot_low_c | 0.992924 | 0.991910 | -0.0031 | -0.1322 | 77.0 |
-| ff_cold_high_c | 0.996114 | 0.995559 | 0.0566 | -0.0725 | 77.0 |
+| tt | 0.995004 | 0.994289 | 0.0359 | -0.0933 | 77.0 |
+| ss_hot | 0.992735 | 0.991907 | -0.0048 | -0.1339 | 77.0 |
+| ff_cold | 0.996116 | 0.995562 | 0.0567 | -0.0724 | 77.0 |
+| sf | 0.994754 | 0.994004 | 0.0312 | -0.0979 | 77.0 |
+| fs | 0.995175 | 0.994485 | 0.0391 | -0.0900 | 77.0 |
+| ss_cold | 0.994296 | 0.992997 | 0.0184 | -0.1107 | 77.0 |
+| ff_hot | 0.992443 | 0.991363 | -0.0121 | -0.1412 | 77.0 |
+| ss_hot_low_c | 0.992900 | 0.991904 | -0.0034 | -0.1325 | 77.0 |
+| ff_cold_high_c | 0.996118 | 0.995564 | 0.0567 | -0.0724 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.992817, 0.992817 | -0.0052 | -0.1344 | 77.0 |
-| both | 0.989300, 0.989300 | -0.0361 | -0.1652 | 77.0 |
-| one | 0.989300, 0.992817 | -0.0206 | -0.1498 | 54.9 |
+| nominal | 0.992735, 0.992735 | -0.0048 | -0.1339 | 77.0 |
+| both | 0.990127, 0.990127 | -0.0276 | -0.1568 | 77.0 |
+| one | 0.990127, 0.992735 | -0.0162 | -0.1453 | 57.4 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -278,7 +285,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 73.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (6.67 mV for each accumulator and 5.96 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 21.93 mV and the largest tone -98.2 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.62 mV for each accumulator and 7.04 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 27.02 mV and the largest tone -96.8 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -286,13 +293,13 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05666 | ff_cold | 0.1933 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1344 | ss_hot | 0.1156 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05669 | ff_cold | 0.1933 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1339 | ss_hot | 0.1161 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 71.76 | ss_hot | 11.76 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01253 | ss_hot | 0.08747 | met |
-| supply | supply.idd_ua | <= 250 uA | 298.2 | ff_cold | -48.23 | not met |
+| sfdr | fft.sfdr_db | >= 60 dB | 72.72 | ss_hot | 12.72 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.02091 | ss_hot | 0.07909 | met |
+| supply | supply.idd_ua | <= 250 uA | 203.7 | ff_cold | 46.31 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
@@ -317,39 +324,41 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.880 | 176.0 | 857.8 | 3.03 |
-| nave_ota2_adder | adder | two stage | 1.102 | 176.0 | 1081.7 | 2.75 |
+| nave_ota2_accumulator | accumulator | two stage | 0.526 | 176.0 | 857.0 | 5.13 |
+| nave_ota2_adder | adder | two stage | 0.789 | 176.0 | 1080.8 | 3.87 |
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest fc56e87e7847. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest fbe31a5fdeac. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 43.03 | 48.64 | 45.94 | 50.71 | >= 41.09 |
-| ota_loop ugf_mhz | 4.819 | 5.69 | 4.104 | 7.741 |  |
-| ota_loop pm_deg |  | 80.91 | 81.51 | 80.59 | >= 60 |
-| ota_step err_pct | 0.01253 | 0.0002753 | 0.0006553 | 0.0004123 | <= 0.1 |
-| ota_step slew_v_us | 9.33 | 8.677 | 6.853 | 9.34 |  |
-| ota_step cm_error_mv |  | 3.125 | 1.001 | 5.459 | <= 10 |
-| ota_step idd_ua | 75.75 | 79.57 | 73.65 | 88.09 | <= 90.9 |
-| ota_op gm_us | 50.11 | 63.03 | 50.25 | 76.62 | >= 40.09 |
-| ota_op headroom_min_mv | 112 | 164.2 | 87.35 | 204.2 | >= 50 |
-| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
-| ota_start cm_error_mv |  | 3.128 | 0.7497 | 5.967 | <= 10 |
+| ota_loop loop_gain_db | 43.03 | 50.18 | 47.41 | 52.04 | >= 41.09 |
+| ota_loop ugf_mhz | 2.887 | 3.46 | 2.437 | 4.736 |  |
+| ota_loop pm_deg |  | 79.39 | 79.12 | 77.99 | >= 60 |
+| ota_step err_pct | 0.02091 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 6.906 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.589 | 7.217 | 5.758 | 8.762 |  |
+| ota_step cm_error_mv |  | 2.795 | 0.9669 | 5.031 | <= 10 |
+| ota_step idd_ua | 57.34 | 48.32 | 44.62 | 53.77 | <= 68.81 |
+| ota_op gm_us | 29.98 | 38.61 | 30.67 | 47.13 | >= 23.98 |
+| ota_op headroom_min_mv | 112 | 164.1 | 82.67 | 188.1 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 12.14 | -30.91 | 27.86 | >= 50 |
+| ota_start cm_error_mv |  | 2.56 | 0.3871 | 5.062 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 41.87 | 45.85 | 42.68 | 49.21 | >= 39.93 |
-| ota_loop ugf_mhz | 4.19 | 4.822 | 3.389 | 6.75 |  |
-| ota_loop pm_deg |  | 78.12 | 79.01 | 82.96 | >= 60 |
-| ota_step err_pct | 0.01643 | 0.0003216 | 0.000262 | 0.0004216 | <= 0.1 |
-| ota_step slew_v_us | 9.268 | 10.71 | 8.606 | 12.88 |  |
-| ota_step cm_error_mv |  | 1.76 | 3.025 | 4.295 | <= 10 |
-| ota_step idd_ua | 85.47 | 92.41 | 85.64 | 102.1 | <= 102.6 |
-| ota_op gm_us | 62.75 | 79.06 | 63.04 | 96 | >= 50.2 |
-| ota_op headroom_min_mv | 83.65 | 157 | 79.91 | 207.3 | >= 50 |
-| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
-| ota_start cm_error_mv |  | 0.5976 | 2.93 | 3.836 | <= 10 |
+| ota_loop loop_gain_db | 41.87 | 47.33 | 44.38 | 48.68 | >= 39.93 |
+| ota_loop ugf_mhz | 3.007 | 3.515 | 2.479 | 4.827 |  |
+| ota_loop pm_deg |  | 78.24 | 78.5 | 76.84 | >= 60 |
+| ota_step err_pct | 0.00309 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.375 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 6.648 | 8.553 | 7.09 | 10.16 |  |
+| ota_step cm_error_mv |  | 8.216 | 7.064 | 10.06 | <= 10 |
+| ota_step idd_ua | 84.01 | 71.91 | 66.44 | 79.85 | <= 100.8 |
+| ota_op gm_us | 44.97 | 56.79 | 45.25 | 69.09 | >= 35.98 |
+| ota_op headroom_min_mv | 83.65 | 161.1 | 82.45 | 200.7 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 7.408 | -44.57 | 21.68 | >= 50 |
+| ota_start cm_error_mv |  | 6.963 | 5.255 | 9.339 | <= 10 |

@@ -146,75 +146,100 @@ The values after a step exceed the signal peak while the step passes through the
 
 ## 6. Amplifiers
 
-Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the slot less the shares of the switches in series with the load, and I is the amplifier's supply current with its bias branches. The travel is the distance that the output covers once the capacitors have kicked it at the phase start (doc/method.rst, section 7).
+Each amplifier is sized from its slot, feedback factor, effective load and largest step, in the form of Table I of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 2.2. The figures below are per side at the binding corner of each amplifier. The settling time is the whole slot, because the switches in series with the capacitors are part of the settling network (doc/method.rst, section 7), and I is the amplifier's supply current with its bias branches. The travel is the distance that the output covers once the capacitors have kicked it through switches of no resistance.
 
 | figure | accumulator | adder |
 |---|---|---|
 | topology | folded cascode | two stage |
 | binding corner | ss_hot | ss_hot |
-| settling time (ns) | 343 | 343 |
+| settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| travel from the phase start (V) | 0.475 | 0.373 |
-| SR (V/us) | 4.98 | 4.82 |
-| FB factor | 0.566 | 0.497 |
-| equivalent C_L (pF) | 2.21 | 3.00 |
-| g_m (uS) | 126.7 | 34.4 |
-| I (uA) | 52.9 | 50.3 |
+| travel from the phase start (V) | 0.476 | 0.374 |
+| SR (V/us) | 4.24 | 3.33 |
+| FB factor | 0.566 | 0.498 |
+| equivalent C_L (pF) | 2.21 | 2.99 |
+| g_m (uS) | 107.8 | 23.7 |
+| I (uA) | 45.0 | 33.5 |
 | no. of use | x2 | x1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The slewing time is (V_start - V_lin) / SR, the linear time the rest, the knee between them included. The margin is the time left once the step has settled to the error limit, and the headroom is the least VDS - VDsat over every device at both signal peaks.
+The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/sky130/earlier_currents.csv).
 
-| amplifier | corner | g_m (uS) | tau (ns) | slewing (ns) | linear (ns) | available (ns) | margin (ns) | error (%) | DC gain | headroom (mV) |
+| amplifier | I at c788753 (uA) | I now (uA) |
+|---|---|---|
+| accumulator | 52.9 | 45.0 |
+| adder | 50.3 | 33.5 |
+
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
+
+| amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 154.8 | 22.9 | 62 | 151 | 343 | 130 | 3.43e-04 | 845 | 75 (sink) |
-| accumulator | ss_hot | 126.7 | 30.9 | 65 | 210 | 343 | 69 | 1.08e-02 | 581 | 75 (sink) |
-| accumulator | ff_cold | 186.9 | 17.1 | 58 | 110 | 343 | 175 | 3.60e-06 | 1477 | 75 (source) |
-| accumulator | sf | 154.9 | 22.9 | 62 | 151 | 343 | 130 | 3.39e-04 | 847 | 75 (sink) |
-| accumulator | fs | 155.0 | 22.9 | 62 | 151 | 343 | 130 | 3.36e-04 | 850 | 75 (sink) |
-| accumulator | ss_cold | 183.8 | 21.3 | 74 | 137 | 343 | 132 | 2.08e-04 | 972 | 75 (sink) |
-| accumulator | ff_hot | 128.9 | 24.8 | 50 | 168 | 343 | 125 | 6.55e-04 | 586 | 75 (sink) |
-| accumulator | ss_hot_low_c | 126.7 | 25.2 | 50 | 171 | 343 | 122 | 8.07e-04 | 581 | 75 (sink) |
-| accumulator | ff_cold_high_c | 186.9 | 21.0 | 74 | 134 | 343 | 134 | 1.65e-04 | 1477 | 75 (source) |
-| adder | tt | 42.1 | 26.2 | 41 | 162 | 343 | 140 | 4.83e-04 | 7644 | 356 (source) |
-| adder | ss_hot | 34.4 | 36.6 | 41 | 234 | 343 | 69 | 1.53e-02 | 5019 | 223 (pair) |
-| adder | ff_cold | 50.8 | 18.9 | 38 | 114 | 343 | 191 | 4.20e-06 | 9471 | 467 (source) |
-| adder | sf | 42.2 | 26.2 | 41 | 162 | 343 | 140 | 4.67e-04 | 7914 | 356 (source) |
-| adder | fs | 42.1 | 26.3 | 41 | 163 | 343 | 140 | 4.90e-04 | 7291 | 305 (pair) |
-| adder | ss_cold | 49.9 | 25.2 | 52 | 152 | 343 | 139 | 4.06e-04 | 9147 | 187 (tail) |
-| adder | ff_hot | 35.0 | 27.5 | 30 | 175 | 343 | 138 | 6.61e-04 | 4700 | 225 (pair) |
-| adder | ss_hot_low_c | 34.4 | 28.0 | 29 | 179 | 343 | 135 | 8.05e-04 | 5019 | 223 (pair) |
-| adder | ff_cold_high_c | 50.8 | 24.8 | 53 | 149 | 343 | 142 | 3.27e-04 | 9471 | 467 (source) |
+| accumulator | tt | 131.7 | 26.9 | 289 | 490 | 201 | 2.83e-04 | 1100 | 75 (sink) | -242 (source) |
+| accumulator | ss_hot | 107.8 | 36.2 | 385 | 490 | 105 | 1.12e-02 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold | 159.0 | 20.1 | 212 | 490 | 278 | 9.39e-07 | 1392 | 75 (sink) | -275 (source) |
+| accumulator | sf | 131.8 | 26.8 | 299 | 490 | 191 | 5.20e-04 | 1105 | 75 (sink) | -242 (source) |
+| accumulator | fs | 131.9 | 26.8 | 282 | 490 | 208 | 1.81e-04 | 1106 | 75 (sink) | -242 (source) |
+| accumulator | ss_cold | 156.3 | 25.0 | 490 | 490 | 0 | 7.01e+00 | 1234 | 75 (sink) | -218 (source) |
+| accumulator | ff_hot | 109.6 | 29.1 | 276 | 490 | 214 | 1.45e-04 | 753 | 75 (sink) | -203 (source) |
+| accumulator | ss_hot_low_c | 107.8 | 29.6 | 305 | 490 | 185 | 7.70e-04 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold_high_c | 159.0 | 24.6 | 266 | 490 | 224 | 4.32e-05 | 1392 | 75 (sink) | -275 (source) |
+| adder | tt | 29.1 | 37.9 | 306 | 490 | 184 | 3.82e-05 | 7644 | 356 (source) | -17 (source) |
+| adder | ss_hot | 23.7 | 52.9 | 400 | 490 | 90 | 7.43e-03 | 5019 | 223 (pair) | -82 (source) |
+| adder | ff_cold | 35.1 | 27.4 | 296 | 490 | 194 | 3.75e-05 | 9471 | 467 (source) | 51 (source) |
+| adder | sf | 29.2 | 37.8 | 311 | 490 | 179 | 8.33e-04 | 7914 | 356 (source) | -18 (source) |
+| adder | fs | 29.0 | 38.0 | 302 | 490 | 188 | 2.35e-04 | 7291 | 305 (pair) | -17 (source) |
+| adder | ss_cold | 34.4 | 36.5 | 490 | 490 | 0 | 2.89e-01 | 9147 | 187 (tail) | -156 (tail) |
+| adder | ff_hot | 24.2 | 39.8 | 286 | 490 | 204 | 6.62e-04 | 4700 | 225 (pair) | -81 (source) |
+| adder | ss_hot_low_c | 23.7 | 40.5 | 307 | 490 | 183 | 1.01e-03 | 5019 | 223 (pair) | -82 (source) |
+| adder | ff_cold_high_c | 35.1 | 35.8 | 308 | 490 | 182 | 5.66e-04 | 9471 | 467 (source) | 51 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 16.16 | 0.5 | 11.02 | 14 |
-| accumulator | tail | p | 33.47 | 1 | 22.04 | 12 |
-| accumulator | sink | n | 7.97 | 1 | 22.04 | 12 |
-| accumulator | ncascode | n | 3.22 | 0.5 | 11.02 | 14 |
-| accumulator | pcascode | p | 16.16 | 0.5 | 11.02 | 14 |
-| accumulator | source | p | 16.74 | 1 | 11.02 | 12 |
-| adder | pair | p | 4.42 | 0.5 | 3.02 | 14 |
-| adder | tail | p | 18.48 | 2 | 6.03 | 12 |
-| adder | load | n | 1.70 | 1 | 3.02 | 14 |
-| adder | driver | n | 11.47 | 1 | 20.34 | 14 |
-| adder | source | p | 62.31 | 2 | 20.34 | 12 |
+| accumulator | pair | p | 13.75 | 0.5 | 9.38 | 14 |
+| accumulator | tail | p | 28.47 | 1 | 18.75 | 12 |
+| accumulator | sink | n | 6.78 | 1 | 18.75 | 12 |
+| accumulator | ncascode | n | 2.74 | 0.5 | 9.38 | 14 |
+| accumulator | pcascode | p | 13.75 | 0.5 | 9.38 | 14 |
+| accumulator | source | p | 14.24 | 1 | 9.38 | 12 |
+| adder | pair | p | 3.05 | 0.5 | 2.08 | 14 |
+| adder | tail | p | 12.76 | 2 | 4.17 | 12 |
+| adder | load | n | 1.17 | 1 | 2.08 | 14 |
+| adder | driver | n | 7.57 | 1 | 13.43 | 14 |
+| adder | source | p | 41.14 | 2 | 13.43 | 12 |
 
-The adder has a Miller capacitor of 0.549 pF at the nominal capacitor corner and a nulling resistance of 4.18 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.548 pF at the nominal capacitor corner and a nulling resistance of 6.33 kOhm (1/g_m of the output device at ss_hot).
 
-The adder is not a folded cascode: its ncascode has VDS = 0.138 V against VDsat = 0.161 V at ss_hot with the output at 0.404 V, short of the headroom.
+The adder is not a folded cascode: its ncascode has VDS = 0.140 V against VDsat = 0.165 V (saturation edge 0.394 V) at ss_hot with the output at 0.404 V, short of the headroom.
 
 ## 7. Supply estimate
 
-The bias currents are mirrored from the ibias pin, so they do not change with the corner. The mean avdd current is below, the reference current included.
+The mean avdd current is estimated from the drawn cells. The block's mirror feeds each amplifier's bias input from the ibias pin, and every branch carries its reference's current in the ratio of their fingers, read from the kit tables at its own drain voltage at that corner. The estimate at every corner is below, with the reference current included.
 
-| part | current (uA) |
-|---|---|
-| ibias | 5.0 |
-| accumulator | 105.8 |
-| adder | 50.3 |
-| total | 161.2 |
+| corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
+|---|---|---|---|---|
+| tt | 5.0 | 95.0 | 34.8 | 134.7 |
+| ss_hot | 5.0 | 95.0 | 36.6 | 136.6 |
+| ff_cold | 5.0 | 95.2 | 32.5 | 132.7 |
+| sf | 5.0 | 96.6 | 31.5 | 133.1 |
+| fs | 5.0 | 93.4 | 38.8 | 137.2 |
+| ss_cold | 5.0 | 91.9 | 35.2 | 132.1 |
+| ff_hot | 5.0 | 94.8 | 32.8 | 132.6 |
+| ss_hot_low_c | 5.0 | 95.0 | 36.6 | 136.6 |
+| ff_cold_high_c | 5.0 | 95.2 | 32.5 | 132.7 |
+
+Over the sign-off corners the total runs from 132.7 uA at ff_cold to 136.6 uA at ss_hot, and the output stage moves most, by 4.4 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+
+The branches of one instance of each amplifier at the sign-off corners are below.
+
+| amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
+|---|---|---|---|---|---|---|---|
+| accumulator | tt | 1.87 | 5.66 | 19.31 | 18.68 | 1.96 | 47.48 |
+| accumulator | ss_hot | 1.87 | 5.61 | 19.34 | 18.74 | 1.94 | 47.50 |
+| accumulator | ff_cold | 1.88 | 5.73 | 19.35 | 18.65 | 1.99 | 47.61 |
+| adder | tt | 0.42 | 0.42 | 4.16 | 27.69 | 2.08 | 34.76 |
+| adder | ss_hot | 0.41 | 0.41 | 4.16 | 29.52 | 2.08 | 36.59 |
+| adder | ff_cold | 0.43 | 0.43 | 4.19 | 25.30 | 2.12 | 32.48 |
 
 ## 8. Errors
 
@@ -222,23 +247,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.997903 | 0.999732 | 0.1086 | -0.0206 | 77.0 |
-| ss_hot | 0.996851 | 0.999446 | 0.0969 | -0.0322 | 77.0 |
-| ff_cold | 0.998799 | 0.999787 | 0.1168 | -0.0123 | 77.0 |
-| sf | 0.997908 | 0.999741 | 0.1087 | -0.0204 | 77.0 |
-| fs | 0.997912 | 0.999719 | 0.1085 | -0.0206 | 77.0 |
-| ss_cold | 0.998178 | 0.999776 | 0.1113 | -0.0178 | 77.0 |
-| ff_hot | 0.996967 | 0.999565 | 0.0990 | -0.0302 | 77.0 |
-| ss_hot_low_c | 0.996942 | 0.999591 | 0.0990 | -0.0302 | 77.0 |
-| ff_cold_high_c | 0.998801 | 0.999784 | 0.1168 | -0.0123 | 77.0 |
+| tt | 0.998390 | 0.999737 | 0.1128 | -0.0163 | 77.0 |
+| ss_hot | 0.997486 | 0.999525 | 0.1031 | -0.0260 | 77.0 |
+| ff_cold | 0.998727 | 0.999787 | 0.1162 | -0.0129 | 77.0 |
+| sf | 0.998394 | 0.999738 | 0.1129 | -0.0162 | 77.0 |
+| fs | 0.998398 | 0.999722 | 0.1128 | -0.0163 | 77.0 |
+| ss_cold | 0.928526 | 0.996886 | -0.5421 | -0.6712 | 77.0 |
+| ff_hot | 0.997647 | 0.999565 | 0.1049 | -0.0242 | 77.0 |
+| ss_hot_low_c | 0.997583 | 0.999589 | 0.1045 | -0.0246 | 77.0 |
+| ff_cold_high_c | 0.998730 | 0.999782 | 0.1162 | -0.0129 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.996851, 0.996851 | 0.0969 | -0.0322 | 77.0 |
-| both | 0.994885, 0.994885 | 0.0798 | -0.0494 | 77.0 |
-| one | 0.994885, 0.996851 | 0.0883 | -0.0408 | 59.9 |
+| nominal | 0.997486, 0.997486 | 0.1031 | -0.0260 | 77.0 |
+| both | 0.996095, 0.996095 | 0.0910 | -0.0381 | 77.0 |
+| one | 0.996095, 0.997486 | 0.0971 | -0.0320 | 62.8 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -257,7 +282,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.75 mV for each accumulator and 16.72 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 46.56 mV and the largest tone -83.9 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.48 mV for each accumulator and 20.12 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 54.46 mV and the largest tone -82.9 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -265,14 +290,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1168 | ff_cold | 0.1332 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.03221 | ss_hot | 0.2178 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.02599 | ss_hot | 0.224 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 72.88 | ss_hot | 12.88 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01084 | ss_hot | 0.08916 | met |
-| supply | supply.idd_ua | <= 250 uA | 161.2 | every corner | 88.85 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.972e+04 | estimate | 2.028e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 77.52 | ss_hot | 17.52 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.0112 | ss_hot | 0.0888 | met |
+| supply | supply.idd_ua | <= 250 uA | 136.6 | ss_hot | 113.4 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.809e+04 | estimate | 2.191e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -297,39 +322,41 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota_accumulator | accumulator | folded cascode | 2.204 | 175.2 |  |  |
-| nave_ota2_adder | adder | two stage | 0.603 | 175.2 | 549.1 | 4.18 |
+| nave_ota_accumulator | accumulator | folded cascode | 1.875 | 175.2 |  |  |
+| nave_ota2_adder | adder | two stage | 0.417 | 175.2 | 548.5 | 6.34 |
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest cd3a5c036efb. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest dfe8b9e21880. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 50.34 | 58.69 | 56.18 | 59.26 | >= 48.4 |
-| ota_loop ugf_mhz | 5.154 | 7.559 | 5.604 | 9.575 |  |
-| ota_loop pm_deg |  | 106.6 | 108.2 | 99.2 | >= 60 |
-| ota_step err_pct | 0.01084 | 0 | 0.0055 | 0.0001289 | <= 0.1 |
-| ota_step slew_v_us | 9.955 | 10.66 | 9.546 | 11.77 |  |
-| ota_step cm_error_mv |  | 2.806 | 7.794 | 7.862 | <= 10 |
-| ota_step idd_ua | 52.9 | 55.77 | 55.71 | 56.01 | <= 63.48 |
-| ota_op gm_us | 126.7 | 161 | 130.9 | 196.2 | >= 101.4 |
-| ota_op headroom_min_mv | 74.98 | 63.16 | 78.44 | 51.81 | >= 50 |
-| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
-| ota_start cm_error_mv |  | 2.781 | 7.815 | 2.704 | <= 10 |
+| ota_loop loop_gain_db | 52.39 | 59.96 | 57.41 | 60.64 | >= 50.45 |
+| ota_loop ugf_mhz | 4.392 | 6.316 | 4.672 | 8.165 |  |
+| ota_loop pm_deg |  | 104.4 | 105.8 | 97.9 | >= 60 |
+| ota_step err_pct | 0.0112 | 0.000385 | 0.01788 | 4.298e-05 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 11.65 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 8.476 | 9.311 | 8.305 | 10.17 |  |
+| ota_step cm_error_mv |  | 2.475 | 7.421 | 8.054 | <= 10 |
+| ota_step idd_ua | 47.61 | 47.46 | 47.46 | 47.62 | <= 57.13 |
+| ota_op gm_us | 107.8 | 137 | 111.7 | 166.8 | >= 86.24 |
+| ota_op headroom_min_mv | 74.99 | 65.23 | 82.88 | 51.92 | >= 50 |
+| ota_op headroom_edge_min_mv |  | -211.6 | -165.7 | -253.2 | >= 50 |
+| ota_start cm_error_mv |  | 2.466 | 7.437 | 2.832 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 67.95 | 69.78 | 66.04 | 71.38 | >= 66.01 |
-| ota_loop ugf_mhz | 4.348 | 5.307 | 3.921 | 7.214 |  |
-| ota_loop pm_deg |  | 75.49 | 78.88 | 71.07 | >= 60 |
-| ota_step err_pct | 0.01535 | 0.0002374 | 0.0002625 | 0.0001124 | <= 0.1 |
-| ota_step slew_v_us | 9.641 | 12.76 | 11.35 | 13.51 |  |
-| ota_step cm_error_mv |  | 2.612 | 3.243 | 7.739 | <= 10 |
-| ota_step idd_ua | 50.34 | 50.1 | 52.73 | 46.93 | <= 60.41 |
-| ota_op gm_us | 34.37 | 42.33 | 34.69 | 51.11 | >= 27.5 |
-| ota_op headroom_min_mv | 222.5 | 357.1 | 212.7 | 466.6 | >= 50 |
-| ota_op headroom_edge_min_mv |  |  |  |  | >= 50 |
-| ota_start cm_error_mv |  | 2.925 | 3.694 | 9.232 | <= 10 |
+| ota_loop loop_gain_db | 67.95 | 69.65 | 66.61 | 71 | >= 66.01 |
+| ota_loop ugf_mhz | 3.009 | 3.775 | 2.784 | 5.105 |  |
+| ota_loop pm_deg |  | 75.69 | 78.76 | 71.48 | >= 60 |
+| ota_step err_pct | 0.007425 | 0.001124 | 0.0021 | 0.0004871 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 10.35 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 6.669 | 9.337 | 8.778 | 9.748 |  |
+| ota_step cm_error_mv |  | 3.233 | 10.15 | 4.73 | <= 10 |
+| ota_step idd_ua | 36.59 | 34.9 | 37.09 | 32.31 | <= 43.9 |
+| ota_op gm_us | 23.74 | 29.54 | 24.27 | 35.48 | >= 18.99 |
+| ota_op headroom_min_mv | 222.5 | 357.5 | 240.3 | 467.3 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 1.085 | -70.48 | 71.47 | >= 50 |
+| ota_start cm_error_mv |  | 3.503 | 10.35 | 4.647 | <= 10 |

@@ -133,24 +133,24 @@ the engine gives the least of its first 8 capacitor draws and the 0.1 % quantile
    * - passband_lo (dB)
      - at least -0.25
      - -0.009 at tt
-     - -0.026 at ss_hot
+     - -0.027 at ss_hot
      - -0.084 at ss_hot
      - -0.134 at ss_hot
    * - attenuation (dB)
      - at least 40
-     - 76.97 at ss_hot
+     - 76.95 at ss_hot
      - 77.00
      - 75.18 at ss_hot
      - 77.00
    * - attenuation_mc (dB)
      - at least 40
-     - 73.71 at seed 4
+     - 73.70 at seed 4
      - 63.1 and 57.8
      - 56.91 at seed 1
      - 73.4 and 70.7
    * - response_cm_error_mv (goal)
      - at most 10
-     - 9.79 at ss_hot
+     - 9.74 at ss_hot
      - none
      - 9.17 at ff_cold
      - none
@@ -158,7 +158,7 @@ the engine gives the least of its first 8 capacitor draws and the 0.1 % quantile
 Every row is met on the schematic of both kits. The rows stay pending in signoff/pending for the extracted block,
 which needs the layout.
 
-The passband figures agree with the engine within 0.017 dB on SKY130 and 0.050 dB on SG13G2, and the engine reads
+The passband figures agree with the engine within 0.018 dB on SKY130 and 0.050 dB on SG13G2, and the engine reads
 the larger droop at ss_hot on both. The engine's attenuation at the corners is that of the quantised
 coefficients, 77.0 dB, and the bench reads 75.2 to 77.0 dB at the corners where the stopband is least, within the
 scatter of the identification at that depth (section 3.5).

@@ -89,7 +89,7 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
    * - 16
      - settling dump and adder proof
      - blocks the settling row and its proof
-     - proof covered for three of four amplifiers; the SG13G2 accumulator and the fourth dump open
+     - proof covered for three of four amplifiers; the sky130 accumulator and the fourth dump open
 
 3. Findings
 ===========
@@ -306,7 +306,7 @@ by the binding rows is later work.
 
 **Cover.** tests/test_supply.py holds the engine's supply within 10 % of the amplifier benches' sum at tt, ss_hot
 and ff_cold for both kits, and its change from tt within 5 %. The figures and what moves them are in
-doc/method.rst, section 8. The resized amplifiers draw 33.5 to 60.9 uA where they drew 50.3 to 85.5 uA
+doc/method.rst, section 8. The resized amplifiers draw 35.1 to 60.9 uA where they drew 50.3 to 85.5 uA
 (design/<kit>/sizing.md, section 6). The topology by the rows stays open until item 4a.
 
 3.16 Settling dump and adder proof
@@ -321,6 +321,6 @@ error lies between 5 and 15 %.
 
 **Cover.** The step bench of each amplifier measures the error at the instant where the engine's settling network
 leaves 10 % of the step (doc/method.rst, section 7.3), and tests/test_proof.py holds the engine within 20 % with
-its double and half outside. The sky130 accumulator and adder and the SG13G2 adder pass. The SG13G2 accumulator
-misses at a ratio of 1.45 and stays open in the pending row proof:settling. Reading every dump up to the fourth
-stays open with the settle bench (case:settle-fourth-dump).
+its double and half outside. The sky130 adder and both SG13G2 amplifiers pass. The sky130 accumulator misses at a
+ratio of 0.800 and stays open in the pending row proof:settling. Reading every dump up to the fourth stays open with
+the settle bench (case:settle-fourth-dump).

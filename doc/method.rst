@@ -239,12 +239,19 @@ the switch shares of the slot. The engine therefore solves the phase of one side
 through the on-resistance of the switches on both its plates (the top and bottom switches for an accumulator, the
 reset and summing switches for the adder, at the corner's on-resistance). The feedback capacitor meets the output
 through its own switch, and the input and output nodes carry the amplifier's devices, the switches and the wiring.
-A folded cascode delivers I tanh(g_m v / I) into its output with an output conductance of g_m / A. A two-stage
-amplifier delivers it into its first-stage node, whose capacitance and conductance come from the tables, and that
+The input pair delivers I_1 L(g_m v / I_1) for a per-side input v, up to the slewing current, where I_1 is the
+pair's standing current and L its steering law. The law is read from the pair device's own table at the corner,
+with the bulk on the common source: for each v the common source is moved until the two devices share the tail
+current, and L is one side's current change over I_1. Its drive axis is scaled so that its slope at zero is one,
+and a monotone cubic through its points, with that slope at zero, gives the solver a continuous slope. At a drive of
+1 the law gives 0.79 on sky130 and 0.81 on SG13G2 at ss_hot, where the tanh of a bipolar pair gives 0.76 and a
+square-law pair 0.87. tests/test_proof.py holds it within 2.3 % of an ngspice dc sweep of each drawn pair with its
+tail current forced, at drives of 0.5, 1 and 1.5. A folded cascode delivers this current into its output with an
+output conductance of g_m / A. A two-stage amplifier delivers it into its first-stage node, whose capacitance and conductance come from the tables, and that
 node drives the output through the Miller capacitor and nulling resistor and through the output device, which can
 sink any current but source no more than its standing current. The error is |v_o(t) - v_o(infinity)| / V_step,
-with the final value from the charge kept on the summing node and the finite gain. LSODA solves the network in
-about 15 ms.
+with the final value from the charge kept on the summing node and the finite gain. LSODA solves the network over
+a whole slot in 24 to 40 ms.
 
 The engine finds the least input current at which the network settles to the error limit within the whole slot
 at the binding corner, and then at every sized corner, by bracketing and bisection in the logarithm of the
@@ -265,36 +272,40 @@ figures below.
      - bench (%)
      - engine / bench
    * - sky130 accumulator
-     - 164.3
+     - 171.8
      - 10.0
-     - 11.65
-     - 0.858
+     - 12.51
+     - 0.800
    * - sky130 adder
-     - 160.9
+     - 151.5
      - 10.0
-     - 10.35
-     - 0.966
+     - 11.52
+     - 0.868
    * - SG13G2 accumulator
-     - 123.7
+     - 119.7
      - 10.0
-     - 6.91
-     - 1.448
+     - 8.84
+     - 1.132
    * - SG13G2 adder
-     - 147.9
+     - 142.5
      - 10.0
-     - 8.38
-     - 1.194
+     - 10.23
+     - 0.977
 
-The SG13G2 accumulator misses. Its bench error follows the network within 6 % up to 100 ns, then falls faster and
-overshoots by 4.5 % of the step at 200 ns, where the network overshoots by 2.2 %. Two further changes of the
-network were tried on the stored phase and left out. The nulling resistor at its value at ss_hot (6.16 kOhm from
-an ngspice operating point of rppd, against 5.51 kOhm drawn) moved the engine's error by +0.6 %, and a square-law
-output device of the same g_m and standing current moved it by -4 %. On the sky130 accumulator the bench's linear
-settling is 7 % slower than the network's although g_m (100.3 against 101.0 uS) and the steepest slope
-(7.47 V/us) agree. The sky130 bottom switch of 0.84 um carries 2.03 kOhm at the summing level in an ngspice
-operating point against the engine's 1.79 kOhm, a narrow-width threshold shift that the switch tables leave out,
-and explains about a sixth of it. tests/test_proof.py holds each ratio within 20 % and its double and half
-outside, with the SG13G2 accumulator as a listed miss (signoff/pending, proof:settling).
+The sky130 accumulator misses by 0.0005 of the ratio. Its bench follows the network within 1 % up to 50 ns, then
+lags it, and its linear settling is slower. With a twentieth of the step the bench's time constant between 150 and
+300 ns is 52.6 ns against the network's 50.7 ns, and with the whole step 53.3 ns against 50.6 ns. The input pair's
+gm (111.7 uS on the ss_hot operating-point bench) and the steepest slope agree with the engine. Three causes were
+found and none is in the network. The bottom switch of 0.84 um carries 2.03 kOhm at the summing level in an
+ngspice operating point against the engine's 1.79 kOhm, a narrow-width threshold shift that the switch tables leave
+out, and the network with the measured on-resistances reads 1.6 % more error. At the high output the source device
+runs 0.2 V inside its saturation edge (case:saturation-edge-headroom), which the network's single output
+conductance does not follow. The table's pair law, which replaced the tanh, moved the ratio from 0.858 to 0.800,
+because this pair steers more current in the middle of its range than a tanh does. The SG13G2 accumulator read 1.45
+with the tanh, and the nulling resistor at its ss_hot value (6.16 kOhm from an ngspice operating point of rppd,
+against 5.51 kOhm drawn) and a square-law output device had moved it by +0.6 % and -4 %. tests/test_proof.py holds
+each ratio within 20 % and its double and half outside, with the sky130 accumulator as a listed miss
+(signoff/pending, proof:settling).
 
 tests/test_settling_network.py holds the network to a capacitance-matrix nodal model of the sky130 accumulator's
 dump within 2 % where the error is 5 to 15 %, and to the closed form of 7.1 within 1 % where the switches have no
@@ -379,9 +390,9 @@ The block's supply by the engine and by the sum of the amplifier benches (two ac
      - ss_hot engine / bench (uA)
      - ff_cold engine / bench (uA)
    * - sky130
-     - 134.7 / 134.8
-     - 136.6 / 137.0
-     - 132.7 / 132.5
+     - 129.4 / 129.5
+     - 131.2 / 131.8
+     - 127.2 / 127.1
    * - SG13G2
      - 180.6 / 173.6
      - 164.9 / 160.7
@@ -392,7 +403,7 @@ current of a load half whose drain sits at its own gate voltage, while the drive
 mode, and the short channel's output conductance carries that difference into the current as the threshold moves.
 The tails and bias branches move by -6 % and +9 % with the NMOS input diode and the PMOS reference, whose drains
 also sit away from their mirrors'. On sky130 the accumulator stays within 0.3 %, because its references are
-cascoded, and the adder's output stage moves by +6 % at ss_hot and -9 % at ff_cold, because the kit's threshold
+cascoded, and the adder's output stage moves by +6 % at ss_hot and -8.5 % at ff_cold, because the kit's threshold
 shift shrinks with the width and the 13-finger driver copies a single-finger load half.
 
 9. Errors

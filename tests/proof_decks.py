@@ -95,6 +95,26 @@ def pair_gm(kit, corner, device, current_a, drain_v, gate_v, folder):
     return found
 
 
+def pair_currents(kit, corner, device, current_a, drain_v, gate_v, inputs, folder):
+    """Drain current of one side of a PMOS pair, bulks on the common source and fed 2 current_a,
+    at each per-side input in inputs (the side's gate goes up by it, the other's down)."""
+    described = kit["device"][device["role"]]
+    halves = []
+    for side in ("1", "2"):
+        instance = described["instance"].format(name=f"xm{side}", w_um=f"{device['w_um']:g}",
+                                                l_um=f"{device['l_um']:g}")
+        halves.append(instance.replace(" d g s b ", f" d{side} g{side} s s ", 1))
+    lines = deck_head(kit, corner, "proof of the input pair law")
+    lines += [f"vd1 d1 0 {drain_v:.9g}", f"vd2 d2 0 {drain_v:.9g}", f"vcm cm 0 {gate_v:.9g}", "vp g1 cm 0",
+              "e2 g2 cm g1 cm -1", f"is 0 s {2 * current_a:.9g}", *halves]
+    top = max(inputs)
+    measures = [f"meas dc side{index} find i(vd1) at={value:.9g}" for index, value in enumerate(inputs)]
+    lines += control(f"dc vp 0 {top + 1e-6:.9g} {top / 400:.9g}", *measures,
+                     "print " + " ".join(f"side{index}" for index in range(len(inputs))))
+    printed = run_deck(kit, lines, folder)
+    return [abs(read_value(printed, f"side{index}")) for index in range(len(inputs))]
+
+
 # ---------------------------------------------------------------------- switch cells
 def subckt_ports(text, cell):
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)

@@ -77,9 +77,13 @@ def test_row_without_prediction_is_refused(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------- figures by hand
 def amplifier(gain, peaks, beta=0.5):
     """A settled amplifier that does not slew, so only its gain curve distorts."""
+    network = {"copies_f": [1e-12], "series_ohm": 10.0, "feedback_f": 1e-12, "feedback_ohm": 10.0,
+               "input_f": 1e-14, "output_f": 1e-13, "step_v": 0.1,
+               "amplifier": {"topology": "folded_cascode", "gm_s": 1e-3, "slewing_a": 1.0, "gain": gain,
+                             "pair_a": 1.0, "pair_law": [[0.0, 1.0, 2.0, 3.0], [0.0, 0.76, 0.96, 1.0]]}}
     return {"step_v": 0.1, "slewing_a": 1.0,
             "corners": {"tt": {"beta": beta, "gain": gain, "gain_peaks": peaks, "available_s": 1e-6, "start_v": 0.1,
-                               "settling_load_f": 1e-12, "gm_s": 1e-3}}}
+                               "settling_load_f": 1e-12, "gm_s": 1e-3, "network": network}}}
 
 
 def test_third_harmonic_by_hand():
@@ -146,7 +150,7 @@ def test_settling_row_is_the_accumulator_error(kit_name):
 # ---------------------------------------------------------------------- against the response bench
 # Least attenuation over the 8 mismatch seeds of the response bench on the schematic, from
 # make sim on the resized amplifiers (doc/benches.rst, section 3.4).
-BENCH_ATTENUATION_MC_DB = {"sky130": 73.71, "ihp-sg13g2": 56.91}
+BENCH_ATTENUATION_MC_DB = {"sky130": 73.70, "ihp-sg13g2": 56.91}
 
 
 @pytest.mark.parametrize("kit_name", [

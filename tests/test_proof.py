@@ -5,6 +5,7 @@
 import json
 import math
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -12,8 +13,8 @@ from nave_sizer import benches
 from nave_sizer.exceptions import ToolError
 from nave_sizer.report import read_results
 from nave_sizer.kits import load_kit
-from proof_decks import (crossing_from_top, direct_edge, least_edge, op_bench, pair_gm, read_value,
-                         run_deck, worst_ron, within)
+from proof_decks import (crossing_from_top, direct_edge, least_edge, op_bench, pair_currents, pair_gm,
+                         read_value, run_deck, worst_ron, within)
 
 KITS        = ("sky130", "ihp-sg13g2")
 AMPLIFIERS  = ("accumulator", "adder")
@@ -99,6 +100,32 @@ def test_pair_gm_against_ngspice(kit_name, role, tmp_path):
     assert verdicts(predicted["gm_s"], found["gm"]) == (True, False, False)
 
 
+@pytest.mark.parametrize("role", AMPLIFIERS)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pair_law_against_ngspice(kit_name, role, tmp_path):
+    """Each side's current change at a drive gm v / I of 0.5, 1 and 1.5, by a dc sweep of the
+    drawn pair with its tail current forced, against the law in the settling network."""
+    kit = load_kit(kit_name)
+    corner = kit["corner"]["ss_hot"]
+    amplifier = sizing(kit_name)["amplifiers"][role]
+    figures = amplifier["corners"]["ss_hot"]
+    law = figures["network"]["amplifier"]["pair_law"]
+    standing = amplifier["currents_a"]["pair"]
+    nodes = figures["nodes"]
+    drain_v = nodes["fold_v"] if "fold_v" in nodes else nodes["inner_v"]
+    gate_v = kit["level"]["summing"]["common_mode"] * corner["supply_v"]
+    drives = (0.5, 1.0, 1.5)
+    inputs = [0.0] + [drive * standing / figures["gm_s"] for drive in drives]
+    found = pair_currents(kit, corner, amplifier["devices"]["pair"], standing, drain_v, gate_v, inputs, tmp_path)
+    for drive, current in zip(drives, found[1:]):
+        simulated = (found[0] - current) / found[0]
+        predicted = float(np.interp(drive, *law))
+        print(f"{kit_name} {role} at gm v / I = {drive}: law {predicted:.4f}, ngspice {simulated:.4f}, "
+              f"tanh {math.tanh(drive):.4f}")
+        assert within(predicted, simulated, 0.05)
+        assert not within(float(np.interp(2 * drive, *law)) if drive < 1 else predicted / 2, simulated, 0.05)
+
+
 def test_pair_gm_under_the_weak_inversion_bound():
     """gm <= ID / (n UT) with n = 1, for the sky130 accumulator pair at 125 C."""
     # The bound sits 2.5 times above this prediction, so a doubled gm would still pass it.
@@ -166,9 +193,10 @@ def test_bench_edge_against_a_direct_sweep(kit_name, tmp_path):
 
 # ---------------------------------------------------------------------- settling at a shortened slot
 PROOF_MISSES = {
-    ("ihp-sg13g2", "accumulator"): "the step bench approaches faster after slewing and overshoots 4.5 % of the "
-                                   "step where the settling network overshoots 2.2 %, so at the proof instant "
-                                   "the engine reads 10.0 % against 6.91 % (signoff/pending proof:settling)",
+    ("sky130", "accumulator"): "the step bench settles linearly 4 % slower than the settling network and lags it "
+                               "after slewing, where the source device runs inside its saturation edge at the "
+                               "high output, so at the proof instant the engine reads 10.0 % against 12.51 %, "
+                               "a ratio of 0.7995 (signoff/pending proof:settling)",
 }
 
 

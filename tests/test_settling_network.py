@@ -11,17 +11,25 @@ from scipy.integrate import solve_ivp
 
 from nave_sizer import phases
 from nave_sizer.exceptions import InputError
-from nave_sizer.settling_network import Network, least_current, rebuilt
+from nave_sizer.settling_network import Network, law_curve, least_current, rebuilt
 
 from conftest import ROOT
 
 FLOATING_F = 1e-16
 
 
+DRIVES = np.linspace(0.0, 6.0, 49)
+TANH   = [list(DRIVES), list(np.tanh(DRIVES) / np.tanh(DRIVES[-1]))]
+
+
+def transconductor(gm_s=100e-6, current_a=9e-6, gain=700.0):
+    return {"topology": "folded_cascode", "gm_s": gm_s, "slewing_a": current_a, "gain": gain,
+            "pair_a": current_a, "pair_law": TANH}
+
+
 def one_stage(**changes):
     values = {"copies_f": [0.2e-12, 0.6e-12, 2.4e-12, 0.4e-12], "series_ohm": 8000.0, "feedback_f": 4e-12,
-              "feedback_ohm": 3500.0, "input_f": 60e-15, "output_f": 450e-15,
-              "amplifier": {"topology": "folded_cascode", "gm_s": 100e-6, "slewing_a": 9e-6, "gain": 700.0},
+              "feedback_ohm": 3500.0, "input_f": 60e-15, "output_f": 450e-15, "amplifier": transconductor(),
               "step_v": 0.23}
     values.update(changes)
     return values
@@ -31,8 +39,7 @@ def one_stage(**changes):
 def test_linear_limit_is_the_kick_and_one_time_constant():
     """With negligible switch resistance and a current that never slews, the output jumps by
     the kick and then settles with C_L,eff / (beta gm)."""
-    values = one_stage(series_ohm=1e-3, feedback_ohm=1e-3,
-                       amplifier={"topology": "folded_cascode", "gm_s": 100e-6, "slewing_a": 1.0, "gain": 1e9})
+    values = one_stage(series_ohm=1e-3, feedback_ohm=1e-3, amplifier=transconductor(current_a=1.0, gain=1e9))
     model = Network(**values)
     copies = sum(values["copies_f"])
     around = copies + values["input_f"]
@@ -64,9 +71,15 @@ def test_switch_resistance_slows_the_phase():
     assert slow > 1.2 * fast
 
 
+def test_a_stronger_pair_law_settles_sooner():
+    square = [list(DRIVES), list(np.where(DRIVES < 2 ** 0.5, DRIVES / 2 * np.sqrt(np.clip(4 - DRIVES ** 2, 0, None)),
+                                          1.0))]
+    strong = Network(**one_stage(amplifier=dict(transconductor(), pair_law=square))).error_after(150e-9)
+    assert strong < Network(**one_stage()).error_after(150e-9)
+
+
 def test_slewing_limit_slows_the_phase():
-    wide = Network(**one_stage(amplifier={"topology": "folded_cascode", "gm_s": 100e-6, "slewing_a": 1.0,
-                                          "gain": 700.0})).error_after(150e-9)
+    wide = Network(**one_stage(amplifier=transconductor(current_a=1.0))).error_after(150e-9)
     limited = Network(**one_stage()).error_after(150e-9)
     assert limited > 1.5 * wide
 
@@ -89,15 +102,18 @@ def test_time_to_finds_the_last_crossing_and_the_ends():
 
 @pytest.mark.parametrize("change", [{"copies_f": []}, {"copies_f": [1e-12, -1e-12]}, {"series_ohm": 0.0},
                                     {"feedback_f": float("nan")}, {"step_v": "0.2"},
-                                    {"amplifier": {"topology": "folded_cascode", "gm_s": 1e-4, "gain": 700.0,
-                                                   "slewing_a": 0.0}}])
+                                    {"amplifier": transconductor(current_a=0.0)},
+                                    {"amplifier": dict(transconductor(), pair_law=[[0.0, 1.0, 2.0], [0.0, 0.8]])},
+                                    {"amplifier": dict(transconductor(), pair_law=[[0.0, 1.0, 0.5], [0.0, 0.8, 1.0]])},
+                                    {"amplifier": dict(transconductor(), pair_law=[[0.0, 1.0, 2.0], [0.0, 0.5, 0.6]])},
+                                    {"amplifier": dict(transconductor(), pair_law="tanh")}])
 def test_garbled_networks_are_refused(change):
     with pytest.raises(InputError):
         Network(**one_stage(**change))
 
 
 def test_two_stage_without_its_output_stage_is_refused():
-    amplifier = {"topology": "two_stage", "gm_s": 30e-6, "slewing_a": 2.5e-6, "gain": 250.0, "first_gain": 13.0}
+    amplifier = dict(transconductor(), topology="two_stage", first_gain=13.0)
     with pytest.raises(KeyError):
         Network(**one_stage(amplifier=amplifier))
 
@@ -172,11 +188,15 @@ def nodal(phase, end_s):
     start = np.zeros(size)
     for j in range(count):
         start[index[f"a{j}"]] = drive
-    slewing = amplifier["slewing_a"]
+    pair = amplifier["pair_a"]
+    law = law_curve(*amplifier["pair_law"])
+    top = amplifier["pair_law"][0][-1]
 
     def derivative(_, voltages):
         driven = np.zeros(size)
-        driven[index["o"]] = slewing * np.tanh(amplifier["gm_s"] * voltages[index["x"]] / slewing)
+        drive = amplifier["gm_s"] * voltages[index["x"]] / pair
+        share = law(min(abs(drive), top))
+        driven[index["o"]] = np.sign(drive) * min(pair * share, amplifier["slewing_a"])
         return -inverse @ (conductance @ voltages + driven)
 
     solved = solve_ivp(derivative, (0.0, end_s), start, method="Radau", rtol=1e-9, atol=1e-12,

@@ -4,6 +4,8 @@
 
 import math
 
+import numpy as np
+
 from . import settling
 from .settling_network import Network, least_current
 from .capacitors import worst
@@ -91,6 +93,56 @@ def _input_pair(kit, corner, density, length, input_v, drain_v):
     common = input_v + pair["vgs"]
     tail = _point(kit, "p", corner, density("tail"), length("tail"), supply - common)
     return pair, tail, common
+
+
+# ---------------------------------------------------------------------- input pair law
+LAW_POINTS  = 48
+LAW_SEARCH  = 40
+_LAWS       = {}
+
+
+def pair_law(kit, corner, l_um, vgs_v, vds_v):
+    """Large-signal law of the PMOS input pair from its own table, bulk on source.
+
+    For a per-side input v, the common source moves until the two devices share the tail, and
+    the law gives each side's current change over the standing current against gm v over the
+    standing current, from zero to full steering. The tanh of a bipolar pair reads the middle
+    of this curve low in moderate inversion."""
+    # The law is taken at VGS to 0.1 mV and VDS to 1 mV, so that the sizing's passes, whose
+    # operating points differ by less, share one law.
+    vgs_v, vds_v = round(vgs_v, 4), round(vds_v, 3)
+    key = (kit["name"], corner, round(l_um, 6), vgs_v, vds_v)
+    if key in _LAWS:
+        return _LAWS[key]
+    device = shared_device(kit, "p", corner)
+    low, high = device.vds_range()
+    vds = min(max(vds_v, low), high)
+    grid = np.asarray(device.data["vgs"], dtype=float)
+
+    def current(vgs):
+        return np.atleast_1d(device.value("id", l_um, np.clip(vgs, grid[0], grid[-1]), vds))
+
+    standing = float(current(np.array([vgs_v]))[0])
+    inputs = np.linspace(0.0, (vgs_v - grid[0]) / 2, LAW_POINTS)
+    lower, upper = -inputs, np.zeros_like(inputs)
+    for _ in range(LAW_SEARCH):
+        shift = (lower + upper) / 2
+        over = current(vgs_v + inputs + shift) + current(vgs_v - inputs + shift) > 2 * standing
+        upper = np.where(over, shift, upper)
+        lower = np.where(over, lower, shift)
+    shift = (lower + upper) / 2
+    share = np.minimum((current(vgs_v + inputs + shift) - standing) / standing, 1.0)
+    share[0] = 0.0
+    if np.any(np.diff(share) < -1e-6) or share[-1] < 0.9:
+        raise InputError(f"ota: the input pair's table at {corner} gives no steering law at VGS {vgs_v:.3f} V")
+
+    # The drive is scaled so that the law starts at a slope of one, because the table's
+    # current and gm columns are interpolated apart and differ by a few per cent.
+    start = share[1] / inputs[1]
+    law = [[round(float(value), 6) for value in start * inputs],
+           [round(float(value), 6) for value in np.maximum.accumulate(share)]]
+    _LAWS[key] = law
+    return law
 
 
 def _headroom(entries, name, point, design, output_v=None):
@@ -191,6 +243,7 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
     least = headroom_short(headroom)
     least_edge = edge_short(headroom)
     return {
+        "pair_law":     pair_law(kit, corner, length("pair"), points["pair"]["vgs"], points["pair"]["vds"]),
         "gm_s":         gm,
         "gm_id":        points["pair"]["gm_id"],
         "driver_gm_s":  total("driver", "gm") if topology == "two_stage" else None,
@@ -238,7 +291,7 @@ def nulling_resistance(found, names):
 def phase_network(topology, network, found, flowing, miller, nulling, step_v):
     """Arguments of the phase's settling network at one corner, as plain numbers."""
     amplifier = {"topology": topology, "gm_s": found["gm_s"], "slewing_a": slewing_current(topology, flowing),
-                 "gain": found["gain"]}
+                 "gain": found["gain"], "pair_a": flowing["pair"], "pair_law": found["pair_law"]}
     if topology == "two_stage":
         amplifier.update(first_gain=found["first_gain"], driver_gm_s=found["driver_gm_s"],
                          driver_a=flowing["driver"], miller_f=miller * network["capacitor_scale"],

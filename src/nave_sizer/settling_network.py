@@ -2,19 +2,21 @@
 #  settling_network.py  one amplifier phase as a nodal transient
 # ======================================================================
 
+import bisect
 import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
 
 from .exceptions import InputError
 
 # Every voltage is a deviation of one side from its operating point. The capacitors that
 # dump each sit in series with the on-resistance of the switches on both their plates, and
 # the feedback capacitor meets the output through its own switch. The input pair delivers
-# I tanh(gm v / I); a two-stage amplifier's output device can sink any current but source
-# no more than its standing current, and its Miller capacitor meets the output through the
-# nulling resistor.
+# I_pair law(gm v / I_pair), from the pair's own table, up to the slewing current; a
+# two-stage amplifier's output device can sink any current but source no more than its
+# standing current, and its Miller capacitor meets the output through the nulling resistor.
 
 RELATIVE  = 1e-8
 ABSOLUTE  = 1e-10
@@ -52,6 +54,17 @@ class Network:
         self.gm = amplifier["gm_s"]
         self.current = amplifier["slewing_a"]
         self.gain = amplifier["gain"]
+        _positive("amplifier pair_a", amplifier.get("pair_a"))
+        self.pair = amplifier["pair_a"]
+        # A monotone cubic keeps the law's slope continuous, which the stiff solver needs to
+        # take long steps; straight segments cost it about ten times the steps. Its slope at
+        # zero is set to one, the small-signal gm, where the monotone end rule would give a few
+        # per cent more.
+        self.law, self.share = _law(amplifier.get("pair_law"))
+        curve = law_curve(self.law, self.share)
+        self.knots = [float(value) for value in self.law]
+        self.pieces = [tuple(float(value) for value in column) for column in curve.c.T]
+        self.top = float(self.share[-1])
         if self.two_stage:
             for name in ("first_gain", "driver_gm_s", "driver_a", "miller_f", "nulling_ohm", "inner_f"):
                 _positive(f"amplifier {name}", amplifier[name])
@@ -96,7 +109,7 @@ class Network:
         rates[:count] = arriving / self.copies
         rates[at["feedback"]] = through / self.feedback
         rates[at["input"]] = (arriving.sum() - through) / self.input
-        pulled = self.current * math.tanh(self.gm * node / self.current)
+        pulled = self._pulled(node)
         if self.two_stage:
             inner, miller = state[at["inner"]], state[at["miller"]]
             compensating = (inner - miller - out) / self.nulling
@@ -107,6 +120,28 @@ class Network:
         else:
             rates[at["output"]] = (through - pulled - self.output_conductance * out) / self.output
         return rates
+
+    def _piece(self, drive):
+        index = min(bisect.bisect_right(self.knots, drive) - 1, len(self.pieces) - 1)
+        return self.pieces[index], drive - self.knots[index]
+
+    def _share(self, drive):
+        if drive >= self.knots[-1]:
+            return self.top
+        (cubic, square, linear, constant), offset = self._piece(drive)
+        return ((cubic * offset + square) * offset + linear) * offset + constant
+
+    def _pulled(self, node):
+        """Input pair current into its load for an input deviation node."""
+        found = self.pair * self._share(self.gm * abs(node) / self.pair)
+        return math.copysign(min(found, self.current), node)
+
+    def _slope(self, node):
+        drive = self.gm * abs(node) / self.pair
+        if drive >= self.knots[-1] or self.pair * self._share(drive) >= self.current:
+            return 0.0
+        (cubic, square, linear, _), offset = self._piece(drive)
+        return self.gm * ((3 * cubic * offset + 2 * square) * offset + linear)
 
     def _jacobian(self, _, state):
         count = len(self.copies)
@@ -124,7 +159,7 @@ class Network:
         jacobian[row, row] = (-count / self.series - 1 / self.feedback_ohm) / self.input
         jacobian[row, at["feedback"]] = 1 / (self.feedback_ohm * self.input)
         jacobian[row, at["output"]] = 1 / (self.feedback_ohm * self.input)
-        slope = self.gm / math.cosh(self.gm * state[at["input"]] / self.current) ** 2
+        slope = self._slope(state[at["input"]])
         row = at["output"]
         jacobian[row, at["input"]] = 1 / (self.feedback_ohm * self.output)
         jacobian[row, at["feedback"]] = -1 / (self.feedback_ohm * self.output)
@@ -180,6 +215,30 @@ class Network:
             return end_s
         fraction = (found[last] - error) / (found[last] - found[last + 1])
         return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def law_curve(drive, share):
+    """Monotone cubic through a pair law with a slope of one at zero."""
+    slopes = PchipInterpolator(drive, share).derivative()(drive)
+    slopes[0] = 1.0
+    return CubicHermiteSpline(drive, share, slopes)
+
+
+def _law(law):
+    """Drive and share arrays of a pair law, rising from (0, 0) to a share near one."""
+    try:
+        drive, share = (np.asarray(values, dtype=float) for values in law)
+    except (TypeError, ValueError):
+        raise InputError(f"settling network: pair law {law!r} is not two lists of numbers") from None
+    if drive.ndim != 1 or drive.shape != share.shape or drive.size < 3:
+        raise InputError("settling network: the pair law needs two equal lists of three or more points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(share))):
+        raise InputError("settling network: the pair law holds a value that is not finite")
+    if drive[0] != 0 or share[0] != 0 or np.any(np.diff(drive) <= 0) or np.any(np.diff(share) < 0):
+        raise InputError("settling network: the pair law must rise from zero")
+    if not 0.9 <= share[-1] <= 1 + 1e-6:
+        raise InputError(f"settling network: the pair law ends at {share[-1]:g} of the standing current")
+    return drive, share
 
 
 def rebuilt(phase, drop=0.0, step_v=None):

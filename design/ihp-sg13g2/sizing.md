@@ -151,14 +151,14 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | figure | accumulator | adder |
 |---|---|---|
 | topology | two stage | two stage |
-| binding corner | ss_hot | ss_hot |
+| binding corner | ss_hot | ff_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.146 | 0.250 |
-| travel from the phase start (V) | 0.317 | 0.250 |
-| SR (V/us) | 2.79 | 3.32 |
+| travel from the phase start (V) | 0.317 | 0.247 |
+| SR (V/us) | 2.79 | 4.06 |
 | FB factor | 0.570 | 0.499 |
-| equivalent C_L (pF) | 4.70 | 5.88 |
-| g_m (uS) | 30.0 | 45.0 |
+| equivalent C_L (pF) | 4.70 | 4.96 |
+| g_m (uS) | 30.0 | 46.2 |
 | I (uA) | 44.8 | 60.9 |
 | no. of use | x2 | x1 |
 
@@ -173,24 +173,24 @@ In a two-stage amplifier the Miller capacitor takes the place of the load in the
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 36.6 | 41.1 | 269 | 490 | 221 | 1.81e-05 | 351 | 182 (pair) | 20 (pair) |
-| accumulator | ss_hot | 30.0 | 55.1 | 382 | 490 | 108 | 2.09e-02 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold | 42.9 | 31.5 | 206 | 490 | 284 | 1.73e-06 | 452 | 226 (pair) | 25 (pair) |
-| accumulator | sf | 36.6 | 41.1 | 270 | 490 | 220 | 1.78e-05 | 335 | 131 (pair) | -30 (pair) |
-| accumulator | fs | 36.7 | 41.0 | 268 | 490 | 222 | 3.95e-05 | 364 | 196 (load) | 68 (pair) |
-| accumulator | ss_cold | 42.2 | 39.2 | 490 | 490 | 0 | 1.11e-01 | 381 | 170 (pair) | 18 (pair) |
-| accumulator | ff_hot | 30.8 | 44.0 | 280 | 490 | 210 | 1.72e-04 | 232 | 78 (load) | -6 (pair) |
-| accumulator | ss_hot_low_c | 30.0 | 45.2 | 313 | 490 | 177 | 3.95e-03 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold_high_c | 42.9 | 38.5 | 252 | 490 | 238 | 4.08e-05 | 452 | 226 (pair) | 25 (pair) |
-| adder | tt | 54.9 | 39.4 | 288 | 490 | 202 | 3.07e-04 | 351 | 182 (pair) | 6 (source) |
-| adder | ss_hot | 45.0 | 52.9 | 404 | 490 | 86 | 3.09e-03 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold | 64.4 | 30.3 | 230 | 490 | 260 | 7.45e-06 | 452 | 226 (pair) | 25 (pair) |
-| adder | sf | 54.9 | 39.5 | 289 | 490 | 201 | 3.21e-04 | 335 | 131 (pair) | -30 (pair) |
-| adder | fs | 55.0 | 39.4 | 288 | 490 | 202 | 2.91e-04 | 364 | 182 (source) | 6 (source) |
-| adder | ss_cold | 63.2 | 37.6 | 490 | 490 | 0 | 1.75e-01 | 381 | 148 (source) | -17 (source) |
-| adder | ff_hot | 46.2 | 42.3 | 294 | 490 | 196 | 5.45e-04 | 232 | 78 (load) | -41 (source) |
-| adder | ss_hot_low_c | 45.0 | 43.4 | 332 | 490 | 158 | 3.03e-03 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold_high_c | 64.4 | 37.0 | 278 | 490 | 212 | 4.79e-05 | 452 | 226 (pair) | 25 (pair) |
+| accumulator | tt | 36.6 | 41.1 | 265 | 490 | 225 | 3.12e-04 | 351 | 182 (pair) | 20 (pair) |
+| accumulator | ss_hot | 30.0 | 55.1 | 378 | 490 | 112 | 2.07e-02 | 249 | 112 (pair) | -10 (pair) |
+| accumulator | ff_cold | 42.9 | 31.5 | 206 | 490 | 284 | 3.88e-04 | 452 | 226 (pair) | 25 (pair) |
+| accumulator | sf | 36.6 | 41.1 | 267 | 490 | 223 | 2.60e-04 | 335 | 131 (pair) | -30 (pair) |
+| accumulator | fs | 36.7 | 41.0 | 264 | 490 | 226 | 1.03e-03 | 364 | 196 (load) | 68 (pair) |
+| accumulator | ss_cold | 42.2 | 39.2 | 490 | 490 | 0 | 1.06e-01 | 381 | 170 (pair) | 18 (pair) |
+| accumulator | ff_hot | 30.8 | 44.0 | 274 | 490 | 216 | 1.64e-03 | 232 | 78 (load) | -6 (pair) |
+| accumulator | ss_hot_low_c | 30.0 | 45.2 | 310 | 490 | 180 | 2.12e-03 | 249 | 112 (pair) | -10 (pair) |
+| accumulator | ff_cold_high_c | 42.9 | 38.5 | 251 | 490 | 239 | 3.17e-04 | 452 | 226 (pair) | 25 (pair) |
+| adder | tt | 54.9 | 39.4 | 288 | 490 | 202 | 5.77e-05 | 351 | 182 (pair) | 6 (source) |
+| adder | ss_hot | 45.0 | 52.9 | 400 | 490 | 90 | 2.50e-03 | 249 | 84 (source) | -45 (source) |
+| adder | ff_cold | 64.4 | 30.3 | 233 | 490 | 257 | 7.15e-04 | 452 | 226 (pair) | 25 (pair) |
+| adder | sf | 54.9 | 39.5 | 288 | 490 | 202 | 5.33e-05 | 335 | 131 (pair) | -30 (pair) |
+| adder | fs | 55.0 | 39.4 | 288 | 490 | 202 | 2.46e-03 | 364 | 182 (source) | 6 (source) |
+| adder | ss_cold | 63.2 | 37.6 | 490 | 490 | 0 | 1.72e-01 | 381 | 148 (source) | -17 (source) |
+| adder | ff_hot | 46.2 | 42.3 | 290 | 490 | 200 | 3.19e-03 | 232 | 78 (load) | -41 (source) |
+| adder | ss_hot_low_c | 45.0 | 43.4 | 329 | 490 | 161 | 4.80e-04 | 249 | 84 (source) | -45 (source) |
+| adder | ff_cold_high_c | 64.4 | 37.0 | 282 | 490 | 208 | 7.60e-04 | 452 | 226 (pair) | 25 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -211,7 +211,7 @@ The accumulator has a Miller capacitor of 0.857 pF at the nominal capacitor corn
 
 The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.202 V (saturation edge 0.197 V) at ss_hot with the output at 0.413 V, short of the headroom.
 
-The adder has a Miller capacitor of 1.080 pF at the nominal capacitor corner and a nulling resistance of 3.87 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.080 pF at the nominal capacitor corner and a nulling resistance of 3.79 kOhm (1/g_m of the output device at ff_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.399 V (saturation edge 0.395 V) at ss_hot with the output at 0.286 V, short of the headroom.
 
@@ -250,23 +250,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.995004 | 0.994289 | 0.0359 | -0.0933 | 77.0 |
-| ss_hot | 0.992735 | 0.991907 | -0.0048 | -0.1339 | 77.0 |
-| ff_cold | 0.996116 | 0.995562 | 0.0567 | -0.0724 | 77.0 |
-| sf | 0.994754 | 0.994004 | 0.0312 | -0.0979 | 77.0 |
-| fs | 0.995175 | 0.994485 | 0.0391 | -0.0900 | 77.0 |
-| ss_cold | 0.994296 | 0.992997 | 0.0184 | -0.1107 | 77.0 |
-| ff_hot | 0.992443 | 0.991363 | -0.0121 | -0.1412 | 77.0 |
-| ss_hot_low_c | 0.992900 | 0.991904 | -0.0034 | -0.1325 | 77.0 |
-| ff_cold_high_c | 0.996118 | 0.995564 | 0.0567 | -0.0724 | 77.0 |
+| tt | 0.995001 | 0.994292 | 0.0359 | -0.0933 | 77.0 |
+| ss_hot | 0.992738 | 0.991913 | -0.0047 | -0.1338 | 77.0 |
+| ff_cold | 0.996112 | 0.995555 | 0.0566 | -0.0725 | 77.0 |
+| sf | 0.994751 | 0.994006 | 0.0312 | -0.0979 | 77.0 |
+| fs | 0.995165 | 0.994464 | 0.0388 | -0.0903 | 77.0 |
+| ss_cold | 0.994337 | 0.993030 | 0.0190 | -0.1101 | 77.0 |
+| ff_hot | 0.992428 | 0.991337 | -0.0125 | -0.1416 | 77.0 |
+| ss_hot_low_c | 0.992918 | 0.991929 | -0.0030 | -0.1321 | 77.0 |
+| ff_cold_high_c | 0.996115 | 0.995557 | 0.0566 | -0.0725 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.992735, 0.992735 | -0.0048 | -0.1339 | 77.0 |
-| both | 0.990127, 0.990127 | -0.0276 | -0.1568 | 77.0 |
-| one | 0.990127, 0.992735 | -0.0162 | -0.1453 | 57.4 |
+| nominal | 0.992738, 0.992738 | -0.0047 | -0.1338 | 77.0 |
+| both | 0.990135, 0.990135 | -0.0275 | -0.1566 | 77.0 |
+| one | 0.990135, 0.992738 | -0.0161 | -0.1452 | 57.5 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -293,12 +293,12 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05669 | ff_cold | 0.1933 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1339 | ss_hot | 0.1161 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05659 | ff_cold | 0.1934 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1338 | ss_hot | 0.1162 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 72.72 | ss_hot | 12.72 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.02091 | ss_hot | 0.07909 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 72.41 | ss_hot | 12.41 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.02068 | ss_hot | 0.07932 | met |
 | supply | supply.idd_ua | <= 250 uA | 203.7 | ff_cold | 46.31 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
@@ -327,7 +327,7 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 | nave_ota2_accumulator | accumulator | two stage | 0.526 | 176.0 | 857.0 | 5.13 |
 | nave_ota2_adder | adder | two stage | 0.789 | 176.0 | 1080.8 | 3.87 |
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest fbe31a5fdeac. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest e7eef99a872d. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
@@ -336,8 +336,8 @@ The accumulator (nave_ota2_accumulator) is below.
 | ota_loop loop_gain_db | 43.03 | 50.18 | 47.41 | 52.04 | >= 41.09 |
 | ota_loop ugf_mhz | 2.887 | 3.46 | 2.437 | 4.736 |  |
 | ota_loop pm_deg |  | 79.39 | 79.12 | 77.99 | >= 60 |
-| ota_step err_pct | 0.02091 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 6.906 |  | 8.333 to 12.5 |
+| ota_step err_pct | 0.02068 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.837 |  | 8.333 to 12.5 |
 | ota_step slew_v_us | 5.589 | 7.217 | 5.758 | 8.762 |  |
 | ota_step cm_error_mv |  | 2.795 | 0.9669 | 5.031 | <= 10 |
 | ota_step idd_ua | 57.34 | 48.32 | 44.62 | 53.77 | <= 68.81 |
@@ -353,8 +353,8 @@ The adder (nave_ota2_adder) is below.
 | ota_loop loop_gain_db | 41.87 | 47.33 | 44.38 | 48.68 | >= 39.93 |
 | ota_loop ugf_mhz | 3.007 | 3.515 | 2.479 | 4.827 |  |
 | ota_loop pm_deg |  | 78.24 | 78.5 | 76.84 | >= 60 |
-| ota_step err_pct | 0.00309 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.375 |  | 8.333 to 12.5 |
+| ota_step err_pct | 0.0025 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 10.23 |  | 8.333 to 12.5 |
 | ota_step slew_v_us | 6.648 | 8.553 | 7.09 | 10.16 |  |
 | ota_step cm_error_mv |  | 8.216 | 7.064 | 10.06 | <= 10 |
 | ota_step idd_ua | 84.01 | 71.91 | 66.44 | 79.85 | <= 100.8 |

@@ -154,61 +154,61 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| travel from the phase start (V) | 0.476 | 0.374 |
-| SR (V/us) | 4.24 | 3.33 |
+| travel from the phase start (V) | 0.476 | 0.373 |
+| SR (V/us) | 3.93 | 3.48 |
 | FB factor | 0.566 | 0.498 |
 | equivalent C_L (pF) | 2.21 | 2.99 |
-| g_m (uS) | 107.8 | 23.7 |
-| I (uA) | 45.0 | 33.5 |
+| g_m (uS) | 100.0 | 24.8 |
+| I (uA) | 41.7 | 35.1 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/sky130/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 52.9 | 45.0 |
-| adder | 50.3 | 33.5 |
+| accumulator | 52.9 | 41.7 |
+| adder | 50.3 | 35.1 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 131.7 | 26.9 | 289 | 490 | 201 | 2.83e-04 | 1100 | 75 (sink) | -242 (source) |
-| accumulator | ss_hot | 107.8 | 36.2 | 385 | 490 | 105 | 1.12e-02 | 735 | 75 (sink) | -205 (source) |
-| accumulator | ff_cold | 159.0 | 20.1 | 212 | 490 | 278 | 9.39e-07 | 1392 | 75 (sink) | -275 (source) |
-| accumulator | sf | 131.8 | 26.8 | 299 | 490 | 191 | 5.20e-04 | 1105 | 75 (sink) | -242 (source) |
-| accumulator | fs | 131.9 | 26.8 | 282 | 490 | 208 | 1.81e-04 | 1106 | 75 (sink) | -242 (source) |
-| accumulator | ss_cold | 156.3 | 25.0 | 490 | 490 | 0 | 7.01e+00 | 1234 | 75 (sink) | -218 (source) |
-| accumulator | ff_hot | 109.6 | 29.1 | 276 | 490 | 214 | 1.45e-04 | 753 | 75 (sink) | -203 (source) |
-| accumulator | ss_hot_low_c | 107.8 | 29.6 | 305 | 490 | 185 | 7.70e-04 | 735 | 75 (sink) | -205 (source) |
-| accumulator | ff_cold_high_c | 159.0 | 24.6 | 266 | 490 | 224 | 4.32e-05 | 1392 | 75 (sink) | -275 (source) |
-| adder | tt | 29.1 | 37.9 | 306 | 490 | 184 | 3.82e-05 | 7644 | 356 (source) | -17 (source) |
-| adder | ss_hot | 23.7 | 52.9 | 400 | 490 | 90 | 7.43e-03 | 5019 | 223 (pair) | -82 (source) |
-| adder | ff_cold | 35.1 | 27.4 | 296 | 490 | 194 | 3.75e-05 | 9471 | 467 (source) | 51 (source) |
-| adder | sf | 29.2 | 37.8 | 311 | 490 | 179 | 8.33e-04 | 7914 | 356 (source) | -18 (source) |
-| adder | fs | 29.0 | 38.0 | 302 | 490 | 188 | 2.35e-04 | 7291 | 305 (pair) | -17 (source) |
-| adder | ss_cold | 34.4 | 36.5 | 490 | 490 | 0 | 2.89e-01 | 9147 | 187 (tail) | -156 (tail) |
-| adder | ff_hot | 24.2 | 39.8 | 286 | 490 | 204 | 6.62e-04 | 4700 | 225 (pair) | -81 (source) |
-| adder | ss_hot_low_c | 23.7 | 40.5 | 307 | 490 | 183 | 1.01e-03 | 5019 | 223 (pair) | -82 (source) |
-| adder | ff_cold_high_c | 35.1 | 35.8 | 308 | 490 | 182 | 5.66e-04 | 9471 | 467 (source) | 51 (source) |
+| accumulator | tt | 122.1 | 28.9 | 305 | 490 | 185 | 5.48e-04 | 1100 | 75 (sink) | -242 (source) |
+| accumulator | ss_hot | 100.0 | 39.0 | 405 | 490 | 85 | 1.88e-02 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold | 147.5 | 21.6 | 224 | 490 | 266 | 2.66e-05 | 1392 | 75 (sink) | -275 (source) |
+| accumulator | sf | 122.2 | 28.9 | 316 | 490 | 174 | 9.16e-04 | 1105 | 75 (sink) | -242 (source) |
+| accumulator | fs | 122.3 | 28.9 | 297 | 490 | 193 | 4.25e-04 | 1106 | 75 (sink) | -242 (source) |
+| accumulator | ss_cold | 145.0 | 27.0 | 490 | 490 | 0 | 6.88e+00 | 1234 | 75 (sink) | -218 (source) |
+| accumulator | ff_hot | 101.7 | 31.3 | 292 | 490 | 198 | 4.14e-04 | 753 | 75 (sink) | -203 (source) |
+| accumulator | ss_hot_low_c | 100.0 | 31.9 | 321 | 490 | 169 | 1.57e-03 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold_high_c | 147.5 | 26.5 | 282 | 490 | 208 | 8.41e-05 | 1392 | 75 (sink) | -275 (source) |
+| adder | tt | 30.3 | 36.3 | 293 | 490 | 197 | 4.26e-04 | 7644 | 356 (source) | -17 (source) |
+| adder | ss_hot | 24.8 | 50.7 | 383 | 490 | 107 | 8.90e-03 | 5019 | 223 (pair) | -82 (source) |
+| adder | ff_cold | 36.6 | 26.2 | 284 | 490 | 206 | 2.29e-05 | 9471 | 467 (source) | 51 (source) |
+| adder | sf | 30.4 | 36.2 | 298 | 490 | 192 | 4.59e-05 | 7914 | 356 (source) | -18 (source) |
+| adder | fs | 30.3 | 36.4 | 290 | 490 | 200 | 4.96e-04 | 7291 | 305 (pair) | -17 (source) |
+| adder | ss_cold | 35.9 | 34.9 | 490 | 490 | 0 | 2.91e-01 | 9147 | 187 (tail) | -156 (tail) |
+| adder | ff_hot | 25.2 | 38.1 | 274 | 490 | 216 | 5.69e-04 | 4700 | 225 (pair) | -81 (source) |
+| adder | ss_hot_low_c | 24.8 | 38.8 | 295 | 490 | 195 | 1.70e-04 | 5019 | 223 (pair) | -82 (source) |
+| adder | ff_cold_high_c | 36.6 | 34.3 | 294 | 490 | 196 | 5.56e-04 | 9471 | 467 (source) | 51 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 13.75 | 0.5 | 9.38 | 14 |
-| accumulator | tail | p | 28.47 | 1 | 18.75 | 12 |
-| accumulator | sink | n | 6.78 | 1 | 18.75 | 12 |
-| accumulator | ncascode | n | 2.74 | 0.5 | 9.38 | 14 |
-| accumulator | pcascode | p | 13.75 | 0.5 | 9.38 | 14 |
-| accumulator | source | p | 14.24 | 1 | 9.38 | 12 |
-| adder | pair | p | 3.05 | 0.5 | 2.08 | 14 |
-| adder | tail | p | 12.76 | 2 | 4.17 | 12 |
-| adder | load | n | 1.17 | 1 | 2.08 | 14 |
-| adder | driver | n | 7.57 | 1 | 13.43 | 14 |
-| adder | source | p | 41.14 | 2 | 13.43 | 12 |
+| accumulator | pair | p | 12.75 | 0.5 | 8.70 | 14 |
+| accumulator | tail | p | 26.41 | 1 | 17.39 | 12 |
+| accumulator | sink | n | 6.29 | 1 | 17.39 | 12 |
+| accumulator | ncascode | n | 2.54 | 0.5 | 8.70 | 14 |
+| accumulator | pcascode | p | 12.75 | 0.5 | 8.70 | 14 |
+| accumulator | source | p | 13.20 | 1 | 8.70 | 12 |
+| adder | pair | p | 3.19 | 0.5 | 2.17 | 14 |
+| adder | tail | p | 13.32 | 2 | 4.35 | 12 |
+| adder | load | n | 1.23 | 1 | 2.17 | 14 |
+| adder | driver | n | 7.94 | 1 | 14.08 | 14 |
+| adder | source | p | 43.12 | 2 | 14.08 | 12 |
 
-The adder has a Miller capacitor of 0.548 pF at the nominal capacitor corner and a nulling resistance of 6.33 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.548 pF at the nominal capacitor corner and a nulling resistance of 6.04 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = 0.140 V against VDsat = 0.165 V (saturation edge 0.394 V) at ss_hot with the output at 0.404 V, short of the headroom.
 
@@ -218,28 +218,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 95.0 | 34.8 | 134.7 |
-| ss_hot | 5.0 | 95.0 | 36.6 | 136.6 |
-| ff_cold | 5.0 | 95.2 | 32.5 | 132.7 |
-| sf | 5.0 | 96.6 | 31.5 | 133.1 |
-| fs | 5.0 | 93.4 | 38.8 | 137.2 |
-| ss_cold | 5.0 | 91.9 | 35.2 | 132.1 |
-| ff_hot | 5.0 | 94.8 | 32.8 | 132.6 |
-| ss_hot_low_c | 5.0 | 95.0 | 36.6 | 136.6 |
-| ff_cold_high_c | 5.0 | 95.2 | 32.5 | 132.7 |
+| tt | 5.0 | 88.1 | 36.2 | 129.4 |
+| ss_hot | 5.0 | 88.2 | 38.0 | 131.2 |
+| ff_cold | 5.0 | 88.3 | 33.9 | 127.2 |
+| sf | 5.0 | 89.7 | 32.8 | 127.5 |
+| fs | 5.0 | 86.6 | 40.6 | 132.2 |
+| ss_cold | 5.0 | 85.3 | 36.5 | 126.7 |
+| ff_hot | 5.0 | 88.0 | 34.3 | 127.3 |
+| ss_hot_low_c | 5.0 | 88.2 | 38.0 | 131.2 |
+| ff_cold_high_c | 5.0 | 88.3 | 33.9 | 127.2 |
 
-Over the sign-off corners the total runs from 132.7 uA at ff_cold to 136.6 uA at ss_hot, and the output stage moves most, by 4.4 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+Over the sign-off corners the total runs from 127.2 uA at ff_cold to 131.2 uA at ss_hot, and the output stage moves most, by 4.4 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 1.87 | 5.66 | 19.31 | 18.68 | 1.96 | 47.48 |
-| accumulator | ss_hot | 1.87 | 5.61 | 19.34 | 18.74 | 1.94 | 47.50 |
-| accumulator | ff_cold | 1.88 | 5.73 | 19.35 | 18.65 | 1.99 | 47.61 |
-| adder | tt | 0.42 | 0.42 | 4.16 | 27.69 | 2.08 | 34.76 |
-| adder | ss_hot | 0.41 | 0.41 | 4.16 | 29.52 | 2.08 | 36.59 |
-| adder | ff_cold | 0.43 | 0.43 | 4.19 | 25.30 | 2.12 | 32.48 |
+| accumulator | tt | 1.74 | 5.25 | 17.92 | 17.33 | 1.82 | 44.06 |
+| accumulator | ss_hot | 1.73 | 5.20 | 17.96 | 17.40 | 1.80 | 44.09 |
+| accumulator | ff_cold | 1.75 | 5.32 | 17.95 | 17.30 | 1.85 | 44.17 |
+| adder | tt | 0.44 | 0.44 | 4.34 | 28.87 | 2.17 | 36.25 |
+| adder | ss_hot | 0.43 | 0.43 | 4.34 | 30.61 | 2.17 | 37.98 |
+| adder | ff_cold | 0.44 | 0.45 | 4.38 | 26.41 | 2.21 | 33.89 |
 
 ## 8. Errors
 
@@ -247,23 +247,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.998390 | 0.999737 | 0.1128 | -0.0163 | 77.0 |
-| ss_hot | 0.997486 | 0.999525 | 0.1031 | -0.0260 | 77.0 |
+| tt | 0.998388 | 0.999733 | 0.1128 | -0.0163 | 77.0 |
+| ss_hot | 0.997411 | 0.999511 | 0.1024 | -0.0268 | 77.0 |
 | ff_cold | 0.998727 | 0.999787 | 0.1162 | -0.0129 | 77.0 |
-| sf | 0.998394 | 0.999738 | 0.1129 | -0.0162 | 77.0 |
-| fs | 0.998398 | 0.999722 | 0.1128 | -0.0163 | 77.0 |
-| ss_cold | 0.928526 | 0.996886 | -0.5421 | -0.6712 | 77.0 |
-| ff_hot | 0.997647 | 0.999565 | 0.1049 | -0.0242 | 77.0 |
-| ss_hot_low_c | 0.997583 | 0.999589 | 0.1045 | -0.0246 | 77.0 |
+| sf | 0.998391 | 0.999745 | 0.1129 | -0.0162 | 77.0 |
+| fs | 0.998397 | 0.999719 | 0.1127 | -0.0164 | 77.0 |
+| ss_cold | 0.929900 | 0.996872 | -0.5294 | -0.6585 | 77.0 |
+| ff_hot | 0.997645 | 0.999566 | 0.1049 | -0.0243 | 77.0 |
+| ss_hot_low_c | 0.997576 | 0.999597 | 0.1045 | -0.0246 | 77.0 |
 | ff_cold_high_c | 0.998730 | 0.999782 | 0.1162 | -0.0129 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.997486, 0.997486 | 0.1031 | -0.0260 | 77.0 |
-| both | 0.996095, 0.996095 | 0.0910 | -0.0381 | 77.0 |
-| one | 0.996095, 0.997486 | 0.0971 | -0.0320 | 62.8 |
+| nominal | 0.997411, 0.997411 | 0.1024 | -0.0268 | 77.0 |
+| both | 0.995724, 0.995724 | 0.0876 | -0.0415 | 77.0 |
+| one | 0.995724, 0.997411 | 0.0950 | -0.0341 | 61.2 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -282,7 +282,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.48 mV for each accumulator and 20.12 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 54.46 mV and the largest tone -82.9 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.85 mV for each accumulator and 19.69 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 54.16 mV and the largest tone -82.9 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -291,13 +291,13 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
 | passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.02599 | ss_hot | 0.224 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.02677 | ss_hot | 0.2232 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 77.52 | ss_hot | 17.52 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.0112 | ss_hot | 0.0888 | met |
-| supply | supply.idd_ua | <= 250 uA | 136.6 | ss_hot | 113.4 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.809e+04 | estimate | 2.191e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 74.09 | ss_hot | 14.09 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01879 | ss_hot | 0.08121 | met |
+| supply | supply.idd_ua | <= 250 uA | 131.2 | ss_hot | 118.8 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.801e+04 | estimate | 2.199e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -322,41 +322,41 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota_accumulator | accumulator | folded cascode | 1.875 | 175.2 |  |  |
-| nave_ota2_adder | adder | two stage | 0.417 | 175.2 | 548.5 | 6.34 |
+| nave_ota_accumulator | accumulator | folded cascode | 1.739 | 175.2 |  |  |
+| nave_ota2_adder | adder | two stage | 0.435 | 175.2 | 548.5 | 6.04 |
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest dfe8b9e21880. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 218e4759f418. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 52.39 | 59.96 | 57.41 | 60.64 | >= 50.45 |
-| ota_loop ugf_mhz | 4.392 | 6.316 | 4.672 | 8.165 |  |
-| ota_loop pm_deg |  | 104.4 | 105.8 | 97.9 | >= 60 |
-| ota_step err_pct | 0.0112 | 0.000385 | 0.01788 | 4.298e-05 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 11.65 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 8.476 | 9.311 | 8.305 | 10.17 |  |
-| ota_step cm_error_mv |  | 2.475 | 7.421 | 8.054 | <= 10 |
-| ota_step idd_ua | 47.61 | 47.46 | 47.46 | 47.62 | <= 57.13 |
-| ota_op gm_us | 107.8 | 137 | 111.7 | 166.8 | >= 86.24 |
-| ota_op headroom_min_mv | 74.99 | 65.23 | 82.88 | 51.92 | >= 50 |
-| ota_op headroom_edge_min_mv |  | -211.6 | -165.7 | -253.2 | >= 50 |
-| ota_start cm_error_mv |  | 2.466 | 7.437 | 2.832 | <= 10 |
+| ota_loop loop_gain_db | 52.39 | 60.14 | 57.66 | 60.78 | >= 50.45 |
+| ota_loop ugf_mhz | 4.077 | 5.814 | 4.285 | 7.566 |  |
+| ota_loop pm_deg |  | 103.4 | 104.8 | 97.34 | >= 60 |
+| ota_step err_pct | 0.01879 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 12.51 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 7.865 | 8.686 | 7.728 | 9.48 |  |
+| ota_step cm_error_mv |  | 2.358 | 7.298 | 8.108 | <= 10 |
+| ota_step idd_ua | 44.17 | 44.05 | 44.08 | 44.18 | <= 53.01 |
+| ota_op gm_us | 99.99 | 127.1 | 103.5 | 154.7 | >= 79.99 |
+| ota_op headroom_min_mv | 74.99 | 63.25 | 80.66 | 50.17 | >= 50 |
+| ota_op headroom_edge_min_mv |  | -218.6 | -171 | -262.6 | >= 50 |
+| ota_start cm_error_mv |  | 2.359 | 7.312 | 2.886 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 67.95 | 69.65 | 66.61 | 71 | >= 66.01 |
-| ota_loop ugf_mhz | 3.009 | 3.775 | 2.784 | 5.105 |  |
-| ota_loop pm_deg |  | 75.69 | 78.76 | 71.48 | >= 60 |
-| ota_step err_pct | 0.007425 | 0.001124 | 0.0021 | 0.0004871 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 10.35 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 6.669 | 9.337 | 8.778 | 9.748 |  |
-| ota_step cm_error_mv |  | 3.233 | 10.15 | 4.73 | <= 10 |
-| ota_step idd_ua | 36.59 | 34.9 | 37.09 | 32.31 | <= 43.9 |
-| ota_op gm_us | 23.74 | 29.54 | 24.27 | 35.48 | >= 18.99 |
-| ota_op headroom_min_mv | 222.5 | 357.5 | 240.3 | 467.3 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 1.085 | -70.48 | 71.47 | >= 50 |
-| ota_start cm_error_mv |  | 3.503 | 10.35 | 4.647 | <= 10 |
+| ota_loop loop_gain_db | 67.95 | 69.68 | 66.58 | 71.07 | >= 66.01 |
+| ota_loop ugf_mhz | 3.14 | 3.933 | 2.902 | 5.318 |  |
+| ota_loop pm_deg |  | 75.65 | 78.74 | 71.41 | >= 60 |
+| ota_step err_pct | 0.0089 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 11.52 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 6.958 | 9.669 | 9.062 | 10.11 |  |
+| ota_step cm_error_mv |  | 3.23 | 10.09 | 4.582 | <= 10 |
+| ota_step idd_ua | 37.98 | 36.37 | 38.61 | 33.71 | <= 45.57 |
+| ota_op gm_us | 24.77 | 30.83 | 25.34 | 37.04 | >= 19.81 |
+| ota_op headroom_min_mv | 222.5 | 357.4 | 240.3 | 467.2 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 0.5937 | -71.01 | 71.03 | >= 50 |
+| ota_start cm_error_mv |  | 3.536 | 10.32 | 4.632 | <= 10 |

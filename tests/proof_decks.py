@@ -109,7 +109,7 @@ def pair_currents(kit, corner, device, current_a, drain_v, gate_v, inputs, folde
               "e2 g2 cm g1 cm -1", f"is 0 s {2 * current_a:.9g}", *halves]
     top = max(inputs)
     measures = [f"meas dc side{index} find i(vd1) at={value:.9g}" for index, value in enumerate(inputs)]
-    lines += control(f"dc vp 0 {top + 1e-6:.9g} {top / 400:.9g}", *measures,
+    lines += control(f"dc vp 0 {1.01 * top:.9g} {top / 400:.9g}", *measures,
                      "print " + " ".join(f"side{index}" for index in range(len(inputs))))
     printed = run_deck(kit, lines, folder)
     return [abs(read_value(printed, f"side{index}")) for index in range(len(inputs))]

@@ -166,8 +166,10 @@ def test_binding_corner_settles_with_the_gm_margin(kit_name):
         assert binding["error"] < settings["error"]
         model = Network(**binding["network"])
         assert model.error_after(binding["available_s"]) == pytest.approx(binding["error"], rel=2e-3)
-        assert rebuilt(binding["network"], 1 - 1 / settings["gm_margin"]).error_after(
-            binding["available_s"]) > binding["error"]
+        # The error at one instant can fall with gm while the output rings, so the settled
+        # instant is compared instead.
+        lowered = rebuilt(binding["network"], 1 - 1 / settings["gm_margin"])
+        assert lowered.time_to(settings["error"], binding["available_s"]) > binding["needed_s"]
         assert binding["gain_error"] == pytest.approx(1 / (binding["gain"] * binding["beta"]), rel=1e-4)
 
 

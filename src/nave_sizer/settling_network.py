@@ -60,11 +60,11 @@ class Network:
         # take long steps; straight segments cost it about ten times the steps. Its slope at
         # zero is set to one, the small-signal gm, where the monotone end rule would give a few
         # per cent more.
-        self.law, self.share = _law(amplifier.get("pair_law"))
-        curve = law_curve(self.law, self.share)
-        self.knots = [float(value) for value in self.law]
+        drive, share = _law(amplifier.get("pair_law"))
+        curve = law_curve(drive, share)
+        self.knots = [float(value) for value in drive]
         self.pieces = [tuple(float(value) for value in column) for column in curve.c.T]
-        self.top = float(self.share[-1])
+        self.top = float(share[-1])
         if self.two_stage:
             for name in ("first_gain", "driver_gm_s", "driver_a", "miller_f", "nulling_ohm", "inner_f"):
                 _positive(f"amplifier {name}", amplifier[name])

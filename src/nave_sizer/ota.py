@@ -410,8 +410,6 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             "gain_error":        1 / (found[name]["gain"] * beta),
             "tau_s":             timing["tau_s"],
             "slew_rate_v_s":     timing["slew_rate_v_s"],
-            "slewing_s":         timing["slewing_s"],
-            "linear_s":          timing["linear_s"],
             "needed_s":          needed,
             "available_s":       time_s[name],
             "margin_s":          time_s[name] - needed,

@@ -314,16 +314,54 @@ resistance and the pair never slews.
 8. Amplifiers
 =============
 
-Each amplifier role tries its topologies in order, a folded cascode first, and takes the first whose every device
-keeps V_DS >= V_Dsat + headroom_v (50 mV) at both signal peaks at every corner of the kit description. V_DS less the
-device's saturation edge V_E at its own V_GS and V_SB is reported beside it. Held by the sizing, it stops both kits,
-because V_E lies 0.1 to 0.35 V above V_Dsat for every PMOS and the sky130 NMOS (signoff/pending,
-case:saturation-edge-headroom). If no topology keeps the headroom, the engine stops with exit 3 and names the device
-and corner of the last topology. Each device class takes its current density from its gm/ID at the typical corner,
-and the currents and widths are scaled together until every sized corner meets its g_m. At each corner the gate
-voltages follow from the fixed currents on the kit tables. The current sources are held at V_E plus bias_margin_v
-by their replica bias, the input pair's bulk is tied to its source, and the input common mode is level.summing of
-the kit description.
+8.1 Inversion levels. Each device class takes its current density from its gm/ID at the typical corner, and the
+currents and widths are scaled together until every sized corner meets its g_m. The gm/ID comes from a grid that the
+kit description gives ([inversion], steps of 2 from 8 to 22 for the pair and the two-stage driver, which set the
+current, and from 8 to 16 for every other class). The other classes are sources, sinks, cascodes and the two-stage
+load, whose level sets only their own headroom and size, and they stop at 16 because their mirror ratios are drawn
+in whole fingers and a mirror deeper in weak inversion moves by more than 30 % with the threshold offset of its
+finger count. The choice runs as follows.
+
+1. Every class other than the pair and the driver starts at the top of its range, where its saturation edge is
+   lowest, and the pair and the driver at the middle.
+2. While a device is short of its headroom, the shortest class is raised one step, or else the class whose step
+   helps most. A step after which the closed-form sizing no longer settles is not taken, because the device's own
+   capacitance can outgrow its current.
+3. Each of these classes is then lowered towards strong inversion, where mirrors match best and devices are
+   smallest, as far as the least headroom stays at or above zero, or, where it is short already, does not fall.
+4. The pair, and then the driver, is swept over its grid with the closed-form sizing. It takes the level of least
+   supply among those that keep the headroom, or, where none does, among those within 10 mV of the greatest least
+   headroom.
+5. Steps 2 and 3 are repeated at the chosen pair and driver.
+
+The headroom of a device in this choice is the smaller of V_DS - V_E - headroom_v and V_DS - V_Dsat - headroom_v
+over both signal peaks and every sized corner, with the output common mode at the place that is best for the
+topology alone (8.3). The sizing then holds V_DS >= V_Dsat + headroom_v (50 mV) for every device of the chosen
+amplifiers at every corner of the kit description, and stops with exit 3 naming the device and corner where one
+falls short. V_DS - V_E is reported beside it, and the devices that stay short of V_E + headroom_v are listed in
+signoff/pending (case:saturation-edge-headroom). The two-stage load halves are not held, because each has its drain
+on a gate at its own level, so its V_DS is a V_GS and it cannot leave saturation while PSP's V_Dsat floor would read
+it short. At each corner the gate voltages follow from the fixed currents on the kit tables, the input pair's bulk
+is tied to its source, and the input common mode is level.summing of the kit description.
+
+8.2 Folded-cascode nodes. Each current source under a cascode (the sink under the NMOS cascode, the PMOS source
+under the PMOS cascode) is held by its replica bias at its saturation edge plus bias_margin_v. Where that would
+leave its cascode less headroom at the signal peak than the source itself, the node is placed lower, so that both
+devices fall short of their edges by the same amount, since the sum of their V_DS is fixed by the supply and the
+output peak.
+
+8.3 Common mode. The path and output common modes move together by one fraction of the supply, because the block
+has one vcm pin. A move of the output common mode adds to the V_DS of the NMOS output device or cascode what it takes
+from the PMOS one, one to one, while the saturation edges move little, so the engine takes the move, on a grid of
+0.0025 of the supply within 0.2 of the kit's level, that gives the chosen amplifiers of both roles the greatest least
+headroom over every sized corner. The switches and the amplifiers are then sized again at the new levels.
+
+8.4 Topology. Every role is sized as a folded cascode and as a two-stage amplifier at every corner, each at its own
+inversion levels and at the kit's common modes. The adder is a folded cascode where that keeps its headroom over
+the saturation edge at every sized corner, and otherwise a two-stage amplifier. Each accumulator is a folded cascode
+unless the folded cascode, beside the chosen adder, misses a binding row (passband_hi, passband_lo, attenuation,
+attenuation_mc, sfdr, settling, supply or area) that the two-stage amplifier meets. sizing.md (section 6.2) sets
+both side by side with their supply at every sign-off corner, their predicted rows and their least headroom.
 
 The saturation edge V_E is the V_DS at which g_ds is twice its value at half the supply, at the same V_GS and V_SB.
 It is read on the kit table's V_DS steps below half the supply, with log g_ds interpolated between the two steps
@@ -338,9 +376,8 @@ test gives 303.5 mV from the sweep and 308.1 mV from the table, where V_Dsat is 
 V_DS - V_E and the least V_DS - V_Dsat of every amplifier at every corner.
 
 In the folded cascode the input pair carries I_1 a side, the tail 2 I_1, the cascode branches fold_ratio I_1 and
-the sinks the sum. The node voltages are V_S = V_in + V_GS,1 at the pair's sources, V_F = V_E,sink + bias_margin
-at the folding node and V_P = V_DD - V_E,source - bias_margin at the upper sources, and the cascodes take the
-rest at each output peak. The DC gain is
+the sinks the sum. The node voltages are V_S = V_in + V_GS,1 at the pair's sources, V_F at the folding node and
+V_P at the upper sources as placed in 8.2, and the cascodes take the rest at each output peak. The DC gain is
 
 .. math::
 

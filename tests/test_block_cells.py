@@ -141,7 +141,7 @@ def test_mirror_error_just_inside_and_past_its_limit():
 
 def test_mirror_without_a_fit_is_refused():
     with pytest.raises(InfeasibleError, match="bias mirror"):
-        bias_mirror(load_kit("sky130"), 1e-6, bias_cells(1e-6, 1e-6 / 97.3))
+        bias_mirror(load_kit("sky130"), 1e-6, bias_cells(1e-6, 1e-6 / 283.7))
 
 
 # ---------------------------------------------------------------------- response bench

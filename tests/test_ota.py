@@ -78,25 +78,18 @@ def test_unequal_margins_are_picked_in_both_orders():
 
 
 @pytest.mark.parametrize("corners", [["tt", "ss_hot"], ["ss_hot", "tt"]])
-def test_refusal_holds_vdsat_and_names_the_edge(corners, monkeypatch):
-    """One topology is short only over VDsat, the other only over its edge; the second is taken,
-    and a refused topology names the corner where it is shortest."""
-    short_by_vdsat = {"tt": entries(("sink", 0.30, 0.10, 0.26)), "ss_hot": entries(("sink", 0.30, 0.10, 0.28))}
-    short_by_edge = {"tt": entries(("pair", 0.30, 0.29, 0.20)), "ss_hot": entries(("pair", 0.30, 0.29, 0.20))}
-    fake = {"folded_cascode": short_by_vdsat, "two_stage": short_by_edge}
-    monkeypatch.setattr(ota, "size_topology", lambda kit, topology, *rest: {"headroom": fake[topology]})
-
-    role = {"name": "adder", "topologies": ["folded_cascode", "two_stage"]}
-    chosen = ota.size_role({}, design(), role, None, None, None, corners, corners)
-    assert chosen["headroom"] is short_by_edge
-    refused = chosen["refused"][0]
-    assert refused["topology"] == "folded_cascode"
-    assert (refused["corner"], refused["vdsat_v"], refused["edge_v"]) == ("ss_hot", 0.28, 0.10)
-    assert refused["short_v"] == pytest.approx(0.03)
-
-    role = dict(role, topologies=["folded_cascode"])
-    with pytest.raises(InfeasibleError, match="sink at ss_hot has 0.300 V against VDsat 0.280 V"):
-        ota.size_role({}, design(), role, None, None, None, corners, corners)
+def test_headroom_stop_holds_vdsat_and_names_the_shortest_corner(corners):
+    """Short only over its edge, the sizing goes on; short over VDsat, it stops at the shortest corner."""
+    from nave_sizer import sizing
+    kit = load_kit("sky130")
+    kit = dict(kit, corner={name: kit["corner"][name] for name in corners})
+    short_by_edge = {"topology": "two_stage",
+                     "headroom": {"tt": entries(("pair", 0.30, 0.29, 0.20)), "ss_hot": entries(("pair", 0.30, 0.29, 0.20))}}
+    sizing.check_headroom(kit, design(), {"adder": short_by_edge})
+    short_by_vdsat = {"topology": "folded_cascode",
+                      "headroom": {"tt": entries(("sink", 0.30, 0.10, 0.26)), "ss_hot": entries(("sink", 0.30, 0.10, 0.28))}}
+    with pytest.raises(InfeasibleError, match="folded_cascode sink at ss_hot has 0.300 V against VDsat 0.280 V"):
+        sizing.check_headroom(kit, design(), {"adder": short_by_edge, "accumulator": short_by_vdsat})
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -125,12 +118,12 @@ def test_every_device_keeps_its_headroom_over_the_edge_at_every_signoff_corner(k
             assert figures["headroom_edge_v"] >= headroom - 1e-6, (corner, figures["edge_device"])
 
 
-def test_adder_falls_back_to_two_stages_where_the_cascode_runs_short():
-    found = record("sky130")["amplifiers"]["adder"]
-    assert found["topology"] == "two_stage"
-    refused = found["refused"][0]
-    assert refused["topology"] == "folded_cascode"
-    assert refused["vds_v"] - refused["vdsat_v"] < design()["headroom_v"]
+@pytest.mark.parametrize("kit_name", KITS)
+def test_adder_is_a_folded_cascode_only_where_it_holds_its_edge(kit_name):
+    study = record(kit_name)["topologies"]["adder"]
+    cascode = study["topologies"]["folded_cascode"]
+    assert (study["chosen"] == "folded_cascode") == (cascode.get("least_edge_v", -1.0) >= 0)
+    assert record(kit_name)["amplifiers"]["adder"]["topology"] == study["chosen"]
 
 
 # ---------------------------------------------------------------------- currents
@@ -166,10 +159,10 @@ def test_binding_corner_settles_with_the_gm_margin(kit_name):
         assert binding["error"] < settings["error"]
         model = Network(**binding["network"])
         assert model.error_after(binding["available_s"]) == pytest.approx(binding["error"], rel=2e-3)
-        # The error at one instant can fall with gm while the output rings, so the settled
-        # instant is compared instead.
+        # A two-stage amplifier rings, so neither its error at one instant nor its settled
+        # instant moves one way with gm; the least current is held to the limit instead.
         lowered = rebuilt(binding["network"], 1 - 1 / settings["gm_margin"])
-        assert lowered.time_to(settings["error"], binding["available_s"]) > binding["needed_s"]
+        assert lowered.error_after(binding["available_s"]) <= 1.05 * settings["error"]
         assert binding["gain_error"] == pytest.approx(1 / (binding["gain"] * binding["beta"]), rel=1e-4)
 
 
@@ -177,14 +170,13 @@ def test_folded_cascode_gain_by_hand():
     """gm1 (gm_nc r_nc (r_sink || r_1) || gm_pc r_pc r_source) from the table at the found points."""
     kit = load_kit("sky130")
     settings = design()
-    found = record("sky130")["amplifiers"]["accumulator"]
-    widths = {name: device["w_um"] for name, device in found["devices"].items()}
-    flowing = found["currents_a"]
+    widths = {"pair": 20.0, "tail": 30.0, "sink": 12.0, "ncascode": 6.0, "pcascode": 16.0, "source": 16.0}
+    flowing = ota.currents("folded_cascode", settings, 8e-6)
     supply = kit["corner"]["tt"]["supply_v"]
     levels = {"input_cm_v": 0.1 * supply, "output_cm_v": 0.5 * supply, "swing_v": 0.2}
     evaluated = ota.evaluate(kit, "folded_cascode", settings, "tt", widths, flowing, levels)
     nodes = evaluated["nodes"]
-    lengths = {name: device["l_um"] for name, device in found["devices"].items()}
+    lengths = {name: settings["folded_cascode"][name]["l_um"] for name in widths}
 
     def point(role, name, vds, vsb=0.0):
         device = Device(kit, role, "tt")

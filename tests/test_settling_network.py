@@ -208,7 +208,8 @@ def nodal(phase, end_s):
 
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_network_agrees_with_the_nodal_model_in_the_proof_band(kit_name):
-    _, amplifier, phase = accumulator(kit_name, "ss_hot")
+    found, _, _ = accumulator(kit_name, "ss_hot")
+    phase = found["topologies"]["accumulator"]["topologies"]["folded_cascode"]["proof_network"]
     assert phase["amplifier"]["topology"] == "folded_cascode"
     error = nodal(phase, 2e-6)
     model = Network(**phase)

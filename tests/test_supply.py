@@ -142,6 +142,8 @@ def test_a_missing_or_garbled_row_fails(garble):
 def test_estimate_follows_from_the_committed_cells(kit_name):
     kit = load_kit(kit_name)
     found = record(kit_name)
+    for name, level in found["levels"].items():
+        kit["level"][name]["common_mode"] = level
     again = sizing.supply_estimate(kit, {"ota": {"ibias_ua": reference_ua()}}, found["amplifiers"],
                                    found["amplifier_cells"], found["bias"])
     for corner in CORNERS:

@@ -45,7 +45,7 @@ def drain_factor(kit, corner, finger, reference_a, reference_vds, vds):
     """Current of a mirror finger at vds over the reference finger's at reference_vds, from the
     kit table; reference_vds None is a diode."""
     device = shared_device(kit, finger["role"], corner)
-    density = reference_a / (finger["w_um"] / finger["fingers"])
+    density = reference_a / finger["w_um"]
     held = reference_vds if reference_vds is not None else 0.3 * kit["corner"][corner]["supply_v"]
     for _ in range(DIODE_PASSES if reference_vds is None else 1):
         vgs = device.at_current(density, finger["l_um"], held)["vgs"]
@@ -54,9 +54,10 @@ def drain_factor(kit, corner, finger, reference_a, reference_vds, vds):
 
 
 def mirrored(device, finger, current_a, reference_a, factor=1.0):
-    """A mirror device of whole fingers of the reference's width, in the ratio of its current;
-    factor is the mirror finger's current over the reference finger's."""
-    count = max(1, round(current_a / (reference_a * factor)))
+    """A mirror device of whole fingers of the reference's finger width, in the ratio of its
+    current to one reference finger's share of reference_a; factor is the mirror finger's
+    current over the reference finger's."""
+    count = max(1, round(current_a * finger["fingers"] / (reference_a * factor)))
     return {"role": device["role"], "w_um": round(count * finger["w_um"] / finger["fingers"], 6),
             "l_um": device["l_um"], "fingers": count}
 
@@ -233,7 +234,7 @@ def amplifier_cells(kit, design, amplifiers, feedback_f, levels, biases):
 
 
 # ---------------------------------------------------------------------- block bias
-MIRROR_MOST  = 64
+MIRROR_MOST  = 256
 MIRROR_ERROR = 0.01
 BIAS_SPREAD  = 0.10
 

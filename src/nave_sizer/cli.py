@@ -23,7 +23,7 @@ def _kits(argument):
 def command_size(arguments):
     spec = load_spec(arguments.spec)
     kits = _kits(arguments.kit)
-    sized = {kit: design.sizing(spec, kit) for kit in kits}
+    sized = design.sizing_kits(spec, kits)
     for kit in kits:
         _, record, files = sized[kit]
         design.write_sizing(files, kit, arguments.out)
@@ -34,7 +34,7 @@ def command_size(arguments):
 def command_design(arguments):
     spec = load_spec(arguments.spec)
     kits = _kits(arguments.kit)
-    sized = {kit: design.sizing(spec, kit) for kit in kits}
+    sized = design.sizing_kits(spec, kits)
     design.build(sized, arguments.out)
     for kit in kits:
         print(f"{kit}: {len(sized[kit][1]['cells'])} cells written to {arguments.out}/{kit}")

@@ -14,7 +14,7 @@ KIT_FOLDER   = Path(__file__).parent / "kits"
 TABLE_FOLDER = KIT_FOLDER / "tables"
 
 KIT_KEYS = ("name", "pdk", "signoff_name", "supply_v", "full_scale_vppd", "typical", "corner", "models",
-            "tables", "capacitor", "resistor", "level", "parasitics", "device", "fingers", "symbol_pins",
+            "tables", "capacitor", "resistor", "inversion", "level", "parasitics", "device", "fingers", "symbol_pins",
             "xschem")
 CORNER_KEYS = {"process", "supply_v", "temp_c", "capacitor", "sized", "signoff", "table"}
 CAPACITOR_CORNERS = ("nominal", "high", "low")

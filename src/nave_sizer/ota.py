@@ -8,6 +8,7 @@ import numpy as np
 
 from . import settling
 from .settling_network import Network, least_current
+from . import inversion
 from .capacitors import worst
 from .devices import shared_device
 from .exceptions import InfeasibleError, InputError
@@ -20,6 +21,7 @@ CLASSES = {
 }
 
 REFINEMENTS    = 3
+CHOICE_TOLERANCE = 1e-2
 GROWTH         = 1.5
 GROWING_PASSES = 4
 
@@ -65,18 +67,31 @@ def densities(kit, topology, design, typical):
 
 # ---------------------------------------------------------------------- one corner
 def _point(kit, role, corner, density, l_um, vds, vsb=0.0):
+    """Operating point and saturation edge of a class at a corner.
+
+    A VSB past the table's last step is looked up at that step, like a VDS below its first;
+    the true VDS is kept, and a device there is far from any headroom in the search."""
     device = shared_device(kit, role, corner)
-    point = device.at_current(density, l_um, vds, vsb)
-    point["edge"] = device.saturation_edge(l_um, point["vgs"], vsb)
+    grid = device.data["vsb"]
+    looked = min(max(vsb, float(grid[0])), float(grid[-1]))
+    point = device.at_current(density, l_um, vds, looked)
+    point["edge"] = device.saturation_edge(l_um, point["vgs"], looked)
     return point
 
 
-def _biased(kit, role, corner, density, l_um, margin):
-    """Current source held at VDsat plus the bias margin by its replica bias."""
+def _biased(kit, role, corner, density, l_um, margin, room_v, cascode):
+    """Current source under a cascode, held by its replica bias at its saturation edge plus the
+    bias margin, or lower where that would leave the cascode less headroom than itself.
+
+    room_v is the VDS of source and cascode together at the signal peak, and cascode(vds,
+    vsb) the cascode's point there. Where the room is short, the node is placed so that both
+    devices fall short of their edges by the same amount."""
     vds = 0.3 * kit["corner"][corner]["supply_v"]
     for _ in range(REFINEMENTS):
         point = _point(kit, role, corner, density, l_um, vds)
-        vds = point["vdsat"] + margin
+        upper = cascode(room_v - vds, vds)
+        balanced = (room_v + point["edge"] - upper["edge"]) / 2
+        vds = max(min(point["edge"] + margin, balanced), kit["corner"][corner]["supply_v"] * 0.02)
     point = _point(kit, role, corner, density, l_um, vds)
     point["vds"] = vds
     return point
@@ -156,11 +171,11 @@ def _headroom(entries, name, point, design, output_v=None):
                     "edge_margin_v": point["vds"] - point["edge"] - design["headroom_v"]})
 
 
-def evaluate(kit, topology, design, corner, widths, flowing, levels):
+def evaluate(kit, topology, design, corner, widths, flowing, levels, headroom_only=False):
     """Node voltages, headroom, gm, gain and own capacitances at one corner.
 
     levels holds the input common mode, the output common mode and the peak swing of one
-    output, in volts at this corner.
+    output, in volts at this corner. headroom_only stops once the headroom is known.
     """
     supply = kit["corner"][corner]["supply_v"]
     sizes = design[topology]
@@ -178,9 +193,12 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
     points = {}
 
     if topology == "folded_cascode":
-        sink = _biased(kit, "n", corner, density("sink"), length("sink"), design["bias_margin_v"])
+        sink = _biased(kit, "n", corner, density("sink"), length("sink"), design["bias_margin_v"], low_out,
+                       lambda vds, vsb: _point(kit, "n", corner, density("ncascode"), length("ncascode"), vds, vsb))
         fold = sink["vds"]
-        source = _biased(kit, "p", corner, density("source"), length("source"), design["bias_margin_v"])
+        source = _biased(kit, "p", corner, density("source"), length("source"), design["bias_margin_v"],
+                         supply - high_out,
+                         lambda vds, vsb: _point(kit, "p", corner, density("pcascode"), length("pcascode"), vds, vsb))
         upper = supply - source["vds"]
         pair, tail, common = _input_pair(kit, corner, density, length, levels["input_cm_v"], fold)
         points.update(pair=pair, tail=tail, sink=sink, source=source)
@@ -208,7 +226,9 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
         pair, tail, common = _input_pair(kit, corner, density, length, levels["input_cm_v"], inner_node)
         source = _point(kit, "p", corner, density("source"), length("source"), supply - middle)
         points.update(pair=pair, tail=tail, load=load, driver=driver, source=source)
-        for name, point in (("tail", tail), ("pair", pair), ("load", load)):
+        # The load halves are not listed: each has its drain on a gate at its own level, so its VDS
+        # is a VGS and it cannot leave saturation, while PSP's VDsat floor would read it short.
+        for name, point in (("tail", tail), ("pair", pair)):
             _headroom(headroom, name, point, design)
         outer = []
         for output in extremes:
@@ -218,6 +238,8 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
             _headroom(headroom, "source", source_at, design, output)
             outer.append({"driver": driver_at, "source": source_at})
         nodes = {"source_v": common, "inner_v": inner_node}
+    if headroom_only:
+        return {"headroom": headroom, "nodes": nodes}
 
     def total(name, quantity, at=None):
         return (at or points)[name][quantity] * widths[name]
@@ -303,13 +325,9 @@ def phase_network(topology, network, found, flowing, miller, nulling, step_v):
 
 
 # ---------------------------------------------------------------------- one role, one topology
-def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners, least_a=None):
-    """Currents and widths that settle the role at every sized corner, then every corner's figures.
-
-    loads(corner, input_f, output_f) gives the feedback factor and the effective load at a
-    corner; time_s maps each corner to the time left for the amplifier in its slot. A given
-    least_a takes the place of the least settling current that the search would find.
-    """
+def closed_form(kit, topology, design, role, loads, levels, time_s, sized, corners, tolerance=1e-4):
+    """Input and output-stage currents from the closed-form settling relations, scaled with the
+    widths until they repeat within tolerance, with the state that the settling network starts from."""
     typical = kit["typical"]
     per_um = densities(kit, topology, design, typical)
     flowing = currents(topology, design, 1e-6, 1e-6)
@@ -346,12 +364,39 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         flowing = currents(topology, design, input_a, output_a)
         widths = {name: flowing[name] / per_um[name] for name in flowing}
         found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in corners}
-        if previous is not None and abs(input_a - previous) <= 1e-4 * input_a:
+        if previous is not None and abs(input_a - previous) <= tolerance * input_a:
             break
         previous = input_a
     else:
         raise InfeasibleError(f"ota: {role['name']} {topology}: the sizing did not settle in "
                               f"{design['iterations']} passes")
+    return {"per_um": per_um, "flowing": flowing, "widths": widths, "found": found, "network": network,
+            "miller": miller, "binding": binding, "input_a": input_a}
+
+
+# ---------------------------------------------------------------------- one role, one topology
+def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners, least_a=None, gm_ids=None):
+    """Currents and widths that settle the role at every sized corner, then every corner's figures.
+
+    loads(corner, input_f, output_f) gives the feedback factor and the effective load at a
+    corner; time_s maps each corner to the time left for the amplifier in its slot. A given
+    least_a takes the place of the least settling current that the search would find, and
+    given gm_ids the place of the inversion level that the engine would choose.
+    """
+    choice = None
+    if gm_ids is None:
+        # The choice ranks levels by supply, for which the closed form to a per cent will do.
+        def supply_of(trial):
+            state = closed_form(kit, topology, trial, role, loads, levels, time_s, sized, corners, CHOICE_TOLERANCE)
+            return supply_current(trial, state["flowing"], topology)
+
+        choice = inversion.choose(kit, topology, design, levels, sized, supply_of)
+        gm_ids = choice["gm_id"]
+    design = inversion.with_levels(design, topology, gm_ids)
+    typical = kit["typical"]
+    state = closed_form(kit, topology, design, role, loads, levels, time_s, sized, corners)
+    per_um, flowing, widths, found = state["per_um"], state["flowing"], state["widths"], state["found"]
+    network, miller, binding, input_a = state["network"], state["miller"], state["binding"], state["input_a"]
 
     # The closed form above leaves out the switches in series with the capacitors, which both
     # slow the linear settling and soften the kick, so the current is found again on the
@@ -430,6 +475,8 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
     binding, _ = worst({name: settled[name] for name in sized})
     return {
         "topology":        topology,
+        "gm_ids":          dict(gm_ids),
+        "inversion":       choice,
         "least_a":         least,
         "binding_corner":  binding,
         "currents_a":      flowing,
@@ -447,35 +494,28 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
 
 # ---------------------------------------------------------------------- one role
 def size_role(kit, design, role, loads, levels, time_s, sized, corners, fixed=None):
-    """The first topology of the role's list whose every device keeps its headroom at every corner.
-
-    fixed, from an earlier pass, names the topology, its refused predecessors and the input
-    current to draw it at; the role is then drawn at that current alone."""
+    """Every topology of the role's list, each at its own inversion levels, by name; one that
+    cannot be sized holds the reason. fixed, from an earlier pass, names one topology, its
+    inversion levels and, where given, the input current to draw it at."""
     if fixed is not None:
-        sized_role = size_topology(kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
-                                   fixed["least_a"])
-        sized_role["refused"] = fixed["refused"]
-        return sized_role
-    refused = []
+        return size_topology(kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
+                             fixed.get("least_a"), fixed["gm_ids"])
+    found = {}
     for topology in role["topologies"]:
         if topology not in CLASSES:
             raise InputError(f"ota.role {role['name']}: unknown topology {topology!r}")
-        sized_role = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners)
-        short = [dict(headroom_short(sized_role["headroom"][name]), corner=name) for name in corners]
-        short = [entry for entry in short
-                 if not check_headroom(entry["vds_v"], entry["vdsat_v"], design["headroom_v"])]
-        if not short:
-            sized_role["refused"] = refused
-            return sized_role
-        entry = headroom_short(short)
-        refused.append({"topology": topology, "corner": entry["corner"], "device": entry["device"],
-                        "vds_v": entry["vds_v"], "edge_v": entry["edge_v"], "vdsat_v": entry["vdsat_v"],
-                        "output_v": entry["output_v"], "short_v": -entry["margin_v"]})
-    last = refused[-1]
-    raise InfeasibleError(f"ota: {role['name']}: no topology keeps VDS >= VDsat + "
-                          f"{design['headroom_v'] * 1e3:.0f} mV; {last['topology']} {last['device']} at "
-                          f"{last['corner']} has {last['vds_v']:.3f} V against VDsat {last['vdsat_v']:.3f} V "
-                          f"(saturation edge {last['edge_v']:.3f} V)")
+        try:
+            found[topology] = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners)
+        except InfeasibleError as error:
+            found[topology] = {"topology": topology, "infeasible": str(error)}
+    return found
+
+
+def edge_holds(amplifier, corners):
+    """Least VDS less the saturation edge less the headroom over the corners, with its entry."""
+    entries = [dict(entry, corner=name) for name in corners for entry in amplifier["headroom"][name]]
+    short = edge_short(entries)
+    return short["edge_margin_v"], short
 
 
 def headroom_short(entries):

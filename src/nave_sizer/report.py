@@ -247,8 +247,8 @@ def _amplifiers(record, spec, earlier=None):
               "margin is the slot less that time. The error is the network's at the slot end. The "
               "headroom is the least VDS - VDsat over every device at both signal peaks, which the engine "
               f"holds at {spec['ota']['headroom_v'] * 1e3:g} mV or more. The least VDS less the saturation "
-              "edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because "
-              "no amplifier of either kit keeps that headroom at every corner.",
+              "edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels "
+              "and the common modes to keep that headroom too, and reports where it cannot.",
               ""]
     rows = []
     for name in names:
@@ -278,13 +278,101 @@ def _amplifiers(record, spec, earlier=None):
                       f"the nominal capacitor corner and a nulling resistance of "
                       f"{_f(amplifier['corners'][corner]['nulling_ohm'] / 1e3, 2)} kOhm (1/g_m of the output "
                       f"device at {corner})."]
-        for refused in amplifier["refused"]:
-            lines += ["", f"The {name} is not a {refused['topology'].replace('_', ' ')}: its "
-                      f"{refused['device']} has VDS = {_f(refused['vds_v'], 3)} V against VDsat = "
-                      f"{_f(refused['vdsat_v'], 3)} V (saturation edge {_f(refused['edge_v'], 3)} V) at "
-                      f"{refused['corner']}"
-                      + (f" with the output at {_f(refused['output_v'], 3)} V" if refused["output_v"] is not None
-                         else "") + ", short of the headroom."]
+    lines += [""]
+    lines += _inversion(record)
+    lines += _topologies(record)
+    return lines
+
+
+def _inversion(record):
+    """Chosen gm/ID, VDS and saturation edge of every device at its amplifier's binding corner."""
+    amplifiers = record["amplifiers"]
+    lines = ["### 6.1 Inversion levels", "",
+             "The engine chooses the gm/ID of each device class at the typical corner from the kit's "
+             "inversion grid (doc/method.rst, section 8.1). Every class other than the pair and the two-stage "
+             "driver starts at the top of its range, is raised while its headroom over the saturation edge "
+             "is short and lowered towards strong inversion while that headroom allows, and the pair and the "
+             "driver then take the level of least supply that keeps it. The levels, and the VDS and "
+             "saturation edge of each device at its amplifier's binding corner (the least over both signal "
+             "peaks), are below.", ""]
+    rows = []
+    for name, amplifier in amplifiers.items():
+        corner = amplifier["binding_corner"]
+        for device, size in amplifier["devices"].items():
+            entries = [entry for entry in amplifier["headroom"][corner] if entry["device"] == device]
+            if entries:
+                entry = min(entries, key=lambda item: item["edge_margin_v"])
+                figures = [_f(entry["vds_v"] * 1e3, 0), _f(entry["edge_v"] * 1e3, 0),
+                           _f((entry["vds_v"] - entry["edge_v"]) * 1e3, 0)]
+            else:
+                figures = ["", "", ""]
+            rows.append([name, device, corner, _g(size["gm_id_typical"], 3)] + figures)
+    lines += _table(["amplifier", "device", "corner", "gm/ID at typical", "VDS (mV)", "edge (mV)",
+                     "VDS - edge (mV)"], rows)
+    lines += ["", "The two-stage load halves have their drains on gates at their own level, so their VDS is a "
+              "VGS and they are not listed.", ""]
+    placed = record["topologies"]["common_mode"]
+    kit_levels = placed["kit"]
+    lines += [f"The path and output common modes are moved together from the kit's "
+              f"{_g(kit_levels['path'], 4)} of the supply to {_g(record['levels']['path'], 4)}, where the "
+              f"chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every "
+              f"sized corner ({_f(placed['least_edge_v'] * 1e3, 1)} mV at the least, before the sizing is "
+              f"repeated at the new levels).", ""]
+    return lines
+
+
+TOPOLOGY_NAMES = {"folded_cascode": "folded cascode", "two_stage": "two-stage amplifier"}
+
+
+def _topologies(record):
+    """Both topologies of each role side by side, with the one chosen and why."""
+    study = record["topologies"]
+    lines = ["### 6.2 Topology", "",
+             "Both topologies are sized for every role at every corner, each at its own inversion levels and "
+             "at the kit's common modes. The adder is a folded cascode where that keeps its headroom over "
+             "the saturation edge at every sized corner, and each accumulator is a folded cascode unless "
+             "the folded cascode misses a binding row that the two-stage amplifier meets beside the chosen "
+             "adder. The supply of one instance and of the block at each sign-off corner, the predicted "
+             "rows and the least headroom over the edge of each are below.", ""]
+    rows = []
+    for role, found in study.items():
+        if role == "common_mode":
+            continue
+        for topology, figures in found["topologies"].items():
+            label = topology.replace("_", " ") + (" (chosen)" if topology == found["chosen"] else "")
+            if "infeasible" in figures:
+                rows.append([role, label, "", "", "", "", "", "", "not sized: " + figures["infeasible"]])
+                continue
+            corners = list(figures["supply_a"])
+            entry = figures["edge_entry"]
+            rows.append([role, label,
+                         ", ".join(f"{name} {_g(figures['gm_ids'][name], 3)}" for name in figures["gm_ids"]),
+                         " / ".join(_f(figures["supply_a"][corner] * 1e6, 1) for corner in corners),
+                         " / ".join(_f(figures["block_supply_a"][corner] * 1e6, 1) for corner in corners),
+                         _f(min(figures["sfdr_db"].values()), 1),
+                         f"{_f(max(figures['passband_max_db'].values()), 3)} / "
+                         f"{_f(min(figures['passband_min_db'].values()), 3)}",
+                         f"{_f(figures['least_edge_v'] * 1e3, 0)} ({entry['device']}, {entry['corner']})",
+                         ", ".join(figures["missed"]) or "none"])
+    first = next(iter(found for role, found in study.items() if role != "common_mode"))
+    corners = " / ".join(next(iter(figures["supply_a"] for figures in first["topologies"].values()
+                                   if "supply_a" in figures)))
+    lines += _table(["role", "topology", "gm/ID of the classes", f"instance supply {corners} (uA)",
+                     f"block supply {corners} (uA)", "least SFDR (dB)", "passband max / min (dB)",
+                     "least VDS - edge - headroom (mV)", "binding rows missed"], rows)
+    lines += [""]
+    for role, found in study.items():
+        if role == "common_mode":
+            continue
+        chosen = TOPOLOGY_NAMES[found["chosen"]]
+        if role == "adder":
+            reason = (f"the folded cascode keeps its headroom" if found["chosen"] == "folded_cascode"
+                      else f"the folded cascode's {found['reason']}")
+        else:
+            reason = ("the folded cascode misses " + ", ".join(found["reason"]) + ", which the two-stage "
+                      "amplifier meets") if found["reason"] else "the folded cascode misses no binding row " \
+                                                                 "that the two-stage amplifier meets"
+        lines += [f"The {role} is a {chosen}, because {reason}."]
     lines += [""]
     return lines
 

@@ -55,7 +55,7 @@ def _sinh_ratio(start, end):
     """ln(sinh start / sinh end), kept finite for a start of many linear ranges."""
     if end >= start:
         return 0.0
-    return start - end + math.log((1 - math.exp(-2 * start)) / (1 - math.exp(-2 * end)))
+    return start - end + math.log(math.expm1(-2 * start) / math.expm1(-2 * end))
 
 
 def error_after(time_s, step_v, load_f, beta, gm_s, slew_a, start_v=None):

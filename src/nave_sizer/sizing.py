@@ -4,9 +4,9 @@
 
 import numpy as np
 
-from . import capacitors, fir, ota, phases, predictions, settling, supply
+from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply
 from .amplifier_cells import amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
-from .exceptions import InputError
+from .exceptions import InfeasibleError, InputError
 from .kits import corner_names, load_kit
 from .settling_network import Network
 from .switches import node_capacitance, size_switches
@@ -93,9 +93,10 @@ def plate_capacitance(kit, side_um, units):
     return units * one * 1e-15
 
 
-def amplifiers(kit, spec, schedule, moves, units, switches, fixed=None):
-    """Every amplifier role sized from its phase, feedback network and step; fixed maps a role
-    to the topology and input current of an earlier pass."""
+def amplifiers(kit, spec, schedule, moves, units, switches, plan=None):
+    """Every amplifier role sized from its phase, feedback network and step, each topology of
+    its list by name; plan maps a role to one topology with its inversion levels and, where
+    given, its input current, and that role is then the one amplifier."""
     design = kit_design(kit, spec["ota"])
     block = spec["block"]
     response = spec["response"]
@@ -162,16 +163,21 @@ def amplifiers(kit, spec, schedule, moves, units, switches, fixed=None):
             return found_network
 
         chosen = ota.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
-                               (fixed or {}).get(name))
-        chosen.update(count=role["count"], phase=role["phase"], loop=role["loop"], slot_s=slot,
-                      step_v=step[kit["typical"]], swing_v=moves[name]["peak"] * peak,
-                      time_s=time_s[kit["typical"]], feedback=role["feedback"])
-        for corner in corners:
-            network = loads(corner, chosen["corners"][corner]["input_f"], chosen["corners"][corner]["output_f"])
-            chosen["corners"][corner]["parasitic_input_f"] = network["parasitic_input_f"]
-            chosen["corners"][corner]["parasitic_output_f"] = network["parasitic_output_f"]
-            chosen["corners"][corner]["start_v"] = network["start_v"]
-        chosen["proof"] = settling_proof(design, chosen, slot, name)
+                               (plan or {}).get(name))
+        for amplifier in ([chosen] if plan is not None else chosen.values()):
+            if "infeasible" in amplifier:
+                continue
+            amplifier.update(count=role["count"], phase=role["phase"], loop=role["loop"], slot_s=slot,
+                             step_v=step[kit["typical"]], swing_v=moves[name]["peak"] * peak,
+                             time_s=time_s[kit["typical"]], feedback=role["feedback"],
+                             output_cm=kit["level"][LEVELS_OF[name]]["common_mode"])
+            for corner in corners:
+                network = loads(corner, amplifier["corners"][corner]["input_f"],
+                                amplifier["corners"][corner]["output_f"])
+                amplifier["corners"][corner]["parasitic_input_f"] = network["parasitic_input_f"]
+                amplifier["corners"][corner]["parasitic_output_f"] = network["parasitic_output_f"]
+                amplifier["corners"][corner]["start_v"] = network["start_v"]
+            amplifier["proof"] = settling_proof(design, amplifier, slot, name)
         found[name] = chosen
     return found
 
@@ -217,6 +223,70 @@ def supply_estimate(kit, spec, amplifiers_found, ota_cells, bias):
     return supply.block_supply(kit, spec["ota"]["ibias_ua"] * 1e-6, amplifiers_found, ota_cells, bias, LEVELS_OF)
 
 
+# ---------------------------------------------------------------------- topology and levels
+BINDING_ROWS = ("passband_hi", "passband_lo", "attenuation", "attenuation_mc", "sfdr", "settling", "supply", "area")
+
+
+def adder_topology(kit, candidates):
+    """The folded cascode where it holds its edge headroom at every sized corner, else the next
+    topology of the list that can be sized."""
+    sized = corner_names(kit, only="sized")
+    feasible = [topology for topology, amplifier in candidates.items() if "infeasible" not in amplifier]
+    if not feasible:
+        raise InfeasibleError("ota: adder: no topology can be sized: "
+                              + "; ".join(amplifier["infeasible"] for amplifier in candidates.values()))
+    for topology in feasible:
+        if ota.edge_holds(candidates[topology], sized)[0] >= 0:
+            return topology, None
+    margin, entry = ota.edge_holds(candidates[feasible[0]], sized)
+    reason = (f"{entry['device']} has VDS {entry['vds_v']:.3f} V against a saturation edge of "
+              f"{entry['edge_v']:.3f} V at {entry['corner']}")
+    holding = [topology for topology in feasible[1:]
+               if ota.edge_holds(candidates[topology], sized)[0] > margin]
+    return (holding[0] if holding else feasible[0]), reason
+
+
+def check_headroom(kit, design, amplifiers_found):
+    """Stop where a chosen amplifier leaves a device short of VDsat plus the headroom at any corner."""
+    for role, amplifier in amplifiers_found.items():
+        entries = [dict(entry, corner=name) for name in corner_names(kit) for entry in amplifier["headroom"][name]]
+        entry = ota.headroom_short(entries)
+        if not ota.check_headroom(entry["vds_v"], entry["vdsat_v"], design["headroom_v"]):
+            raise InfeasibleError(f"ota: {role}: no topology keeps VDS >= VDsat + {design['headroom_v'] * 1e3:.0f} mV; "
+                                  f"{amplifier['topology']} {entry['device']} at {entry['corner']} has "
+                                  f"{entry['vds_v']:.3f} V against VDsat {entry['vdsat_v']:.3f} V "
+                                  f"(saturation edge {entry['edge_v']:.3f} V)")
+
+
+def missed_rows(rows):
+    """Binding rows that a prediction misses, by name."""
+    return {row["name"]: row for row in rows["rows"] if row["name"] in BINDING_ROWS and not row["met"]}
+
+
+def accumulator_topology(studies):
+    """The first topology of the list (the folded cascode) unless it misses a binding row that
+    a later one meets; studies maps each feasible topology to its predicted rows, in list order."""
+    if not studies:
+        raise InfeasibleError("ota: accumulator: no topology can be sized")
+    names = list(studies)
+    first = names[0]
+    missed = missed_rows(studies[first])
+    for topology in names[1:]:
+        gained = sorted(name for name in missed if name not in missed_rows(studies[topology]))
+        if gained:
+            return topology, gained
+    return first, []
+
+
+def placed_kit(kit, shift):
+    """The kit with the path and output common modes moved by shift, a fraction of the supply."""
+    placed = dict(kit)
+    placed["level"] = {name: dict(level) for name, level in kit["level"].items()}
+    for name in ("path", "output"):
+        placed["level"][name]["common_mode"] = round(kit["level"][name]["common_mode"] + shift, 4)
+    return placed
+
+
 # ---------------------------------------------------------------------- one kit
 def size(spec, kit_name):
     kit = load_kit(kit_name)
@@ -246,52 +316,127 @@ def size(spec, kit_name):
     units["banks"] = capacitors.banks(counts, summing, decimation)
     units["counts"] = counts
     loads = {"copy": int(np.abs(counts).max()), "summing": summing, "adder": units["adder_units"]}
-    switches, cells = size_switches(kit, spec, units["side_um"], loads, schedule, swings)
     placed = phases.switch_counts(schedule["path_taps"])
-    for name, switch in switches.items():
-        if name not in placed:
-            raise InputError(f"switch.role {name}: the phase plan places no switch of this role")
-        switch["instances"] = placed[name]
-    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches)
-    typical_supply = kit["corner"][kit["typical"]]["supply_v"]
-    output_levels = {role: {"output_cm_v": kit["level"][level]["common_mode"] * typical_supply}
-                     for role, level in LEVELS_OF.items()}
     feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
     reference_a = spec["ota"]["ibias_ua"] * 1e-6
+    limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
+    study = fir.cascade(spec["cascade"]["stage_taps"], spec["cascade"]["single_taps"],
+                        block["input_rate_hz"], response["passband_hz"], response["grid_hz"], limits)
+
+    def switched(kit_now):
+        switches, cells = size_switches(kit_now, spec, units["side_um"], loads, schedule, swings)
+        for name, switch in switches.items():
+            if name not in placed:
+                raise InputError(f"switch.role {name}: the phase plan places no switch of this role")
+            switch["instances"] = placed[name]
+        return switches, cells
+
+    def assemble(kit_now, switches, cells, amplifiers_found, biases):
+        typical_supply = kit_now["corner"][kit_now["typical"]]["supply_v"]
+        output_levels = {role: {"output_cm_v": kit_now["level"][level]["common_mode"] * typical_supply}
+                         for role, level in LEVELS_OF.items()}
+        ota_cells = amplifier_cells(kit_now, spec["ota"], amplifiers_found, feedback_f, output_levels, biases)
+        bias = bias_mirror(kit_now, reference_a, ota_cells)
+        record = {
+            "corners":      {name: dict(kit_now["corner"][name]) for name in corner_names(kit_now)},
+            "coefficients": found,
+            "phases":       {key: schedule[key] for key in ("input_period_ns", "output_period_ns",
+                                                             "nonoverlap_ns", "far_delay_ns", "slot_ns",
+                                                             "path_taps", "rotation_outputs", "phases")},
+            "movements":    moves,
+            "levels":       {name: level["common_mode"] for name, level in kit_now["level"].items()},
+            "capacitors":   {key: value for key, value in units.items() if key != "counts"},
+            "switches":     switches,
+            "amplifiers":   amplifiers_found,
+            "supply":       supply_estimate(kit_now, spec, amplifiers_found, ota_cells, bias),
+            "cascade":      study,
+            "cells":        cells,
+            "amplifier_cells": ota_cells,
+            "bias":         bias,
+        }
+        record["errors"] = predictions.errors(kit_now, spec, schedule, record)
+        record["rows"] = predictions.rows(kit_now, spec, record)
+        return record
+
+    def combined(chosen):
+        amplifiers_found = {role: candidates[role][topology] for role, topology in chosen.items()}
+        return assemble(kit, switches, cells, amplifiers_found,
+                        bias_currents(kit, spec["ota"], reference_a, amplifiers_found))
+
+    # Every topology of each role is sized at the kit's common modes, the adder's is chosen by
+    # its headroom and the accumulators' by the rows that each predicts beside that adder.
+    switches, cells = switched(kit)
+    candidates = amplifiers(kit, spec, schedule, moves, units, switches)
+    adder, adder_reason = adder_topology(kit, candidates["adder"])
+    studies = {"accumulator": {}, "adder": {}}
+    for topology, amplifier in candidates["accumulator"].items():
+        if "infeasible" not in amplifier:
+            studies["accumulator"][topology] = combined({"accumulator": topology, "adder": adder})
+    accumulator, gained = accumulator_topology({topology: record["rows"]
+                                                for topology, record in studies["accumulator"].items()})
+    for topology, amplifier in candidates["adder"].items():
+        if "infeasible" not in amplifier:
+            studies["adder"][topology] = (studies["accumulator"][accumulator] if topology == adder
+                                          else combined({"accumulator": accumulator, "adder": topology}))
+    chosen = {"accumulator": accumulator, "adder": adder}
+    check_headroom(kit, spec["ota"], {role: candidates[role][topology] for role, topology in chosen.items()})
+    comparison = topology_study(kit, candidates, studies, chosen, {"accumulator": gained, "adder": adder_reason})
+
+    # The path and output common modes move together to where the chosen amplifiers keep the
+    # most headroom over their saturation edges, and the switches and amplifiers are sized again.
+    sized = corner_names(kit, only="sized")
+    supplies = {corner: kit["corner"][corner]["supply_v"] for corner in sized}
+    shift, least_edge = inversion.best_shift([
+        (topology, {corner: candidates[role][topology]["headroom"][corner] for corner in sized}, supplies)
+        for role, topology in chosen.items()])
+    comparison["common_mode"] = {"kit": {name: kit["level"][name]["common_mode"] for name in ("path", "output")},
+                                 "shift": shift, "least_edge_v": least_edge}
+    kit = placed_kit(kit, shift)
+    switches, cells = switched(kit)
+    plan = {role: {"topology": topology, "gm_ids": candidates[role][topology]["gm_ids"]}
+            for role, topology in chosen.items()}
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan)
 
     # The block's mirror gives each amplifier a whole number of its reference fingers, at or
     # above what the amplifier asks, so each amplifier is drawn again at the current that its
     # bias then sets. Its own mirrors then keep whole-finger ratios.
     biases = bias_currents(kit, spec["ota"], reference_a, amplifiers_found)
-    fixed = {role: {"topology": found["topology"], "refused": found["refused"],
-                    "least_a": found["least_a"] * biases[role]
-                    / (spec["ota"]["bias_fraction"] * found["currents_a"]["tail"])}
-             for role, found in amplifiers_found.items()}
-    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, fixed)
-    ota_cells = amplifier_cells(kit, spec["ota"], amplifiers_found, feedback_f, output_levels, biases)
-    bias = bias_mirror(kit, reference_a, ota_cells)
-    drawn_supply = supply_estimate(kit, spec, amplifiers_found, ota_cells, bias)
-    del units["counts"]
-
-    limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
-    study = fir.cascade(spec["cascade"]["stage_taps"], spec["cascade"]["single_taps"],
-                        block["input_rate_hz"], response["passband_hz"], response["grid_hz"], limits)
-    record = {
-        "corners":      {name: dict(kit["corner"][name]) for name in corner_names(kit)},
-        "coefficients": found,
-        "phases":       {key: schedule[key] for key in ("input_period_ns", "output_period_ns",
-                                                         "nonoverlap_ns", "far_delay_ns", "slot_ns",
-                                                         "path_taps", "rotation_outputs", "phases")},
-        "movements":    moves,
-        "capacitors":   units,
-        "switches":     switches,
-        "amplifiers":   amplifiers_found,
-        "supply":       drawn_supply,
-        "cascade":      study,
-        "cells":        cells,
-        "amplifier_cells": ota_cells,
-        "bias":         bias,
-    }
-    record["errors"] = predictions.errors(kit, spec, schedule, record)
-    record["rows"] = predictions.rows(kit, spec, record)
+    plan = {role: dict(plan[role], least_a=found_role["least_a"] * biases[role]
+                       / (spec["ota"]["bias_fraction"] * found_role["currents_a"]["tail"]))
+            for role, found_role in amplifiers_found.items()}
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan)
+    check_headroom(kit, spec["ota"], amplifiers_found)
+    record = assemble(kit, switches, cells, amplifiers_found, biases)
+    record["topologies"] = comparison
     return kit, record
+
+
+def topology_study(kit, candidates, studies, chosen, reasons):
+    """Both topologies of each role side by side: supply at every corner, predicted rows,
+    inversion levels and the least headroom over the saturation edge."""
+    sized = corner_names(kit, only="sized")
+    signoff = corner_names(kit, only="signoff")
+    found = {}
+    for role, by_topology in candidates.items():
+        found[role] = {"chosen": chosen[role], "reason": reasons[role], "topologies": {}}
+        for topology, amplifier in by_topology.items():
+            if "infeasible" in amplifier:
+                found[role]["topologies"][topology] = {"infeasible": amplifier["infeasible"]}
+                continue
+            record = studies[role][topology]
+            margin, entry = ota.edge_holds(amplifier, sized)
+            rows = {row["name"]: row for row in record["rows"]["rows"]}
+            found[role]["topologies"][topology] = {
+                "gm_ids":        amplifier["gm_ids"],
+                "supply_a":      {corner: record["supply"]["corners"][corner]["amplifiers"][role]["total_a"]
+                                  for corner in signoff},
+                "block_supply_a": {corner: record["supply"]["corners"][corner]["total_a"] for corner in signoff},
+                "sfdr_db":       rows["sfdr"]["values"],
+                "passband_max_db": rows["passband_hi"]["values"],
+                "passband_min_db": rows["passband_lo"]["values"],
+                "missed":        sorted(missed_rows(record["rows"])),
+                "least_edge_v":  margin,
+                "edge_entry":    {key: entry[key] for key in ("device", "corner", "vds_v", "edge_v", "output_v")},
+                "proof_network": amplifier["corners"][amplifier["proof"]["corner"]]["network"],
+            }
+    return found

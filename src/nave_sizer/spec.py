@@ -96,7 +96,6 @@ OTA_ROLE_KEYS = {
 }
 
 OTA_DEVICE_KEYS = {
-    "gm_id": (float, "positive"),
     "l_um":  (float, "positive"),
 }
 

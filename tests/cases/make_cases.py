@@ -56,7 +56,7 @@ EDITS = [
      'topologies = ["folded_cascode", "two_stage"]\n\n[[ota.role]]\nname       = "adder"',
      'topologies = ["telescopic"]\n\n[[ota.role]]\nname       = "adder"'),
     ("spec_missing_device.toml",    "a two-stage amplifier without its output device",
-     "driver = {gm_id = 14.0, l_um = 0.5}\n", ""),
+     "driver = {l_um = 0.5}\n", ""),
     ("spec_unknown_loop.toml",      "an amplifier loop through a switch role that does not exist",
      'loop       = ["top", "bottom"]\n', 'loop       = ["top", "bottoms"]\n'),
     ("spec_unknown_feedback.toml",  "an amplifier feedback switch role that does not exist",

@@ -1,0 +1,283 @@
+# ======================================================================
+#  inversion.py  inversion level of each amplifier device class
+# ======================================================================
+
+import math
+
+from . import ota
+from .exceptions import InfeasibleError, InputError
+
+# The pair, and the two-stage driver, set the amplifier's current for its gm; every other
+# class is a source, sink, cascode or load whose gm/ID sets only its own headroom.
+SETTING = {"folded_cascode": ("pair",), "two_stage": ("pair", "driver")}
+
+# The two-stage load mirrors into the driver, so it keeps the driver's gm/ID.
+FOLLOWS = {"folded_cascode": {}, "two_stage": {"load": "driver"}}
+
+# Output devices whose VDS grows with the output (NMOS side) or falls with it (PMOS side).
+RISING  = {"folded_cascode": ("ncascode",), "two_stage": ("driver",)}
+FALLING = {"folded_cascode": ("pcascode",), "two_stage": ("source",)}
+
+SHIFT_MOST = 0.2
+SHIFT_STEP = 0.0025
+RAISES     = 40
+NEAR_V     = 0.01
+
+
+# ---------------------------------------------------------------------- grid
+def grid(kit, name=None):
+    """gm/ID values that the kit description allows a class, from its least to its greatest;
+    without a class, the union of both ranges."""
+    entry = kit.get("inversion")
+    if not isinstance(entry, dict) or not {"step", "setting", "others"} <= set(entry):
+        raise InputError(f"kit {kit['name']}: inversion.step, inversion.setting and inversion.others: missing")
+    step = entry["step"]
+    spans = [entry["setting"], entry["others"]]
+    for span in spans:
+        if not (isinstance(span, list) and len(span) == 2):
+            raise InputError(f"kit {kit['name']}: inversion: a range of two values is wanted, not {span!r}")
+    for value in (*spans[0], *spans[1], step):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise InputError(f"kit {kit['name']}: inversion: {value!r} is not a positive number")
+    if name is None:
+        low, high = min(spans[0][0], spans[1][0]), max(spans[0][1], spans[1][1])
+    else:
+        setting = any(name in classes for classes in SETTING.values())
+        low, high = entry["setting"] if setting else entry["others"]
+    low, high = float(low), float(high)
+    if high < low:
+        raise InputError(f"kit {kit['name']}: inversion: {low:g} to {high:g} is empty")
+    count = int(math.floor((high - low) / step + 1e-9)) + 1
+    return [round(low + index * step, 6) for index in range(count)]
+
+
+def with_levels(design, topology, gm_ids):
+    """The amplifier design with each class of one topology at its chosen gm/ID."""
+    merged = dict(design)
+    merged[topology] = {name: dict(entry) for name, entry in design[topology].items()}
+    for name in merged[topology]:
+        leader = FOLLOWS[topology].get(name, name)
+        if leader not in gm_ids:
+            raise InputError(f"ota.{topology}.{name}: no gm/ID chosen")
+        merged[topology][name]["gm_id"] = gm_ids[leader]
+    return merged
+
+
+# ---------------------------------------------------------------------- headroom at a level
+def headroom(kit, topology, design, levels, corners):
+    """Headroom entries of every device at each corner; they depend on current densities alone."""
+    per_um = ota.densities(kit, topology, design, kit["typical"])
+    flowing = ota.currents(topology, design, 1e-6, 1e-6)
+    widths = {name: flowing[name] / per_um[name] for name in flowing}
+    return {corner: ota.evaluate(kit, topology, design, corner, widths, flowing, levels[corner],
+                                 headroom_only=True)["headroom"]
+            for corner in corners}
+
+
+def _side(topology, entry):
+    if entry["output_v"] is None:
+        return 0
+    if entry["device"] in RISING[topology]:
+        return 1
+    if entry["device"] in FALLING[topology]:
+        return -1
+    return 0
+
+
+def shifted(topology, entries, supply_v, shift):
+    """Edge margins with the output common mode moved by shift, a fraction of the supply.
+
+    A device below the output gains VDS as the output rises and one above loses it; the
+    edge itself moves little with VDS, so the margin moves with the output one to one."""
+    moved = []
+    for entry in entries:
+        step = _side(topology, entry) * shift * supply_v
+        moved.append(dict(entry, edge_margin_v=entry["edge_margin_v"] + step, margin_v=entry["margin_v"] + step))
+    return moved
+
+
+def held(entry):
+    """Margin of a device over both of its limits: the edge, which the choice aims to hold, and
+    VDsat, which the sizing holds."""
+    return min(entry["edge_margin_v"], entry["margin_v"])
+
+
+def least(topology, by_corner, supplies, shift):
+    return min(held(entry)
+               for corner, entries in by_corner.items()
+               for entry in shifted(topology, entries, supplies[corner], shift))
+
+
+def best_shift(studies):
+    """Common-mode shift that gives the greatest least margin over every (topology, entries,
+    supplies) study, on a grid of SHIFT_STEP, and that margin."""
+    if not studies:
+        raise InputError("inversion: no amplifier to place the output common mode for")
+    count = int(round(SHIFT_MOST / SHIFT_STEP))
+    found = None
+    for index in range(-count, count + 1):
+        shift = index * SHIFT_STEP
+        margin = min(least(topology, by_corner, supplies, shift) for topology, by_corner, supplies in studies)
+        if found is None or margin > found[1] + 1e-12 or (abs(margin - found[1]) <= 1e-12
+                                                          and abs(shift) < abs(found[0])):
+            found = (shift, margin)
+    return found
+
+
+# ---------------------------------------------------------------------- choice
+def start(kit, topology):
+    """The current-setting classes at the middle of their grid, the others at its top, where
+    their saturation edge is lowest."""
+    return {name: grid(kit, name)[len(grid(kit, name)) // 2 if name in SETTING[topology] else -1]
+            for name in ota.CLASSES[topology] if name not in FOLLOWS[topology]}
+
+
+def margins(kit, topology, design, levels, corners, gm_ids):
+    """Least edge margin of each class and overall with the output common mode at its best, or
+    None where a device falls outside the kit tables."""
+    try:
+        by_corner = headroom(kit, topology, with_levels(design, topology, gm_ids), levels, corners)
+    except InputError:
+        return None
+    supplies = {corner: kit["corner"][corner]["supply_v"] for corner in corners}
+    shift, overall = best_shift([(topology, by_corner, supplies)])
+    per_class = {}
+    for corner, entries in by_corner.items():
+        for entry in shifted(topology, entries, supplies[corner], shift):
+            name = FOLLOWS[topology].get(entry["device"], entry["device"])
+            per_class[name] = min(per_class.get(name, math.inf), held(entry))
+    return {"classes": per_class, "least": overall, "shift": shift, "by_corner": by_corner}
+
+
+def settles(design, topology, trial, supply_of):
+    """True where the amplifier still settles at these levels."""
+    try:
+        supply_of(with_levels(design, topology, trial))
+    except (InputError, InfeasibleError):
+        return False
+    return True
+
+
+def raise_free(kit, topology, design, levels, corners, gm_ids, supply_of):
+    """Raise the gm/ID of the shortest free class one grid step at a time until every device
+    holds its edge headroom, or no step helps. A step after which the amplifier no longer
+    settles is not taken, since a wide device's own capacitance can outgrow its current."""
+    values = {name: grid(kit, name) for name in gm_ids}
+    free = [name for name in gm_ids if name not in SETTING[topology]]
+    chosen = dict(gm_ids)
+    found = margins(kit, topology, design, levels, corners, chosen)
+    if found is None:
+        raise InputError(f"ota.{topology}: the starting inversion levels are outside the kit tables")
+    for _ in range(RAISES):
+        if found["least"] >= 0:
+            break
+        order = sorted(free, key=lambda name: found["classes"].get(name, math.inf))
+        raisable = [name for name in order if values[name].index(chosen[name]) + 1 < len(values[name])]
+
+        # The shortest class is tried alone first, since it is most often its own cause.
+        best = None
+        for trials in (raisable[:1], raisable[1:]):
+            for name in trials:
+                trial = dict(chosen, **{name: values[name][values[name].index(chosen[name]) + 1]})
+                result = margins(kit, topology, design, levels, corners, trial)
+                if result is None or (best is not None and result["least"] <= best[1]["least"]):
+                    continue
+                if result["least"] > found["least"] + 1e-6 and settles(design, topology, trial, supply_of):
+                    best = (trial, result)
+            if best is not None and best[1]["least"] > found["least"] + 1e-6:
+                break
+        if best is None or best[1]["least"] <= found["least"] + 1e-6:
+            break
+        chosen, found = best
+    return chosen, found
+
+
+def lower_free(kit, topology, design, levels, corners, gm_ids, found):
+    """Lower each free class towards strong inversion, where mirrors match best and devices are
+    smallest, as far as the least edge margin stays at or above zero (or where it is short
+    already, as far as it does not fall)."""
+    chosen = dict(gm_ids)
+    for name in [name for name in gm_ids if name not in SETTING[topology]]:
+        values = grid(kit, name)
+        while values.index(chosen[name]) > 0:
+            trial = dict(chosen, **{name: values[values.index(chosen[name]) - 1]})
+            result = margins(kit, topology, design, levels, corners, trial)
+            if result is None or result["least"] < min(0.0, found["least"]) - 1e-6:
+                break
+            chosen, found = trial, result
+    return chosen, found
+
+
+def sweep_setting(kit, topology, design, levels, corners, gm_ids, supply_of):
+    """Each current-setting class in turn over its grid: the least supply among the levels that
+    hold the edge headroom, else among those within NEAR_V of the greatest least margin.
+
+    The supply falls and then rises again along the grid, as the devices' own capacitance
+    catches up with their gm, so each direction from the present level stops once the
+    supply of a holding level rises."""
+    chosen = dict(gm_ids)
+    studied = {}
+    for name in SETTING[topology]:
+        values = grid(kit, name)
+        middle = values.index(chosen[name]) if chosen[name] in values else len(values) // 2
+        options = {}
+        reasons = []
+
+        def study(value):
+            trial = dict(chosen, **{name: value})
+            found = margins(kit, topology, design, levels, corners, trial)
+            if found is None:
+                return None
+            try:
+                current = supply_of(with_levels(design, topology, trial))
+            except (InputError, InfeasibleError) as error:
+                reasons.append(str(error))
+                return None
+            options[value] = (found["least"], current)
+            return options[value]
+
+        here = study(values[middle])
+        for direction in (-1, 1):
+            last = here
+            index = middle + direction
+            while 0 <= index < len(values):
+                found = study(values[index])
+                if found is not None and last is not None and found[0] >= 0 and last[0] >= 0 \
+                        and found[1] > last[1]:
+                    break
+                last = found if found is not None else last
+                index += direction
+        if not options:
+            raise InfeasibleError(reasons[0] if reasons else
+                                  f"ota.{topology}.{name}: no gm/ID of the kit's grid is inside the tables")
+        best = max(option[0] for option in options.values())
+        floor = 0.0 if best >= 0 else best - NEAR_V
+        near = {value: option for value, option in options.items() if option[0] >= floor}
+        chosen[name] = min(near, key=lambda value: near[value][1])
+        studied[name] = [{"gm_id": value, "least_edge_v": options[value][0], "supply_a": options[value][1]}
+                         for value in sorted(options)]
+    return chosen, studied
+
+
+def choose(kit, topology, design, levels, corners, supply_of):
+    """gm/ID of every class: the free classes by headroom, the current-setting ones by supply."""
+    cache = {}
+
+    def cached(trial_design):
+        key = repr(sorted((name, entry["gm_id"]) for name, entry in trial_design[topology].items()))
+        if key not in cache:
+            try:
+                cache[key] = supply_of(trial_design)
+            except (InputError, InfeasibleError) as error:
+                cache[key] = error
+        if isinstance(cache[key], Exception):
+            raise cache[key]
+        return cache[key]
+
+    chosen, found = raise_free(kit, topology, design, levels, corners, start(kit, topology), cached)
+    chosen, found = lower_free(kit, topology, design, levels, corners, chosen, found)
+    chosen, studied = sweep_setting(kit, topology, design, levels, corners, chosen, cached)
+    chosen, found = raise_free(kit, topology, design, levels, corners, chosen, cached)
+    chosen, found = lower_free(kit, topology, design, levels, corners, chosen, found)
+    return {"gm_id": chosen, "sweeps": studied, "least_edge_v": found["least"], "shift": found["shift"]}

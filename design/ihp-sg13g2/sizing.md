@@ -94,10 +94,10 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 | sample | nave_sw_sample | tgate | input | 12 | 1.44/0.13 x1 | 2.88/0.13 x1 |
 | top | nave_sw_top | tgate | input | 12 | 3.6/0.13 x1 | 7.2/0.13 x2 |
 | bottom | nave_sw_bottom | nmos | summing | 12 | 1.21/0.13 x1 |  |
-| reset | nave_sw_reset | tgate | path | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
-| feedback | nave_sw_feedback | tgate | path | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
+| reset | nave_sw_reset | tgate | path | 24 | 5.12/0.13 x2 | 20.46/0.13 x6 |
+| feedback | nave_sw_feedback | tgate | path | 24 | 5.12/0.13 x2 | 20.46/0.13 x6 |
 | summing | nave_sw_summing | nmos | summing | 24 | 2.41/0.13 x1 |  |
-| adder_out | nave_sw_adder_out | tgate | output | 24 | 7.2/0.13 x2 | 14.4/0.13 x4 |
+| adder_out | nave_sw_adder_out | tgate | output | 24 | 5.12/0.13 x2 | 20.46/0.13 x6 |
 
 The settling and injection figures of the drawn switches at their worst sized corners are below.
 
@@ -106,10 +106,10 @@ The settling and injection figures of the drawn switches at their worst sized co
 | sample | 490 | ss_hot | 35.43 | 35.47 | 24 | 4 | none | 0.000 | 0.250 |
 | top | 490 | ss_hot | 14.17 | 14.19 | 24 | 4 | none | 0.000 | 0.250 |
 | bottom | 490 | ss_hot | 7.06 | 7.09 | 24 | 8 | ff_cold | 0.031 | 0.250 |
-| reset | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
-| feedback | 490 | ss_hot | 14.17 | 14.19 | 24 | 2 | none | 0.000 | 0.250 |
+| reset | 490 | ss_hot | 14.15 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
+| feedback | 490 | ss_hot | 14.15 | 14.19 | 24 | 2 | none | 0.000 | 0.250 |
 | summing | 490 | ss_hot | 7.09 | 7.09 | 24 | 5 | ff_cold | 0.039 | 0.250 |
-| adder_out | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
+| adder_out | 490 | ss_hot | 14.15 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
 
 A role with no injection corner is on the far plate, whose charge does not reach the summing capacitor.
 
@@ -119,9 +119,9 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 |---|---|---|---|---|---|
 | sample | ss_cold | R_on C | 368.0 ns | 35.47 ns | 10.4 |
 | top | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
-| reset | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
-| feedback | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
-| adder_out | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
+| reset | ss_cold | R_on C | 146.6 ns | 14.19 ns | 10.3 |
+| feedback | ss_cold | R_on C | 146.6 ns | 14.19 ns | 10.3 |
+| adder_out | ss_cold | R_on C | 146.6 ns | 14.19 ns | 10.3 |
 
 ## 5. Phase plan
 
@@ -151,69 +151,100 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | figure | accumulator | adder |
 |---|---|---|
 | topology | two stage | two stage |
-| binding corner | ss_hot | ff_hot |
+| binding corner | ss_hot | ss_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.146 | 0.250 |
-| travel from the phase start (V) | 0.317 | 0.247 |
-| SR (V/us) | 2.79 | 4.06 |
+| travel from the phase start (V) | 0.317 | 0.250 |
+| SR (V/us) | 2.49 | 2.62 |
 | FB factor | 0.570 | 0.499 |
-| equivalent C_L (pF) | 4.70 | 4.96 |
-| g_m (uS) | 30.0 | 46.2 |
-| I (uA) | 44.8 | 60.9 |
+| equivalent C_L (pF) | 4.70 | 5.89 |
+| g_m (uS) | 27.0 | 36.0 |
+| I (uA) | 35.9 | 48.1 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/ihp-sg13g2/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 75.8 | 44.8 |
-| adder | 85.5 | 60.9 |
+| accumulator | 75.8 | 35.9 |
+| adder | 85.5 | 48.1 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels and the common modes to keep that headroom too, and reports where it cannot.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 36.6 | 41.1 | 265 | 490 | 225 | 3.12e-04 | 351 | 182 (pair) | 20 (pair) |
-| accumulator | ss_hot | 30.0 | 55.1 | 378 | 490 | 112 | 2.07e-02 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold | 42.9 | 31.5 | 206 | 490 | 284 | 3.88e-04 | 452 | 226 (pair) | 25 (pair) |
-| accumulator | sf | 36.6 | 41.1 | 267 | 490 | 223 | 2.60e-04 | 335 | 131 (pair) | -30 (pair) |
-| accumulator | fs | 36.7 | 41.0 | 264 | 490 | 226 | 1.03e-03 | 364 | 196 (load) | 68 (pair) |
-| accumulator | ss_cold | 42.2 | 39.2 | 490 | 490 | 0 | 1.06e-01 | 381 | 170 (pair) | 18 (pair) |
-| accumulator | ff_hot | 30.8 | 44.0 | 274 | 490 | 216 | 1.64e-03 | 232 | 78 (load) | -6 (pair) |
-| accumulator | ss_hot_low_c | 30.0 | 45.2 | 310 | 490 | 180 | 2.12e-03 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold_high_c | 42.9 | 38.5 | 251 | 490 | 239 | 3.17e-04 | 452 | 226 (pair) | 25 (pair) |
-| adder | tt | 54.9 | 39.4 | 288 | 490 | 202 | 5.77e-05 | 351 | 182 (pair) | 6 (source) |
-| adder | ss_hot | 45.0 | 52.9 | 400 | 490 | 90 | 2.50e-03 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold | 64.4 | 30.3 | 233 | 490 | 257 | 7.15e-04 | 452 | 226 (pair) | 25 (pair) |
-| adder | sf | 54.9 | 39.5 | 288 | 490 | 202 | 5.33e-05 | 335 | 131 (pair) | -30 (pair) |
-| adder | fs | 55.0 | 39.4 | 288 | 490 | 202 | 2.46e-03 | 364 | 182 (source) | 6 (source) |
-| adder | ss_cold | 63.2 | 37.6 | 490 | 490 | 0 | 1.72e-01 | 381 | 148 (source) | -17 (source) |
-| adder | ff_hot | 46.2 | 42.3 | 290 | 490 | 200 | 3.19e-03 | 232 | 78 (load) | -41 (source) |
-| adder | ss_hot_low_c | 45.0 | 43.4 | 329 | 490 | 161 | 4.80e-04 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold_high_c | 64.4 | 37.0 | 282 | 490 | 208 | 7.60e-04 | 452 | 226 (pair) | 25 (pair) |
+| accumulator | tt | 32.9 | 45.8 | 305 | 490 | 185 | 5.70e-05 | 251 | 267 (pair) | 104 (pair) |
+| accumulator | ss_hot | 27.0 | 61.3 | 397 | 490 | 93 | 1.02e-02 | 165 | 182 (driver) | 52 (tail) |
+| accumulator | ff_cold | 38.5 | 35.2 | 256 | 490 | 234 | 1.10e-03 | 359 | 294 (pair) | 93 (pair) |
+| accumulator | sf | 32.9 | 45.7 | 303 | 490 | 187 | 1.02e-06 | 249 | 216 (pair) | 54 (pair) |
+| accumulator | fs | 32.9 | 45.8 | 305 | 490 | 185 | 2.15e-03 | 256 | 267 (driver) | 123 (tail) |
+| accumulator | ss_cold | 37.8 | 43.7 | 490 | 490 | 0 | 1.65e-01 | 305 | 173 (tail) | 16 (tail) |
+| accumulator | ff_hot | 27.7 | 49.0 | 296 | 490 | 194 | 5.08e-03 | 146 | 180 (driver) | 103 (pair) |
+| accumulator | ss_hot_low_c | 27.0 | 50.2 | 327 | 490 | 163 | 2.48e-03 | 165 | 182 (driver) | 52 (tail) |
+| accumulator | ff_cold_high_c | 38.5 | 43.0 | 313 | 490 | 177 | 1.04e-03 | 359 | 294 (pair) | 93 (pair) |
+| adder | tt | 43.8 | 49.6 | 336 | 490 | 154 | 2.07e-03 | 249 | 139 (driver) | 104 (pair) |
+| adder | ss_hot | 36.0 | 66.3 | 359 | 490 | 131 | 1.26e-02 | 165 | 53 (driver) | 52 (tail) |
+| adder | ff_cold | 51.3 | 38.1 | 301 | 490 | 189 | 1.88e-03 | 353 | 213 (driver) | 93 (pair) |
+| adder | sf | 43.9 | 49.5 | 328 | 490 | 162 | 1.90e-03 | 247 | 139 (driver) | 54 (pair) |
+| adder | fs | 43.8 | 49.6 | 338 | 490 | 152 | 1.42e-03 | 254 | 139 (driver) | 112 (source) |
+| adder | ss_cold | 50.5 | 47.3 | 490 | 490 | 0 | 2.22e-01 | 300 | 111 (driver) | 16 (tail) |
+| adder | ff_hot | 36.9 | 53.0 | 272 | 490 | 218 | 6.97e-03 | 147 | 52 (driver) | 54 (source) |
+| adder | ss_hot_low_c | 36.0 | 54.4 | 278 | 490 | 212 | 8.86e-03 | 165 | 53 (driver) | 52 (tail) |
+| adder | ff_cold_high_c | 51.3 | 46.5 | 359 | 490 | 131 | 9.80e-04 | 353 | 213 (driver) | 93 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 2.34 | 0.5 | 2.63 | 14 |
-| accumulator | tail | p | 5.90 | 1 | 5.26 | 12 |
-| accumulator | load | n | 0.68 | 0.5 | 2.63 | 14 |
-| accumulator | driver | n | 4.70 | 0.5 | 18.20 | 14 |
-| accumulator | source | p | 20.41 | 1 | 18.20 | 12 |
-| adder | pair | p | 3.51 | 0.5 | 3.95 | 14 |
-| adder | tail | p | 8.85 | 1 | 7.89 | 12 |
-| adder | load | n | 1.02 | 0.5 | 3.95 | 14 |
-| adder | driver | n | 6.22 | 0.5 | 24.11 | 14 |
-| adder | source | p | 27.04 | 1 | 24.11 | 12 |
+| accumulator | pair | p | 2.09 | 0.5 | 2.34 | 14 |
+| accumulator | tail | p | 3.36 | 1 | 4.69 | 10 |
+| accumulator | load | n | 2.91 | 0.5 | 2.34 | 22 |
+| accumulator | driver | n | 17.65 | 0.5 | 14.22 | 22 |
+| accumulator | source | p | 6.16 | 1 | 14.22 | 8 |
+| adder | pair | p | 2.78 | 0.5 | 3.12 | 14 |
+| adder | tail | p | 4.48 | 1 | 6.25 | 10 |
+| adder | load | n | 3.88 | 0.5 | 3.12 | 22 |
+| adder | driver | n | 23.67 | 0.5 | 19.07 | 22 |
+| adder | source | p | 46.46 | 1 | 19.07 | 16 |
 
-The accumulator has a Miller capacitor of 0.857 pF at the nominal capacitor corner and a nulling resistance of 5.13 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 4.16 kOhm (1/g_m of the output device at ss_hot).
 
-The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.202 V (saturation edge 0.197 V) at ss_hot with the output at 0.413 V, short of the headroom.
+The adder has a Miller capacitor of 1.084 pF at the nominal capacitor corner and a nulling resistance of 3.10 kOhm (1/g_m of the output device at ss_hot).
 
-The adder has a Miller capacitor of 1.080 pF at the nominal capacitor corner and a nulling resistance of 3.79 kOhm (1/g_m of the output device at ff_hot).
+### 6.1 Inversion levels
 
-The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.399 V (saturation edge 0.395 V) at ss_hot with the output at 0.286 V, short of the headroom.
+The engine chooses the gm/ID of each device class at the typical corner from the kit's inversion grid (doc/method.rst, section 8.1). Every class other than the pair and the two-stage driver starts at the top of its range, is raised while its headroom over the saturation edge is short and lowered towards strong inversion while that headroom allows, and the pair and the driver then take the level of least supply that keeps it. The levels, and the VDS and saturation edge of each device at its amplifier's binding corner (the least over both signal peaks), are below.
+
+| amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
+|---|---|---|---|---|---|---|
+| accumulator | pair | ss_hot | 14 | 408 | 308 | 100 |
+| accumulator | tail | ss_hot | 10 | 410 | 358 | 52 |
+| accumulator | load | ss_hot | 22 |  |  |  |
+| accumulator | driver | ss_hot | 22 | 335 | 114 | 221 |
+| accumulator | source | ss_hot | 8 | 491 | 390 | 102 |
+| adder | pair | ss_hot | 14 | 408 | 308 | 100 |
+| adder | tail | ss_hot | 10 | 410 | 358 | 52 |
+| adder | load | ss_hot | 22 |  |  |  |
+| adder | driver | ss_hot | 22 | 208 | 118 | 90 |
+| adder | source | ss_hot | 16 | 365 | 312 | 53 |
+
+The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
+
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4275, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (2.5 mV at the least, before the sizing is repeated at the new levels).
+
+### 6.2 Topology
+
+Both topologies are sized for every role at every corner, each at its own inversion levels and at the kit's common modes. The adder is a folded cascode where that keeps its headroom over the saturation edge at every sized corner, and each accumulator is a folded cascode unless the folded cascode misses a binding row that the two-stage amplifier meets beside the chosen adder. The supply of one instance and of the block at each sign-off corner, the predicted rows and the least headroom over the edge of each are below.
+
+| role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
+|---|---|---|---|---|---|---|---|---|
+| accumulator | folded cascode | pair 22, tail 8, sink 8, ncascode 10, pcascode 16, source 16 | 68.4 / 65.7 / 72.0 | 198.9 / 188.6 / 214.0 | 50.5 | 0.052 / -0.335 | -150 (source, ss_hot) | passband_lo, sfdr |
+| accumulator | two stage (chosen) | pair 14, tail 10, driver 22, source 8 | 41.7 / 37.8 / 47.9 | 147.0 / 134.0 / 167.8 | 71.2 | 0.045 / -0.187 | -27 (source, ss_hot) | none |
+| adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 109.0 / 104.6 / 114.1 | 205.3 / 192.2 / 224.0 | 38.5 | 0.050 / -0.598 | -214 (source, ss_hot) | passband_lo, sfdr |
+| adder | two stage (chosen) | pair 14, tail 10, driver 22, source 16 | 58.5 / 53.3 / 67.0 | 147.0 / 134.0 / 167.8 | 71.2 | 0.045 / -0.187 | -75 (source, ss_hot) | none |
+
+The accumulator is a two-stage amplifier, because the folded cascode misses passband_lo, sfdr, which the two-stage amplifier meets.
+The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.149 V against a saturation edge of 0.313 V at ss_hot.
 
 ## 7. Supply estimate
 
@@ -221,28 +252,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 101.2 | 74.4 | 180.6 |
-| ss_hot | 5.0 | 92.1 | 67.8 | 164.9 |
-| ff_cold | 5.0 | 114.7 | 84.0 | 203.7 |
-| sf | 5.0 | 100.4 | 73.8 | 179.2 |
-| fs | 5.0 | 102.0 | 74.9 | 181.9 |
-| ss_cold | 5.0 | 85.8 | 63.4 | 154.2 |
-| ff_hot | 5.0 | 103.9 | 76.2 | 185.1 |
-| ss_hot_low_c | 5.0 | 92.1 | 67.8 | 164.9 |
-| ff_cold_high_c | 5.0 | 114.7 | 84.0 | 203.7 |
+| tt | 5.0 | 83.8 | 67.6 | 156.4 |
+| ss_hot | 5.0 | 76.5 | 61.9 | 143.4 |
+| ff_cold | 5.0 | 95.6 | 77.2 | 177.8 |
+| sf | 5.0 | 82.5 | 66.7 | 154.2 |
+| fs | 5.0 | 85.0 | 68.3 | 158.3 |
+| ss_cold | 5.0 | 67.2 | 53.9 | 126.1 |
+| ff_hot | 5.0 | 89.1 | 72.0 | 166.1 |
+| ss_hot_low_c | 5.0 | 76.5 | 61.9 | 143.4 |
+| ff_cold_high_c | 5.0 | 95.6 | 77.2 | 177.8 |
 
-Over the sign-off corners the total runs from 164.9 uA at ss_hot to 203.7 uA at ff_cold, and the output stage moves most, by 30.6 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+Over the sign-off corners the total runs from 143.4 uA at ss_hot to 177.8 uA at ff_cold, and the output stage moves most, by 24.5 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.53 | 0.59 | 5.92 | 40.04 | 3.51 | 50.59 |
-| accumulator | ss_hot | 0.53 | 0.56 | 5.57 | 36.30 | 3.11 | 46.06 |
-| accumulator | ff_cold | 0.54 | 0.64 | 6.45 | 45.59 | 4.12 | 57.34 |
-| adder | tt | 0.80 | 0.87 | 8.66 | 53.80 | 10.27 | 74.39 |
-| adder | ss_hot | 0.79 | 0.82 | 8.18 | 48.91 | 9.11 | 67.81 |
-| adder | ff_cold | 0.80 | 0.92 | 9.38 | 60.90 | 12.00 | 84.01 |
+| accumulator | tt | 0.48 | 0.52 | 5.23 | 32.13 | 3.54 | 41.90 |
+| accumulator | ss_hot | 0.47 | 0.50 | 4.90 | 29.30 | 3.08 | 38.25 |
+| accumulator | ff_cold | 0.48 | 0.57 | 5.72 | 36.76 | 4.28 | 47.81 |
+| adder | tt | 0.63 | 0.71 | 7.11 | 43.60 | 15.56 | 67.60 |
+| adder | ss_hot | 0.63 | 0.67 | 6.71 | 40.02 | 13.82 | 61.85 |
+| adder | ff_cold | 0.64 | 0.76 | 7.73 | 49.64 | 18.43 | 77.19 |
 
 ## 8. Errors
 
@@ -250,23 +281,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.995001 | 0.994292 | 0.0359 | -0.0933 | 77.0 |
-| ss_hot | 0.992738 | 0.991913 | -0.0047 | -0.1338 | 77.0 |
-| ff_cold | 0.996112 | 0.995555 | 0.0566 | -0.0725 | 77.0 |
-| sf | 0.994751 | 0.994006 | 0.0312 | -0.0979 | 77.0 |
-| fs | 0.995165 | 0.994464 | 0.0388 | -0.0903 | 77.0 |
-| ss_cold | 0.994337 | 0.993030 | 0.0190 | -0.1101 | 77.0 |
-| ff_hot | 0.992428 | 0.991337 | -0.0125 | -0.1416 | 77.0 |
-| ss_hot_low_c | 0.992918 | 0.991929 | -0.0030 | -0.1321 | 77.0 |
-| ff_cold_high_c | 0.996115 | 0.995557 | 0.0566 | -0.0725 | 77.0 |
+| tt | 0.993014 | 0.991940 | -0.0021 | -0.1312 | 77.0 |
+| ss_hot | 0.989235 | 0.987716 | -0.0722 | -0.2014 | 77.0 |
+| ff_cold | 0.995098 | 0.994304 | 0.0368 | -0.0923 | 77.0 |
+| sf | 0.992948 | 0.991869 | -0.0033 | -0.1324 | 77.0 |
+| fs | 0.993122 | 0.992091 | 0.0002 | -0.1289 | 77.0 |
+| ss_cold | 0.992599 | 0.991118 | -0.0129 | -0.1420 | 77.0 |
+| ff_hot | 0.987959 | 0.986273 | -0.0962 | -0.2253 | 77.0 |
+| ss_hot_low_c | 0.989306 | 0.987747 | -0.0714 | -0.2005 | 77.0 |
+| ff_cold_high_c | 0.995101 | 0.994316 | 0.0370 | -0.0922 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.992738, 0.992738 | -0.0047 | -0.1338 | 77.0 |
-| both | 0.990135, 0.990135 | -0.0275 | -0.1566 | 77.0 |
-| one | 0.990135, 0.992738 | -0.0161 | -0.1452 | 57.5 |
+| nominal | 0.989235, 0.989235 | -0.0722 | -0.2014 | 77.0 |
+| both | 0.985583, 0.985583 | -0.1044 | -0.2335 | 77.0 |
+| one | 0.985583, 0.989235 | -0.0883 | -0.2174 | 54.5 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -285,7 +316,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 73.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.62 mV for each accumulator and 7.04 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 27.02 mV and the largest tone -96.8 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.14 mV for each accumulator and 7.91 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 29.54 mV and the largest tone -96.2 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -293,13 +324,13 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05659 | ff_cold | 0.1934 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1338 | ss_hot | 0.1162 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.03682 | ff_cold | 0.2132 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2014 | ss_hot | 0.04863 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 72.41 | ss_hot | 12.41 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.02068 | ss_hot | 0.07932 | met |
-| supply | supply.idd_ua | <= 250 uA | 203.7 | ff_cold | 46.31 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 71.8 | ss_hot | 11.8 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.0102 | ss_hot | 0.0898 | met |
+| supply | supply.idd_ua | <= 250 uA | 177.8 | ff_cold | 72.19 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
@@ -324,8 +355,8 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.526 | 176.0 | 857.0 | 5.13 |
-| nave_ota2_adder | adder | two stage | 0.789 | 176.0 | 1080.8 | 3.87 |
+| nave_ota2_accumulator | accumulator | two stage | 0.469 | 176.0 | 857.8 | 4.16 |
+| nave_ota2_adder | adder | two stage | 0.625 | 176.0 | 1084.1 | 3.10 |
 
 The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest e7eef99a872d. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
@@ -333,16 +364,16 @@ The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 43.03 | 50.18 | 47.41 | 52.04 | >= 41.09 |
-| ota_loop ugf_mhz | 2.887 | 3.46 | 2.437 | 4.736 |  |
+| ota_loop loop_gain_db | 39.44 | 50.18 | 47.41 | 52.04 | >= 37.5 |
+| ota_loop ugf_mhz | 2.598 | 3.46 | 2.437 | 4.736 |  |
 | ota_loop pm_deg |  | 79.39 | 79.12 | 77.99 | >= 60 |
-| ota_step err_pct | 0.02068 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
+| ota_step err_pct | 0.0102 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 8.837 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.589 | 7.217 | 5.758 | 8.762 |  |
+| ota_step slew_v_us | 4.971 | 7.217 | 5.758 | 8.762 |  |
 | ota_step cm_error_mv |  | 2.795 | 0.9669 | 5.031 | <= 10 |
-| ota_step idd_ua | 57.34 | 48.32 | 44.62 | 53.77 | <= 68.81 |
-| ota_op gm_us | 29.98 | 38.61 | 30.67 | 47.13 | >= 23.98 |
-| ota_op headroom_min_mv | 112 | 164.1 | 82.67 | 188.1 | >= 50 |
+| ota_step idd_ua | 47.81 | 48.32 | 44.62 | 53.77 | <= 57.37 |
+| ota_op gm_us | 27.01 | 38.61 | 30.67 | 47.13 | >= 21.6 |
+| ota_op headroom_min_mv | 182.1 | 164.1 | 82.67 | 188.1 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 12.14 | -30.91 | 27.86 | >= 50 |
 | ota_start cm_error_mv |  | 2.56 | 0.3871 | 5.062 | <= 10 |
 
@@ -350,15 +381,15 @@ The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 41.87 | 47.33 | 44.38 | 48.68 | >= 39.93 |
-| ota_loop ugf_mhz | 3.007 | 3.515 | 2.479 | 4.827 |  |
+| ota_loop loop_gain_db | 38.3 | 47.33 | 44.38 | 48.68 | >= 36.36 |
+| ota_loop ugf_mhz | 2.399 | 3.515 | 2.479 | 4.827 |  |
 | ota_loop pm_deg |  | 78.24 | 78.5 | 76.84 | >= 60 |
-| ota_step err_pct | 0.0025 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
+| ota_step err_pct | 0.0126 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 10.23 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 6.648 | 8.553 | 7.09 | 10.16 |  |
+| ota_step slew_v_us | 5.245 | 8.553 | 7.09 | 10.16 |  |
 | ota_step cm_error_mv |  | 8.216 | 7.064 | 10.06 | <= 10 |
-| ota_step idd_ua | 84.01 | 71.91 | 66.44 | 79.85 | <= 100.8 |
-| ota_op gm_us | 44.97 | 56.79 | 45.25 | 69.09 | >= 35.98 |
-| ota_op headroom_min_mv | 83.65 | 161.1 | 82.45 | 200.7 | >= 50 |
+| ota_step idd_ua | 77.19 | 71.91 | 66.44 | 79.85 | <= 92.63 |
+| ota_op gm_us | 36.01 | 56.79 | 45.25 | 69.09 | >= 28.81 |
+| ota_op headroom_min_mv | 53.39 | 161.1 | 82.45 | 200.7 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 7.408 | -44.57 | 21.68 | >= 50 |
 | ota_start cm_error_mv |  | 6.963 | 5.255 | 9.339 | <= 10 |

@@ -150,67 +150,101 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 
 | figure | accumulator | adder |
 |---|---|---|
-| topology | folded cascode | two stage |
+| topology | two stage | two stage |
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| travel from the phase start (V) | 0.476 | 0.373 |
-| SR (V/us) | 3.93 | 3.48 |
-| FB factor | 0.566 | 0.498 |
-| equivalent C_L (pF) | 2.21 | 2.99 |
-| g_m (uS) | 100.0 | 24.8 |
-| I (uA) | 41.7 | 35.1 |
+| travel from the phase start (V) | 0.477 | 0.372 |
+| SR (V/us) | 2.36 | 2.83 |
+| FB factor | 0.568 | 0.497 |
+| equivalent C_L (pF) | 2.21 | 3.02 |
+| g_m (uS) | 13.9 | 23.1 |
+| I (uA) | 19.4 | 31.7 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/sky130/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 52.9 | 41.7 |
-| adder | 50.3 | 35.1 |
+| accumulator | 52.9 | 19.4 |
+| adder | 50.3 | 31.7 |
 
-In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
+In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels and the common modes to keep that headroom too, and reports where it cannot.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 122.1 | 28.9 | 305 | 490 | 185 | 5.48e-04 | 1100 | 75 (sink) | -242 (source) |
-| accumulator | ss_hot | 100.0 | 39.0 | 405 | 490 | 85 | 1.88e-02 | 735 | 75 (sink) | -205 (source) |
-| accumulator | ff_cold | 147.5 | 21.6 | 224 | 490 | 266 | 2.66e-05 | 1392 | 75 (sink) | -275 (source) |
-| accumulator | sf | 122.2 | 28.9 | 316 | 490 | 174 | 9.16e-04 | 1105 | 75 (sink) | -242 (source) |
-| accumulator | fs | 122.3 | 28.9 | 297 | 490 | 193 | 4.25e-04 | 1106 | 75 (sink) | -242 (source) |
-| accumulator | ss_cold | 145.0 | 27.0 | 490 | 490 | 0 | 6.88e+00 | 1234 | 75 (sink) | -218 (source) |
-| accumulator | ff_hot | 101.7 | 31.3 | 292 | 490 | 198 | 4.14e-04 | 753 | 75 (sink) | -203 (source) |
-| accumulator | ss_hot_low_c | 100.0 | 31.9 | 321 | 490 | 169 | 1.57e-03 | 735 | 75 (sink) | -205 (source) |
-| accumulator | ff_cold_high_c | 147.5 | 26.5 | 282 | 490 | 208 | 8.41e-05 | 1392 | 75 (sink) | -275 (source) |
-| adder | tt | 30.3 | 36.3 | 293 | 490 | 197 | 4.26e-04 | 7644 | 356 (source) | -17 (source) |
-| adder | ss_hot | 24.8 | 50.7 | 383 | 490 | 107 | 8.90e-03 | 5019 | 223 (pair) | -82 (source) |
-| adder | ff_cold | 36.6 | 26.2 | 284 | 490 | 206 | 2.29e-05 | 9471 | 467 (source) | 51 (source) |
-| adder | sf | 30.4 | 36.2 | 298 | 490 | 192 | 4.59e-05 | 7914 | 356 (source) | -18 (source) |
-| adder | fs | 30.3 | 36.4 | 290 | 490 | 200 | 4.96e-04 | 7291 | 305 (pair) | -17 (source) |
-| adder | ss_cold | 35.9 | 34.9 | 490 | 490 | 0 | 2.91e-01 | 9147 | 187 (tail) | -156 (tail) |
-| adder | ff_hot | 25.2 | 38.1 | 274 | 490 | 216 | 5.69e-04 | 4700 | 225 (pair) | -81 (source) |
-| adder | ss_hot_low_c | 24.8 | 38.8 | 295 | 490 | 195 | 1.70e-04 | 5019 | 223 (pair) | -82 (source) |
-| adder | ff_cold_high_c | 36.6 | 34.3 | 294 | 490 | 196 | 5.56e-04 | 9471 | 467 (source) | 51 (source) |
+| accumulator | tt | 17.1 | 41.0 | 352 | 490 | 138 | 2.07e-03 | 8125 | 426 (pair) | 124 (tail) |
+| accumulator | ss_hot | 13.9 | 57.6 | 375 | 490 | 115 | 3.73e-02 | 5766 | 261 (pair) | 109 (pair) |
+| accumulator | ff_cold | 21.1 | 29.0 | 285 | 490 | 205 | 6.62e-05 | 9512 | 539 (pair) | 154 (tail) |
+| accumulator | sf | 17.1 | 41.0 | 357 | 490 | 133 | 1.99e-03 | 8262 | 430 (tail) | 70 (tail) |
+| accumulator | fs | 17.2 | 41.0 | 349 | 490 | 141 | 1.98e-03 | 7826 | 340 (pair) | 179 (tail) |
+| accumulator | ss_cold | 21.0 | 38.1 | 490 | 490 | 0 | 1.56e+01 | 9500 | 202 (tail) | -129 (tail) |
+| accumulator | ff_hot | 14.0 | 43.7 | 331 | 490 | 159 | 1.44e-03 | 5290 | 262 (pair) | 129 (pair) |
+| accumulator | ss_hot_low_c | 13.9 | 44.1 | 344 | 490 | 146 | 1.56e-03 | 5766 | 261 (pair) | 109 (pair) |
+| accumulator | ff_cold_high_c | 21.1 | 37.9 | 353 | 490 | 137 | 1.75e-03 | 9512 | 539 (pair) | 154 (tail) |
+| adder | tt | 28.5 | 39.0 | 314 | 490 | 176 | 6.64e-04 | 7666 | 334 (driver) | 125 (tail) |
+| adder | ss_hot | 23.1 | 54.8 | 402 | 490 | 88 | 8.54e-03 | 5750 | 232 (driver) | 37 (driver) |
+| adder | ff_cold | 35.2 | 27.6 | 241 | 490 | 249 | 1.58e-05 | 8654 | 430 (driver) | 154 (tail) |
+| adder | sf | 28.5 | 39.0 | 321 | 490 | 169 | 1.24e-03 | 7781 | 334 (driver) | 71 (tail) |
+| adder | fs | 28.6 | 38.9 | 309 | 490 | 181 | 3.82e-04 | 7458 | 335 (driver) | 127 (source) |
+| adder | ss_cold | 35.0 | 36.2 | 490 | 490 | 0 | 2.88e-01 | 8699 | 202 (tail) | -129 (tail) |
+| adder | ff_hot | 23.4 | 41.5 | 297 | 490 | 193 | 6.11e-05 | 5276 | 234 (driver) | 37 (driver) |
+| adder | ss_hot_low_c | 23.1 | 41.9 | 319 | 490 | 171 | 1.43e-03 | 5750 | 232 (driver) | 37 (driver) |
+| adder | ff_cold_high_c | 35.2 | 36.0 | 308 | 490 | 182 | 2.36e-05 | 8654 | 430 (driver) | 154 (tail) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 12.75 | 0.5 | 8.70 | 14 |
-| accumulator | tail | p | 26.41 | 1 | 17.39 | 12 |
-| accumulator | sink | n | 6.29 | 1 | 17.39 | 12 |
-| accumulator | ncascode | n | 2.54 | 0.5 | 8.70 | 14 |
-| accumulator | pcascode | p | 12.75 | 0.5 | 8.70 | 14 |
-| accumulator | source | p | 13.20 | 1 | 8.70 | 12 |
-| adder | pair | p | 3.19 | 0.5 | 2.17 | 14 |
-| adder | tail | p | 13.32 | 2 | 4.35 | 12 |
-| adder | load | n | 1.23 | 1 | 2.17 | 14 |
-| adder | driver | n | 7.94 | 1 | 14.08 | 14 |
-| adder | source | p | 43.12 | 2 | 14.08 | 12 |
+| accumulator | pair | p | 3.54 | 0.5 | 1.07 | 16 |
+| accumulator | tail | p | 3.88 | 2 | 2.14 | 10 |
+| accumulator | load | n | 1.62 | 1 | 1.07 | 18 |
+| accumulator | driver | n | 12.12 | 1 | 7.99 | 18 |
+| accumulator | source | p | 8.48 | 2 | 7.99 | 8 |
+| adder | pair | p | 5.91 | 0.5 | 1.79 | 16 |
+| adder | tail | p | 6.47 | 2 | 3.57 | 10 |
+| adder | load | n | 5.36 | 1 | 1.79 | 20 |
+| adder | driver | n | 38.96 | 1 | 12.98 | 20 |
+| adder | source | p | 156.70 | 2 | 12.98 | 16 |
 
-The adder has a Miller capacitor of 0.548 pF at the nominal capacitor corner and a nulling resistance of 6.04 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.399 pF at the nominal capacitor corner and a nulling resistance of 8.34 kOhm (1/g_m of the output device at ss_hot).
 
-The adder is not a folded cascode: its ncascode has VDS = 0.140 V against VDsat = 0.165 V (saturation edge 0.394 V) at ss_hot with the output at 0.404 V, short of the headroom.
+The adder has a Miller capacitor of 0.553 pF at the nominal capacitor corner and a nulling resistance of 4.66 kOhm (1/g_m of the output device at ss_hot).
+
+### 6.1 Inversion levels
+
+The engine chooses the gm/ID of each device class at the typical corner from the kit's inversion grid (doc/method.rst, section 8.1). Every class other than the pair and the two-stage driver starts at the top of its range, is raised while its headroom over the saturation edge is short and lowered towards strong inversion while that headroom allows, and the pair and the driver then take the level of least supply that keeps it. The levels, and the VDS and saturation edge of each device at its amplifier's binding corner (the least over both signal peaks), are below.
+
+| amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
+|---|---|---|---|---|---|---|
+| accumulator | pair | ss_hot | 16 | 362 | 253 | 109 |
+| accumulator | tail | ss_hot | 10 | 658 | 522 | 137 |
+| accumulator | load | ss_hot | 18 |  |  |  |
+| accumulator | driver | ss_hot | 18 | 526 | 316 | 210 |
+| accumulator | source | ss_hot | 8 | 688 | 561 | 127 |
+| adder | pair | ss_hot | 16 | 405 | 253 | 152 |
+| adder | tail | ss_hot | 10 | 659 | 522 | 137 |
+| adder | load | ss_hot | 20 |  |  |  |
+| adder | driver | ss_hot | 20 | 323 | 286 | 37 |
+| adder | source | ss_hot | 16 | 485 | 445 | 40 |
+
+The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
+
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.45, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-12.3 mV at the least, before the sizing is repeated at the new levels).
+
+### 6.2 Topology
+
+Both topologies are sized for every role at every corner, each at its own inversion levels and at the kit's common modes. The adder is a folded cascode where that keeps its headroom over the saturation edge at every sized corner, and each accumulator is a folded cascode unless the folded cascode misses a binding row that the two-stage amplifier meets beside the chosen adder. The supply of one instance and of the block at each sign-off corner, the predicted rows and the least headroom over the edge of each are below.
+
+| role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
+|---|---|---|---|---|---|---|---|---|
+| accumulator | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 16 | 37.9 / 37.9 / 38.1 | 109.8 / 110.2 / 110.3 | 69.7 | 0.122 / -0.015 | -95 (sink, ss_hot) | area |
+| accumulator | two stage (chosen) | pair 16, tail 10, driver 18, source 8 | 17.4 / 18.8 / 15.9 | 69.0 / 72.2 / 65.7 | 65.3 | 0.126 / -0.013 | -4 (source, ss_hot) | none |
+| adder | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 14, source 16 | 65.7 / 65.8 / 66.0 | 108.2 / 110.6 / 106.2 | 61.0 | 0.121 / -0.026 | -199 (sink, ss_hot) | none |
+| adder | two stage (chosen) | pair 16, tail 10, driver 20, source 16 | 29.1 / 29.6 / 28.8 | 69.0 / 72.2 / 65.7 | 65.3 | 0.126 / -0.013 | -91 (source, ss_hot) | none |
+
+The accumulator is a two-stage amplifier, because the folded cascode misses area, which the two-stage amplifier meets.
+The adder is a two-stage amplifier, because the folded cascode's sink has VDS 0.213 V against a saturation edge of 0.362 V at ss_hot.
 
 ## 7. Supply estimate
 
@@ -218,28 +252,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 88.1 | 36.2 | 129.4 |
-| ss_hot | 5.0 | 88.2 | 38.0 | 131.2 |
-| ff_cold | 5.0 | 88.3 | 33.9 | 127.2 |
-| sf | 5.0 | 89.7 | 32.8 | 127.5 |
-| fs | 5.0 | 86.6 | 40.6 | 132.2 |
-| ss_cold | 5.0 | 85.3 | 36.5 | 126.7 |
-| ff_hot | 5.0 | 88.0 | 34.3 | 127.3 |
-| ss_hot_low_c | 5.0 | 88.2 | 38.0 | 131.2 |
-| ff_cold_high_c | 5.0 | 88.3 | 33.9 | 127.2 |
+| tt | 5.0 | 40.5 | 34.1 | 79.5 |
+| ss_hot | 5.0 | 43.8 | 34.7 | 83.5 |
+| ff_cold | 5.0 | 36.9 | 33.6 | 75.5 |
+| sf | 5.0 | 37.3 | 32.4 | 74.6 |
+| fs | 5.0 | 44.4 | 35.7 | 85.1 |
+| ss_cold | 5.0 | 41.8 | 32.6 | 79.4 |
+| ff_hot | 5.0 | 37.5 | 33.5 | 76.0 |
+| ss_hot_low_c | 5.0 | 43.8 | 34.7 | 83.5 |
+| ff_cold_high_c | 5.0 | 36.9 | 33.6 | 75.5 |
 
-Over the sign-off corners the total runs from 127.2 uA at ff_cold to 131.2 uA at ss_hot, and the output stage moves most, by 4.4 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+Over the sign-off corners the total runs from 75.5 uA at ff_cold to 83.5 uA at ss_hot, and the output stage moves most, by 7.9 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 1.74 | 5.25 | 17.92 | 17.33 | 1.82 | 44.06 |
-| accumulator | ss_hot | 1.73 | 5.20 | 17.96 | 17.40 | 1.80 | 44.09 |
-| accumulator | ff_cold | 1.75 | 5.32 | 17.95 | 17.30 | 1.85 | 44.17 |
-| adder | tt | 0.44 | 0.44 | 4.34 | 28.87 | 2.17 | 36.25 |
-| adder | ss_hot | 0.43 | 0.43 | 4.34 | 30.61 | 2.17 | 37.98 |
-| adder | ff_cold | 0.44 | 0.45 | 4.38 | 26.41 | 2.21 | 33.89 |
+| accumulator | tt | 0.21 | 0.22 | 2.16 | 16.55 | 1.09 | 20.23 |
+| accumulator | ss_hot | 0.21 | 0.21 | 2.19 | 18.19 | 1.10 | 21.91 |
+| accumulator | ff_cold | 0.22 | 0.22 | 2.13 | 14.77 | 1.09 | 18.43 |
+| adder | tt | 0.36 | 0.36 | 3.61 | 26.03 | 3.71 | 34.07 |
+| adder | ss_hot | 0.36 | 0.36 | 3.61 | 26.59 | 3.76 | 34.68 |
+| adder | ff_cold | 0.36 | 0.37 | 3.64 | 25.54 | 3.70 | 33.61 |
 
 ## 8. Errors
 
@@ -247,23 +281,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.998388 | 0.999733 | 0.1128 | -0.0163 | 77.0 |
-| ss_hot | 0.997411 | 0.999511 | 0.1024 | -0.0268 | 77.0 |
-| ff_cold | 0.998727 | 0.999787 | 0.1162 | -0.0129 | 77.0 |
-| sf | 0.998391 | 0.999745 | 0.1129 | -0.0162 | 77.0 |
-| fs | 0.998397 | 0.999719 | 0.1127 | -0.0164 | 77.0 |
-| ss_cold | 0.929900 | 0.996872 | -0.5294 | -0.6585 | 77.0 |
-| ff_hot | 0.997645 | 0.999566 | 0.1049 | -0.0243 | 77.0 |
-| ss_hot_low_c | 0.997576 | 0.999597 | 0.1045 | -0.0246 | 77.0 |
-| ff_cold_high_c | 0.998730 | 0.999782 | 0.1162 | -0.0129 | 77.0 |
+| tt | 0.999762 | 0.999731 | 0.1247 | -0.0044 | 77.0 |
+| ss_hot | 0.999322 | 0.999565 | 0.1195 | -0.0097 | 77.0 |
+| ff_cold | 0.999814 | 0.999767 | 0.1255 | -0.0036 | 77.0 |
+| sf | 0.999767 | 0.999729 | 0.1247 | -0.0044 | 77.0 |
+| fs | 0.999755 | 0.999726 | 0.1246 | -0.0045 | 77.0 |
+| ss_cold | 0.843624 | 0.996891 | -1.3749 | -1.5041 | 77.0 |
+| ff_hot | 0.999652 | 0.999618 | 0.1228 | -0.0063 | 77.0 |
+| ss_hot_low_c | 0.999679 | 0.999635 | 0.1232 | -0.0060 | 77.0 |
+| ff_cold_high_c | 0.999797 | 0.999767 | 0.1253 | -0.0038 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.997411, 0.997411 | 0.1024 | -0.0268 | 77.0 |
-| both | 0.995724, 0.995724 | 0.0876 | -0.0415 | 77.0 |
-| one | 0.995724, 0.997411 | 0.0950 | -0.0341 | 61.2 |
+| nominal | 0.999322, 0.999322 | 0.1195 | -0.0097 | 77.0 |
+| both | 0.999272, 0.999272 | 0.1190 | -0.0101 | 77.0 |
+| one | 0.999272, 0.999322 | 0.1192 | -0.0099 | 76.9 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -282,7 +316,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.85 mV for each accumulator and 19.69 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 54.16 mV and the largest tone -82.9 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (18.68 mV for each accumulator and 14.47 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 56.94 mV and the largest tone -81.3 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -290,14 +324,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.02677 | ss_hot | 0.2232 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1255 | ff_cold | 0.1245 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.00967 | ss_hot | 0.2403 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 74.09 | ss_hot | 14.09 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01879 | ss_hot | 0.08121 | met |
-| supply | supply.idd_ua | <= 250 uA | 131.2 | ss_hot | 118.8 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.801e+04 | estimate | 2.199e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 70.39 | ss_hot | 10.39 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.03727 | ss_hot | 0.06273 | met |
+| supply | supply.idd_ua | <= 250 uA | 83.5 | ss_hot | 166.5 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 6.223e+04 | estimate | 1.777e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -322,25 +356,25 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota_accumulator | accumulator | folded cascode | 1.739 | 175.2 |  |  |
-| nave_ota2_adder | adder | two stage | 0.435 | 175.2 | 548.5 | 6.04 |
+| nave_ota2_accumulator | accumulator | two stage | 0.214 | 175.2 | 399.3 | 8.35 |
+| nave_ota2_adder | adder | two stage | 0.357 | 175.2 | 553.8 | 4.66 |
 
 The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 218e4759f418. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
-The accumulator (nave_ota_accumulator) is below.
+The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 52.39 | 60.14 | 57.66 | 60.78 | >= 50.45 |
-| ota_loop ugf_mhz | 4.077 | 5.814 | 4.285 | 7.566 |  |
+| ota_loop loop_gain_db | 70.31 | 60.14 | 57.66 | 60.78 | >= 68.37 |
+| ota_loop ugf_mhz | 2.761 | 5.814 | 4.285 | 7.566 |  |
 | ota_loop pm_deg |  | 103.4 | 104.8 | 97.34 | >= 60 |
-| ota_step err_pct | 0.01879 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
+| ota_step err_pct | 0.03727 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 12.51 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 7.865 | 8.686 | 7.728 | 9.48 |  |
+| ota_step slew_v_us | 4.715 | 8.686 | 7.728 | 9.48 |  |
 | ota_step cm_error_mv |  | 2.358 | 7.298 | 8.108 | <= 10 |
-| ota_step idd_ua | 44.17 | 44.05 | 44.08 | 44.18 | <= 53.01 |
-| ota_op gm_us | 99.99 | 127.1 | 103.5 | 154.7 | >= 79.99 |
-| ota_op headroom_min_mv | 74.99 | 63.25 | 80.66 | 50.17 | >= 50 |
+| ota_step idd_ua | 21.91 | 44.05 | 44.08 | 44.18 | <= 26.29 |
+| ota_op gm_us | 13.88 | 127.1 | 103.5 | 154.7 | >= 11.1 |
+| ota_op headroom_min_mv | 260.9 | 63.25 | 80.66 | 50.17 | >= 50 |
 | ota_op headroom_edge_min_mv |  | -218.6 | -171 | -262.6 | >= 50 |
 | ota_start cm_error_mv |  | 2.359 | 7.312 | 2.886 | <= 10 |
 
@@ -348,15 +382,15 @@ The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 67.95 | 69.68 | 66.58 | 71.07 | >= 66.01 |
-| ota_loop ugf_mhz | 3.14 | 3.933 | 2.902 | 5.318 |  |
+| ota_loop loop_gain_db | 69.13 | 69.68 | 66.58 | 71.07 | >= 67.19 |
+| ota_loop ugf_mhz | 2.904 | 3.933 | 2.902 | 5.318 |  |
 | ota_loop pm_deg |  | 75.65 | 78.74 | 71.41 | >= 60 |
-| ota_step err_pct | 0.0089 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
+| ota_step err_pct | 0.008543 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 11.52 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 6.958 | 9.669 | 9.062 | 10.11 |  |
+| ota_step slew_v_us | 5.662 | 9.669 | 9.062 | 10.11 |  |
 | ota_step cm_error_mv |  | 3.23 | 10.09 | 4.582 | <= 10 |
-| ota_step idd_ua | 37.98 | 36.37 | 38.61 | 33.71 | <= 45.57 |
-| ota_op gm_us | 24.77 | 30.83 | 25.34 | 37.04 | >= 19.81 |
-| ota_op headroom_min_mv | 222.5 | 357.4 | 240.3 | 467.2 | >= 50 |
+| ota_step idd_ua | 34.68 | 36.37 | 38.61 | 33.71 | <= 41.62 |
+| ota_op gm_us | 23.14 | 30.83 | 25.34 | 37.04 | >= 18.51 |
+| ota_op headroom_min_mv | 232.4 | 357.4 | 240.3 | 467.2 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 0.5937 | -71.01 | 71.03 | >= 50 |
 | ota_start cm_error_mv |  | 3.536 | 10.32 | 4.632 | <= 10 |

@@ -102,12 +102,12 @@ def test_every_device_keeps_its_headroom_at_every_corner(kit_name):
     assert set(found["amplifiers"]["accumulator"]["corners"]) == set(found["corners"])
 
 
-@pytest.mark.xfail(strict=True, reason="the saturation edge (gds twice its value at half the supply) lies 0.1 to "
-                                       "0.35 V above VDsat for every PMOS and the SKY130 NMOS, and no amplifier of "
-                                       "either kit keeps VDS 50 mV above it at every sign-off corner; held by the "
-                                       "sizing, it stops both kits with exit 3 (signoff/pending "
-                                       "case:saturation-edge-headroom)")
-@pytest.mark.parametrize("kit_name", KITS)
+EDGE_SHORT = pytest.mark.xfail(strict=True, reason="the sky130 adder's driver keeps 37 mV over its saturation edge "
+                                                  "at ss_hot against 50 mV; the engine's levels and common mode "
+                                                  "leave it short (signoff/pending case:saturation-edge-headroom)")
+
+
+@pytest.mark.parametrize("kit_name", [pytest.param("sky130", marks=EDGE_SHORT), "ihp-sg13g2"])
 def test_every_device_keeps_its_headroom_over_the_edge_at_every_signoff_corner(kit_name):
     found = record(kit_name)
     headroom = design()["headroom_v"]

@@ -49,8 +49,9 @@ def test_every_mirror_in_a_cell_shares_its_reference_finger(kit_name):
         for name in ("tail", "source"):
             assert parts[name]["w_um"] / parts[name]["fingers"] == pytest.approx(width, abs=1e-6), name
         if cell["topology"] == "two_stage":
-            half = parts["load_diode"]["w_um"]
-            assert parts["driver"]["w_um"] / parts["driver"]["fingers"] == pytest.approx(half, abs=1e-6)
+            finger = parts["load_diode"]["w_um"] / parts["load_diode"]["fingers"]
+            for name in ("load_cross", "driver", "replica_driver"):
+                assert parts[name]["w_um"] / parts[name]["fingers"] == pytest.approx(finger, abs=1e-6), name
 
 
 # ---------------------------------------------------------------------- bias devices

@@ -203,10 +203,7 @@ def test_step_bench_reads_the_hand_settling_error_and_slew_rate(tmp_path):
     assert not within(predicted / 2, simulated, 0.25)
 
 
-# ---------------------------------------------------------------------- known weakness
-@pytest.mark.xfail(strict=True, reason="equal diode and cross-coupled load halves: a cross half 6 % wider, "
-                   "within 2 sigma of their mismatch, gives the first stage a negative differential "
-                   "conductance and the open loop a right-half-plane pole (pending case:two-stage-cross-load)")
+# ---------------------------------------------------------------------- cross-coupled load
 def test_two_stage_first_stage_keeps_its_sign_with_a_wider_cross_half(tmp_path):
     kit = load_kit("sky130")
     corner = kit["corner"]["tt"]

@@ -60,6 +60,8 @@ def refused_source(command, case, words, tmp_path, home, run_sizer):
     ("spec_unknown_proof_corner.toml", ("ota.proof_corner", "ss_warm")),
     ("spec_half_adder.toml",     ("capacitors.adder_ratio", "take turns")),
     ("spec_no_limits.toml",      ("rows.limits", "signoff/nofile_", "no such file")),
+    ("spec_missing_sigmas.toml", ("ota.cross_sigmas", "missing")),
+    ("spec_garbled_sigmas.toml", ("ota.cross_sigmas", "expected float", "four")),
 ])
 def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
     refused_source("size", case, words, tmp_path, home, run_sizer)

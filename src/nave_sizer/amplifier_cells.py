@@ -7,6 +7,7 @@ import math
 from .capacitors import side_for, unit_capacitance_ff
 from .devices import shared_device
 from .exceptions import InfeasibleError, InputError
+from .ota import load_split
 
 TEMPLATES = {"folded_cascode": "nave_ota", "two_stage": "nave_ota2"}
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss")
@@ -176,17 +177,26 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels, bias_a):
         parts["triode_p"] = triode(kit, "p", typical, bias_a, supply - targets["pcascode_gate_v"] + trim,
                                    supply - targets["upper_v"] + trim, lengths, least)
     else:
-        # The load is split into a diode half and a cross-coupled half, which sets the first
-        # stage's common mode and leaves its differential gain to the output conductances. The
-        # driver takes as many fingers of the half's width as its current asks at its own VDS.
-        # The half is at least the layout's least finger, because sky130's models fail their
-        # parameter check for several fingers of 0.42 to 0.5 um at L 0.5 um.
-        half = drawn(kit, "n", max(devices["load"]["w_um"] / 2, kit["fingers"]["min_um"]), devices["load"]["l_um"])
+        # The load is split into a diode half and a narrower cross-coupled half, in whole fingers
+        # of one width, so that the first stage keeps a positive differential conductance under
+        # the halves' mismatch (ota.load_split). The driver takes as many of these fingers as its
+        # current asks at its own VDS. A finger is at least the layout's least finger, because
+        # sky130's models fail their parameter check for several fingers of 0.42 to 0.5 um at
+        # L 0.5 um.
+        split = load_split(kit, design, devices["load"]["w_um"], devices["load"]["l_um"], currents["load"])
+        if not split["safe"]:
+            raise InfeasibleError(f"{cell_name(topology, role)}: no cross-to-diode ratio of the load at L "
+                                  f"{split['l_um']:g} um keeps the first stage's conductance positive at "
+                                  f"{split['sigmas']:g} sigma ({split['cross_fingers']}/{split['diode_fingers']} "
+                                  f"fingers needs {split['safe_ratio']:.3f} at {split['corner']}); a longer load "
+                                  f"lowers its mismatch")
+        half = {"role": "n", "w_um": split["finger_um"], "l_um": devices["load"]["l_um"], "fingers": 1}
+        per_finger = currents["load"] / (split["diode_fingers"] + split["cross_fingers"])
         parts.pop("load")
-        parts["load_diode"] = half
-        parts["load_cross"] = dict(half)
-        factor = drain_factor(kit, typical, half, currents["load"] / 2, None, levels["output_cm_v"])
-        count = max(1, round(currents["driver"] / (currents["load"] / 2 * factor)))
+        for name, count in (("load_diode", split["diode_fingers"]), ("load_cross", split["cross_fingers"])):
+            parts[name] = dict(half, w_um=round(count * half["w_um"], 6), fingers=count)
+        factor = drain_factor(kit, typical, half, per_finger, None, levels["output_cm_v"])
+        count = max(1, round(currents["driver"] / (per_finger * factor)))
         parts["driver"] = dict(half, w_um=round(count * half["w_um"], 6), fingers=count)
 
         # The common-mode reference is a scaled copy of one output leg: driver fingers on each
@@ -221,6 +231,7 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels, bias_a):
                       if "nulling_ohm" in figures)
         cell["capacitors"]["miller"] = capacitor(kit, amplifier["miller_f"])
         cell["resistors"]["nulling"] = resistor(kit, nulling)
+        cell["cross_load"] = split
     return cell
 
 

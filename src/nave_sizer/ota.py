@@ -11,6 +11,7 @@ from .settling_network import Network, least_current
 from .capacitors import worst
 from .devices import shared_device
 from .exceptions import InfeasibleError, InputError
+from .kits import corner_names
 
 # Device classes of each topology, with the kit device that each one is.
 CLASSES = {
@@ -229,10 +230,13 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
                 / (total("sink", "gds") + total("pair", "gds"))
             up = total("pcascode", "gm", at) / total("pcascode", "gds", at) / total("source", "gds")
             return gm * down * up / (down + up)
-        first = gm / (total("pair", "gds") + total("load", "gds"))
-        return first * total("driver", "gm", at) / (total("driver", "gds", at) + total("source", "gds", at))
+        return first_gain * total("driver", "gm", at) / (total("driver", "gds", at) + total("source", "gds", at))
 
     gm = total("pair", "gm")
+    first_gain = None
+    if topology == "two_stage":
+        first_gain = gm / (total("pair", "gds") + load_conductance_s(kit, design, points["load"], widths["load"],
+                                                                      length("load"), flowing["load"]))
     gain = gain_at()
     if topology == "folded_cascode":
         output_f = sum(total(name, "cjd") + total(name, "cgd") for name in ("ncascode", "pcascode"))
@@ -249,7 +253,7 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels):
         "driver_gm_s":  total("driver", "gm") if topology == "two_stage" else None,
         "driver_gm_id": points["driver"]["gm_id"] if topology == "two_stage" else None,
         "gain":         gain,
-        "first_gain":   (gm / (total("pair", "gds") + total("load", "gds"))) if topology == "two_stage" else None,
+        "first_gain":   first_gain,
         "gain_peaks":   [gain_at(at) for at in outer],
         "input_f":      total("pair", "cgg"),
         "output_f":     output_f,
@@ -498,3 +502,123 @@ def check_headroom(vds_v, limit_v, headroom_v):
         if not math.isfinite(value):
             raise InputError(f"ota: headroom figure {value!r} is not finite")
     return vds_v - limit_v >= headroom_v
+
+
+# ---------------------------------------------------------------------- cross-coupled load
+SPLIT_LEAST  = 3
+DIODE_PASSES = 4
+_DIODES      = {}
+_SPLITS      = {}
+
+
+def threshold_sigma(kit, diode_um2, cross_um2):
+    """Sigma of the threshold difference between the diode and cross halves of one side, in V.
+    Halves of equal area W L give A_VT / sqrt(W L)."""
+    where = f"kit {kit['name']}: device.n.avt_mv_um"
+    if "avt_mv_um" not in kit["device"]["n"]:
+        raise InputError(f"{where}: missing key")
+    avt = kit["device"]["n"]["avt_mv_um"]
+    if isinstance(avt, bool) or not isinstance(avt, (int, float)) or not math.isfinite(avt) or avt <= 0:
+        raise InputError(f"{where}: {avt!r} is not a positive number")
+    return avt * 1e-3 * math.sqrt((1 / diode_um2 + 1 / cross_um2) / 2)
+
+
+def current_step(gm_id, sigma_v, sigmas):
+    """Share of its current that each half gains or loses under the skew."""
+    return sigmas * gm_id * sigma_v
+
+
+def load_conductance(ratio, gm_id, gds_gm, sigma_v, sigmas):
+    """Differential conductance of one side's load over the diode half's gm, with the cross half
+    carrying the current step more and the diode half the step less."""
+    step = current_step(gm_id, sigma_v, sigmas)
+    return (1 - step) - ratio * (1 + step) + (1 + ratio) * gds_gm
+
+
+def safe_ratio(gm_id, gds_gm, sigma_v, sigmas):
+    """Cross-to-diode ratio at which load_conductance reaches zero."""
+    step = current_step(gm_id, sigma_v, sigmas)
+    return (1 - step + gds_gm) / (1 + step - gds_gm)
+
+
+def worst_corner(figures, sigma_v, sigmas):
+    """Corner of the smallest safe ratio, and that ratio. figures maps each corner to the load's
+    gm_id and gds_gm there; of equal ratios the name that sorts first, so the order does not count."""
+    if not figures:
+        raise InputError("ota: no corner to take the load's mismatch at")
+    ratios = {name: safe_ratio(found["gm_id"], found["gds_gm"], sigma_v, sigmas)
+              for name, found in figures.items()}
+    name = min(ratios, key=lambda key: (ratios[key], key))
+    return name, ratios[name]
+
+
+def diode_point(kit, corner, density, l_um):
+    """Operating point of a diode-connected NMOS at a current per um."""
+    # The density is taken to four digits, so that the sizing's passes, whose load densities
+    # differ by less, share one lookup.
+    density = float(f"{density:.4g}")
+    key = (kit["name"], corner, round(l_um, 6), density)
+    if key not in _DIODES:
+        device = shared_device(kit, "n", corner)
+        vds = 0.3 * kit["corner"][corner]["supply_v"]
+        for _ in range(DIODE_PASSES):
+            vds = device.at_current(density, l_um, vds)["vgs"]
+        _DIODES[key] = device.at_current(density, l_um, vds)
+    return _DIODES[key]
+
+
+def load_split(kit, design, width_um, l_um, current_a):
+    """Diode and cross-coupled fingers of one side's two-stage load, all of one finger width.
+
+    Every count from three fingers to as many as the sized width holds at the least finger is
+    tried, and the highest cross-to-diode ratio whose load conductance stays positive under the
+    skew at every sized corner is taken; of equal ratios the fewer fingers. Where no ratio is
+    safe, the one of the highest least conductance is given with safe False, so that the
+    sizing's early passes at small widths go on; the drawn cell refuses it."""
+    sigmas = design["cross_sigmas"]
+    key = (kit["name"], repr(kit["device"]["n"].get("avt_mv_um")), repr(kit["fingers"]), width_um, l_um,
+           current_a, sigmas)
+    if key in _SPLITS:
+        return dict(_SPLITS[key])
+    fingers = kit["fingers"]
+    least = max(fingers["min_um"], kit["device"]["n"]["w_min_um"])
+    grid = fingers["width_grid_um"]
+    most = max(SPLIT_LEAST, math.floor(width_um / least + 1e-9))
+    corners = corner_names(kit, only="sized")
+    best = None
+    for count in range(SPLIT_LEAST, most + 1):
+        finger = round(max(least, round(width_um / count / grid) * grid), 6)
+        if finger > fingers["max_um"]:
+            continue
+        figures = {}
+        for corner in corners:
+            point = diode_point(kit, corner, current_a / (count * finger), l_um)
+            figures[corner] = {"gm_id": point["gm_id"], "gds_gm": point["gds"] / point["gm"]}
+        for cross in range(1, (count - 1) // 2 + 1):
+            diode = count - cross
+            ratio = cross / diode
+            sigma = threshold_sigma(kit, diode * finger * l_um, cross * finger * l_um)
+            least_conductance = min(load_conductance(ratio, found["gm_id"], found["gds_gm"], sigma, sigmas)
+                                    for found in figures.values())
+            candidate = {"safe": least_conductance >= 0, "ratio": ratio, "conductance": least_conductance}
+            if best is not None and _split_rank(best) >= _split_rank(candidate):
+                continue
+            corner, limit = worst_corner(figures, sigma, sigmas)
+            gm_id = figures[corner]["gm_id"]
+            best = {"diode_fingers": diode, "cross_fingers": cross, "finger_um": finger, "l_um": l_um,
+                    "ratio": ratio, "safe": candidate["safe"], "safe_ratio": limit, "corner": corner,
+                    "sigmas": sigmas, "sigma_vt_v": sigma, "gm_id": gm_id, "sigma_current": gm_id * sigma,
+                    "step": current_step(gm_id, sigma, sigmas), "conductance": least_conductance}
+    _SPLITS[key] = best
+    return dict(best)
+
+
+def _split_rank(split):
+    return (True, split["ratio"]) if split["safe"] else (False, split["conductance"])
+
+
+def load_conductance_s(kit, design, point, width_um, l_um, current_a):
+    """Differential conductance of one side's load in S at the sized width: the gm that the cross
+    ratio leaves and the output conductance of both halves."""
+    ratio = load_split(kit, design, width_um, l_um, current_a)["ratio"]
+    return width_um * (point["gm"] * (1 - ratio) / (1 + ratio) + point["gds"])

@@ -478,6 +478,14 @@ def _amplifier_cells(record, kit, results):
     lines += _table(["cell", "role", "topology", "ibias (uA)", "CMFB C (fF)", "Miller C (fF)", "R_z (kOhm)"],
                     rows)
     lines += [""]
+    for name, cell in record["amplifier_cells"].items():
+        if "cross_load" in cell:
+            split = cell["cross_load"]
+            lines += [f"The load of {name} has {split['cross_fingers']} cross-coupled fingers to "
+                      f"{split['diode_fingers']} diode fingers of {_f(split['finger_um'], 2)} um (ratio "
+                      f"{_f(split['ratio'], 3)}). The first stage loses its conductance at a ratio of "
+                      f"{_f(split['safe_ratio'], 3)}, where each half's current moves by {_g(split['sigmas'], 3)} "
+                      f"sigma of their mismatch ({_f(split['step'] * 100, 1)} % at {split['corner']}).", ""]
     if results is None:
         return lines + [f"No bench figures are kept yet in {source}; `make sim` writes them.", ""]
     digest, _ = results

@@ -81,6 +81,7 @@ OTA_KEYS = {
     "iterations":     (int, "positive"),
     "proof_corner":   (str, None),
     "proof_error":    (float, "positive"),
+    "cross_sigmas":   (float, "positive"),
     "role":           (list, None),
     "folded_cascode": (dict, None),
     "two_stage":      (dict, None),

@@ -109,7 +109,8 @@ def amplifier_supply(kit, corner, cell, amplifier, input_a, output_cm_v):
     else:
         # the drivers and the reference leg copy the load halves, which share the pair current
         half = devices["load_diode"]
-        inner = gate_voltage(kit, corner, half, parts["tail_a"] / 4)
+        share = half["fingers"] / (half["fingers"] + devices["load_cross"]["fingers"])
+        inner = gate_voltage(kit, corner, half, share * parts["tail_a"] / 2)
         parts["output_a"] = 2 * carried(kit, corner, devices["driver"], inner, output_cm_v)
         reference = parts["tail_a"] / 2
         for _ in range(PASSES):

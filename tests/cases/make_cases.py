@@ -71,6 +71,10 @@ EDITS = [
      'limits = "signoff/decimator_{kit}.limits.toml"\n', 'limits = "signoff/nofile_{kit}.limits.toml"\n'),
     ("spec_no_headroom.toml",       "a headroom that no amplifier keeps",
      "headroom_v     = 0.05\n", "headroom_v     = 0.5\n"),
+    ("spec_missing_sigmas.toml",    "the cross-coupled load's sigma count left out",
+     "cross_sigmas   = 4.0\n", ""),
+    ("spec_garbled_sigmas.toml",    "a cross-coupled load's sigma count that is not a number",
+     "cross_sigmas   = 4.0\n", 'cross_sigmas   = "four"\n'),
 ]
 
 

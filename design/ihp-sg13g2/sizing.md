@@ -151,67 +151,67 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | figure | accumulator | adder |
 |---|---|---|
 | topology | two stage | two stage |
-| binding corner | ss_hot | ff_hot |
+| binding corner | ss_hot | ss_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.146 | 0.250 |
-| travel from the phase start (V) | 0.317 | 0.247 |
-| SR (V/us) | 2.79 | 4.06 |
+| travel from the phase start (V) | 0.317 | 0.250 |
+| SR (V/us) | 2.41 | 2.87 |
 | FB factor | 0.570 | 0.499 |
-| equivalent C_L (pF) | 4.70 | 4.96 |
-| g_m (uS) | 30.0 | 46.2 |
-| I (uA) | 44.8 | 60.9 |
+| equivalent C_L (pF) | 4.70 | 5.88 |
+| g_m (uS) | 26.0 | 39.0 |
+| I (uA) | 52.8 | 71.9 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/ihp-sg13g2/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 75.8 | 44.8 |
-| adder | 85.5 | 60.9 |
+| accumulator | 75.8 | 52.8 |
+| adder | 85.5 | 71.9 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 36.6 | 41.1 | 265 | 490 | 225 | 3.12e-04 | 351 | 182 (pair) | 20 (pair) |
-| accumulator | ss_hot | 30.0 | 55.1 | 378 | 490 | 112 | 2.07e-02 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold | 42.9 | 31.5 | 206 | 490 | 284 | 3.88e-04 | 452 | 226 (pair) | 25 (pair) |
-| accumulator | sf | 36.6 | 41.1 | 267 | 490 | 223 | 2.60e-04 | 335 | 131 (pair) | -30 (pair) |
-| accumulator | fs | 36.7 | 41.0 | 264 | 490 | 226 | 1.03e-03 | 364 | 196 (load) | 68 (pair) |
-| accumulator | ss_cold | 42.2 | 39.2 | 490 | 490 | 0 | 1.06e-01 | 381 | 170 (pair) | 18 (pair) |
-| accumulator | ff_hot | 30.8 | 44.0 | 274 | 490 | 216 | 1.64e-03 | 232 | 78 (load) | -6 (pair) |
-| accumulator | ss_hot_low_c | 30.0 | 45.2 | 310 | 490 | 180 | 2.12e-03 | 249 | 112 (pair) | -10 (pair) |
-| accumulator | ff_cold_high_c | 42.9 | 38.5 | 251 | 490 | 239 | 3.17e-04 | 452 | 226 (pair) | 25 (pair) |
-| adder | tt | 54.9 | 39.4 | 288 | 490 | 202 | 5.77e-05 | 351 | 182 (pair) | 6 (source) |
-| adder | ss_hot | 45.0 | 52.9 | 400 | 490 | 90 | 2.50e-03 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold | 64.4 | 30.3 | 233 | 490 | 257 | 7.15e-04 | 452 | 226 (pair) | 25 (pair) |
-| adder | sf | 54.9 | 39.5 | 288 | 490 | 202 | 5.33e-05 | 335 | 131 (pair) | -30 (pair) |
-| adder | fs | 55.0 | 39.4 | 288 | 490 | 202 | 2.46e-03 | 364 | 182 (source) | 6 (source) |
-| adder | ss_cold | 63.2 | 37.6 | 490 | 490 | 0 | 1.72e-01 | 381 | 148 (source) | -17 (source) |
-| adder | ff_hot | 46.2 | 42.3 | 290 | 490 | 200 | 3.19e-03 | 232 | 78 (load) | -41 (source) |
-| adder | ss_hot_low_c | 45.0 | 43.4 | 329 | 490 | 161 | 4.80e-04 | 249 | 84 (source) | -45 (source) |
-| adder | ff_cold_high_c | 64.4 | 37.0 | 282 | 490 | 208 | 7.60e-04 | 452 | 226 (pair) | 25 (pair) |
+| accumulator | tt | 31.7 | 47.5 | 276 | 490 | 214 | 9.18e-04 | 143 | 182 (load) | 50 (pair) |
+| accumulator | ss_hot | 26.0 | 63.7 | 440 | 490 | 50 | 3.73e-02 | 124 | 139 (load) | 18 (pair) |
+| accumulator | ff_cold | 37.2 | 36.5 | 189 | 490 | 301 | 3.59e-03 | 160 | 194 (load) | 54 (pair) |
+| accumulator | sf | 31.7 | 47.5 | 221 | 490 | 269 | 1.00e-03 | 141 | 166 (pair) | 4 (pair) |
+| accumulator | fs | 31.7 | 47.5 | 281 | 490 | 209 | 6.04e-03 | 144 | 161 (load) | 94 (pair) |
+| accumulator | ss_cold | 36.6 | 45.2 | 490 | 490 | 0 | 2.95e-01 | 136 | 193 (tail) | 28 (tail) |
+| accumulator | ff_hot | 26.6 | 51.0 | 322 | 490 | 168 | 5.82e-03 | 124 | 52 (load) | 5 (pair) |
+| accumulator | ss_hot_low_c | 26.0 | 52.2 | 367 | 490 | 123 | 2.87e-03 | 124 | 139 (load) | 18 (pair) |
+| accumulator | ff_cold_high_c | 37.2 | 44.5 | 250 | 490 | 240 | 3.55e-03 | 160 | 194 (load) | 54 (pair) |
+| adder | tt | 47.6 | 45.6 | 248 | 490 | 242 | 1.27e-03 | 185 | 182 (load) | 6 (source) |
+| adder | ss_hot | 39.0 | 61.1 | 430 | 490 | 60 | 4.35e-02 | 159 | 79 (driver) | -45 (source) |
+| adder | ff_cold | 55.8 | 35.0 | 209 | 490 | 281 | 3.82e-03 | 209 | 194 (load) | 48 (source) |
+| adder | sf | 47.6 | 45.6 | 258 | 490 | 232 | 1.37e-03 | 182 | 166 (pair) | 4 (pair) |
+| adder | fs | 47.6 | 45.6 | 240 | 490 | 250 | 6.18e-03 | 187 | 161 (load) | 6 (source) |
+| adder | ss_cold | 54.9 | 43.4 | 490 | 490 | 0 | 3.72e-01 | 177 | 148 (source) | -17 (source) |
+| adder | ff_hot | 40.0 | 48.9 | 322 | 490 | 168 | 5.22e-03 | 156 | 52 (load) | -41 (source) |
+| adder | ss_hot_low_c | 39.0 | 50.1 | 369 | 490 | 121 | 8.25e-03 | 159 | 79 (driver) | -45 (source) |
+| adder | ff_cold_high_c | 55.8 | 42.7 | 273 | 490 | 217 | 3.78e-03 | 209 | 194 (load) | 48 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 2.34 | 0.5 | 2.63 | 14 |
-| accumulator | tail | p | 5.90 | 1 | 5.26 | 12 |
-| accumulator | load | n | 0.68 | 0.5 | 2.63 | 14 |
-| accumulator | driver | n | 4.70 | 0.5 | 18.20 | 14 |
-| accumulator | source | p | 20.41 | 1 | 18.20 | 12 |
-| adder | pair | p | 3.51 | 0.5 | 3.95 | 14 |
-| adder | tail | p | 8.85 | 1 | 7.89 | 12 |
-| adder | load | n | 1.02 | 0.5 | 3.95 | 14 |
-| adder | driver | n | 6.22 | 0.5 | 24.11 | 14 |
-| adder | source | p | 27.04 | 1 | 24.11 | 12 |
+| accumulator | pair | p | 2.02 | 0.5 | 2.27 | 14 |
+| accumulator | tail | p | 5.10 | 1 | 4.55 | 12 |
+| accumulator | load | n | 1.66 | 2 | 2.27 | 13 |
+| accumulator | driver | n | 16.60 | 2 | 22.75 | 13 |
+| accumulator | source | p | 25.51 | 1 | 22.75 | 12 |
+| adder | pair | p | 3.03 | 0.5 | 3.41 | 14 |
+| adder | tail | p | 7.65 | 1 | 6.82 | 12 |
+| adder | load | n | 2.49 | 2 | 3.41 | 13 |
+| adder | driver | n | 22.24 | 2 | 30.48 | 13 |
+| adder | source | p | 34.18 | 1 | 30.48 | 12 |
 
-The accumulator has a Miller capacitor of 0.857 pF at the nominal capacitor corner and a nulling resistance of 5.13 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.859 pF at the nominal capacitor corner and a nulling resistance of 4.56 kOhm (1/g_m of the output device at ss_hot).
 
 The accumulator is not a folded cascode: its ncascode has VDS = 0.122 V against VDsat = 0.202 V (saturation edge 0.197 V) at ss_hot with the output at 0.413 V, short of the headroom.
 
-The adder has a Miller capacitor of 1.080 pF at the nominal capacitor corner and a nulling resistance of 3.79 kOhm (1/g_m of the output device at ff_hot).
+The adder has a Miller capacitor of 1.082 pF at the nominal capacitor corner and a nulling resistance of 3.40 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = -0.005 V against VDsat = 0.399 V (saturation edge 0.395 V) at ss_hot with the output at 0.286 V, short of the headroom.
 
@@ -221,28 +221,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 101.2 | 74.4 | 180.6 |
-| ss_hot | 5.0 | 92.1 | 67.8 | 164.9 |
-| ff_cold | 5.0 | 114.7 | 84.0 | 203.7 |
-| sf | 5.0 | 100.4 | 73.8 | 179.2 |
-| fs | 5.0 | 102.0 | 74.9 | 181.9 |
-| ss_cold | 5.0 | 85.8 | 63.4 | 154.2 |
-| ff_hot | 5.0 | 103.9 | 76.2 | 185.1 |
-| ss_hot_low_c | 5.0 | 92.1 | 67.8 | 164.9 |
-| ff_cold_high_c | 5.0 | 114.7 | 84.0 | 203.7 |
+| tt | 5.0 | 122.6 | 78.4 | 206.1 |
+| ss_hot | 5.0 | 112.5 | 72.2 | 189.7 |
+| ff_cold | 5.0 | 138.3 | 87.8 | 231.2 |
+| sf | 5.0 | 122.3 | 78.2 | 205.5 |
+| fs | 5.0 | 123.2 | 78.7 | 206.9 |
+| ss_cold | 5.0 | 106.8 | 69.0 | 180.8 |
+| ff_hot | 5.0 | 124.6 | 79.3 | 209.0 |
+| ss_hot_low_c | 5.0 | 112.5 | 72.2 | 189.7 |
+| ff_cold_high_c | 5.0 | 138.3 | 87.8 | 231.2 |
 
-Over the sign-off corners the total runs from 164.9 uA at ss_hot to 203.7 uA at ff_cold, and the output stage moves most, by 30.6 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+Over the sign-off corners the total runs from 189.7 uA at ss_hot to 231.2 uA at ff_cold, and the output stage moves most, by 36.1 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.53 | 0.59 | 5.92 | 40.04 | 3.51 | 50.59 |
-| accumulator | ss_hot | 0.53 | 0.56 | 5.57 | 36.30 | 3.11 | 46.06 |
-| accumulator | ff_cold | 0.54 | 0.64 | 6.45 | 45.59 | 4.12 | 57.34 |
-| adder | tt | 0.80 | 0.87 | 8.66 | 53.80 | 10.27 | 74.39 |
-| adder | ss_hot | 0.79 | 0.82 | 8.18 | 48.91 | 9.11 | 67.81 |
-| adder | ff_cold | 0.80 | 0.92 | 9.38 | 60.90 | 12.00 | 84.01 |
+| accumulator | tt | 0.46 | 0.52 | 5.17 | 51.70 | 3.48 | 61.32 |
+| accumulator | ss_hot | 0.46 | 0.49 | 4.86 | 47.31 | 3.13 | 56.25 |
+| accumulator | ff_cold | 0.46 | 0.56 | 5.65 | 58.46 | 4.02 | 69.15 |
+| adder | tt | 0.69 | 0.75 | 7.55 | 67.02 | 2.42 | 78.43 |
+| adder | ss_hot | 0.69 | 0.72 | 7.12 | 61.52 | 2.19 | 72.23 |
+| adder | ff_cold | 0.70 | 0.81 | 8.20 | 75.36 | 2.79 | 87.84 |
 
 ## 8. Errors
 
@@ -250,23 +250,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.995001 | 0.994292 | 0.0359 | -0.0933 | 77.0 |
-| ss_hot | 0.992738 | 0.991913 | -0.0047 | -0.1338 | 77.0 |
-| ff_cold | 0.996112 | 0.995555 | 0.0566 | -0.0725 | 77.0 |
-| sf | 0.994751 | 0.994006 | 0.0312 | -0.0979 | 77.0 |
-| fs | 0.995165 | 0.994464 | 0.0388 | -0.0903 | 77.0 |
-| ss_cold | 0.994337 | 0.993030 | 0.0190 | -0.1101 | 77.0 |
-| ff_hot | 0.992428 | 0.991337 | -0.0125 | -0.1416 | 77.0 |
-| ss_hot_low_c | 0.992918 | 0.991929 | -0.0030 | -0.1321 | 77.0 |
-| ff_cold_high_c | 0.996115 | 0.995557 | 0.0566 | -0.0725 | 77.0 |
+| tt | 0.987696 | 0.989163 | -0.0731 | -0.2022 | 77.0 |
+| ss_hot | 0.985505 | 0.986996 | -0.1114 | -0.2405 | 77.0 |
+| ff_cold | 0.989005 | 0.990360 | -0.0510 | -0.1802 | 77.0 |
+| sf | 0.987517 | 0.988968 | -0.0763 | -0.2055 | 77.0 |
+| fs | 0.987739 | 0.989212 | -0.0723 | -0.2014 | 77.0 |
+| ss_cold | 0.984199 | 0.985021 | -0.1403 | -0.2694 | 77.0 |
+| ff_hot | 0.985742 | 0.987131 | -0.1081 | -0.2372 | 77.0 |
+| ss_hot_low_c | 0.985836 | 0.987338 | -0.1055 | -0.2346 | 77.0 |
+| ff_cold_high_c | 0.989011 | 0.990365 | -0.0509 | -0.1801 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.992738, 0.992738 | -0.0047 | -0.1338 | 77.0 |
-| both | 0.990135, 0.990135 | -0.0275 | -0.1566 | 77.0 |
-| one | 0.990135, 0.992738 | -0.0161 | -0.1452 | 57.5 |
+| nominal | 0.985505, 0.985505 | -0.1114 | -0.2405 | 77.0 |
+| both | 0.980668, 0.980668 | -0.1541 | -0.2832 | 77.0 |
+| one | 0.980668, 0.985505 | -0.1327 | -0.2619 | 52.0 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -285,7 +285,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 73.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (8.62 mV for each accumulator and 7.04 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 27.02 mV and the largest tone -96.8 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.28 mV for each accumulator and 7.58 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 29.07 mV and the largest tone -96.3 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -293,13 +293,13 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05659 | ff_cold | 0.1934 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1338 | ss_hot | 0.1162 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | -0.05105 | ff_cold | 0.301 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2405 | ss_hot | 0.009482 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 72.41 | ss_hot | 12.41 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.02068 | ss_hot | 0.07932 | met |
-| supply | supply.idd_ua | <= 250 uA | 203.7 | ff_cold | 46.31 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 61.23 | ss_hot | 1.234 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.03734 | ss_hot | 0.06266 | met |
+| supply | supply.idd_ua | <= 250 uA | 231.2 | ff_cold | 18.85 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
@@ -324,8 +324,12 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.526 | 176.0 | 857.0 | 5.13 |
-| nave_ota2_adder | adder | two stage | 0.789 | 176.0 | 1080.8 | 3.87 |
+| nave_ota2_accumulator | accumulator | two stage | 0.455 | 176.0 | 859.2 | 4.56 |
+| nave_ota2_adder | adder | two stage | 0.682 | 176.0 | 1082.5 | 3.40 |
+
+The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers of 0.33 um (ratio 0.667). The first stage loses its conductance at a ratio of 0.708, where each half's current moves by 4 sigma of their mismatch (20.1 % at ff_cold).
+
+The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.36 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.767, where each half's current moves by 4 sigma of their mismatch (16.2 % at ff_cold).
 
 The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest e7eef99a872d. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
@@ -333,16 +337,16 @@ The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 43.03 | 50.18 | 47.41 | 52.04 | >= 41.09 |
-| ota_loop ugf_mhz | 2.887 | 3.46 | 2.437 | 4.736 |  |
+| ota_loop loop_gain_db | 37 | 50.18 | 47.41 | 52.04 | >= 35.06 |
+| ota_loop ugf_mhz | 2.5 | 3.46 | 2.437 | 4.736 |  |
 | ota_loop pm_deg |  | 79.39 | 79.12 | 77.99 | >= 60 |
-| ota_step err_pct | 0.02068 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
+| ota_step err_pct | 0.03734 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 8.837 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.589 | 7.217 | 5.758 | 8.762 |  |
+| ota_step slew_v_us | 4.814 | 7.217 | 5.758 | 8.762 |  |
 | ota_step cm_error_mv |  | 2.795 | 0.9669 | 5.031 | <= 10 |
-| ota_step idd_ua | 57.34 | 48.32 | 44.62 | 53.77 | <= 68.81 |
-| ota_op gm_us | 29.98 | 38.61 | 30.67 | 47.13 | >= 23.98 |
-| ota_op headroom_min_mv | 112 | 164.1 | 82.67 | 188.1 | >= 50 |
+| ota_step idd_ua | 69.15 | 48.32 | 44.62 | 53.77 | <= 82.98 |
+| ota_op gm_us | 26.02 | 38.61 | 30.67 | 47.13 | >= 20.82 |
+| ota_op headroom_min_mv | 138.8 | 164.1 | 82.67 | 188.1 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 12.14 | -30.91 | 27.86 | >= 50 |
 | ota_start cm_error_mv |  | 2.56 | 0.3871 | 5.062 | <= 10 |
 
@@ -350,15 +354,15 @@ The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 41.87 | 47.33 | 44.38 | 48.68 | >= 39.93 |
-| ota_loop ugf_mhz | 3.007 | 3.515 | 2.479 | 4.827 |  |
+| ota_loop loop_gain_db | 38.01 | 47.33 | 44.38 | 48.68 | >= 36.07 |
+| ota_loop ugf_mhz | 2.605 | 3.515 | 2.479 | 4.827 |  |
 | ota_loop pm_deg |  | 78.24 | 78.5 | 76.84 | >= 60 |
-| ota_step err_pct | 0.0025 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
+| ota_step err_pct | 0.04345 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 10.23 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 6.648 | 8.553 | 7.09 | 10.16 |  |
+| ota_step slew_v_us | 5.731 | 8.553 | 7.09 | 10.16 |  |
 | ota_step cm_error_mv |  | 8.216 | 7.064 | 10.06 | <= 10 |
-| ota_step idd_ua | 84.01 | 71.91 | 66.44 | 79.85 | <= 100.8 |
-| ota_op gm_us | 44.97 | 56.79 | 45.25 | 69.09 | >= 35.98 |
-| ota_op headroom_min_mv | 83.65 | 161.1 | 82.45 | 200.7 | >= 50 |
+| ota_step idd_ua | 87.84 | 71.91 | 66.44 | 79.85 | <= 105.4 |
+| ota_op gm_us | 39.03 | 56.79 | 45.25 | 69.09 | >= 31.23 |
+| ota_op headroom_min_mv | 78.88 | 161.1 | 82.45 | 200.7 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 7.408 | -44.57 | 21.68 | >= 50 |
 | ota_start cm_error_mv |  | 6.963 | 5.255 | 9.339 | <= 10 |

@@ -155,60 +155,60 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
 | travel from the phase start (V) | 0.476 | 0.373 |
-| SR (V/us) | 3.93 | 3.48 |
+| SR (V/us) | 4.16 | 4.21 |
 | FB factor | 0.566 | 0.498 |
 | equivalent C_L (pF) | 2.21 | 2.99 |
-| g_m (uS) | 100.0 | 24.8 |
-| I (uA) | 41.7 | 35.1 |
+| g_m (uS) | 105.9 | 30.0 |
+| I (uA) | 44.2 | 43.3 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/sky130/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 52.9 | 41.7 |
-| adder | 50.3 | 35.1 |
+| accumulator | 52.9 | 44.2 |
+| adder | 50.3 | 43.3 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The sizing does not hold it yet, because no amplifier of either kit keeps that headroom at every corner.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 122.1 | 28.9 | 305 | 490 | 185 | 5.48e-04 | 1100 | 75 (sink) | -242 (source) |
-| accumulator | ss_hot | 100.0 | 39.0 | 405 | 490 | 85 | 1.88e-02 | 735 | 75 (sink) | -205 (source) |
-| accumulator | ff_cold | 147.5 | 21.6 | 224 | 490 | 266 | 2.66e-05 | 1392 | 75 (sink) | -275 (source) |
-| accumulator | sf | 122.2 | 28.9 | 316 | 490 | 174 | 9.16e-04 | 1105 | 75 (sink) | -242 (source) |
-| accumulator | fs | 122.3 | 28.9 | 297 | 490 | 193 | 4.25e-04 | 1106 | 75 (sink) | -242 (source) |
-| accumulator | ss_cold | 145.0 | 27.0 | 490 | 490 | 0 | 6.88e+00 | 1234 | 75 (sink) | -218 (source) |
-| accumulator | ff_hot | 101.7 | 31.3 | 292 | 490 | 198 | 4.14e-04 | 753 | 75 (sink) | -203 (source) |
-| accumulator | ss_hot_low_c | 100.0 | 31.9 | 321 | 490 | 169 | 1.57e-03 | 735 | 75 (sink) | -205 (source) |
-| accumulator | ff_cold_high_c | 147.5 | 26.5 | 282 | 490 | 208 | 8.41e-05 | 1392 | 75 (sink) | -275 (source) |
-| adder | tt | 30.3 | 36.3 | 293 | 490 | 197 | 4.26e-04 | 7644 | 356 (source) | -17 (source) |
-| adder | ss_hot | 24.8 | 50.7 | 383 | 490 | 107 | 8.90e-03 | 5019 | 223 (pair) | -82 (source) |
-| adder | ff_cold | 36.6 | 26.2 | 284 | 490 | 206 | 2.29e-05 | 9471 | 467 (source) | 51 (source) |
-| adder | sf | 30.4 | 36.2 | 298 | 490 | 192 | 4.59e-05 | 7914 | 356 (source) | -18 (source) |
-| adder | fs | 30.3 | 36.4 | 290 | 490 | 200 | 4.96e-04 | 7291 | 305 (pair) | -17 (source) |
-| adder | ss_cold | 35.9 | 34.9 | 490 | 490 | 0 | 2.91e-01 | 9147 | 187 (tail) | -156 (tail) |
-| adder | ff_hot | 25.2 | 38.1 | 274 | 490 | 216 | 5.69e-04 | 4700 | 225 (pair) | -81 (source) |
-| adder | ss_hot_low_c | 24.8 | 38.8 | 295 | 490 | 195 | 1.70e-04 | 5019 | 223 (pair) | -82 (source) |
-| adder | ff_cold_high_c | 36.6 | 34.3 | 294 | 490 | 196 | 5.56e-04 | 9471 | 467 (source) | 51 (source) |
+| accumulator | tt | 129.4 | 27.3 | 290 | 490 | 200 | 2.58e-04 | 1100 | 75 (sink) | -242 (source) |
+| accumulator | ss_hot | 105.9 | 36.9 | 387 | 490 | 103 | 1.20e-02 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold | 156.2 | 20.4 | 213 | 490 | 277 | 2.80e-05 | 1392 | 75 (sink) | -275 (source) |
+| accumulator | sf | 129.5 | 27.3 | 301 | 490 | 189 | 4.50e-04 | 1105 | 75 (sink) | -242 (source) |
+| accumulator | fs | 129.6 | 27.3 | 283 | 490 | 207 | 2.22e-04 | 1106 | 75 (sink) | -242 (source) |
+| accumulator | ss_cold | 153.6 | 25.5 | 490 | 490 | 0 | 6.97e+00 | 1234 | 75 (sink) | -218 (source) |
+| accumulator | ff_hot | 107.7 | 29.6 | 277 | 490 | 213 | 2.31e-04 | 753 | 75 (sink) | -203 (source) |
+| accumulator | ss_hot_low_c | 105.9 | 30.1 | 306 | 490 | 184 | 9.14e-04 | 735 | 75 (sink) | -205 (source) |
+| accumulator | ff_cold_high_c | 156.2 | 25.0 | 267 | 490 | 223 | 2.07e-05 | 1392 | 75 (sink) | -275 (source) |
+| adder | tt | 36.7 | 30.0 | 286 | 490 | 204 | 1.23e-03 | 381 | 356 (source) | -17 (source) |
+| adder | ss_hot | 30.0 | 41.9 | 387 | 490 | 103 | 8.47e-03 | 314 | 223 (pair) | -82 (source) |
+| adder | ff_cold | 44.3 | 21.7 | 218 | 490 | 272 | 9.85e-04 | 435 | 467 (source) | 51 (source) |
+| adder | sf | 36.8 | 29.9 | 286 | 490 | 204 | 2.08e-03 | 383 | 356 (source) | -18 (source) |
+| adder | fs | 36.7 | 30.1 | 287 | 490 | 203 | 3.22e-04 | 380 | 305 (pair) | -17 (source) |
+| adder | ss_cold | 43.5 | 28.9 | 490 | 490 | 0 | 9.24e-01 | 392 | 187 (tail) | -156 (tail) |
+| adder | ff_hot | 30.5 | 31.5 | 282 | 490 | 208 | 8.88e-05 | 312 | 225 (pair) | -81 (source) |
+| adder | ss_hot_low_c | 30.0 | 32.0 | 293 | 490 | 197 | 3.41e-05 | 314 | 223 (pair) | -82 (source) |
+| adder | ff_cold_high_c | 44.3 | 28.3 | 290 | 490 | 200 | 9.68e-04 | 435 | 467 (source) | 51 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 12.75 | 0.5 | 8.70 | 14 |
-| accumulator | tail | p | 26.41 | 1 | 17.39 | 12 |
-| accumulator | sink | n | 6.29 | 1 | 17.39 | 12 |
-| accumulator | ncascode | n | 2.54 | 0.5 | 8.70 | 14 |
-| accumulator | pcascode | p | 12.75 | 0.5 | 8.70 | 14 |
-| accumulator | source | p | 13.20 | 1 | 8.70 | 12 |
-| adder | pair | p | 3.19 | 0.5 | 2.17 | 14 |
-| adder | tail | p | 13.32 | 2 | 4.35 | 12 |
-| adder | load | n | 1.23 | 1 | 2.17 | 14 |
-| adder | driver | n | 7.94 | 1 | 14.08 | 14 |
-| adder | source | p | 43.12 | 2 | 14.08 | 12 |
+| accumulator | pair | p | 13.50 | 0.5 | 9.21 | 14 |
+| accumulator | tail | p | 27.97 | 1 | 18.42 | 12 |
+| accumulator | sink | n | 6.66 | 1 | 18.42 | 12 |
+| accumulator | ncascode | n | 2.69 | 0.5 | 9.21 | 14 |
+| accumulator | pcascode | p | 13.50 | 0.5 | 9.21 | 14 |
+| accumulator | source | p | 13.99 | 1 | 9.21 | 12 |
+| adder | pair | p | 3.86 | 0.5 | 2.63 | 14 |
+| adder | tail | p | 16.12 | 2 | 5.26 | 12 |
+| adder | load | n | 1.48 | 1 | 2.63 | 14 |
+| adder | driver | n | 9.83 | 1 | 17.43 | 14 |
+| adder | source | p | 53.39 | 2 | 17.43 | 12 |
 
-The adder has a Miller capacitor of 0.548 pF at the nominal capacitor corner and a nulling resistance of 6.04 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.548 pF at the nominal capacitor corner and a nulling resistance of 4.88 kOhm (1/g_m of the output device at ss_hot).
 
 The adder is not a folded cascode: its ncascode has VDS = 0.140 V against VDsat = 0.165 V (saturation edge 0.394 V) at ss_hot with the output at 0.404 V, short of the headroom.
 
@@ -218,28 +218,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 88.1 | 36.2 | 129.4 |
-| ss_hot | 5.0 | 88.2 | 38.0 | 131.2 |
-| ff_cold | 5.0 | 88.3 | 33.9 | 127.2 |
-| sf | 5.0 | 89.7 | 32.8 | 127.5 |
-| fs | 5.0 | 86.6 | 40.6 | 132.2 |
-| ss_cold | 5.0 | 85.3 | 36.5 | 126.7 |
-| ff_hot | 5.0 | 88.0 | 34.3 | 127.3 |
-| ss_hot_low_c | 5.0 | 88.2 | 38.0 | 131.2 |
-| ff_cold_high_c | 5.0 | 88.3 | 33.9 | 127.2 |
+| tt | 5.0 | 93.3 | 43.9 | 142.2 |
+| ss_hot | 5.0 | 93.3 | 44.8 | 143.1 |
+| ff_cold | 5.0 | 93.5 | 42.9 | 141.4 |
+| sf | 5.0 | 94.7 | 41.3 | 141.0 |
+| fs | 5.0 | 91.9 | 46.4 | 143.3 |
+| ss_cold | 5.0 | 90.3 | 42.7 | 138.0 |
+| ff_hot | 5.0 | 93.2 | 42.8 | 141.0 |
+| ss_hot_low_c | 5.0 | 93.3 | 44.8 | 143.1 |
+| ff_cold_high_c | 5.0 | 93.5 | 42.9 | 141.4 |
 
-Over the sign-off corners the total runs from 127.2 uA at ff_cold to 131.2 uA at ss_hot, and the output stage moves most, by 4.4 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+Over the sign-off corners the total runs from 141.4 uA at ff_cold to 143.1 uA at ss_hot, and the output stage moves most, by 2.2 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 1.74 | 5.25 | 17.92 | 17.33 | 1.82 | 44.06 |
-| accumulator | ss_hot | 1.73 | 5.20 | 17.96 | 17.40 | 1.80 | 44.09 |
-| accumulator | ff_cold | 1.75 | 5.32 | 17.95 | 17.30 | 1.85 | 44.17 |
-| adder | tt | 0.44 | 0.44 | 4.34 | 28.87 | 2.17 | 36.25 |
-| adder | ss_hot | 0.43 | 0.43 | 4.34 | 30.61 | 2.17 | 37.98 |
-| adder | ff_cold | 0.44 | 0.45 | 4.38 | 26.41 | 2.21 | 33.89 |
+| accumulator | tt | 1.84 | 5.56 | 18.97 | 18.35 | 1.93 | 46.64 |
+| accumulator | ss_hot | 1.84 | 5.51 | 19.00 | 18.41 | 1.90 | 46.65 |
+| accumulator | ff_cold | 1.85 | 5.63 | 19.01 | 18.32 | 1.96 | 46.77 |
+| adder | tt | 0.53 | 0.53 | 5.24 | 34.08 | 3.51 | 43.88 |
+| adder | ss_hot | 0.52 | 0.52 | 5.24 | 35.04 | 3.50 | 44.82 |
+| adder | ff_cold | 0.54 | 0.54 | 5.28 | 32.98 | 3.57 | 42.91 |
 
 ## 8. Errors
 
@@ -247,23 +247,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.998388 | 0.999733 | 0.1128 | -0.0163 | 77.0 |
-| ss_hot | 0.997411 | 0.999511 | 0.1024 | -0.0268 | 77.0 |
-| ff_cold | 0.998727 | 0.999787 | 0.1162 | -0.0129 | 77.0 |
-| sf | 0.998391 | 0.999745 | 0.1129 | -0.0162 | 77.0 |
-| fs | 0.998397 | 0.999719 | 0.1127 | -0.0164 | 77.0 |
-| ss_cold | 0.929900 | 0.996872 | -0.5294 | -0.6585 | 77.0 |
-| ff_hot | 0.997645 | 0.999566 | 0.1049 | -0.0243 | 77.0 |
-| ss_hot_low_c | 0.997576 | 0.999597 | 0.1045 | -0.0246 | 77.0 |
-| ff_cold_high_c | 0.998730 | 0.999782 | 0.1162 | -0.0129 | 77.0 |
+| tt | 0.998390 | 0.994708 | 0.0690 | -0.0601 | 77.0 |
+| ss_hot | 0.997478 | 0.993523 | 0.0507 | -0.0784 | 77.0 |
+| ff_cold | 0.998727 | 0.995361 | 0.0777 | -0.0515 | 77.0 |
+| sf | 0.998395 | 0.994726 | 0.0692 | -0.0599 | 77.0 |
+| fs | 0.998398 | 0.994699 | 0.0690 | -0.0601 | 77.0 |
+| ss_cold | 0.929007 | 0.985676 | -0.6358 | -0.7649 | 77.0 |
+| ff_hot | 0.997646 | 0.993554 | 0.0525 | -0.0766 | 77.0 |
+| ss_hot_low_c | 0.997582 | 0.993597 | 0.0523 | -0.0768 | 77.0 |
+| ff_cold_high_c | 0.998731 | 0.995368 | 0.0778 | -0.0514 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.997411, 0.997411 | 0.1024 | -0.0268 | 77.0 |
-| both | 0.995724, 0.995724 | 0.0876 | -0.0415 | 77.0 |
-| one | 0.995724, 0.997411 | 0.0950 | -0.0341 | 61.2 |
+| nominal | 0.997478, 0.997478 | 0.0507 | -0.0784 | 77.0 |
+| both | 0.996067, 0.996067 | 0.0384 | -0.0907 | 77.0 |
+| one | 0.996067, 0.997478 | 0.0446 | -0.0845 | 62.7 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -282,7 +282,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.85 mV for each accumulator and 19.69 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 54.16 mV and the largest tone -82.9 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.57 mV for each accumulator and 17.90 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 50.15 mV and the largest tone -83.3 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -290,14 +290,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1162 | ff_cold | 0.1338 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.02677 | ss_hot | 0.2232 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.07767 | ff_cold | 0.1723 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.07837 | ss_hot | 0.1716 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 74.09 | ss_hot | 14.09 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01879 | ss_hot | 0.08121 | met |
-| supply | supply.idd_ua | <= 250 uA | 131.2 | ss_hot | 118.8 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 5.801e+04 | estimate | 2.199e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 67.11 | ss_hot | 7.109 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01196 | ss_hot | 0.08804 | met |
+| supply | supply.idd_ua | <= 250 uA | 143.1 | ss_hot | 106.9 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 5.873e+04 | estimate | 2.127e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -322,8 +322,10 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota_accumulator | accumulator | folded cascode | 1.739 | 175.2 |  |  |
-| nave_ota2_adder | adder | two stage | 0.435 | 175.2 | 548.5 | 6.04 |
+| nave_ota_accumulator | accumulator | folded cascode | 1.842 | 175.2 |  |  |
+| nave_ota2_adder | adder | two stage | 0.526 | 175.2 | 548.5 | 4.88 |
+
+The load of nave_ota2_adder has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.622, where each half's current moves by 4 sigma of their mismatch (24.0 % at ff_cold).
 
 The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 218e4759f418. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
@@ -332,14 +334,14 @@ The accumulator (nave_ota_accumulator) is below.
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
 | ota_loop loop_gain_db | 52.39 | 60.14 | 57.66 | 60.78 | >= 50.45 |
-| ota_loop ugf_mhz | 4.077 | 5.814 | 4.285 | 7.566 |  |
+| ota_loop ugf_mhz | 4.316 | 5.814 | 4.285 | 7.566 |  |
 | ota_loop pm_deg |  | 103.4 | 104.8 | 97.34 | >= 60 |
-| ota_step err_pct | 0.01879 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
+| ota_step err_pct | 0.01196 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 12.51 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 7.865 | 8.686 | 7.728 | 9.48 |  |
+| ota_step slew_v_us | 8.329 | 8.686 | 7.728 | 9.48 |  |
 | ota_step cm_error_mv |  | 2.358 | 7.298 | 8.108 | <= 10 |
-| ota_step idd_ua | 44.17 | 44.05 | 44.08 | 44.18 | <= 53.01 |
-| ota_op gm_us | 99.99 | 127.1 | 103.5 | 154.7 | >= 79.99 |
+| ota_step idd_ua | 46.77 | 44.05 | 44.08 | 44.18 | <= 56.12 |
+| ota_op gm_us | 105.9 | 127.1 | 103.5 | 154.7 | >= 84.73 |
 | ota_op headroom_min_mv | 74.99 | 63.25 | 80.66 | 50.17 | >= 50 |
 | ota_op headroom_edge_min_mv |  | -218.6 | -171 | -262.6 | >= 50 |
 | ota_start cm_error_mv |  | 2.359 | 7.312 | 2.886 | <= 10 |
@@ -348,15 +350,15 @@ The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 67.95 | 69.68 | 66.58 | 71.07 | >= 66.01 |
-| ota_loop ugf_mhz | 3.14 | 3.933 | 2.902 | 5.318 |  |
+| ota_loop loop_gain_db | 43.89 | 69.68 | 66.58 | 71.07 | >= 41.95 |
+| ota_loop ugf_mhz | 3.8 | 3.933 | 2.902 | 5.318 |  |
 | ota_loop pm_deg |  | 75.65 | 78.74 | 71.41 | >= 60 |
-| ota_step err_pct | 0.0089 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
+| ota_step err_pct | 0.008468 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 11.52 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 6.958 | 9.669 | 9.062 | 10.11 |  |
+| ota_step slew_v_us | 8.423 | 9.669 | 9.062 | 10.11 |  |
 | ota_step cm_error_mv |  | 3.23 | 10.09 | 4.582 | <= 10 |
-| ota_step idd_ua | 37.98 | 36.37 | 38.61 | 33.71 | <= 45.57 |
-| ota_op gm_us | 24.77 | 30.83 | 25.34 | 37.04 | >= 19.81 |
+| ota_step idd_ua | 44.82 | 36.37 | 38.61 | 33.71 | <= 53.78 |
+| ota_op gm_us | 29.98 | 30.83 | 25.34 | 37.04 | >= 23.99 |
 | ota_op headroom_min_mv | 222.5 | 357.4 | 240.3 | 467.2 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 0.5937 | -71.01 | 71.03 | >= 50 |
 | ota_start cm_error_mv |  | 3.536 | 10.32 | 4.632 | <= 10 |

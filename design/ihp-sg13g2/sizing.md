@@ -331,38 +331,38 @@ The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers
 
 The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.36 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.767, where each half's current moves by 4 sigma of their mismatch (16.2 % at ff_cold).
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest e7eef99a872d. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 5c5a802d0f2e. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 37 | 50.18 | 47.41 | 52.04 | >= 35.06 |
-| ota_loop ugf_mhz | 2.5 | 3.46 | 2.437 | 4.736 |  |
-| ota_loop pm_deg |  | 79.39 | 79.12 | 77.99 | >= 60 |
-| ota_step err_pct | 0.03734 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.837 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.814 | 7.217 | 5.758 | 8.762 |  |
-| ota_step cm_error_mv |  | 2.795 | 0.9669 | 5.031 | <= 10 |
-| ota_step idd_ua | 69.15 | 48.32 | 44.62 | 53.77 | <= 82.98 |
-| ota_op gm_us | 26.02 | 38.61 | 30.67 | 47.13 | >= 20.82 |
-| ota_op headroom_min_mv | 138.8 | 164.1 | 82.67 | 188.1 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 12.14 | -30.91 | 27.86 | >= 50 |
-| ota_start cm_error_mv |  | 2.56 | 0.3871 | 5.062 | <= 10 |
+| ota_loop loop_gain_db | 37 | 40.52 | 39.33 | 41.16 | >= 35.06 |
+| ota_loop ugf_mhz | 2.5 | 2.833 | 2.015 | 3.887 |  |
+| ota_loop pm_deg |  | 80.03 | 80.68 | 76.91 | >= 60 |
+| ota_step err_pct | 0.03734 | 0.0002076 | 0.02396 | 0.0007254 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.314 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 4.814 | 6.323 | 5.154 | 7.314 |  |
+| ota_step cm_error_mv |  | 2.631 | 4.977 | 0.4634 | <= 10 |
+| ota_step idd_ua | 69.15 | 58.56 | 54.54 | 64.57 | <= 82.98 |
+| ota_op gm_us | 26.02 | 33.71 | 26.79 | 41.18 | >= 20.82 |
+| ota_op headroom_min_mv | 138.8 | 184.4 | 115.3 | 183.8 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 46.16 | 1.494 | 61.28 | >= 50 |
+| ota_start cm_error_mv |  | 2.76 | 5.042 | 0.528 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 38.01 | 47.33 | 44.38 | 48.68 | >= 36.07 |
-| ota_loop ugf_mhz | 2.605 | 3.515 | 2.479 | 4.827 |  |
-| ota_loop pm_deg |  | 78.24 | 78.5 | 76.84 | >= 60 |
-| ota_step err_pct | 0.04345 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 10.23 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.731 | 8.553 | 7.09 | 10.16 |  |
-| ota_step cm_error_mv |  | 8.216 | 7.064 | 10.06 | <= 10 |
-| ota_step idd_ua | 87.84 | 71.91 | 66.44 | 79.85 | <= 105.4 |
-| ota_op gm_us | 39.03 | 56.79 | 45.25 | 69.09 | >= 31.23 |
-| ota_op headroom_min_mv | 78.88 | 161.1 | 82.45 | 200.7 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 7.408 | -44.57 | 21.68 | >= 50 |
-| ota_start cm_error_mv |  | 6.963 | 5.255 | 9.339 | <= 10 |
+| ota_loop loop_gain_db | 38.01 | 41.28 | 39.51 | 42 | >= 36.07 |
+| ota_loop ugf_mhz | 2.605 | 2.939 | 2.077 | 4.014 |  |
+| ota_loop pm_deg |  | 79.28 | 78 | 77.57 | >= 60 |
+| ota_step err_pct | 0.04345 | 0.0005651 | 0.02346 | 0.0005846 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.385 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.731 | 7.984 | 6.593 | 9.278 |  |
+| ota_step cm_error_mv |  | 7.622 | 7.197 | 8.718 | <= 10 |
+| ota_step idd_ua | 87.84 | 75.59 | 70.65 | 82.89 | <= 105.4 |
+| ota_op gm_us | 39.03 | 49.55 | 39.48 | 60.34 | >= 31.23 |
+| ota_op headroom_min_mv | 78.88 | 178.8 | 83.84 | 181.3 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 8.476 | -45.16 | 47.32 | >= 50 |
+| ota_start cm_error_mv |  | 7.593 | 6.796 | 9.194 | <= 10 |

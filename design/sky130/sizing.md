@@ -327,38 +327,38 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 The load of nave_ota2_adder has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.622, where each half's current moves by 4 sigma of their mismatch (24.0 % at ff_cold).
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 218e4759f418. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 784319541515. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 52.39 | 60.14 | 57.66 | 60.78 | >= 50.45 |
-| ota_loop ugf_mhz | 4.316 | 5.814 | 4.285 | 7.566 |  |
-| ota_loop pm_deg |  | 103.4 | 104.8 | 97.34 | >= 60 |
-| ota_step err_pct | 0.01196 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 12.51 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 8.329 | 8.686 | 7.728 | 9.48 |  |
-| ota_step cm_error_mv |  | 2.358 | 7.298 | 8.108 | <= 10 |
-| ota_step idd_ua | 46.77 | 44.05 | 44.08 | 44.18 | <= 56.12 |
-| ota_op gm_us | 105.9 | 127.1 | 103.5 | 154.7 | >= 84.73 |
-| ota_op headroom_min_mv | 74.99 | 63.25 | 80.66 | 50.17 | >= 50 |
-| ota_op headroom_edge_min_mv |  | -218.6 | -171 | -262.6 | >= 50 |
-| ota_start cm_error_mv |  | 2.359 | 7.312 | 2.886 | <= 10 |
+| ota_loop loop_gain_db | 52.39 | 59.96 | 57.44 | 60.63 | >= 50.45 |
+| ota_loop ugf_mhz | 4.316 | 6.194 | 4.577 | 8.017 |  |
+| ota_loop pm_deg |  | 104.1 | 105.6 | 97.77 | >= 60 |
+| ota_step err_pct | 0.01196 | 0.000492 | 0.02039 | 6.446e-05 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 12.63 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 8.329 | 9.16 | 8.163 | 10 |  |
+| ota_step cm_error_mv |  | 2.45 | 7.397 | 8.066 | <= 10 |
+| ota_step idd_ua | 46.77 | 46.63 | 46.64 | 46.79 | <= 56.12 |
+| ota_op gm_us | 105.9 | 134.6 | 109.7 | 163.9 | >= 84.73 |
+| ota_op headroom_min_mv | 74.99 | 64.65 | 82.22 | 51.42 | >= 50 |
+| ota_op headroom_edge_min_mv |  | -213.4 | -167.1 | -255.6 | >= 50 |
+| ota_start cm_error_mv |  | 2.443 | 7.412 | 2.845 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 43.89 | 69.68 | 66.58 | 71.07 | >= 41.95 |
-| ota_loop ugf_mhz | 3.8 | 3.933 | 2.902 | 5.318 |  |
-| ota_loop pm_deg |  | 75.65 | 78.74 | 71.41 | >= 60 |
-| ota_step err_pct | 0.008468 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 11.52 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 8.423 | 9.669 | 9.062 | 10.11 |  |
-| ota_step cm_error_mv |  | 3.23 | 10.09 | 4.582 | <= 10 |
-| ota_step idd_ua | 44.82 | 36.37 | 38.61 | 33.71 | <= 53.78 |
-| ota_op gm_us | 29.98 | 30.83 | 25.34 | 37.04 | >= 23.99 |
-| ota_op headroom_min_mv | 222.5 | 357.4 | 240.3 | 467.2 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 0.5937 | -71.01 | 71.03 | >= 50 |
-| ota_start cm_error_mv |  | 3.536 | 10.32 | 4.632 | <= 10 |
+| ota_loop loop_gain_db | 43.89 | 43.67 | 42.26 | 44.82 | >= 41.95 |
+| ota_loop ugf_mhz | 3.8 | 3.863 | 2.863 | 5.212 |  |
+| ota_loop pm_deg |  | 82.78 | 85.4 | 79.2 | >= 60 |
+| ota_step err_pct | 0.008468 | 0.0006036 | 0.03352 | 0.000628 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 10.26 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 8.423 | 9.701 | 8.682 | 10.53 |  |
+| ota_step cm_error_mv |  | 2.671 | 5.939 | 1.394 | <= 10 |
+| ota_step idd_ua | 44.82 | 44 | 45.85 | 41.88 | <= 53.78 |
+| ota_op gm_us | 29.98 | 37.3 | 30.74 | 44.88 | >= 23.99 |
+| ota_op headroom_min_mv | 222.5 | 363 | 245.5 | 473.4 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 3.631 | -70.18 | 76 | >= 50 |
+| ota_start cm_error_mv |  | 3.161 | 6.275 | 2.195 | <= 10 |

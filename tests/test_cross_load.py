@@ -194,4 +194,6 @@ def test_loop_phase_holds_under_the_four_sigma_skew(kit_name, role, corner, tmp_
     assert step > 0
     plain = loop_phase(kit, role, corner, 0.0, tmp_path / "plain")
     moved = loop_phase(kit, role, corner, step, tmp_path / "skewed")
+    print(f"{kit_name} {role} at {corner}: loop phase at 300 Hz {plain:.2f} deg, {moved:.2f} deg with each "
+          f"half moved by {step * 100:.1f} %")
     assert abs((moved - plain + 180) % 360 - 180) <= PHASE_MOST, (plain, moved)

@@ -57,9 +57,13 @@ def refused_source(command, case, words, tmp_path, home, run_sizer):
     ("spec_unknown_loop.toml",   ("ota.role[0].loop", "bottoms")),
     ("spec_unknown_feedback.toml", ("ota.role[0].feedback", "feedbacks")),
     ("spec_whole_proof_error.toml", ("ota.proof_error", "not a fraction")),
+    ("spec_whole_gain_error.toml", ("ota.gain_error", "not a fraction")),
+    ("spec_missing_gain_error.toml", ("ota.gain_error", "missing")),
     ("spec_unknown_proof_corner.toml", ("ota.proof_corner", "ss_warm")),
     ("spec_half_adder.toml",     ("capacitors.adder_ratio", "take turns")),
     ("spec_no_limits.toml",      ("rows.limits", "signoff/nofile_", "no such file")),
+    ("spec_missing_sigmas.toml", ("ota.cross_sigmas", "missing")),
+    ("spec_garbled_sigmas.toml", ("ota.cross_sigmas", "expected float", "four")),
 ])
 def test_bad_source_is_refused(case, words, tmp_path, home, run_sizer):
     refused_source("size", case, words, tmp_path, home, run_sizer)

@@ -22,7 +22,8 @@ def kit_with(**entry):
 def test_grid_runs_from_the_least_to_the_greatest_of_each_range():
     kit = kit_with(step=2.0, setting=[8.0, 22.0], others=[8.0, 16.0])
     assert inversion.grid(kit, "pair") == [8, 10, 12, 14, 16, 18, 20, 22]
-    assert inversion.grid(kit, "driver")[-1] == 22
+    assert inversion.grid(kit, "driver")[-1] == 16
+    assert inversion.grid(dict(kit, inversion=dict(kit["inversion"], driver=[12.0, 14.0])), "driver") == [12, 14]
     assert inversion.grid(kit, "sink") == [8, 10, 12, 14, 16]
     assert inversion.grid(kit) == [8, 10, 12, 14, 16, 18, 20, 22]
 
@@ -113,14 +114,15 @@ def test_a_free_class_short_at_the_top_of_its_range_stays_there(monkeypatch):
     assert chosen["source"] == 8.0
 
 
-def sweep(monkeypatch, supplies, limits):
+def sweep(monkeypatch, supplies, limits, gains=None):
     kit = kit_with(step=2.0, setting=[8.0, 14.0], others=[8.0, 16.0])
     monkeypatch.setattr(inversion, "margins", fake_margins(limits))
     monkeypatch.setattr(inversion, "with_levels", lambda design, topology, trial: trial)
-    chosen, _ = inversion.sweep_setting(kit, "folded_cascode", {}, {}, [],
+    gains = gains or {value: 0.005 for value in supplies}
+    chosen, _ = inversion.sweep_setting(kit, "folded_cascode", {"gain_error": 0.01}, {}, [],
                                         {"pair": 10.0, "tail": 16.0, "sink": 16.0, "ncascode": 16.0,
                                          "pcascode": 16.0, "source": 16.0},
-                                        lambda trial: supplies[trial["pair"]])
+                                        lambda trial: (supplies[trial["pair"]], gains[trial["pair"]]))
     return chosen["pair"]
 
 
@@ -138,6 +140,17 @@ def test_pair_short_everywhere_takes_the_least_supply_near_the_best_margin(monke
     assert sweep(monkeypatch, supplies, {"pair": 16.0}) == 12.0
 
 
+@pytest.mark.parametrize("gains, expected", [
+    ({8.0: 0.0101, 10.0: 0.0099, 12.0: 0.02, 14.0: 0.03}, 10.0),
+    ({8.0: 0.03, 10.0: 0.02, 12.0: 0.015, 14.0: 0.0101}, 14.0),
+])
+def test_pair_keeps_its_gain_error_before_supply(monkeypatch, gains, expected):
+    # the least supply is at 12, which keeps the headroom but not the gain error in the first
+    # case; in the second no level keeps it and the least error is taken
+    supplies = {8.0: 30e-6, 10.0: 25e-6, 12.0: 20e-6, 14.0: 40e-6}
+    assert sweep(monkeypatch, supplies, {"pair": 8.0}, gains) == expected
+
+
 def test_pair_that_never_settles_is_infeasible(monkeypatch):
     kit = kit_with(step=2.0, setting=[8.0, 14.0], others=[8.0, 16.0])
     monkeypatch.setattr(inversion, "margins", fake_margins({}))
@@ -146,7 +159,7 @@ def test_pair_that_never_settles_is_infeasible(monkeypatch):
         raise InputError("ota: a slot of 3.0 ns is too short for any current")
 
     with pytest.raises(InfeasibleError, match="too short"):
-        inversion.sweep_setting(kit, "two_stage", {"two_stage": {}}, {}, [],
+        inversion.sweep_setting(kit, "two_stage", {"two_stage": {}, "gain_error": 0.01}, {}, [],
                                 {"pair": 10.0, "tail": 16.0, "driver": 10.0, "source": 16.0}, never)
 
 

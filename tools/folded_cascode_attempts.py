@@ -23,7 +23,7 @@ ATTEMPTS = {
     "sky130": [
         ("engine's levels", {}),
         ("sinks and sources 0.5 um long", {"lengths": {"sink": 0.5, "source": 0.5}}),
-        ("classes other than the pair up to gm/ID 12", {"others": [8.0, 12.0]}),
+        ("cascode branches at half the pair current", {"fold_ratio": 0.5}),
     ],
     "ihp-sg13g2": [
         ("engine's levels", {}),
@@ -41,17 +41,30 @@ def attempt(kit_name, change):
             role["topologies"] = ["folded_cascode"]
     for name, length in change.get("lengths", {}).items():
         spec["ota"]["folded_cascode"][name]["l_um"] = length
+    if "fold_ratio" in change:
+        spec["ota"]["fold_ratio"] = change["fold_ratio"]
     kit = load_kit(kit_name)
     if "others" in change:
         kit["inversion"]["others"] = change["others"]
-    original = sizing.load_kit
+    # The headroom stop is recorded rather than taken, so that an attempt whose devices fall
+    # short of VDsat still gives its predicted rows.
+    shortfalls = []
+
+    def recorded(kit_now, design, amplifiers_found):
+        try:
+            held(kit_now, design, amplifiers_found)
+        except sizing.InfeasibleError as error:
+            shortfalls.append(str(error).split("; ", 1)[-1])
+
+    original, held = sizing.load_kit, sizing.check_headroom
     sizing.load_kit = lambda name: copy.deepcopy(kit)
+    sizing.check_headroom = recorded
     try:
         _, record = sizing.size(spec, kit_name)
     except Exception as error:
         return {"failed": f"{type(error).__name__}: {error}"}
     finally:
-        sizing.load_kit = original
+        sizing.load_kit, sizing.check_headroom = original, held
     signoff = corner_names(kit, only="signoff")
     rows = {row["name"]: row for row in record["rows"]["rows"]}
     amplifier = record["amplifiers"]["accumulator"]
@@ -64,6 +77,7 @@ def attempt(kit_name, change):
         "area": f"{rows['area']['value']:.0f}" if "area" in rows else "",
         "edge": f"{margin * 1e3:.0f} ({entry['device']}, {entry['corner']})",
         "missed": ", ".join(sorted(sizing.missed_rows(record["rows"]))) or "none",
+        "vdsat": shortfalls[0] if shortfalls else "held",
     }
 
 
@@ -77,7 +91,7 @@ def main(argv=None):
     with concurrent.futures.ProcessPoolExecutor() as pool:
         found = list(pool.map(attempt, [job[0] for job in jobs], [job[2] for job in jobs]))
     print("kit,attempt,block supply tt / ss_hot / ff_cold (uA),accumulator (uA),passband_lo (dB),sfdr (dB),"
-          "area (um2),least VDS - edge - headroom (mV),binding rows missed")
+          "area (um2),least VDS - edge - headroom (mV),binding rows missed,VDS - VDsat >= headroom")
     failed = False
     for (kit, label, _), result in zip(jobs, found):
         if "failed" in result:
@@ -85,7 +99,7 @@ def main(argv=None):
             failed = True
             continue
         print(f"{kit},{label},{result['supply']},{result['accumulator']},{result['passband_lo']},{result['sfdr']},"
-              f"{result['area']},{result['edge']},{result['missed']}")
+              f"{result['area']},{result['edge']},{result['missed']},{result['vdsat']}")
     return 1 if failed else 0
 
 

@@ -7,9 +7,11 @@ import math
 from . import ota
 from .exceptions import InfeasibleError, InputError
 
-# The pair, and the two-stage driver, set the amplifier's current for its gm; every other
-# class is a source, sink, cascode or load whose gm/ID sets only its own headroom.
-SETTING = {"folded_cascode": ("pair",), "two_stage": ("pair", "driver")}
+# The pair sets the amplifier's current for its gm. Every other class is a source, sink,
+# cascode, load or driver whose gm/ID sets its own headroom and size; the two-stage driver is
+# one of them, because the load that it mirrors sets the cross-coupled ratio, and so the
+# first-stage gain, through the mismatch that its gm/ID scales.
+SETTING = {"folded_cascode": ("pair",), "two_stage": ("pair",)}
 
 # The two-stage load mirrors into the driver, so it keeps the driver's gm/ID.
 FOLLOWS = {"folded_cascode": {}, "two_stage": {"load": "driver"}}
@@ -22,12 +24,14 @@ SHIFT_MOST = 0.2
 SHIFT_STEP = 0.0025
 RAISES     = 40
 NEAR_V     = 0.01
+SWEEPS     = 2
 
 
 # ---------------------------------------------------------------------- grid
 def grid(kit, name=None):
-    """gm/ID values that the kit description allows a class, from its least to its greatest;
-    without a class, the union of both ranges."""
+    """gm/ID values that the kit description allows a class, from its least to its greatest: the
+    class's own range where the kit gives one, else the range of its kind; without a class, the
+    union of both kinds' ranges."""
     entry = kit.get("inversion")
     if not isinstance(entry, dict) or not {"step", "setting", "others"} <= set(entry):
         raise InputError(f"kit {kit['name']}: inversion.step, inversion.setting and inversion.others: missing")
@@ -42,6 +46,13 @@ def grid(kit, name=None):
             raise InputError(f"kit {kit['name']}: inversion: {value!r} is not a positive number")
     if name is None:
         low, high = min(spans[0][0], spans[1][0]), max(spans[0][1], spans[1][1])
+    elif name in entry:
+        span = entry[name]
+        if not (isinstance(span, list) and len(span) == 2) or any(
+                isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value <= 0 for value in span):
+            raise InputError(f"kit {kit['name']}: inversion.{name}: a range of two positive values is wanted")
+        low, high = span
     else:
         setting = any(name in classes for classes in SETTING.values())
         low, high = entry["setting"] if setting else entry["others"]
@@ -109,20 +120,28 @@ def least(topology, by_corner, supplies, shift):
                for entry in shifted(topology, entries, supplies[corner], shift))
 
 
+def vdsat_least(topology, by_corner, supplies, shift):
+    return min(entry["margin_v"]
+               for corner, entries in by_corner.items()
+               for entry in shifted(topology, entries, supplies[corner], shift))
+
+
 def best_shift(studies):
-    """Common-mode shift that gives the greatest least margin over every (topology, entries,
-    supplies) study, on a grid of SHIFT_STEP, and that margin."""
+    """Common-mode shift, on a grid of SHIFT_STEP, that keeps every device of every (topology,
+    entries, supplies) study over VDsat plus the headroom where any shift can, and within that
+    gives the greatest least margin over both limits; with that margin."""
     if not studies:
         raise InputError("inversion: no amplifier to place the output common mode for")
     count = int(round(SHIFT_MOST / SHIFT_STEP))
     found = None
     for index in range(-count, count + 1):
         shift = index * SHIFT_STEP
+        vdsat = min(vdsat_least(topology, by_corner, supplies, shift) for topology, by_corner, supplies in studies)
         margin = min(least(topology, by_corner, supplies, shift) for topology, by_corner, supplies in studies)
-        if found is None or margin > found[1] + 1e-12 or (abs(margin - found[1]) <= 1e-12
-                                                          and abs(shift) < abs(found[0])):
-            found = (shift, margin)
-    return found
+        score = (min(vdsat, 0.0), margin, -abs(shift))
+        if found is None or score > found[2]:
+            found = (shift, margin, score)
+    return found[0], found[1]
 
 
 # ---------------------------------------------------------------------- choice
@@ -210,12 +229,15 @@ def lower_free(kit, topology, design, levels, corners, gm_ids, found):
 
 
 def sweep_setting(kit, topology, design, levels, corners, gm_ids, supply_of):
-    """Each current-setting class in turn over its grid: the least supply among the levels that
-    hold the edge headroom, else among those within NEAR_V of the greatest least margin.
+    """Each current-setting class in turn over its grid, at the least supply among the levels
+    that keep the gain error within its budget and hold the edge headroom.
 
-    The supply falls and then rises again along the grid, as the devices' own capacitance
-    catches up with their gm, so each direction from the present level stops once the
-    supply of a holding level rises."""
+    Where no level does both, the gain error is kept first and the headroom comes within NEAR_V
+    of the best that those levels give; where no level keeps the gain error, the level of the
+    least gain error is taken. The supply falls and then rises again along the grid, as the
+    devices' own capacitance catches up with their gm, so each direction from the present
+    level stops once the supply of an admissible level rises."""
+    budget = design["gain_error"]
     chosen = dict(gm_ids)
     studied = {}
     for name in SETTING[topology]:
@@ -230,12 +252,15 @@ def sweep_setting(kit, topology, design, levels, corners, gm_ids, supply_of):
             if found is None:
                 return None
             try:
-                current = supply_of(with_levels(design, topology, trial))
+                current, gain_error = supply_of(with_levels(design, topology, trial))
             except (InputError, InfeasibleError) as error:
                 reasons.append(str(error))
                 return None
-            options[value] = (found["least"], current)
+            options[value] = (found["least"], current, gain_error)
             return options[value]
+
+        def admissible(option):
+            return option is not None and option[0] >= 0 and option[2] <= budget
 
         here = study(values[middle])
         for direction in (-1, 1):
@@ -243,20 +268,23 @@ def sweep_setting(kit, topology, design, levels, corners, gm_ids, supply_of):
             index = middle + direction
             while 0 <= index < len(values):
                 found = study(values[index])
-                if found is not None and last is not None and found[0] >= 0 and last[0] >= 0 \
-                        and found[1] > last[1]:
+                if admissible(found) and admissible(last) and found[1] > last[1]:
                     break
                 last = found if found is not None else last
                 index += direction
         if not options:
             raise InfeasibleError(reasons[0] if reasons else
                                   f"ota.{topology}.{name}: no gm/ID of the kit's grid is inside the tables")
-        best = max(option[0] for option in options.values())
-        floor = 0.0 if best >= 0 else best - NEAR_V
-        near = {value: option for value, option in options.items() if option[0] >= floor}
-        chosen[name] = min(near, key=lambda value: near[value][1])
-        studied[name] = [{"gm_id": value, "least_edge_v": options[value][0], "supply_a": options[value][1]}
-                         for value in sorted(options)]
+        keeping = {value: option for value, option in options.items() if option[2] <= budget}
+        if keeping:
+            best = max(option[0] for option in keeping.values())
+            floor = 0.0 if best >= 0 else best - NEAR_V
+            near = {value: option for value, option in keeping.items() if option[0] >= floor}
+            chosen[name] = min(near, key=lambda value: near[value][1])
+        else:
+            chosen[name] = min(options, key=lambda value: options[value][2])
+        studied[name] = [{"gm_id": value, "least_edge_v": options[value][0], "supply_a": options[value][1],
+                          "gain_error": options[value][2]} for value in sorted(options)]
     return chosen, studied
 
 
@@ -277,7 +305,8 @@ def choose(kit, topology, design, levels, corners, supply_of):
 
     chosen, found = raise_free(kit, topology, design, levels, corners, start(kit, topology), cached)
     chosen, found = lower_free(kit, topology, design, levels, corners, chosen, found)
-    chosen, studied = sweep_setting(kit, topology, design, levels, corners, chosen, cached)
+    for _ in range(SWEEPS):
+        chosen, studied = sweep_setting(kit, topology, design, levels, corners, chosen, cached)
     chosen, found = raise_free(kit, topology, design, levels, corners, chosen, cached)
     chosen, found = lower_free(kit, topology, design, levels, corners, chosen, found)
     return {"gm_id": chosen, "sweeps": studied, "least_edge_v": found["least"], "shift": found["shift"]}

@@ -379,7 +379,6 @@ def size(spec, kit_name):
             studies["adder"][topology] = (studies["accumulator"][accumulator] if topology == adder
                                           else combined({"accumulator": accumulator, "adder": topology}))
     chosen = {"accumulator": accumulator, "adder": adder}
-    check_headroom(kit, spec["ota"], {role: candidates[role][topology] for role, topology in chosen.items()})
     comparison = topology_study(kit, candidates, studies, chosen, {"accumulator": gained, "adder": adder_reason})
 
     # The path and output common modes move together to where the chosen amplifiers keep the

@@ -81,6 +81,8 @@ OTA_KEYS = {
     "iterations":     (int, "positive"),
     "proof_corner":   (str, None),
     "proof_error":    (float, "positive"),
+    "gain_error":     (float, "positive"),
+    "cross_sigmas":   (float, "positive"),
     "role":           (list, None),
     "folded_cascode": (dict, None),
     "two_stage":      (dict, None),
@@ -201,7 +203,7 @@ def _roles(entries):
 
 
 def _ota(ota):
-    for key in ("error", "proof_error"):
+    for key in ("error", "proof_error", "gain_error"):
         if ota[key] >= 1:
             raise InputError(f"ota.{key}: {ota[key]} is not a fraction below 1")
     for topology, classes in OTA_CLASSES.items():

@@ -63,6 +63,10 @@ EDITS = [
      'feedback   = "feedback"\n', 'feedback   = "feedbacks"\n'),
     ("spec_whole_proof_error.toml", "a proof error that is not a fraction",
      "proof_error    = 0.1\n", "proof_error    = 1.0\n"),
+    ("spec_whole_gain_error.toml",  "a gain error budget that is not a fraction",
+     "gain_error     = 0.012\n", "gain_error     = 1.5\n"),
+    ("spec_missing_gain_error.toml", "the gain error budget left out",
+     "gain_error     = 0.012\n", ""),
     ("spec_unknown_proof_corner.toml", "a proof corner that the kits do not describe",
      'proof_corner   = "ss_hot"\n', 'proof_corner   = "ss_warm"\n'),
     ("spec_half_adder.toml",        "an adder capacitor half the summing capacitor",
@@ -71,6 +75,10 @@ EDITS = [
      'limits = "signoff/decimator_{kit}.limits.toml"\n', 'limits = "signoff/nofile_{kit}.limits.toml"\n'),
     ("spec_no_headroom.toml",       "a headroom that no amplifier keeps",
      "headroom_v     = 0.05\n", "headroom_v     = 0.5\n"),
+    ("spec_missing_sigmas.toml",    "the cross-coupled load's sigma count left out",
+     "cross_sigmas   = 4.0\n", ""),
+    ("spec_garbled_sigmas.toml",    "a cross-coupled load's sigma count that is not a number",
+     "cross_sigmas   = 4.0\n", 'cross_sigmas   = "four"\n'),
 ]
 
 

@@ -155,61 +155,61 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.146 | 0.250 |
 | travel from the phase start (V) | 0.317 | 0.250 |
-| SR (V/us) | 2.49 | 2.62 |
+| SR (V/us) | 2.41 | 2.54 |
 | FB factor | 0.570 | 0.499 |
-| equivalent C_L (pF) | 4.70 | 5.89 |
-| g_m (uS) | 27.0 | 36.0 |
-| I (uA) | 35.9 | 48.1 |
+| equivalent C_L (pF) | 4.70 | 5.90 |
+| g_m (uS) | 26.1 | 39.2 |
+| I (uA) | 51.3 | 68.5 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/ihp-sg13g2/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 75.8 | 35.9 |
-| adder | 85.5 | 48.1 |
+| accumulator | 75.8 | 51.3 |
+| adder | 85.5 | 68.5 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels and the common modes to keep that headroom too, and reports where it cannot.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 32.9 | 45.8 | 305 | 490 | 185 | 5.70e-05 | 251 | 267 (pair) | 104 (pair) |
-| accumulator | ss_hot | 27.0 | 61.3 | 397 | 490 | 93 | 1.02e-02 | 165 | 182 (driver) | 52 (tail) |
-| accumulator | ff_cold | 38.5 | 35.2 | 256 | 490 | 234 | 1.10e-03 | 359 | 294 (pair) | 93 (pair) |
-| accumulator | sf | 32.9 | 45.7 | 303 | 490 | 187 | 1.02e-06 | 249 | 216 (pair) | 54 (pair) |
-| accumulator | fs | 32.9 | 45.8 | 305 | 490 | 185 | 2.15e-03 | 256 | 267 (driver) | 123 (tail) |
-| accumulator | ss_cold | 37.8 | 43.7 | 490 | 490 | 0 | 1.65e-01 | 305 | 173 (tail) | 16 (tail) |
-| accumulator | ff_hot | 27.7 | 49.0 | 296 | 490 | 194 | 5.08e-03 | 146 | 180 (driver) | 103 (pair) |
-| accumulator | ss_hot_low_c | 27.0 | 50.2 | 327 | 490 | 163 | 2.48e-03 | 165 | 182 (driver) | 52 (tail) |
-| accumulator | ff_cold_high_c | 38.5 | 43.0 | 313 | 490 | 177 | 1.04e-03 | 359 | 294 (pair) | 93 (pair) |
-| adder | tt | 43.8 | 49.6 | 336 | 490 | 154 | 2.07e-03 | 249 | 139 (driver) | 104 (pair) |
-| adder | ss_hot | 36.0 | 66.3 | 359 | 490 | 131 | 1.26e-02 | 165 | 53 (driver) | 52 (tail) |
-| adder | ff_cold | 51.3 | 38.1 | 301 | 490 | 189 | 1.88e-03 | 353 | 213 (driver) | 93 (pair) |
-| adder | sf | 43.9 | 49.5 | 328 | 490 | 162 | 1.90e-03 | 247 | 139 (driver) | 54 (pair) |
-| adder | fs | 43.8 | 49.6 | 338 | 490 | 152 | 1.42e-03 | 254 | 139 (driver) | 112 (source) |
-| adder | ss_cold | 50.5 | 47.3 | 490 | 490 | 0 | 2.22e-01 | 300 | 111 (driver) | 16 (tail) |
-| adder | ff_hot | 36.9 | 53.0 | 272 | 490 | 218 | 6.97e-03 | 147 | 52 (driver) | 54 (source) |
-| adder | ss_hot_low_c | 36.0 | 54.4 | 278 | 490 | 212 | 8.86e-03 | 165 | 53 (driver) | 52 (tail) |
-| adder | ff_cold_high_c | 51.3 | 46.5 | 359 | 490 | 131 | 9.80e-04 | 353 | 213 (driver) | 93 (pair) |
+| accumulator | tt | 31.8 | 47.4 | 216 | 490 | 274 | 1.10e-03 | 134 | 227 (pair) | 64 (pair) |
+| accumulator | ss_hot | 26.1 | 63.5 | 437 | 490 | 53 | 3.83e-02 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_cold | 37.3 | 36.4 | 192 | 490 | 298 | 4.32e-03 | 153 | 266 (pair) | 65 (pair) |
+| accumulator | sf | 31.8 | 47.4 | 226 | 490 | 264 | 1.16e-03 | 132 | 180 (pair) | 18 (pair) |
+| accumulator | fs | 31.8 | 47.4 | 267 | 490 | 223 | 6.31e-03 | 135 | 271 (pair) | 109 (pair) |
+| accumulator | ss_cold | 36.7 | 45.2 | 490 | 490 | 0 | 3.24e-01 | 130 | 173 (tail) | 16 (tail) |
+| accumulator | ff_hot | 26.7 | 50.8 | 320 | 490 | 170 | 6.97e-03 | 116 | 147 (pair) | 25 (pair) |
+| accumulator | ss_hot_low_c | 26.1 | 52.1 | 366 | 490 | 124 | 5.16e-03 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_cold_high_c | 37.3 | 44.5 | 254 | 490 | 236 | 4.29e-03 | 153 | 266 (pair) | 65 (pair) |
+| adder | tt | 48.3 | 45.0 | 258 | 490 | 232 | 1.50e-03 | 194 | 154 (driver) | 50 (pair) |
+| adder | ss_hot | 39.2 | 60.9 | 434 | 490 | 56 | 4.38e-02 | 166 | 50 (driver) | 6 (source) |
+| adder | ff_cold | 57.0 | 34.4 | 221 | 490 | 269 | 1.19e-03 | 221 | 239 (driver) | 55 (pair) |
+| adder | sf | 48.3 | 45.1 | 267 | 490 | 223 | 1.61e-03 | 191 | 153 (driver) | 3 (pair) |
+| adder | fs | 48.3 | 45.0 | 248 | 490 | 242 | 1.21e-04 | 197 | 154 (driver) | 58 (source) |
+| adder | ss_cold | 56.4 | 42.4 | 490 | 490 | 0 | 3.49e-01 | 189 | 125 (driver) | 16 (tail) |
+| adder | ff_hot | 40.0 | 49.0 | 330 | 490 | 160 | 1.20e-03 | 165 | 53 (driver) | 2 (pair) |
+| adder | ss_hot_low_c | 39.2 | 49.9 | 373 | 490 | 117 | 4.66e-03 | 166 | 50 (driver) | 6 (source) |
+| adder | ff_cold_high_c | 57.0 | 41.9 | 285 | 490 | 205 | 1.28e-03 | 221 | 239 (driver) | 55 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 2.09 | 0.5 | 2.34 | 14 |
-| accumulator | tail | p | 3.36 | 1 | 4.69 | 10 |
-| accumulator | load | n | 2.91 | 0.5 | 2.34 | 22 |
-| accumulator | driver | n | 17.65 | 0.5 | 14.22 | 22 |
-| accumulator | source | p | 6.16 | 1 | 14.22 | 8 |
-| adder | pair | p | 2.78 | 0.5 | 3.12 | 14 |
-| adder | tail | p | 4.48 | 1 | 6.25 | 10 |
-| adder | load | n | 3.88 | 0.5 | 3.12 | 22 |
-| adder | driver | n | 23.67 | 0.5 | 19.07 | 22 |
-| adder | source | p | 46.46 | 1 | 19.07 | 16 |
+| accumulator | pair | p | 2.02 | 0.5 | 2.27 | 14 |
+| accumulator | tail | p | 3.26 | 1 | 4.55 | 10 |
+| accumulator | load | n | 2.05 | 2 | 2.27 | 14 |
+| accumulator | driver | n | 19.82 | 2 | 22.01 | 14 |
+| accumulator | source | p | 9.54 | 1 | 22.01 | 8 |
+| adder | pair | p | 3.94 | 0.5 | 3.03 | 16 |
+| adder | tail | p | 2.63 | 1 | 6.06 | 8 |
+| adder | load | n | 2.73 | 2 | 3.03 | 14 |
+| adder | driver | n | 26.49 | 2 | 29.42 | 14 |
+| adder | source | p | 49.34 | 1 | 29.42 | 14 |
 
-The accumulator has a Miller capacitor of 0.858 pF at the nominal capacitor corner and a nulling resistance of 4.16 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.859 pF at the nominal capacitor corner and a nulling resistance of 4.37 kOhm (1/g_m of the output device at ss_hot).
 
-The adder has a Miller capacitor of 1.084 pF at the nominal capacitor corner and a nulling resistance of 3.10 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.084 pF at the nominal capacitor corner and a nulling resistance of 3.27 kOhm (1/g_m of the output device at ss_hot).
 
 ### 6.1 Inversion levels
 
@@ -217,20 +217,20 @@ The engine chooses the gm/ID of each device class at the typical corner from the
 
 | amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|
-| accumulator | pair | ss_hot | 14 | 408 | 308 | 100 |
-| accumulator | tail | ss_hot | 10 | 410 | 358 | 52 |
-| accumulator | load | ss_hot | 22 |  |  |  |
-| accumulator | driver | ss_hot | 22 | 335 | 114 | 221 |
-| accumulator | source | ss_hot | 8 | 491 | 390 | 102 |
-| adder | pair | ss_hot | 14 | 408 | 308 | 100 |
-| adder | tail | ss_hot | 10 | 410 | 358 | 52 |
-| adder | load | ss_hot | 22 |  |  |  |
-| adder | driver | ss_hot | 22 | 208 | 118 | 90 |
-| adder | source | ss_hot | 16 | 365 | 312 | 53 |
+| accumulator | pair | ss_hot | 14 | 346 | 308 | 38 |
+| accumulator | tail | ss_hot | 10 | 409 | 358 | 52 |
+| accumulator | load | ss_hot | 14 |  |  |  |
+| accumulator | driver | ss_hot | 14 | 375 | 205 | 171 |
+| accumulator | source | ss_hot | 8 | 451 | 390 | 61 |
+| adder | pair | ss_hot | 16 | 315 | 300 | 16 |
+| adder | tail | ss_hot | 8 | 440 | 390 | 50 |
+| adder | load | ss_hot | 14 |  |  |  |
+| adder | driver | ss_hot | 14 | 248 | 207 | 41 |
+| adder | source | ss_hot | 14 | 324 | 319 | 6 |
 
 The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
 
-The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4275, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (2.5 mV at the least, before the sizing is repeated at the new levels).
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.465, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-46.4 mV at the least, before the sizing is repeated at the new levels).
 
 ### 6.2 Topology
 
@@ -238,12 +238,12 @@ Both topologies are sized for every role at every corner, each at its own invers
 
 | role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
 |---|---|---|---|---|---|---|---|---|
-| accumulator | folded cascode | pair 22, tail 8, sink 8, ncascode 10, pcascode 16, source 16 | 68.4 / 65.7 / 72.0 | 198.9 / 188.6 / 214.0 | 50.5 | 0.052 / -0.335 | -150 (source, ss_hot) | passband_lo, sfdr |
-| accumulator | two stage (chosen) | pair 14, tail 10, driver 22, source 8 | 41.7 / 37.8 / 47.9 | 147.0 / 134.0 / 167.8 | 71.2 | 0.045 / -0.187 | -27 (source, ss_hot) | none |
-| adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 109.0 / 104.6 / 114.1 | 205.3 / 192.2 / 224.0 | 38.5 | 0.050 / -0.598 | -214 (source, ss_hot) | passband_lo, sfdr |
-| adder | two stage (chosen) | pair 14, tail 10, driver 22, source 16 | 58.5 / 53.3 / 67.0 | 147.0 / 134.0 / 167.8 | 71.2 | 0.045 / -0.187 | -75 (source, ss_hot) | none |
+| accumulator | folded cascode | pair 22, tail 8, sink 12, ncascode 8, pcascode 16, source 16 | 67.0 / 64.4 / 70.5 | 203.2 / 192.9 / 218.0 | 51.1 | -0.010 / -0.405 | -150 (source, ss_hot) | passband_lo, sfdr |
+| accumulator | two stage (chosen) | pair 14, tail 10, driver 14, source 8 | 49.1 / 44.9 / 55.4 | 169.4 / 155.7 / 190.2 | 60.9 | -0.069 / -0.276 | -31 (pair, sf) | passband_lo |
+| adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 110.1 / 105.8 / 115.3 | 212.8 / 200.1 / 230.2 | 38.2 | -0.009 / -0.648 | -214 (source, ss_hot) | passband_lo, sfdr |
+| adder | two stage (chosen) | pair 16, tail 8, driver 14, source 14 | 66.2 / 60.9 / 74.3 | 169.4 / 155.7 / 190.2 | 60.9 | -0.069 / -0.276 | -82 (source, ss_hot) | passband_lo |
 
-The accumulator is a two-stage amplifier, because the folded cascode misses passband_lo, sfdr, which the two-stage amplifier meets.
+The accumulator is a two-stage amplifier, because the folded cascode misses sfdr, which the two-stage amplifier meets.
 The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.149 V against a saturation edge of 0.313 V at ss_hot.
 
 ## 7. Supply estimate
@@ -252,28 +252,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 83.8 | 67.6 | 156.4 |
-| ss_hot | 5.0 | 76.5 | 61.9 | 143.4 |
-| ff_cold | 5.0 | 95.6 | 77.2 | 177.8 |
-| sf | 5.0 | 82.5 | 66.7 | 154.2 |
-| fs | 5.0 | 85.0 | 68.3 | 158.3 |
-| ss_cold | 5.0 | 67.2 | 53.9 | 126.1 |
-| ff_hot | 5.0 | 89.1 | 72.0 | 166.1 |
-| ss_hot_low_c | 5.0 | 76.5 | 61.9 | 143.4 |
-| ff_cold_high_c | 5.0 | 95.6 | 77.2 | 177.8 |
+| tt | 5.0 | 116.4 | 76.5 | 197.9 |
+| ss_hot | 5.0 | 106.5 | 70.5 | 182.1 |
+| ff_cold | 5.0 | 131.4 | 85.8 | 222.2 |
+| sf | 5.0 | 115.9 | 76.2 | 197.1 |
+| fs | 5.0 | 117.0 | 76.8 | 198.8 |
+| ss_cold | 5.0 | 100.7 | 66.8 | 172.6 |
+| ff_hot | 5.0 | 118.6 | 77.8 | 201.4 |
+| ss_hot_low_c | 5.0 | 106.5 | 70.5 | 182.1 |
+| ff_cold_high_c | 5.0 | 131.4 | 85.8 | 222.2 |
 
-Over the sign-off corners the total runs from 143.4 uA at ss_hot to 177.8 uA at ff_cold, and the output stage moves most, by 24.5 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+Over the sign-off corners the total runs from 182.1 uA at ss_hot to 222.2 uA at ff_cold, and the output stage moves most, by 34.9 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.48 | 0.52 | 5.23 | 32.13 | 3.54 | 41.90 |
-| accumulator | ss_hot | 0.47 | 0.50 | 4.90 | 29.30 | 3.08 | 38.25 |
-| accumulator | ff_cold | 0.48 | 0.57 | 5.72 | 36.76 | 4.28 | 47.81 |
-| adder | tt | 0.63 | 0.71 | 7.11 | 43.60 | 15.56 | 67.60 |
-| adder | ss_hot | 0.63 | 0.67 | 6.71 | 40.02 | 13.82 | 61.85 |
-| adder | ff_cold | 0.64 | 0.76 | 7.73 | 49.64 | 18.43 | 77.19 |
+| accumulator | tt | 0.46 | 0.51 | 5.09 | 48.71 | 3.43 | 58.20 |
+| accumulator | ss_hot | 0.46 | 0.48 | 4.77 | 44.48 | 3.07 | 53.26 |
+| accumulator | ff_cold | 0.47 | 0.55 | 5.57 | 55.10 | 3.99 | 65.68 |
+| adder | tt | 0.61 | 0.68 | 6.86 | 66.07 | 2.25 | 76.47 |
+| adder | ss_hot | 0.61 | 0.65 | 6.48 | 60.76 | 2.03 | 70.53 |
+| adder | ff_cold | 0.62 | 0.73 | 7.47 | 74.39 | 2.60 | 85.81 |
 
 ## 8. Errors
 
@@ -281,23 +281,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.993014 | 0.991940 | -0.0021 | -0.1312 | 77.0 |
-| ss_hot | 0.989235 | 0.987716 | -0.0722 | -0.2014 | 77.0 |
-| ff_cold | 0.995098 | 0.994304 | 0.0368 | -0.0923 | 77.0 |
-| sf | 0.992948 | 0.991869 | -0.0033 | -0.1324 | 77.0 |
-| fs | 0.993122 | 0.992091 | 0.0002 | -0.1289 | 77.0 |
-| ss_cold | 0.992599 | 0.991118 | -0.0129 | -0.1420 | 77.0 |
-| ff_hot | 0.987959 | 0.986273 | -0.0962 | -0.2253 | 77.0 |
-| ss_hot_low_c | 0.989306 | 0.987747 | -0.0714 | -0.2005 | 77.0 |
-| ff_cold_high_c | 0.995101 | 0.994316 | 0.0370 | -0.0922 | 77.0 |
+| tt | 0.986879 | 0.989665 | -0.0758 | -0.2050 | 77.0 |
+| ss_hot | 0.984338 | 0.987525 | -0.1170 | -0.2462 | 77.0 |
+| ff_cold | 0.988473 | 0.990931 | -0.0507 | -0.1798 | 77.0 |
+| sf | 0.986726 | 0.989494 | -0.0787 | -0.2078 | 77.0 |
+| fs | 0.986952 | 0.989807 | -0.0740 | -0.2031 | 77.0 |
+| ss_cold | 0.983297 | 0.985953 | -0.1401 | -0.2692 | 77.0 |
+| ff_hot | 0.984755 | 0.987807 | -0.1109 | -0.2400 | 77.0 |
+| ss_hot_low_c | 0.984656 | 0.987905 | -0.1109 | -0.2400 | 77.0 |
+| ff_cold_high_c | 0.988479 | 0.990934 | -0.0506 | -0.1797 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.989235, 0.989235 | -0.0722 | -0.2014 | 77.0 |
-| both | 0.985583, 0.985583 | -0.1044 | -0.2335 | 77.0 |
-| one | 0.985583, 0.989235 | -0.0883 | -0.2174 | 54.5 |
+| nominal | 0.984338, 0.984338 | -0.1170 | -0.2462 | 77.0 |
+| both | 0.978914, 0.978914 | -0.1650 | -0.2941 | 77.0 |
+| one | 0.978914, 0.984338 | -0.1410 | -0.2701 | 51.0 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -316,7 +316,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 73.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.14 mV for each accumulator and 7.91 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 29.54 mV and the largest tone -96.2 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.28 mV for each accumulator and 6.65 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 27.22 mV and the largest tone -96.6 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -324,13 +324,13 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.03682 | ff_cold | 0.2132 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2014 | ss_hot | 0.04863 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | -0.05072 | ff_cold | 0.3007 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2462 | ss_hot | 0.003848 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 71.8 | ss_hot | 11.8 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.0102 | ss_hot | 0.0898 | met |
-| supply | supply.idd_ua | <= 250 uA | 177.8 | ff_cold | 72.19 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 61.88 | ss_hot | 1.882 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.03827 | ss_hot | 0.06173 | met |
+| supply | supply.idd_ua | <= 250 uA | 222.2 | ff_cold | 27.83 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
@@ -355,41 +355,45 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.469 | 176.0 | 857.8 | 4.16 |
-| nave_ota2_adder | adder | two stage | 0.625 | 176.0 | 1084.1 | 3.10 |
+| nave_ota2_accumulator | accumulator | two stage | 0.455 | 176.0 | 859.2 | 4.37 |
+| nave_ota2_adder | adder | two stage | 0.606 | 176.0 | 1084.9 | 3.27 |
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest e7eef99a872d. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers of 0.41 um (ratio 0.667). The first stage loses its conductance at a ratio of 0.718, where each half's current moves by 4 sigma of their mismatch (19.4 % at ff_cold).
+
+The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.39 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.759, where each half's current moves by 4 sigma of their mismatch (16.7 % at ff_cold).
+
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 5c5a802d0f2e. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 39.44 | 50.18 | 47.41 | 52.04 | >= 37.5 |
-| ota_loop ugf_mhz | 2.598 | 3.46 | 2.437 | 4.736 |  |
-| ota_loop pm_deg |  | 79.39 | 79.12 | 77.99 | >= 60 |
-| ota_step err_pct | 0.0102 | 0.0003439 | 0.03205 | 0.0002404 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.837 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.971 | 7.217 | 5.758 | 8.762 |  |
-| ota_step cm_error_mv |  | 2.795 | 0.9669 | 5.031 | <= 10 |
-| ota_step idd_ua | 47.81 | 48.32 | 44.62 | 53.77 | <= 57.37 |
-| ota_op gm_us | 27.01 | 38.61 | 30.67 | 47.13 | >= 21.6 |
-| ota_op headroom_min_mv | 182.1 | 164.1 | 82.67 | 188.1 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 12.14 | -30.91 | 27.86 | >= 50 |
-| ota_start cm_error_mv |  | 2.56 | 0.3871 | 5.062 | <= 10 |
+| ota_loop loop_gain_db | 36.31 | 40.52 | 39.33 | 41.16 | >= 34.38 |
+| ota_loop ugf_mhz | 2.505 | 2.833 | 2.015 | 3.887 |  |
+| ota_loop pm_deg |  | 80.03 | 80.68 | 76.91 | >= 60 |
+| ota_step err_pct | 0.03827 | 0.0002076 | 0.02396 | 0.0007254 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.314 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 4.816 | 6.323 | 5.154 | 7.314 |  |
+| ota_step cm_error_mv |  | 2.631 | 4.977 | 0.4634 | <= 10 |
+| ota_step idd_ua | 65.68 | 58.56 | 54.54 | 64.57 | <= 78.81 |
+| ota_op gm_us | 26.06 | 33.71 | 26.79 | 41.18 | >= 20.85 |
+| ota_op headroom_min_mv | 160.4 | 184.4 | 115.3 | 183.8 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 46.16 | 1.494 | 61.28 | >= 50 |
+| ota_start cm_error_mv |  | 2.76 | 5.042 | 0.528 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 38.3 | 47.33 | 44.38 | 48.68 | >= 36.36 |
-| ota_loop ugf_mhz | 2.399 | 3.515 | 2.479 | 4.827 |  |
-| ota_loop pm_deg |  | 78.24 | 78.5 | 76.84 | >= 60 |
-| ota_step err_pct | 0.0126 | 0.0001608 | 0.001491 | 0.000281 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 10.23 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.245 | 8.553 | 7.09 | 10.16 |  |
-| ota_step cm_error_mv |  | 8.216 | 7.064 | 10.06 | <= 10 |
-| ota_step idd_ua | 77.19 | 71.91 | 66.44 | 79.85 | <= 92.63 |
-| ota_op gm_us | 36.01 | 56.79 | 45.25 | 69.09 | >= 28.81 |
-| ota_op headroom_min_mv | 53.39 | 161.1 | 82.45 | 200.7 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 7.408 | -44.57 | 21.68 | >= 50 |
-| ota_start cm_error_mv |  | 6.963 | 5.255 | 9.339 | <= 10 |
+| ota_loop loop_gain_db | 38.39 | 41.28 | 39.51 | 42 | >= 36.45 |
+| ota_loop ugf_mhz | 2.613 | 2.939 | 2.077 | 4.014 |  |
+| ota_loop pm_deg |  | 79.28 | 78 | 77.57 | >= 60 |
+| ota_step err_pct | 0.04381 | 0.0005651 | 0.02346 | 0.0005846 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.385 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.084 | 7.984 | 6.593 | 9.278 |  |
+| ota_step cm_error_mv |  | 7.622 | 7.197 | 8.718 | <= 10 |
+| ota_step idd_ua | 85.81 | 75.59 | 70.65 | 82.89 | <= 103 |
+| ota_op gm_us | 39.24 | 49.55 | 39.48 | 60.34 | >= 31.39 |
+| ota_op headroom_min_mv | 50.26 | 178.8 | 83.84 | 181.3 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 8.476 | -45.16 | 47.32 | >= 50 |
+| ota_start cm_error_mv |  | 7.593 | 6.796 | 9.194 | <= 10 |

@@ -155,61 +155,61 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
 | travel from the phase start (V) | 0.477 | 0.372 |
-| SR (V/us) | 2.36 | 2.83 |
+| SR (V/us) | 2.75 | 3.97 |
 | FB factor | 0.568 | 0.497 |
 | equivalent C_L (pF) | 2.21 | 3.02 |
-| g_m (uS) | 13.9 | 23.1 |
-| I (uA) | 19.4 | 31.7 |
+| g_m (uS) | 16.2 | 32.4 |
+| I (uA) | 23.7 | 44.9 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/sky130/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 52.9 | 19.4 |
-| adder | 50.3 | 31.7 |
+| accumulator | 52.9 | 23.7 |
+| adder | 50.3 | 44.9 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels and the common modes to keep that headroom too, and reports where it cannot.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 17.1 | 41.0 | 352 | 490 | 138 | 2.07e-03 | 8125 | 426 (pair) | 124 (tail) |
-| accumulator | ss_hot | 13.9 | 57.6 | 375 | 490 | 115 | 3.73e-02 | 5766 | 261 (pair) | 109 (pair) |
-| accumulator | ff_cold | 21.1 | 29.0 | 285 | 490 | 205 | 6.62e-05 | 9512 | 539 (pair) | 154 (tail) |
-| accumulator | sf | 17.1 | 41.0 | 357 | 490 | 133 | 1.99e-03 | 8262 | 430 (tail) | 70 (tail) |
-| accumulator | fs | 17.2 | 41.0 | 349 | 490 | 141 | 1.98e-03 | 7826 | 340 (pair) | 179 (tail) |
-| accumulator | ss_cold | 21.0 | 38.1 | 490 | 490 | 0 | 1.56e+01 | 9500 | 202 (tail) | -129 (tail) |
-| accumulator | ff_hot | 14.0 | 43.7 | 331 | 490 | 159 | 1.44e-03 | 5290 | 262 (pair) | 129 (pair) |
-| accumulator | ss_hot_low_c | 13.9 | 44.1 | 344 | 490 | 146 | 1.56e-03 | 5766 | 261 (pair) | 109 (pair) |
-| accumulator | ff_cold_high_c | 21.1 | 37.9 | 353 | 490 | 137 | 1.75e-03 | 9512 | 539 (pair) | 154 (tail) |
-| adder | tt | 28.5 | 39.0 | 314 | 490 | 176 | 6.64e-04 | 7666 | 334 (driver) | 125 (tail) |
-| adder | ss_hot | 23.1 | 54.8 | 402 | 490 | 88 | 8.54e-03 | 5750 | 232 (driver) | 37 (driver) |
-| adder | ff_cold | 35.2 | 27.6 | 241 | 490 | 249 | 1.58e-05 | 8654 | 430 (driver) | 154 (tail) |
-| adder | sf | 28.5 | 39.0 | 321 | 490 | 169 | 1.24e-03 | 7781 | 334 (driver) | 71 (tail) |
-| adder | fs | 28.6 | 38.9 | 309 | 490 | 181 | 3.82e-04 | 7458 | 335 (driver) | 127 (source) |
-| adder | ss_cold | 35.0 | 36.2 | 490 | 490 | 0 | 2.88e-01 | 8699 | 202 (tail) | -129 (tail) |
-| adder | ff_hot | 23.4 | 41.5 | 297 | 490 | 193 | 6.11e-05 | 5276 | 234 (driver) | 37 (driver) |
-| adder | ss_hot_low_c | 23.1 | 41.9 | 319 | 490 | 171 | 1.43e-03 | 5750 | 232 (driver) | 37 (driver) |
-| adder | ff_cold_high_c | 35.2 | 36.0 | 308 | 490 | 182 | 2.36e-05 | 8654 | 430 (driver) | 154 (tail) |
+| accumulator | tt | 20.0 | 35.2 | 254 | 490 | 236 | 5.17e-04 | 393 | 396 (pair) | 124 (tail) |
+| accumulator | ss_hot | 16.2 | 49.4 | 345 | 490 | 145 | 5.61e-03 | 326 | 225 (pair) | 72 (pair) |
+| accumulator | ff_cold | 24.6 | 24.8 | 197 | 490 | 293 | 8.36e-04 | 454 | 513 (pair) | 154 (tail) |
+| accumulator | sf | 20.0 | 35.2 | 249 | 490 | 241 | 7.58e-04 | 395 | 430 (tail) | 70 (tail) |
+| accumulator | fs | 20.0 | 35.1 | 257 | 490 | 233 | 1.14e-04 | 393 | 310 (pair) | 173 (pair) |
+| accumulator | ss_cold | 24.5 | 32.7 | 490 | 490 | 0 | 1.40e+01 | 416 | 201 (tail) | -130 (tail) |
+| accumulator | ff_hot | 16.3 | 37.5 | 270 | 490 | 220 | 9.67e-04 | 322 | 226 (pair) | 93 (pair) |
+| accumulator | ss_hot_low_c | 16.2 | 37.8 | 253 | 490 | 237 | 1.05e-03 | 326 | 225 (pair) | 72 (pair) |
+| accumulator | ff_cold_high_c | 24.6 | 32.5 | 268 | 490 | 222 | 8.54e-04 | 454 | 513 (pair) | 154 (tail) |
+| adder | tt | 39.9 | 27.8 | 273 | 490 | 217 | 8.96e-04 | 391 | 342 (driver) | 86 (source) |
+| adder | ss_hot | 32.4 | 39.1 | 373 | 490 | 117 | 3.47e-03 | 329 | 225 (pair) | 0 (driver) |
+| adder | ff_cold | 49.3 | 19.7 | 205 | 490 | 285 | 1.62e-03 | 447 | 449 (driver) | 129 (tail) |
+| adder | sf | 40.0 | 27.8 | 274 | 490 | 216 | 1.38e-03 | 392 | 342 (driver) | 35 (tail) |
+| adder | fs | 40.0 | 27.8 | 273 | 490 | 217 | 1.28e-04 | 390 | 310 (pair) | 86 (source) |
+| adder | ss_cold | 49.0 | 25.9 | 490 | 490 | 0 | 7.94e-01 | 413 | 161 (tail) | -163 (tail) |
+| adder | ff_hot | 32.7 | 29.7 | 272 | 490 | 218 | 1.62e-03 | 324 | 226 (pair) | 3 (driver) |
+| adder | ss_hot_low_c | 32.4 | 29.9 | 281 | 490 | 209 | 1.60e-03 | 329 | 225 (pair) | 0 (driver) |
+| adder | ff_cold_high_c | 49.3 | 25.7 | 275 | 490 | 215 | 1.62e-03 | 447 | 449 (driver) | 129 (tail) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 3.54 | 0.5 | 1.07 | 16 |
-| accumulator | tail | p | 3.88 | 2 | 2.14 | 10 |
-| accumulator | load | n | 1.62 | 1 | 1.07 | 18 |
-| accumulator | driver | n | 12.12 | 1 | 7.99 | 18 |
-| accumulator | source | p | 8.48 | 2 | 7.99 | 8 |
-| adder | pair | p | 5.91 | 0.5 | 1.79 | 16 |
-| adder | tail | p | 6.47 | 2 | 3.57 | 10 |
-| adder | load | n | 5.36 | 1 | 1.79 | 20 |
-| adder | driver | n | 38.96 | 1 | 12.98 | 20 |
-| adder | source | p | 156.70 | 2 | 12.98 | 16 |
+| accumulator | pair | p | 4.14 | 0.5 | 1.25 | 16 |
+| accumulator | tail | p | 4.53 | 2 | 2.50 | 10 |
+| accumulator | load | n | 1.13 | 1 | 1.25 | 16 |
+| accumulator | driver | n | 8.89 | 1 | 9.87 | 16 |
+| accumulator | source | p | 10.48 | 2 | 9.87 | 8 |
+| adder | pair | p | 8.27 | 0.5 | 2.50 | 16 |
+| adder | tail | p | 5.31 | 2 | 5.00 | 8 |
+| adder | load | n | 2.25 | 1 | 2.50 | 16 |
+| adder | driver | n | 16.60 | 1 | 18.44 | 16 |
+| adder | source | p | 222.65 | 2 | 18.44 | 16 |
 
-The accumulator has a Miller capacitor of 0.399 pF at the nominal capacitor corner and a nulling resistance of 8.34 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.399 pF at the nominal capacitor corner and a nulling resistance of 7.55 kOhm (1/g_m of the output device at ss_hot).
 
-The adder has a Miller capacitor of 0.553 pF at the nominal capacitor corner and a nulling resistance of 4.66 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.552 pF at the nominal capacitor corner and a nulling resistance of 4.04 kOhm (1/g_m of the output device at ss_hot).
 
 ### 6.1 Inversion levels
 
@@ -217,20 +217,20 @@ The engine chooses the gm/ID of each device class at the typical corner from the
 
 | amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|
-| accumulator | pair | ss_hot | 16 | 362 | 253 | 109 |
-| accumulator | tail | ss_hot | 10 | 658 | 522 | 137 |
-| accumulator | load | ss_hot | 18 |  |  |  |
-| accumulator | driver | ss_hot | 18 | 526 | 316 | 210 |
-| accumulator | source | ss_hot | 8 | 688 | 561 | 127 |
-| adder | pair | ss_hot | 16 | 405 | 253 | 152 |
-| adder | tail | ss_hot | 10 | 659 | 522 | 137 |
-| adder | load | ss_hot | 20 |  |  |  |
-| adder | driver | ss_hot | 20 | 323 | 286 | 37 |
-| adder | source | ss_hot | 16 | 485 | 445 | 40 |
+| accumulator | pair | ss_hot | 16 | 326 | 254 | 72 |
+| accumulator | tail | ss_hot | 10 | 658 | 522 | 136 |
+| accumulator | load | ss_hot | 16 |  |  |  |
+| accumulator | driver | ss_hot | 16 | 562 | 357 | 206 |
+| accumulator | source | ss_hot | 8 | 652 | 561 | 90 |
+| adder | pair | ss_hot | 16 | 326 | 254 | 72 |
+| adder | tail | ss_hot | 8 | 658 | 561 | 97 |
+| adder | load | ss_hot | 16 |  |  |  |
+| adder | driver | ss_hot | 16 | 359 | 359 | 0 |
+| adder | source | ss_hot | 16 | 449 | 445 | 4 |
 
 The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
 
-The path and output common modes are moved together from the kit's 0.5 of the supply to 0.45, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-12.3 mV at the least, before the sizing is repeated at the new levels).
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4725, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-49.0 mV at the least, before the sizing is repeated at the new levels).
 
 ### 6.2 Topology
 
@@ -238,10 +238,10 @@ Both topologies are sized for every role at every corner, each at its own invers
 
 | role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
 |---|---|---|---|---|---|---|---|---|
-| accumulator | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 16 | 37.9 / 37.9 / 38.1 | 109.8 / 110.2 / 110.3 | 69.7 | 0.122 / -0.015 | -95 (sink, ss_hot) | area |
-| accumulator | two stage (chosen) | pair 16, tail 10, driver 18, source 8 | 17.4 / 18.8 / 15.9 | 69.0 / 72.2 / 65.7 | 65.3 | 0.126 / -0.013 | -4 (source, ss_hot) | none |
-| adder | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 14, source 16 | 65.7 / 65.8 / 66.0 | 108.2 / 110.6 / 106.2 | 61.0 | 0.121 / -0.026 | -199 (sink, ss_hot) | none |
-| adder | two stage (chosen) | pair 16, tail 10, driver 20, source 16 | 29.1 / 29.6 / 28.8 | 69.0 / 72.2 / 65.7 | 65.3 | 0.126 / -0.013 | -91 (source, ss_hot) | none |
+| accumulator | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 16 | 37.4 / 37.3 / 37.7 | 123.1 / 123.2 / 123.6 | 67.7 | 0.086 / -0.062 | -95 (sink, ss_hot) | area |
+| accumulator | two stage (chosen) | pair 16, tail 10, driver 16, source 8 | 22.2 / 22.7 / 21.7 | 92.9 / 94.6 / 91.1 | 70.0 | 0.057 / -0.099 | -4 (source, ss_hot) | none |
+| adder | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 16 | 65.9 / 66.0 / 66.2 | 115.4 / 116.5 / 114.6 | 65.0 | 0.089 / -0.064 | -199 (sink, ss_hot) | none |
+| adder | two stage (chosen) | pair 16, tail 8, driver 16, source 16 | 43.4 / 44.1 / 42.8 | 92.9 / 94.6 / 91.1 | 70.0 | 0.057 / -0.099 | -91 (source, ss_hot) | none |
 
 The accumulator is a two-stage amplifier, because the folded cascode misses area, which the two-stage amplifier meets.
 The adder is a two-stage amplifier, because the folded cascode's sink has VDS 0.213 V against a saturation edge of 0.362 V at ss_hot.
@@ -252,28 +252,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 40.5 | 34.1 | 79.5 |
-| ss_hot | 5.0 | 43.8 | 34.7 | 83.5 |
-| ff_cold | 5.0 | 36.9 | 33.6 | 75.5 |
-| sf | 5.0 | 37.3 | 32.4 | 74.6 |
-| fs | 5.0 | 44.4 | 35.7 | 85.1 |
-| ss_cold | 5.0 | 41.8 | 32.6 | 79.4 |
-| ff_hot | 5.0 | 37.5 | 33.5 | 76.0 |
-| ss_hot_low_c | 5.0 | 43.8 | 34.7 | 83.5 |
-| ff_cold_high_c | 5.0 | 36.9 | 33.6 | 75.5 |
+| tt | 5.0 | 50.7 | 48.9 | 104.6 |
+| ss_hot | 5.0 | 52.0 | 49.7 | 106.7 |
+| ff_cold | 5.0 | 49.7 | 48.0 | 102.7 |
+| sf | 5.0 | 46.9 | 44.2 | 96.0 |
+| fs | 5.0 | 54.9 | 53.8 | 113.7 |
+| ss_cold | 5.0 | 49.4 | 47.2 | 101.6 |
+| ff_hot | 5.0 | 49.4 | 48.1 | 102.5 |
+| ss_hot_low_c | 5.0 | 52.0 | 49.7 | 106.7 |
+| ff_cold_high_c | 5.0 | 49.7 | 48.0 | 102.7 |
 
-Over the sign-off corners the total runs from 75.5 uA at ff_cold to 83.5 uA at ss_hot, and the output stage moves most, by 7.9 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+Over the sign-off corners the total runs from 102.7 uA at ff_cold to 106.7 uA at ss_hot, and the output stage moves most, by 4.2 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.21 | 0.22 | 2.16 | 16.55 | 1.09 | 20.23 |
-| accumulator | ss_hot | 0.21 | 0.21 | 2.19 | 18.19 | 1.10 | 21.91 |
-| accumulator | ff_cold | 0.22 | 0.22 | 2.13 | 14.77 | 1.09 | 18.43 |
-| adder | tt | 0.36 | 0.36 | 3.61 | 26.03 | 3.71 | 34.07 |
-| adder | ss_hot | 0.36 | 0.36 | 3.61 | 26.59 | 3.76 | 34.68 |
-| adder | ff_cold | 0.36 | 0.37 | 3.64 | 25.54 | 3.70 | 33.61 |
+| accumulator | tt | 0.25 | 0.25 | 2.51 | 19.81 | 2.53 | 25.36 |
+| accumulator | ss_hot | 0.24 | 0.25 | 2.50 | 20.44 | 2.56 | 25.99 |
+| accumulator | ff_cold | 0.26 | 0.26 | 2.54 | 19.23 | 2.54 | 24.84 |
+| adder | tt | 0.50 | 0.51 | 5.03 | 37.71 | 5.10 | 48.85 |
+| adder | ss_hot | 0.49 | 0.50 | 5.00 | 38.58 | 5.14 | 49.71 |
+| adder | ff_cold | 0.51 | 0.52 | 5.12 | 36.75 | 5.13 | 48.03 |
 
 ## 8. Errors
 
@@ -281,23 +281,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.999762 | 0.999731 | 0.1247 | -0.0044 | 77.0 |
-| ss_hot | 0.999322 | 0.999565 | 0.1195 | -0.0097 | 77.0 |
-| ff_cold | 0.999814 | 0.999767 | 0.1255 | -0.0036 | 77.0 |
-| sf | 0.999767 | 0.999729 | 0.1247 | -0.0044 | 77.0 |
-| fs | 0.999755 | 0.999726 | 0.1246 | -0.0045 | 77.0 |
-| ss_cold | 0.843624 | 0.996891 | -1.3749 | -1.5041 | 77.0 |
-| ff_hot | 0.999652 | 0.999618 | 0.1228 | -0.0063 | 77.0 |
-| ss_hot_low_c | 0.999679 | 0.999635 | 0.1232 | -0.0060 | 77.0 |
-| ff_cold_high_c | 0.999797 | 0.999767 | 0.1253 | -0.0038 | 77.0 |
+| tt | 0.995511 | 0.994835 | 0.0451 | -0.0841 | 77.0 |
+| ss_hot | 0.994543 | 0.993851 | 0.0280 | -0.1011 | 77.0 |
+| ff_cold | 0.996106 | 0.995474 | 0.0558 | -0.0733 | 77.0 |
+| sf | 0.995530 | 0.994854 | 0.0454 | -0.0837 | 77.0 |
+| fs | 0.995512 | 0.994839 | 0.0451 | -0.0840 | 77.0 |
+| ss_cold | 0.856849 | 0.987226 | -1.3245 | -1.4536 | 77.0 |
+| ff_hot | 0.994505 | 0.993770 | 0.0270 | -0.1021 | 77.0 |
+| ss_hot_low_c | 0.994578 | 0.993859 | 0.0284 | -0.1007 | 77.0 |
+| ff_cold_high_c | 0.996114 | 0.995483 | 0.0560 | -0.0731 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.999322, 0.999322 | 0.1195 | -0.0097 | 77.0 |
-| both | 0.999272, 0.999272 | 0.1190 | -0.0101 | 77.0 |
-| one | 0.999272, 0.999322 | 0.1192 | -0.0099 | 76.9 |
+| nominal | 0.994543, 0.994543 | 0.0280 | -0.1011 | 77.0 |
+| both | 0.991518, 0.991518 | 0.0016 | -0.1276 | 77.0 |
+| one | 0.991518, 0.994543 | 0.0148 | -0.1143 | 56.2 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -316,7 +316,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (18.68 mV for each accumulator and 14.47 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 56.94 mV and the largest tone -81.3 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (17.29 mV for each accumulator and 12.23 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 50.39 mV and the largest tone -82.1 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -324,14 +324,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.1255 | ff_cold | 0.1245 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.00967 | ss_hot | 0.2403 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05584 | ff_cold | 0.1942 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1011 | ss_hot | 0.1489 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 70.39 | ss_hot | 10.39 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.03727 | ss_hot | 0.06273 | met |
-| supply | supply.idd_ua | <= 250 uA | 83.5 | ss_hot | 166.5 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 6.223e+04 | estimate | 1.777e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 70.09 | ss_hot | 10.09 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.005607 | ss_hot | 0.09439 | met |
+| supply | supply.idd_ua | <= 250 uA | 106.7 | ss_hot | 143.3 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 6.441e+04 | estimate | 1.559e+04 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -356,41 +356,45 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.214 | 175.2 | 399.3 | 8.35 |
-| nave_ota2_adder | adder | two stage | 0.357 | 175.2 | 553.8 | 4.66 |
+| nave_ota2_accumulator | accumulator | two stage | 0.250 | 175.2 | 398.7 | 7.55 |
+| nave_ota2_adder | adder | two stage | 0.500 | 175.2 | 552.4 | 4.05 |
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 218e4759f418. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The load of nave_ota2_accumulator has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.575, where each half's current moves by 4 sigma of their mismatch (27.7 % at ff_cold).
+
+The load of nave_ota2_adder has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.619, where each half's current moves by 4 sigma of their mismatch (24.2 % at ff_cold).
+
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 784319541515. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 70.31 | 60.14 | 57.66 | 60.78 | >= 68.37 |
-| ota_loop ugf_mhz | 2.761 | 5.814 | 4.285 | 7.566 |  |
-| ota_loop pm_deg |  | 103.4 | 104.8 | 97.34 | >= 60 |
-| ota_step err_pct | 0.03727 | 0.0009411 | 0.03101 | 4.297e-05 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 12.51 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.715 | 8.686 | 7.728 | 9.48 |  |
-| ota_step cm_error_mv |  | 2.358 | 7.298 | 8.108 | <= 10 |
-| ota_step idd_ua | 21.91 | 44.05 | 44.08 | 44.18 | <= 26.29 |
-| ota_op gm_us | 13.88 | 127.1 | 103.5 | 154.7 | >= 11.1 |
-| ota_op headroom_min_mv | 260.9 | 63.25 | 80.66 | 50.17 | >= 50 |
-| ota_op headroom_edge_min_mv |  | -218.6 | -171 | -262.6 | >= 50 |
-| ota_start cm_error_mv |  | 2.359 | 7.312 | 2.886 | <= 10 |
+| ota_loop loop_gain_db | 45.35 | 59.96 | 57.44 | 60.63 | >= 43.41 |
+| ota_loop ugf_mhz | 3.22 | 6.194 | 4.577 | 8.017 |  |
+| ota_loop pm_deg |  | 104.1 | 105.6 | 97.77 | >= 60 |
+| ota_step err_pct | 0.005607 | 0.000492 | 0.02039 | 6.446e-05 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 12.63 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.503 | 9.16 | 8.163 | 10 |  |
+| ota_step cm_error_mv |  | 2.45 | 7.397 | 8.066 | <= 10 |
+| ota_step idd_ua | 25.99 | 46.63 | 46.64 | 46.79 | <= 31.19 |
+| ota_op gm_us | 16.18 | 134.6 | 109.7 | 163.9 | >= 12.95 |
+| ota_op headroom_min_mv | 224.7 | 64.65 | 82.22 | 51.42 | >= 50 |
+| ota_op headroom_edge_min_mv |  | -213.4 | -167.1 | -255.6 | >= 50 |
+| ota_start cm_error_mv |  | 2.443 | 7.412 | 2.845 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 69.13 | 69.68 | 66.58 | 71.07 | >= 67.19 |
-| ota_loop ugf_mhz | 2.904 | 3.933 | 2.902 | 5.318 |  |
-| ota_loop pm_deg |  | 75.65 | 78.74 | 71.41 | >= 60 |
-| ota_step err_pct | 0.008543 | 0.0008996 | 0.001075 | 0.0004122 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 11.52 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.662 | 9.669 | 9.062 | 10.11 |  |
-| ota_step cm_error_mv |  | 3.23 | 10.09 | 4.582 | <= 10 |
-| ota_step idd_ua | 34.68 | 36.37 | 38.61 | 33.71 | <= 41.62 |
-| ota_op gm_us | 23.14 | 30.83 | 25.34 | 37.04 | >= 18.51 |
-| ota_op headroom_min_mv | 232.4 | 357.4 | 240.3 | 467.2 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 0.5937 | -71.01 | 71.03 | >= 50 |
-| ota_start cm_error_mv |  | 3.536 | 10.32 | 4.632 | <= 10 |
+| ota_loop loop_gain_db | 44.27 | 43.67 | 42.26 | 44.82 | >= 42.33 |
+| ota_loop ugf_mhz | 4.068 | 3.863 | 2.863 | 5.212 |  |
+| ota_loop pm_deg |  | 82.78 | 85.4 | 79.2 | >= 60 |
+| ota_step err_pct | 0.003466 | 0.0006036 | 0.03352 | 0.000628 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 10.26 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 7.944 | 9.701 | 8.682 | 10.53 |  |
+| ota_step cm_error_mv |  | 2.671 | 5.939 | 1.394 | <= 10 |
+| ota_step idd_ua | 49.71 | 44 | 45.85 | 41.88 | <= 59.65 |
+| ota_op gm_us | 32.36 | 37.3 | 30.74 | 44.88 | >= 25.89 |
+| ota_op headroom_min_mv | 224.7 | 363 | 245.5 | 473.4 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 3.631 | -70.18 | 76 | >= 50 |
+| ota_start cm_error_mv |  | 3.161 | 6.275 | 2.195 | <= 10 |

@@ -316,23 +316,24 @@ resistance and the pair never slews.
 
 8.1 Inversion levels. Each device class takes its current density from its gm/ID at the typical corner, and the
 currents and widths are scaled together until every sized corner meets its g_m. The gm/ID comes from a grid that the
-kit description gives ([inversion], steps of 2 from 8 to 22 for the pair and the two-stage driver, which set the
-current, and from 8 to 16 for every other class). The other classes are sources, sinks, cascodes and the two-stage
-load, whose level sets only their own headroom and size, and they stop at 16 because their mirror ratios are drawn
-in whole fingers and a mirror deeper in weak inversion moves by more than 30 % with the threshold offset of its
-finger count. The choice runs as follows.
+kit description gives ([inversion], steps of 2 from 8 to 22 for the input pair, which sets the current, and from 8
+to 16 for every other class, with a class's own range where the kit names one). The other classes are sources,
+sinks, cascodes, the two-stage driver and the load that follows it, whose level sets their own headroom and size,
+and they stop at 16 because their mirror ratios are drawn in whole fingers and a mirror deeper in weak inversion
+moves by more than 30 % with the threshold offset of its finger count. The choice runs as follows.
 
-1. Every class other than the pair and the driver starts at the top of its range, where its saturation edge is
-   lowest, and the pair and the driver at the middle.
+1. Every class other than the pair starts at the top of its range, where its saturation edge is lowest, and the
+   pair at the middle.
 2. While a device is short of its headroom, the shortest class is raised one step, or else the class whose step
    helps most. A step after which the closed-form sizing no longer settles is not taken, because the device's own
    capacitance can outgrow its current.
 3. Each of these classes is then lowered towards strong inversion, where mirrors match best and devices are
    smallest, as far as the least headroom stays at or above zero, or, where it is short already, does not fall.
-4. The pair, and then the driver, is swept over its grid with the closed-form sizing. It takes the level of least
-   supply among those that keep the headroom, or, where none does, among those within 10 mV of the greatest least
-   headroom.
-5. Steps 2 and 3 are repeated at the chosen pair and driver.
+4. The pair is swept over its grid with the closed-form sizing, twice. It takes the level of least supply among
+   those whose gain error 1/(A beta) stays within gain_error at every sized corner and that keep the headroom, or,
+   where none keeps the headroom, among those within 10 mV of the greatest least headroom. Where no level keeps the
+   gain error, it takes the level of least gain error.
+5. Steps 2 and 3 are repeated at the chosen pair.
 
 The headroom of a device in this choice is the smaller of V_DS - V_E - headroom_v and V_DS - V_Dsat - headroom_v
 over both signal peaks and every sized corner, with the output common mode at the place that is best for the
@@ -395,8 +396,41 @@ stay pole_ratio times above the loop's unity-gain frequency beta g_m1 / C_c, so 
 
 with C_x the first stage's output node. Its current is at least I_1 (C_L,eff + C_c) / C_c, so that the output
 stage does not slew before the first. A nulling resistance of 1 / g_m2 moves the right-half-plane zero away, and
-with pole_ratio 2.2 the phase margin is 90 - atan(1 / 2.2), or 65 degrees, before other poles. A = (g_m1 / (g_ds,1
-+ g_ds,load)) (g_m2 / (g_ds,driver + g_ds,source)).
+with pole_ratio 2.2 the phase margin is 90 - atan(1 / 2.2), or 65 degrees, before other poles. The DC gain is
+
+.. math::
+
+   A = \frac{g_{m1}}{g_{ds,1} + g_{m,load} \frac{1 - r}{1 + r} + g_{ds,load}}
+       \cdot \frac{g_{m2}}{g_{ds,driver} + g_{ds,source}},
+
+where g_m,load and g_ds,load are those of one side's whole load and r is the ratio of its cross-coupled fingers to
+its diode fingers.
+
+8.5 Cross-coupled load. The two-stage load of each side is a diode half and a cross-coupled half, drawn in whole
+fingers of one width. Equal halves would cancel each other's g_m, and a cross half a few per cent stronger than its
+diode half would turn the first stage's differential conductance negative. The engine therefore draws fewer cross
+than diode fingers. The threshold mismatch of a cross half against its diode half has a sigma of
+
+.. math::
+
+   \sigma_{V_T} = A_{VT} \sqrt{\tfrac{1}{2}\left(\frac{1}{W_d L} + \frac{1}{W_c L}\right)},
+
+with A_VT from the kit description, and it moves each half's current by (g_m/I_D) sigma_VT. With the cross half
+carrying cross_sigmas (4) such steps more and the diode half as many less, the conductance of one side over the
+diode half's g_m is
+
+.. math::
+
+   G = (1 - s) - r (1 + s) + (1 + r) \frac{g_{ds}}{g_m}, \qquad s = n_\sigma \frac{g_m}{I_D} \sigma_{V_T}.
+
+Every finger count from three up to what the sized width holds at the kit's least finger is tried, and the highest
+ratio r whose G stays at or above zero at every sized corner is drawn. The corner of the smallest safe ratio and
+the drawn ratio are in sizing.md section 11. The conductance that r leaves enters the first-stage gain above, and
+so the DC gain, the gain at the signal peaks, the settling network and every predicted row. The gain error
+1/(A beta) of each amplifier is held within gain_error (1.2 %) by the choice of the pair's inversion level (8.1),
+and where no level keeps it, the level of least gain error is taken. On SG13G2 the load and driver are 2 um long,
+which lowers sigma_VT, and the driver stays in moderate inversion (gm/ID 12 to 14), because a lower gm/ID of the
+load raises both r and g_m1 / g_m,load.
 
 The supply estimate is taken from the drawn cells at every corner. The block's bias mirror feeds each amplifier's
 bias input from ibias. In each cell the input diode sets the gate of the NMOS mirrors, the branch into the PMOS

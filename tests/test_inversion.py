@@ -177,6 +177,13 @@ def test_folded_cascode_stays_unless_it_misses_a_row_the_two_stage_meets():
         == ("two_stage", ["supply"])
 
 
+def test_folded_cascode_short_of_vdsat_gives_way_unless_both_are():
+    both = {"folded_cascode": rows(), "two_stage": rows()}
+    assert sizing.accumulator_topology(both, {"folded_cascode"}) == ("two_stage", [sizing.HEADROOM_ROW])
+    assert sizing.accumulator_topology(both, {"folded_cascode", "two_stage"}) == ("folded_cascode", [])
+    assert sizing.accumulator_topology(both, {"two_stage"}) == ("folded_cascode", [])
+
+
 def test_a_missed_stretch_row_keeps_the_folded_cascode():
     assert sizing.accumulator_topology({"folded_cascode": rows("dr"), "two_stage": rows()}) == ("folded_cascode", [])
 

@@ -208,7 +208,7 @@ def nodal(phase, end_s):
 
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_network_agrees_with_the_nodal_model_in_the_proof_band(kit_name):
-    found, _, _ = accumulator(kit_name, "ss_hot")
+    found, amplifier, _ = accumulator(kit_name, "ss_hot")
     phase = found["topologies"]["accumulator"]["topologies"]["folded_cascode"]["proof_network"]
     assert phase["amplifier"]["topology"] == "folded_cascode"
     error = nodal(phase, 2e-6)
@@ -224,4 +224,5 @@ def test_network_agrees_with_the_nodal_model_in_the_proof_band(kit_name):
         assert not predicted / 2 == pytest.approx(expected, rel=0.2)
         compared += 1
     assert compared >= 2
-    assert model.error_after(amplifier["proof"]["time_s"]) == pytest.approx(amplifier["proof"]["error"], rel=1e-4)
+    chosen = Network(**amplifier["corners"][amplifier["proof"]["corner"]]["network"])
+    assert chosen.error_after(amplifier["proof"]["time_s"]) == pytest.approx(amplifier["proof"]["error"], rel=1e-4)

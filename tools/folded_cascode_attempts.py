@@ -85,10 +85,11 @@ def attempt(kit_name, change):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="folded-cascode accumulator attempts")
     parser.add_argument("--kit", choices=sorted(ATTEMPTS) + ["all"], default="all")
+    parser.add_argument("--workers", type=int, default=None, help="parallel sizings (default: the cores)")
     arguments = parser.parse_args(argv)
     kits = sorted(ATTEMPTS) if arguments.kit == "all" else [arguments.kit]
     jobs = [(kit, label, change) for kit in kits for label, change in ATTEMPTS[kit]]
-    with concurrent.futures.ProcessPoolExecutor() as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=arguments.workers) as pool:
         found = list(pool.map(attempt, [job[0] for job in jobs], [job[2] for job in jobs]))
     print("kit,attempt,block supply tt / ss_hot / ff_cold (uA),accumulator (uA),passband_lo (dB),sfdr (dB),"
           "area (um2),least VDS - edge - headroom (mV),binding rows missed,VDS - VDsat >= headroom")

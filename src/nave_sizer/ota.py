@@ -21,10 +21,11 @@ CLASSES = {
     "two_stage":      {"pair": "p", "tail": "p", "load": "n", "driver": "n", "source": "p"},
 }
 
-REFINEMENTS    = 3
+REFINEMENTS      = 3
 CHOICE_TOLERANCE = 1e-2
-GROWTH         = 1.5
-GROWING_PASSES = 4
+DRAWN_PASSES     = 6
+GROWTH           = 1.5
+GROWING_PASSES   = 4
 
 
 # ---------------------------------------------------------------------- currents
@@ -429,7 +430,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
                                   design["error"], least)
     else:
         least = least_a
-    for _ in range(REFINEMENTS):
+    for _ in range(DRAWN_PASSES):
         build(design["gm_margin"] * least, list(corners))
         network = {name: loads(name, found[name]["input_f"], found[name]["output_f"]) for name in corners}
     nulling = nulling_resistance(found, corners) if topology == "two_stage" else None

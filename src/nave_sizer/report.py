@@ -289,10 +289,10 @@ def _inversion(record):
     amplifiers = record["amplifiers"]
     lines = ["### 6.1 Inversion levels", "",
              "The engine chooses the gm/ID of each device class at the typical corner from the kit's "
-             "inversion grid (doc/method.rst, section 8.1). Every class other than the pair and the two-stage "
-             "driver starts at the top of its range, is raised while its headroom over the saturation edge "
-             "is short and lowered towards strong inversion while that headroom allows, and the pair and the "
-             "driver then take the level of least supply that keeps it. The levels, and the VDS and "
+             "inversion grid (doc/method.rst, section 8.1). Every class other than the input pair starts at "
+             "the top of its range, is raised while its headroom over the saturation edge is short and lowered "
+             "towards strong inversion while that headroom allows, and the pair then takes the level of least "
+             "supply that keeps its gain error within budget and the headroom. The levels, and the VDS and "
              "saturation edge of each device at its amplifier's binding corner (the least over both signal "
              "peaks), are below.", ""]
     rows = []

@@ -224,6 +224,7 @@ def supply_estimate(kit, spec, amplifiers_found, ota_cells, bias):
 
 
 # ---------------------------------------------------------------------- topology and levels
+HEADROOM_ROW = "headroom over VDsat"
 BINDING_ROWS = ("passband_hi", "passband_lo", "attenuation", "attenuation_mc", "sfdr", "settling", "supply", "area")
 
 
@@ -263,19 +264,34 @@ def missed_rows(rows):
     return {row["name"]: row for row in rows["rows"] if row["name"] in BINDING_ROWS and not row["met"]}
 
 
-def accumulator_topology(studies):
+def accumulator_topology(studies, short=()):
     """The first topology of the list (the folded cascode) unless it misses a binding row that
-    a later one meets; studies maps each feasible topology to its predicted rows, in list order."""
+    a later one meets; studies maps each feasible topology to its predicted rows, in list order.
+    A topology in short leaves a device under VDsat plus the headroom, which the sizing would
+    stop on, so it counts as missing that too."""
     if not studies:
         raise InfeasibleError("ota: accumulator: no topology can be sized")
+
+    def missed(topology):
+        found = set(missed_rows(studies[topology]))
+        return found | {HEADROOM_ROW} if topology in short else found
+
     names = list(studies)
     first = names[0]
-    missed = missed_rows(studies[first])
     for topology in names[1:]:
-        gained = sorted(name for name in missed if name not in missed_rows(studies[topology]))
+        gained = sorted(name for name in missed(first) if name not in missed(topology))
         if gained:
             return topology, gained
     return first, []
+
+
+def vdsat_short(kit, design, amplifier):
+    """True where an amplifier leaves a device under VDsat plus the headroom at some corner."""
+    try:
+        check_headroom(kit, design, {"amplifier": amplifier})
+    except InfeasibleError:
+        return True
+    return False
 
 
 def placed_kit(kit, shift):
@@ -372,8 +388,10 @@ def size(spec, kit_name):
     for topology, amplifier in candidates["accumulator"].items():
         if "infeasible" not in amplifier:
             studies["accumulator"][topology] = combined({"accumulator": topology, "adder": adder})
+    short = {topology for topology in studies["accumulator"]
+             if vdsat_short(kit, spec["ota"], candidates["accumulator"][topology])}
     accumulator, gained = accumulator_topology({topology: record["rows"]
-                                                for topology, record in studies["accumulator"].items()})
+                                                for topology, record in studies["accumulator"].items()}, short)
     for topology, amplifier in candidates["adder"].items():
         if "infeasible" not in amplifier:
             studies["adder"][topology] = (studies["accumulator"][accumulator] if topology == adder

@@ -26,8 +26,8 @@ T {bias from ibias, cascode gates from replicas on triode devices} 0 560 0 0 0.4
 {{ draw.mos('Mbiascascodep', parts.cascode_p, 200, 650, 'vbp', 'vcp', 'referencep', 'vdd') -}}
 {{ draw.mos('Mmirrorcn', parts.bias_p, 400, 650, 'vcn', 'vbp', 'vdd', 'vdd') -}}
 {{ draw.mos('Mcascoden', parts.cascode_n, 400, 800, 'vcn', 'vcn', 'replican', 'vss') -}}
-{{ draw.string('Mtrioden', parts.triode_n, 400, 950, 'replican', 'vcn', 'vss', 'vss') -}}
-{{ draw.string('Mtriodep', parts.triode_p, 900, 650, 'replicap', 'vcp', 'vdd', 'vdd') -}}
+{{ draw.string('Mtrioden', parts.triode_n, 1500, 950, 'replican', 'vcn', 'vss', 'vss') -}}
+{{ draw.string('Mtriodep', parts.triode_p, 1500, 650, 'replicap', 'vcp', 'vdd', 'vdd') -}}
 {{ draw.mos('Mcascodep', parts.cascode_p, 900, 800, 'vcp', 'vcp', 'replicap', 'vdd') -}}
 {{ draw.mos('Mmirrorcp', parts.bias_n, 900, 950, 'vcp', 'ibias', 'vss', 'vss') -}}
 T {common-mode reference: a cascoded sink finger fed like one source finger} 1200 560 0 0 0.4 0.4 {}

@@ -157,40 +157,40 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | travel from the phase start (V) | 0.317 | 0.250 |
 | SR (V/us) | 2.41 | 2.54 |
 | FB factor | 0.570 | 0.499 |
-| equivalent C_L (pF) | 4.70 | 5.90 |
+| equivalent C_L (pF) | 4.70 | 5.89 |
 | g_m (uS) | 26.1 | 39.2 |
-| I (uA) | 51.3 | 68.5 |
+| I (uA) | 50.8 | 68.3 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/ihp-sg13g2/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 75.8 | 51.3 |
-| adder | 85.5 | 68.5 |
+| accumulator | 75.8 | 50.8 |
+| adder | 85.5 | 68.3 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels and the common modes to keep that headroom too, and reports where it cannot.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 31.8 | 47.4 | 216 | 490 | 274 | 1.10e-03 | 134 | 227 (pair) | 64 (pair) |
-| accumulator | ss_hot | 26.1 | 63.5 | 437 | 490 | 53 | 3.83e-02 | 115 | 160 (pair) | 38 (pair) |
-| accumulator | ff_cold | 37.3 | 36.4 | 192 | 490 | 298 | 4.32e-03 | 153 | 266 (pair) | 65 (pair) |
-| accumulator | sf | 31.8 | 47.4 | 226 | 490 | 264 | 1.16e-03 | 132 | 180 (pair) | 18 (pair) |
-| accumulator | fs | 31.8 | 47.4 | 267 | 490 | 223 | 6.31e-03 | 135 | 271 (pair) | 109 (pair) |
-| accumulator | ss_cold | 36.7 | 45.2 | 490 | 490 | 0 | 3.24e-01 | 130 | 173 (tail) | 16 (tail) |
-| accumulator | ff_hot | 26.7 | 50.8 | 320 | 490 | 170 | 6.97e-03 | 116 | 147 (pair) | 25 (pair) |
-| accumulator | ss_hot_low_c | 26.1 | 52.1 | 366 | 490 | 124 | 5.16e-03 | 115 | 160 (pair) | 38 (pair) |
-| accumulator | ff_cold_high_c | 37.3 | 44.5 | 254 | 490 | 236 | 4.29e-03 | 153 | 266 (pair) | 65 (pair) |
-| adder | tt | 48.3 | 45.0 | 258 | 490 | 232 | 1.50e-03 | 194 | 154 (driver) | 50 (pair) |
-| adder | ss_hot | 39.2 | 60.9 | 434 | 490 | 56 | 4.38e-02 | 166 | 50 (driver) | 6 (source) |
+| accumulator | tt | 31.8 | 47.4 | 215 | 490 | 275 | 1.08e-03 | 134 | 227 (pair) | 64 (pair) |
+| accumulator | ss_hot | 26.1 | 63.5 | 439 | 490 | 51 | 3.91e-02 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_cold | 37.3 | 36.4 | 190 | 490 | 300 | 4.32e-03 | 153 | 266 (pair) | 65 (pair) |
+| accumulator | sf | 31.8 | 47.4 | 225 | 490 | 265 | 1.15e-03 | 132 | 180 (pair) | 18 (pair) |
+| accumulator | fs | 31.8 | 47.4 | 273 | 490 | 217 | 6.33e-03 | 135 | 271 (pair) | 109 (pair) |
+| accumulator | ss_cold | 36.7 | 45.2 | 490 | 490 | 0 | 3.25e-01 | 130 | 173 (tail) | 16 (tail) |
+| accumulator | ff_hot | 26.7 | 50.8 | 322 | 490 | 168 | 7.07e-03 | 116 | 147 (pair) | 25 (pair) |
+| accumulator | ss_hot_low_c | 26.1 | 52.1 | 367 | 490 | 123 | 4.95e-03 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_cold_high_c | 37.3 | 44.5 | 253 | 490 | 237 | 4.28e-03 | 153 | 266 (pair) | 65 (pair) |
+| adder | tt | 48.3 | 45.0 | 258 | 490 | 232 | 1.49e-03 | 194 | 154 (driver) | 50 (pair) |
+| adder | ss_hot | 39.2 | 60.9 | 435 | 490 | 55 | 4.44e-02 | 166 | 50 (driver) | 6 (source) |
 | adder | ff_cold | 57.0 | 34.4 | 221 | 490 | 269 | 1.19e-03 | 221 | 239 (driver) | 55 (pair) |
 | adder | sf | 48.3 | 45.1 | 267 | 490 | 223 | 1.61e-03 | 191 | 153 (driver) | 3 (pair) |
-| adder | fs | 48.3 | 45.0 | 248 | 490 | 242 | 1.21e-04 | 197 | 154 (driver) | 58 (source) |
+| adder | fs | 48.3 | 45.0 | 248 | 490 | 242 | 1.26e-04 | 197 | 154 (driver) | 58 (source) |
 | adder | ss_cold | 56.4 | 42.4 | 490 | 490 | 0 | 3.49e-01 | 189 | 125 (driver) | 16 (tail) |
-| adder | ff_hot | 40.0 | 49.0 | 330 | 490 | 160 | 1.20e-03 | 165 | 53 (driver) | 2 (pair) |
-| adder | ss_hot_low_c | 39.2 | 49.9 | 373 | 490 | 117 | 4.66e-03 | 166 | 50 (driver) | 6 (source) |
-| adder | ff_cold_high_c | 57.0 | 41.9 | 285 | 490 | 205 | 1.28e-03 | 221 | 239 (driver) | 55 (pair) |
+| adder | ff_hot | 40.0 | 49.0 | 331 | 490 | 159 | 1.23e-03 | 165 | 53 (driver) | 2 (pair) |
+| adder | ss_hot_low_c | 39.2 | 49.9 | 374 | 490 | 116 | 4.62e-03 | 166 | 50 (driver) | 6 (source) |
+| adder | ff_cold_high_c | 57.0 | 41.9 | 285 | 490 | 205 | 1.29e-03 | 221 | 239 (driver) | 55 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -199,21 +199,21 @@ The devices of one side are below, with the current density of each class taken 
 | accumulator | pair | p | 2.02 | 0.5 | 2.27 | 14 |
 | accumulator | tail | p | 3.26 | 1 | 4.55 | 10 |
 | accumulator | load | n | 2.05 | 2 | 2.27 | 14 |
-| accumulator | driver | n | 19.82 | 2 | 22.01 | 14 |
-| accumulator | source | p | 9.54 | 1 | 22.01 | 8 |
+| accumulator | driver | n | 19.61 | 2 | 21.77 | 14 |
+| accumulator | source | p | 9.44 | 1 | 21.77 | 8 |
 | adder | pair | p | 3.94 | 0.5 | 3.03 | 16 |
 | adder | tail | p | 2.63 | 1 | 6.06 | 8 |
 | adder | load | n | 2.73 | 2 | 3.03 | 14 |
-| adder | driver | n | 26.49 | 2 | 29.42 | 14 |
-| adder | source | p | 49.34 | 1 | 29.42 | 14 |
+| adder | driver | n | 26.37 | 2 | 29.28 | 14 |
+| adder | source | p | 49.12 | 1 | 29.28 | 14 |
 
-The accumulator has a Miller capacitor of 0.859 pF at the nominal capacitor corner and a nulling resistance of 4.37 kOhm (1/g_m of the output device at ss_hot).
+The accumulator has a Miller capacitor of 0.859 pF at the nominal capacitor corner and a nulling resistance of 4.42 kOhm (1/g_m of the output device at ss_hot).
 
-The adder has a Miller capacitor of 1.084 pF at the nominal capacitor corner and a nulling resistance of 3.27 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 1.084 pF at the nominal capacitor corner and a nulling resistance of 3.28 kOhm (1/g_m of the output device at ss_hot).
 
 ### 6.1 Inversion levels
 
-The engine chooses the gm/ID of each device class at the typical corner from the kit's inversion grid (doc/method.rst, section 8.1). Every class other than the pair and the two-stage driver starts at the top of its range, is raised while its headroom over the saturation edge is short and lowered towards strong inversion while that headroom allows, and the pair and the driver then take the level of least supply that keeps it. The levels, and the VDS and saturation edge of each device at its amplifier's binding corner (the least over both signal peaks), are below.
+The engine chooses the gm/ID of each device class at the typical corner from the kit's inversion grid (doc/method.rst, section 8.1). Every class other than the input pair starts at the top of its range, is raised while its headroom over the saturation edge is short and lowered towards strong inversion while that headroom allows, and the pair then takes the level of least supply that keeps its gain error within budget and the headroom. The levels, and the VDS and saturation edge of each device at its amplifier's binding corner (the least over both signal peaks), are below.
 
 | amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|
@@ -243,7 +243,7 @@ Both topologies are sized for every role at every corner, each at its own invers
 | adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 110.1 / 105.8 / 115.3 | 212.8 / 200.1 / 230.2 | 38.2 | -0.009 / -0.648 | -214 (source, ss_hot) | passband_lo, sfdr |
 | adder | two stage (chosen) | pair 16, tail 8, driver 14, source 14 | 66.2 / 60.9 / 74.3 | 169.4 / 155.7 / 190.2 | 60.9 | -0.069 / -0.276 | -82 (source, ss_hot) | passband_lo |
 
-The accumulator is a two-stage amplifier, because the folded cascode misses sfdr, which the two-stage amplifier meets.
+The accumulator is a two-stage amplifier, because the folded cascode misses headroom over VDsat, sfdr, which the two-stage amplifier meets.
 The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.149 V against a saturation edge of 0.313 V at ss_hot.
 
 ## 7. Supply estimate
@@ -282,22 +282,22 @@ An accumulator starts from reset in every output period, so its finite gain and 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
 | tt | 0.986879 | 0.989665 | -0.0758 | -0.2050 | 77.0 |
-| ss_hot | 0.984338 | 0.987525 | -0.1170 | -0.2462 | 77.0 |
+| ss_hot | 0.984331 | 0.987519 | -0.1172 | -0.2463 | 77.0 |
 | ff_cold | 0.988473 | 0.990931 | -0.0507 | -0.1798 | 77.0 |
-| sf | 0.986726 | 0.989494 | -0.0787 | -0.2078 | 77.0 |
-| fs | 0.986952 | 0.989807 | -0.0740 | -0.2031 | 77.0 |
-| ss_cold | 0.983297 | 0.985953 | -0.1401 | -0.2692 | 77.0 |
-| ff_hot | 0.984755 | 0.987807 | -0.1109 | -0.2400 | 77.0 |
-| ss_hot_low_c | 0.984656 | 0.987905 | -0.1109 | -0.2400 | 77.0 |
+| sf | 0.986727 | 0.989494 | -0.0787 | -0.2078 | 77.0 |
+| fs | 0.986951 | 0.989807 | -0.0740 | -0.2031 | 77.0 |
+| ss_cold | 0.983283 | 0.985949 | -0.1402 | -0.2693 | 77.0 |
+| ff_hot | 0.984754 | 0.987806 | -0.1109 | -0.2400 | 77.0 |
+| ss_hot_low_c | 0.984658 | 0.987906 | -0.1109 | -0.2400 | 77.0 |
 | ff_cold_high_c | 0.988479 | 0.990934 | -0.0506 | -0.1797 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.984338, 0.984338 | -0.1170 | -0.2462 | 77.0 |
-| both | 0.978914, 0.978914 | -0.1650 | -0.2941 | 77.0 |
-| one | 0.978914, 0.984338 | -0.1410 | -0.2701 | 51.0 |
+| nominal | 0.984331, 0.984331 | -0.1172 | -0.2463 | 77.0 |
+| both | 0.978948, 0.978948 | -0.1648 | -0.2939 | 77.0 |
+| one | 0.978948, 0.984331 | -0.1409 | -0.2701 | 51.1 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -325,11 +325,11 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
 | passband_hi | response.passband_max_db | <= 0.25 dB | -0.05072 | ff_cold | 0.3007 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2462 | ss_hot | 0.003848 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2463 | ss_hot | 0.003728 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 61.88 | ss_hot | 1.882 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.03827 | ss_hot | 0.06173 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 61.74 | ss_hot | 1.744 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.03905 | ss_hot | 0.06095 | met |
 | supply | supply.idd_ua | <= 250 uA | 222.2 | ff_cold | 27.83 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
@@ -355,45 +355,45 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.455 | 176.0 | 859.2 | 4.37 |
-| nave_ota2_adder | adder | two stage | 0.606 | 176.0 | 1084.9 | 3.27 |
+| nave_ota2_accumulator | accumulator | two stage | 0.455 | 176.0 | 859.2 | 4.41 |
+| nave_ota2_adder | adder | two stage | 0.606 | 176.0 | 1084.9 | 3.28 |
 
 The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers of 0.41 um (ratio 0.667). The first stage loses its conductance at a ratio of 0.718, where each half's current moves by 4 sigma of their mismatch (19.4 % at ff_cold).
 
 The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.39 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.759, where each half's current moves by 4 sigma of their mismatch (16.7 % at ff_cold).
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 5c5a802d0f2e. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest aa35817c0732. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 36.31 | 40.52 | 39.33 | 41.16 | >= 34.38 |
-| ota_loop ugf_mhz | 2.505 | 2.833 | 2.015 | 3.887 |  |
-| ota_loop pm_deg |  | 80.03 | 80.68 | 76.91 | >= 60 |
-| ota_step err_pct | 0.03827 | 0.0002076 | 0.02396 | 0.0007254 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.314 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.816 | 6.323 | 5.154 | 7.314 |  |
-| ota_step cm_error_mv |  | 2.631 | 4.977 | 0.4634 | <= 10 |
-| ota_step idd_ua | 65.68 | 58.56 | 54.54 | 64.57 | <= 78.81 |
-| ota_op gm_us | 26.06 | 33.71 | 26.79 | 41.18 | >= 20.85 |
-| ota_op headroom_min_mv | 160.4 | 184.4 | 115.3 | 183.8 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 46.16 | 1.494 | 61.28 | >= 50 |
-| ota_start cm_error_mv |  | 2.76 | 5.042 | 0.528 | <= 10 |
+| ota_loop loop_gain_db | 36.31 | 39.74 | 38.43 | 40.75 | >= 34.38 |
+| ota_loop ugf_mhz | 2.505 | 2.796 | 1.976 | 3.841 |  |
+| ota_loop pm_deg |  | 79.38 | 78.66 | 79.09 | >= 60 |
+| ota_step err_pct | 0.03905 | 0.0006233 | 0.02964 | 0.0008296 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.523 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 4.816 | 6.228 | 5.073 | 7.269 |  |
+| ota_step cm_error_mv |  | 2.508 | 5.938 | 0.7715 | <= 10 |
+| ota_step idd_ua | 65.68 | 55.88 | 51.92 | 61.71 | <= 78.81 |
+| ota_op gm_us | 26.06 | 33.5 | 26.6 | 40.92 | >= 20.85 |
+| ota_op headroom_min_mv | 160.4 | 178.9 | 136.6 | 183.8 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 60.41 | 22.7 | 70.48 | >= 50 |
+| ota_start cm_error_mv |  | 2.628 | 5.906 | 0.8236 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 38.39 | 41.28 | 39.51 | 42 | >= 36.45 |
-| ota_loop ugf_mhz | 2.613 | 2.939 | 2.077 | 4.014 |  |
-| ota_loop pm_deg |  | 79.28 | 78 | 77.57 | >= 60 |
-| ota_step err_pct | 0.04381 | 0.0005651 | 0.02346 | 0.0005846 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 9.385 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.084 | 7.984 | 6.593 | 9.278 |  |
-| ota_step cm_error_mv |  | 7.622 | 7.197 | 8.718 | <= 10 |
-| ota_step idd_ua | 85.81 | 75.59 | 70.65 | 82.89 | <= 103 |
-| ota_op gm_us | 39.24 | 49.55 | 39.48 | 60.34 | >= 31.39 |
-| ota_op headroom_min_mv | 50.26 | 178.8 | 83.84 | 181.3 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 8.476 | -45.16 | 47.32 | >= 50 |
-| ota_start cm_error_mv |  | 7.593 | 6.796 | 9.194 | <= 10 |
+| ota_loop loop_gain_db | 38.39 | 41.29 | 39.84 | 42.73 | >= 36.45 |
+| ota_loop ugf_mhz | 2.613 | 3.007 | 2.116 | 4.161 |  |
+| ota_loop pm_deg |  | 77.49 | 77.9 | 79.6 | >= 60 |
+| ota_step err_pct | 0.04441 | 0.0009481 | 0.02437 | 0.0006851 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.193 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.084 | 7.514 | 6.289 | 8.735 |  |
+| ota_step cm_error_mv |  | 8.877 | 9.025 | 9.608 | <= 10 |
+| ota_step idd_ua | 85.81 | 73.32 | 68.62 | 80.51 | <= 103 |
+| ota_op gm_us | 39.24 | 50.79 | 40.11 | 62.46 | >= 31.39 |
+| ota_op headroom_min_mv | 50.26 | 157.1 | 56.37 | 178.2 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 49.62 | 5.147 | 63.62 | >= 50 |
+| ota_start cm_error_mv |  | 9.095 | 8.4 | 10.9 | <= 10 |

@@ -150,87 +150,87 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 
 | figure | accumulator | adder |
 |---|---|---|
-| topology | two stage | two stage |
+| topology | folded cascode | two stage |
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| travel from the phase start (V) | 0.477 | 0.372 |
-| SR (V/us) | 2.75 | 3.97 |
-| FB factor | 0.568 | 0.497 |
-| equivalent C_L (pF) | 2.21 | 3.02 |
-| g_m (uS) | 16.2 | 32.4 |
-| I (uA) | 23.7 | 44.9 |
+| travel from the phase start (V) | 0.412 | 0.373 |
+| SR (V/us) | 2.93 | 4.00 |
+| FB factor | 0.482 | 0.497 |
+| equivalent C_L (pF) | 2.56 | 3.00 |
+| g_m (uS) | 129.7 | 32.4 |
+| I (uA) | 36.0 | 44.9 |
 | no. of use | x2 | x1 |
 
 The supply current of each amplifier at the sizing of revision c788753, which took the settling time as the slot less the switch shares and settled in closed form, is below beside the present one (results/sky130/earlier_currents.csv).
 
 | amplifier | I at c788753 (uA) | I now (uA) |
 |---|---|---|
-| accumulator | 52.9 | 23.7 |
+| accumulator | 52.9 | 36.0 |
 | adder | 50.3 | 44.9 |
 
 In a two-stage amplifier the Miller capacitor takes the place of the load in the settling time constant, and the output stage is sized so that its pole stays above the loop's unity-gain frequency by the pole ratio. The settling and gain figures at every corner are below. The time constant is C_L,eff / (beta g_m) without the switches. The settled time is the last instant at which the settling network's error exceeds the error limit, and the margin is the slot less that time. The error is the network's at the slot end. The headroom is the least VDS - VDsat over every device at both signal peaks, which the engine holds at 50 mV or more. The least VDS less the saturation edge (doc/method.rst, section 8) is given beside it. The engine chooses the inversion levels and the common modes to keep that headroom too, and reports where it cannot.
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 20.0 | 35.2 | 254 | 490 | 236 | 5.17e-04 | 393 | 396 (pair) | 124 (tail) |
-| accumulator | ss_hot | 16.2 | 49.4 | 345 | 490 | 145 | 5.61e-03 | 326 | 225 (pair) | 72 (pair) |
-| accumulator | ff_cold | 24.6 | 24.8 | 197 | 490 | 293 | 8.36e-04 | 454 | 513 (pair) | 154 (tail) |
-| accumulator | sf | 20.0 | 35.2 | 249 | 490 | 241 | 7.58e-04 | 395 | 430 (tail) | 70 (tail) |
-| accumulator | fs | 20.0 | 35.1 | 257 | 490 | 233 | 1.14e-04 | 393 | 310 (pair) | 173 (pair) |
-| accumulator | ss_cold | 24.5 | 32.7 | 490 | 490 | 0 | 1.40e+01 | 416 | 201 (tail) | -130 (tail) |
-| accumulator | ff_hot | 16.3 | 37.5 | 270 | 490 | 220 | 9.67e-04 | 322 | 226 (pair) | 93 (pair) |
-| accumulator | ss_hot_low_c | 16.2 | 37.8 | 253 | 490 | 237 | 1.05e-03 | 326 | 225 (pair) | 72 (pair) |
-| accumulator | ff_cold_high_c | 24.6 | 32.5 | 268 | 490 | 222 | 8.54e-04 | 454 | 513 (pair) | 154 (tail) |
-| adder | tt | 39.9 | 27.8 | 273 | 490 | 217 | 8.96e-04 | 391 | 342 (driver) | 86 (source) |
-| adder | ss_hot | 32.4 | 39.1 | 373 | 490 | 117 | 3.47e-03 | 329 | 225 (pair) | 0 (driver) |
-| adder | ff_cold | 49.3 | 19.7 | 205 | 490 | 285 | 1.62e-03 | 447 | 449 (driver) | 129 (tail) |
-| adder | sf | 40.0 | 27.8 | 274 | 490 | 216 | 1.38e-03 | 392 | 342 (driver) | 35 (tail) |
-| adder | fs | 40.0 | 27.8 | 273 | 490 | 217 | 1.28e-04 | 390 | 310 (pair) | 86 (source) |
-| adder | ss_cold | 49.0 | 25.9 | 490 | 490 | 0 | 7.94e-01 | 413 | 161 (tail) | -163 (tail) |
-| adder | ff_hot | 32.7 | 29.7 | 272 | 490 | 218 | 1.62e-03 | 324 | 226 (pair) | 3 (driver) |
-| adder | ss_hot_low_c | 32.4 | 29.9 | 281 | 490 | 209 | 1.60e-03 | 329 | 225 (pair) | 0 (driver) |
-| adder | ff_cold_high_c | 49.3 | 25.7 | 275 | 490 | 215 | 1.62e-03 | 447 | 449 (driver) | 129 (tail) |
+| accumulator | tt | 135.0 | 36.9 | 351 | 490 | 139 | 3.63e-03 | 3096 | 152 (pcascode) | 18 (sink) |
+| accumulator | ss_hot | 129.7 | 41.0 | 409 | 490 | 81 | 1.97e-02 | 2078 | 98 (pcascode) | -55 (sink) |
+| accumulator | ff_cold | 154.7 | 30.9 | 285 | 490 | 205 | 1.81e-04 | 4092 | 239 (pcascode) | 23 (source) |
+| accumulator | sf | 134.8 | 36.9 | 358 | 490 | 132 | 4.83e-03 | 3109 | 152 (pcascode) | 18 (sink) |
+| accumulator | fs | 134.9 | 36.9 | 346 | 490 | 144 | 3.03e-03 | 3074 | 152 (pcascode) | 18 (pcascode) |
+| accumulator | ss_cold | 154.8 | 35.4 | 490 | 490 | 0 | 7.90e+00 | 3248 | 118 (pcascode) | 11 (sink) |
+| accumulator | ff_hot | 130.5 | 35.4 | 319 | 490 | 171 | 1.06e-03 | 2057 | 133 (pcascode) | -50 (source) |
+| accumulator | ss_hot_low_c | 129.7 | 35.8 | 337 | 490 | 153 | 2.49e-03 | 2078 | 98 (pcascode) | -55 (sink) |
+| accumulator | ff_cold_high_c | 154.7 | 35.2 | 342 | 490 | 148 | 2.04e-03 | 4092 | 239 (pcascode) | 23 (source) |
+| adder | tt | 39.9 | 27.7 | 271 | 490 | 219 | 8.62e-04 | 399 | 369 (driver) | 5 (source) |
+| adder | ss_hot | 32.4 | 38.9 | 371 | 490 | 119 | 3.18e-03 | 335 | 225 (pair) | -62 (source) |
+| adder | ff_cold | 49.3 | 19.5 | 204 | 490 | 286 | 1.55e-03 | 458 | 479 (driver) | 76 (source) |
+| adder | sf | 40.0 | 27.7 | 272 | 490 | 218 | 1.33e-03 | 401 | 370 (driver) | 5 (source) |
+| adder | fs | 40.0 | 27.6 | 271 | 490 | 219 | 1.24e-04 | 399 | 310 (pair) | 5 (source) |
+| adder | ss_cold | 49.0 | 25.7 | 490 | 490 | 0 | 7.93e-01 | 422 | 161 (tail) | -163 (tail) |
+| adder | ff_hot | 32.7 | 29.5 | 271 | 490 | 219 | 1.57e-03 | 330 | 226 (pair) | -61 (source) |
+| adder | ss_hot_low_c | 32.4 | 29.7 | 280 | 490 | 210 | 1.55e-03 | 335 | 225 (pair) | -62 (source) |
+| adder | ff_cold_high_c | 49.3 | 25.5 | 273 | 490 | 217 | 1.55e-03 | 458 | 479 (driver) | 76 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
 | amplifier | device | kind | W (um) | L (um) | I (uA) | gm/ID at typical |
 |---|---|---|---|---|---|---|
-| accumulator | pair | p | 4.14 | 0.5 | 1.25 | 16 |
-| accumulator | tail | p | 4.53 | 2 | 2.50 | 10 |
-| accumulator | load | n | 1.13 | 1 | 1.25 | 16 |
-| accumulator | driver | n | 8.89 | 1 | 9.87 | 16 |
-| accumulator | source | p | 10.48 | 2 | 9.87 | 8 |
+| accumulator | pair | p | 980.35 | 0.5 | 7.50 | 18 |
+| accumulator | tail | p | 7.99 | 1 | 15.00 | 8 |
+| accumulator | sink | n | 13.51 | 1 | 15.00 | 16 |
+| accumulator | ncascode | n | 3.53 | 0.5 | 7.50 | 16 |
+| accumulator | pcascode | p | 24.81 | 0.5 | 7.50 | 16 |
+| accumulator | source | p | 11.39 | 1 | 7.50 | 12 |
 | adder | pair | p | 8.27 | 0.5 | 2.50 | 16 |
 | adder | tail | p | 5.31 | 2 | 5.00 | 8 |
 | adder | load | n | 2.25 | 1 | 2.50 | 16 |
-| adder | driver | n | 16.60 | 1 | 18.44 | 16 |
-| adder | source | p | 222.65 | 2 | 18.44 | 16 |
+| adder | driver | n | 16.61 | 1 | 18.45 | 16 |
+| adder | source | p | 56.49 | 2 | 18.45 | 12 |
 
-The accumulator has a Miller capacitor of 0.399 pF at the nominal capacitor corner and a nulling resistance of 7.55 kOhm (1/g_m of the output device at ss_hot).
-
-The adder has a Miller capacitor of 0.552 pF at the nominal capacitor corner and a nulling resistance of 4.04 kOhm (1/g_m of the output device at ss_hot).
+The adder has a Miller capacitor of 0.549 pF at the nominal capacitor corner and a nulling resistance of 4.04 kOhm (1/g_m of the output device at ss_hot).
 
 ### 6.1 Inversion levels
 
-The engine chooses the gm/ID of each device class at the typical corner from the kit's inversion grid (doc/method.rst, section 8.1). Every class other than the pair and the two-stage driver starts at the top of its range, is raised while its headroom over the saturation edge is short and lowered towards strong inversion while that headroom allows, and the pair and the driver then take the level of least supply that keeps it. The levels, and the VDS and saturation edge of each device at its amplifier's binding corner (the least over both signal peaks), are below.
+The engine chooses the gm/ID of each device class at the typical corner from the kit's inversion grid (doc/method.rst, section 8.1). Every class other than the input pair starts at the top of its range, is raised while its headroom over the saturation edge is short and lowered towards strong inversion while that headroom allows, and the pair then takes the level of least supply that keeps its gain error within budget and the headroom. The levels, and the VDS and saturation edge of each device at its amplifier's binding corner (the least over both signal peaks), are below.
 
 | amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|
-| accumulator | pair | ss_hot | 16 | 326 | 254 | 72 |
-| accumulator | tail | ss_hot | 10 | 658 | 522 | 136 |
-| accumulator | load | ss_hot | 16 |  |  |  |
-| accumulator | driver | ss_hot | 16 | 562 | 357 | 206 |
-| accumulator | source | ss_hot | 8 | 652 | 561 | 90 |
+| accumulator | pair | ss_hot | 18 | 409 | 194 | 215 |
+| accumulator | tail | ss_hot | 8 | 907 | 497 | 410 |
+| accumulator | sink | ss_hot | 16 | 305 | 360 | -55 |
+| accumulator | ncascode | ss_hot | 16 | 282 | 337 | -55 |
+| accumulator | pcascode | ss_hot | 16 | 204 | 230 | -26 |
+| accumulator | source | ss_hot | 12 | 423 | 448 | -26 |
 | adder | pair | ss_hot | 16 | 326 | 254 | 72 |
 | adder | tail | ss_hot | 8 | 658 | 561 | 97 |
 | adder | load | ss_hot | 16 |  |  |  |
-| adder | driver | ss_hot | 16 | 359 | 359 | 0 |
-| adder | source | ss_hot | 16 | 449 | 445 | 4 |
+| adder | driver | ss_hot | 16 | 384 | 359 | 25 |
+| adder | source | ss_hot | 12 | 424 | 486 | -62 |
 
 The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
 
-The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4725, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-49.0 mV at the least, before the sizing is repeated at the new levels).
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4875, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-115.2 mV at the least, before the sizing is repeated at the new levels).
 
 ### 6.2 Topology
 
@@ -238,13 +238,13 @@ Both topologies are sized for every role at every corner, each at its own invers
 
 | role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
 |---|---|---|---|---|---|---|---|---|
-| accumulator | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 16 | 37.4 / 37.3 / 37.7 | 123.1 / 123.2 / 123.6 | 67.7 | 0.086 / -0.062 | -95 (sink, ss_hot) | area |
-| accumulator | two stage (chosen) | pair 16, tail 10, driver 16, source 8 | 22.2 / 22.7 / 21.7 | 92.9 / 94.6 / 91.1 | 70.0 | 0.057 / -0.099 | -4 (source, ss_hot) | none |
-| adder | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 16 | 65.9 / 66.0 / 66.2 | 115.4 / 116.5 / 114.6 | 65.0 | 0.089 / -0.064 | -199 (sink, ss_hot) | none |
-| adder | two stage (chosen) | pair 16, tail 8, driver 16, source 16 | 43.4 / 44.1 / 42.8 | 92.9 / 94.6 / 91.1 | 70.0 | 0.057 / -0.099 | -91 (source, ss_hot) | none |
+| accumulator | folded cascode (chosen) | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 12 | 37.6 / 37.7 / 37.7 | 122.5 / 123.4 / 122.0 | 67.1 | 0.086 / -0.063 | -110 (source, ff_hot) | none |
+| accumulator | two stage | pair 16, tail 10, driver 16, source 8 | 22.2 / 22.7 / 21.7 | 91.8 / 93.8 / 89.6 | 69.3 | 0.058 / -0.099 | -4 (source, ss_hot) | none |
+| adder | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 12 | 66.2 / 66.4 / 66.3 | 145.3 / 145.8 / 145.5 | 61.8 | 0.118 / -0.028 | -205 (source, ff_hot) | area |
+| adder | two stage (chosen) | pair 16, tail 8, driver 16, source 12 | 42.3 / 42.9 / 41.6 | 122.5 / 123.4 / 122.0 | 67.1 | 0.086 / -0.063 | -132 (source, ss_hot) | none |
 
-The accumulator is a two-stage amplifier, because the folded cascode misses area, which the two-stage amplifier meets.
-The adder is a two-stage amplifier, because the folded cascode's sink has VDS 0.213 V against a saturation edge of 0.362 V at ss_hot.
+The accumulator is a folded cascode, because the folded cascode misses no binding row that the two-stage amplifier meets.
+The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.287 V against a saturation edge of 0.443 V at ff_hot.
 
 ## 7. Supply estimate
 
@@ -252,28 +252,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 50.7 | 48.9 | 104.6 |
-| ss_hot | 5.0 | 52.0 | 49.7 | 106.7 |
-| ff_cold | 5.0 | 49.7 | 48.0 | 102.7 |
-| sf | 5.0 | 46.9 | 44.2 | 96.0 |
-| fs | 5.0 | 54.9 | 53.8 | 113.7 |
-| ss_cold | 5.0 | 49.4 | 47.2 | 101.6 |
-| ff_hot | 5.0 | 49.4 | 48.1 | 102.5 |
-| ss_hot_low_c | 5.0 | 52.0 | 49.7 | 106.7 |
-| ff_cold_high_c | 5.0 | 49.7 | 48.0 | 102.7 |
+| tt | 5.0 | 75.2 | 48.4 | 128.7 |
+| ss_hot | 5.0 | 75.4 | 49.2 | 129.6 |
+| ff_cold | 5.0 | 75.4 | 47.6 | 128.0 |
+| sf | 5.0 | 75.9 | 43.8 | 124.7 |
+| fs | 5.0 | 74.3 | 52.5 | 131.8 |
+| ss_cold | 5.0 | 70.9 | 46.7 | 122.6 |
+| ff_hot | 5.0 | 75.6 | 47.5 | 128.1 |
+| ss_hot_low_c | 5.0 | 75.4 | 49.2 | 129.6 |
+| ff_cold_high_c | 5.0 | 75.4 | 47.6 | 128.0 |
 
-Over the sign-off corners the total runs from 102.7 uA at ff_cold to 106.7 uA at ss_hot, and the output stage moves most, by 4.2 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+Over the sign-off corners the total runs from 128.0 uA at ff_cold to 129.6 uA at ss_hot, and the output stage moves most, by 1.8 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.25 | 0.25 | 2.51 | 19.81 | 2.53 | 25.36 |
-| accumulator | ss_hot | 0.24 | 0.25 | 2.50 | 20.44 | 2.56 | 25.99 |
-| accumulator | ff_cold | 0.26 | 0.26 | 2.54 | 19.23 | 2.54 | 24.84 |
-| adder | tt | 0.50 | 0.51 | 5.03 | 37.71 | 5.10 | 48.85 |
-| adder | ss_hot | 0.49 | 0.50 | 5.00 | 38.58 | 5.14 | 49.71 |
-| adder | ff_cold | 0.51 | 0.52 | 5.12 | 36.75 | 5.13 | 48.03 |
+| accumulator | tt | 1.50 | 4.43 | 15.20 | 14.95 | 1.53 | 37.61 |
+| accumulator | ss_hot | 1.49 | 4.41 | 15.32 | 14.98 | 1.52 | 37.72 |
+| accumulator | ff_cold | 1.51 | 4.50 | 15.16 | 14.95 | 1.56 | 37.68 |
+| adder | tt | 0.50 | 0.50 | 4.98 | 37.46 | 5.00 | 48.44 |
+| adder | ss_hot | 0.49 | 0.49 | 4.94 | 38.23 | 5.02 | 49.17 |
+| adder | ff_cold | 0.51 | 0.52 | 5.07 | 36.50 | 5.03 | 47.63 |
 
 ## 8. Errors
 
@@ -281,23 +281,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|---|
-| tt | 0.995511 | 0.994835 | 0.0451 | -0.0841 | 77.0 |
-| ss_hot | 0.994543 | 0.993851 | 0.0280 | -0.1011 | 77.0 |
-| ff_cold | 0.996106 | 0.995474 | 0.0558 | -0.0733 | 77.0 |
-| sf | 0.995530 | 0.994854 | 0.0454 | -0.0837 | 77.0 |
-| fs | 0.995512 | 0.994839 | 0.0451 | -0.0840 | 77.0 |
-| ss_cold | 0.856849 | 0.987226 | -1.3245 | -1.4536 | 77.0 |
-| ff_hot | 0.994505 | 0.993770 | 0.0270 | -0.1021 | 77.0 |
-| ss_hot_low_c | 0.994578 | 0.993859 | 0.0284 | -0.1007 | 77.0 |
-| ff_cold_high_c | 0.996114 | 0.995483 | 0.0560 | -0.0731 | 77.0 |
+| tt | 0.999277 | 0.994943 | 0.0788 | -0.0503 | 77.0 |
+| ss_hot | 0.998804 | 0.993964 | 0.0661 | -0.0630 | 77.0 |
+| ff_cold | 0.999456 | 0.995578 | 0.0859 | -0.0432 | 77.0 |
+| sf | 0.999268 | 0.994962 | 0.0789 | -0.0502 | 77.0 |
+| fs | 0.999277 | 0.994947 | 0.0788 | -0.0503 | 77.0 |
+| ss_cold | 0.920371 | 0.987331 | -0.7024 | -0.8315 | 77.0 |
+| ff_hot | 0.998933 | 0.993881 | 0.0665 | -0.0626 | 77.0 |
+| ss_hot_low_c | 0.998927 | 0.993969 | 0.0673 | -0.0619 | 77.0 |
+| ff_cold_high_c | 0.999464 | 0.995586 | 0.0860 | -0.0431 | 77.0 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.994543, 0.994543 | 0.0280 | -0.1011 | 77.0 |
-| both | 0.991518, 0.991518 | 0.0016 | -0.1276 | 77.0 |
-| one | 0.991518, 0.994543 | 0.0148 | -0.1143 | 56.2 |
+| nominal | 0.998804, 0.998804 | 0.0661 | -0.0630 | 77.0 |
+| both | 0.997496, 0.997496 | 0.0548 | -0.0744 | 77.0 |
+| one | 0.997496, 0.998804 | 0.0604 | -0.0687 | 63.4 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -316,7 +316,7 @@ The capacitor mismatch study draws every unit of both sides with a relative sigm
 | first 8 runs, least atten_min_db | 63.1 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
-The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (17.29 mV for each accumulator and 12.23 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 50.39 mV and the largest tone -82.1 dBFS at 500.0 kHz over 10000 runs.
+The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (1.12 mV for each accumulator and 12.23 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 26.14 mV and the largest tone -89.1 dBFS at 500.0 kHz over 10000 runs.
 
 ## 9. Predicted rows
 
@@ -324,14 +324,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.05584 | ff_cold | 0.1942 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.1011 | ss_hot | 0.1489 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | tt | 37 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.0859 | ff_cold | 0.1641 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.06298 | ss_hot | 0.187 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 70.09 | ss_hot | 10.09 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.005607 | ss_hot | 0.09439 | met |
-| supply | supply.idd_ua | <= 250 uA | 106.7 | ss_hot | 143.3 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 6.441e+04 | estimate | 1.559e+04 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 68.22 | ss_hot | 8.223 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01971 | ss_hot | 0.08029 | met |
+| supply | supply.idd_ua | <= 250 uA | 129.6 | ss_hot | 120.4 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 7.757e+04 | estimate | 2435 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -356,45 +356,43 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.250 | 175.2 | 398.7 | 7.55 |
-| nave_ota2_adder | adder | two stage | 0.500 | 175.2 | 552.4 | 4.05 |
-
-The load of nave_ota2_accumulator has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.575, where each half's current moves by 4 sigma of their mismatch (27.7 % at ff_cold).
+| nave_ota_accumulator | accumulator | folded cascode | 1.500 | 175.2 |  |  |
+| nave_ota2_adder | adder | two stage | 0.500 | 175.2 | 549.1 | 4.04 |
 
 The load of nave_ota2_adder has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.619, where each half's current moves by 4 sigma of their mismatch (24.2 % at ff_cold).
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 784319541515. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 46407b3c8e8f. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
-The accumulator (nave_ota2_accumulator) is below.
+The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 45.35 | 59.96 | 57.44 | 60.63 | >= 43.41 |
-| ota_loop ugf_mhz | 3.22 | 6.194 | 4.577 | 8.017 |  |
-| ota_loop pm_deg |  | 104.1 | 105.6 | 97.77 | >= 60 |
-| ota_step err_pct | 0.005607 | 0.000492 | 0.02039 | 6.446e-05 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 12.63 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.503 | 9.16 | 8.163 | 10 |  |
-| ota_step cm_error_mv |  | 2.45 | 7.397 | 8.066 | <= 10 |
-| ota_step idd_ua | 25.99 | 46.63 | 46.64 | 46.79 | <= 31.19 |
-| ota_op gm_us | 16.18 | 134.6 | 109.7 | 163.9 | >= 12.95 |
-| ota_op headroom_min_mv | 224.7 | 64.65 | 82.22 | 51.42 | >= 50 |
-| ota_op headroom_edge_min_mv |  | -213.4 | -167.1 | -255.6 | >= 50 |
-| ota_start cm_error_mv |  | 2.443 | 7.412 | 2.845 | <= 10 |
+| ota_loop loop_gain_db | 60.01 | 44.54 | 43.1 | 45.83 | >= 58.07 |
+| ota_loop ugf_mhz | 3.886 | 3.403 | 2.475 | 4.666 |  |
+| ota_loop pm_deg |  | 79.06 | 80.15 | 74.85 | >= 60 |
+| ota_step err_pct | 0.01971 | 0.000129 | 0.007393 | 0.0003021 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 7.989 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.865 | 7.334 | 6.565 | 8.02 |  |
+| ota_step cm_error_mv |  | 0.5709 | 1.984 | 2.574 | <= 10 |
+| ota_step idd_ua | 37.72 | 25.63 | 27.22 | 23.81 | <= 45.26 |
+| ota_op gm_us | 129.7 | 20.33 | 16.72 | 24.74 | >= 103.7 |
+| ota_op headroom_min_mv | 98.08 | 436.7 | 274.6 | 547.4 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 167.4 | 127.1 | 207.6 | >= 50 |
+| ota_start cm_error_mv |  | 0.5293 | 1.833 | 3.025 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 44.27 | 43.67 | 42.26 | 44.82 | >= 42.33 |
-| ota_loop ugf_mhz | 4.068 | 3.863 | 2.863 | 5.212 |  |
-| ota_loop pm_deg |  | 82.78 | 85.4 | 79.2 | >= 60 |
-| ota_step err_pct | 0.003466 | 0.0006036 | 0.03352 | 0.000628 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 10.26 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 7.944 | 9.701 | 8.682 | 10.53 |  |
-| ota_step cm_error_mv |  | 2.671 | 5.939 | 1.394 | <= 10 |
-| ota_step idd_ua | 49.71 | 44 | 45.85 | 41.88 | <= 59.65 |
-| ota_op gm_us | 32.36 | 37.3 | 30.74 | 44.88 | >= 25.89 |
-| ota_op headroom_min_mv | 224.7 | 363 | 245.5 | 473.4 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 3.631 | -70.18 | 76 | >= 50 |
-| ota_start cm_error_mv |  | 3.161 | 6.275 | 2.195 | <= 10 |
+| ota_loop loop_gain_db | 44.43 | 44.47 | 42.93 | 45.82 | >= 42.49 |
+| ota_loop ugf_mhz | 4.095 | 4.299 | 3.13 | 5.979 |  |
+| ota_loop pm_deg |  | 81.57 | 84.95 | 77.77 | >= 60 |
+| ota_step err_pct | 0.003185 | 0.00147 | 0.01598 | 0.0008285 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.633 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 7.996 | 9.963 | 8.632 | 10.88 |  |
+| ota_step cm_error_mv |  | 2.644 | 2.708 | 3.375 | <= 10 |
+| ota_step idd_ua | 49.17 | 48.89 | 50.82 | 46.76 | <= 59 |
+| ota_op gm_us | 32.37 | 40.73 | 32.86 | 50.66 | >= 25.89 |
+| ota_op headroom_min_mv | 224.9 | 344.8 | 228.2 | 453.3 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 102.5 | 11.59 | 193.5 | >= 50 |
+| ota_start cm_error_mv |  | 130.8 | 61.9 | 457.5 | <= 10 |

@@ -15,8 +15,8 @@ this table follows it and adds the cover.
 Findings 1 to 9 come from the plan's review, which three reviewers made before any design work. The claims that it
 marks "checked" were confirmed by a run, and the others are the reviewers' hand calculations. Findings 10 to 12 were
 found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
-as written. Findings 14 and 16 come from the review's later record and are entered with the amplifier repairs of
-item 4a. Findings 13, 15 and 17 are not entered yet.
+as written. Findings 14, 15 and 16 come from the review's later record and are entered with the amplifier repairs
+of item 4a. Findings 13 and 17 are not entered yet.
 
 A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the plan's
 order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton, CI,
@@ -85,11 +85,15 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
    * - 14
      - SG13G2 topology and supply
      - blocks the supply row
-     - supply at every corner covered; topology by the rows open until item 4a
+     - covered: supply at every corner, topology by the predicted rows
+   * - 15
+     - cross-coupled load
+     - blocks the release (an amplifier can turn unstable under mismatch)
+     - covered
    * - 16
      - settling dump and adder proof
      - blocks the settling row and its proof
-     - proof covered for three of four amplifiers; the sky130 accumulator and the fourth dump open
+     - proof covered for all four amplifiers; the fourth dump open
 
 3. Findings
 ===========
@@ -149,7 +153,7 @@ its settling budget there stands in a corner:<kit>:ss_cold:<cell> row of signoff
 where 20 % of the error is about 9 % of tau and a factor 2 still fails. The settle deck runs with reltol=1e-5, and
 the row stays at 0.1 %.
 
-**Cover.** Open until item 9 (proof tests). It is held open by the pending row proof:settling.
+**Cover.** The settling proof is covered (section 3.16); the other proofs of item 9 stay open.
 
 3.4 SG13G2 headroom
 -------------------
@@ -301,13 +305,38 @@ section 11. For the block the finding is open until item 7, held open by the pen
 while the engine took the supply as the same at every corner.
 
 **Fix.** Supply is estimated from the drawn cells at every corner, and the settling model is held at a shortened
-slot before the amplifiers are resized, so that current the benches show spare is taken back. The topology chosen
-by the binding rows is later work.
+slot before the amplifiers are resized, so that current the benches show spare is taken back. The engine sizes a
+folded cascode and a two-stage amplifier for every role, each at its own inversion levels, and keeps the folded
+cascode for the accumulators unless it misses a binding row that the two-stage amplifier meets (doc/method.rst,
+section 8.4).
 
 **Cover.** tests/test_supply.py holds the engine's supply within 10 % of the amplifier benches' sum at tt, ss_hot
 and ff_cold for both kits, and its change from tt within 5 %. The figures and what moves them are in
-doc/method.rst, section 8. The resized amplifiers draw 35.1 to 60.9 uA where they drew 50.3 to 85.5 uA
-(design/<kit>/sizing.md, section 6). The topology by the rows stays open until item 4a.
+doc/method.rst, section 8. sizing.md section 6.2 of each kit sets both topologies side by side. On SG13G2 the
+folded-cascode accumulator predicts an SFDR of 51.1 dB and leaves its sink under VDsat plus the headroom at ss_hot,
+so the two-stage amplifier is kept, and doc/ota.rst (end of section 3) records three attempts at the folded
+cascode. On sky130 the folded cascode misses no binding row and is kept. tests/test_inversion.py holds the choice
+rule with rows missed by one topology, by both and by neither. The engine's supply at ff_cold, the largest
+sign-off corner, is 222.2 uA on SG13G2 and 128.0 uA on sky130, within the 250 uA limit.
+
+3.15 Cross-coupled load
+-----------------------
+
+**Failing case.** The two-stage load had equal diode and cross-coupled halves. Cross halves 6 % wider turned the
+sky130 adder's loop phase at 300 Hz from -10.7 to -148.9 degrees, and an SG13G2 load half of 0.57/0.5 um has a
+sigma(VT) of about 7.3 mV, about 5 % of its g_m, so a ratio that 8 random seeds pass can still leave about one
+amplifier in 44 unstable.
+
+**Fix.** The engine draws fewer cross-coupled than diode fingers, at the highest ratio that keeps the first stage's
+differential conductance positive with each half's current moved by 4 sigma of their mismatch at the worst sized
+corner, counts the conductance that is left in its gain and its predicted rows, and holds each amplifier's gain
+error within 1.2 % by the pair's inversion level. On SG13G2 the load and driver are 2 um long, which lowers sigma,
+and the driver stays at a gm/ID of 12 to 14 (doc/method.rst, section 8.5).
+
+**Cover.** tests/test_cross_load.py applies a fixed 4-sigma skew (cross halves wider, diode halves narrower) to the
+loop bench of every two-stage cell at ss_hot and at ff_cold and holds the loop phase at 300 Hz within 30 degrees
+of its unskewed value, and tests the ratio rule just past its limit, with unequal corners in both orders and with
+a missing or garbled A_VT. The 6 % case in tests/test_benches.py passes.
 
 3.16 Settling dump and adder proof
 ----------------------------------
@@ -321,6 +350,6 @@ error lies between 5 and 15 %.
 
 **Cover.** The step bench of each amplifier measures the error at the instant where the engine's settling network
 leaves 10 % of the step (doc/method.rst, section 7.3), and tests/test_proof.py holds the engine within 20 % with
-its double and half outside. The sky130 adder and both SG13G2 amplifiers pass. The sky130 accumulator misses at a
-ratio of 0.800 and stays open in the pending row proof:settling. Reading every dump up to the fourth stays open with
+its double and half outside. All four amplifiers pass, at ratios of 0.841 to 1.178 (make sim on the sizing with the
+engine's inversion levels). Reading every dump up to the fourth stays open with
 the settle bench (case:settle-fourth-dump).

@@ -272,25 +272,30 @@ figures below.
      - bench (%)
      - engine / bench
    * - sky130 accumulator
-     - 171.8
+     - 179.9
      - 10.0
-     - 12.51
-     - 0.800
+     - 11.89
+     - 0.841
    * - sky130 adder
-     - 151.5
+     - 182.9
      - 10.0
-     - 11.52
-     - 0.868
+     - 9.80
+     - 1.021
    * - SG13G2 accumulator
-     - 119.7
+     - 158.9
      - 10.0
-     - 8.84
-     - 1.132
+     - 8.49
+     - 1.178
    * - SG13G2 adder
-     - 142.5
+     - 184.0
      - 10.0
-     - 10.23
-     - 0.977
+     - 9.18
+     - 1.089
+
+These are the figures of the present sizing (folded-cascode accumulator and two-stage adder on sky130, two-stage
+amplifiers with the split load on SG13G2), and every ratio is within 20 %. The paragraphs below record the run
+before the engine chose the inversion levels, when the sky130 accumulator was a folded cascode at fixed levels
+and read a ratio of 0.800.
 
 The sky130 accumulator misses by 0.0005 of the ratio. Its bench follows the network within 1 % up to 50 ns, then
 lags it, and its linear settling is slower. With a twentieth of the step the bench's time constant between 150 and
@@ -304,8 +309,7 @@ conductance does not follow. The table's pair law, which replaced the tanh, move
 because this pair steers more current in the middle of its range than a tanh does. The SG13G2 accumulator read 1.45
 with the tanh, and the nulling resistor at its ss_hot value (6.16 kOhm from an ngspice operating point of rppd,
 against 5.51 kOhm drawn) and a square-law output device had moved it by +0.6 % and -4 %. tests/test_proof.py holds
-each ratio within 20 % and its double and half outside, with the sky130 accumulator as a listed miss
-(signoff/pending, proof:settling).
+each ratio within 20 % and its double and half outside.
 
 tests/test_settling_network.py holds the network to a capacitance-matrix nodal model of the sky130 accumulator's
 dump within 2 % where the error is 5 to 15 %, and to the closed form of 7.1 within 1 % where the switches have no
@@ -461,21 +465,19 @@ The block's supply by the engine and by the sum of the amplifier benches (two ac
      - ss_hot engine / bench (uA)
      - ff_cold engine / bench (uA)
    * - sky130
-     - 129.4 / 129.5
-     - 131.2 / 131.8
-     - 127.2 / 127.1
+     - 128.7 / 128.9
+     - 129.6 / 131.2
+     - 128.0 / 126.3
    * - SG13G2
-     - 180.6 / 173.6
-     - 164.9 / 160.7
-     - 203.7 / 192.4
+     - 197.9 / 189.1
+     - 182.1 / 176.4
+     - 222.2 / 208.9
 
-On SG13G2 the output stages move most, by -9 % at ss_hot and +14 % at ff_cold against tt. Each driver copies the
-current of a load half whose drain sits at its own gate voltage, while the driver's drain sits at the output common
-mode, and the short channel's output conductance carries that difference into the current as the threshold moves.
-The tails and bias branches move by -6 % and +9 % with the NMOS input diode and the PMOS reference, whose drains
-also sit away from their mirrors'. On sky130 the accumulator stays within 0.3 %, because its references are
-cascoded, and the adder's output stage moves by +6 % at ss_hot and -8.5 % at ff_cold, because the kit's threshold
-shift shrinks with the width and the 13-finger driver copies a single-finger load half.
+On SG13G2 the supply moves by -8 % at ss_hot and +12 % at ff_cold against tt, and the output stages move most.
+Each driver copies the current of a load half whose drain sits at its own gate voltage, while the driver's drain
+sits at the output common mode, and the short channel's output conductance carries that difference into the
+current as the threshold moves. On sky130 the total stays within 1 % over the three corners. sizing.md section 7
+gives the branches of each amplifier at every corner.
 
 9. Errors
 =========

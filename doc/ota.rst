@@ -23,11 +23,17 @@ cascode is nave_ota and a two-stage amplifier is nave_ota2, so the cells are the
    * - sky130
      - nave_ota_accumulator
      - nave_ota2_adder
-     - the folded cascode's NMOS cascode is short of headroom at the adder's swing at ss_hot
+     - the folded-cascode adder keeps no headroom over its saturation edge at the full swing (its source is
+       156 mV short at ff_hot); the folded-cascode accumulator misses no binding row
    * - ihp-sg13g2
      - nave_ota2_accumulator
      - nave_ota2_adder
-     - four stacked devices do not fit in half the swing at 1.08 V
+     - the folded-cascode accumulator misses sfdr (51.1 dB predicted) and leaves its sink under VDsat plus the
+       headroom at ss_hot, which the two-stage amplifier meets; the adder as on sky130
+
+The engine sizes both topologies for every role and chooses as doc/method.rst, section 8.4 says. sizing.md
+section 6.2 sets both side by side for each kit, and the end of section 3 gives three attempts at the SG13G2
+folded-cascode accumulator.
 
 The schematics are in design/<kit>/xschem, their symbols beside them, and the netlists in design/<kit>/netlist.
 The templates are templates/xschem/nave_ota.sch.j2 and nave_ota2.sch.j2, whose parts are drawn by
@@ -53,7 +59,8 @@ Every amplifier cell has the pins below, in this order.
      - outputs
    * - vcm
      - in
-     - output common-mode reference, 0.5 of the supply
+     - output common-mode reference, at the level that the engine places (0.4875 of the supply on sky130 and
+       0.465 on SG13G2, sizing.md section 6.1)
    * - ibias
      - in
      - bias current into the cell (the ibias figure of the device tables in section 6)
@@ -79,8 +86,10 @@ on a triode device whose gate is the same cascode gate (a Sooch bias). The triod
 the engine's bias margin at the typical corner, because the sources lose about 30 mV of VDS at ff_cold.
 
 The two-stage amplifier has a PMOS input pair with an NMOS load split into a diode half and a cross-coupled half
-on each side. The load sets the first stage's common mode at the diode voltage and leaves the differential gain
-to the output conductances. NMOS drivers mirror the load and PMOS sources carry the output current. Each side is
+on each side, drawn in whole fingers of one width with fewer cross-coupled than diode fingers. The load sets the
+first stage's common mode at the diode voltage. The cross-to-diode ratio r keeps the first stage's differential
+conductance positive when each half's current moves by 4 sigma of their mismatch at the worst sized corner
+(doc/method.rst, section 8.5), and the conductance that it leaves sets the first-stage gain. NMOS drivers mirror the load and PMOS sources carry the output current. Each side is
 compensated by a Miller capacitor in series with a poly nulling resistor between the first-stage node and the
 output.
 

@@ -150,13 +150,13 @@ def test_settling_row_is_the_accumulator_error(kit_name):
 # ---------------------------------------------------------------------- against the response bench
 # Least attenuation over the 8 mismatch seeds of the response bench on the schematic, from
 # make sim on the resized amplifiers (doc/benches.rst, section 3.4).
-BENCH_ATTENUATION_MC_DB = {"sky130": 73.70, "ihp-sg13g2": 56.91}
+BENCH_ATTENUATION_MC_DB = {"sky130": 73.85, "ihp-sg13g2": 69.10}
 
 
 @pytest.mark.parametrize("kit_name", [
     "sky130",
     pytest.param("ihp-sg13g2", marks=pytest.mark.xfail(strict=True, reason=(
-        "the engine's Monte Carlo draws capacitors only, and the SG13G2 bench loses 14 dB more to the "
+        "the engine's Monte Carlo draws capacitors only, and the SG13G2 bench loses 1.6 dB more to the "
         "accumulators' finite gain under device mismatch; case:attenuation-mc-amplifier-gain"))),
 ])
 def test_mismatch_quantile_is_no_higher_than_the_bench(kit_name):

@@ -192,16 +192,7 @@ def test_bench_edge_against_a_direct_sweep(kit_name, tmp_path):
 
 
 # ---------------------------------------------------------------------- settling at a shortened slot
-PROOF_MISSES = {
-    ("sky130", "accumulator"): "the step bench settles linearly 4 % slower than the settling network and lags it "
-                               "after slewing, where the source device runs inside its saturation edge at the "
-                               "high output, so at the proof instant the engine reads 10.0 % against 12.63 %, "
-                               "a ratio of 0.792 (signoff/pending proof:settling)",
-    ("ihp-sg13g2", "accumulator"): "with two cross-coupled to three diode load fingers and the load and driver "
-                                   "2 um long, the step bench settles faster than the settling network, so at "
-                                   "the proof instant the engine reads 10.0 % against 8.31 %, a ratio of 1.203 "
-                                   "(signoff/pending proof:settling)",
-}
+PROOF_MISSES = {}
 
 
 def proof_cases():

@@ -76,7 +76,7 @@ def attempt(kit_name, change):
         "sfdr": f"{rows['sfdr']['value']:.1f}",
         "area": f"{rows['area']['value']:.0f}" if "area" in rows else "",
         "edge": f"{margin * 1e3:.0f} ({entry['device']}, {entry['corner']})",
-        "missed": ", ".join(sorted(sizing.missed_rows(record["rows"]))) or "none",
+        "missed": "; ".join(sorted(sizing.missed_rows(record["rows"]))) or "none",
         "vdsat": shortfalls[0] if shortfalls else "held",
     }
 

@@ -324,6 +324,15 @@ def _inversion(record):
 TOPOLOGY_NAMES = {"folded_cascode": "folded cascode", "two_stage": "two-stage amplifier"}
 
 
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def _count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
 def _topologies(record):
     """Both topologies of each role side by side, with the one chosen and why."""
     study = record["topologies"]
@@ -369,7 +378,7 @@ def _topologies(record):
             reason = (f"the folded cascode keeps its headroom" if found["chosen"] == "folded_cascode"
                       else f"the folded cascode's {found['reason']}")
         else:
-            reason = ("the folded cascode misses " + ", ".join(found["reason"]) + ", which the two-stage "
+            reason = ("the folded cascode misses " + _listed(found["reason"]) + ", which the two-stage "
                       "amplifier meets") if found["reason"] else "the folded cascode misses no binding row " \
                                                                  "that the two-stage amplifier meets"
         lines += [f"The {role} is a {chosen}, because {reason}."]
@@ -569,8 +578,8 @@ def _amplifier_cells(record, kit, results):
     for name, cell in record["amplifier_cells"].items():
         if "cross_load" in cell:
             split = cell["cross_load"]
-            lines += [f"The load of {name} has {split['cross_fingers']} cross-coupled fingers to "
-                      f"{split['diode_fingers']} diode fingers of {_f(split['finger_um'], 2)} um (ratio "
+            lines += [f"The load of {name} has {_count(split['cross_fingers'], 'cross-coupled finger')} to "
+                      f"{_count(split['diode_fingers'], 'diode finger')} of {_f(split['finger_um'], 2)} um (ratio "
                       f"{_f(split['ratio'], 3)}). The first stage loses its conductance at a ratio of "
                       f"{_f(split['safe_ratio'], 3)}, where each half's current moves by {_g(split['sigmas'], 3)} "
                       f"sigma of their mismatch ({_f(split['step'] * 100, 1)} % at {split['corner']}).", ""]

@@ -39,10 +39,10 @@ report design/<kit>/sizing.md, the xschem schematics and symbols in design/<kit>
 design/<kit>/netlist/, the amplifier testbench decks and the block's response deck in design/<kit>/bench/ with
 their sign-off entries design/<kit>/ota_signoff.toml and design/<kit>/block_signoff.toml, and the datasheet tables
 design/<kit>/ota_tables.rst. These files are generated
-and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 25.1 s of wall time for both kits
-(`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the search
-for each amplifier's least current on its settling network, which runs twice, the second time at the current that
-the block's bias mirror gives.
+and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 60.3 s of wall time for both kits, each in its own
+process (`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the
+choice of every amplifier's inversion levels for both topologies and the search for each amplifier's least
+current on its settling network.
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
 runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the

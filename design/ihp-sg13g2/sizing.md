@@ -243,7 +243,7 @@ Both topologies are sized for every role at every corner, each at its own invers
 | adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 110.1 / 105.8 / 115.3 | 212.8 / 200.1 / 230.2 | 38.2 | -0.009 / -0.648 | -214 (source, ss_hot) | passband_lo, sfdr |
 | adder | two stage (chosen) | pair 16, tail 8, driver 14, source 14 | 66.2 / 60.9 / 74.3 | 169.4 / 155.7 / 190.2 | 60.9 | -0.069 / -0.276 | -82 (source, ss_hot) | passband_lo |
 
-The accumulator is a two-stage amplifier, because the folded cascode misses headroom over VDsat, sfdr, which the two-stage amplifier meets.
+The accumulator is a two-stage amplifier, because the folded cascode misses headroom over VDsat and sfdr, which the two-stage amplifier meets.
 The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.149 V against a saturation edge of 0.313 V at ss_hot.
 
 ## 7. Supply estimate
@@ -362,38 +362,38 @@ The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers
 
 The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.39 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.759, where each half's current moves by 4 sigma of their mismatch (16.7 % at ff_cold).
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest aa35817c0732. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest d7b3a3efcd76. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 36.31 | 39.74 | 38.43 | 40.75 | >= 34.38 |
-| ota_loop ugf_mhz | 2.505 | 2.796 | 1.976 | 3.841 |  |
-| ota_loop pm_deg |  | 79.38 | 78.66 | 79.09 | >= 60 |
-| ota_step err_pct | 0.03905 | 0.0006233 | 0.02964 | 0.0008296 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.523 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.816 | 6.228 | 5.073 | 7.269 |  |
-| ota_step cm_error_mv |  | 2.508 | 5.938 | 0.7715 | <= 10 |
+| ota_loop loop_gain_db | 36.31 | 39.76 | 38.47 | 40.73 | >= 34.38 |
+| ota_loop ugf_mhz | 2.505 | 2.797 | 1.972 | 3.841 |  |
+| ota_loop pm_deg |  | 79.98 | 79.49 | 78.74 | >= 60 |
+| ota_step err_pct | 0.03905 | 0.0006233 | 0.02971 | 0.000795 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.486 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 4.816 | 6.23 | 5.074 | 7.262 |  |
+| ota_step cm_error_mv |  | 2.504 | 5.934 | 0.8694 | <= 10 |
 | ota_step idd_ua | 65.68 | 55.88 | 51.92 | 61.71 | <= 78.81 |
 | ota_op gm_us | 26.06 | 33.5 | 26.6 | 40.92 | >= 20.85 |
 | ota_op headroom_min_mv | 160.4 | 178.9 | 136.6 | 183.8 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 60.41 | 22.7 | 70.48 | >= 50 |
-| ota_start cm_error_mv |  | 2.628 | 5.906 | 0.8236 | <= 10 |
+| ota_start cm_error_mv |  | 2.628 | 5.906 | 0.8242 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 38.39 | 41.29 | 39.84 | 42.73 | >= 36.45 |
-| ota_loop ugf_mhz | 2.613 | 3.007 | 2.116 | 4.161 |  |
-| ota_loop pm_deg |  | 77.49 | 77.9 | 79.6 | >= 60 |
-| ota_step err_pct | 0.04441 | 0.0009481 | 0.02437 | 0.0006851 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 9.193 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.084 | 7.514 | 6.289 | 8.735 |  |
-| ota_step cm_error_mv |  | 8.877 | 9.025 | 9.608 | <= 10 |
-| ota_step idd_ua | 85.81 | 73.32 | 68.62 | 80.51 | <= 103 |
-| ota_op gm_us | 39.24 | 50.79 | 40.11 | 62.46 | >= 31.39 |
-| ota_op headroom_min_mv | 50.26 | 157.1 | 56.37 | 178.2 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 49.62 | 5.147 | 63.62 | >= 50 |
-| ota_start cm_error_mv |  | 9.095 | 8.4 | 10.9 | <= 10 |
+| ota_loop loop_gain_db | 38.39 | 41.71 | 40.08 | 42.73 | >= 36.45 |
+| ota_loop ugf_mhz | 2.613 | 3.027 | 2.127 | 4.161 |  |
+| ota_loop pm_deg |  | 80.96 | 78.54 | 79.56 | >= 60 |
+| ota_step err_pct | 0.04441 | 0.0009482 | 0.02431 | 0.0007052 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.18 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.084 | 7.567 | 6.289 | 8.74 |  |
+| ota_step cm_error_mv |  | 7.451 | 7.315 | 8.21 | <= 10 |
+| ota_step idd_ua | 85.81 | 73.29 | 68.59 | 80.49 | <= 103 |
+| ota_op gm_us | 39.24 | 50.79 | 40.11 | 62.45 | >= 31.39 |
+| ota_op headroom_min_mv | 50.26 | 155.6 | 54.66 | 178.2 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 48.9 | 6.228 | 62.99 | >= 50 |
+| ota_start cm_error_mv |  | 7.612 | 6.649 | 9.548 | <= 10 |

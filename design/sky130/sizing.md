@@ -359,40 +359,40 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 | nave_ota_accumulator | accumulator | folded cascode | 1.500 | 175.2 |  |  |
 | nave_ota2_adder | adder | two stage | 0.500 | 175.2 | 549.1 | 4.04 |
 
-The load of nave_ota2_adder has 1 cross-coupled fingers to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.619, where each half's current moves by 4 sigma of their mismatch (24.2 % at ff_cold).
+The load of nave_ota2_adder has 1 cross-coupled finger to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.619, where each half's current moves by 4 sigma of their mismatch (24.2 % at ff_cold).
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 46407b3c8e8f. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 3adb12c86cf2. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 60.01 | 44.54 | 43.1 | 45.83 | >= 58.07 |
-| ota_loop ugf_mhz | 3.886 | 3.403 | 2.475 | 4.666 |  |
-| ota_loop pm_deg |  | 79.06 | 80.15 | 74.85 | >= 60 |
-| ota_step err_pct | 0.01971 | 0.000129 | 0.007393 | 0.0003021 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 7.989 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.865 | 7.334 | 6.565 | 8.02 |  |
-| ota_step cm_error_mv |  | 0.5709 | 1.984 | 2.574 | <= 10 |
-| ota_step idd_ua | 37.72 | 25.63 | 27.22 | 23.81 | <= 45.26 |
-| ota_op gm_us | 129.7 | 20.33 | 16.72 | 24.74 | >= 103.7 |
-| ota_op headroom_min_mv | 98.08 | 436.7 | 274.6 | 547.4 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 167.4 | 127.1 | 207.6 | >= 50 |
-| ota_start cm_error_mv |  | 0.5293 | 1.833 | 3.025 | <= 10 |
+| ota_loop loop_gain_db | 60.01 | 65.7 | 58.68 | 66.99 | >= 58.07 |
+| ota_loop ugf_mhz | 3.886 | 6.873 | 5.95 | 8.423 |  |
+| ota_loop pm_deg |  | 126 | 126.6 | 122 | >= 60 |
+| ota_step err_pct | 0.01971 | 0.003678 | 0.02318 | 0.0001719 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 11.89 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.865 | 6.063 | 5.632 | 6.565 |  |
+| ota_step cm_error_mv |  | 2.214 | 3.071 | 7.505 | <= 10 |
+| ota_step idd_ua | 37.72 | 37.64 | 37.65 | 37.6 | <= 45.26 |
+| ota_op gm_us | 129.7 | 139.7 | 134.9 | 157.3 | >= 103.7 |
+| ota_op headroom_min_mv | 98.08 | 115.1 | -33.48 | 225.3 | >= 50 |
+| ota_op headroom_edge_min_mv |  | -61.76 | -221.2 | -71.81 | >= 50 |
+| ota_start cm_error_mv |  | 0.5101 | 3.238 | 2.501 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 44.43 | 44.47 | 42.93 | 45.82 | >= 42.49 |
-| ota_loop ugf_mhz | 4.095 | 4.299 | 3.13 | 5.979 |  |
-| ota_loop pm_deg |  | 81.57 | 84.95 | 77.77 | >= 60 |
-| ota_step err_pct | 0.003185 | 0.00147 | 0.01598 | 0.0008285 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 9.633 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 7.996 | 9.963 | 8.632 | 10.88 |  |
-| ota_step cm_error_mv |  | 2.644 | 2.708 | 3.375 | <= 10 |
-| ota_step idd_ua | 49.17 | 48.89 | 50.82 | 46.76 | <= 59 |
-| ota_op gm_us | 32.37 | 40.73 | 32.86 | 50.66 | >= 25.89 |
-| ota_op headroom_min_mv | 224.9 | 344.8 | 228.2 | 453.3 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 102.5 | 11.59 | 193.5 | >= 50 |
-| ota_start cm_error_mv |  | 130.8 | 61.9 | 457.5 | <= 10 |
+| ota_loop loop_gain_db | 44.43 | 44.67 | 43.12 | 46.03 | >= 42.49 |
+| ota_loop ugf_mhz | 4.095 | 4.307 | 3.156 | 5.934 |  |
+| ota_loop pm_deg |  | 81.94 | 85.11 | 77.92 | >= 60 |
+| ota_step err_pct | 0.003185 | 0.0008168 | 0.01798 | 0.000502 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.795 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 7.996 | 9.85 | 8.665 | 10.79 |  |
+| ota_step cm_error_mv |  | 1.132 | 2.974 | 1.73 | <= 10 |
+| ota_step idd_ua | 49.17 | 48.62 | 50.85 | 46.06 | <= 59 |
+| ota_op gm_us | 32.37 | 40.47 | 32.86 | 49.89 | >= 25.89 |
+| ota_op headroom_min_mv | 224.9 | 370.9 | 232.6 | 483.2 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 23.2 | -54.29 | 99.03 | >= 50 |
+| ota_start cm_error_mv |  | 1.671 | 3.325 | 2.622 | <= 10 |

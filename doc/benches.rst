@@ -110,9 +110,11 @@ gain (-0.021 dB against -0.009 dB).
 ----------------------------
 
 The rows were measured by ``make sim`` (``signoff run signoff/decimator_<kit>.toml --only spec,goals``) on the
-amplifiers resized with the settling network, which runs tt, ss_hot, ff_cold and 8 mismatch seeds at tt. The worst
-value of each row is listed below beside the engine's prediction in design/<kit>/sizing.json. For attenuation_mc
-the engine gives the least of its first 8 capacitor draws and the 0.1 % quantile of 10000.
+amplifiers at the engine's inversion levels, topologies and placed common mode (the folded-cascode accumulators and
+two-stage adder on SKY130, two-stage amplifiers with the split load on SG13G2), which runs tt, ss_hot, ff_cold and
+8 mismatch seeds at tt. The worst value of each row is listed below beside the engine's prediction in
+design/<kit>/sizing.json. For attenuation_mc the engine gives the least of its first 8 capacitor draws and the
+0.1 % quantile of 10000.
 
 .. list-table::
    :header-rows: 1
@@ -126,52 +128,53 @@ the engine gives the least of its first 8 capacitor draws and the 0.1 % quantile
      - SG13G2 engine
    * - passband_hi (dB)
      - at most 0.25
-     - 0.121 at ff_cold
-     - 0.116 at ff_cold
-     - 0.084 at ff_cold
-     - 0.057 at ff_cold
+     - 0.079 at ff_cold
+     - 0.086 at ff_cold
+     - 0.026 at ff_cold
+     - -0.051 at ff_cold
    * - passband_lo (dB)
      - at least -0.25
-     - -0.009 at tt
-     - -0.027 at ss_hot
-     - -0.084 at ss_hot
-     - -0.134 at ss_hot
+     - -0.068 at ss_hot
+     - -0.063 at ss_hot
+     - -0.140 at ss_hot
+     - -0.246 at ss_hot
    * - attenuation (dB)
      - at least 40
-     - 76.95 at ss_hot
+     - 77.69 at ss_hot
      - 77.00
-     - 75.18 at ss_hot
+     - 73.69 at ss_hot
      - 77.00
    * - attenuation_mc (dB)
      - at least 40
-     - 73.70 at seed 4
+     - 73.85 at seed 4
      - 63.1 and 57.8
-     - 56.91 at seed 1
+     - 69.10 at seed 4
      - 73.4 and 70.7
    * - response_cm_error_mv (goal)
      - at most 10
-     - 9.74 at ss_hot
+     - 3.98 at ff_cold
      - none
-     - 9.17 at ff_cold
+     - 8.42 at ff_cold
      - none
 
 Every row is met on the schematic of both kits. The rows stay pending in signoff/pending for the extracted block,
 which needs the layout.
 
-The passband figures agree with the engine within 0.018 dB on SKY130 and 0.050 dB on SG13G2, and the engine reads
-the larger droop at ss_hot on both. The engine's attenuation at the corners is that of the quantised
-coefficients, 77.0 dB, and the bench reads 75.2 to 77.0 dB at the corners where the stopband is least, within the
-scatter of the identification at that depth (section 3.5).
+On SKY130 the passband figures agree with the engine within 0.007 dB. On SG13G2 the engine reads 0.106 dB more
+droop at ss_hot, because its gain model with the split load is pessimistic: the loop gains at ss_hot read 38.5 dB
+(accumulator) and 40.1 dB (adder) on the loop benches against the engine's 36.3 and 38.4 dB. The engine's
+attenuation at the corners is that of the quantised coefficients, 77.0 dB, and the bench reads 73.7 to 77.7 dB at
+the corners where the stopband is least, within the scatter of the identification at that depth (section 3.5).
 
-On SG13G2 the least attenuation over the seeds, 56.91 dB, lies 14 dB below the engine's 0.1 % quantile. The
-engine's Monte Carlo draws the capacitors only, while the bench's seeds also move the amplifiers' finite gain. In
-the run before the amplifiers were resized, the SG13G2 accumulators lost 0.7 % of gain at tt (the centre taps read
-0.4964 against 0.5), and across the seeds the DC gains of P0 and P1 moved between 0.4966 and 0.5000. Near 1 MHz the
-even and odd taps cancel, so a gain difference between the paths sets the attenuation there. The gap stands as
+On SG13G2 the least attenuation over the seeds, 69.10 dB, lies 1.6 dB below the engine's 0.1 % quantile. The
+engine's Monte Carlo draws the capacitors only, while the bench's seeds also move the amplifiers' finite gain. Near
+1 MHz the even and odd taps cancel, so a gain difference between the paths sets the attenuation there. In the run
+before the load was split and the amplifiers were resized, the gap was 14 dB (56.91 dB). It stands as
 case:attenuation-mc-amplifier-gain in signoff/pending and as an expected failure in tests/test_predictions.py.
 
-In the run before the amplifiers were resized, over the 8 seeds the output common-mode error reached 11.1 mV on SKY130 and 14.6 mV on SG13G2, above the 10 mV
-goal, which signoff judges at the corners only. This stands as case:cm-error-mismatch in signoff/pending.
+In an earlier run, over the 8 seeds the output common-mode error reached 11.1 mV on SKY130 and 14.6 mV on SG13G2,
+above the 10 mV goal, which signoff judges at the corners only. This stands as case:cm-error-mismatch in
+signoff/pending.
 
 3.5 Second reading by impulses
 ------------------------------

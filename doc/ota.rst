@@ -411,6 +411,113 @@ whose NMOS gate is the phase and PMOS gate its complement.
      - holdtopp, holdtopn
      - cmfb
 
+The split of each two-stage load is below, from design/<kit>/sizing.json. The safe ratio is the one at which the
+first stage's conductance reaches zero with each half's current moved by 4 sigma of their mismatch (the step) at
+the corner named, and the gain is the engine's DC gain at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 10 10 12 12 10 10
+
+   * - cell
+     - cross / diode fingers
+     - r
+     - safe r
+     - corner
+     - sigma(VT) (mV)
+     - step (%)
+     - gain
+   * - sky130 nave_ota2_adder
+     - 1 / 2 of 0.84/1 um
+     - 0.500
+     - 0.619
+     - ff_cold
+     - 3.17
+     - 24.2
+     - 335
+   * - SG13G2 nave_ota2_accumulator
+     - 2 / 3 of 0.41/2 um
+     - 0.667
+     - 0.718
+     - ff_cold
+     - 2.78
+     - 19.4
+     - 115
+   * - SG13G2 nave_ota2_adder
+     - 3 / 4 of 0.39/2 um
+     - 0.750
+     - 0.759
+     - ff_cold
+     - 2.38
+     - 16.7
+     - 166
+
+tests/test_cross_load.py applies the 4-sigma step to the loop bench of each cell as a width change, the cross
+halves wider and the diode halves narrower, and holds the loop phase at 300 Hz within 30 degrees of its unskewed
+value. The figures of the last run (``pytest -s tests/test_cross_load.py``) are below, in degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - cell
+     - ss_hot
+     - ss_hot skewed
+     - ff_cold
+     - ff_cold skewed
+   * - sky130 nave_ota2_adder
+     - 3.76
+     - 1.78
+     - 3.63
+     - 2.80
+   * - SG13G2 nave_ota2_accumulator
+     - 1.38
+     - -0.79
+     - 1.85
+     - 1.80
+   * - SG13G2 nave_ota2_adder
+     - 1.12
+     - -4.32
+     - 1.35
+     - -0.05
+
+With equal halves the same skews had turned the phase to between -175 and -178 degrees.
+
+The SG13G2 accumulator is a two-stage amplifier because its folded cascode misses binding rows. Three attempts at
+the folded cascode were sized by ``python3 tools/folded_cascode_attempts.py --kit ihp-sg13g2``, each with the
+accumulators held to the folded cascode and the rest of the engine unchanged. Their figures are below; the supply
+is the block's at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 12 12 32
+
+   * - attempt
+     - supply (uA)
+     - passband_lo (dB)
+     - sfdr (dB)
+     - headroom
+   * - engine's inversion levels
+     - 215.9 / 204.6 / 232.2
+     - -0.374
+     - 51.0
+     - sink 0.169 V against VDsat 0.223 V at ss_hot
+   * - every class other than the pair up to gm/ID 22
+     - 217.1 / 205.9 / 233.4
+     - -0.230
+     - 63.4
+     - NMOS cascode 0.202 V against VDsat 0.157 V at ff_hot (45 mV over VDsat)
+   * - cascodes 1 um long
+     - 216.1 / 204.8 / 232.4
+     - -0.334
+     - 49.7
+     - sink 0.164 V against VDsat 0.223 V at ss_hot
+
+The second attempt meets every binding row the engine predicts, but its NMOS cascode keeps 45 mV over VDsat at
+ff_hot against the 50 mV that the sizing holds, and every device stays 134 mV or more short of its saturation edge
+plus the headroom, so the folded cascode stays open (signoff/pending case:folded-cascode-sg13g2). The two-stage
+accumulators draw 50.8 uA each against 63.5 uA for the folded cascode.
+
 4. Benches
 ==========
 

@@ -35,6 +35,8 @@ def test_grid_runs_from_the_least_to_the_greatest_of_each_range():
     {"step": 2.0, "setting": [8.0, float("nan")], "others": [8.0, 16.0]},
     {"step": 2.0, "setting": [22.0, 8.0], "others": [8.0, 16.0]},
     {"step": 0.0, "setting": [8.0, 22.0], "others": [8.0, 16.0]},
+    {"step": 2.0, "setting": [8.0, 22.0], "others": [8.0, 16.0], "pair": [12.0]},
+    {"step": 2.0, "setting": [8.0, 22.0], "others": [8.0, 16.0], "pair": ["twelve", 14.0]},
 ])
 def test_garbled_grid_is_refused(entry):
     with pytest.raises(InputError, match="inversion"):

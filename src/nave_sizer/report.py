@@ -314,10 +314,10 @@ def _inversion(record):
     placed = record["topologies"]["common_mode"]
     kit_levels = placed["kit"]
     lines += [f"The path and output common modes are moved together from the kit's "
-              f"{_g(kit_levels['path'], 4)} of the supply to {_g(record['levels']['path'], 4)}, where the "
-              f"chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every "
-              f"sized corner ({_f(placed['least_edge_v'] * 1e3, 1)} mV at the least, before the sizing is "
-              f"repeated at the new levels).", ""]
+              f"{_g(kit_levels['path'], 4)} of the supply to {_g(record['levels']['path'], 4)}. There the "
+              f"chosen amplifiers keep VDsat plus the headroom and come closest to keeping the headroom over "
+              f"their saturation edges at every sized corner. The least margin over the headroom, before the "
+              f"sizing is repeated at the new levels, is {_f(placed['least_edge_v'] * 1e3, 1)} mV.", ""]
     return lines
 
 

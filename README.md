@@ -58,6 +58,8 @@ The response bench of nave_dec8 is run on the schematic by
 row's worst corner and seed. Its post script benches/post/response.py reads the taps from the output record.
 `python3 tools/response_impulse.py --kit sky130 --run RUN --folder FOLDER` reads the same taps a second way, from
 impulses, taking the deck of a response run folder RUN; doc/benches.rst gives both.
+`python3 tools/folded_cascode_attempts.py --kit ihp-sg13g2` sizes the attempts at a folded-cascode accumulator
+that doc/ota.rst (end of section 3) records, with the accumulators held to that topology.
 
 ## 3. Targets
 

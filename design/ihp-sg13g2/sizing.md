@@ -230,7 +230,7 @@ The engine chooses the gm/ID of each device class at the typical corner from the
 
 The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
 
-The path and output common modes are moved together from the kit's 0.5 of the supply to 0.465, where the chosen amplifiers keep the most headroom over both their saturation edges and VDsat at every sized corner (-46.4 mV at the least, before the sizing is repeated at the new levels).
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.465. There the chosen amplifiers keep VDsat plus the headroom and come closest to keeping the headroom over their saturation edges at every sized corner. The least margin over the headroom, before the sizing is repeated at the new levels, is -46.4 mV.
 
 ### 6.2 Topology
 

@@ -28,6 +28,21 @@ SWEEPS     = 2
 
 
 # ---------------------------------------------------------------------- grid
+def _positive(kit, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise InputError(f"kit {kit['name']}: inversion.{key}: {value!r} is not a positive number")
+    return float(value)
+
+
+def _range(kit, key, span):
+    if not (isinstance(span, list) and len(span) == 2):
+        raise InputError(f"kit {kit['name']}: inversion.{key}: a range of two values is wanted, not {span!r}")
+    low, high = (_positive(kit, key, value) for value in span)
+    if high < low:
+        raise InputError(f"kit {kit['name']}: inversion.{key}: {low:g} to {high:g} is empty")
+    return low, high
+
+
 def grid(kit, name=None):
     """gm/ID values that the kit description allows a class, from its least to its greatest: the
     class's own range where the kit gives one, else the range of its kind; without a class, the
@@ -35,30 +50,16 @@ def grid(kit, name=None):
     entry = kit.get("inversion")
     if not isinstance(entry, dict) or not {"step", "setting", "others"} <= set(entry):
         raise InputError(f"kit {kit['name']}: inversion.step, inversion.setting and inversion.others: missing")
-    step = entry["step"]
-    spans = [entry["setting"], entry["others"]]
-    for span in spans:
-        if not (isinstance(span, list) and len(span) == 2):
-            raise InputError(f"kit {kit['name']}: inversion: a range of two values is wanted, not {span!r}")
-    for value in (*spans[0], *spans[1], step):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or value <= 0:
-            raise InputError(f"kit {kit['name']}: inversion: {value!r} is not a positive number")
+    step = _positive(kit, "step", entry["step"])
+    spans = {key: _range(kit, key, entry[key]) for key in ("setting", "others")}
     if name is None:
-        low, high = min(spans[0][0], spans[1][0]), max(spans[0][1], spans[1][1])
+        low = min(span[0] for span in spans.values())
+        high = max(span[1] for span in spans.values())
     elif name in entry:
-        span = entry[name]
-        if not (isinstance(span, list) and len(span) == 2) or any(
-                isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-                or value <= 0 for value in span):
-            raise InputError(f"kit {kit['name']}: inversion.{name}: a range of two positive values is wanted")
-        low, high = span
+        low, high = _range(kit, name, entry[name])
     else:
         setting = any(name in classes for classes in SETTING.values())
-        low, high = entry["setting"] if setting else entry["others"]
-    low, high = float(low), float(high)
-    if high < low:
-        raise InputError(f"kit {kit['name']}: inversion: {low:g} to {high:g} is empty")
+        low, high = spans["setting" if setting else "others"]
     count = int(math.floor((high - low) / step + 1e-9)) + 1
     return [round(low + index * step, 6) for index in range(count)]
 

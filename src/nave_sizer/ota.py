@@ -400,7 +400,6 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         choice = inversion.choose(kit, topology, design, levels, sized, supply_of)
         gm_ids = choice["gm_id"]
     design = inversion.with_levels(design, topology, gm_ids)
-    typical = kit["typical"]
     state = closed_form(kit, topology, design, role, loads, levels, time_s, sized, corners)
     per_um, flowing, widths, found = state["per_um"], state["flowing"], state["widths"], state["found"]
     network, miller, binding, input_a = state["network"], state["miller"], state["binding"], state["input_a"]

@@ -27,6 +27,10 @@ DRAWN_PASSES     = 6
 GROWTH           = 1.5
 GROWING_PASSES   = 4
 
+# Least VDS of a source under a cascode, in fractions of the supply: near the kit tables'
+# first step, so that a node placed where the room is gone stays inside the tables.
+NODE_FLOOR       = 0.02
+
 
 # ---------------------------------------------------------------------- currents
 def currents(topology, design, input_a, output_a=0.0):
@@ -93,7 +97,7 @@ def _biased(kit, role, corner, density, l_um, margin, room_v, cascode):
         point = _point(kit, role, corner, density, l_um, vds)
         upper = cascode(room_v - vds, vds)
         balanced = (room_v + point["edge"] - upper["edge"]) / 2
-        vds = max(min(point["edge"] + margin, balanced), kit["corner"][corner]["supply_v"] * 0.02)
+        vds = max(min(point["edge"] + margin, balanced), kit["corner"][corner]["supply_v"] * NODE_FLOOR)
     point = _point(kit, role, corner, density, l_um, vds)
     point["vds"] = vds
     return point
@@ -163,10 +167,11 @@ def pair_law(kit, corner, l_um, vgs_v, vds_v):
 
 
 def _headroom(entries, name, point, design, output_v=None):
-    """Margin over VDsat, which the sizing holds, and over the saturation edge, which it reports.
+    """Margin over VDsat, which the sizing holds, and over the saturation edge, which the choice
+    of inversion levels and common mode aims at and the sizing reports.
 
     On both kits the edge lies 0.1 to 0.35 V above VDsat for every PMOS and for the SKY130 NMOS,
-    and no amplifier keeps the headroom over it yet, so holding it would stop the sizing.
+    and no amplifier of either kit keeps the headroom over it at every corner.
     """
     entries.append({"device": name, "output_v": output_v, "vds_v": point["vds"], "edge_v": point["edge"],
                     "vdsat_v": point["vdsat"], "margin_v": point["vds"] - point["vdsat"] - design["headroom_v"],

@@ -399,8 +399,9 @@ def size(spec, kit_name):
     chosen = {"accumulator": accumulator, "adder": adder}
     comparison = topology_study(kit, candidates, studies, chosen, {"accumulator": gained, "adder": adder_reason})
 
-    # The path and output common modes move together to where the chosen amplifiers keep the
-    # most headroom over their saturation edges, and the switches and amplifiers are sized again.
+    # The path and output common modes move together to where the chosen amplifiers keep VDsat
+    # plus the headroom and come closest to the headroom over their saturation edges, and the
+    # switches and amplifiers are sized again.
     sized = corner_names(kit, only="sized")
     supplies = {corner: kit["corner"][corner]["supply_v"] for corner in sized}
     shift, least_edge = inversion.best_shift([

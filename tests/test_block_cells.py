@@ -61,11 +61,34 @@ def test_each_copy_has_its_units_and_four_switches(kit):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_every_switch_role_has_the_planned_count(kit):
+    """A scaled cell counts as the role's cells that it is drawn of."""
     found = record(kit)
     _, cells = block_cells.block_cells(found)
     switches = cells[block_cells.CAPBANK]["switches"] + cells[block_cells.BLOCK]["switches"]
-    roles = Counter(switch["role"] for switch in switches)
+
+    def width(cell):
+        return found["cells"][cell]["devices"][0]["w_um"]
+
+    roles = Counter()
+    for switch in switches:
+        roles[switch["role"]] += round(width(switch["cell"]) / width(found["switches"][switch["role"]]["cell"]))
     assert roles == {role: 2 * switch["instances"] for role, switch in found["switches"].items()}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_each_copy_takes_its_taps_input_and_clamp_cells(kit):
+    found = record(kit)
+    _, cells = block_cells.block_cells(found)
+    placed = {switch["name"]: switch["cell"] for switch in cells[block_cells.CAPBANK]["switches"]}
+    for path in range(2):
+        for tap in range(4):
+            wanted = found["tracking"]["taps"][path + 2 * tap]
+            for copy in range(tap + 1):
+                for side in "pn":
+                    label = f"{path}_{tap}_{copy}{side}"
+                    assert placed[f"xsample{label}"] == wanted["input_cell"]
+                    assert placed[f"xclamp{label}"] == wanted["clamp_cell"]
+                    assert placed[f"xcharge{label}"] == found["switches"]["bottom"]["cell"]
 
 
 def test_positive_taps_sample_the_other_side():
@@ -160,6 +183,51 @@ def test_staircase_holds_each_input_over_its_period():
     assert text == ("PWL(0 {cm_level+0} 500n {cm_level+0} 501n {cm_level+0.2} 1500n {cm_level+0.2} "
                     "1501n {cm_level-0.1})")
     assert "cm_level+0.1" in block_benches.staircase([0.0, -0.2], 500.0, -1)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_tone_records_by_hand(kit):
+    """Warm-up and staircase end at input 122; each record reads no input from before its tones,
+    and each tone runs whole cycles over every input its record reads."""
+    found = record(kit)
+    plan = {"input_period_ns": 500.0}
+    records = block_benches.tone_records(found, plan, 122)
+    assert [[tone["hz"] for tone in entry["tones"]] for entry in records] == \
+        [[950e3, pytest.approx(1e6 - 1e6 / 60)], [1050e3]]
+    assert [(entry["first"], entry["outputs"]) for entry in records] == [(66, 60), (132, 60)]
+    starts = [122, 255]
+    for entry, start in zip(records, starts):
+        first, last = entry["first"], entry["first"] + entry["outputs"] - 1
+        assert 2 * first - max(block_benches.GUARDS) >= start
+        for tone in entry["tones"]:
+            assert tone["on_s"] == pytest.approx(start * 500e-9)
+            cycles = (tone["off_s"] - tone["on_s"]) * tone["hz"]
+            assert cycles == pytest.approx(round(cycles), abs=1e-6)
+            assert tone["off_s"] >= (2 * last + 1 - min(block_benches.GUARDS)) * 500e-9
+        aliases = [round(abs(tone["hz"] - 1e6) * entry["outputs"] / 1e6, 6) for tone in entry["tones"]]
+        assert len(set(aliases)) == len(aliases) and all(a == int(a) and 0 < a < 30 for a in aliases)
+        assert entry["outputs"] % 12 == 0 and entry["outputs"] % 20 == 0
+    assert records[1]["tones"][0]["on_s"] >= max(tone["off_s"] for tone in records[0]["tones"])
+
+
+def test_tone_sources_cancel_after_whole_cycles():
+    kit = load_kit("sky130")
+    records = [{"tones": [{"hz": 950e3, "on_s": 61e-6, "off_s": 61e-6 + 63 / 950e3}], "first": 66, "outputs": 60}]
+    sources = block_benches.tone_sources(kit, records, "n")
+    assert sources == [("Vtone0onn", "SIN(0 -0.2 950000 61u 0 0)"),
+                       ("Vtone0offn", "SIN(0 0.2 950000 127.315789474u 0 0)")]
+    assert block_benches.tones_argument(records) == "950000@66:60"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_response_deck_chains_each_input_to_ground(kit):
+    deck = (ROOT / "design" / kit / "bench" / "response.spice").read_text()
+    for side in "pn":
+        lines = [line.split()[:3] for line in deck.splitlines()
+                 if re.match(rf"V(input|tone\d+(on|off)){side}\b", line)]
+        nodes = [f"in{side}"] + [minus for _, _, minus in lines]
+        assert [plus for _, plus, _ in lines] == nodes[:-1]
+        assert nodes[-1] == "0" and len(lines) == 7
 
 
 def test_tap_periods_follow_the_copies():

@@ -124,8 +124,8 @@ def test_switch_counts_by_hand():
     placed = phases.switch_counts(4)
     assert placed["sample"] == 20 and placed["top"] == 20 and placed["bottom"] == 40
     assert placed["feedback"] == 4 and placed["summing"] == 10
-    nodes = phases.node_switches(4)
-    assert nodes["accumulator"]["input"]["bottom"] == 10
+    nodes = phases.node_switches(4, 17)
+    assert nodes["accumulator"]["input"]["bottom"] == 10 + 17
     # every summing switch sits on one amplifier input: three on each accumulator, four on the adder
     assert 2 * nodes["accumulator"]["input"]["summing"] + nodes["adder"]["input"]["summing"] == placed["summing"]
 

@@ -150,16 +150,24 @@ def test_settling_row_is_the_accumulator_error(kit_name):
 # ---------------------------------------------------------------------- against the response bench
 # Least attenuation over the 8 mismatch seeds of the response bench on the schematic, from
 # make sim on the resized amplifiers (doc/benches.rst, section 3.4).
-BENCH_ATTENUATION_MC_DB = {"sky130": 73.85, "ihp-sg13g2": 69.10}
+# Least over the 8 seeds of make sim at tt: the row's figure, and the taps' alone.
+BENCH_ATTENUATION_MC_DB = {"sky130": 70.59, "ihp-sg13g2": 67.58}
+BENCH_TAPS_MC_DB        = {"sky130": 76.90, "ihp-sg13g2": 68.97}
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_mismatch_quantile_is_no_higher_than_the_bench(kit_name):
+    rows = {row["name"]: row for row in record(kit_name)["rows"]["rows"]}
+    predicted = rows["attenuation_mc"]["value"]
+    assert predicted <= BENCH_ATTENUATION_MC_DB[kit_name]
 
 
 @pytest.mark.parametrize("kit_name", [
     "sky130",
     pytest.param("ihp-sg13g2", marks=pytest.mark.xfail(strict=True, reason=(
-        "the engine's Monte Carlo draws capacitors only, and the SG13G2 bench loses 1.6 dB more to the "
+        "the engine's taps draw capacitors only, and the SG13G2 bench's taps lose 1.8 dB more to the "
         "accumulators' finite gain under device mismatch; case:attenuation-mc-amplifier-gain"))),
 ])
-def test_mismatch_quantile_is_no_higher_than_the_bench(kit_name):
-    rows = {row["name"]: row for row in record(kit_name)["rows"]["rows"]}
-    predicted = rows["attenuation_mc"]["value"]
-    assert predicted <= BENCH_ATTENUATION_MC_DB[kit_name]
+def test_mismatch_quantile_of_the_taps_is_no_higher_than_the_bench(kit_name):
+    monte = record(kit_name)["errors"]["monte_carlo"]
+    assert monte["taps"]["quantile_01_db"] <= BENCH_TAPS_MC_DB[kit_name]

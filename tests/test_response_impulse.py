@@ -106,6 +106,15 @@ def test_deck_takes_the_impulses():
     assert deck.count("PWL(") == 2 and "{cm_level+0.15}" in deck and "{cm_level-0.15}" in deck
 
 
+def test_deck_silences_the_stopband_tones():
+    x = impulse.impulse_input(PEAK)
+    tones = ("Vtone0onp inp_tone1 inp_tone2 SIN(0 0.2 950000 61u 0 0)\n"
+             "Vtone0offp inp_tone2 0 SIN(0 -0.2 950000 127.315789474u 0 0)\n")
+    deck = impulse.impulse_deck(DECK.replace(".control", tones + ".control"), x, 500.0)
+    assert "SIN(" not in deck
+    assert "Vtone0onp inp_tone1 inp_tone2 0" in deck and "Vtone0offp inp_tone2 0 0" in deck
+
+
 def test_a_deck_without_its_source_or_its_tran_fails():
     x = impulse.impulse_input(PEAK)
     with pytest.raises(impulse.ImpulseError, match="Vinputn"):

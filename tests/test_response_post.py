@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,11 @@ OUTPUTS  = 60
 FIGURES  = ["passband_max_db", "passband_min_db", "atten_min_db", "dc_gain_db", "cm_error_mv",
             "fit_residual_db", *[f"tap_{k}" for k in range(8)],
             "guard_m2", "guard_m1", "guard_8", "guard_9", "path0_gain", "path1_gain"]
+TONES    = "950000@70:20,1050000@92:20,975000/1037500@114:80"
+TONE     = 0.2
+GAINS    = {950e3: -45.0, 1050e3: -50.0, 975e3: -60.0, 1037.5e3: -65.0}
+FIGURES_TONES = [*FIGURES, "atten_taps_min_db", "atten_tone_950k_db", "atten_tone_1050k_db",
+                 "atten_tone_975k_db", "atten_tone_1038k_db", "atten_tone_min_db", "atten_tone_hz"]
 
 
 def drive(count, seed=1):
@@ -263,3 +269,184 @@ def test_figures_match_the_engine_on_the_sized_taps(kit):
     bench = post.figures(dict(enumerate(taps)), rate, bands["grid_hz"], bands["passband_hz"], (low, high))
     for name in ("passband_max_db", "passband_min_db", "atten_min_db"):
         assert bench[name] == pytest.approx(float(engine[name]), abs=1e-9), name
+
+
+# ---------------------------------------------------------------------- stopband tones
+def tone_run(gains_db, text=TONES, carried=None, trim=0):
+    """Staircase run of record() followed by the tone records of text, y read at the given
+    gains against a DC gain of 1. carried swaps a declared tone of x for another, and trim
+    cuts that many outputs off the end."""
+    records = post.tone_records(text)
+    head, traces = record()
+    last = max(first + count - 1 for _, first, count in records) - trim
+    time = np.arange(round(((2 * last + 4) * PERIOD - GAP) / STEP) + 1) * STEP
+    tail = time[len(head):]
+    carried = carried or {}
+
+    # x and y over each record
+    x = np.zeros(len(tail))
+    y = np.zeros(last + 3)
+    m = np.arange(len(y))
+    for frequencies, first, count in records:
+        inside = (tail >= 2 * first * PERIOD) & (tail < 2 * (first + count) * PERIOD)
+        span = (m >= first) & (m < first + count)
+        for i, f in enumerate(frequencies):
+            alias = abs(f - RATE / 2 * round(f / (RATE / 2)))
+            phase = 0.3 + i
+            gain = 10 ** (gains_db[f] / 20)
+            x[inside] += TONE * np.sin(2 * np.pi * carried.get(f, f) * tail[inside] + phase)
+            y[span] += gain * TONE * np.sin(2 * np.pi * alias * m[span] / (RATE / 2) + phase)
+
+    period = np.floor(tail / PERIOD + 1e-9).astype(int)
+    held = y[np.clip((period - 3) // 2, 0, len(y) - 1)]
+    tails = {"x": x, "y": held, "y_cm": 1e-3 * np.sin(tail * 1e5), "p0": np.zeros(len(tail)),
+             "p0_cm": np.full(len(tail), -2e-3), "p1": np.zeros(len(tail)), "p1_cm": np.full(len(tail), 5e-4)}
+    return time, {name: np.concatenate([values, tails[name]]) for name, values in traces.items()}
+
+
+def tone_options(data, text=TONES):
+    return [*options(data), "--tones", text]
+
+
+def run_tones(tmp_path, gains_db, text=TONES, **changes):
+    path = write_binary(tmp_path / "response.raw", *tone_run(gains_db, text, **changes))
+    return subprocess.run([sys.executable, str(SCRIPT), *tone_options(path, text)],
+                          capture_output=True, text=True)
+
+
+def printed(run):
+    assert run.returncode == 0, run.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in run.stdout.splitlines())}
+
+
+def refused(run, message):
+    assert run.returncode == 1 and run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1 and run.stderr.startswith("response:") and message in run.stderr
+
+
+def test_tone_records_are_parsed():
+    assert post.tone_records(TONES) == [((950e3,), 70, 20), ((1050e3,), 92, 20), ((975e3, 1037.5e3), 114, 80)]
+    assert post.tone_records(" 9.5e5@0:3") == [((950e3,), 0, 3)]
+    with pytest.raises(post.ResponseError, match="both give atten_tone_950k_db"):
+        post.tone_records("950000@70:20,950000@92:20")
+
+
+@pytest.mark.parametrize("text", ["950000@65", "abc@1:2", "950000@65:0", "950000@-1:20", "@65:20",
+                                  "950000@65:20,", "950000/@65:20", "nan@65:20", "-950000@65:20", ""])
+def test_garbled_tones_exit_without_figures(text, tmp_path, capsys):
+    time, traces = tone_run(GAINS)
+    path = write_binary(tmp_path / "response.raw", time, traces)
+    assert post.main([*options(path), f"--tones={text}"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and err.startswith("response: tones:") and len(err.splitlines()) == 1
+
+    # argparse takes a separate word that starts with a dash for an option
+    if text.startswith("-"):
+        assert post.main([*options(path), "--tones", text]) == 2
+        assert capsys.readouterr().out == ""
+
+
+def test_bins_of_the_band_edges_and_a_shared_record():
+    assert post.tone_bins((950e3,), 20, RATE) == [1]
+    assert post.tone_bins((1050e3,), 20, RATE) == [1]
+    assert post.tone_bins((975e3, 1037.5e3), 80, RATE) == [2, 3]
+
+
+@pytest.mark.parametrize("frequencies, count, message", [
+    ((960e3,), 20, "tone 960 kHz of record  is off its bin, at bin 0.8 of 20"),
+    ((1e6,), 20, "tone 1000 kHz of record  lands on DC"),
+    ((2e6,), 20, "lands on DC"),
+    ((500e3,), 20, "lands on the output Nyquist bin"),
+    ((1.5e6,), 20, "lands on the output Nyquist bin"),
+    ((950e3, 1050e3), 20, "tones 950 kHz and 1050 kHz of record  land on the same output bin 1"),
+    ((975e3, 975e3), 40, "tones 975 kHz and 975 kHz")])
+def test_tones_off_their_bins_are_refused(frequencies, count, message):
+    with pytest.raises(post.ResponseError, match=message.replace(".", r"\.")):
+        post.tone_bins(frequencies, count, RATE)
+
+
+def test_known_tone_levels_come_back():
+    gains = {950e3: -45.0, 1050e3: -52.0, 975e3: -60.0, 1037.5e3: -48.0}
+    time, traces = tone_run(gains)
+    readings = []
+    for record in post.tone_records(TONES):
+        readings += post.read_tones(time, traces, record, PERIOD, GAP, RATE, 1.0)
+    assert [f for f, _ in readings] == [950e3, 1050e3, 975e3, 1037.5e3]
+    for f, attenuation in readings:
+        assert attenuation == pytest.approx(-gains[f], abs=0.1), f
+
+    # against a DC gain of 2
+    f, attenuation = post.read_tones(time, traces, ((950e3,), 70, 20), PERIOD, GAP, RATE, 2.0)[0]
+    assert attenuation == pytest.approx(45 + 20 * np.log10(2), abs=0.1)
+
+
+@pytest.mark.parametrize("weaker, stronger", [(950e3, 1050e3), (1050e3, 950e3)])
+def test_least_tone_is_reported(weaker, stronger, tmp_path):
+    values = printed(run_tones(tmp_path, {weaker: -45.0, stronger: -60.0, 975e3: -65.0, 1037.5e3: -70.0}))
+    assert list(values) == FIGURES_TONES
+    assert values["atten_tone_min_db"] == pytest.approx(45.0, abs=0.1)
+    assert values["atten_tone_hz"] == weaker
+    assert values[f"atten_tone_{weaker / 1e3:.0f}k_db"] == pytest.approx(45.0, abs=0.1)
+    assert values[f"atten_tone_{stronger / 1e3:.0f}k_db"] == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("gain, tones_weaker", [(-45.0, True), (-90.0, False)])
+def test_lesser_of_taps_and_tones_is_the_attenuation(gain, tones_weaker, tmp_path):
+    gains = {950e3: gain, 1050e3: gain - 5, 975e3: gain - 10, 1037.5e3: gain - 15}
+    values = printed(run_tones(tmp_path, gains))
+    assert values["atten_taps_min_db"] == pytest.approx(77.0, abs=0.1)
+    assert values["atten_tone_min_db"] == pytest.approx(-gain, abs=0.1)
+    assert (values["atten_tone_min_db"] < values["atten_taps_min_db"]) == tones_weaker
+    assert values["atten_min_db"] == min(values["atten_taps_min_db"], values["atten_tone_min_db"])
+
+
+def test_without_tones_the_figures_are_unchanged(tmp_path):
+    path = write_binary(tmp_path / "response.raw", *tone_run(GAINS))
+    run = subprocess.run([sys.executable, str(SCRIPT), *options(path)], capture_output=True, text=True)
+    values = printed(run)
+    assert list(values) == FIGURES
+    assert values["atten_min_db"] == pytest.approx(77.0, abs=0.1)
+
+
+@pytest.mark.parametrize("text, carried, message", [
+    ("950000/1050000@70:20", None, "tones 950 kHz and 1050 kHz of record 950000/1050000@70:20 land on"),
+    ("950000@70:20", {950e3: 1050e3}, "record 950000@70:20 holds the mirror tone 1050 kHz in x, not 950 kHz"),
+    ("1050000@70:20", {1050e3: 950e3}, "holds the mirror tone 950 kHz in x, not 1050 kHz"),
+    ("950000@70:20", {950e3: 900e3}, "record 950000@70:20 holds no 950 kHz tone in x"),
+    ("960000@70:20", None, "tone 960 kHz of record 960000@70:20 is off its bin"),
+    ("1000000@70:20", None, "tone 1000 kHz of record 1000000@70:20 lands on DC")])
+def test_wrong_tone_records_exit_1(text, carried, message, tmp_path):
+    gains = {950e3: -45.0, 1050e3: -45.0, 960e3: -45.0, 1e6: -45.0}
+    refused(run_tones(tmp_path, gains, text, carried=carried), message)
+
+
+@pytest.mark.parametrize("share, passes", [(0.05, True), (0.2, False)])
+def test_a_partial_mirror_is_refused_above_a_tenth(share, passes):
+    time, traces = tone_run(GAINS)
+    traces["x"] = traces["x"] + share * TONE * np.sin(2 * np.pi * 1050e3 * time)
+    record = ((950e3,), 70, 20)
+    if passes:
+        assert post.read_tones(time, traces, record, PERIOD, GAP, RATE, 1.0)[0][0] == 950e3
+    else:
+        with pytest.raises(post.ResponseError, match="holds the mirror tone 1050 kHz"):
+            post.read_tones(time, traces, record, PERIOD, GAP, RATE, 1.0)
+
+
+@pytest.mark.parametrize("kind, message", [("random", "not a readable"), ("no y", "trace y missing")])
+def test_bad_records_exit_1_with_tones(kind, message, tmp_path, capsys):
+    assert post.main(tone_options(broken(kind, tmp_path))) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert len(err.splitlines()) == 1 and err.startswith("response:") and message in err
+
+
+def test_just_long_enough_tone_record_is_read(tmp_path):
+    assert printed(run_tones(tmp_path, GAINS))["atten_tone_1038k_db"] == pytest.approx(65.0, abs=0.1)
+    refused(run_tones(tmp_path, GAINS, trim=1), "y[193] at")
+
+
+def test_tone_names_are_plain_words():
+    """signoff reads a figure only under a plain name, so a tone between kHz takes its nearest kHz."""
+    assert post.tone_name(983333.3333) == "atten_tone_983k_db"
+    for frequency in (950e3, 983333.3333, 1037.5e3, 1050e3):
+        assert re.fullmatch(r"[a-z0-9_]+", post.tone_name(frequency))

@@ -104,7 +104,8 @@ def test_record_holds_a_symmetric_set_within_budget(kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_every_switch_cell_comes_from_a_role(kit):
     found = record(kit)
-    assert sorted(found["cells"]) == sorted(role["cell"] for role in found["switches"].values())
+    scaled = {tap[key] for tap in found["tracking"]["taps"] for key in ("input_cell", "clamp_cell")}
+    assert sorted(found["cells"]) == sorted({role["cell"] for role in found["switches"].values()} | scaled)
     for role in found["switches"].values():
         cell = found["cells"][role["cell"]]
         assert {device["role"]: device["w_um"] for device in cell["devices"]} == \
@@ -141,3 +142,11 @@ def test_every_switch_miss_stands_in_pending():
     missed = {f"corner:{short[kit]}:{miss['corner']}:{role['cell']}"
               for kit in KITS for role in record(kit)["switches"].values() for miss in role["misses"]}
     assert listed == missed
+
+
+@pytest.mark.parametrize("kit, config", KITS.items())
+def test_sign_off_lists_every_cell_of_the_design(kit, config):
+    with open(ROOT / "signoff" / f"{config}.toml", "rb") as handle:
+        listed = tomllib.load(handle)["library"]["cells"]
+    found = record(kit)
+    assert sorted(listed) == sorted([*found["cells"], *found["amplifier_cells"], "nave_capbank", "nave_dec8"])

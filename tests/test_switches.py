@@ -16,7 +16,7 @@ from nave_sizer.spec import load_spec
 
 from conftest import ROOT
 
-LOADS = {"copy": 12, "summing": 24, "adder": 24}
+LOADS = {"unit": 1, "copy": 12, "summing": 24, "adder": 24}
 
 
 def side(kit_name):
@@ -86,7 +86,7 @@ def test_transmission_gate_resistance_by_hand():
 def test_width_that_on_resistance_needs_by_hand():
     """With the layout minimum taken away the drawn width is the settling need itself."""
     kit = copy.deepcopy(load_kit("sky130"))
-    kit["fingers"]["min_um"] = 0.42
+    kit["fingers"]["min_um"] = kit["fingers"]["switch_min_um"] = 0.42
     source = spec()
     sized = size(kit, source, "summing")
     entry = role(source, "summing")
@@ -200,6 +200,16 @@ def test_levels_stay_inside_the_supply():
     assert np.all(np.diff(levels[levels > 0.2]) <= 1.62 / 200 + 1e-9)
     with pytest.raises(InputError, match="no level"):
         switches.level_points(kit, "ss_hot", ["nolevel"], "role", swings("sky130"))
+
+
+@pytest.mark.parametrize("wanted, fingers, finger", [(0.1, 1, 1.0), (1.3, 1, 1.3), (5.0, 2, 2.5)])
+def test_switch_fingers_keep_the_tables_minimum(wanted, fingers, finger):
+    """SG13G2 draws a switch finger at 1 um at least, above its 0.30 um layout minimum."""
+    kit = load_kit("ihp-sg13g2")
+    assert kit["fingers"]["switch_min_um"] > kit["fingers"]["min_um"]
+    found = switches.drawn(kit, "n", wanted)
+    assert found["fingers"] == fingers
+    assert found["w_um"] == pytest.approx(fingers * finger)
 
 
 def test_layout_minimum_is_the_generator_one():

@@ -82,6 +82,9 @@ def replace_source(deck, name, value):
 def impulse_deck(deck, x, input_ns):
     deck = replace_source(deck, "Vinputp", block_benches.staircase(x, input_ns, 1))
     deck = replace_source(deck, "Vinputn", block_benches.staircase(x, input_ns, -1))
+    # the stopband tones would start inside the longer impulse record
+    for name in re.findall(r"^(Vtone\w+)", deck, flags=re.M | re.I):
+        deck = replace_source(deck, name, "0")
     deck, count = re.subn(r"^tran 5n \S+", f"tran 5n {len(x) * input_ns:g}n", deck, flags=re.M)
     if count != 1:
         raise ImpulseError(f"deck: {count} tran lines, one expected")

@@ -21,6 +21,10 @@ TRACES        = ("x", "y", "y_cm", "p0", "p0_cm", "p1", "p1_cm")
 PATH_LAGS     = {0: (0, 2, 4, 6), 1: (1, 3, 5, 7)}
 CONDITION     = 1e-9
 FILE          = "response.raw"
+BIN_TOLERANCE = 1e-6
+TONE_FLOOR    = 1e-3
+MIRROR_SHARE  = 0.1
+QUARTERS      = 4
 
 
 class ResponseError(Exception):
@@ -135,11 +139,16 @@ def response(taps, frequencies_hz, rate_hz):
     return np.exp(-2j * np.pi * np.outer(np.asarray(frequencies_hz, dtype=float), k) / rate_hz) @ h
 
 
-def figures(taps, rate_hz, grid_hz, passband_hz, stopband_hz):
-    """Passband extremes (absolute), least attenuation against DC and DC gain, in dB."""
+def dc_gain(taps, rate_hz):
     dc = abs(response(taps, [0.0], rate_hz)[0])
     if not dc > 0:
         raise ResponseError("the identified response has no DC gain")
+    return dc
+
+
+def figures(taps, rate_hz, grid_hz, passband_hz, stopband_hz):
+    """Passband extremes (absolute), least attenuation against DC and DC gain, in dB."""
+    dc = dc_gain(taps, rate_hz)
     low, high = stopband_hz
     passband = np.abs(response(taps, band_grid(0.0, passband_hz, grid_hz), rate_hz))
     stopband = np.abs(response(taps, band_grid(low, high, grid_hz), rate_hz))
@@ -210,6 +219,112 @@ def sample(time, values, instants, label, first):
     return np.interp(instants, time, values)
 
 
+# ---------------------------------------------------------------------- stopband tones
+def tone_label(frequencies_hz, first, count):
+    return f"{'/'.join(f'{f:.10g}' for f in frequencies_hz)}@{first}:{count}"
+
+
+def tone_name(frequency_hz):
+    """Figure name of a tone, its frequency in whole kHz, since a figure's name is a plain word."""
+    return f"atten_tone_{frequency_hz / 1e3:.0f}k_db"
+
+
+def tone_records(text):
+    """[(frequencies_hz, first, count)] from records F[/F...]@FIRST:COUNT joined by commas."""
+    records, names = [], {}
+    for word in text.split(","):
+        word = word.strip()
+        tones, at, span = word.partition("@")
+        start, colon, length = span.partition(":")
+        try:
+            frequencies = tuple(float(part) for part in tones.split("/"))
+            first, count = int(start), int(length)
+        except ValueError:
+            frequencies = ()
+        if not (at and colon and frequencies):
+            raise ResponseError(f"tones: record '{word}' is not F[/F...]@FIRST:COUNT")
+        if not all(math.isfinite(f) and f > 0 for f in frequencies) or first < 0 or count < 1:
+            raise ResponseError(f"tones: record '{word}' needs positive frequencies, a first output "
+                                f"of at least 0 and a count of at least 1")
+
+        # one figure per tone
+        for f in frequencies:
+            name = tone_name(f)
+            if name in names:
+                raise ResponseError(f"tones: {names[name]:.10g} Hz and {f:.10g} Hz both give {name}")
+            names[name] = f
+        records.append((frequencies, first, count))
+    return records
+
+
+def tone_bins(frequencies_hz, count, rate_hz, label=""):
+    """Output bin of each tone over count outputs at rate_hz / 2."""
+    output_rate = rate_hz / 2
+    bins = []
+    for f in frequencies_hz:
+        alias = abs(f - output_rate * round(f / output_rate))
+        k = alias * count / output_rate
+        where = f"tone {f / 1e3:g} kHz of record {label}"
+        if abs(k - round(k)) > BIN_TOLERANCE:
+            raise ResponseError(f"{where} is off its bin, at bin {k:.6g} of {count} outputs")
+        k = int(round(k))
+        if k == 0:
+            raise ResponseError(f"{where} lands on DC at the output")
+        if 2 * k >= count:
+            raise ResponseError(f"{where} lands on the output Nyquist bin")
+        if k in bins:
+            other = frequencies_hz[bins.index(k)]
+            raise ResponseError(f"tones {other / 1e3:g} kHz and {f / 1e3:g} kHz of record {label} "
+                                f"land on the same output bin {k}")
+        bins.append(k)
+    return bins
+
+
+def amplitude(values, cycles):
+    """Peak amplitude of the component that makes the given number of cycles over values."""
+    n = np.arange(len(values))
+    return 2 * abs(np.sum(values * np.exp(-2j * np.pi * cycles * n / len(values)))) / len(values)
+
+
+def read_tones(time, traces, record, period, gap, rate_hz, dc):
+    """[(frequency_hz, attenuation_db)] of one tone record against the DC gain dc."""
+    frequencies, first, count = record
+    label = tone_label(*record)
+    bins = tone_bins(frequencies, count, rate_hz, label)
+
+    # samples
+    m = first + np.arange(count)
+    y = sample(time, traces["y"], output_instants(m, period, gap), "y", first)
+    quarters = QUARTERS * 2 * first + np.arange(QUARTERS * 2 * count)
+    dense = sample(time, traces["x"], quarters * period / QUARTERS, "x_quarter", quarters[0])
+    x = dense[QUARTERS // 2::QUARTERS]
+
+    # gains
+    found = []
+    for f, k in zip(frequencies, bins):
+        # The x bin is whole whenever the output bin is, since the two differ by a multiple of count.
+        cycles = round(f * 2 * count / rate_hz)
+        level = amplitude(x, cycles)
+        if not level > TONE_FLOOR:
+            raise ResponseError(f"record {label} holds no {f / 1e3:g} kHz tone in x "
+                                f"({1e3 * level:.3g} mV, at least {1e3 * TONE_FLOOR:g} mV is needed)")
+        if not amplitude(dense, 2 * count - cycles) < MIRROR_SHARE * amplitude(dense, cycles):
+            raise ResponseError(f"record {label} holds the mirror tone {(rate_hz - f) / 1e3:g} kHz "
+                                f"in x, not {f / 1e3:g} kHz")
+        with np.errstate(divide="ignore"):
+            found.append((f, float(20 * np.log10(dc * level / amplitude(y, k)))))
+    return found
+
+
+def tone_figures(readings):
+    """Attenuation of every tone, the least of them and the tone that sets it."""
+    results = {tone_name(f): attenuation for f, attenuation in readings}
+    f, least = min(readings, key=lambda reading: reading[1])
+    results["atten_tone_min_db"] = least
+    results["atten_tone_hz"] = f
+    return results
+
+
 # ---------------------------------------------------------------------- command line
 def integers(text):
     return [int(part) for part in text.split(",") if part.strip()]
@@ -249,6 +364,8 @@ def arguments(argv):
     parser.add_argument("--guard-period", type=int, default=GUARD_PERIOD)
     parser.add_argument("--offset-period", type=int, default=OFFSET_PERIOD,
                         help="period of the output offset, in outputs (0 for none)")
+    parser.add_argument("--tones", metavar="F[/F...]@FIRST:COUNT,...",
+                        help="stopband tone records: frequencies in Hz, first output and output count")
     return parser.parse_args(argv)
 
 
@@ -262,6 +379,7 @@ def measure(options):
     if not (options.rate_hz > 0 and options.grid_hz > 0 and options.passband_hz > 0):
         raise ResponseError("the rate, grid and passband must be positive")
     lengths = tap_periods(options.periods, options.guards, options.guard_period)
+    tones = tone_records(options.tones) if options.tones is not None else []
 
     path = options.data / FILE if options.data.is_dir() else options.data
     time, traces = read_record(path)
@@ -290,6 +408,16 @@ def measure(options):
     results.update({tap_name(k): value for k, value in found["taps"].items()})
     for p, lags in PATH_LAGS.items():
         results[f"path{p}_gain"] = path_gain(x, p0 if p == 0 else p1, first, x_first, lags)
+
+    # stopband tones
+    if tones:
+        dc = dc_gain(found["taps"], options.rate_hz)
+        readings = []
+        for record in tones:
+            readings += read_tones(time, traces, record, period, gap, options.rate_hz, dc)
+        results["atten_taps_min_db"] = results["atten_min_db"]
+        results.update(tone_figures(readings))
+        results["atten_min_db"] = min(results["atten_taps_min_db"], results["atten_tone_min_db"])
     return results
 
 

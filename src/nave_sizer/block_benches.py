@@ -9,6 +9,7 @@ import numpy as np
 from . import phase_pins
 from .benches import ONE_THREAD, common_mode_aid
 from .block_cells import BLOCK, PATHS, SIDES, accumulator_output
+from .exceptions import InputError
 
 BENCHES        = ("response",)
 WARM_PERIODS   = 12
@@ -25,6 +26,16 @@ RESPONSE_SHARE   = 0.5
 RESPONSE_SEED    = 1
 MAX_STEP_NS      = 50.0
 GUARDS           = (-2, -1, 8, 9)
+
+# Stopband tones follow the staircase. A tone at f and one at 2 MHz - f give one sequence at the
+# input rate and land on one output bin, so each band edge has a record of its own, and the lower
+# edge's record also holds a tone inside the band, one output bin from 1 MHz. A record of 60
+# outputs holds whole cycles of the band edges' 50 kHz alias and of the 12-period rotation, so
+# that no rotation tone of a mismatched copy leaks into a tone's bin. Each tone is a sine of
+# half full scale, on from an input period's start for whole cycles, and its record's first
+# output reads no input from before the tone.
+TONE_OUTPUTS = 60
+TONE_SHARE   = 0.5
 
 
 # ---------------------------------------------------------------------- stimulus
@@ -80,13 +91,70 @@ def tap_periods(record):
     return found
 
 
+# ---------------------------------------------------------------------- stopband tones
+def tone_records(record, plan, start_period, outputs=TONE_OUTPUTS):
+    """The tone records from an input period on: each record's tones with their on and off
+    instants, its first output and its count of outputs."""
+    rate = record["rates"]["input_hz"]
+    output_rate = rate / record["rates"]["decimation"]
+    period = plan["input_period_ns"] * 1e-9
+    (low, high), = record["coefficients"]["stopbands_hz"]
+    inside = output_rate - output_rate / outputs
+    if not low < inside < high:
+        raise InputError(f"response: the tone {inside:g} Hz one bin from {output_rate:g} Hz of a record of "
+                         f"{outputs} outputs is not inside the band {low:g} to {high:g} Hz")
+    found = []
+    start = start_period
+    for frequencies in ((low, inside), (high,)):
+        first = math.ceil((start + max(GUARDS)) / 2)
+        needed = 2 * (first + outputs - 1) + 1 - min(GUARDS) - start
+        tones = []
+        for frequency in frequencies:
+            cycles = math.ceil(frequency * needed * period - 1e-9)
+            tones.append({"hz": frequency, "on_s": start * period, "off_s": start * period + cycles / frequency})
+        found.append({"tones": tones, "first": first, "outputs": outputs})
+        start = math.ceil(max(tone["off_s"] for tone in tones) / period - 1e-9)
+    return found
+
+
+def tone_sources(kit, records, side):
+    """Sine sources in series for one input side, each tone by a pair that starts it and,
+    after its whole cycles, cancels it; sign is +1 for inp and -1 for inn."""
+    sign = 1 if side == "p" else -1
+    amplitude = sign * TONE_SHARE * kit["full_scale_vppd"] / 4
+    found = []
+    for index, tone in enumerate(tone for entry in records for tone in entry["tones"]):
+        for edge, height, at in (("on", amplitude, tone["on_s"]), ("off", -amplitude, tone["off_s"])):
+            found.append((f"Vtone{index}{edge}{side}", f"SIN(0 {height:.6g} {tone['hz']:.10g} {at * 1e6:.12g}u 0 0)"))
+    return found
+
+
+def input_chain(kit, x, input_ns, records, side):
+    """Staircase and tone sources of one input side in series, from the input pin to ground."""
+    staircase_text = staircase(list(x) + [0.0], input_ns, 1 if side == "p" else -1)
+    sources = [(f"Vinput{side}", staircase_text)] + tone_sources(kit, records, side)
+    nets = [f"in{side}"] + [f"in{side}_tone{index}" for index in range(1, len(sources))] + ["0"]
+    return [{"name": name, "plus": nets[index], "minus": nets[index + 1], "value": value}
+            for index, (name, value) in enumerate(sources)]
+
+
+def tones_argument(records):
+    """The records as the post script takes them: F[/F]@FIRST:COUNT, comma-separated."""
+    return ",".join("/".join(f"{tone['hz']:.10g}" for tone in entry["tones"]) + f"@{entry['first']}:{entry['outputs']}"
+                    for entry in records)
+
+
+# ---------------------------------------------------------------------- response deck
 def response_values(kit, record, plan, outputs=RESPONSE_OUTPUTS):
     x = response_input(kit, outputs)
     input_ns = plan["input_period_ns"]
+    records = tone_records(record, plan, len(x))
+    last = records[-1]["first"] + records[-1]["outputs"] - 1
     return {
         "x":        x,
-        "inputs":   {"p": staircase(x, input_ns, 1), "n": staircase(x, input_ns, -1)},
-        "stop_ns":  len(x) * input_ns,
+        "tones":    records,
+        "sources":  input_chain(kit, x, input_ns, records, "p") + input_chain(kit, x, input_ns, records, "n"),
+        "stop_ns":  (2 * last + 4) * input_ns,
         "outputs":  outputs,
         "input":    kit["level"]["input"]["common_mode"],
         "summing":  kit["level"]["summing"]["common_mode"],
@@ -120,7 +188,7 @@ def path_vectors():
     return lines
 
 
-def response_post(record, plan, outputs=RESPONSE_OUTPUTS):
+def response_post(record, plan, records, outputs=RESPONSE_OUTPUTS):
     bands = record["coefficients"]
     (low, high), = bands["stopbands_hz"]
     words = [
@@ -130,7 +198,7 @@ def response_post(record, plan, outputs=RESPONSE_OUTPUTS):
         "--rate-hz", f"{record['rates']['input_hz']:g}", "--grid-hz", f"{bands['grid_hz']:g}",
         "--passband-hz", f"{bands['passband_hz']:g}", "--stopband-hz", f"{low:g},{high:g}",
         "--periods", ",".join(str(period) for period in tap_periods(record)),
-        f"--guards={','.join(str(k) for k in GUARDS)}",
+        f"--guards={','.join(str(k) for k in GUARDS)}", "--tones", tones_argument(records),
     ]
     return " ".join(words)
 

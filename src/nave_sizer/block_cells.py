@@ -41,14 +41,15 @@ def copy_name(path, tap, copy):
 
 
 # ---------------------------------------------------------------------- parts
-def switch(record, role, name, a, b, control):
-    """One switch instance of a role's cell; a transmission gate takes the far pins."""
+def switch(record, role, name, a, b, control, cell=None):
+    """One switch instance of a role's cell, or of a scaled cell of the role; a transmission gate
+    takes the far pins."""
     found = record["switches"][role]
     if found["kind"] == "nmos":
         clocks = {"clk": phase_pins.pin(control, "plain")}
     else:
         clocks = {"clk": phase_pins.pin(control, "far"), "clkb": phase_pins.pin(control, "far_bar")}
-    return {"name": name, "cell": found["cell"], "kind": found["kind"], "role": role, "a": a, "b": b,
+    return {"name": name, "cell": cell or found["cell"], "kind": found["kind"], "role": role, "a": a, "b": b,
             "control": control, **clocks}
 
 
@@ -71,7 +72,10 @@ def unit_instances(capacitors):
 
 # ---------------------------------------------------------------------- capacitor bank
 def capbank(record, plan):
-    """Every coefficient copy with its four switches, and every summing capacitor, both sides."""
+    """Every coefficient copy with its four switches, and every summing capacitor, both sides.
+
+    A copy's input switch is the input cell of its tap, one unit switch a unit as fingers of
+    one cell, and its clamp the tap's clamp cell."""
     counts = record["coefficients"]["counts"]
     summing = record["coefficients"]["summing_units"]
     taps = plan["path_taps"]
@@ -83,14 +87,17 @@ def capbank(record, plan):
                 # capacitor crosses too, from one side's amplifier input to the other's output.
                 count = counts[path + PATHS * tap]
                 source = f"in{OTHER[side] if count > 0 else side}"
+                cells = record["tracking"]["taps"][path + PATHS * tap]
                 for copy in range(tap + 1):
                     label = copy_name(path, tap, copy)
                     drive, plate = f"drive{label}{side}", f"plate{label}{side}"
                     capacitors.append(capacitor(f"copy{label}{side}", abs(count), plate, drive))
                     switches += [
-                        switch(record, "sample", f"xsample{label}{side}", drive, source, f"s{label}"),
+                        switch(record, "sample", f"xsample{label}{side}", drive, source, f"s{label}",
+                               cells["input_cell"]),
                         switch(record, "top", f"xtop{label}{side}", drive, "vcm", f"d{label}"),
-                        switch(record, "bottom", f"xclamp{label}{side}", plate, "vsum", f"s{label}"),
+                        switch(record, "bottom", f"xclamp{label}{side}", plate, "vsum", f"s{label}",
+                               cells["clamp_cell"]),
                         switch(record, "bottom", f"xcharge{label}{side}", plate, accumulator_input(path, side),
                                f"d{label}"),
                     ]

@@ -35,6 +35,13 @@ def side_for(capacitor, target_ff, corner="nominal"):
     return round(side, 6)
 
 
+def plate_capacitance(kit, side_um, units):
+    """Bottom plate to substrate of a capacitor of the given count of units, in F."""
+    parasitics = kit["parasitics"]
+    one = parasitics["bottom_area_ff_um2"] * side_um ** 2 + parasitics["bottom_perimeter_ff_um"] * 4 * side_um
+    return units * one * 1e-15
+
+
 # ---------------------------------------------------------------------- rotating banks
 def copies(path_taps):
     """Tap j of a path holds its sample for j output periods, so it has j + 1 copies."""

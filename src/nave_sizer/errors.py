@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from . import fir, phases
+from . import fir, phases, tracking
 from .exceptions import InputError
 
 SIDES      = 2
@@ -145,7 +145,8 @@ def tone_frequencies(tone_hz, output_rate_hz, rotation):
     return np.minimum(shifted, output_rate_hz - shifted)
 
 
-def rotation_figures(rotation_h, rate_hz, passband_hz, stopbands, grid_hz, tone_hz, gain_db=0.0):
+def rotation_figures(rotation_h, rate_hz, passband_hz, stopbands, grid_hz, tone_hz, gain_db=0.0, transfers=None,
+                     lags_s=None):
     """Response of the mean taps and fixed-pattern tones of a sine, one value a run.
 
     The mean taps over the rotation are what impulses on every input phase read from y.
@@ -156,6 +157,10 @@ def rotation_figures(rotation_h, rate_hz, passband_hz, stopbands, grid_hz, tone_
     the negative frequency of a real sine gives the mirrored tones with the same
     magnitudes, and a sine of amplitude 1 gives tones of amplitude |G_q| as long as no two
     fall together. That holds when f is no multiple of f_out / (2 R).
+
+    transfers, each tap's tracking G_k(f) on the stopband grid, add the least attenuation of a
+    continuous input, sum_k h_k exp(-j 2 pi f k / f_s) G_k(f) over the same mean taps. lags_s,
+    one a run and tap, moves each tap's lag, the mean over its copies as the rotation reads it.
     """
     rotation_h = np.asarray(rotation_h, dtype=float)
     rotation = rotation_h.shape[-2]
@@ -169,6 +174,12 @@ def rotation_figures(rotation_h, rate_hz, passband_hz, stopbands, grid_hz, tone_
     terms = np.abs(np.fft.fft(gains, axis=-1)) / rotation
     frequencies = tone_frequencies(tone_hz, output_rate, rotation)
     largest = 1 + np.argmax(terms[..., 1:], axis=-1)
+    continuous = {}
+    if transfers is not None:
+        stop = np.concatenate([fir.band_grid(low, high, grid_hz) for low, high in stopbands])
+        if lags_s is not None:
+            transfers = tracking.lagged(transfers, stop, lags_s)
+        continuous["atten_continuous_db"] = tracking.attenuation(taps, transfers, stop, rate_hz)[0]
     return {
         "rotation_taps":       rotation_h,
         "taps":                taps,
@@ -180,6 +191,7 @@ def rotation_figures(rotation_h, rate_hz, passband_hz, stopbands, grid_hz, tone_
         "tone_frequencies_hz": frequencies[1:],
         "tone":                np.take_along_axis(terms, largest[..., None], axis=-1)[..., 0],
         "tone_hz":             frequencies[largest],
+        **continuous,
     }
 
 
@@ -200,27 +212,37 @@ def decibels(amplitude):
 
 # ---------------------------------------------------------------------- Monte Carlo
 def monte_carlo(schedule, counts, summing_units, sigma_unit, runs, seed, rate_hz, passband_hz, stopbands,
-                grid_hz, tone_hz, gain_db=0.0, attenuation_limit_db=40.0):
+                grid_hz, tone_hz, gain_db=0.0, attenuation_limit_db=40.0, transfers=None, lag_sigmas_s=None):
     """Response and fixed-pattern tones of random unit capacitors on both sides.
 
     Each run draws every unit of both sides (draw_capacitors), finds the time-varying
     taps of the rotation (rotation_taps) and their figures (rotation_figures). The tones
-    are in dBFS of an input sine of amplitude 1.
+    are in dBFS of an input sine of amplitude 1. With transfers, the attenuation of a run is
+    the lesser of its taps' and of a continuous input's, and with lag_sigmas_s (one copy's lag
+    sigma for each tap) every copy's lag is drawn too, after the capacitors, and each tap takes
+    the mean over its copies.
     """
     runs = _whole(runs, "runs")
     seed = _whole(seed, "seed", least=0)
     _check_tone(tone_hz, rate_hz, rate_hz / phases.PATHS, schedule["rotation_outputs"])
     rng = np.random.default_rng(seed)
     sides = draw_capacitors(schedule, counts, summing_units, sigma_unit, runs, rng)
+    lags = None
+    if lag_sigmas_s is not None:
+        copies = np.array([tap // phases.PATHS + 1 for tap in range(len(counts))])
+        lags = np.asarray(lag_sigmas_s, dtype=float) / np.sqrt(copies) * rng.standard_normal((runs, len(counts)))
     found = rotation_figures(rotation_taps(schedule, counts, sides), rate_hz, passband_hz, stopbands,
-                             grid_hz, tone_hz, gain_db)
+                             grid_hz, tone_hz, gain_db, transfers, lags)
     return dict(runs=runs, seed=seed, sigma_unit=float(sigma_unit),
                 **summarise(found, attenuation_limit_db))
 
 
 def summarise(found, attenuation_limit_db=40.0):
     """Least and quantiles of the attenuation, passband extremes and largest tones over runs."""
-    attenuation = np.asarray(found["atten_min_db"], dtype=float)
+    taps = np.asarray(found["atten_min_db"], dtype=float)
+    attenuation = taps
+    if "atten_continuous_db" in found:
+        attenuation = np.minimum(taps, np.asarray(found["atten_continuous_db"], dtype=float))
     tone = np.asarray(found["tone"], dtype=float)
     largest = int(np.argmax(tone))
     least, quantile_01, quantile_1, median = np.quantile(attenuation, [0.0, 0.001, 0.01, 0.5])
@@ -233,6 +255,10 @@ def summarise(found, attenuation_limit_db=40.0):
             "median_db":      float(median),
             "limit_db":       float(attenuation_limit_db),
             "under_limit":    int(np.count_nonzero(attenuation < attenuation_limit_db)),
+        },
+        "taps": {
+            "least_db":       float(np.min(taps)),
+            "quantile_01_db": float(np.quantile(taps, 0.001)),
         },
         "passband": {
             "max_db": float(np.max(found["passband_max_db"])),

@@ -226,11 +226,14 @@ def movements(counts, summing_units, rate_hz, passband_hz, grid_hz):
 
 
 # ---------------------------------------------------------------------- amplifier loads
-# Switches on each amplifier node, by switch role, for one side.
-def node_switches(path_taps):
+# Switches on each amplifier node, by switch role, for one side. The accumulator input holds the
+# charge switch of every copy and, through the closed charge switches, the clamps of the copies
+# that dump.
+def node_switches(path_taps, dump_clamps):
     copies = sum(j + 1 for j in range(path_taps))
     return {
-        "accumulator": {"input": {"bottom": copies, "summing": 3}, "output": {"feedback": 2, "reset": 1}},
+        "accumulator": {"input": {"bottom": copies + dump_clamps, "summing": 3},
+                        "output": {"feedback": 2, "reset": 1}},
         "adder":       {"input": {"summing": 2 * len(CAPS)}, "output": {"adder_out": len(CAPS)}},
     }
 

@@ -5,7 +5,10 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from . import errors as study
+from . import fir, tracking
 from .settling_network import rebuilt
 from .exceptions import InputError
 from .kits import corner_names
@@ -28,6 +31,13 @@ def dropped(amplifier, corner, drop):
     return (1 - 1 / (gain * figures["beta"])) * (1 - left)
 
 
+def transfers(kit, record, corner, frequencies_hz, wiring=True):
+    """Each tap's tracking of a continuous input at a corner, one row a tap."""
+    parts = tracking.elements(kit, record["switches"], record["capacitors"]["side_um"],
+                              record["coefficients"]["counts"], record["tracking"]["clamps"], corner, wiring)
+    return np.array([tracking.transfer(part, frequencies_hz) for part in parts])
+
+
 def errors(kit, spec, schedule, record):
     block = spec["block"]
     response = spec["response"]
@@ -38,13 +48,19 @@ def errors(kit, spec, schedule, record):
     accumulator = record["amplifiers"]["accumulator"]
     adder = record["amplifiers"]["adder"]
 
-    # finite gain and settling at every corner
+    # finite gain, settling and a continuous input at every corner
+    rate = block["input_rate_hz"]
+    stop = np.concatenate([fir.band_grid(low, high, response["grid_hz"]) for low, high in found["stopbands_hz"]])
     corners = {}
     for name in corner_names(kit):
         path = path_gain(accumulator["corners"][name])
         total = path_gain(adder["corners"][name])
         taps = study.realised_taps(counts, summing, (path, path), total)
         corners[name] = dict(study.response(taps, *bands, block["gain_db"]), path_gain=path, adder_gain=total)
+        continuous, where = tracking.attenuation(taps, transfers(kit, record, name, stop), stop, rate)
+        schematic, _ = tracking.attenuation(taps, transfers(kit, record, name, stop, wiring=False), stop, rate)
+        corners[name].update(atten_continuous_db=float(continuous), atten_continuous_hz=float(where),
+                             atten_schematic_db=float(schematic))
 
     # gm drop in both accumulators and in one, at their binding corner
     drop = spec["errors"]["gm_drop"]
@@ -64,7 +80,10 @@ def errors(kit, spec, schedule, record):
     monte = study.monte_carlo(schedule, counts, summing, sigma, settings["runs"], settings["seed"],
                               block["input_rate_hz"], response["passband_hz"], found["stopbands_hz"],
                               response["grid_hz"], settings["tone_hz"], gain_db=block["gain_db"],
-                              attenuation_limit_db=response["attenuation_db"])
+                              attenuation_limit_db=response["attenuation_db"],
+                              transfers=transfers(kit, record, kit["typical"], stop),
+                              lag_sigmas_s=tracking.lag_sigmas(kit, record["switches"], record["capacitors"]["side_um"],
+                                                               counts, record["tracking"]["clamps"], kit["typical"]))
 
     # fixed-pattern offsets
     offsets = offset_study(kit, spec, schedule, record, sigma)
@@ -159,7 +178,8 @@ def rows(kit, spec, record):
     predicted = {
         "passband_hi": lambda: {name: found["corners"][name]["passband_max_db"] for name in signoff},
         "passband_lo": lambda: {name: found["corners"][name]["passband_min_db"] for name in signoff},
-        "attenuation": lambda: {name: found["corners"][name]["atten_min_db"] for name in signoff},
+        "attenuation": lambda: {name: min(found["corners"][name]["atten_min_db"],
+                                          found["corners"][name]["atten_continuous_db"]) for name in signoff},
         "attenuation_mc": lambda: {"first 8 runs": min(monte["first_runs"]["atten_min_db"]),
                                    f"{monte['runs']} runs, 0.1 % quantile":
                                        monte["attenuation"]["quantile_01_db"]},

@@ -152,6 +152,42 @@ def _switches(record):
     return lines
 
 
+def _tracking(record):
+    tracked = record["tracking"]
+    switches = record["switches"]
+    signoff = [name for name, corner in record["corners"].items() if corner["signoff"]]
+    sample, clamp = switches["sample"], switches["bottom"]
+    lines = ["### 4.1 Tracking of a continuous input", "",
+             "A copy tracks a continuous input through its input switch and its clamp, in series with its "
+             "capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as "
+             "fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its "
+             "charge goes to the input. The clamps are repeated in the larger copies as far as their injection "
+             "budget allows, and the engine takes the count of clamps for each size of copy that gives the most "
+             "attenuation of a continuous input at every sized corner. The cells of each tap and the time "
+             "constant of its copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, are "
+             "below in ns.", ""]
+    rows = []
+    for tap in tracked["taps"]:
+        k = tap["tap"]
+        rows.append([f"h[{k}]", tap["units"], tap["copies"], tap["input_cell"], tap["clamps"], tap["clamp_cell"],
+                     *[_f(tracked["tau_ns"][name][k], 2) for name in signoff],
+                     _f(tracked["schematic_tau_ns"][signoff[0]][k], 2)])
+    lines += _table(["tap", "units", "copies", "input cell", "clamps", "clamp cell",
+                     *[f"tau {name}" for name in signoff], f"tau {signoff[0]}, no routing"], rows)
+    spreads = ", ".join(f"{_f(tracked['spread_ns'][name], 3)} ns at {name}" for name in signoff)
+    corner = clamp["injection_corner"]
+    lines += ["", f"The unit input switch has {_f(sample['ron_ohm'][sample['ron_corner']] / 1e3, 2)} kOhm at "
+              f"{sample['ron_corner']}. The spread of the time constants over the taps is {spreads}, and "
+              f"{_f(tracked['widest_spread_ns'], 3)} ns at {tracked['spread_corner']}, the widest of the sized "
+              f"corners. With the clamps above a dump opens {clamp['events']} clamp and charge switch widths, "
+              f"against {clamp['events_per_copy']} with one clamp a copy, and leaves "
+              f"{_f(clamp['injection_mv'][corner], 3) if corner else _f(0.0, 3)} mV at {corner or 'no corner'} "
+              f"against the budget of {_f(clamp['injection_budget_mv'], 3)} mV. The least attenuation of a "
+              f"continuous input over the sized corners is {_f(tracked['least_attenuation_db'], 2)} dB with the "
+              f"nominal taps (section 8 gives it with each corner's gains).", ""]
+    return lines
+
+
 def _ns(seconds):
     return _f(seconds * 1e9, 0)
 
@@ -438,12 +474,17 @@ def _errors(record, spec, kit):
     lines = ["## 8. Errors", "",
              "An accumulator starts from reset in every output period, so its finite gain and the linear "
              "settling error left at the end of its slot scale its path's taps by a static factor. The adder "
-             "scales every tap. The predicted response with these factors is below for each corner.", ""]
+             "scales every tap. The predicted response with these factors is below for each corner. The "
+             "attenuation is given for the taps, as a held input reads them, and for a continuous input, "
+             "sum_k h_k exp(-j 2 pi f k T) G_k(f) with each tap's tracking G_k(f) from the two nodes of its "
+             "sampling network (section 4.1), with and without the routing estimate.", ""]
     rows = [[name, f"{figures['path_gain']:.6f}", f"{figures['adder_gain']:.6f}",
-             _f(figures["passband_max_db"], 4), _f(figures["passband_min_db"], 4), _f(figures["atten_min_db"], 1)]
+             _f(figures["passband_max_db"], 4), _f(figures["passband_min_db"], 4), _f(figures["atten_min_db"], 2),
+             f"{_f(figures['atten_continuous_db'], 2)} at {_f(figures['atten_continuous_hz'] / 1e3, 0)} kHz",
+             _f(figures["atten_schematic_db"], 2)]
             for name, figures in found["corners"].items()]
     lines += _table(["corner", "path gain", "adder gain", "passband_max_db", "passband_min_db",
-                     "atten_min_db"], rows)
+                     "atten_min_db, taps", "continuous input", "continuous, no routing"], rows)
     drop = found["gm_drop"]
     lines += ["", f"As in \"{SEED_TITLE}\", section 3.2, the accumulators' g_m is lowered by "
               f"{drop['drop'] * 100:g} % (gain and speed together) in both paths and in one, at "
@@ -458,7 +499,9 @@ def _errors(record, spec, kit):
     lines += ["", f"The capacitor mismatch study draws every unit of both sides with a relative sigma of "
               f"{monte['sigma_unit'] * 100:.4f} % ({kit['capacitor']['matching_pct_um']:g} % um over the unit "
               f"side), {monte['runs']} runs with seed {monte['seed']}. The taps are the means over the "
-              f"rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of "
+              f"rotation, as a bench that reads h from y measures them, and a run's attenuation is the lesser "
+              f"of its taps' and of a continuous input's at {kit['typical']}, with each copy's lag drawn from its "
+              f"input switches' and clamps' threshold mismatch (doc/method.rst, section 9). The tones are the fixed pattern of "
               f"the rotation for a full-scale {spec['errors']['tone_hz'] / 1e3:g} kHz sine. The figures are "
               f"below.", ""]
     rows = [["least atten_min_db", _f(attenuation["least_db"], 1)],
@@ -466,6 +509,8 @@ def _errors(record, spec, kit):
             ["atten_min_db, 1 % quantile", _f(attenuation["quantile_1_db"], 1)],
             ["atten_min_db, median", _f(attenuation["median_db"], 1)],
             [f"runs under {attenuation['limit_db']:g} dB", attenuation["under_limit"]],
+            ["taps alone, least atten_min_db", _f(monte["taps"]["least_db"], 1)],
+            ["taps alone, 0.1 % quantile", _f(monte["taps"]["quantile_01_db"], 1)],
             ["largest passband_max_db", _f(monte["passband"]["max_db"], 4)],
             ["least passband_min_db", _f(monte["passband"]["min_db"], 4)],
             ["largest tone (dBFS)", f"{_f(tone['largest_dbfs'], 1)} at {_f(tone['largest_hz'] / 1e3, 1)} kHz"],
@@ -501,7 +546,8 @@ def _rows(record):
     lines += _table(["row", "figure", "limit", "predicted", "where", "margin", "verdict"], rows)
     lines += ["", "The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the "
               "swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are "
-              "added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring "
+              "added; switch and capacitor nonlinearity are not counted. The attenuation at a corner is the lesser of the "
+              "taps' and of a continuous input's (section 8). The area is an estimate from the array, with its ring "
               "and routing, and the drawn device area.", ""]
     return lines
 
@@ -619,6 +665,7 @@ def sizing_report(record, spec, kit, banner, command, results=None, earlier=None
     lines += _coefficients(record, spec)
     lines += _capacitors(record, spec, kit)
     lines += _switches(record)
+    lines += _tracking(record)
     lines += _phases(record)
     lines += _amplifiers(record, spec, earlier)
     lines += _supply(record, kit)

@@ -106,7 +106,7 @@ def _switch_nets(switch):
 
 
 def _switch_pins(record):
-    return {cell["cell"]: _pins(PORTS[cell["kind"]]) for cell in record["switches"].values()}
+    return {name: _pins(PORTS[cell["kind"]]) for name, cell in record["cells"].items()}
 
 
 def _cell_ports(ports):

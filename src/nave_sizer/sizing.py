@@ -4,12 +4,13 @@
 
 import numpy as np
 
-from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply
+from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply, tracking
 from .amplifier_cells import amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
 from .exceptions import InfeasibleError, InputError
 from .kits import corner_names, load_kit
 from .settling_network import Network
-from .switches import node_capacitance, size_switches
+from .capacitors import plate_capacitance
+from .switches import cached_node_capacitance, size_switches
 
 SIGNIFICANT = 6
 LEVELS_OF   = {"accumulator": "path", "adder": "output"}
@@ -86,13 +87,6 @@ def coefficients(spec):
 
 
 # ---------------------------------------------------------------------- amplifiers
-def plate_capacitance(kit, side_um, units):
-    """Bottom plate to substrate of a capacitor of the given count of units, in F."""
-    parasitics = kit["parasitics"]
-    one = parasitics["bottom_area_ff_um2"] * side_um ** 2 + parasitics["bottom_perimeter_ff_um"] * 4 * side_um
-    return units * one * 1e-15
-
-
 def amplifiers(kit, spec, schedule, moves, units, switches, plan=None):
     """Every amplifier role sized from its phase, feedback network and step, each topology of
     its list by name; plan maps a role to one topology with its inversion levels and, where
@@ -108,7 +102,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None):
     summing = units["summing_units"]
     peak = kit["full_scale_vppd"] / 4
     wiring = kit["parasitics"]["wiring_ff"] * 1e-15
-    on_nodes = phases.node_switches(schedule["path_taps"])
+    on_nodes = phases.node_switches(schedule["path_taps"], tracking.dump_clamps(switches[tracking.CLAMP]["clamps"]))
     cases = phases.adder_cases(counts, summing, block["input_rate_hz"], response["passband_hz"],
                                response["grid_hz"])
     found = {}
@@ -205,17 +199,6 @@ def kit_design(kit, design):
                 raise InputError(f"kit {kit['name']}: ota.{topology}.{name}: not a device class")
             merged[topology][name] = {**design[topology][name], **entry}
     return merged
-
-
-_NODE_CACHE = {}
-
-
-def cached_node_capacitance(kit, sized, corner, level):
-    """node_capacitance, kept for the sizing's repeated passes over the same switches."""
-    key = (kit["name"], sized["cell"], repr(sized["sizes"]), corner, round(level, 6))
-    if key not in _NODE_CACHE:
-        _NODE_CACHE[key] = node_capacitance(kit, sized, corner, level)
-    return _NODE_CACHE[key]
 
 
 def supply_estimate(kit, spec, amplifiers_found, ota_cells, bias):
@@ -331,23 +314,30 @@ def size(spec, kit_name):
                          f"adder, so the ratio must give {summing} units, not {units['adder_units']}")
     units["banks"] = capacitors.banks(counts, summing, decimation)
     units["counts"] = counts
-    loads = {"copy": int(np.abs(counts).max()), "summing": summing, "adder": units["adder_units"]}
+    loads = {"unit": 1, "copy": int(np.abs(counts).max()), "summing": summing, "adder": units["adder_units"]}
     placed = phases.switch_counts(schedule["path_taps"])
+    stopband = np.concatenate([fir.band_grid(low, high, response["grid_hz"]) for low, high in found["stopbands_hz"]])
     feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
     reference_a = spec["ota"]["ibias_ua"] * 1e-6
     limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}
     study = fir.cascade(spec["cascade"]["stage_taps"], spec["cascade"]["single_taps"],
                         block["input_rate_hz"], response["passband_hz"], response["grid_hz"], limits)
 
+    # Each copy's input switch is drawn a unit at a time and its clamps as far as their
+    # injection allows, so that every copy tracks a continuous input alike.
     def switched(kit_now):
         switches, cells = size_switches(kit_now, spec, units["side_um"], loads, schedule, swings)
+        tracked = tracking.place(kit_now, switches, units["side_um"], counts, corner_names(kit_now),
+                                 corner_names(kit_now, only="sized"), block["input_rate_hz"], stopband)
+        cells.update(tracking.copy_cells(switches, cells, tracked))
+        drawn = tracking.instances(counts, tracked["clamps"])
         for name, switch in switches.items():
             if name not in placed:
                 raise InputError(f"switch.role {name}: the phase plan places no switch of this role")
-            switch["instances"] = placed[name]
-        return switches, cells
+            switch["instances"] = drawn.get(name, placed[name])
+        return switches, cells, tracked
 
-    def assemble(kit_now, switches, cells, amplifiers_found, biases):
+    def assemble(kit_now, switches, cells, tracked, amplifiers_found, biases):
         typical_supply = kit_now["corner"][kit_now["typical"]]["supply_v"]
         output_levels = {role: {"output_cm_v": kit_now["level"][level]["common_mode"] * typical_supply}
                          for role, level in LEVELS_OF.items()}
@@ -363,6 +353,7 @@ def size(spec, kit_name):
             "levels":       {name: level["common_mode"] for name, level in kit_now["level"].items()},
             "capacitors":   {key: value for key, value in units.items() if key != "counts"},
             "switches":     switches,
+            "tracking":     tracked,
             "amplifiers":   amplifiers_found,
             "supply":       supply_estimate(kit_now, spec, amplifiers_found, ota_cells, bias),
             "cascade":      study,
@@ -376,12 +367,12 @@ def size(spec, kit_name):
 
     def combined(chosen):
         amplifiers_found = {role: candidates[role][topology] for role, topology in chosen.items()}
-        return assemble(kit, switches, cells, amplifiers_found,
+        return assemble(kit, switches, cells, tracked, amplifiers_found,
                         bias_currents(kit, spec["ota"], reference_a, amplifiers_found))
 
     # Every topology of each role is sized at the kit's common modes, the adder's is chosen by
     # its headroom and the accumulators' by the rows that each predicts beside that adder.
-    switches, cells = switched(kit)
+    switches, cells, tracked = switched(kit)
     candidates = amplifiers(kit, spec, schedule, moves, units, switches)
     adder, adder_reason = adder_topology(kit, candidates["adder"])
     studies = {"accumulator": {}, "adder": {}}
@@ -410,7 +401,7 @@ def size(spec, kit_name):
     comparison["common_mode"] = {"kit": {name: kit["level"][name]["common_mode"] for name in ("path", "output")},
                                  "shift": shift, "least_edge_v": least_edge}
     kit = placed_kit(kit, shift)
-    switches, cells = switched(kit)
+    switches, cells, tracked = switched(kit)
     plan = {role: {"topology": topology, "gm_ids": candidates[role][topology]["gm_ids"]}
             for role, topology in chosen.items()}
     amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan)
@@ -424,7 +415,7 @@ def size(spec, kit_name):
             for role, found_role in amplifiers_found.items()}
     amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan)
     check_headroom(kit, spec["ota"], amplifiers_found)
-    record = assemble(kit, switches, cells, amplifiers_found, biases)
+    record = assemble(kit, switches, cells, tracked, amplifiers_found, biases)
     record["topologies"] = comparison
     return kit, record
 

@@ -138,7 +138,7 @@ OTA_CLASSES = {
 OTA_ROLES = ("accumulator", "adder")
 
 SWITCH_KINDS = ("nmos", "pmos", "tgate")
-SWITCH_LOADS = ("copy", "summing", "adder")
+SWITCH_LOADS = ("unit", "copy", "summing", "adder")
 
 
 # ---------------------------------------------------------------------- checks

@@ -134,11 +134,11 @@ def gate_ratio(kit, kind, levels_tt):
 
 
 def drawn(kit, role, width_um):
-    """Fingers and drawn width for a wanted width, at least one finger of the layout minimum."""
+    """Fingers and drawn width for a wanted width, at least one finger of the switches' minimum."""
     fingers = kit["fingers"]
     grid = fingers["width_grid_um"]
     count = max(1, math.ceil(width_um / fingers["max_um"] - 1e-9))
-    finger = max(fingers["min_um"], kit["device"][role]["w_min_um"],
+    finger = max(fingers["min_um"], fingers["switch_min_um"], kit["device"][role]["w_min_um"],
                  math.ceil(width_um / count / grid - 1e-9) * grid)
     return {"w_um": round(finger * count, 6), "l_um": kit["device"][role]["l_min_um"],
             "fingers": count}
@@ -209,6 +209,7 @@ def size_role(kit, spec, role, loads, side_um, where, schedule, swings):
     return {
         "kind":                kind,
         "cell":                f"nave_sw_{role['name']}",
+        "load":                role["load"],
         "levels":              role["levels"],
         "load_units":          loads[role["load"]],
         "collects_units":      loads[role["collects"]],
@@ -244,6 +245,17 @@ def node_capacitance(kit, sized, corner_name, level_v):
         overlap = device.switch(size["l_um"], [min(max(level_v, 0.0), supply)])["cgg_off"][0] / 2
         total += size["w_um"] * (junction + overlap)
     return total
+
+
+_NODE_CACHE = {}
+
+
+def cached_node_capacitance(kit, sized, corner, level):
+    """node_capacitance, kept for the sizing's repeated passes over the same switches."""
+    key = (kit["name"], sized["cell"], repr(sized["sizes"]), corner, round(level, 6))
+    if key not in _NODE_CACHE:
+        _NODE_CACHE[key] = node_capacitance(kit, sized, corner, level)
+    return _NODE_CACHE[key]
 
 
 # ---------------------------------------------------------------------- all roles

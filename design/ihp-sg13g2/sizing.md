@@ -91,7 +91,7 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 
 | role | cell | kind | levels | load (units) | NMOS W/L | PMOS W/L |
 |---|---|---|---|---|---|---|
-| sample | nave_sw_sample | tgate | input | 12 | 1.44/0.13 x1 | 2.88/0.13 x1 |
+| sample | nave_sw_sample | tgate | input | 1 | 1/0.13 x1 | 1/0.13 x1 |
 | top | nave_sw_top | tgate | input | 12 | 3.6/0.13 x1 | 7.2/0.13 x2 |
 | bottom | nave_sw_bottom | nmos | summing | 12 | 1.21/0.13 x1 |  |
 | reset | nave_sw_reset | tgate | path | 24 | 5.12/0.13 x2 | 20.46/0.13 x6 |
@@ -103,9 +103,9 @@ The settling and injection figures of the drawn switches at their worst sized co
 
 | role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | collector (units) | openings | injection corner | injection (mV) | budget (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| sample | 490 | ss_hot | 35.43 | 35.47 | 24 | 4 | none | 0.000 | 0.250 |
+| sample | 490 | ss_hot | 6.45 | 35.47 | 24 | 4 | none | 0.000 | 0.250 |
 | top | 490 | ss_hot | 14.17 | 14.19 | 24 | 4 | none | 0.000 | 0.250 |
-| bottom | 490 | ss_hot | 7.06 | 7.09 | 24 | 8 | ff_cold | 0.031 | 0.250 |
+| bottom | 490 | ss_hot | 7.06 | 7.09 | 24 | 18 | ff_cold | 0.071 | 0.250 |
 | reset | 490 | ss_hot | 14.15 | 14.19 | 24 | 1 | none | 0.000 | 0.250 |
 | feedback | 490 | ss_hot | 14.15 | 14.19 | 24 | 2 | none | 0.000 | 0.250 |
 | summing | 490 | ss_hot | 7.09 | 7.09 | 24 | 5 | ff_cold | 0.039 | 0.250 |
@@ -117,11 +117,28 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 
 | role | corner | figure | value | budget | times over |
 |---|---|---|---|---|---|
-| sample | ss_cold | R_on C | 368.0 ns | 35.47 ns | 10.4 |
+| sample | ss_cold | R_on C | 63.2 ns | 35.47 ns | 1.8 |
 | top | ss_cold | R_on C | 147.2 ns | 14.19 ns | 10.4 |
 | reset | ss_cold | R_on C | 146.6 ns | 14.19 ns | 10.3 |
 | feedback | ss_cold | R_on C | 146.6 ns | 14.19 ns | 10.3 |
 | adder_out | ss_cold | R_on C | 146.6 ns | 14.19 ns | 10.3 |
+
+### 4.1 Tracking of a continuous input
+
+A copy tracks a continuous input through its input switch and its clamp, in series with its capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its charge goes to the input. The clamps are repeated in the larger copies as far as their injection budget allows, and the engine takes the count of clamps for each size of copy that gives the most attenuation of a continuous input at every sized corner. The cells of each tap and the time constant of its copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, are below in ns.
+
+| tap | units | copies | input cell | clamps | clamp cell | tau tt | tau ss_hot | tau ff_cold | tau tt, no routing |
+|---|---|---|---|---|---|---|---|---|---|
+| h[0] | 1 | 1 | nave_sw_sample | 1 | nave_sw_bottom | 3.42 | 7.66 | 1.52 | 3.19 |
+| h[1] | 2 | 1 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.29 | 7.38 | 1.46 | 3.17 |
+| h[2] | 3 | 2 | nave_sw_sample_3 | 2 | nave_sw_bottom_2 | 3.41 | 7.58 | 1.54 | 3.33 |
+| h[3] | 12 | 2 | nave_sw_sample_12 | 9 | nave_sw_bottom_9 | 3.29 | 7.35 | 1.48 | 3.27 |
+| h[4] | 12 | 3 | nave_sw_sample_12 | 9 | nave_sw_bottom_9 | 3.29 | 7.35 | 1.48 | 3.27 |
+| h[5] | 3 | 3 | nave_sw_sample_3 | 2 | nave_sw_bottom_2 | 3.41 | 7.58 | 1.54 | 3.33 |
+| h[6] | 2 | 4 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.29 | 7.38 | 1.46 | 3.17 |
+| h[7] | 1 | 4 | nave_sw_sample | 1 | nave_sw_bottom | 3.42 | 7.66 | 1.52 | 3.19 |
+
+The unit input switch has 16.00 kOhm at ss_hot. The spread of the time constants over the taps is 0.130 ns at tt, 0.310 ns at ss_hot, 0.086 ns at ff_cold, and 0.345 ns at ss_hot_low_c, the widest of the sized corners. With the clamps above a dump opens 18 clamp and charge switch widths, against 8 with one clamp a copy, and leaves 0.071 mV at ff_cold against the budget of 0.250 mV. The least attenuation of a continuous input over the sized corners is 76.99 dB with the nominal taps (section 8 gives it with each corner's gains).
 
 ## 5. Phase plan
 
@@ -173,14 +190,14 @@ In a two-stage amplifier the Miller capacitor takes the place of the load in the
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 31.8 | 47.4 | 215 | 490 | 275 | 1.08e-03 | 134 | 227 (pair) | 64 (pair) |
-| accumulator | ss_hot | 26.1 | 63.5 | 439 | 490 | 51 | 3.91e-02 | 115 | 160 (pair) | 38 (pair) |
-| accumulator | ff_cold | 37.3 | 36.4 | 190 | 490 | 300 | 4.32e-03 | 153 | 266 (pair) | 65 (pair) |
+| accumulator | tt | 31.8 | 47.5 | 215 | 490 | 275 | 1.08e-03 | 134 | 227 (pair) | 64 (pair) |
+| accumulator | ss_hot | 26.1 | 63.6 | 439 | 490 | 51 | 3.93e-02 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_cold | 37.3 | 36.5 | 191 | 490 | 299 | 4.32e-03 | 153 | 266 (pair) | 65 (pair) |
 | accumulator | sf | 31.8 | 47.4 | 225 | 490 | 265 | 1.15e-03 | 132 | 180 (pair) | 18 (pair) |
-| accumulator | fs | 31.8 | 47.4 | 273 | 490 | 217 | 6.33e-03 | 135 | 271 (pair) | 109 (pair) |
+| accumulator | fs | 31.8 | 47.5 | 273 | 490 | 217 | 6.33e-03 | 135 | 271 (pair) | 109 (pair) |
 | accumulator | ss_cold | 36.7 | 45.2 | 490 | 490 | 0 | 3.25e-01 | 130 | 173 (tail) | 16 (tail) |
-| accumulator | ff_hot | 26.7 | 50.8 | 322 | 490 | 168 | 7.07e-03 | 116 | 147 (pair) | 25 (pair) |
-| accumulator | ss_hot_low_c | 26.1 | 52.1 | 367 | 490 | 123 | 4.95e-03 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_hot | 26.7 | 50.9 | 322 | 490 | 168 | 7.08e-03 | 116 | 147 (pair) | 25 (pair) |
+| accumulator | ss_hot_low_c | 26.1 | 52.2 | 367 | 490 | 123 | 4.97e-03 | 115 | 160 (pair) | 38 (pair) |
 | accumulator | ff_cold_high_c | 37.3 | 44.5 | 253 | 490 | 237 | 4.28e-03 | 153 | 266 (pair) | 65 (pair) |
 | adder | tt | 48.3 | 45.0 | 258 | 490 | 232 | 1.49e-03 | 194 | 154 (driver) | 50 (pair) |
 | adder | ss_hot | 39.2 | 60.9 | 435 | 490 | 55 | 4.44e-02 | 166 | 50 (driver) | 6 (source) |
@@ -199,8 +216,8 @@ The devices of one side are below, with the current density of each class taken 
 | accumulator | pair | p | 2.02 | 0.5 | 2.27 | 14 |
 | accumulator | tail | p | 3.26 | 1 | 4.55 | 10 |
 | accumulator | load | n | 2.05 | 2 | 2.27 | 14 |
-| accumulator | driver | n | 19.61 | 2 | 21.77 | 14 |
-| accumulator | source | p | 9.44 | 1 | 21.77 | 8 |
+| accumulator | driver | n | 19.59 | 2 | 21.75 | 14 |
+| accumulator | source | p | 9.43 | 1 | 21.75 | 8 |
 | adder | pair | p | 3.94 | 0.5 | 3.03 | 16 |
 | adder | tail | p | 2.63 | 1 | 6.06 | 8 |
 | adder | load | n | 2.73 | 2 | 3.03 | 14 |
@@ -239,9 +256,9 @@ Both topologies are sized for every role at every corner, each at its own invers
 | role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
 |---|---|---|---|---|---|---|---|---|
 | accumulator | folded cascode | pair 22, tail 8, sink 12, ncascode 8, pcascode 16, source 16 | 67.0 / 64.4 / 70.5 | 203.2 / 192.9 / 218.0 | 51.1 | -0.010 / -0.405 | -150 (source, ss_hot) | passband_lo, sfdr |
-| accumulator | two stage (chosen) | pair 14, tail 10, driver 14, source 8 | 49.1 / 44.9 / 55.4 | 169.4 / 155.7 / 190.2 | 60.9 | -0.069 / -0.276 | -31 (pair, sf) | passband_lo |
+| accumulator | two stage (chosen) | pair 14, tail 10, driver 14, source 8 | 49.1 / 44.9 / 55.4 | 169.4 / 155.7 / 190.2 | 60.9 | -0.070 / -0.276 | -31 (pair, sf) | passband_lo |
 | adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 110.1 / 105.8 / 115.3 | 212.8 / 200.1 / 230.2 | 38.2 | -0.009 / -0.648 | -214 (source, ss_hot) | passband_lo, sfdr |
-| adder | two stage (chosen) | pair 16, tail 8, driver 14, source 14 | 66.2 / 60.9 / 74.3 | 169.4 / 155.7 / 190.2 | 60.9 | -0.069 / -0.276 | -82 (source, ss_hot) | passband_lo |
+| adder | two stage (chosen) | pair 16, tail 8, driver 14, source 14 | 66.2 / 60.9 / 74.3 | 169.4 / 155.7 / 190.2 | 60.9 | -0.070 / -0.276 | -82 (source, ss_hot) | passband_lo |
 
 The accumulator is a two-stage amplifier, because the folded cascode misses headroom over VDsat and sfdr, which the two-stage amplifier meets.
 The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.149 V against a saturation edge of 0.313 V at ss_hot.
@@ -277,43 +294,45 @@ The branches of one instance of each amplifier at the sign-off corners are below
 
 ## 8. Errors
 
-An accumulator starts from reset in every output period, so its finite gain and the linear settling error left at the end of its slot scale its path's taps by a static factor. The adder scales every tap. The predicted response with these factors is below for each corner.
+An accumulator starts from reset in every output period, so its finite gain and the linear settling error left at the end of its slot scale its path's taps by a static factor. The adder scales every tap. The predicted response with these factors is below for each corner. The attenuation is given for the taps, as a held input reads them, and for a continuous input, sum_k h_k exp(-j 2 pi f k T) G_k(f) with each tap's tracking G_k(f) from the two nodes of its sampling network (section 4.1), with and without the routing estimate.
 
-| corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
-|---|---|---|---|---|---|
-| tt | 0.986879 | 0.989665 | -0.0758 | -0.2050 | 77.0 |
-| ss_hot | 0.984331 | 0.987519 | -0.1172 | -0.2463 | 77.0 |
-| ff_cold | 0.988473 | 0.990931 | -0.0507 | -0.1798 | 77.0 |
-| sf | 0.986727 | 0.989494 | -0.0787 | -0.2078 | 77.0 |
-| fs | 0.986951 | 0.989807 | -0.0740 | -0.2031 | 77.0 |
-| ss_cold | 0.983283 | 0.985949 | -0.1402 | -0.2693 | 77.0 |
-| ff_hot | 0.984754 | 0.987806 | -0.1109 | -0.2400 | 77.0 |
-| ss_hot_low_c | 0.984658 | 0.987906 | -0.1109 | -0.2400 | 77.0 |
-| ff_cold_high_c | 0.988479 | 0.990934 | -0.0506 | -0.1797 | 77.0 |
+| corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db, taps | continuous input | continuous, no routing |
+|---|---|---|---|---|---|---|---|
+| tt | 0.986873 | 0.989665 | -0.0759 | -0.2050 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| ss_hot | 0.984321 | 0.987519 | -0.1172 | -0.2464 | 77.00 | 76.99 at 1050 kHz | 77.01 |
+| ff_cold | 0.988467 | 0.990931 | -0.0508 | -0.1799 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| sf | 0.986720 | 0.989494 | -0.0787 | -0.2079 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| fs | 0.986946 | 0.989807 | -0.0740 | -0.2031 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| ss_cold | 0.983274 | 0.985949 | -0.1403 | -0.2694 | 77.00 | 77.14 at 950 kHz | 77.87 |
+| ff_hot | 0.984746 | 0.987806 | -0.1110 | -0.2401 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| ss_hot_low_c | 0.984649 | 0.987906 | -0.1109 | -0.2401 | 77.00 | 76.99 at 1050 kHz | 77.01 |
+| ff_cold_high_c | 0.988475 | 0.990934 | -0.0507 | -0.1798 | 77.00 | 77.00 at 1050 kHz | 77.00 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.984331, 0.984331 | -0.1172 | -0.2463 | 77.0 |
-| both | 0.978948, 0.978948 | -0.1648 | -0.2939 | 77.0 |
-| one | 0.978948, 0.984331 | -0.1409 | -0.2701 | 51.1 |
+| nominal | 0.984321, 0.984321 | -0.1172 | -0.2464 | 77.0 |
+| both | 0.978929, 0.978929 | -0.1649 | -0.2941 | 77.0 |
+| one | 0.978929, 0.984321 | -0.1411 | -0.2702 | 51.1 |
 
-The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
+The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them, and a run's attenuation is the lesser of its taps' and of a continuous input's at tt, with each copy's lag drawn from its input switches' and clamps' threshold mismatch (doc/method.rst, section 9). The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
 | figure | value |
 |---|---|
-| least atten_min_db | 69.6 |
-| atten_min_db, 0.1 % quantile | 70.7 |
-| atten_min_db, 1 % quantile | 72.3 |
-| atten_min_db, median | 76.2 |
+| least atten_min_db | 61.1 |
+| atten_min_db, 0.1 % quantile | 62.6 |
+| atten_min_db, 1 % quantile | 64.2 |
+| atten_min_db, median | 71.1 |
 | runs under 40 dB | 0 |
+| taps alone, least atten_min_db | 69.6 |
+| taps alone, 0.1 % quantile | 70.7 |
 | largest passband_max_db | 0.1331 |
 | least passband_min_db | -0.0033 |
 | largest tone (dBFS) | -69.7 at 480.0 kHz |
 | tone, 99 % quantile (dBFS) | -73.4 |
 | tone, median (dBFS) | -83.8 |
-| first 8 runs, least atten_min_db | 73.4 |
+| first 8 runs, least atten_min_db | 67.4 |
 | first 8 runs, largest tone (dBFS) | -73.9 |
 
 The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (9.28 mV for each accumulator and 6.65 mV for the adder), a copy-to-copy spread of the injected charge of 0.39 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.056 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 27.22 mV and the largest tone -96.6 dBFS at 500.0 kHz over 10000 runs.
@@ -324,17 +343,17 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | -0.05072 | ff_cold | 0.3007 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2463 | ss_hot | 0.003728 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ss_hot | 37 | met |
-| attenuation_mc | response.atten_min_db | >= 40 dB | 70.73 | 10000 runs, 0.1 % quantile | 30.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 61.74 | ss_hot | 1.744 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.03905 | ss_hot | 0.06095 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | -0.05077 | ff_cold | 0.3008 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2464 | ss_hot | 0.003639 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 76.99 | ss_hot | 36.99 | met |
+| attenuation_mc | response.atten_min_db | >= 40 dB | 62.63 | 10000 runs, 0.1 % quantile | 22.63 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 61.74 | ss_hot | 1.736 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.03935 | ss_hot | 0.06065 | met |
 | supply | supply.idd_ua | <= 250 uA | 222.2 | ff_cold | 27.83 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
-The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
+The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The attenuation at a corner is the lesser of the taps' and of a continuous input's (section 8). The area is an estimate from the array, with its ring and routing, and the drawn device area.
 
 ## 10. Cascade study
 
@@ -355,31 +374,31 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 | cell | role | topology | ibias (uA) | CMFB C (fF) | Miller C (fF) | R_z (kOhm) |
 |---|---|---|---|---|---|---|
-| nave_ota2_accumulator | accumulator | two stage | 0.455 | 176.0 | 859.2 | 4.41 |
+| nave_ota2_accumulator | accumulator | two stage | 0.455 | 176.0 | 859.2 | 4.42 |
 | nave_ota2_adder | adder | two stage | 0.606 | 176.0 | 1084.9 | 3.28 |
 
 The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers of 0.41 um (ratio 0.667). The first stage loses its conductance at a ratio of 0.718, where each half's current moves by 4 sigma of their mismatch (19.4 % at ff_cold).
 
 The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.39 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.759, where each half's current moves by 4 sigma of their mismatch (16.7 % at ff_cold).
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest d7b3a3efcd76. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest fce21a4cc226. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 36.31 | 39.76 | 38.47 | 40.73 | >= 34.38 |
-| ota_loop ugf_mhz | 2.505 | 2.797 | 1.972 | 3.841 |  |
-| ota_loop pm_deg |  | 79.98 | 79.49 | 78.74 | >= 60 |
-| ota_step err_pct | 0.03905 | 0.0006233 | 0.02971 | 0.000795 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.486 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.816 | 6.23 | 5.074 | 7.262 |  |
-| ota_step cm_error_mv |  | 2.504 | 5.934 | 0.8694 | <= 10 |
+| ota_loop loop_gain_db | 36.31 | 39.73 | 38.23 | 40.63 | >= 34.37 |
+| ota_loop ugf_mhz | 2.502 | 2.795 | 1.976 | 3.842 |  |
+| ota_loop pm_deg |  | 79.45 | 76.67 | 77.58 | >= 60 |
+| ota_step err_pct | 0.03935 | 0.0006233 | 0.02985 | 0.000795 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.463 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 4.813 | 6.226 | 5.074 | 7.263 |  |
+| ota_step cm_error_mv |  | 2.503 | 5.945 | 0.8694 | <= 10 |
 | ota_step idd_ua | 65.68 | 55.88 | 51.92 | 61.71 | <= 78.81 |
 | ota_op gm_us | 26.06 | 33.5 | 26.6 | 40.92 | >= 20.85 |
 | ota_op headroom_min_mv | 160.4 | 178.9 | 136.6 | 183.8 | >= 50 |
 | ota_op headroom_edge_min_mv |  | 60.41 | 22.7 | 70.48 | >= 50 |
-| ota_start cm_error_mv |  | 2.628 | 5.906 | 0.8242 | <= 10 |
+| ota_start cm_error_mv |  | 2.628 | 5.906 | 0.8237 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 

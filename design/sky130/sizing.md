@@ -91,7 +91,7 @@ Each switch role is sized at the least width whose on-resistance settles its loa
 
 | role | cell | kind | levels | load (units) | NMOS W/L | PMOS W/L |
 |---|---|---|---|---|---|---|
-| sample | nave_sw_sample | tgate | input | 12 | 0.84/0.15 x1 | 2.08/0.15 x1 |
+| sample | nave_sw_sample | tgate | input | 1 | 0.84/0.15 x1 | 0.84/0.15 x1 |
 | top | nave_sw_top | tgate | input | 12 | 1.3/0.15 x1 | 5.2/0.15 x2 |
 | bottom | nave_sw_bottom | nmos | summing | 12 | 0.84/0.15 x1 |  |
 | reset | nave_sw_reset | tgate | path | 24 | 2.6/0.15 x1 | 10.38/0.15 x3 |
@@ -103,9 +103,9 @@ The settling and injection figures of the drawn switches at their worst sized co
 
 | role | slot (ns) | settling corner | R_on C (ns) | budget (ns) | collector (units) | openings | injection corner | injection (mV) | budget (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| sample | 490 | ss_hot | 29.38 | 35.47 | 24 | 4 | none | 0.000 | 0.400 |
+| sample | 490 | ss_hot | 4.54 | 35.47 | 24 | 4 | none | 0.000 | 0.400 |
 | top | 490 | ss_hot | 14.15 | 14.19 | 24 | 4 | none | 0.000 | 0.400 |
-| bottom | 490 | ss_hot | 3.63 | 7.09 | 24 | 8 | ff_cold | 0.151 | 0.400 |
+| bottom | 490 | ss_hot | 3.63 | 7.09 | 24 | 13 | ff_cold | 0.245 | 0.400 |
 | reset | 490 | ss_hot | 14.17 | 14.19 | 24 | 1 | none | 0.000 | 0.400 |
 | feedback | 490 | ss_hot | 14.17 | 14.19 | 24 | 2 | none | 0.000 | 0.400 |
 | summing | 490 | ss_hot | 7.09 | 7.09 | 24 | 5 | ff_cold | 0.096 | 0.400 |
@@ -117,11 +117,28 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 
 | role | corner | figure | value | budget | times over |
 |---|---|---|---|---|---|
-| sample | ss_cold | R_on C | 1940.5 ns | 35.47 ns | 54.7 |
+| sample | ss_cold | R_on C | 287.8 ns | 35.47 ns | 8.1 |
 | top | ss_cold | R_on C | 927.9 ns | 14.19 ns | 65.4 |
 | reset | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
 | feedback | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
 | adder_out | ss_cold | R_on C | 929.0 ns | 14.19 ns | 65.5 |
+
+### 4.1 Tracking of a continuous input
+
+A copy tracks a continuous input through its input switch and its clamp, in series with its capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its charge goes to the input. The clamps are repeated in the larger copies as far as their injection budget allows, and the engine takes the count of clamps for each size of copy that gives the most attenuation of a continuous input at every sized corner. The cells of each tap and the time constant of its copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, are below in ns.
+
+| tap | units | copies | input cell | clamps | clamp cell | tau tt | tau ss_hot | tau ff_cold | tau tt, no routing |
+|---|---|---|---|---|---|---|---|---|---|
+| h[0] | 1 | 1 | nave_sw_sample | 1 | nave_sw_bottom | 4.15 | 5.80 | 2.00 | 3.50 |
+| h[1] | 2 | 1 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.80 | 5.36 | 1.81 | 3.47 |
+| h[2] | 3 | 2 | nave_sw_sample_3 | 1 | nave_sw_bottom | 3.99 | 5.82 | 1.93 | 3.78 |
+| h[3] | 12 | 2 | nave_sw_sample_12 | 5 | nave_sw_bottom_5 | 3.72 | 5.42 | 1.78 | 3.67 |
+| h[4] | 12 | 3 | nave_sw_sample_12 | 5 | nave_sw_bottom_5 | 3.72 | 5.42 | 1.78 | 3.67 |
+| h[5] | 3 | 3 | nave_sw_sample_3 | 1 | nave_sw_bottom | 3.99 | 5.82 | 1.93 | 3.78 |
+| h[6] | 2 | 4 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.80 | 5.36 | 1.81 | 3.47 |
+| h[7] | 1 | 4 | nave_sw_sample | 1 | nave_sw_bottom | 4.15 | 5.80 | 2.00 | 3.50 |
+
+The unit input switch has 26.89 kOhm at ss_hot. The spread of the time constants over the taps is 0.427 ns at tt, 0.459 ns at ss_hot, 0.221 ns at ff_cold, and 0.607 ns at sf, the widest of the sized corners. With the clamps above a dump opens 13 clamp and charge switch widths, against 8 with one clamp a copy, and leaves 0.245 mV at ff_cold against the budget of 0.400 mV. The least attenuation of a continuous input over the sized corners is 76.95 dB with the nominal taps (section 8 gives it with each corner's gains).
 
 ## 5. Phase plan
 
@@ -154,9 +171,9 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | binding corner | ss_hot | ss_hot |
 | settling time (ns) | 490 | 490 |
 | max. V_o step (V) | 0.233 | 0.400 |
-| travel from the phase start (V) | 0.412 | 0.373 |
+| travel from the phase start (V) | 0.411 | 0.373 |
 | SR (V/us) | 2.93 | 4.00 |
-| FB factor | 0.482 | 0.497 |
+| FB factor | 0.481 | 0.497 |
 | equivalent C_L (pF) | 2.56 | 3.00 |
 | g_m (uS) | 129.7 | 32.4 |
 | I (uA) | 36.0 | 44.9 |
@@ -173,15 +190,15 @@ In a two-stage amplifier the Miller capacitor takes the place of the load in the
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 135.0 | 36.9 | 351 | 490 | 139 | 3.63e-03 | 3096 | 152 (pcascode) | 18 (sink) |
-| accumulator | ss_hot | 129.7 | 41.0 | 409 | 490 | 81 | 1.97e-02 | 2078 | 98 (pcascode) | -55 (sink) |
-| accumulator | ff_cold | 154.7 | 30.9 | 285 | 490 | 205 | 1.81e-04 | 4092 | 239 (pcascode) | 23 (source) |
-| accumulator | sf | 134.8 | 36.9 | 358 | 490 | 132 | 4.83e-03 | 3109 | 152 (pcascode) | 18 (sink) |
-| accumulator | fs | 134.9 | 36.9 | 346 | 490 | 144 | 3.03e-03 | 3074 | 152 (pcascode) | 18 (pcascode) |
-| accumulator | ss_cold | 154.8 | 35.4 | 490 | 490 | 0 | 7.90e+00 | 3248 | 118 (pcascode) | 11 (sink) |
-| accumulator | ff_hot | 130.5 | 35.4 | 319 | 490 | 171 | 1.06e-03 | 2057 | 133 (pcascode) | -50 (source) |
-| accumulator | ss_hot_low_c | 129.7 | 35.8 | 337 | 490 | 153 | 2.49e-03 | 2078 | 98 (pcascode) | -55 (sink) |
-| accumulator | ff_cold_high_c | 154.7 | 35.2 | 342 | 490 | 148 | 2.04e-03 | 4092 | 239 (pcascode) | 23 (source) |
+| accumulator | tt | 135.0 | 36.9 | 351 | 490 | 139 | 3.65e-03 | 3096 | 152 (pcascode) | 18 (sink) |
+| accumulator | ss_hot | 129.7 | 41.0 | 409 | 490 | 81 | 1.98e-02 | 2078 | 98 (pcascode) | -55 (sink) |
+| accumulator | ff_cold | 154.7 | 30.9 | 285 | 490 | 205 | 1.83e-04 | 4092 | 239 (pcascode) | 23 (source) |
+| accumulator | sf | 134.8 | 36.9 | 358 | 490 | 132 | 4.84e-03 | 3109 | 152 (pcascode) | 18 (sink) |
+| accumulator | fs | 134.9 | 36.9 | 346 | 490 | 144 | 3.04e-03 | 3074 | 152 (pcascode) | 18 (pcascode) |
+| accumulator | ss_cold | 154.8 | 35.4 | 490 | 490 | 0 | 7.87e+00 | 3248 | 118 (pcascode) | 11 (sink) |
+| accumulator | ff_hot | 130.5 | 35.4 | 319 | 490 | 171 | 1.07e-03 | 2057 | 133 (pcascode) | -50 (source) |
+| accumulator | ss_hot_low_c | 129.7 | 35.8 | 337 | 490 | 153 | 2.50e-03 | 2078 | 98 (pcascode) | -55 (sink) |
+| accumulator | ff_cold_high_c | 154.7 | 35.3 | 342 | 490 | 148 | 2.05e-03 | 4092 | 239 (pcascode) | 23 (source) |
 | adder | tt | 39.9 | 27.7 | 271 | 490 | 219 | 8.62e-04 | 399 | 369 (driver) | 5 (source) |
 | adder | ss_hot | 32.4 | 38.9 | 371 | 490 | 119 | 3.18e-03 | 335 | 225 (pair) | -62 (source) |
 | adder | ff_cold | 49.3 | 19.5 | 204 | 490 | 286 | 1.55e-03 | 458 | 479 (driver) | 76 (source) |
@@ -277,43 +294,45 @@ The branches of one instance of each amplifier at the sign-off corners are below
 
 ## 8. Errors
 
-An accumulator starts from reset in every output period, so its finite gain and the linear settling error left at the end of its slot scale its path's taps by a static factor. The adder scales every tap. The predicted response with these factors is below for each corner.
+An accumulator starts from reset in every output period, so its finite gain and the linear settling error left at the end of its slot scale its path's taps by a static factor. The adder scales every tap. The predicted response with these factors is below for each corner. The attenuation is given for the taps, as a held input reads them, and for a continuous input, sum_k h_k exp(-j 2 pi f k T) G_k(f) with each tap's tracking G_k(f) from the two nodes of its sampling network (section 4.1), with and without the routing estimate.
 
-| corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db |
-|---|---|---|---|---|---|
-| tt | 0.999277 | 0.994943 | 0.0788 | -0.0503 | 77.0 |
-| ss_hot | 0.998804 | 0.993964 | 0.0661 | -0.0630 | 77.0 |
-| ff_cold | 0.999456 | 0.995578 | 0.0859 | -0.0432 | 77.0 |
-| sf | 0.999268 | 0.994962 | 0.0789 | -0.0502 | 77.0 |
-| fs | 0.999277 | 0.994947 | 0.0788 | -0.0503 | 77.0 |
-| ss_cold | 0.920371 | 0.987331 | -0.7024 | -0.8315 | 77.0 |
-| ff_hot | 0.998933 | 0.993881 | 0.0665 | -0.0626 | 77.0 |
-| ss_hot_low_c | 0.998927 | 0.993969 | 0.0673 | -0.0619 | 77.0 |
-| ff_cold_high_c | 0.999464 | 0.995586 | 0.0860 | -0.0431 | 77.0 |
+| corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db, taps | continuous input | continuous, no routing |
+|---|---|---|---|---|---|---|---|
+| tt | 0.999276 | 0.994943 | 0.0788 | -0.0503 | 77.00 | 76.97 at 1050 kHz | 77.00 |
+| ss_hot | 0.998803 | 0.993964 | 0.0661 | -0.0630 | 77.00 | 76.95 at 1050 kHz | 77.01 |
+| ff_cold | 0.999456 | 0.995578 | 0.0859 | -0.0432 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| sf | 0.999268 | 0.994962 | 0.0789 | -0.0502 | 77.00 | 76.95 at 1050 kHz | 77.01 |
+| fs | 0.999277 | 0.994947 | 0.0788 | -0.0503 | 77.00 | 76.98 at 1050 kHz | 77.00 |
+| ss_cold | 0.920676 | 0.987331 | -0.6995 | -0.8286 | 77.00 | 70.71 at 950 kHz | 84.36 |
+| ff_hot | 0.998933 | 0.993881 | 0.0665 | -0.0626 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| ss_hot_low_c | 0.998927 | 0.993969 | 0.0673 | -0.0619 | 77.00 | 76.95 at 1050 kHz | 77.00 |
+| ff_cold_high_c | 0.999464 | 0.995586 | 0.0860 | -0.0431 | 77.00 | 76.99 at 1050 kHz | 77.00 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.998804, 0.998804 | 0.0661 | -0.0630 | 77.0 |
-| both | 0.997496, 0.997496 | 0.0548 | -0.0744 | 77.0 |
-| one | 0.997496, 0.998804 | 0.0604 | -0.0687 | 63.4 |
+| nominal | 0.998803, 0.998803 | 0.0661 | -0.0630 | 77.0 |
+| both | 0.997492, 0.997492 | 0.0547 | -0.0744 | 77.0 |
+| one | 0.997492, 0.998803 | 0.0604 | -0.0687 | 63.3 |
 
-The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them. The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
+The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them, and a run's attenuation is the lesser of its taps' and of a continuous input's at tt, with each copy's lag drawn from its input switches' and clamps' threshold mismatch (doc/method.rst, section 9). The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
 | figure | value |
 |---|---|
-| least atten_min_db | 56.7 |
-| atten_min_db, 0.1 % quantile | 57.8 |
-| atten_min_db, 1 % quantile | 59.9 |
-| atten_min_db, median | 70.0 |
+| least atten_min_db | 53.1 |
+| atten_min_db, 0.1 % quantile | 54.7 |
+| atten_min_db, 1 % quantile | 56.3 |
+| atten_min_db, median | 63.7 |
 | runs under 40 dB | 0 |
+| taps alone, least atten_min_db | 56.7 |
+| taps alone, 0.1 % quantile | 57.8 |
 | largest passband_max_db | 0.1496 |
 | least passband_min_db | -0.0172 |
 | largest tone (dBFS) | -55.5 at 480.0 kHz |
 | tone, 99 % quantile (dBFS) | -59.1 |
 | tone, median (dBFS) | -69.5 |
-| first 8 runs, least atten_min_db | 63.1 |
+| first 8 runs, least atten_min_db | 61.0 |
 | first 8 runs, largest tone (dBFS) | -59.6 |
 
 The offsets at y are taken with every amplifier's input offset at three sigma of its pair, all of one sign (1.12 mV for each accumulator and 12.23 mV for the adder), a copy-to-copy spread of the injected charge of 1.88 uV sigma at y, and the flip capacitors a and b of path 0 apart by 0.287 % (three sigma). The adder sums both paths every output period, so the offsets give DC and no tone of their own. The DC at y is 26.14 mV and the largest tone -89.1 dBFS at 500.0 kHz over 10000 runs.
@@ -325,17 +344,17 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
 | passband_hi | response.passband_max_db | <= 0.25 dB | 0.0859 | ff_cold | 0.1641 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.06298 | ss_hot | 0.187 | met |
-| attenuation | response.atten_min_db | >= 40 dB | 77 | ff_cold | 37 | met |
-| attenuation_mc | response.atten_min_db | >= 40 dB | 57.8 | 10000 runs, 0.1 % quantile | 17.8 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 68.22 | ss_hot | 8.223 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01971 | ss_hot | 0.08029 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.06299 | ss_hot | 0.187 | met |
+| attenuation | response.atten_min_db | >= 40 dB | 76.95 | ss_hot | 36.95 | met |
+| attenuation_mc | response.atten_min_db | >= 40 dB | 54.73 | 10000 runs, 0.1 % quantile | 14.73 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 68.21 | ss_hot | 8.215 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.01977 | ss_hot | 0.08023 | met |
 | supply | supply.idd_ua | <= 250 uA | 129.6 | ss_hot | 120.4 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 7.757e+04 | estimate | 2435 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 7.791e+04 | estimate | 2094 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
-The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The area is an estimate from the array, with its ring and routing, and the drawn device area.
+The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The attenuation at a corner is the lesser of the taps' and of a continuous input's (section 8). The area is an estimate from the array, with its ring and routing, and the drawn device area.
 
 ## 10. Cascade study
 
@@ -361,24 +380,24 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 The load of nave_ota2_adder has 1 cross-coupled finger to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.619, where each half's current moves by 4 sigma of their mismatch (24.2 % at ff_cold).
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 3adb12c86cf2. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 703bcf75927b. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 60.01 | 65.7 | 58.68 | 66.99 | >= 58.07 |
-| ota_loop ugf_mhz | 3.886 | 6.873 | 5.95 | 8.423 |  |
-| ota_loop pm_deg |  | 126 | 126.6 | 122 | >= 60 |
-| ota_step err_pct | 0.01971 | 0.003678 | 0.02318 | 0.0001719 | <= 0.1 |
+| ota_loop loop_gain_db | 60 | 65.7 | 58.68 | 66.99 | >= 58.07 |
+| ota_loop ugf_mhz | 3.883 | 6.864 | 5.943 | 8.412 |  |
+| ota_loop pm_deg |  | 126 | 126.5 | 122 | >= 60 |
+| ota_step err_pct | 0.01977 | 0.0037 | 0.02327 | 0.0001719 | <= 0.1 |
 | ota_step proof_err_pct | 10 |  | 11.89 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.865 | 6.063 | 5.632 | 6.565 |  |
-| ota_step cm_error_mv |  | 2.214 | 3.071 | 7.505 | <= 10 |
+| ota_step slew_v_us | 5.863 | 6.062 | 5.63 | 6.563 |  |
+| ota_step cm_error_mv |  | 2.193 | 3.071 | 7.48 | <= 10 |
 | ota_step idd_ua | 37.72 | 37.64 | 37.65 | 37.6 | <= 45.26 |
 | ota_op gm_us | 129.7 | 139.7 | 134.9 | 157.3 | >= 103.7 |
 | ota_op headroom_min_mv | 98.08 | 115.1 | -33.48 | 225.3 | >= 50 |
 | ota_op headroom_edge_min_mv |  | -61.76 | -221.2 | -71.81 | >= 50 |
-| ota_start cm_error_mv |  | 0.5101 | 3.238 | 2.501 | <= 10 |
+| ota_start cm_error_mv |  | 0.51 | 3.238 | 2.502 | <= 10 |
 
 The adder (nave_ota2_adder) is below.
 

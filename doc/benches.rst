@@ -33,7 +33,8 @@ The benches and their pending rows are listed below.
      - figures
      - pending rows
    * - response
-     - passband_max_db, passband_min_db, atten_min_db, cm_error_mv
+     - passband_max_db, passband_min_db, atten_min_db (the lesser of atten_taps_min_db and atten_tone_min_db),
+       cm_error_mv
      - built; the rows stay open for the extracted block
    * - settle
      - err_pct
@@ -67,7 +68,7 @@ mismatch.
 The deck design/<kit>/bench/response.spice drives the differential input with a staircase that holds one level
 for each input period, with 1 ns steps at the period boundaries. The input is zero for the first 12 output periods
 and then takes random levels of -1, -0.5, 0, 0.5 and 1 times half the full-scale peak (0.4 V on SKY130 and 0.25 V
-on SG13G2) from a fixed seed, for 48 output periods. The transient lasts 61 us. y is read one non-overlap before
+on SG13G2) from a fixed seed, for 48 output periods, which takes 61 us. y is read one non-overlap before
 the end of each hold phase and x in the middle of each input period.
 
 benches/post/response.py identifies every copy's coefficient from the 48 outputs by least squares, with the model
@@ -88,11 +89,95 @@ output is read. The script exits non-zero on a missing, short or garbled record.
 The identification needs 61 us of transient. Impulses over the rotation, 5 output periods apart on each input
 phase, need 132 us with one sign and 256 us with both signs, which remove the output offset (section 3.5).
 
+The taps are what a held input reads. The block's input is continuous, and each copy tracks it through its input
+switch and clamp with its own lag (method.rst, section 4), which the taps cannot show. So the staircase is followed by
+stopband tones on y, in two records. A tone at f and one at 2 MHz - f are one sequence at the 2 MS/s input and land on
+one output bin, so each band edge has a record of its own, and a tone at 1 MHz would land on DC with the offset. The
+records are listed below. Each holds 60 outputs, a whole number of cycles of the band edges' 50 kHz alias and of the
+12-period rotation, so that the rotation tones of mismatched copies fall on bins of their own and do not leak into a
+tone's bin. The inside tone is one output bin (16.67 kHz) from 1 MHz. Its second harmonic falls on bin 2 and the
+rotation tones of both tones on bins 5 apart, none on bin 1 or 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - record
+     - tones (kHz)
+     - output bin of each
+     - tones on from
+     - outputs read
+   * - 1
+     - 950 and 983.333
+     - 3 and 1 of 60
+     - input 122 (61 us)
+     - 66 to 125
+   * - 2
+     - 1050
+     - 3 of 60
+     - input 255 (127.5 us)
+     - 132 to 191
+
+Each tone is a sine of half the full-scale peak (0.4 Vpd on SKY130 and 0.25 Vpd on SG13G2), made of two sine
+sources in series with the staircase on each side: one starts it at an input period's start, and one of the
+opposite sign cancels it after a whole number of cycles, past every input that its record reads. A record's first
+output reads no input from before its tones, guard lags included. The transient lasts 193 us.
+
+For each tone the post script takes the amplitude of y at the tone's output bin and the amplitude of x at the
+tone's input bin (x read in the middle of each input period), and prints atten_tone_<f>k_db, 20 log10 of the taps' DC
+gain over their ratio. It also reads x at four points an input period, and refuses a record whose x carries the
+mirror tone 2 MHz - f at a tenth of the tone or more, or no tone. It refuses a tone off its output bin, on DC or on
+the output Nyquist bin, and two tones of a record on one bin. It prints atten_taps_min_db (the taps' figure),
+atten_tone_min_db with the tone that sets it (atten_tone_hz), and atten_min_db, the lesser of the two, so that the
+rows attenuation and attenuation_mc judge both at every corner and seed.
+
 3.3 Simulator settings
 ----------------------
 
 The largest time step is 50 ns. In a probe run of the SKY130 deck cut to 22 us at tt, against a run with a largest
 step of 1 ns, no sampled output moved by more than 5 uV with 50 ns, 3 uV with 20 ns and 47 uV with 100 ns.
+
+The tones were checked the same way on the SKY130 deck of section 3.4 at tt, run by ngspice in a copy of its run
+folder with the kit's start-up file, with the largest step at 50, 20 and 10 ns. The figures are below in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure
+     - 50 ns
+     - 20 ns
+     - 10 ns
+   * - atten_tone_950k_db
+     - 76.03
+     - 77.70
+     - 77.39
+   * - atten_tone_983k_db
+     - 87.39
+     - 108.12
+     - 108.23
+   * - atten_tone_1050k_db
+     - 79.21
+     - 75.85
+     - 77.05
+   * - atten_taps_min_db
+     - 81.29
+     - 80.32
+     - 78.41
+   * - atten_min_db
+     - 76.03
+     - 75.85
+     - 77.05
+   * - passband_max_db
+     - 0.0657
+     - 0.0656
+     - 0.0654
+
+At 75 to 80 dB the readings move by up to 2 dB with the step, which is the depth that the simulation resolves, and
+the inside tone, 87 dB at 50 ns against 108 dB at the shorter steps, is under that depth. The least attenuation,
+which the rows judge against 40 dB, moves by 1.2 dB. The 10 ns run took 120 CPU seconds against 81 s, so the deck
+keeps 50 ns. A run without the kit's start-up file read 67 dB, because without ngbehavior=hsa a device of several
+fingers takes W as the width of each finger and the scaled input switches conduct 2 to 12 times too much.
 
 Every switch is open at time zero, which falls in a non-overlap gap, so no capacitor plate has a DC path. The deck
 therefore sets ``.option rshunt=1e12``, and without it the SG13G2 operating point did not converge. Each
@@ -109,12 +194,11 @@ gain (-0.021 dB against -0.009 dB).
 3.4 Results on the schematic
 ----------------------------
 
-The rows were measured by ``make sim`` (``signoff run signoff/decimator_<kit>.toml --only spec,goals``) on the
-amplifiers at the engine's inversion levels, topologies and placed common mode (the folded-cascode accumulators and
-two-stage adder on SKY130, two-stage amplifiers with the split load on SG13G2), which runs tt, ss_hot, ff_cold and
-8 mismatch seeds at tt. The worst value of each row is listed below beside the engine's prediction in
-design/<kit>/sizing.json. For attenuation_mc the engine gives the least of its first 8 capacitor draws and the
-0.1 % quantile of 10000.
+The rows were measured by ``make sim`` (``signoff run signoff/decimator_<kit>.toml --only spec,goals``), which runs
+tt, ss_hot, ff_cold and 8 mismatch seeds at tt, on the design whose input switches are drawn a unit at a time and
+whose clamps are scaled as in design/<kit>/sizing.md section 4.1. The worst value of each row is listed below beside
+the engine's prediction in design/<kit>/sizing.json. For attenuation_mc the engine gives the least of its first 8
+draws and the 0.1 % quantile of 10000.
 
 .. list-table::
    :header-rows: 1
@@ -128,53 +212,144 @@ design/<kit>/sizing.json. For attenuation_mc the engine gives the least of its f
      - SG13G2 engine
    * - passband_hi (dB)
      - at most 0.25
-     - 0.079 at ff_cold
+     - 0.072 at ff_cold
      - 0.086 at ff_cold
-     - 0.026 at ff_cold
+     - 0.020 at ff_cold
      - -0.051 at ff_cold
    * - passband_lo (dB)
      - at least -0.25
-     - -0.068 at ss_hot
+     - -0.072 at ss_hot
      - -0.063 at ss_hot
-     - -0.140 at ss_hot
+     - -0.143 at ss_hot
      - -0.246 at ss_hot
    * - attenuation (dB)
      - at least 40
-     - 77.69 at ss_hot
-     - 77.00
-     - 73.69 at ss_hot
-     - 77.00
+     - 75.64 at ff_cold (1050 kHz tone)
+     - 76.95 at ss_hot
+     - 72.43 at ss_hot (1050 kHz tone)
+     - 76.99 at ss_hot
    * - attenuation_mc (dB)
      - at least 40
-     - 73.85 at seed 4
-     - 63.1 and 57.8
-     - 69.10 at seed 4
-     - 73.4 and 70.7
+     - 70.59 at seed 3 (1050 kHz tone)
+     - 61.0 and 54.7
+     - 67.58 at seed 4 (1050 kHz tone)
+     - 67.4 and 62.6
    * - response_cm_error_mv (goal)
      - at most 10
-     - 3.98 at ff_cold
+     - 3.89 at ff_cold
      - none
      - 8.42 at ff_cold
      - none
 
 Every row is met on the schematic of both kits. The rows stay pending in signoff/pending for the extracted block,
-which needs the layout.
+which needs the layout. The attenuation of each corner and of the worst seed is split below into the taps' reading
+and each tone's, beside the engine's taps and its continuous input (sizing.md section 8, without the routing
+estimate, as the schematic has none), all in dB.
 
-On SKY130 the passband figures agree with the engine within 0.007 dB. On SG13G2 the engine reads 0.106 dB more
-droop at ss_hot, because its gain model with the split load is pessimistic: the loop gains at ss_hot read 38.5 dB
-(accumulator) and 40.1 dB (adder) on the loop benches against the engine's 36.3 and 38.4 dB. The engine's
-attenuation at the corners is that of the quantised coefficients, 77.0 dB, and the bench reads 73.7 to 77.7 dB at
-the corners where the stopband is least, within the scatter of the identification at that depth (section 3.5).
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 12 12 12 12
 
-On SG13G2 the least attenuation over the seeds, 69.10 dB, lies 1.6 dB below the engine's 0.1 % quantile. The
-engine's Monte Carlo draws the capacitors only, while the bench's seeds also move the amplifiers' finite gain. Near
-1 MHz the even and odd taps cancel, so a gain difference between the paths sets the attenuation there. In the run
-before the load was split and the amplifiers were resized, the gap was 14 dB (56.91 dB). It stands as
-case:attenuation-mc-amplifier-gain in signoff/pending and as an expected failure in tests/test_predictions.py.
+   * - kit
+     - run
+     - taps
+     - 950 kHz
+     - 983 kHz
+     - 1050 kHz
+     - engine, taps
+     - engine, continuous
+   * - SKY130
+     - tt
+     - 81.29
+     - 76.03
+     - 87.39
+     - 79.21
+     - 77.00
+     - 77.00
+   * - SKY130
+     - ss_hot
+     - 76.94
+     - 78.09
+     - 92.91
+     - 81.05
+     - 77.00
+     - 77.01
+   * - SKY130
+     - ff_cold
+     - 82.61
+     - 76.28
+     - 79.73
+     - 75.64
+     - 77.00
+     - 77.00
+   * - SKY130
+     - seed 3
+     - 81.50
+     - 80.18
+     - 73.79
+     - 70.59
+     - 
+     - 
+   * - SG13G2
+     - tt
+     - 77.03
+     - 77.11
+     - 96.32
+     - 75.59
+     - 77.00
+     - 77.00
+   * - SG13G2
+     - ss_hot
+     - 73.74
+     - 74.69
+     - 77.83
+     - 72.43
+     - 77.00
+     - 77.01
+   * - SG13G2
+     - ff_cold
+     - 76.95
+     - 77.02
+     - 99.31
+     - 77.41
+     - 77.00
+     - 77.00
+   * - SG13G2
+     - seed 4
+     - 68.97
+     - 70.43
+     - 70.62
+     - 67.58
+     - 
+     - 
 
-In an earlier run, over the 8 seeds the output common-mode error reached 11.1 mV on SKY130 and 14.6 mV on SG13G2,
-above the 10 mV goal, which signoff judges at the corners only. This stands as case:cm-error-mismatch in
-signoff/pending.
+At the corners the tones agree with the engine within the 2 dB that the simulation resolves at that depth
+(section 3.3), except SG13G2 at ss_hot, where taps and tones read 73.7 and 72.4 dB against 77.0 dB. The copies' time
+constants now differ by 0.46 ns (SKY130) and 0.31 ns (SG13G2) at ss_hot, against 2.4 to 29 ns with one input switch
+sized for 12 units (sizing.md section 4.1).
+
+Over the seeds the tones read less than the taps, 70.6 to 76.0 dB on SKY130 and 67.6 to 73.0 dB on SG13G2, against
+76.9 to 82.6 dB and 69.0 to 80.4 dB for the taps. Each seed moves the threshold of every unit input switch, so each
+copy lags by its own amount. The engine's Monte Carlo draws those lags (method.rst, section 9), and its least of 8
+draws is 67.4 dB on SG13G2 against the bench's 67.6 dB. In a run with the SG13G2 unit input switch at its 0.30 um
+layout minimum, before the 1 um switch finger of method.rst section 4, the seeds' tones read 55.3 to 67.4 dB and the
+engine's least of 8 draws 54.2 dB. On SKY130 the engine's draws read 10 dB lower than the bench's seeds, because it
+takes the capacitor matching of the kit's legacy MIM model (2.8 % um) where the combined library's mismatch model
+gives 0.47 % um.
+
+On SKY130 the passband figures agree with the engine within 0.014 dB. On SG13G2 the engine reads 0.103 dB more
+droop at ss_hot, because its gain model with the split load is pessimistic: the loop gains at ss_hot read 38.2 dB
+(accumulator) and 40.1 dB (adder) on the loop benches against the engine's 36.3 and 38.4 dB.
+
+The taps alone, over the seeds, read 68.97 dB at least on SG13G2 (seed 4), 1.8 dB under the engine's 0.1 % quantile
+of the taps alone, 70.73 dB. The engine's taps draw the capacitors only, while the bench's seeds also move the
+amplifiers' finite gain. Near 1 MHz the even and odd taps cancel, so a gain difference between the paths sets the
+attenuation there. It stands as case:attenuation-mc-amplifier-gain in signoff/pending and as an expected failure in
+tests/test_predictions.py.
+
+Over the 8 seeds the output common-mode error read 3.0 to 14.6 mV on SKY130 (14.63 mV at seed 2) and 4.1 to 10.4 mV
+on SG13G2 (10.44 mV at seed 7), above the 10 mV goal, which signoff judges at the corners only. This stands as
+case:cm-error-mismatch in signoff/pending.
 
 3.5 Second reading by impulses
 ------------------------------
@@ -182,8 +357,9 @@ signoff/pending.
 tools/response_impulse.py takes the deck of a response run folder and replaces its input with impulses of the same
 height, 12 of each sign on each input phase, 5 output periods apart. With a spacing prime to 12 they reach every
 place of the rotation. Each tap is read from y as the difference between a positive and a negative impulse at the
-same place of the rotation, divided by twice the height, which removes the output offset. The two readings at tt
-are compared below.
+same place of the rotation, divided by twice the height, which removes the output offset. It silences the stopband
+tones of the deck, which would otherwise start inside its longer record. The two readings at tt, the least squares
+of the runs of section 3.4 and the impulses on the same decks, are compared below.
 
 .. list-table::
    :header-rows: 1
@@ -195,53 +371,94 @@ are compared below.
      - SG13G2 least squares
      - SG13G2 impulses
    * - passband_max_db
-     - 0.11946
-     - 0.11939
-     - 0.06713
-     - 0.06715
+     - 0.06575
+     - 0.06453
+     - 0.00899
+     - 0.00845
    * - passband_min_db
-     - -0.00964
-     - -0.00952
-     - -0.06193
-     - -0.06190
-   * - atten_min_db
-     - 78.38
-     - 79.06
-     - 77.23
-     - 77.04
+     - -0.06323
+     - -0.06427
+     - -0.12012
+     - -0.12063
+   * - atten_min_db of the taps
+     - 81.29
+     - 78.51
+     - 77.03
+     - 75.26
    * - largest tap difference
      - none
-     - 3.9e-5
+     - 7.2e-5
      - none
-     - 8.3e-6
+     - 4.3e-5
    * - largest spread of a tap over the rotation
      - none
-     - 1.1e-5
+     - 1.9e-5
      - none
-     - 5.7e-6
+     - 1.4e-5
 
-The two readings agree within 0.0002 dB in the passband on both kits, and their taps within 4e-5. The attenuation
-differs by less than 1 dB, which is the scatter of either reading at 77 to 79 dB, where the taps' asymmetry is a
-few parts in 10^5. The impulse runs took 84 s of ngspice CPU time on SKY130 and 207 s on SG13G2.
+The two readings agree within 0.0013 dB in the passband on both kits, and their taps within 8e-5. The attenuation
+differs by 1.8 and 2.8 dB, the scatter of either reading at 75 to 81 dB, where the taps' asymmetry is a few parts in
+10^5. The impulse runs took 147 s of ngspice CPU time on SKY130 and 230 s on SG13G2.
 
-3.6 Planted fault
------------------
+3.6 Planted faults
+------------------
 
-tests/faults/adder_shift.patch is a deliberate test bug. It swaps the idle and transfer phases of path 1's summing
-capacitors in the engine's phase plan, so that the adder pairs P0[m] with P1[m+1]. It is the [[fault]] adder-shift
-of both decimator configurations, which signoff applies to a copy of the project before it remakes the design and
-runs the response bench, and it must fail the attenuation row. In ``signoff run signoff/decimator_<kit>.toml
---only faults`` the patched design read 15.989 to 15.992 dB at the three corners on SKY130 and 15.992 to 15.996 dB
-on SG13G2, against 77 to 78 dB for the design, so the fault is caught on both kits. The figure matches the 16 dB
-of the design review's hand calculation. The fault check also runs the clean design's rows, and took 713 CPU
-seconds on SKY130 and 1049 on SG13G2.
+Two deliberate test bugs in tests/faults/ are [[fault]] entries of both decimator configurations. signoff applies
+each to a copy of the project, remakes that kit's design and runs the attenuation row at its three corners, and the
+row must fail at one of them at least. The readings of ``signoff run signoff/decimator_<kit>.toml --only faults``
+(sky130) and ``--only spec,goals,faults`` (SG13G2) are below in dB, the least over taps and tones first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 16 16
+
+   * - fault
+     - kit
+     - tt
+     - ss_hot
+     - ff_cold
+     - caught
+   * - adder-shift
+     - SKY130
+     - 15.92 (taps 15.99)
+     - 15.91 (taps 15.99)
+     - 15.92 (taps 15.98)
+     - yes
+   * - adder-shift
+     - SG13G2
+     - 15.92 (taps 15.99)
+     - 15.92 (taps 15.99)
+     - 15.91 (taps 15.99)
+     - yes
+   * - sample-switch-path-skew
+     - SKY130
+     - 34.29 (taps 63.76)
+     - 30.65 (taps 62.18)
+     - 41.34 (taps 61.40)
+     - yes, at tt and ss_hot
+   * - sample-switch-path-skew
+     - SG13G2
+     - 32.30 (taps 75.81)
+     - 25.23 (taps 71.15)
+     - 39.97 (taps 73.26)
+     - yes
+
+tests/faults/adder_shift.patch swaps the idle and transfer phases of path 1's summing capacitors in the engine's
+phase plan, so that the adder pairs P0[m] with P1[m+1]. Its 16 dB matches the design review's hand calculation.
+
+tests/faults/sample_switch_path_skew.patch draws each input switch of path 0 as four of its cells in series, a
+quarter of its conductance, so that path 0's copies lag path 1's. The taps, read from a held input, stay at 61 to
+76 dB, and only the tones catch it. The engine's model of the same fault (each path 0 copy's input resistance times
+four, without the series chain's inner nodes) gives 29.7, 26.8 and 36.3 dB on SKY130 and 31.0, 23.8 and 38.6 dB on
+SG13G2 at tt, ss_hot and ff_cold, 1 to 5 dB under the bench. signoff has no way to run a fault at one corner alone, so each fault costs a build and three runs.
 
 3.7 Time
 --------
 
-The CPU time of one response run, one corner and one seed on the schematic, is listed below for each kit. It was
-measured by ``/usr/bin/time signoff sim signoff/decimator_<kit>.toml response --corner tt --samples 0 --schematic``
-with no other run on the machine, twice for SG13G2.
+The CPU time of one response run, one corner and one seed on the schematic, is listed below for each kit, before and
+after the stopband tones were added (the transient went from 61 to 193 us, and the input switches from one cell a
+copy to one unit switch a unit). It was measured by ``/usr/bin/time signoff sim signoff/decimator_<kit>.toml
+response --corner tt --samples 0 --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -250,29 +467,27 @@ with no other run on the machine, twice for SG13G2.
    * - item
      - SKY130
      - SG13G2
-   * - one run, CPU seconds
+   * - one run before, CPU seconds
      - 26.8
      - 65.4 and 72.9
-   * - 11 runs, user CPU seconds
-     - 284
-     - 536
-   * - 11 runs on 8 cores, wall seconds
-     - 66
-     - 100
+   * - one run now, CPU seconds
+     - 82.4
+     - 163.7
+   * - CPU seconds per simulated us now
+     - 0.43
+     - 0.85
 
-The 11-run figures are those of the runs of section 3.4, with 8 runs side by side.
+The plan's allocation (section 12) gives a block run about 100 CPU seconds, so the SKY130 run fits it and the SG13G2
+run takes 64 seconds more. The 11 runs of a kit (3 corners and 8 seeds) now take about 15 CPU minutes on SKY130 and
+30 on SG13G2, and each fault about 5 and 9 more with its build. A shorter form would read the band edges from 20
+outputs, whole cycles of the 50 kHz alias but not of the rotation: with the rotation taps of 8 of the engine's
+capacitor draws of each kit, a 20-output record read up to 0.5 dB off the mean taps' response at 950 kHz, against
+none at 60 outputs, and the inside tone would need a record of 40 outputs of its own (92 us of tones in all against 132).
 
-SG13G2 stays on the schematic until its layout is drawn. For the extracted SKY130 block, the design review's probe
-of 320 switches and 160 capacitors ran at 1.3 to 1.6 CPU seconds per simulated us (design_review.rst, section 3.1),
-against 0.44 s per us here (26.8 s for 61 us). At that rate one extracted run takes 80 to 98 CPU seconds, and the
-11 runs take 14.5 to 17.9 CPU minutes, 10 to 13 CPU minutes more than on the schematic. The same factor applies to the
-three corners of the fault check if signoff runs it on the extracted block, which adds 3 to 4 CPU minutes more.
-
-Two clean-clone runs of .ci/run with an empty HOME, on the commits that brought this bench, took 1879 and 2043 CPU
-seconds (31.3 and 34.0 CPU minutes, user and system) and 430 and 461 s of wall time on 8 cores, with the response
-bench on the schematic of both kits and the fault check. With the extracted SKY130 block the projection is 45 to
-51 CPU minutes, within the 100 CPU-minute budget, and at least 23 to 26 minutes of wall time on 2 cores, within the
-60 minutes.
+For the extracted SKY130 block, the design review's probe of 320 switches and 160 capacitors ran at 1.3 to 1.6 CPU
+seconds per simulated us (design_review.rst, section 3.1), three to four times the schematic's 0.43 s, which would
+put one extracted run at 250 to 310 CPU seconds. The layout item times the extracted block and sets the short forms
+again.
 
 4. Settling at the fourth dump
 ==============================

@@ -16,7 +16,8 @@ Findings 1 to 9 come from the plan's review, which three reviewers made before a
 marks "checked" were confirmed by a run, and the others are the reviewers' hand calculations. Findings 10 to 12 were
 found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
 as written. Findings 14, 15 and 16 come from the review's later record and are entered with the amplifier repairs
-of item 4a. Findings 13 and 17 are not entered yet.
+of item 4a. Findings 18, 21 and 22 come from its fourth reading and are entered with the stopband repair of item 5a.
+Findings 13, 17, 19, 20 and 23 to 25 are not entered yet.
 
 A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the plan's
 order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton, CI,
@@ -94,6 +95,18 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
      - settling dump and adder proof
      - blocks the settling row and its proof
      - proof covered for all four amplifiers; the fourth dump open
+   * - 18
+     - stopband read from a held input
+     - blocks the attenuation rows (they read optimistic; SG13G2 missed the row at ss_hot)
+     - covered on the schematic; the extracted block follows with its layout
+   * - 21
+     - one unit switch a unit against the clamps' injection
+     - blocks the sizing (exit 3 on sky130)
+     - covered
+   * - 22
+     - band-edge tones on one output bin
+     - blocks the attenuation rows (a false deep stopband)
+     - covered
 
 3. Findings
 ===========
@@ -353,3 +366,65 @@ leaves 10 % of the step (doc/method.rst, section 7.3), and tests/test_proof.py h
 its double and half outside. All four amplifiers pass, at ratios of 0.841 to 1.178 (make sim on the sizing with the
 engine's inversion levels). Reading every dump up to the fourth stays open with
 the settle bench (case:settle-fourth-dump).
+
+3.18 Stopband read from a held input
+------------------------------------
+
+**Failing case.** The response bench drove a staircase that holds each sample for the whole input period, so it
+read only the discrete-time taps: 77.7 dB (sky130) and 73.7 dB (SG13G2) at ss_hot. The review drove the same deck
+with a coherent continuous sine of half full scale and read -40.5 dB (sky130) and -38.2 dB (SG13G2, under the 40 dB
+limit) at 1046.875 kHz, and -78.6 and -74.7 dB with that sine held per input period. Every copy used the one input
+switch sized for 12 units, so each tracked the input with tau = R C_copy, from 2.4 to 29 ns on sky130, and the
+symmetric taps no longer cancelled near 1 MHz.
+
+**Fix.** Each copy's input switch is drawn as one unit switch for each unit of the copy, so that its R C is the same
+in every copy; the engine predicts the response to a continuous input from each copy's sampling network; the response
+bench reads stopband tones on y beside the taps, and the attenuation rows take the lesser of the two.
+
+**Cover.** Covered on the schematic. The input switch of a copy is a cell of one unit switch a unit as fingers
+(nave_sw_sample_2, _3 and _12), and the clamps are scaled as finding 21 allows (doc/method.rst, section 4, and
+design/<kit>/sizing.md section 4.1). The copies' time constants now differ by 0.46 ns (sky130) and 0.31 ns (SG13G2)
+at ss_hot. tests/test_tracking.py holds the engine's formula to the hand figures of the one-size switches (-40.8 and
+-40.0 dB on sky130, -38.4 and -37.6 dB on SG13G2) within 1 dB and shows that a doubled spread fails them. The
+response bench's tones (doc/benches.rst, section 3.2) read 75.64 dB at least on sky130 (ff_cold) and 72.43 dB on
+SG13G2 (ss_hot) over the corners, and 70.59 and 67.58 dB over the 8 seeds, by make sim. The planted case
+tests/faults/sample_switch_path_skew.patch draws path 0's input switches four in series, a quarter of their
+conductance, and is the [[fault]] sample-switch-path-skew of both decimator configurations, which must fail the
+attenuation row (doc/benches.rst, section 3.6). With it the tones read 30.7 and 25.2 dB at ss_hot (sky130 and
+SG13G2), against the engine's 26.8 and 23.8 dB for the same fault. The rows stay pending for the extracted block.
+
+3.21 Unit switch and injection
+------------------------------
+
+**Failing case.** On sky130 the layout minimum of 0.84 um already is the 12-unit copy's switch, so one unit switch a
+unit gives the large copies 12 clamps. Path 0's dump then opens 22 clamp widths against 8, and the engine's injection
+goes from 0.151 to about 0.415 mV against its 0.400 mV budget at ff_cold, so the sizing stops with exit 3.
+
+**Fix.** The rule of one unit switch a unit applies to the input switch, which opens after the clamp and injects
+into the input. The clamp is scaled only as far as its budget allows, and its spread is counted.
+
+**Cover.** Covered. The input switch opens far_delay_ns after the clamp at the end of every sample phase, at one
+instant for every copy (doc/structure.rst, section 4), and costs no injection budget. The engine tries every count of
+clamps for each size of copy within the bottom role's injection budget at every sized corner and keeps the count of
+most attenuation of a continuous input (doc/method.rst, section 4). sky130 takes 1, 2, 1 and 5 clamps for the copies
+of 1, 2, 3 and 12 units, 13 openings a dump against 8, which leaves 0.245 mV at ff_cold against 0.400 mV, and SG13G2
+takes 1, 2, 2 and 9, 18 openings, which leave 0.071 mV against 0.250 mV (sizing.md section 4.1). tests/test_tracking.py holds the choice with a budget
+just met and just short, the best choice in both orders, equal clamps for copies of equal size, and refuses a budget
+that one clamp a copy already breaks.
+
+3.22 Band-edge tones on one bin
+-------------------------------
+
+**Failing case.** 950 and 1050 kHz are one sequence at 2 MS/s and both land on 50 kHz at the output. With sine phase,
+sin(0.95 pi n) + sin(1.05 pi n) = 0 at every sample, so one record holding both reads a deep false stopband, and a
+tone at 1 MHz lands on DC with the offset.
+
+**Fix.** Each band edge in its own coherent record, no tone at 1 MHz, and a post-script test that refuses a record
+holding f and 2 MHz - f.
+
+**Cover.** Covered. The response deck plays 950 kHz with an inside tone at 983.333 kHz in one record and 1050 kHz in
+another, each of 60 outputs, whole cycles of the 50 kHz alias and of the 12-period rotation (doc/benches.rst,
+section 3.2). benches/post/response.py refuses two tones of a record on one output bin, a record whose x carries the
+mirror tone, a tone off its bin and a tone on DC or on the output Nyquist bin, and tests/test_response_post.py holds
+each refusal, the tone levels of synthetic records within 0.1 dB and the least tone in both orders.
+

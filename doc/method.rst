@@ -107,8 +107,11 @@ with epsilon = 1e-3 and t_slot the role's slot less the non-overlap at both ends
 on-conductance over the role's signal levels, taken from the switch table with the gate at its on rail. A
 transmission gate counts both devices. Its PMOS is sized from the NMOS width that settling needs times the ratio of
 their conductances in the middle of the role's range at the typical corner, rounded to 0.5 and held from 1 to 4.
-Each device is then drawn with at least one finger of the layout minimum, so a gate at that minimum can be drawn
-with a smaller ratio, and its figures are taken with the ratio as drawn. The least conductance over a range is found
+Each device is then drawn with at least one finger of the switches' minimum, so a gate at that minimum can be drawn
+with a smaller ratio, and its figures are taken with the ratio as drawn. That minimum is the layout's on sky130
+(0.84 um) and 1 um on SG13G2, above its 0.30 um layout minimum, because the kit tables are swept 2 um wide and give
+narrower fingers too little resistance: at ss_hot a 0.3 um SG13G2 transmission gate read 73.1 kOhm in ngspice
+against 53.3 kOhm from the tables, and a 1 um one 17.0 against 16.0 kOhm. The least conductance over a range is found
 exactly on the table, because the range's ends and every table point inside it are evaluated. The load is taken at
 the corner's own capacitor density. The width is the largest need over the sized corners, drawn in fingers of at
 most 4 um and at least the layout minimum (0.84 um on sky130, where two via1 rows must fit each bus).
@@ -126,13 +129,55 @@ in part. The charge of one opening that ends in a capacitor is q W times the rol
 differential structure leaves as error. The residue is 0.1 for a switch on the summing plate and 0 for a switch on
 the far plate, which opens after the summing-side switch. The error is that charge times the number of openings
 that reach the summing capacitor for one output sample, over that capacitor. The bottom-plate switch of the copies
-opens eight times for one sample, after sampling and after dumping in each of the four copies that dump, and the
-summing-plate switch of the summing capacitors five times. The error must stay within injection_share times
+opens eight times for one sample, after sampling and after dumping in each of the four copies that dump, and once more
+for every further clamp of those copies (below), and the summing-plate switch of the summing capacitors five times. The error must stay within injection_share times
 epsilon times half the full scale at every sized corner, or the engine stops with exit 3. Each role settles in the
 slot of its phase (section 6), and its levels take their swings from the taps.
 
 This is the trade of "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering",
 section 2.3, between a switch too small for settling and one too large for injection and feedthrough.
+
+Tracking of a continuous input. A decimator's input moves while it is sampled: nave_dec8 follows a charge amplifier
+or a continuous-time prefilter, which "Novel Solutions for Anti-Aliasing and Anti-Imaging Filtering in CMOS Video
+Interface Systems", sections 1 and 3, reduces to first order in front of a multirate SC decimator. A copy of n units
+tracks the input through its input switch (R_in), its capacitor (n C_u) and its clamp (R_cl) to the summing
+reference. With the input plate's capacitance C_a to ground (the copy's bottom plate, the junctions of its input and
+dump switches and the routing estimate) and the summing plate's C_b, the two nodal equations give the charge on the
+copy over n C_u times the input as
+
+.. math::
+
+   G(s) = \frac{(1/R_{cl} + s C_b) / R_{in}}{\left(1/R_{in} + s (C_a + n C_u)\right)\left(1/R_{cl} + s (C_b + n C_u)\right) - (s\, n C_u)^2},
+
+which is 1 at DC and lags by the time constant
+
+.. math::
+
+   \tau = R_{in} (n C_u + C_a) + R_{cl}\, n C_u
+
+to first order. A held input reads the taps h_k, and a continuous input reads
+H(f) = sum_k h_k exp(-j 2 pi f k T) G_k(j 2 pi f), with T the input period. With one tau in every copy the lag is a
+common factor and the stopband keeps the taps' depth. With one input switch sized for the 12-unit copy in every copy,
+tau runs 12 to 1 between the large and the small copies, and the symmetric taps no longer cancel near 1 MHz: with
+R_in 14.49 kOhm, R_cl 1.79 kOhm and C_u 148.3 fF at ss_hot on sky130 (7.33 kOhm, 1.46 kOhm and 366.6 fF on SG13G2)
+the formula gives -40.8 and -40.0 dB at 953.125 and 1046.875 kHz (-38.4 and -37.6 dB). The review's runs of the
+response deck with such a sine in place of its staircase read within 0.6 dB of these (design_review.rst, section
+3.18), and tests/test_tracking.py holds the engine to them within 1 dB.
+
+So each copy's input switch is one unit switch (the sample role, sized for one unit) for each unit of the copy,
+drawn as fingers of one cell, and R_in n C_u is the same in every copy. It opens after the clamp, so its charge goes
+to the input and costs no injection budget. Each further clamp of a copy adds one opening on its path's summing
+capacitor, so the clamps are repeated only as far as the bottom role's injection budget allows at every sized corner.
+The engine tries every count of clamps for each size of copy, from one to one a unit, with equal counts in the taps
+of equal size so that the symmetric taps keep equal lags, and keeps the count that gives the most attenuation of a
+continuous input over the sized corners, the fewest clamps among counts within 0.01 dB of it. The fixed part of C_a
+(the dump switch and the routing) lags the small copies, and the clamp resistance lags the large ones, so the best
+count does not make every tau equal. It cancels their weighted sum at the band edges, where the symmetric pairs'
+terms 2 h_k cos(2 pi f (k - 3.5) T) (tau_k - tau_mean) add to nearly nothing. The accumulator's input node counts the
+clamps of the copies that dump, which hang on it through the closed charge switches. design/<kit>/sizing.md section
+4.1 gives each tap's cells and tau at the sign-off corners, and the spread, and section 8 the attenuation of a
+continuous input at every corner beside the taps'. The attenuation rows take the lesser of the two, and in the Monte
+Carlo each draw's mean taps are weighted by the tracking at the typical corner.
 
 5. Kit tables
 =============
@@ -504,6 +549,28 @@ output holds tones at f + q f_out / 12 with amplitude :math:`|G_q|`, the q-th te
 over r of G_r(f) = sum_k h_r[k] exp(-j 2 pi f k / f_s), divided by 12. The largest of them is the mismatch_spur
 prediction.
 
+Each run also reads the stopband of a continuous input through its mean taps and each tap's tracking G_k at the
+typical corner (section 4), and its attenuation is the lesser of the taps' and of that. A copy's lag moves with its
+switches' threshold mismatch. A switch device in triode changes its conductance by sigma_VT over its overdrive, with
+sigma_VT = A_VT / sqrt(W L) and the overdrive taken n U_T (n = 1.3) above its strong-inversion value, so that a device
+near threshold, such as a transmission gate's PMOS at mid-supply on sky130, moves by sigma_VT / (n U_T); the devices
+of a transmission gate add by their conductances. A copy of n unit input switches and m clamps averages their n and m
+draws, so one copy's lag has the sigma
+
+.. math::
+
+   \sigma_\tau = \sqrt{\left(R_{in} (n C_u + C_a) \frac{\sigma_{g,in}}{\sqrt{n}}\right)^2
+                        + \left(R_{cl}\, n C_u \frac{\sigma_{g,cl}}{\sqrt{m}}\right)^2},
+
+and tap k, whose j + 1 copies take turns, reads the mean of their lags, a sigma of sigma_tau / sqrt(j + 1). To first
+order a lag moved by delta moves the tracking by -s G_k^2 delta. The unit input switch has a sigma of 13.6 % (sky130,
+0.84 um, its NMOS near threshold at mid-supply) and 6.1 % (SG13G2, 1 um) of its conductance at tt, which gives
+one-unit copies a lag sigma of 0.54 and 0.19 ns, against tau of 4.2 and 3.4 ns. With the SG13G2 unit at its 0.30 um
+layout minimum these were 11.1 % and 1.14 ns, and the draw took the attenuation_mc prediction from 70.7 dB (taps
+alone) to 48.5 dB (0.1 % quantile), where the bench's least over its 8 seeds read 55.3 dB. SG13G2 switch fingers are
+therefore drawn 1 um wide at least, where the kit tables also hold the on-resistance (section 4), and the prediction
+is 62.6 dB (doc/benches.rst, section 3.4).
+
 With no input, the path offsets V_os,p reach y as (V_os,0 sum :math:`|e_0|` + V_os,1 sum :math:`|e_1|`) / N_I every
 output period, which is DC. The offset of each copy's injected charge repeats every j + 1 output periods and gives
 tones at multiples of f_out / (j + 1), and the mismatch delta of path 0's two summing capacitors turns the offset DC
@@ -514,7 +581,8 @@ A_VT / sqrt(W L)) and of the summing capacitors' ratio.
 ==================
 
 Every row of the locked limits file is predicted. The response rows come from section 9 at each sign-off corner,
-attenuation_mc from the first 8 runs and the 0.1 % quantile of the Monte Carlo, and settling from the accumulators'
+the attenuation as the lesser of the taps' and of a continuous input's (section 4), attenuation_mc from the first
+8 runs and the 0.1 % quantile of the Monte Carlo, and settling from the accumulators'
 error at the end of their settling time, which is the slot less the shares of the switches in the loop. The sfdr row
 counts the third harmonic of the amplifiers' static error: with the incremental gain 1 / A(v) = a_0 + a_2 v^2, the
 output error of a sine of peak V has a third harmonic of a_2 V^2 / (12 beta), and a_2 V^2 is the change of 1 / A
@@ -523,4 +591,4 @@ accumulators count once, and their harmonic and the adder's are added. The chang
 small and the largest step is added whole. Switch and capacitor nonlinearity are not counted. The supply row is the
 largest estimate of section 8 over the sign-off corners, dr comes from section 3, and the area is the array with
 capbank_overhead for its ring and routing plus device_overhead times the drawn area of every amplifier and switch
-device.
+device, each copy's input switch and clamps counted at their drawn widths.

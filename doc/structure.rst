@@ -8,8 +8,10 @@ nave_dec8 structure
 1. Design
 =========
 
-nave_dec8 is a fully differential 8-tap linear-phase FIR decimator by 2 with 2 MS/s in and 1 MS/s out. Input
-sample x[n] is held for the whole input period n. Even samples feed path 0 and odd samples path 1. Path p holds
+nave_dec8 is a fully differential 8-tap linear-phase FIR decimator by 2 with 2 MS/s in and 1 MS/s out. Its input
+is continuous, as it is behind a charge amplifier or a continuous-time prefilter. A copy tracks the input through its
+sample phase and holds it from the phase's end, which gives sample x[n] of input period n. Even samples feed path 0
+and odd samples path 1. Path p holds
 taps h[p], h[p + 2], h[p + 4] and h[p + 6], and tap j of a path has j + 1 copies, so that a copy can hold its sample
 for j output periods. Each copy is a capacitor of the tap's unit count; a negative tap takes its input from the
 other side of the pair. The phase plan below is the one that src/nave_sizer/phases.py defines and that the
@@ -119,8 +121,13 @@ diagram is made by ``phases.diagram`` and tests/test_phases.py holds this copy t
 4. Switch positions
 ===================
 
-Every switch is an instance of one of the seven switch cells nave_sw_<role>, each sized for its worst position.
-The positions of each role on one side are listed below.
+Every switch is an instance of one of the seven switch cells nave_sw_<role>, each sized for its worst position, or
+of a cell drawn of several of them. A copy's input switch is drawn as one unit switch for each unit of the copy, as
+fingers of one cell (nave_sw_sample_2, nave_sw_sample_3 and nave_sw_sample_12 beside the unit nave_sw_sample), so
+that its on-resistance times the copy's capacitance is the same in every copy. A copy's clamp to the summing
+reference is drawn of as many bottom-role switches as the engine gives its tap (nave_sw_bottom_2 and
+nave_sw_bottom_5 on SKY130, nave_sw_bottom_2 and nave_sw_bottom_9 on SG13G2), and its charge switch to the accumulator input is one nave_sw_bottom. design/<kit>/sizing.md
+section 4.1 lists each tap's cells. The positions of each role on one side are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +137,13 @@ The positions of each role on one side are listed below.
      - position
      - per side
    * - sample
-     - input to the input plate of a copy
+     - input to the input plate of a copy, one unit switch a unit (90 units)
      - 20
    * - top
      - input plate of a copy to the input reference in its dump
      - 20
    * - bottom
-     - summing plate of a copy to the summing reference, and to the accumulator input
+     - summing plate of a copy to the summing reference (the clamp, 45 switch widths on SKY130 and 70 on SG13G2) and to the accumulator input
      - 40
    * - feedback
      - output plate of a summing capacitor to its accumulator output
@@ -155,7 +162,9 @@ The positions of each role on one side are listed below.
      - 2
 
 The summing-side switch of every capacitor opens first, so the far plate's switches leave no charge on the summing
-capacitor. The amplifiers' input nodes sit at the summing reference, level.summing of the kit description, and
+capacitor. At the end of a sample phase the clamps of every copy that samples open at one instant, and the input
+switches far_delay_ns (2 ns) later. The sample is taken when the clamp opens, and the input switch's channel charge
+goes to the input, so widening the input switch costs no injection, while every further clamp adds one opening. The amplifiers' input nodes sit at the summing reference, level.summing of the kit description, and
 their outputs at the output reference, level.path and level.output.
 
 A parked summing capacitor is cleared between the clamped amplifier input and the output reference, with its
@@ -210,7 +219,7 @@ design/<kit>/netlist/.
      - function
    * - inp, inn
      - in
-     - differential input, held for each input period about level.input
+     - differential input about level.input, continuous, tracked by each copy in its sample phase
    * - vcm
      - in
      - input and output reference (half the supply on both kits)

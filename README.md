@@ -13,7 +13,9 @@ fully differential 8-tap FIR decimator by 2 with 2 MS/s in and 1 MS/s out.
 
 The engine designs the coefficients with the capacitor quantisation in the loop, sizes the unit capacitor from
 kT/C and the kit's density, and sizes every switch role between on-resistance and charge injection at its worst
-corner, from ngspice tables of each kit's devices at every corner. It lays down the phase plan of nave_dec8
+corner, from ngspice tables of each kit's devices at every corner. It draws each copy's input switch one unit switch
+for each unit of the copy and scales its clamps within their injection budget, so that every copy tracks a
+continuous input alike, and predicts the stopband of a continuous input. It lays down the phase plan of nave_dec8
 (doc/structure.rst), sizes each amplifier on a nodal model of its phase (its copies, switches, feedback and load)
 with a headroom check at every corner, estimates the supply from the drawn cells at every corner, studies gain, settling and capacitor mismatch errors, and predicts every row of the specification
 in the sizing report. The switch cells nave_sw_* and the amplifier cells nave_ota* are drawn from these sizes, and
@@ -55,7 +57,8 @@ committed. Section 11 of each sizing report sets these figures beside the engine
 
 The response bench of nave_dec8 is run on the schematic by
 `signoff sim signoff/decimator_sky130.toml response --schematic` (and the same for sg13g2), which prints each
-row's worst corner and seed. Its post script benches/post/response.py reads the taps from the output record.
+row's worst corner and seed. Its post script benches/post/response.py reads the taps from the output record, and
+the stopband gain of the continuous tones that follow the taps' input, and the attenuation rows take the lesser.
 `python3 tools/response_impulse.py --kit sky130 --run RUN --folder FOLDER` reads the same taps a second way, from
 impulses, taking the deck of a response run folder RUN; doc/benches.rst gives both.
 `python3 tools/folded_cascode_attempts.py --kit ihp-sg13g2` sizes the attempts at a folded-cascode accumulator

@@ -176,7 +176,7 @@ def rotation_figures(rotation_h, rate_hz, passband_hz, stopbands, grid_hz, tone_
     largest = 1 + np.argmax(terms[..., 1:], axis=-1)
     continuous = {}
     if transfers is not None:
-        stop = np.concatenate([fir.band_grid(low, high, grid_hz) for low, high in stopbands])
+        stop = fir.stop_grid(stopbands, grid_hz)
         if lags_s is not None:
             transfers = tracking.lagged(transfers, stop, lags_s)
         continuous["atten_continuous_db"] = tracking.attenuation(taps, transfers, stop, rate_hz)[0]

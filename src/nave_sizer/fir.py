@@ -27,6 +27,11 @@ def band_grid(low_hz, high_hz, step_hz):
     return low_hz + step_hz * np.arange(int(round(steps)) + 1)
 
 
+def stop_grid(stopbands, grid_hz):
+    """Every grid point of every stopband, one array."""
+    return np.concatenate([band_grid(low, high, grid_hz) for low, high in stopbands])
+
+
 def alias_bands(rate_hz, decimation, passband_hz):
     """Bands that fold onto the passband after decimation, up to half the input rate."""
     output = rate_hz / decimation
@@ -41,7 +46,7 @@ def figures(h, rate_hz, passband_hz, stopbands, grid_hz, gain_db=0.0):
     """
     h = np.asarray(h, dtype=float)
     passband = np.abs(frequency_response(h, band_grid(0.0, passband_hz, grid_hz), rate_hz))
-    stop = np.concatenate([band_grid(low, high, grid_hz) for low, high in stopbands])
+    stop = stop_grid(stopbands, grid_hz)
     stopband = np.abs(frequency_response(h, stop, rate_hz))
     dc = np.abs(h.sum(axis=-1))
     with np.errstate(divide="ignore"):
@@ -80,7 +85,7 @@ def minimax(taps, rate_hz, passband_hz, stopbands, grid_hz, weight):
         return 2 * np.cos(2 * np.pi * np.outer(frequencies, offsets) / rate_hz)
 
     passband = amplitude(band_grid(0.0, passband_hz, grid_hz))
-    stop = amplitude(np.concatenate([band_grid(low, high, grid_hz) for low, high in stopbands]))
+    stop = amplitude(stop_grid(stopbands, grid_hz))
     rows, bounds = [], []
     for row in passband:
         rows += [np.append(row, -1.0), np.append(-row, -1.0)]
@@ -212,7 +217,7 @@ def cascade(stage_taps, single_taps, rate_hz, passband_hz, grid_hz, limits):
 
 def _cascade_figures(stages, rate_hz, passband_hz, bands, grid_hz):
     passband = band_grid(0.0, passband_hz, grid_hz)
-    stop = np.concatenate([band_grid(low, high, grid_hz) for low, high in bands])
+    stop = stop_grid(bands, grid_hz)
     response_pass = np.ones(len(passband), dtype=complex)
     response_stop = np.ones(len(stop), dtype=complex)
     for stage in stages:

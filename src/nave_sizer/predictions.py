@@ -50,7 +50,7 @@ def errors(kit, spec, schedule, record):
 
     # finite gain, settling and a continuous input at every corner
     rate = block["input_rate_hz"]
-    stop = np.concatenate([fir.band_grid(low, high, response["grid_hz"]) for low, high in found["stopbands_hz"]])
+    stop = fir.stop_grid(found["stopbands_hz"], response["grid_hz"])
     corners = {}
     for name in corner_names(kit):
         path = path_gain(accumulator["corners"][name])

@@ -6,10 +6,10 @@ import numpy as np
 
 from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply, tracking
 from .amplifier_cells import amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
+from .capacitors import plate_capacitance
 from .exceptions import InfeasibleError, InputError
 from .kits import corner_names, load_kit
 from .settling_network import Network
-from .capacitors import plate_capacitance
 from .switches import cached_node_capacitance, size_switches
 
 SIGNIFICANT = 6
@@ -316,7 +316,7 @@ def size(spec, kit_name):
     units["counts"] = counts
     loads = {"unit": 1, "copy": int(np.abs(counts).max()), "summing": summing, "adder": units["adder_units"]}
     placed = phases.switch_counts(schedule["path_taps"])
-    stopband = np.concatenate([fir.band_grid(low, high, response["grid_hz"]) for low, high in found["stopbands_hz"]])
+    stopband = fir.stop_grid(found["stopbands_hz"], response["grid_hz"])
     feedback_f = summing * units["corners"][kit["typical"]]["unit_ff"] * 1e-15
     reference_a = spec["ota"]["ibias_ua"] * 1e-6
     limits = {"passband_db": response["passband_db"], "attenuation_db": response["attenuation_db"]}

@@ -325,8 +325,9 @@ estimate, as the schematic has none), all in dB.
 
 At the corners the tones agree with the engine within the 2 dB that the simulation resolves at that depth
 (section 3.3), except SG13G2 at ss_hot, where taps and tones read 73.7 and 72.4 dB against 77.0 dB. The copies' time
-constants now differ by 0.46 ns (SKY130) and 0.31 ns (SG13G2) at ss_hot, against 2.4 to 29 ns with one input switch
-sized for 12 units (sizing.md section 4.1).
+constants now differ by 0.46 ns (SKY130) and 0.31 ns (SG13G2) at ss_hot with the routing estimate, and by 0.59 and
+0.28 ns without it, as on the schematic, against 2.4 to 29 ns with one input switch sized for 12 units (sizing.md
+section 4.1).
 
 Over the seeds the tones read less than the taps, 70.6 to 76.0 dB on SKY130 and 67.6 to 73.0 dB on SG13G2, against
 76.9 to 82.6 dB and 69.0 to 80.4 dB for the taps. Each seed moves the threshold of every unit input switch, so each

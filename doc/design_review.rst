@@ -384,7 +384,7 @@ bench reads stopband tones on y beside the taps, and the attenuation rows take t
 **Cover.** Covered on the schematic. The input switch of a copy is a cell of one unit switch a unit as fingers
 (nave_sw_sample_2, _3 and _12), and the clamps are scaled as finding 21 allows (doc/method.rst, section 4, and
 design/<kit>/sizing.md section 4.1). The copies' time constants now differ by 0.46 ns (sky130) and 0.31 ns (SG13G2)
-at ss_hot. tests/test_tracking.py holds the engine's formula to the hand figures of the one-size switches (-40.8 and
+at ss_hot with the routing estimate (0.59 and 0.28 ns without it). tests/test_tracking.py holds the engine's formula to the hand figures of the one-size switches (-40.8 and
 -40.0 dB on sky130, -38.4 and -37.6 dB on SG13G2) within 1 dB and shows that a doubled spread fails them. The
 response bench's tones (doc/benches.rst, section 3.2) read 75.64 dB at least on sky130 (ff_cold) and 72.43 dB on
 SG13G2 (ss_hot) over the corners, and 70.59 and 67.58 dB over the 8 seeds, by make sim. The planted case

@@ -156,6 +156,7 @@ def _tracking(record):
     tracked = record["tracking"]
     switches = record["switches"]
     signoff = [name for name, corner in record["corners"].items() if corner["signoff"]]
+    sized = [name for name, corner in record["corners"].items() if corner["sized"]]
     sample, clamp = switches["sample"], switches["bottom"]
     lines = ["### 4.1 Tracking of a continuous input", "",
              "A copy tracks a continuous input through its input switch and its clamp, in series with its "
@@ -163,17 +164,19 @@ def _tracking(record):
              "fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its "
              "charge goes to the input. The clamps are repeated in the larger copies as far as their injection "
              "budget allows, and the engine takes the count of clamps for each size of copy that gives the most "
-             "attenuation of a continuous input at every sized corner. The cells of each tap and the time "
-             "constant of its copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, are "
-             "below in ns.", ""]
-    rows = []
-    for tap in tracked["taps"]:
-        k = tap["tap"]
-        rows.append([f"h[{k}]", tap["units"], tap["copies"], tap["input_cell"], tap["clamps"], tap["clamp_cell"],
-                     *[_f(tracked["tau_ns"][name][k], 2) for name in signoff],
-                     _f(tracked["schematic_tau_ns"][signoff[0]][k], 2)])
-    lines += _table(["tap", "units", "copies", "input cell", "clamps", "clamp cell",
-                     *[f"tau {name}" for name in signoff], f"tau {signoff[0]}, no routing"], rows)
+             "attenuation of a continuous input at every sized corner. The cells of each tap are below.", ""]
+    rows = [[f"h[{tap['tap']}]", tap["units"], tap["copies"], tap["input_cell"], tap["clamps"], tap["clamp_cell"]]
+            for tap in tracked["taps"]]
+    lines += _table(["tap", "units", "copies", "input cell", "clamps", "clamp cell"], rows)
+    lines += ["", "The time constant of each tap's copies, R_in (C + C_input plate) + R_clamp C with the routing "
+              "estimate, is below in ns at every sized corner, with the sign-off corners' figures without the "
+              "routing, as a schematic has them, and the spread over the taps.", ""]
+    rows = [[name, *[_f(value, 2) for value in tracked["tau_ns"][name]], _f(tracked["spread_ns"][name], 3)]
+            for name in sized]
+    rows += [[f"{name}, no routing", *[_f(value, 2) for value in tracked["schematic_tau_ns"][name]],
+              _f(max(tracked["schematic_tau_ns"][name]) - min(tracked["schematic_tau_ns"][name]), 3)]
+             for name in signoff]
+    lines += _table(["corner", *[f"h[{tap['tap']}]" for tap in tracked["taps"]], "spread"], rows)
     spreads = ", ".join(f"{_f(tracked['spread_ns'][name], 3)} ns at {name}" for name in signoff)
     corner = clamp["injection_corner"]
     lines += ["", f"The unit input switch has {_f(sample['ron_ohm'][sample['ron_corner']] / 1e3, 2)} kOhm at "

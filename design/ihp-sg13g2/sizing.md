@@ -125,18 +125,34 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 
 ### 4.1 Tracking of a continuous input
 
-A copy tracks a continuous input through its input switch and its clamp, in series with its capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its charge goes to the input. The clamps are repeated in the larger copies as far as their injection budget allows, and the engine takes the count of clamps for each size of copy that gives the most attenuation of a continuous input at every sized corner. The cells of each tap and the time constant of its copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, are below in ns.
+A copy tracks a continuous input through its input switch and its clamp, in series with its capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its charge goes to the input. The clamps are repeated in the larger copies as far as their injection budget allows, and the engine takes the count of clamps for each size of copy that gives the most attenuation of a continuous input at every sized corner. The cells of each tap are below.
 
-| tap | units | copies | input cell | clamps | clamp cell | tau tt | tau ss_hot | tau ff_cold | tau tt, no routing |
+| tap | units | copies | input cell | clamps | clamp cell |
+|---|---|---|---|---|---|
+| h[0] | 1 | 1 | nave_sw_sample | 1 | nave_sw_bottom |
+| h[1] | 2 | 1 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 |
+| h[2] | 3 | 2 | nave_sw_sample_3 | 2 | nave_sw_bottom_2 |
+| h[3] | 12 | 2 | nave_sw_sample_12 | 9 | nave_sw_bottom_9 |
+| h[4] | 12 | 3 | nave_sw_sample_12 | 9 | nave_sw_bottom_9 |
+| h[5] | 3 | 3 | nave_sw_sample_3 | 2 | nave_sw_bottom_2 |
+| h[6] | 2 | 4 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 |
+| h[7] | 1 | 4 | nave_sw_sample | 1 | nave_sw_bottom |
+
+The time constant of each tap's copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, is below in ns at every sized corner, with the sign-off corners' figures without the routing, as a schematic has them, and the spread over the taps.
+
+| corner | h[0] | h[1] | h[2] | h[3] | h[4] | h[5] | h[6] | h[7] | spread |
 |---|---|---|---|---|---|---|---|---|---|
-| h[0] | 1 | 1 | nave_sw_sample | 1 | nave_sw_bottom | 3.42 | 7.66 | 1.52 | 3.19 |
-| h[1] | 2 | 1 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.29 | 7.38 | 1.46 | 3.17 |
-| h[2] | 3 | 2 | nave_sw_sample_3 | 2 | nave_sw_bottom_2 | 3.41 | 7.58 | 1.54 | 3.33 |
-| h[3] | 12 | 2 | nave_sw_sample_12 | 9 | nave_sw_bottom_9 | 3.29 | 7.35 | 1.48 | 3.27 |
-| h[4] | 12 | 3 | nave_sw_sample_12 | 9 | nave_sw_bottom_9 | 3.29 | 7.35 | 1.48 | 3.27 |
-| h[5] | 3 | 3 | nave_sw_sample_3 | 2 | nave_sw_bottom_2 | 3.41 | 7.58 | 1.54 | 3.33 |
-| h[6] | 2 | 4 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.29 | 7.38 | 1.46 | 3.17 |
-| h[7] | 1 | 4 | nave_sw_sample | 1 | nave_sw_bottom | 3.42 | 7.66 | 1.52 | 3.19 |
+| tt | 3.42 | 3.29 | 3.41 | 3.29 | 3.29 | 3.41 | 3.29 | 3.42 | 0.130 |
+| ss_hot | 7.66 | 7.38 | 7.58 | 7.35 | 7.35 | 7.58 | 7.38 | 7.66 | 0.310 |
+| ff_cold | 1.52 | 1.46 | 1.54 | 1.48 | 1.48 | 1.54 | 1.46 | 1.52 | 0.086 |
+| sf | 3.33 | 3.21 | 3.34 | 3.22 | 3.22 | 3.34 | 3.21 | 3.33 | 0.132 |
+| fs | 3.51 | 3.37 | 3.48 | 3.36 | 3.36 | 3.48 | 3.37 | 3.51 | 0.143 |
+| ff_hot | 2.10 | 2.02 | 2.18 | 2.08 | 2.08 | 2.18 | 2.02 | 2.10 | 0.156 |
+| ss_hot_low_c | 6.39 | 6.11 | 6.26 | 6.04 | 6.04 | 6.26 | 6.11 | 6.39 | 0.345 |
+| ff_cold_high_c | 1.82 | 1.76 | 1.87 | 1.80 | 1.80 | 1.87 | 1.76 | 1.82 | 0.110 |
+| tt, no routing | 3.19 | 3.17 | 3.33 | 3.27 | 3.27 | 3.33 | 3.17 | 3.19 | 0.159 |
+| ss_hot, no routing | 7.18 | 7.14 | 7.42 | 7.31 | 7.31 | 7.42 | 7.14 | 7.18 | 0.282 |
+| ff_cold, no routing | 1.41 | 1.40 | 1.51 | 1.47 | 1.47 | 1.51 | 1.40 | 1.41 | 0.104 |
 
 The unit input switch has 16.00 kOhm at ss_hot. The spread of the time constants over the taps is 0.130 ns at tt, 0.310 ns at ss_hot, 0.086 ns at ff_cold, and 0.345 ns at ss_hot_low_c, the widest of the sized corners. With the clamps above a dump opens 18 clamp and charge switch widths, against 8 with one clamp a copy, and leaves 0.071 mV at ff_cold against the budget of 0.250 mV. The least attenuation of a continuous input over the sized corners is 76.99 dB with the nominal taps (section 8 gives it with each corner's gains).
 

@@ -125,18 +125,34 @@ The drawn switches miss their budgets at the corners below, which are not sized 
 
 ### 4.1 Tracking of a continuous input
 
-A copy tracks a continuous input through its input switch and its clamp, in series with its capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its charge goes to the input. The clamps are repeated in the larger copies as far as their injection budget allows, and the engine takes the count of clamps for each size of copy that gives the most attenuation of a continuous input at every sized corner. The cells of each tap and the time constant of its copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, are below in ns.
+A copy tracks a continuous input through its input switch and its clamp, in series with its capacitor. Each copy's input switch is drawn as one unit switch for each unit of the copy, as fingers of one cell, so that its R C is the same in every copy. It opens after the clamp, so its charge goes to the input. The clamps are repeated in the larger copies as far as their injection budget allows, and the engine takes the count of clamps for each size of copy that gives the most attenuation of a continuous input at every sized corner. The cells of each tap are below.
 
-| tap | units | copies | input cell | clamps | clamp cell | tau tt | tau ss_hot | tau ff_cold | tau tt, no routing |
+| tap | units | copies | input cell | clamps | clamp cell |
+|---|---|---|---|---|---|
+| h[0] | 1 | 1 | nave_sw_sample | 1 | nave_sw_bottom |
+| h[1] | 2 | 1 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 |
+| h[2] | 3 | 2 | nave_sw_sample_3 | 1 | nave_sw_bottom |
+| h[3] | 12 | 2 | nave_sw_sample_12 | 5 | nave_sw_bottom_5 |
+| h[4] | 12 | 3 | nave_sw_sample_12 | 5 | nave_sw_bottom_5 |
+| h[5] | 3 | 3 | nave_sw_sample_3 | 1 | nave_sw_bottom |
+| h[6] | 2 | 4 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 |
+| h[7] | 1 | 4 | nave_sw_sample | 1 | nave_sw_bottom |
+
+The time constant of each tap's copies, R_in (C + C_input plate) + R_clamp C with the routing estimate, is below in ns at every sized corner, with the sign-off corners' figures without the routing, as a schematic has them, and the spread over the taps.
+
+| corner | h[0] | h[1] | h[2] | h[3] | h[4] | h[5] | h[6] | h[7] | spread |
 |---|---|---|---|---|---|---|---|---|---|
-| h[0] | 1 | 1 | nave_sw_sample | 1 | nave_sw_bottom | 4.15 | 5.80 | 2.00 | 3.50 |
-| h[1] | 2 | 1 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.80 | 5.36 | 1.81 | 3.47 |
-| h[2] | 3 | 2 | nave_sw_sample_3 | 1 | nave_sw_bottom | 3.99 | 5.82 | 1.93 | 3.78 |
-| h[3] | 12 | 2 | nave_sw_sample_12 | 5 | nave_sw_bottom_5 | 3.72 | 5.42 | 1.78 | 3.67 |
-| h[4] | 12 | 3 | nave_sw_sample_12 | 5 | nave_sw_bottom_5 | 3.72 | 5.42 | 1.78 | 3.67 |
-| h[5] | 3 | 3 | nave_sw_sample_3 | 1 | nave_sw_bottom | 3.99 | 5.82 | 1.93 | 3.78 |
-| h[6] | 2 | 4 | nave_sw_sample_2 | 2 | nave_sw_bottom_2 | 3.80 | 5.36 | 1.81 | 3.47 |
-| h[7] | 1 | 4 | nave_sw_sample | 1 | nave_sw_bottom | 4.15 | 5.80 | 2.00 | 3.50 |
+| tt | 4.15 | 3.80 | 3.99 | 3.72 | 3.72 | 3.99 | 3.80 | 4.15 | 0.427 |
+| ss_hot | 5.80 | 5.36 | 5.82 | 5.42 | 5.42 | 5.82 | 5.36 | 5.80 | 0.459 |
+| ff_cold | 2.00 | 1.81 | 1.93 | 1.78 | 1.78 | 1.93 | 1.81 | 2.00 | 0.221 |
+| sf | 5.17 | 4.73 | 4.88 | 4.57 | 4.57 | 4.88 | 4.73 | 5.17 | 0.607 |
+| fs | 3.48 | 3.18 | 3.42 | 3.18 | 3.18 | 3.42 | 3.18 | 3.48 | 0.302 |
+| ff_hot | 2.11 | 1.92 | 2.21 | 2.01 | 2.01 | 2.21 | 1.92 | 2.11 | 0.293 |
+| ss_hot_low_c | 4.66 | 4.22 | 4.53 | 4.18 | 4.18 | 4.53 | 4.22 | 4.66 | 0.480 |
+| ff_cold_high_c | 2.49 | 2.30 | 2.47 | 2.31 | 2.31 | 2.47 | 2.30 | 2.49 | 0.189 |
+| tt, no routing | 3.50 | 3.47 | 3.78 | 3.67 | 3.67 | 3.78 | 3.47 | 3.50 | 0.308 |
+| ss_hot, no routing | 4.99 | 4.96 | 5.55 | 5.35 | 5.35 | 5.55 | 4.96 | 4.99 | 0.593 |
+| ff_cold, no routing | 1.65 | 1.64 | 1.81 | 1.75 | 1.75 | 1.81 | 1.64 | 1.65 | 0.174 |
 
 The unit input switch has 26.89 kOhm at ss_hot. The spread of the time constants over the taps is 0.427 ns at tt, 0.459 ns at ss_hot, 0.221 ns at ff_cold, and 0.607 ns at sf, the widest of the sized corners. With the clamps above a dump opens 13 clamp and charge switch widths, against 8 with one clamp a copy, and leaves 0.245 mV at ff_cold against the budget of 0.400 mV. The least attenuation of a continuous input over the sized corners is 76.95 dB with the nominal taps (section 8 gives it with each corner's gains).
 

@@ -229,7 +229,7 @@ def monte_carlo(schedule, counts, summing_units, sigma_unit, runs, seed, rate_hz
     sides = draw_capacitors(schedule, counts, summing_units, sigma_unit, runs, rng)
     lags = None
     if lag_sigmas_s is not None:
-        copies = np.array([tap // phases.PATHS + 1 for tap in range(len(counts))])
+        copies = np.array([tracking.copies_of(tap) for tap in range(len(counts))])
         lags = np.asarray(lag_sigmas_s, dtype=float) / np.sqrt(copies) * rng.standard_normal((runs, len(counts)))
     found = rotation_figures(rotation_taps(schedule, counts, sides), rate_hz, passband_hz, stopbands,
                              grid_hz, tone_hz, gain_db, transfers, lags)

@@ -260,7 +260,7 @@ def cached_node_capacitance(kit, sized, corner, level):
 
 # ---------------------------------------------------------------------- all roles
 def size_switches(kit, spec, side_um, loads, schedule, swings):
-    """Every switch role, with its load in units: copy, summing or adder."""
+    """Every switch role, with its load in units: one unit, the largest copy, summing or adder."""
     roles = {}
     entries = []
     for index, role in enumerate(spec["switch"]["role"]):

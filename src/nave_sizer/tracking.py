@@ -281,12 +281,10 @@ def cell_name(cell, count):
 
 def copy_cells(switches, cells, tracked):
     """Input switch and clamp cell of each tap, with the scaled cells that they need."""
-    added = {}
+    wanted = set()
     for tap in tracked["taps"]:
         for role, count, key in ((INPUT, tap["units"], "input_cell"), (CLAMP, tap["clamps"], "clamp_cell")):
-            base = switches[role]["cell"]
-            name = cell_name(base, count)
-            if name not in cells and name not in added:
-                added[name] = scaled_cell(cells[base], count)
-            tap[key] = name
-    return dict(sorted(added.items(), key=lambda item: (item[0].rsplit("_", 1)[0], int(item[0].rsplit("_", 1)[1]))))
+            tap[key] = cell_name(switches[role]["cell"], count)
+            if tap[key] not in cells:
+                wanted.add((switches[role]["cell"], count))
+    return {cell_name(base, count): scaled_cell(cells[base], count) for base, count in sorted(wanted)}

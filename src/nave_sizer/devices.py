@@ -3,11 +3,11 @@
 # ======================================================================
 
 import functools
+import itertools
 import math
 import zipfile
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from .exceptions import InputError
 from .kits import table_folder, table_of, table_source_hash
@@ -79,6 +79,8 @@ class Device:
         self.corner = corner_name
         self.data = table(kit, corner_name)
         self.lengths = [float(value) for value in self.data["l_um"]]
+        self._currents = {}
+        self._edges = {}
 
     def _length_index(self, l_um):
         for index, length in enumerate(self.lengths):
@@ -89,39 +91,137 @@ class Device:
 
     @functools.cached_property
     def _saturation(self):
-        """One interpolator a length over every quantity at once, the logarithmic ones as logarithms."""
-        axes = (self.data["vsb"], self.data["vds"], self.data["vgs"])
-        stacked = []
-        for quantity in SATURATION:
-            values = np.asarray(self.data[f"{self.role}_{quantity}"], dtype=float)
-            if quantity in LOGARITHMIC:
-                values = np.log(np.maximum(values, FLOOR))
-            stacked.append(values)
-        stacked = np.stack(stacked, axis=-1)
-        return [RegularGridInterpolator(axes, stacked[i]) for i in range(len(self.lengths))]
+        """Each quantity of each length flattened over (VSB, VDS, VGS), so that a grid point is one
+        index, the logarithmic ones as logarithms."""
+        found = []
+        for index in range(len(self.lengths)):
+            entry = {}
+            for quantity in SATURATION:
+                values = np.asarray(self.data[f"{self.role}_{quantity}"][index], dtype=float)
+                if quantity in LOGARITHMIC:
+                    values = np.log(np.maximum(values, FLOOR))
+                entry[quantity] = np.ascontiguousarray(values.ravel())
+            found.append(entry)
+        return found
 
-    def _lookup(self, l_um, vgs, vds, vsb):
+    @functools.cached_property
+    def _axes(self):
+        return tuple(np.asarray(self.data[name], dtype=float) for name in ("vsb", "vds", "vgs"))
+
+    @functools.cached_property
+    def _strides(self):
+        return (self._axes[1].size * self._axes[2].size, self._axes[2].size)
+
+    # The lookups below all take the terms and products of the trilinear interpolation in
+    # the order of scipy's RegularGridInterpolator, so that they give the same bits as it does.
+    def _cell(self, axis, value):
+        grid = self._axes[axis]
+        cell = min(max(int(np.searchsorted(grid, value, side="right")) - 1, 0), grid.size - 2)
+        low, high = float(grid[cell]), float(grid[cell + 1])
+        step = (value - low) / (high - low)
+        return cell, 1 - step, step
+
+    def _interpolate(self, index, vsb, vds, vgs, quantities):
+        """Quantities at arrays of points, every coordinate an array."""
+        cells, weights = [], []
+        for grid, values in zip(self._axes, (vsb, vds, vgs)):
+            cell = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, grid.size - 2)
+            step = (values - grid[cell]) / (grid[cell + 1] - grid[cell])
+            cells.append((cell, cell + 1))
+            weights.append((1 - step, step))
+        return self._sum(index, cells, weights, quantities)
+
+    def _sum(self, index, cells, weights, quantities):
+        drain, gate = self._strides
+        rows, products = [], []
+        for corner in itertools.product((0, 1), repeat=3):
+            rows.append(cells[0][corner[0]] * drain + cells[1][corner[1]] * gate + cells[2][corner[2]])
+            products.append(weights[0][corner[0]] * weights[1][corner[1]] * weights[2][corner[2]])
+        found = {}
+        for quantity in quantities:
+            values = self._saturation[index][quantity]
+            total = values[rows[0]] * products[0]
+            for row, product in zip(rows[1:], products[1:]):
+                total = total + values[row] * product
+            found[quantity] = total
+        return found
+
+    def _gate_sweep(self, index, vsb, vds, vgs, quantities):
+        """Quantities at one VSB and VDS and an array of VGS."""
+        vsb_cell, vsb_rest, vsb_step = self._cell(0, vsb)
+        vds_cell, vds_rest, vds_step = self._cell(1, vds)
+        grid = self._axes[2]
+        cell = np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, grid.size - 2)
+        step = (vgs - grid[cell]) / (grid[cell + 1] - grid[cell])
+        cells = ((vsb_cell, vsb_cell + 1), (vds_cell, vds_cell + 1), (cell, cell + 1))
+        weights = ((vsb_rest, vsb_step), (vds_rest, vds_step), (1 - step, step))
+        return self._sum(index, cells, weights, quantities)
+
+    def column(self, l_um, quantity, vds, vsb=0.0):
+        """A quantity at every VGS step of the table, at one VDS and VSB.
+
+        On a VGS step the upper neighbour's weight is zero, so of the eight terms of the
+        interpolation only the four at that step remain, each a slice of the table."""
         index = self._length_index(l_um)
-        vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
-        points = np.column_stack([np.full_like(vgs, vsb), np.full_like(vgs, vds), vgs])
-        for axis, name in zip(range(3), ("vsb", "vds", "vgs")):
+        self._check((quantity,), {"vsb": vsb, "vds": vds})
+        vsb_cell, vsb_rest, vsb_step = self._cell(0, float(vsb))
+        vds_cell, vds_rest, vds_step = self._cell(1, float(vds))
+        drain, gate = self._strides
+        values = self._saturation[index][quantity]
+        total = None
+        for row, product in ((vsb_cell * drain + vds_cell * gate, vsb_rest * vds_rest),
+                             (vsb_cell * drain + (vds_cell + 1) * gate, vsb_rest * vds_step),
+                             ((vsb_cell + 1) * drain + vds_cell * gate, vsb_step * vds_rest),
+                             ((vsb_cell + 1) * drain + (vds_cell + 1) * gate, vsb_step * vds_step)):
+            term = values[row:row + gate] * product
+            total = term if total is None else total + term
+        return np.exp(total) if quantity in LOGARITHMIC else total
+
+    def _check(self, quantities, points):
+        if not quantities:
+            raise InputError("device table: no quantity asked for")
+        for quantity in quantities:
+            if quantity not in SATURATION:
+                raise InputError(f"device table: no quantity {quantity}")
+        for name, values in points.items():
             grid = self.data[name]
-            if np.any(points[:, axis] < grid[0] - 1e-9) or np.any(points[:, axis] > grid[-1] + 1e-9):
+            values = np.asarray(values, dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise InputError(f"device {self.role} at {self.corner}: {name} is not a finite number")
+            if np.any(values < grid[0] - 1e-9) or np.any(values > grid[-1] + 1e-9):
                 raise InputError(f"device {self.role} at {self.corner}: {name} outside the table "
                                  f"({grid[0]:g} to {grid[-1]:g} V)")
-        found = self._saturation[index](points)
-        return {quantity: (np.exp(found[:, column]) if quantity in LOGARITHMIC else found[:, column])
-                for column, quantity in enumerate(SATURATION)}
+
+    def lookup(self, l_um, vgs, vds, vsb=0.0, quantities=SATURATION):
+        """Saturation-table quantities at arrays of points; vgs, vds and vsb broadcast against each
+        other, and every quantity comes back as an array of their common shape."""
+        index = self._length_index(l_um)
+        try:
+            vgs, vds, vsb = (np.asarray(value, dtype=float) for value in (vgs, vds, vsb))
+            shape = np.broadcast_shapes(vgs.shape, vds.shape, vsb.shape)
+        except (TypeError, ValueError) as error:
+            raise InputError(f"device {self.role} at {self.corner}: lookup points are not numbers "
+                             f"of one shape ({error})") from None
+        if math.prod(shape) == 0:
+            raise InputError(f"device {self.role} at {self.corner}: no point to look up")
+        self._check(quantities, {"vsb": vsb, "vds": vds, "vgs": vgs})
+        if vsb.ndim == 0 and vds.ndim == 0:
+            found = self._gate_sweep(index, float(vsb), float(vds), np.broadcast_to(vgs, shape).ravel(), quantities)
+        else:
+            points = [np.broadcast_to(value, shape).ravel() for value in (vsb, vds, vgs)]
+            found = self._interpolate(index, *points, quantities)
+        return {quantity: (np.exp(found[quantity]) if quantity in LOGARITHMIC else found[quantity]).reshape(shape)
+                for quantity in quantities}
 
     def value(self, quantity, l_um, vgs, vds, vsb=0.0):
-        """Saturation-table quantity; vgs may be an array. Voltages are magnitudes."""
+        """Saturation-table quantity; vgs, vds and vsb may be arrays. Voltages are magnitudes."""
         if quantity not in SATURATION:
             raise InputError(f"device table: no quantity {quantity}")
-        result = self._lookup(l_um, vgs, vds, vsb)[quantity]
-        return result if result.size > 1 else float(result[0])
+        result = self.lookup(l_um, np.atleast_1d(vgs), vds, vsb, (quantity,))[quantity]
+        return result if result.size > 1 else float(result.ravel()[0])
 
     def operating_point(self, l_um, vgs, vds, vsb=0.0):
-        point = {quantity: float(values[0]) for quantity, values in self._lookup(l_um, vgs, vds, vsb).items()}
+        point = {quantity: float(values[0]) for quantity, values in self.lookup(l_um, [vgs], vds, vsb).items()}
         point.update(vgs=vgs, vds=vds, vsb=vsb, gm_id=point["gm"] / point["id"],
                      gm_gds=point["gm"] / point["gds"])
         return point
@@ -152,6 +252,12 @@ class Device:
         gds is read on the table's VDS steps and interpolated in its logarithm between the
         two steps that straddle the crossing nearest below half the supply.
         """
+        key = (l_um, vgs, vsb)
+        if key not in self._edges:
+            self._edges[key] = self._saturation_edge(l_um, vgs, vsb)
+        return self._edges[key]
+
+    def _saturation_edge(self, l_um, vgs, vsb):
         supply = float(self.kit["corner"][self.corner]["supply_v"])
         device = f"device {self.role} ({self.kit['device'][self.role]['model']}) at {self.corner}"
         try:
@@ -174,9 +280,7 @@ class Device:
 
         grid = np.asarray(self.data["vds"], dtype=float)
         steps = np.append(grid[grid < supply / 2 - 1e-9], supply / 2)
-        points = np.column_stack([np.full_like(steps, vsb), steps, np.full_like(steps, vgs)])
-        column = SATURATION.index("gds")
-        log_gds = self._saturation[index](points)[:, column]
+        log_gds = self._interpolate(index, np.full_like(steps, vsb), steps, np.full_like(steps, vgs), ("gds",))["gds"]
         target = log_gds[-1] + math.log(2.0)
         for upper in range(len(steps) - 1, 0, -1):
             lower = upper - 1
@@ -192,10 +296,16 @@ class Device:
         A VDS below the table's first step is looked up at that step; the caller keeps the
         true VDS, which is then far short of any headroom.
         """
+        key = (density, l_um, vds, vsb)
+        if key not in self._currents:
+            self._currents[key] = self._at_current(density, l_um, vds, vsb)
+        return dict(self._currents[key])
+
+    def _at_current(self, density, l_um, vds, vsb):
         low, high = self.vds_range()
         looked = min(max(vds, low), high)
         vgs = np.asarray(self.data["vgs"], dtype=float)[1:]
-        current = np.log(np.maximum(self.value("id", l_um, vgs, looked, vsb), FLOOR))
+        current = np.log(np.maximum(self.column(l_um, "id", looked, vsb)[1:], FLOOR))
         # leakage can make the first steps flat, so only the rising part above them is used
         flat = np.nonzero(np.diff(current) <= 0)[0]
         first = int(flat[-1]) + 1 if flat.size else 0

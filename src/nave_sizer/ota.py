@@ -148,7 +148,8 @@ def pair_law(kit, corner, l_um, vgs_v, vds_v):
     lower, upper = -inputs, np.zeros_like(inputs)
     for _ in range(LAW_SEARCH):
         shift = (lower + upper) / 2
-        over = current(vgs_v + inputs + shift) + current(vgs_v - inputs + shift) > 2 * standing
+        both = current(np.concatenate([vgs_v + inputs + shift, vgs_v - inputs + shift]))
+        over = both[:LAW_POINTS] + both[LAW_POINTS:] > 2 * standing
         upper = np.where(over, shift, upper)
         lower = np.where(over, lower, shift)
     shift = (lower + upper) / 2
@@ -450,8 +451,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing, start)
         phase = phase_network(topology, network[name], found[name], flowing, miller, nulling, role["step_v"][name])
         model = Network(**phase)
-        left = model.error_after(time_s[name])
-        needed = model.time_to(design["error"], time_s[name])
+        needed, left = model.settling(design["error"], time_s[name])
         settled[name] = left
         edge_least = found[name]["least_edge"]
         figures[name] = {

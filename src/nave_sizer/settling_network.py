@@ -42,6 +42,7 @@ class Network:
                             ("output node", output_f), ("step", step_v)):
             _positive(name, value)
         self.copies = np.asarray(copies_f, dtype=float)
+        self.capacitances = self.copies.tolist()
         self.series = float(series_ohm)
         self.feedback = float(feedback_f)
         self.feedback_ohm = float(feedback_ohm)
@@ -100,26 +101,34 @@ class Network:
 
     # ------------------------------------------------------------------ equations
     def _rates(self, _, state):
+        # Python floats in numpy's order of operations: the same bits at a third of the time
+        # that the small arrays cost. numpy sums fewer than eight terms in order.
         count = len(self.copies)
         at = self.index
-        held, across, node, out = state[:count], state[at["feedback"]], state[at["input"]], state[at["output"]]
-        arriving = -(node + held) / self.series
+        values = state.tolist()
+        held, across, node, out = values[:count], values[at["feedback"]], values[at["input"]], values[at["output"]]
+        arriving = [-(node + value) / self.series for value in held]
         through = (node - across - out) / self.feedback_ohm
-        rates = np.empty(self.size)
-        rates[:count] = arriving / self.copies
-        rates[at["feedback"]] = through / self.feedback
-        rates[at["input"]] = (arriving.sum() - through) / self.input
+        rates = [current / capacitance for current, capacitance in zip(arriving, self.capacitances)]
+        rates.append(through / self.feedback)
+        if count < 8:
+            total = -0.0
+            for current in arriving:
+                total += current
+        else:
+            total = float(np.sum(arriving))
+        rates.append((total - through) / self.input)
         pulled = self._pulled(node)
         if self.two_stage:
-            inner, miller = state[at["inner"]], state[at["miller"]]
+            inner, miller = values[at["inner"]], values[at["miller"]]
             compensating = (inner - miller - out) / self.nulling
-            rates[at["inner"]] = (pulled - self.first_conductance * inner - compensating) / self.inner
-            rates[at["miller"]] = compensating / self.miller
             driven = min(-self.driver_gm * inner, self.driver_current)
-            rates[at["output"]] = (through + compensating + driven - self.output_conductance * out) / self.output
+            rates.append((through + compensating + driven - self.output_conductance * out) / self.output)
+            rates.append((pulled - self.first_conductance * inner - compensating) / self.inner)
+            rates.append(compensating / self.miller)
         else:
-            rates[at["output"]] = (through - pulled - self.output_conductance * out) / self.output
-        return rates
+            rates.append((through - pulled - self.output_conductance * out) / self.output)
+        return np.array(rates)
 
     def _piece(self, drive):
         index = min(bisect.bisect_right(self.knots, drive) - 1, len(self.pieces) - 1)
@@ -197,16 +206,31 @@ class Network:
         found = self.solve(time_s)
         return abs(found.y[self.index["output"], -1] - self.final()) / self.step
 
+    def _dense(self, end_s, points):
+        found = self.solve(end_s, dense=True)
+        output, final = self.index["output"], self.final()
+        times = np.linspace(0.0, end_s, points + 1)
+        errors = np.abs(found.sol(times)[output] - final) / self.step
+        return times, errors, abs(found.y[output, -1] - final) / self.step
+
     def errors(self, end_s, points=GRID):
         """Instants from 0 to end_s and the error at each."""
-        found = self.solve(end_s, dense=True)
-        times = np.linspace(0.0, end_s, points + 1)
-        return times, np.abs(found.sol(times)[self.index["output"]] - self.final()) / self.step
+        times, errors, _ = self._dense(end_s, points)
+        return times, errors
 
     def time_to(self, error, end_s):
         """Last instant up to end_s at which the error is still above error; end_s if it never
         falls below it."""
-        times, found = self.errors(end_s)
+        return self.settling(error, end_s)[0]
+
+    def settling(self, error, end_s):
+        """time_to(error, end_s) and error_after(end_s) from one transient; a dense transient takes
+        the same steps as a sparse one, so the error is error_after's to the bit."""
+        times, errors, left = self._dense(end_s, GRID)
+        return self._crossing(times, errors, error, end_s), left
+
+    @staticmethod
+    def _crossing(times, found, error, end_s):
         above = np.nonzero(found > error)[0]
         if above.size == 0:
             return 0.0

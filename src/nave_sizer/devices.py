@@ -2,6 +2,7 @@
 #  devices.py  transistor lookups from the kit tables
 # ======================================================================
 
+import bisect
 import functools
 import itertools
 import math
@@ -109,6 +110,12 @@ class Device:
         return tuple(np.asarray(self.data[name], dtype=float) for name in ("vsb", "vds", "vgs"))
 
     @functools.cached_property
+    def _lists(self):
+        """The tables and axes as Python lists, for one point at a time."""
+        tables = [{quantity: values.tolist() for quantity, values in entry.items()} for entry in self._saturation]
+        return tables, tuple(axis.tolist() for axis in self._axes)
+
+    @functools.cached_property
     def _strides(self):
         return (self._axes[1].size * self._axes[2].size, self._axes[2].size)
 
@@ -153,9 +160,24 @@ class Device:
         grid = self._axes[2]
         cell = np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, grid.size - 2)
         step = (vgs - grid[cell]) / (grid[cell + 1] - grid[cell])
-        cells = ((vsb_cell, vsb_cell + 1), (vds_cell, vds_cell + 1), (cell, cell + 1))
-        weights = ((vsb_rest, vsb_step), (vds_rest, vds_step), (1 - step, step))
-        return self._sum(index, cells, weights, quantities)
+        rest = 1 - step
+        drain, gate = self._strides
+        terms = []
+        for vsb_high, vds_high in itertools.product((0, 1), repeat=2):
+            weight = (vsb_step if vsb_high else vsb_rest) * (vds_step if vds_high else vds_rest)
+            # a term of zero weight adds a zero, which leaves the sum as it is
+            if weight == 0.0:
+                continue
+            row = (vsb_cell + vsb_high) * drain + (vds_cell + vds_high) * gate + cell
+            terms += [(row, weight * rest), (row + 1, weight * step)]
+        found = {}
+        for quantity in quantities:
+            values = self._saturation[index][quantity]
+            total = values[terms[0][0]] * terms[0][1]
+            for row, product in terms[1:]:
+                total = total + values[row] * product
+            found[quantity] = total
+        return found
 
     def column(self, l_um, quantity, vds, vsb=0.0):
         """A quantity at every VGS step of the table, at one VDS and VSB.
@@ -163,9 +185,14 @@ class Device:
         On a VGS step the upper neighbour's weight is zero, so of the eight terms of the
         interpolation only the four at that step remain, each a slice of the table."""
         index = self._length_index(l_um)
+        try:
+            vds, vsb = float(vds), float(vsb)
+        except (TypeError, ValueError):
+            raise InputError(f"device {self.role} at {self.corner}: gate sweep at VDS {vds!r}, VSB {vsb!r}: "
+                             f"not a number") from None
         self._check((quantity,), {"vsb": vsb, "vds": vds})
-        vsb_cell, vsb_rest, vsb_step = self._cell(0, float(vsb))
-        vds_cell, vds_rest, vds_step = self._cell(1, float(vds))
+        vsb_cell, vsb_rest, vsb_step = self._cell(0, vsb)
+        vds_cell, vds_rest, vds_step = self._cell(1, vds)
         drain, gate = self._strides
         values = self._saturation[index][quantity]
         total = None
@@ -173,6 +200,8 @@ class Device:
                              (vsb_cell * drain + (vds_cell + 1) * gate, vsb_rest * vds_step),
                              ((vsb_cell + 1) * drain + vds_cell * gate, vsb_step * vds_rest),
                              ((vsb_cell + 1) * drain + (vds_cell + 1) * gate, vsb_step * vds_step)):
+            if product == 0.0:
+                continue
             term = values[row:row + gate] * product
             total = term if total is None else total + term
         return np.exp(total) if quantity in LOGARITHMIC else total
@@ -185,10 +214,14 @@ class Device:
                 raise InputError(f"device table: no quantity {quantity}")
         for name, values in points.items():
             grid = self.data[name]
-            values = np.asarray(values, dtype=float)
-            if not np.all(np.isfinite(values)):
+            if isinstance(values, float):
+                low = high = values
+            else:
+                values = np.asarray(values, dtype=float)
+                low, high = float(values.min()), float(values.max())
+            if not (math.isfinite(low) and math.isfinite(high)):
                 raise InputError(f"device {self.role} at {self.corner}: {name} is not a finite number")
-            if np.any(values < grid[0] - 1e-9) or np.any(values > grid[-1] + 1e-9):
+            if low < grid[0] - 1e-9 or high > grid[-1] + 1e-9:
                 raise InputError(f"device {self.role} at {self.corner}: {name} outside the table "
                                  f"({grid[0]:g} to {grid[-1]:g} V)")
 
@@ -204,7 +237,8 @@ class Device:
                              f"of one shape ({error})") from None
         if math.prod(shape) == 0:
             raise InputError(f"device {self.role} at {self.corner}: no point to look up")
-        self._check(quantities, {"vsb": vsb, "vds": vds, "vgs": vgs})
+        self._check(quantities, {name: float(value) if value.ndim == 0 else value
+                                 for name, value in (("vsb", vsb), ("vds", vds), ("vgs", vgs))})
         if vsb.ndim == 0 and vds.ndim == 0:
             found = self._gate_sweep(index, float(vsb), float(vds), np.broadcast_to(vgs, shape).ravel(), quantities)
         else:
@@ -220,8 +254,42 @@ class Device:
         result = self.lookup(l_um, np.atleast_1d(vgs), vds, vsb, (quantity,))[quantity]
         return result if result.size > 1 else float(result.ravel()[0])
 
+    def _one_point(self, index, vsb, vds, vgs):
+        """Every quantity at one point, in Python floats."""
+        tables, axes = self._lists
+        cells, weights = [], []
+        for grid, value in zip(axes, (vsb, vds, vgs)):
+            cell = min(max(bisect.bisect_right(grid, value) - 1, 0), len(grid) - 2)
+            step = (value - grid[cell]) / (grid[cell + 1] - grid[cell])
+            cells.append((cell, cell + 1))
+            weights.append((1 - step, step))
+        drain, gate = self._strides
+        rows, products = [], []
+        for corner in itertools.product((0, 1), repeat=3):
+            product = weights[0][corner[0]] * weights[1][corner[1]] * weights[2][corner[2]]
+            if product != 0.0:
+                rows.append(cells[0][corner[0]] * drain + cells[1][corner[1]] * gate + cells[2][corner[2]])
+                products.append(product)
+        found = {}
+        for quantity in SATURATION:
+            values = tables[index][quantity]
+            total = values[rows[0]] * products[0]
+            for row, product in zip(rows[1:], products[1:]):
+                total = total + values[row] * product
+            found[quantity] = total
+        raised = np.exp(np.array([found[quantity] for quantity in LOGARITHMIC]))
+        found.update(zip(LOGARITHMIC, raised.tolist()))
+        return found
+
     def operating_point(self, l_um, vgs, vds, vsb=0.0):
-        point = {quantity: float(values[0]) for quantity, values in self.lookup(l_um, [vgs], vds, vsb).items()}
+        index = self._length_index(l_um)
+        try:
+            vgs, vds, vsb = float(vgs), float(vds), float(vsb)
+        except (TypeError, ValueError):
+            raise InputError(f"device {self.role} at {self.corner}: operating point at VGS {vgs!r}, VDS {vds!r}, "
+                             f"VSB {vsb!r}: not a number") from None
+        self._check(SATURATION, {"vsb": vsb, "vds": vds, "vgs": vgs})
+        point = self._one_point(index, vsb, vds, vgs)
         point.update(vgs=vgs, vds=vds, vsb=vsb, gm_id=point["gm"] / point["id"],
                      gm_gds=point["gm"] / point["gds"])
         return point

@@ -211,6 +211,9 @@ def decibels(amplitude):
 
 
 # ---------------------------------------------------------------------- Monte Carlo
+_ROTATIONS = {}
+
+
 def monte_carlo(schedule, counts, summing_units, sigma_unit, runs, seed, rate_hz, passband_hz, stopbands,
                 grid_hz, tone_hz, gain_db=0.0, attenuation_limit_db=40.0, transfers=None, lag_sigmas_s=None):
     """Response and fixed-pattern tones of random unit capacitors on both sides.
@@ -231,7 +234,14 @@ def monte_carlo(schedule, counts, summing_units, sigma_unit, runs, seed, rate_hz
     if lag_sigmas_s is not None:
         copies = np.array([tracking.copies_of(tap) for tap in range(len(counts))])
         lags = np.asarray(lag_sigmas_s, dtype=float) / np.sqrt(copies) * rng.standard_normal((runs, len(counts)))
-    found = rotation_figures(rotation_taps(schedule, counts, sides), rate_hz, passband_hz, stopbands,
+    # The taps of a draw are the same for every amplifier that the sizing tries, so they are
+    # kept by the draw's inputs and only their figures are found again.
+    key = (repr(sorted(schedule["signals"].items())), schedule["rotation_outputs"], schedule["path_taps"],
+           tuple(int(count) for count in counts), summing_units, float(sigma_unit), runs, seed)
+    if key not in _ROTATIONS:
+        _ROTATIONS[key] = rotation_taps(schedule, counts, sides)
+        _ROTATIONS[key].setflags(write=False)
+    found = rotation_figures(_ROTATIONS[key], rate_hz, passband_hz, stopbands,
                              grid_hz, tone_hz, gain_db, transfers, lags)
     return dict(runs=runs, seed=seed, sigma_unit=float(sigma_unit),
                 **summarise(found, attenuation_limit_db))

@@ -4,6 +4,8 @@
 
 import math
 
+import numpy as np
+
 from . import ota
 from .exceptions import InfeasibleError, InputError
 
@@ -115,18 +117,6 @@ def held(entry):
     return min(entry["edge_margin_v"], entry["margin_v"])
 
 
-def least(topology, by_corner, supplies, shift):
-    return min(held(entry)
-               for corner, entries in by_corner.items()
-               for entry in shifted(topology, entries, supplies[corner], shift))
-
-
-def vdsat_least(topology, by_corner, supplies, shift):
-    return min(entry["margin_v"]
-               for corner, entries in by_corner.items()
-               for entry in shifted(topology, entries, supplies[corner], shift))
-
-
 def best_shift(studies):
     """Common-mode shift, on a grid of SHIFT_STEP, that keeps every device of every (topology,
     entries, supplies) study over VDsat plus the headroom where any shift can, and within that
@@ -134,12 +124,25 @@ def best_shift(studies):
     if not studies:
         raise InputError("inversion: no amplifier to place the output common mode for")
     count = int(round(SHIFT_MOST / SHIFT_STEP))
+    shifts = np.arange(-count, count + 1) * SHIFT_STEP
+    sides, supplies, edges, margins = [], [], [], []
+    for topology, by_corner, supply_of in studies:
+        for corner, entries in by_corner.items():
+            for entry in entries:
+                sides.append(float(_side(topology, entry)))
+                supplies.append(supply_of[corner])
+                edges.append(entry["edge_margin_v"])
+                margins.append(entry["margin_v"])
+    if not sides:
+        raise InputError("inversion: no headroom entry to place the output common mode for")
+
+    # One row a device, one column a shift, with the step taken as shifted() takes it
+    steps = np.asarray(sides)[:, None] * shifts[None, :] * np.asarray(supplies)[:, None]
+    vdsat = np.min(np.asarray(margins)[:, None] + steps, axis=0)
+    held_margin = np.min(np.minimum(np.asarray(edges)[:, None] + steps, np.asarray(margins)[:, None] + steps), axis=0)
     found = None
-    for index in range(-count, count + 1):
-        shift = index * SHIFT_STEP
-        vdsat = min(vdsat_least(topology, by_corner, supplies, shift) for topology, by_corner, supplies in studies)
-        margin = min(least(topology, by_corner, supplies, shift) for topology, by_corner, supplies in studies)
-        score = (min(vdsat, 0.0), margin, -abs(shift))
+    for shift, least_vdsat, margin in zip(shifts.tolist(), vdsat.tolist(), held_margin.tolist()):
+        score = (min(least_vdsat, 0.0), margin, -abs(shift))
         if found is None or score > found[2]:
             found = (shift, margin, score)
     return found[0], found[1]

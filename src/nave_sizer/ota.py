@@ -386,13 +386,15 @@ def closed_form(kit, topology, design, role, loads, levels, time_s, sized, corne
 
 
 # ---------------------------------------------------------------------- one role, one topology
-def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners, least_a=None, gm_ids=None):
+def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners, least_a=None, gm_ids=None,
+                  timed=True):
     """Currents and widths that settle the role at every sized corner, then every corner's figures.
 
     loads(corner, input_f, output_f) gives the feedback factor and the effective load at a
     corner; time_s maps each corner to the time left for the amplifier in its slot. A given
     least_a takes the place of the least settling current that the search would find, and
-    given gm_ids the place of the inversion level that the engine would choose.
+    given gm_ids the place of the inversion level that the engine would choose. timed finds
+    the time that each corner needs, which only the drawn amplifier reports.
     """
     choice = None
     if gm_ids is None:
@@ -451,7 +453,10 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing, start)
         phase = phase_network(topology, network[name], found[name], flowing, miller, nulling, role["step_v"][name])
         model = Network(**phase)
-        needed, left = model.settling(design["error"], time_s[name])
+        if timed:
+            needed, left = model.settling(design["error"], time_s[name])
+        else:
+            needed, left = None, model.error_after(time_s[name])
         settled[name] = left
         edge_least = found[name]["least_edge"]
         figures[name] = {
@@ -468,7 +473,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
             "slew_rate_v_s":     timing["slew_rate_v_s"],
             "needed_s":          needed,
             "available_s":       time_s[name],
-            "margin_s":          time_s[name] - needed,
+            "margin_s":          None if needed is None else time_s[name] - needed,
             "error":             left,
             "network":           phase,
             "headroom_min_v":    found[name]["least"]["margin_v"] + design["headroom_v"],
@@ -504,19 +509,20 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
 
 
 # ---------------------------------------------------------------------- one role
-def size_role(kit, design, role, loads, levels, time_s, sized, corners, fixed=None):
+def size_role(kit, design, role, loads, levels, time_s, sized, corners, fixed=None, timed=True):
     """Every topology of the role's list, each at its own inversion levels, by name; one that
     cannot be sized holds the reason. fixed, from an earlier pass, names one topology, its
     inversion levels and, where given, the input current to draw it at."""
     if fixed is not None:
         return size_topology(kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
-                             fixed.get("least_a"), fixed["gm_ids"])
+                             fixed.get("least_a"), fixed["gm_ids"], timed)
     found = {}
     for topology in role["topologies"]:
         if topology not in CLASSES:
             raise InputError(f"ota.role {role['name']}: unknown topology {topology!r}")
         try:
-            found[topology] = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners)
+            found[topology] = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners,
+                                            timed=timed)
         except InfeasibleError as error:
             found[topology] = {"topology": topology, "infeasible": str(error)}
     return found

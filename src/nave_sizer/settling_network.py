@@ -24,6 +24,9 @@ GRID      = 2000
 SEARCH    = 60
 
 
+_ERRORS = {}
+
+
 def _positive(name, value):
     if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
         raise InputError(f"settling network: {name} {value!r} is not a positive number")
@@ -43,6 +46,7 @@ class Network:
             _positive(name, value)
         self.copies = np.asarray(copies_f, dtype=float)
         self.capacitances = self.copies.tolist()
+        self.count = len(self.capacitances)
         self.series = float(series_ohm)
         self.feedback = float(feedback_f)
         self.feedback_ohm = float(feedback_ohm)
@@ -84,6 +88,8 @@ class Network:
         self.index = {"feedback": count, "input": count + 1, "output": count + 2, "inner": count + 3,
                       "miller": count + 4}
         self.drive = self.step * self.feedback / self.copies.sum()
+        self.key = (tuple(self.capacitances), self.series, self.feedback, self.feedback_ohm, self.input,
+                    self.output, self.step, repr(sorted(amplifier.items())))
 
     # ------------------------------------------------------------------ levels
     def beta(self):
@@ -101,14 +107,16 @@ class Network:
 
     # ------------------------------------------------------------------ equations
     def _rates(self, _, state):
-        # Python floats in numpy's order of operations: the same bits at a third of the time
-        # that the small arrays cost. numpy sums fewer than eight terms in order.
-        count = len(self.copies)
-        at = self.index
+        # Python floats in numpy's order of operations give the same bits at a third of the
+        # time that the small arrays cost, and numpy sums fewer than eight terms in order. The
+        # pair law (_share, up to the slewing current) is inlined for the same reason.
         values = state.tolist()
-        held, across, node, out = values[:count], values[at["feedback"]], values[at["input"]], values[at["output"]]
-        arriving = [-(node + value) / self.series for value in held]
-        through = (node - across - out) / self.feedback_ohm
+        count = self.count
+        node = values[count + 1]
+        out = values[count + 2]
+        series = self.series
+        arriving = [-(node + value) / series for value in values[:count]]
+        through = (node - values[count] - out) / self.feedback_ohm
         rates = [current / capacitance for current, capacitance in zip(arriving, self.capacitances)]
         rates.append(through / self.feedback)
         if count < 8:
@@ -118,9 +126,20 @@ class Network:
         else:
             total = float(np.sum(arriving))
         rates.append((total - through) / self.input)
-        pulled = self._pulled(node)
+
+        drive = self.gm * abs(node) / self.pair
+        knots = self.knots
+        if drive >= knots[-1]:
+            share = self.top
+        else:
+            index = min(bisect.bisect_right(knots, drive) - 1, len(self.pieces) - 1)
+            cubic, square, linear, constant = self.pieces[index]
+            offset = drive - knots[index]
+            share = ((cubic * offset + square) * offset + linear) * offset + constant
+        pulled = math.copysign(min(self.pair * share, self.current), node)
+
         if self.two_stage:
-            inner, miller = values[at["inner"]], values[at["miller"]]
+            inner, miller = values[count + 3], values[count + 4]
             compensating = (inner - miller - out) / self.nulling
             driven = min(-self.driver_gm * inner, self.driver_current)
             rates.append((through + compensating + driven - self.output_conductance * out) / self.output)
@@ -139,11 +158,6 @@ class Network:
             return self.top
         (cubic, square, linear, constant), offset = self._piece(drive)
         return ((cubic * offset + square) * offset + linear) * offset + constant
-
-    def _pulled(self, node):
-        """Input pair current into its load for an input deviation node."""
-        found = self.pair * self._share(self.gm * abs(node) / self.pair)
-        return math.copysign(min(found, self.current), node)
 
     def _slope(self, node):
         drive = self.gm * abs(node) / self.pair
@@ -202,9 +216,15 @@ class Network:
         return found
 
     def error_after(self, time_s):
-        """|output - final| / step at time_s."""
-        found = self.solve(time_s)
-        return abs(found.y[self.index["output"], -1] - self.final()) / self.step
+        """|output - final| / step at time_s.
+
+        The sizing asks again for networks that it has solved, so each answer is kept by the
+        network's arguments and the time."""
+        key = (self.key, float(time_s))
+        if key not in _ERRORS:
+            found = self.solve(time_s)
+            _ERRORS[key] = abs(found.y[self.index["output"], -1] - self.final()) / self.step
+        return _ERRORS[key]
 
     def _dense(self, end_s, points):
         found = self.solve(end_s, dense=True)

@@ -87,10 +87,11 @@ def coefficients(spec):
 
 
 # ---------------------------------------------------------------------- amplifiers
-def amplifiers(kit, spec, schedule, moves, units, switches, plan=None):
+def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=False):
     """Every amplifier role sized from its phase, feedback network and step, each topology of
     its list by name; plan maps a role to one topology with its inversion levels and, where
-    given, its input current, and that role is then the one amplifier."""
+    given, its input current, and that role is then the one amplifier. timed, for the amplifiers
+    that are drawn, adds the time that each corner needs and the settling proof."""
     design = kit_design(kit, spec["ota"])
     block = spec["block"]
     response = spec["response"]
@@ -157,7 +158,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None):
             return found_network
 
         chosen = ota.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
-                               (plan or {}).get(name))
+                               (plan or {}).get(name), timed)
         for amplifier in ([chosen] if plan is not None else chosen.values()):
             if "infeasible" in amplifier:
                 continue
@@ -171,7 +172,8 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None):
                 amplifier["corners"][corner]["parasitic_input_f"] = network["parasitic_input_f"]
                 amplifier["corners"][corner]["parasitic_output_f"] = network["parasitic_output_f"]
                 amplifier["corners"][corner]["start_v"] = network["start_v"]
-            amplifier["proof"] = settling_proof(design, amplifier, slot, name)
+            if timed:
+                amplifier["proof"] = settling_proof(design, amplifier, slot, name)
         found[name] = chosen
     return found
 
@@ -388,7 +390,8 @@ def size(spec, kit_name):
             studies["adder"][topology] = (studies["accumulator"][accumulator] if topology == adder
                                           else combined({"accumulator": accumulator, "adder": topology}))
     chosen = {"accumulator": accumulator, "adder": adder}
-    comparison = topology_study(kit, candidates, studies, chosen, {"accumulator": gained, "adder": adder_reason})
+    comparison = topology_study(kit, candidates, studies, chosen, {"accumulator": gained, "adder": adder_reason},
+                                spec["ota"]["proof_corner"])
 
     # The path and output common modes move together to where the chosen amplifiers keep VDsat
     # plus the headroom and come closest to the headroom over their saturation edges, and the
@@ -413,16 +416,17 @@ def size(spec, kit_name):
     plan = {role: dict(plan[role], least_a=found_role["least_a"] * biases[role]
                        / (spec["ota"]["bias_fraction"] * found_role["currents_a"]["tail"]))
             for role, found_role in amplifiers_found.items()}
-    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan)
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan, timed=True)
     check_headroom(kit, spec["ota"], amplifiers_found)
     record = assemble(kit, switches, cells, tracked, amplifiers_found, biases)
     record["topologies"] = comparison
     return kit, record
 
 
-def topology_study(kit, candidates, studies, chosen, reasons):
+def topology_study(kit, candidates, studies, chosen, reasons, proof_corner):
     """Both topologies of each role side by side: supply at every corner, predicted rows,
-    inversion levels and the least headroom over the saturation edge."""
+    inversion levels, the least headroom over the saturation edge and the network at the proof
+    corner."""
     sized = corner_names(kit, only="sized")
     signoff = corner_names(kit, only="signoff")
     found = {}
@@ -446,6 +450,6 @@ def topology_study(kit, candidates, studies, chosen, reasons):
                 "missed":        sorted(missed_rows(record["rows"])),
                 "least_edge_v":  margin,
                 "edge_entry":    {key: entry[key] for key in ("device", "corner", "vds_v", "edge_v", "output_v")},
-                "proof_network": amplifier["corners"][amplifier["proof"]["corner"]]["network"],
+                "proof_network": amplifier["corners"][proof_corner]["network"],
             }
     return found

@@ -235,6 +235,129 @@ def test_source_bias_beyond_the_grid_is_refused():
         device.value("id", 0.5, 0.9, 0.9, vsb=0.7)
 
 
+# ---------------------------------------------------------------------- batched lookups
+# Fixed points of each kit: VGS, VDS and VSB as fractions of each axis, off the grid and on it.
+FRACTIONS = [(0.13, 0.41, 0.0), (0.5, 0.5, 0.5), (0.77, 0.08, 0.93), (0.0, 1.0, 1.0), (1.0, 0.0, 0.0),
+             (0.31, 0.66, 0.25), (0.9, 0.95, 0.0), (0.45, 0.2, 0.71)]
+LOOKUP_CASES = [(kit_name, role, corner) for kit_name in KITS for role in ("n", "p")
+                for corner in ("tt", "ss_hot", "ff_cold")]
+
+
+def fixed_points(device):
+    axes = [np.asarray(device.data[name], dtype=float) for name in ("vgs", "vds", "vsb")]
+    return np.array([[axis[0] + fraction * (axis[-1] - axis[0]) for axis, fraction in zip(axes, point)]
+                     for point in FRACTIONS])
+
+
+def reference(device, l_um, points):
+    """The same trilinear interpolation by scipy, taken apart from the device's own code."""
+    from scipy.interpolate import RegularGridInterpolator
+
+    index = device.lengths.index(l_um)
+    axes = tuple(np.asarray(device.data[name], dtype=float) for name in ("vsb", "vds", "vgs"))
+    found = {}
+    for quantity in devices.SATURATION:
+        values = np.asarray(device.data[f"{device.role}_{quantity}"][index], dtype=float)
+        if quantity in devices.LOGARITHMIC:
+            values = np.log(np.maximum(values, devices.FLOOR))
+        column = RegularGridInterpolator(axes, values)(points[:, ::-1])
+        found[quantity] = np.exp(column) if quantity in devices.LOGARITHMIC else column
+    return found
+
+
+@pytest.mark.parametrize("kit_name, role, corner", LOOKUP_CASES)
+def test_batched_lookup_matches_one_point_at_a_time(kit_name, role, corner):
+    device = Device(load_kit(kit_name), role, corner)
+    points = fixed_points(device)
+    for l_um in (device.lengths[0], device.lengths[len(device.lengths) // 2], device.lengths[-1]):
+        batched = device.lookup(l_um, points[:, 0], points[:, 1], points[:, 2])
+        scipy_found = reference(device, l_um, points)
+        for row, (vgs, vds, vsb) in enumerate(points):
+            single = device.operating_point(l_um, vgs, vds, vsb)
+            for quantity in devices.SATURATION:
+                assert batched[quantity][row] == pytest.approx(single[quantity], rel=1e-9, abs=0), quantity
+                assert batched[quantity][row] == pytest.approx(scipy_found[quantity][row], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("kit_name, role, corner", LOOKUP_CASES)
+def test_gate_sweep_and_column_match_the_batch(kit_name, role, corner):
+    device = Device(load_kit(kit_name), role, corner)
+    gates = np.asarray(device.data["vgs"], dtype=float)
+    l_um = device.lengths[1]
+    for _, vds, vsb in fixed_points(device):
+        swept = device.lookup(l_um, gates, vds, vsb)
+        spread = device.lookup(l_um, gates, np.full_like(gates, vds), np.full_like(gates, vsb))
+        for quantity in devices.SATURATION:
+            assert swept[quantity] == pytest.approx(spread[quantity], rel=1e-9, abs=0)
+            assert device.column(l_um, quantity, vds, vsb) == pytest.approx(spread[quantity], rel=1e-9, abs=0)
+
+
+def test_batched_lookup_reads_each_axis_in_its_own_sense():
+    """gm rises with VGS and gds falls with VDS in saturation; a swapped axis breaks one of them."""
+    device = Device(load_kit("sky130"), "n", "tt")
+    found = device.lookup(0.5, [0.6, 0.9], [0.9, 0.9], [0.0, 0.0])
+    assert found["gm"][1] > 1.5 * found["gm"][0]
+    found = device.lookup(0.5, [0.8, 0.8], [0.6, 1.5], [0.0, 0.0])
+    assert found["gds"][1] < found["gds"][0]
+
+
+@pytest.mark.parametrize("vgs, vds, vsb, words", [
+    ([],           0.9, 0.0,           "no point to look up"),
+    ([0.5, 0.6],   [0.9, 0.9, 0.9], 0.0, "not numbers of one shape"),
+    ([0.5, 1.9],   0.9, 0.0,           "vgs outside the table"),
+    ([0.5],        [-0.2], 0.0,        "vds outside the table"),
+    ([0.5, 0.6],   0.9, [0.0, 0.9],    "vsb outside the table"),
+    ([0.5, np.nan], 0.9, 0.0,          "vgs is not a finite number"),
+    (["high"],     0.9, 0.0,           "not numbers of one shape"),
+])
+def test_batched_lookup_refuses_bad_points(vgs, vds, vsb, words):
+    device = Device(load_kit("sky130"), "n", "tt")
+    with pytest.raises(InputError, match=words):
+        device.lookup(0.5, vgs, vds, vsb)
+
+
+@pytest.mark.parametrize("name", ["vgs", "vds", "vsb"])
+def test_batched_lookup_takes_the_table_edge_and_refuses_just_past_it(name):
+    device = Device(load_kit("sky130"), "n", "tt")
+    point = {"vgs": 0.6, "vds": 0.9, "vsb": 0.0}
+    top = float(device.data[name][-1])
+    edge = device.lookup(0.5, **dict(point, **{name: [top]}))
+    assert np.all(np.isfinite(edge["id"]))
+    with pytest.raises(InputError, match=f"{name} outside the table"):
+        device.lookup(0.5, **dict(point, **{name: [top + 1e-6]}))
+
+
+def test_remembered_points_come_back_unchanged():
+    """Callers write into the points that they get, so each call gets its own copy."""
+    device = Device(load_kit("sky130"), "n", "tt")
+    first = device.at_current(1e-6, 0.5, 0.9)
+    first["vds"] = -1.0
+    first["id"] = 0.0
+    second = device.at_current(1e-6, 0.5, 0.9)
+    assert second["vds"] == 0.9 and second["id"] == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_lookup_of_no_quantity_is_refused():
+    with pytest.raises(InputError, match="no quantity"):
+        Device(load_kit("sky130"), "n", "tt").lookup(0.5, [0.5], 0.9, 0.0, ())
+
+
+@pytest.mark.parametrize("damage", ["short", "nan"])
+def test_table_with_a_damaged_array_is_refused(damage, tmp_path, monkeypatch):
+    with np.load(table_folder("sky130") / "ss_hot.npz") as data:
+        stored = {key: data[key] for key in data.files}
+    if damage == "short":
+        stored["n_gm"] = stored["n_gm"][:, :, :-1, :]
+    else:
+        stored["p_switch_g_on"] = np.where(np.arange(stored["p_switch_g_on"].size).reshape(
+            stored["p_switch_g_on"].shape) == 7, np.nan, stored["p_switch_g_on"])
+    np.savez_compressed(tmp_path / "ss_hot.npz", **stored)
+    monkeypatch.setattr(devices, "table_folder", lambda kit_name: tmp_path)
+    key = "n_gm" if damage == "short" else "p_switch_g_on"
+    with pytest.raises(InputError, match=f"array {key} is not"):
+        Device(load_kit("sky130"), "n", "ss_hot")
+
+
 # ---------------------------------------------------------------------- gm/ID
 def test_gm_id_target_is_met():
     point = Device(load_kit("sky130"), "n", "tt").at_gm_id(12.0, 0.5, 0.9)

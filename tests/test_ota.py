@@ -7,7 +7,7 @@ import json
 
 import pytest
 
-from nave_sizer import ota
+from nave_sizer import inversion, ota
 from nave_sizer.devices import Device
 from nave_sizer.exceptions import InfeasibleError, InputError
 from nave_sizer.kits import corner_names, load_kit
@@ -234,11 +234,11 @@ def test_slot_too_short_for_any_current_is_infeasible():
 
     short = {name: 3e-9 for name in corners}
     with pytest.raises(InfeasibleError, match="slot of 3.0 ns is too short for any current"):
-        ota.size_topology(kit, "folded_cascode", settings, role, loads, levels, short,
-                          corner_names(kit, only="sized"), corners)
+        inversion.size_topology(kit, "folded_cascode", settings, role, loads, levels, short,
+                                corner_names(kit, only="sized"), corners)
     enough = {name: 343e-9 for name in corners}
-    found = ota.size_topology(kit, "folded_cascode", settings, role, loads, levels, enough,
-                              corner_names(kit, only="sized"), corners)
+    found = inversion.size_topology(kit, "folded_cascode", settings, role, loads, levels, enough,
+                                    corner_names(kit, only="sized"), corners)
     assert found["corners"][found["binding_corner"]]["margin_s"] > 0
 
 

@@ -43,6 +43,14 @@ def _read(path, expected_hash, command, roles):
     for key in wanted:
         if key not in stored:
             raise InputError(f"kit table {path}: no array {key}; run {command}")
+    grid = tuple(len(stored[key]) for key in ("l_um", "vsb", "vds", "vgs"))
+    shapes = {f"{role}_{quantity}": grid for role in roles for quantity in SATURATION}
+    shapes.update({f"{role}_switch_{quantity}": (grid[0], len(stored["switch_vs"]))
+                   for role in roles for quantity in SWITCH})
+    for key, shape in shapes.items():
+        if stored[key].shape != shape or not np.all(np.isfinite(stored[key])):
+            raise InputError(f"kit table {path}: array {key} is not {' x '.join(map(str, shape))} finite "
+                             f"numbers; run {command}")
     return stored
 
 

@@ -1,13 +1,15 @@
 # ======================================================================
-#  inversion.py  inversion level of each amplifier device class
+#  inversion.py  inversion levels and each topology sized at them
 # ======================================================================
 
 import math
 
 import numpy as np
 
-from . import ota
+from . import ota, settling
+from .capacitors import worst
 from .exceptions import InfeasibleError, InputError
+from .settling_network import Network, least_current
 
 # The pair sets the amplifier's current for its gm. Every other class is a source, sink,
 # cascode, load or driver whose gm/ID sets its own headroom and size; the two-stage driver is
@@ -314,3 +316,148 @@ def choose(kit, topology, design, levels, corners, supply_of):
     chosen, found = raise_free(kit, topology, design, levels, corners, chosen, cached)
     chosen, found = lower_free(kit, topology, design, levels, corners, chosen, found)
     return {"gm_id": chosen, "sweeps": studied, "least_edge_v": found["least"], "shift": found["shift"]}
+
+
+# ---------------------------------------------------------------------- one role, one topology
+def size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners, least_a=None, gm_ids=None,
+                  timed=True):
+    """Currents and widths that settle the role at every sized corner, then every corner's figures.
+
+    loads(corner, input_f, output_f) gives the feedback factor and the effective load at a
+    corner; time_s maps each corner to the time left for the amplifier in its slot. A given
+    least_a takes the place of the least settling current that the search would find, and
+    given gm_ids the place of the inversion level that the engine would choose. timed finds
+    the time that each corner needs, which only the drawn amplifier reports.
+    """
+    choice = None
+    if gm_ids is None:
+        # The choice ranks levels by supply and holds their gain error, for which the closed
+        # form to a per cent will do.
+        def supply_of(trial):
+            state = ota.closed_form(kit, topology, trial, role, loads, levels, time_s, sized, corners,
+                                    ota.CHOICE_TOLERANCE)
+            gain_error = max(1 / (state["found"][name]["gain"] * state["network"][name]["beta"]) for name in sized)
+            return ota.supply_current(trial, state["flowing"], topology), gain_error
+
+        choice = choose(kit, topology, design, levels, sized, supply_of)
+        gm_ids = choice["gm_id"]
+    design = with_levels(design, topology, gm_ids)
+    state = ota.closed_form(kit, topology, design, role, loads, levels, time_s, sized, corners)
+    per_um, flowing, widths, found = state["per_um"], state["flowing"], state["widths"], state["found"]
+    network, miller, binding, input_a = state["network"], state["miller"], state["binding"], state["input_a"]
+
+    # The closed form above leaves out the switches in series with the capacitors, which both
+    # slow the linear settling and soften the kick, so the current is found again on the
+    # phase network and the margin is laid on that.
+    def build(current_a, names):
+        nonlocal flowing, widths, found
+        output_a = ota.second_stage(topology, design, network, found, miller, current_a, sized)
+        flowing = ota.currents(topology, design, current_a, output_a)
+        widths = {name: flowing[name] / per_um[name] for name in flowing}
+        found.update({name: ota.evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in names})
+        return [Network(**ota.phase_network(topology, loads(name, found[name]["input_f"], found[name]["output_f"]),
+                                        found[name], flowing, miller,
+                                        ota.nulling_resistance(found, names) if topology == "two_stage" else None,
+                                        role["step_v"][name]))
+                for name in names]
+
+    if least_a is None:
+        least = least_current(lambda current_a: build(current_a, [binding]), time_s[binding], design["error"],
+                              input_a / design["gm_margin"])
+        worst_error = max(network_model.error_after(time_s[name])
+                          for name, network_model in zip(sized, build(least, list(sized))))
+        if worst_error > design["error"]:
+            least = least_current(lambda current_a: build(current_a, list(sized)), time_s[binding],
+                                  design["error"], least)
+    else:
+        least = least_a
+    for _ in range(ota.DRAWN_PASSES):
+        build(design["gm_margin"] * least, list(corners))
+        network = {name: loads(name, found[name]["input_f"], found[name]["output_f"]) for name in corners}
+    nulling = ota.nulling_resistance(found, corners) if topology == "two_stage" else None
+
+    slewing = ota.slewing_current(topology, flowing)
+    figures = {}
+    settled = {}
+    for name in corners:
+        load = network[name]["load_f"] if miller is None else miller * network[name]["capacitor_scale"]
+        beta = network[name]["beta"]
+        gm = found[name]["gm_s"]
+        start = network[name]["start_v"]
+        timing = settling.settle(role["step_v"][name], design["error"], load, beta, gm, slewing, start)
+        phase = ota.phase_network(topology, network[name], found[name], flowing, miller, nulling,
+                                  role["step_v"][name])
+        model = Network(**phase)
+        if timed:
+            needed, left = model.settling(design["error"], time_s[name])
+        else:
+            needed, left = None, model.error_after(time_s[name])
+        settled[name] = left
+        edge_least = found[name]["least_edge"]
+        figures[name] = {
+            "beta":              beta,
+            "start_v":           start,
+            "load_f":            network[name]["load_f"],
+            "settling_load_f":   load,
+            "gm_s":              gm,
+            "gm_id":             found[name]["gm_id"],
+            "gain":              found[name]["gain"],
+            "gain_peaks":        found[name]["gain_peaks"],
+            "gain_error":        1 / (found[name]["gain"] * beta),
+            "tau_s":             timing["tau_s"],
+            "slew_rate_v_s":     timing["slew_rate_v_s"],
+            "needed_s":          needed,
+            "available_s":       time_s[name],
+            "margin_s":          None if needed is None else time_s[name] - needed,
+            "error":             left,
+            "network":           phase,
+            "headroom_min_v":    found[name]["least"]["margin_v"] + design["headroom_v"],
+            "headroom_device":   found[name]["least"]["device"],
+            "headroom_edge_v":   edge_least["vds_v"] - edge_least["edge_v"],
+            "edge_device":       edge_least["device"],
+            "nodes":             found[name]["nodes"],
+            "input_f":           found[name]["input_f"],
+            "output_f":          found[name]["output_f"],
+        }
+        if topology == "two_stage":
+            figures[name]["inner_f"] = found[name]["inner_f"]
+            figures[name]["driver_gm_s"] = found[name]["driver_gm_s"]
+            figures[name]["nulling_ohm"] = 1 / found[name]["driver_gm_s"]
+    binding, _ = worst({name: settled[name] for name in sized})
+    return {
+        "topology":        topology,
+        "gm_ids":          dict(gm_ids),
+        "inversion":       choice,
+        "least_a":         least,
+        "binding_corner":  binding,
+        "currents_a":      flowing,
+        "slewing_a":       slewing,
+        "supply_a":        ota.supply_current(design, flowing, topology),
+        "miller_f":        miller,
+        "devices":         {name: {"role": ota.CLASSES[topology][name], "w_um": widths[name],
+                                   "l_um": design[topology][name]["l_um"],
+                                   "gm_id_typical": design[topology][name]["gm_id"]}
+                            for name in ota.CLASSES[topology]},
+        "corners":         figures,
+        "headroom":        {name: found[name]["headroom"] for name in corners},
+    }
+
+
+# ---------------------------------------------------------------------- one role
+def size_role(kit, design, role, loads, levels, time_s, sized, corners, fixed=None, timed=True):
+    """Every topology of the role's list, each at its own inversion levels, by name; one that
+    cannot be sized holds the reason. fixed, from an earlier pass, names one topology, its
+    inversion levels and, where given, the input current to draw it at."""
+    if fixed is not None:
+        return size_topology(kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
+                             fixed.get("least_a"), fixed["gm_ids"], timed)
+    found = {}
+    for topology in role["topologies"]:
+        if topology not in ota.CLASSES:
+            raise InputError(f"ota.role {role['name']}: unknown topology {topology!r}")
+        try:
+            found[topology] = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners,
+                                            timed=timed)
+        except InfeasibleError as error:
+            found[topology] = {"topology": topology, "infeasible": str(error)}
+    return found

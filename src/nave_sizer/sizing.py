@@ -157,7 +157,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=Fal
             found_network["feedback_ohm"] = switches[role["feedback"]]["ron_ohm"][corner]
             return found_network
 
-        chosen = ota.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
+        chosen = inversion.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
                                (plan or {}).get(name), timed)
         for amplifier in ([chosen] if plan is not None else chosen.values()):
             if "infeasible" in amplifier:

@@ -76,8 +76,10 @@ signoff:
 	done
 
 # ---------------------------------------------------------------------- tests
+# The cases are spread over the cores by pytest-xdist; each ngspice run keeps one thread
+# and a folder of its own.
 test: design layout
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -16,8 +16,8 @@ Findings 1 to 9 come from the plan's review, which three reviewers made before a
 marks "checked" were confirmed by a run, and the others are the reviewers' hand calculations. Findings 10 to 12 were
 found later by reading the plan and the specification. Nothing was simulated for them, and each holds for the plan
 as written. Findings 14, 15 and 16 come from the review's later record and are entered with the amplifier repairs
-of item 4a. Findings 18, 21 and 22 come from its fourth reading and are entered with the stopband repair of item 5a.
-Findings 13, 17, 19, 20 and 23 to 25 are not entered yet.
+of item 4a. Findings 18, 21 and 22 come from its fourth reading and are entered with the stopband repair of item 5a,
+and finding 20 with the sizing-speed repair of the same item. Findings 13, 17, 19 and 23 to 25 are not entered yet.
 
 A finding is "covered" when what is built now covers it. Otherwise it is "open until item N", the item of the plan's
 order of work that builds its cover, and a row in signoff/pending holds it open until then. Items 1 (skeleton, CI,
@@ -99,6 +99,10 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
      - stopband read from a held input
      - blocks the attenuation rows (they read optimistic; SG13G2 missed the row at ss_hot)
      - covered on the schematic; the extracted block follows with its layout
+   * - 20
+     - sizing time
+     - slows every rerun of the sizing and the tests
+     - covered
    * - 21
      - one unit switch a unit against the clamps' injection
      - blocks the sizing (exit 3 on sky130)
@@ -392,6 +396,27 @@ tests/faults/sample_switch_path_skew.patch draws path 0's input switches four in
 conductance, and is the [[fault]] sample-switch-path-skew of both decimator configurations, which must fail the
 attenuation row (doc/benches.rst, section 3.6). With it the tones read 30.7 and 25.2 dB at ss_hot (sky130 and
 SG13G2), against the engine's 26.8 and 23.8 dB for the same fault. The rows stay pending for the extracted block.
+
+3.20 Sizing time
+----------------
+
+**Failing case.** Sizing both kits went from 8.0 to 8.7 s to 60.3 s once both topologies and every inversion level
+were sized at every corner. Of 93.6 profiled seconds for one kit, 46.7 s were 174,626 table lookups of one point each,
+most of them the interpolator's own overhead. A designer reruns the sizing tens of times an hour, and the tests rerun
+it too.
+
+**Fix.** Batched lookups, the sizes unchanged, and the time of both kits in the README as a benchmark.
+
+**Cover.** Covered. The engine interpolates the tables at arrays of points in the order of terms of scipy's
+interpolator, keeps every operating point and saturation edge that it has found, and reads a quantity over the V_GS
+grid as four slices of the table (doc/method.rst, section 5). The settling network's rates are taken in Python
+floats in numpy's order of operations, its errors at a slot end are kept by the network's arguments, and the time
+that each corner needs is found for the drawn amplifiers alone (section 7.2). design/<kit>/sizing.json and sizing.md
+of both kits are byte for byte those of the run before. The README gives the times of make size.
+tests/test_devices.py holds the batched lookup against the one-point lookup and against scipy's interpolator within
+1e-9 at fixed points of both kits, the table's edge taken and a point just past it refused on every axis, and
+refuses an empty batch, points of two shapes, a point that is not a number, and a table with a short or a non-finite
+array. tests/test_modules.py finds no two modules of the package that import each other.
 
 3.21 Unit switch and injection
 ------------------------------

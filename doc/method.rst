@@ -191,8 +191,15 @@ of the supply, in steps of 1/80 from 1/80 (sky130) or 0.01875 (SG13G2) up to 0.1
 conductances are interpolated in their logarithm, because they fall steeply with V_SB near threshold. The switch table holds the
 on-conductance with a 5 mV drain step, c_gg and V_T with the gate on, and c_gg with the gate off, against the source
 voltage in 200 steps of the supply. Each table records a digest of the kit entries that it depends on, and the
-engine refuses a table whose digest differs from the kit description. The quantities are stored as float32 kept to
-11 mantissa bits, a relative error of at most 2.4e-4.
+engine refuses a table whose digest differs from the kit description, or an array of another shape or with a value
+that is not finite. The quantities are stored as float32 kept to 11 mantissa bits, a relative error of at most
+2.4e-4.
+
+The engine interpolates each table trilinearly in V_SB, V_DS and V_GS, at arrays of points at once, and takes the
+terms and products in the order of scipy's RegularGridInterpolator, so that it gives that interpolator's figures to
+the bit. A point is looked up once: each device keeps the operating point at every drain current, length, V_DS and
+V_SB that it has been asked for, and the saturation edge at every V_GS. tests/test_devices.py holds the batched
+lookup, the one-point lookup and scipy's interpolator within 1e-9 of each other at fixed points of both kits.
 
 The corners that carry a transistor table are tt, ss_hot, ff_cold, sf, fs, ss_cold (ss at -40 C and -10 % supply)
 and ff_hot (ff at 125 C and -10 % supply). The corners of slow transistors with fast capacitors and the reverse
@@ -295,13 +302,18 @@ tail current forced, at drives of 0.5, 1 and 1.5. A folded cascode delivers this
 output conductance of g_m / A. A two-stage amplifier delivers it into its first-stage node, whose capacitance and conductance come from the tables, and that
 node drives the output through the Miller capacitor and nulling resistor and through the output device, which can
 sink any current but source no more than its standing current. The error is |v_o(t) - v_o(infinity)| / V_step,
-with the final value from the charge kept on the summing node and the finite gain. LSODA solves the network over
-a whole slot in 24 to 40 ms.
+with the final value from the charge kept on the summing node and the finite gain. scipy's LSODA (solve_ivp with
+the network's own Jacobian) solves it to a relative tolerance of 1e-8 and an absolute tolerance of 1e-10 of the
+step, over a whole slot in 11 ms (sky130 accumulator at tt, 812 steps) to 17 ms (SG13G2 accumulator at ss_hot,
+1137 steps) on this machine. The sizing asks again for networks that it has solved, so each error at a slot end is
+kept by the network's arguments.
 
 The engine finds the least input current at which the network settles to the error limit within the whole slot
 at the binding corner, and then at every sized corner, by bracketing and bisection in the logarithm of the
 current, and draws the amplifier at gm_margin (1.25) times that current. The report gives the network's error at
-the slot end and the last instant at which the error exceeds the limit.
+the slot end and the last instant at which the error exceeds the limit. That instant is read from the solver's
+dense output on 2001 points of the slot, and only for the amplifiers that are drawn, since the passes before them
+use the error at the slot end alone.
 
 7.3 Proof. At ss_hot the engine finds the instant at which its network leaves 10 % of the step, and each
 amplifier's step bench measures its error at that instant, counted from the middle of the dump clock's edge

@@ -123,6 +123,17 @@ def test_sizing_does_not_depend_on_corner_order(monkeypatch):
     assert backward["capacitors"]["side_um"] == forward["capacitors"]["side_um"]
 
 
+@pytest.mark.parametrize("kit", ["ihp-sg13g2"])
+def test_sizing_over_processes_gives_the_committed_record(kit):
+    """The topologies sized in four processes, each with empty caches, give the committed record.
+    test_committed_design_is_current holds the same record against make design, which sizes each
+    kit in one process on a machine of two cores."""
+    found = sizing.tidy(size(spec(), kit, cores=4)[1])
+    committed = record(kit)
+    for key, value in found.items():
+        assert json.loads(json.dumps(value)) == committed[key], key
+
+
 def test_sizing_runs_no_simulator(tmp_path, home, run_sizer):
     """Sizing both kits with no ngspice or xschem on the path."""
     empty = tmp_path / "bin"

@@ -41,10 +41,11 @@ def sizing_text(record):
 
 
 # ---------------------------------------------------------------------- sizing
-def sizing(spec, kit_name):
-    """Kit, record and the text of sizing.json and sizing.md; nothing is written."""
+def sizing(spec, kit_name, cores=1):
+    """Kit, record and the text of sizing.json and sizing.md; nothing is written. The amplifiers
+    are sized over up to cores processes."""
     command = f"nave-sizer size --kit {kit_name}"
-    kit, found = size(spec, kit_name)
+    kit, found = size(spec, kit_name, cores)
     source = f"{command} from {spec['path']}; do not edit"
     block = spec["block"]
     record = {
@@ -78,12 +79,14 @@ def sizing(spec, kit_name):
 
 
 def sizing_kits(spec, kit_names):
-    """sizing() of every kit, the kits in parallel processes where there are cores for them."""
-    workers = min(len(kit_names), os.cpu_count() or 1)
+    """sizing() of every kit, the kits in parallel processes where there are cores for them, and
+    the cores shared among the kits."""
+    cores = os.cpu_count() or 1
+    workers = min(len(kit_names), cores)
     if workers < 2:
-        return {name: sizing(spec, name) for name in kit_names}
+        return {name: sizing(spec, name, cores) for name in kit_names}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(sizing, spec, name) for name in kit_names}
+        futures = {name: pool.submit(sizing, spec, name, max(1, cores // workers)) for name in kit_names}
         return {name: futures[name].result() for name in kit_names}
 
 

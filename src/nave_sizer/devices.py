@@ -70,7 +70,8 @@ _MADE = {}
 
 
 def shared_device(kit, role, corner_name):
-    """A Device shared between callers, since building its interpolators is the slow part."""
+    """A Device shared between callers, so that its tables are prepared once and the points that
+    it has found are kept."""
     key = (kit["name"], role, corner_name)
     if key not in _MADE:
         _MADE[key] = Device(kit, role, corner_name)

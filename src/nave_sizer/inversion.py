@@ -444,20 +444,30 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
 
 
 # ---------------------------------------------------------------------- one role
-def size_role(kit, design, role, loads, levels, time_s, sized, corners, fixed=None, timed=True):
-    """Every topology of the role's list, each at its own inversion levels, by name; one that
-    cannot be sized holds the reason. fixed, from an earlier pass, names one topology, its
-    inversion levels and, where given, the input current to draw it at."""
+def role_jobs(kit, design, role, loads, levels, time_s, sized, corners, fixed=None, timed=True):
+    """One job for each topology of the role's list, each to be sized at its own inversion levels;
+    fixed, from an earlier pass, names the one topology, its inversion levels and, where given,
+    the input current to draw it at. A job holds the arguments of size_topology and whether the
+    role is fixed to the topology."""
     if fixed is not None:
-        return size_topology(kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
-                             fixed.get("least_a"), fixed["gm_ids"], timed)
-    found = {}
+        return [((kit, fixed["topology"], design, role, loads, levels, time_s, sized, corners,
+                  fixed.get("least_a"), fixed["gm_ids"], timed), True)]
+    jobs = []
     for topology in role["topologies"]:
         if topology not in ota.CLASSES:
             raise InputError(f"ota.role {role['name']}: unknown topology {topology!r}")
-        try:
-            found[topology] = size_topology(kit, topology, design, role, loads, levels, time_s, sized, corners,
-                                            timed=timed)
-        except InfeasibleError as error:
-            found[topology] = {"topology": topology, "infeasible": str(error)}
-    return found
+        jobs.append(((kit, topology, design, role, loads, levels, time_s, sized, corners, None, None, timed),
+                     False))
+    return jobs
+
+
+def size_job(job):
+    """size_topology of one job. A topology of the role's list that cannot be sized gives its
+    reason, so that the other is still sized; a role fixed to its topology stops."""
+    arguments, fixed = job
+    try:
+        return size_topology(*arguments)
+    except InfeasibleError as error:
+        if fixed:
+            raise
+        return {"topology": arguments[1], "infeasible": str(error)}

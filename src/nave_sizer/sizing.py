@@ -2,6 +2,9 @@
 #  sizing.py  the method from specification to sizes, one kit
 # ======================================================================
 
+import concurrent.futures
+import functools
+
 import numpy as np
 
 from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply, tracking
@@ -87,11 +90,46 @@ def coefficients(spec):
 
 
 # ---------------------------------------------------------------------- amplifiers
-def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=False):
+def phase_loads(phase, corner, input_f, output_f):
+    """Feedback factor, load and network of an amplifier's phase at a corner, for the amplifier's
+    own input and output capacitance; phase holds all that the amplifier does not change."""
+    name = phase["name"]
+    unit_f, node = phase["extra"][corner]
+    found_network = phases.network(name, unit_f, phase["counts"], phase["summing"], input_f + node["input"],
+                                   output_f + node["output"], phase["cases"])
+    if name == "accumulator":
+        found_network["start_v"] = found_network["kick"] * phase["step"][corner]
+    else:
+        found_network["start_v"] = found_network["travel"] * phase["peak"]
+    found_network["capacitor_scale"] = unit_f / phase["nominal_f"]
+    found_network["parasitic_input_f"] = node["input"]
+    found_network["parasitic_output_f"] = node["output"]
+    found_network["input_node_f"] = input_f + node["input"]
+    found_network["output_node_f"] = output_f + node["output"]
+    if name == "accumulator":
+        found_network["copies_f"] = [abs(count) * unit_f for count in phase["counts"][0::phases.PATHS]]
+    else:
+        found_network["copies_f"] = [phase["summing"] * unit_f]
+    found_network["series_ohm"] = phase["series_ohm"][corner]
+    found_network["feedback_ohm"] = phase["feedback_ohm"][corner]
+    return found_network
+
+
+def spread(function, jobs, cores):
+    """function of every job, in order, over up to cores processes."""
+    workers = min(len(jobs), cores)
+    if workers < 2:
+        return [function(job) for job in jobs]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, jobs))
+
+
+def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=False, cores=1):
     """Every amplifier role sized from its phase, feedback network and step, each topology of
     its list by name; plan maps a role to one topology with its inversion levels and, where
     given, its input current, and that role is then the one amplifier. timed, for the amplifiers
-    that are drawn, adds the time that each corner needs and the settling proof."""
+    that are drawn, adds the time that each corner needs and the settling proof. The topologies
+    of every role are sized side by side over up to cores processes."""
     design = kit_design(kit, spec["ota"])
     block = spec["block"]
     response = spec["response"]
@@ -106,7 +144,8 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=Fal
     on_nodes = phases.node_switches(schedule["path_taps"], tracking.dump_clamps(switches[tracking.CLAMP]["clamps"]))
     cases = phases.adder_cases(counts, summing, block["input_rate_hz"], response["passband_hz"],
                                response["grid_hz"])
-    found = {}
+    roles = {}
+    jobs = []
     for role in design["role"]:
         name = role["name"]
         if role["phase"] not in schedule["phases"]:
@@ -134,32 +173,25 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=Fal
             if name == "adder":
                 node["output"] += design["output_load_ff"] * 1e-15
             extra[corner] = (unit_f, node)
+        phase = {"name": name, "extra": extra, "counts": counts, "summing": summing, "cases": cases,
+                 "step": step, "peak": peak, "nominal_f": units["corners"][kit["typical"]]["unit_ff"] * 1e-15,
+                 "series_ohm": {corner: sum(switches[loop]["ron_ohm"][corner] for loop in role["loop"])
+                                for corner in corners},
+                 "feedback_ohm": {corner: switches[role["feedback"]]["ron_ohm"][corner] for corner in corners}}
+        loads = functools.partial(phase_loads, phase)
+        fixed = (plan or {}).get(name)
+        listed = inversion.role_jobs(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
+                                     fixed, timed)
+        roles[name] = (role, slot, time_s, step, loads, fixed, len(listed))
+        jobs += listed
 
-        def loads(corner, input_f, output_f, name=name):
-            unit_f, node = extra[corner]
-            found_network = phases.network(name, unit_f, counts, summing, input_f + node["input"],
-                                           output_f + node["output"], cases)
-            if name == "accumulator":
-                found_network["start_v"] = found_network["kick"] * step[corner]
-            else:
-                found_network["start_v"] = found_network["travel"] * peak
-            nominal = units["corners"][kit["typical"]]["unit_ff"] * 1e-15
-            found_network["capacitor_scale"] = unit_f / nominal
-            found_network["parasitic_input_f"] = node["input"]
-            found_network["parasitic_output_f"] = node["output"]
-            found_network["input_node_f"] = input_f + node["input"]
-            found_network["output_node_f"] = output_f + node["output"]
-            if name == "accumulator":
-                found_network["copies_f"] = [abs(count) * unit_f for count in counts[0::phases.PATHS]]
-            else:
-                found_network["copies_f"] = [summing * unit_f]
-            found_network["series_ohm"] = sum(switches[loop]["ron_ohm"][corner] for loop in role["loop"])
-            found_network["feedback_ohm"] = switches[role["feedback"]]["ron_ohm"][corner]
-            return found_network
-
-        chosen = inversion.size_role(kit, design, dict(role, step_v=step), loads, levels, time_s, sized, corners,
-                               (plan or {}).get(name), timed)
-        for amplifier in ([chosen] if plan is not None else chosen.values()):
+    done = iter(spread(inversion.size_job, jobs, cores))
+    found = {}
+    for name, (role, slot, time_s, step, loads, fixed, count) in roles.items():
+        sized_role = [next(done) for _ in range(count)]
+        chosen = sized_role[0] if fixed is not None else {amplifier["topology"]: amplifier
+                                                          for amplifier in sized_role}
+        for amplifier in sized_role:
             if "infeasible" in amplifier:
                 continue
             amplifier.update(count=role["count"], phase=role["phase"], loop=role["loop"], slot_s=slot,
@@ -289,7 +321,7 @@ def placed_kit(kit, shift):
 
 
 # ---------------------------------------------------------------------- one kit
-def size(spec, kit_name):
+def size(spec, kit_name, cores=1):
     kit = load_kit(kit_name)
     predictions.read_rows(predictions.limits_file(spec, kit))
     block = spec["block"]
@@ -375,7 +407,7 @@ def size(spec, kit_name):
     # Every topology of each role is sized at the kit's common modes, the adder's is chosen by
     # its headroom and the accumulators' by the rows that each predicts beside that adder.
     switches, cells, tracked = switched(kit)
-    candidates = amplifiers(kit, spec, schedule, moves, units, switches)
+    candidates = amplifiers(kit, spec, schedule, moves, units, switches, cores=cores)
     adder, adder_reason = adder_topology(kit, candidates["adder"])
     studies = {"accumulator": {}, "adder": {}}
     for topology, amplifier in candidates["accumulator"].items():
@@ -407,7 +439,7 @@ def size(spec, kit_name):
     switches, cells, tracked = switched(kit)
     plan = {role: {"topology": topology, "gm_ids": candidates[role][topology]["gm_ids"]}
             for role, topology in chosen.items()}
-    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan)
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan, cores=cores)
 
     # The block's mirror gives each amplifier a whole number of its reference fingers, at or
     # above what the amplifier asks, so each amplifier is drawn again at the current that its
@@ -416,7 +448,7 @@ def size(spec, kit_name):
     plan = {role: dict(plan[role], least_a=found_role["least_a"] * biases[role]
                        / (spec["ota"]["bias_fraction"] * found_role["currents_a"]["tail"]))
             for role, found_role in amplifiers_found.items()}
-    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan, timed=True)
+    amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan, timed=True, cores=cores)
     check_headroom(kit, spec["ota"], amplifiers_found)
     record = assemble(kit, switches, cells, tracked, amplifiers_found, biases)
     record["topologies"] = comparison

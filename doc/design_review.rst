@@ -411,12 +411,15 @@ it too.
 interpolator, keeps every operating point and saturation edge that it has found, and reads a quantity over the V_GS
 grid as four slices of the table (doc/method.rst, section 5). The settling network's rates are taken in Python
 floats in numpy's order of operations, its errors at a slot end are kept by the network's arguments, and the time
-that each corner needs is found for the drawn amplifiers alone (section 7.2). design/<kit>/sizing.json and sizing.md
-of both kits are byte for byte those of the run before. The README gives the times of make size.
-tests/test_devices.py holds the batched lookup against the one-point lookup and against scipy's interpolator within
-1e-9 at fixed points of both kits, the table's edge taken and a point just past it refused on every axis, and
-refuses an empty batch, points of two shapes, a point that is not a number, and a table with a short or a non-finite
-array. tests/test_modules.py finds no two modules of the package that import each other.
+that each corner needs is found for the drawn amplifiers alone (section 7.2). The topologies of each kit's
+amplifiers are sized side by side in processes of their own where the kit's share of the cores allows.
+design/<kit>/sizing.json and sizing.md of both kits are byte for byte those of the run before. The README gives the
+times of make size, 6.4 to 6.8 s of wall time for both kits on 8 cores and 9.5 to 10.1 s on 2. tests/test_devices.py
+holds the batched lookup against the one-point lookup and against scipy's interpolator within 1e-9 at fixed points
+of both kits, the table's edge taken and a point just past it refused on every axis, and refuses an empty batch,
+points of two shapes, a point that is not a number, and a table with a short or a non-finite array.
+tests/test_sizing.py holds a sizing over four processes against the committed record, and tests/test_modules.py
+finds no two modules of the package that import each other.
 
 3.21 Unit switch and injection
 ------------------------------

@@ -81,7 +81,7 @@ def sizing(spec, kit_name, cores=1):
 def sizing_kits(spec, kit_names):
     """sizing() of every kit, the kits in parallel processes where there are cores for them, and
     the cores shared among the kits."""
-    cores = os.cpu_count() or 1
+    cores = len(os.sched_getaffinity(0))
     workers = min(len(kit_names), cores)
     if workers < 2:
         return {name: sizing(spec, name, cores) for name in kit_names}

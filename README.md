@@ -41,14 +41,25 @@ report design/<kit>/sizing.md, the xschem schematics and symbols in design/<kit>
 design/<kit>/netlist/, the amplifier testbench decks and the block's response deck in design/<kit>/bench/ with
 their sign-off entries design/<kit>/ota_signoff.toml and design/<kit>/block_signoff.toml, and the datasheet tables
 design/<kit>/ota_tables.rst. These files are generated
-and committed, and each says in its first line which command made it. Sizing alone (`make size`) runs no simulator. It takes 60.3 s of wall time for both kits, each in its own
-process (`/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine), most of it the
-choice of every amplifier's inversion levels for both topologies and the search for each amplifier's least
-current on its settling network.
+and committed, and each says in its first line which command made it.
 
-`make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest, and then
-runs `signoff run` on every configuration in signoff/. One of the tests compares the remade design with the
-committed one, so a stale generated file fails.
+Sizing alone (`make size`) runs no simulator. Each kit is sized in a process of its own, and the topologies of each
+kit's amplifiers in processes of their own where the kit's share of the cores allows. The figures do not depend on
+the number of processes. Most of the time goes to the choice of every amplifier's inversion levels for both
+topologies and to the search for each amplifier's least current on its settling network. The times below are
+three runs of `/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine, with all of
+its 8 cores and with 2 of them (`taskset -c 0,1`), as a benchmark. CPU is user plus system time.
+
+| cores | run 1 | run 2 | run 3 |
+|---|---|---|---|
+| 8, wall | 6.41 s | 6.84 s | 6.63 s |
+| 8, CPU | 21.3 s | 22.2 s | 21.8 s |
+| 2, wall | 10.05 s | 9.77 s | 9.54 s |
+| 2, CPU | 18.5 s | 18.3 s | 17.5 s |
+
+`make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest with its
+cases spread over the cores (pytest-xdist), and then runs `signoff run` on every configuration in signoff/. One of
+the tests compares the remade design with the committed one, so a stale generated file fails.
 
 `make sim` runs the amplifier testbenches and keeps their figures in results/<kit>/ota_benches.csv, with the
 digest of the cell netlists, decks and sign-off entries that were simulated. A test compares that digest with the

@@ -145,6 +145,59 @@ def test_least_current_needs_a_positive_start_and_a_reachable_error():
         least_current(lambda current_a: [Stub(1.0)], 1e-7, 0.5, 1e-6)
 
 
+# ---------------------------------------------------------------------- rates and their solve
+def array_rates(model, state):
+    """The network's rates written with numpy arrays, as the equations read."""
+    count = len(model.copies)
+    at = model.index
+    held, across, node, out = state[:count], state[at["feedback"]], state[at["input"]], state[at["output"]]
+    arriving = -(node + held) / model.series
+    through = (node - across - out) / model.feedback_ohm
+    rates = np.empty(model.size)
+    rates[:count] = arriving / model.copies
+    rates[at["feedback"]] = through / model.feedback
+    rates[at["input"]] = (arriving.sum() - through) / model.input
+    pulled = np.copysign(min(model.pair * model._share(model.gm * abs(node) / model.pair), model.current), node)
+    if model.two_stage:
+        inner, miller = state[at["inner"]], state[at["miller"]]
+        compensating = (inner - miller - out) / model.nulling
+        rates[at["inner"]] = (pulled - model.first_conductance * inner - compensating) / model.inner
+        rates[at["miller"]] = compensating / model.miller
+        driven = min(-model.driver_gm * inner, model.driver_current)
+        rates[at["output"]] = (through + compensating + driven - model.output_conductance * out) / model.output
+    else:
+        rates[at["output"]] = (through - pulled - model.output_conductance * out) / model.output
+    return rates
+
+
+def two_stage_phase():
+    found = json.loads((ROOT / "design" / "ihp-sg13g2" / "sizing.json").read_text())
+    phase = found["amplifiers"]["accumulator"]["corners"]["ss_hot"]["network"]
+    assert phase["amplifier"]["topology"] == "two_stage"
+    return phase
+
+
+@pytest.mark.parametrize("copies", [1, 4, 9, "two_stage"])
+def test_rates_give_the_array_form_to_the_bit(copies):
+    if copies == "two_stage":
+        model = Network(**two_stage_phase())
+    else:
+        model = Network(**one_stage(copies_f=[0.2e-12 * (1 + 0.37 * j) for j in range(copies)]))
+    rng = np.random.default_rng(7)
+    for scale in (1e-6, 1e-3, 0.3, 3.0):
+        state = rng.normal(size=model.size) * scale
+        assert np.array_equal(model._rates(0.0, state), array_rates(model, state)), scale
+
+
+@pytest.mark.parametrize("phase", ["one_stage", "two_stage"])
+def test_one_dense_transient_gives_the_error_at_the_slot_end_to_the_bit(phase):
+    values = one_stage() if phase == "one_stage" else two_stage_phase()
+    end_s = 150e-9 if phase == "one_stage" else 300e-9
+    needed, left = Network(**values).settling(1e-3, end_s)
+    assert left == Network(**values).error_after(end_s)
+    assert needed == Network(**values).time_to(1e-3, end_s)
+
+
 # ---------------------------------------------------------------------- second model
 def accumulator(kit_name, corner):
     found = json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())

@@ -128,11 +128,11 @@ def best_shift(studies):
     count = int(round(SHIFT_MOST / SHIFT_STEP))
     shifts = np.arange(-count, count + 1) * SHIFT_STEP
     sides, supplies, edges, margins = [], [], [], []
-    for topology, by_corner, supply_of in studies:
+    for topology, by_corner, corner_supplies in studies:
         for corner, entries in by_corner.items():
             for entry in entries:
                 sides.append(float(_side(topology, entry)))
-                supplies.append(supply_of[corner])
+                supplies.append(corner_supplies[corner])
                 edges.append(entry["edge_margin_v"])
                 margins.append(entry["margin_v"])
     if not sides:

@@ -107,7 +107,7 @@ class Network:
 
     # ------------------------------------------------------------------ equations
     def _rates(self, _, state):
-        # Python floats in numpy's order of operations give the same bits at a third of the
+        # Python floats in numpy's order of operations give the same bits at a fifth of the
         # time that the small arrays cost, and numpy sums fewer than eight terms in order. The
         # pair law (_share, up to the slewing current) is inlined for the same reason.
         values = state.tolist()

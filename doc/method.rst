@@ -304,9 +304,10 @@ node drives the output through the Miller capacitor and nulling resistor and thr
 sink any current but source no more than its standing current. The error is |v_o(t) - v_o(infinity)| / V_step,
 with the final value from the charge kept on the summing node and the finite gain. scipy's LSODA (solve_ivp with
 the network's own Jacobian) solves it to a relative tolerance of 1e-8 and an absolute tolerance of 1e-10 of the
-step, over a whole slot in 11 ms (sky130 accumulator at tt, 812 steps) to 17 ms (SG13G2 accumulator at ss_hot,
-1137 steps) on this machine. The sizing asks again for networks that it has solved, so each error at a slot end is
-kept by the network's arguments.
+step. Over a whole slot it takes 9.3 ms and 811 steps for the sky130 accumulator at tt and 14.5 ms and 1136 steps
+for the SG13G2 accumulator at ss_hot, the least of five solves of the committed networks of design/<kit>/sizing.json
+on this machine. The sizing asks again for networks that it has solved, so each error at a slot end is kept by the
+network's arguments.
 
 The engine finds the least input current at which the network settles to the error limit within the whole slot
 at the binding corner, and then at every sized corner, by bracketing and bisection in the logarithm of the

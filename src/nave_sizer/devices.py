@@ -149,15 +149,19 @@ class Device:
 
     def _sum(self, index, cells, weights, quantities):
         drain, gate = self._strides
-        rows, products = [], []
+        terms = []
         for corner in itertools.product((0, 1), repeat=3):
-            rows.append(cells[0][corner[0]] * drain + cells[1][corner[1]] * gate + cells[2][corner[2]])
-            products.append(weights[0][corner[0]] * weights[1][corner[1]] * weights[2][corner[2]])
+            terms.append((cells[0][corner[0]] * drain + cells[1][corner[1]] * gate + cells[2][corner[2]],
+                          weights[0][corner[0]] * weights[1][corner[1]] * weights[2][corner[2]]))
+        return self._accumulate(index, terms, quantities)
+
+    def _accumulate(self, index, terms, quantities):
+        """Each quantity as the sum of its table at the terms' rows times their weights, in order."""
         found = {}
         for quantity in quantities:
             values = self._saturation[index][quantity]
-            total = values[rows[0]] * products[0]
-            for row, product in zip(rows[1:], products[1:]):
+            total = values[terms[0][0]] * terms[0][1]
+            for row, product in terms[1:]:
                 total = total + values[row] * product
             found[quantity] = total
         return found
@@ -179,14 +183,7 @@ class Device:
                 continue
             row = (vsb_cell + vsb_high) * drain + (vds_cell + vds_high) * gate + cell
             terms += [(row, weight * rest), (row + 1, weight * step)]
-        found = {}
-        for quantity in quantities:
-            values = self._saturation[index][quantity]
-            total = values[terms[0][0]] * terms[0][1]
-            for row, product in terms[1:]:
-                total = total + values[row] * product
-            found[quantity] = total
-        return found
+        return self._accumulate(index, terms, quantities)
 
     def column(self, l_um, quantity, vds, vsb=0.0):
         """A quantity at every VGS step of the table, at one VDS and VSB.
@@ -258,8 +255,6 @@ class Device:
 
     def value(self, quantity, l_um, vgs, vds, vsb=0.0):
         """Saturation-table quantity; vgs, vds and vsb may be arrays. Voltages are magnitudes."""
-        if quantity not in SATURATION:
-            raise InputError(f"device table: no quantity {quantity}")
         result = self.lookup(l_um, np.atleast_1d(vgs), vds, vsb, (quantity,))[quantity]
         return result if result.size > 1 else float(result.ravel()[0])
 

@@ -226,28 +226,20 @@ class Network:
             _ERRORS[key] = abs(found.y[self.index["output"], -1] - self.final()) / self.step
         return _ERRORS[key]
 
-    def _dense(self, end_s, points):
-        found = self.solve(end_s, dense=True)
-        output, final = self.index["output"], self.final()
-        times = np.linspace(0.0, end_s, points + 1)
-        errors = np.abs(found.sol(times)[output] - final) / self.step
-        return times, errors, abs(found.y[output, -1] - final) / self.step
-
-    def errors(self, end_s, points=GRID):
-        """Instants from 0 to end_s and the error at each."""
-        times, errors, _ = self._dense(end_s, points)
-        return times, errors
-
     def time_to(self, error, end_s):
         """Last instant up to end_s at which the error is still above error; end_s if it never
         falls below it."""
         return self.settling(error, end_s)[0]
 
     def settling(self, error, end_s):
-        """time_to(error, end_s) and error_after(end_s) from one transient; a dense transient takes
-        the same steps as a sparse one, so the error is error_after's to the bit."""
-        times, errors, left = self._dense(end_s, GRID)
-        return self._crossing(times, errors, error, end_s), left
+        """time_to(error, end_s) and error_after(end_s) from one transient. The error is read on
+        GRID + 1 instants of the dense output; a dense transient takes the same steps as a sparse
+        one, so the error at end_s is error_after's to the bit."""
+        found = self.solve(end_s, dense=True)
+        output, final = self.index["output"], self.final()
+        times = np.linspace(0.0, end_s, GRID + 1)
+        errors = np.abs(found.sol(times)[output] - final) / self.step
+        return self._crossing(times, errors, error, end_s), abs(found.y[output, -1] - final) / self.step
 
     @staticmethod
     def _crossing(times, found, error, end_s):

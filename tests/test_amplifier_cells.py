@@ -7,9 +7,7 @@ import re
 
 import pytest
 
-from nave_sizer import amplifier_cells
-from nave_sizer.devices import shared_device
-from nave_sizer.exceptions import InfeasibleError
+from nave_sizer import amplifier_cells, schematic
 from nave_sizer.kits import load_kit
 
 from conftest import ROOT
@@ -55,29 +53,6 @@ def test_every_mirror_in_a_cell_shares_its_reference_finger(kit_name):
 
 
 # ---------------------------------------------------------------------- bias devices
-def test_triode_device_carries_its_current_at_its_bias():
-    kit = load_kit("sky130")
-    device = amplifier_cells.triode(kit, "p", "tt", 2e-6, 1.0, 0.25, [0.5, 1.0, 2.0], 1.0)
-    assert device["series"] == 1
-    density = shared_device(kit, "p", "tt").value("id", device["l_um"], 1.0, 0.25)
-    assert density * device["w_um"] == pytest.approx(2e-6, rel=0.02)
-
-
-def test_triode_device_too_narrow_becomes_a_series_string():
-    kit = load_kit("sky130")
-    device = amplifier_cells.triode(kit, "n", "tt", 2e-6, 1.0, 0.22, [0.5, 1.0, 2.0], 1.68)
-    assert device["series"] > 1
-    assert device["l_um"] == 2.0
-    single = 2e-6 / shared_device(kit, "n", "tt").value("id", 2.0, 1.0, 0.22)
-    assert device["w_um"] == pytest.approx(single * device["series"], rel=0.02)
-
-
-def test_triode_device_beyond_the_longest_string_is_refused():
-    kit = load_kit("sky130")
-    with pytest.raises(InfeasibleError, match="in series"):
-        amplifier_cells.triode(kit, "n", "tt", 1e-7, 1.6, 0.22, [2.0], 40.0)
-
-
 @pytest.mark.parametrize("ratio, least, expected", [(0.02, 175.0, 175e-15), (0.1, 175.0, 0.1e-12),
                                                     (0.02, 10.0, 20e-15)])
 def test_cmfb_capacitor_takes_the_larger_of_ratio_and_least(ratio, least, expected):
@@ -133,3 +108,32 @@ def test_datasheet_connections_follow_the_templates(template):
     for row in drawn:
         listed = "\n".join([f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]])
         assert listed in sheet, row[0]
+
+
+# ---------------------------------------------------------------------- solved operating point
+@pytest.mark.parametrize("kit_name", KITS)
+def test_solved_devices_are_those_of_the_netlists(kit_name):
+    """The engine's connections of every saturated device are the drawn cell's, device for device."""
+    kit = load_kit(kit_name)
+    for name, cell in record(kit_name)["amplifier_cells"].items():
+        netlist = (ROOT / "design" / kit_name / "netlist" / f"{name}.spice").read_text()
+        drawn = {device["instance"]: (device["nets"], device["l_um"])
+                 for device in schematic.saturated_devices(kit, netlist)}
+        solved = {device["instance"]: (device["nets"], device["l_um"])
+                  for device in amplifier_cells.saturated(cell)}
+        assert solved == drawn, name
+        for corner, found in cell["operating"].items():
+            assert sorted(found["nodes_v"]) == sorted(amplifier_cells.PLACED[cell["topology"]])
+            for peak in ("+", "-"):
+                assert sorted(found["devices"][peak]) == sorted(drawn), (name, corner, peak)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_solved_outputs_sit_at_the_common_mode_and_its_peaks(kit_name):
+    sized = record(kit_name)
+    for cell in sized["amplifier_cells"].values():
+        for corner, found in cell["operating"].items():
+            supply = sized["corners"][corner]["supply_v"]
+            level = sized["levels"]["path" if cell["role"] == "accumulator" else "output"] * supply
+            assert found["nodes_v"]["outp"] == pytest.approx(level, abs=1e-6)
+            assert found["nodes_v"]["outn"] == pytest.approx(level, abs=1e-6)

@@ -102,9 +102,10 @@ def test_every_device_keeps_its_headroom_at_every_corner(kit_name):
     assert set(found["amplifiers"]["accumulator"]["corners"]) == set(found["corners"])
 
 
-EDGE_SHORT = pytest.mark.xfail(strict=True, reason="the engine's inversion levels and common mode leave the sky130 "
-                                                  "adder's driver 0.4 mV and the SG13G2 adder's source 5.5 mV over "
-                                                  "their saturation edges at ss_hot, against 50 mV (signoff/pending "
+EDGE_SHORT = pytest.mark.xfail(strict=True, reason="the engine's inversion levels, common mode and solved bias leave "
+                                                  "the sky130 accumulator's PMOS source 154.1 mV under its saturation "
+                                                  "edge at ff_cold and the SG13G2 adder's source 2.8 mV over it at "
+                                                  "ss_hot, against 50 mV (signoff/pending "
                                                   "case:saturation-edge-headroom)")
 
 
@@ -175,7 +176,9 @@ def test_folded_cascode_gain_by_hand():
     flowing = ota.currents("folded_cascode", settings, 8e-6)
     supply = kit["corner"]["tt"]["supply_v"]
     levels = {"input_cm_v": 0.1 * supply, "output_cm_v": 0.5 * supply, "swing_v": 0.2}
-    evaluated = ota.evaluate(kit, "folded_cascode", settings, "tt", widths, flowing, levels)
+    per_um = {name: flowing[name] / widths[name] for name in widths}
+    replica = ota.replicas(kit, "folded_cascode", settings, {"tt": levels}, ["tt"], per_um)
+    evaluated = ota.evaluate(kit, "folded_cascode", settings, "tt", widths, flowing, levels, replica=replica)
     nodes = evaluated["nodes"]
     lengths = {name: settings["folded_cascode"][name]["l_um"] for name in widths}
 

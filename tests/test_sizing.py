@@ -161,3 +161,34 @@ def test_sign_off_lists_every_cell_of_the_design(kit, config):
         listed = tomllib.load(handle)["library"]["cells"]
     found = record(kit)
     assert sorted(listed) == sorted([*found["cells"], *found["amplifier_cells"], "nave_capbank", "nave_dec8"])
+
+
+# ---------------------------------------------------------------------- common mode on the solved bias
+def scored(monkeypatch, peak, height=lambda shift: 0.0):
+    """solved_shift with a score whose held margin peaks at peak."""
+    monkeypatch.setattr(sizing, "kit_design", lambda kit, design: design)
+    monkeypatch.setattr(sizing, "shift_score",
+                        lambda kit, design, gm_ids, chosen, moves, shift: (height(shift), -abs(shift - peak)))
+    return sizing.solved_shift({}, {}, {}, {}, {}, 0.0)
+
+
+@pytest.mark.parametrize("peak", [-0.0325, 0.0, 0.0175, 0.05])
+def test_solved_shift_finds_the_greatest_held_margin(monkeypatch, peak):
+    shift, margin = scored(monkeypatch, peak)
+    assert shift == pytest.approx(peak, abs=1e-9)
+    assert margin == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(-0.02, 0.03), (0.03, -0.02)])
+def test_solved_shift_puts_vdsat_before_the_held_margin(monkeypatch, low, high):
+    # the held margin peaks at high, but only shifts near low keep VDsat plus the headroom
+    shift, _ = scored(monkeypatch, high, lambda shift: 0.0 if abs(shift - low) < 0.006 else -0.01)
+    assert abs(shift - low) < 0.006
+    assert shift == pytest.approx(low + 0.005 * (1 if high > low else -1), abs=1e-9)
+
+
+def test_solved_shift_with_no_shift_inside_the_tables_stops(monkeypatch):
+    monkeypatch.setattr(sizing, "kit_design", lambda kit, design: design)
+    monkeypatch.setattr(sizing, "shift_score", lambda *arguments: None)
+    with pytest.raises(sizing.InfeasibleError, match="common mode"):
+        sizing.solved_shift({}, {}, {}, {}, {}, 0.0)

@@ -4,6 +4,7 @@
 
 import math
 
+from . import bias
 from .capacitors import side_for, unit_capacitance_ff
 from .devices import shared_device
 from .exceptions import InfeasibleError, InputError
@@ -11,8 +12,62 @@ from .ota import load_split
 
 TEMPLATES = {"folded_cascode": "nave_ota", "two_stage": "nave_ota2"}
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss")
-SERIES_MOST  = 12
 DIODE_PASSES = 4
+
+# Every device that the cells keep saturated, as the templates draw it: instance, part, drain,
+# gate, source and bulk. The switches and the replicas' triode strings are left out.
+CONNECTIONS = {
+    "folded_cascode": [
+        ("Mtail",             "tail",           "tail",       "vbp",   "vdd",        "vdd"),
+        ("Minp",              "pair",           "foldn",      "inp",   "tail",       "tail"),
+        ("Minn",              "pair",           "foldp",      "inn",   "tail",       "tail"),
+        ("Msourcep",          "source",         "upp",        "vbp",   "vdd",        "vdd"),
+        ("Msourcen",          "source",         "upn",        "vbp",   "vdd",        "vdd"),
+        ("Mpcascodep",        "pcascode",       "outp",       "vcp",   "upp",        "vdd"),
+        ("Mpcascoden",        "pcascode",       "outn",       "vcp",   "upn",        "vdd"),
+        ("Mncascodep",        "ncascode",       "outp",       "vcn",   "foldp",      "vss"),
+        ("Mncascoden",        "ncascode",       "outn",       "vcn",   "foldn",      "vss"),
+        ("Msinkp",            "sink",           "foldp",      "cmfb",  "vss",        "vss"),
+        ("Msinkn",            "sink",           "foldn",      "cmfb",  "vss",        "vss"),
+        ("Mbiasn",            "bias_n",         "ibias",      "ibias", "vss",        "vss"),
+        ("Mmirrorpn",         "bias_n",         "vbp",        "ibias", "vss",        "vss"),
+        ("Mbiasp",            "bias_p",         "referencep", "vbp",   "vdd",        "vdd"),
+        ("Mbiascascodep",     "cascode_p",      "vbp",        "vcp",   "referencep", "vdd"),
+        ("Mmirrorcn",         "bias_p",         "vcn",        "vbp",   "vdd",        "vdd"),
+        ("Mcascoden",         "cascode_n",      "vcn",        "vcn",   "replican",   "vss"),
+        ("Mcascodep",         "cascode_p",      "vcp",        "vcp",   "replicap",   "vdd"),
+        ("Mmirrorcp",         "bias_n",         "vcp",        "ibias", "vss",        "vss"),
+        ("Mreferencep",       "bias_p",         "cmref",      "vbp",   "vdd",        "vdd"),
+        ("Mreferencecascode", "cascode_n",      "cmref",      "vcn",   "referencen", "vss"),
+        ("Mreferencen",       "sink_reference", "referencen", "cmref", "vss",        "vss"),
+    ],
+    "two_stage": [
+        ("Mtail",             "tail",           "tail",       "vbp",     "vdd",  "vdd"),
+        ("Minp",              "pair",           "firstp",     "inp",     "tail", "tail"),
+        ("Minn",              "pair",           "firstn",     "inn",     "tail", "tail"),
+        ("Mloaddiodep",       "load_diode",     "firstp",     "firstp",  "vss",  "vss"),
+        ("Mloadcrossp",       "load_cross",     "firstp",     "firstn",  "vss",  "vss"),
+        ("Mloadcrossn",       "load_cross",     "firstn",     "firstp",  "vss",  "vss"),
+        ("Mloaddioden",       "load_diode",     "firstn",     "firstn",  "vss",  "vss"),
+        ("Msourcep",          "source",         "outp",       "cmfb",    "vdd",  "vdd"),
+        ("Msourcen",          "source",         "outn",       "cmfb",    "vdd",  "vdd"),
+        ("Mdriverp",          "driver",         "outp",       "firstp",  "vss",  "vss"),
+        ("Mdrivern",          "driver",         "outn",       "firstn",  "vss",  "vss"),
+        ("Mbiasn",            "bias_n",         "ibias",      "ibias",   "vss",  "vss"),
+        ("Mmirrorpn",         "bias_n",         "vbp",        "ibias",   "vss",  "vss"),
+        ("Mbiasp",            "bias_p",         "vbp",        "vbp",     "vdd",  "vdd"),
+        ("Mreplicasource",    "replica_source", "cmref",      "cmref",   "vdd",  "vdd"),
+        ("Mreplicadriverp",   "replica_driver", "cmref",      "firstp",  "vss",  "vss"),
+        ("Mreplicadrivern",   "replica_driver", "cmref",      "firstn",  "vss",  "vss"),
+    ],
+}
+
+# Nets whose voltages the engine places, as the operating-point bench prints them
+PLACED = {
+    "folded_cascode": ("tail", "foldp", "foldn", "upp", "upn", "outp", "outn", "vbp", "vcn", "vcp", "cmfb",
+                       "cmref", "ibias", "replican", "replicap", "referencen", "referencep"),
+    "two_stage":      ("tail", "firstp", "firstn", "outp", "outn", "vbp", "cmfb", "cmref", "ibias"),
+}
 
 
 def cmfb_capacitance(design, feedback_f):
@@ -63,40 +118,6 @@ def mirrored(device, finger, current_a, reference_a, factor=1.0):
             "l_um": device["l_um"], "fingers": count}
 
 
-def triode(kit, role, corner, current_a, vgs_v, vds_v, lengths, least_um):
-    """Triode device that carries current_a at vgs_v and vds_v: the first length on the table
-    grid whose width reaches least_um, or else a series string of the longest length, which a
-    triode channel adds up as one longer channel."""
-    device = shared_device(kit, role, corner)
-    for l_um in lengths:
-        width = current_a / device.value("id", l_um, vgs_v, vds_v)
-        if width >= least_um:
-            return dict(drawn(kit, role, width, l_um), series=1)
-    series = math.ceil(least_um / width)
-    if series > SERIES_MOST:
-        raise InfeasibleError(f"bias device {role}: {current_a * 1e6:.2f} uA at VGS {vgs_v:.3f} V and "
-                              f"VDS {vds_v:.3f} V needs more than {SERIES_MOST} devices in series")
-    return dict(drawn(kit, role, width * series, lengths[-1]), series=series)
-
-
-# ---------------------------------------------------------------------- bias voltages
-def cascode_targets(kit, amplifier, corner, output_cm_v):
-    """Gate voltages that put the folded cascode's sink and source at their saturation edge plus
-    the bias margin."""
-    supply = kit["corner"][corner]["supply_v"]
-    figures = amplifier["corners"][corner]["nodes"]
-    devices, currents = amplifier["devices"], amplifier["currents_a"]
-    fold, upper = figures["fold_v"], figures["upper_v"]
-    ncascode = shared_device(kit, "n", corner).at_current(
-        currents["ncascode"] / devices["ncascode"]["w_um"], devices["ncascode"]["l_um"],
-        output_cm_v - fold, fold)
-    pcascode = shared_device(kit, "p", corner).at_current(
-        currents["pcascode"] / devices["pcascode"]["w_um"], devices["pcascode"]["l_um"],
-        upper - output_cm_v, supply - upper)
-    return {"ncascode_gate_v": fold + ncascode["vgs"], "pcascode_gate_v": upper - pcascode["vgs"],
-            "fold_v": fold, "upper_v": upper}
-
-
 # ---------------------------------------------------------------------- passive parts
 def capacitor(kit, target_f):
     side = side_for(kit["capacitor"], target_f * 1e15)
@@ -140,13 +161,18 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels, bias_a):
     topology = amplifier["topology"]
     devices, currents = amplifier["devices"], amplifier["currents_a"]
     lengths = [length for length in shared_device(kit, "n", typical).lengths]
-    least = 2 * max(kit["device"]["n"]["w_min_um"], kit["device"]["p"]["w_min_um"])
 
     parts = {name: drawn(kit, device["role"], device["w_um"], device["l_um"])
              for name, device in devices.items()}
     # The input diode and its mirrors are long, because their drains sit at different
-    # voltages and a short device would carry 20 % more at the higher one.
-    parts["bias_n"] = drawn(kit, "n", kit["fingers"]["min_um"], lengths[-1])
+    # voltages and a short device would carry 20 % more at the higher one. In the folded
+    # cascode they are as wide as the kit table's own device, because one of them sinks the
+    # PMOS cascode's replica from vcp, a few hundred millivolts up, and a least finger there
+    # kept 56 mV less over VDsat at ss_hot.
+    width = kit["fingers"]["min_um"]
+    if topology == "folded_cascode":
+        width = max(kit["tables"]["width_um"], width)
+    parts["bias_n"] = drawn(kit, "n", width, lengths[-1])
     # Mirrors are drawn in fingers of their reference's width, since the kit's models are binned
     # by finger width and a mirror of unequal fingers missed its ratio by up to 15 %. The tail's
     # drain sits far from its reference's, so its finger count takes the table's current change
@@ -158,25 +184,22 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels, bias_a):
     tail_factor = drain_factor(kit, typical, parts["bias_p"], bias_a, reference_vds, supply - nodes["source_v"])
     parts["tail"] = mirrored(devices["tail"], parts["bias_p"], currents["tail"], bias_a, tail_factor)
     parts["source"] = mirrored(devices["source"], parts["bias_p"], currents["source"], bias_a)
-    targets = {}
     if topology == "folded_cascode":
         parts["sink_reference"] = reference(kit, devices["sink"], bias_a, currents["sink"])
         parts["sink"] = mirrored(devices["sink"], parts["sink_reference"], currents["sink"], bias_a)
-        # Each cascode gate comes from a replica of its cascode standing on a triode device
-        # whose gate is that same cascode gate, so the replica's source sits near the fold
-        # (or upper) node and follows it over the corners.
-        targets = cascode_targets(kit, amplifier, typical, levels["output_cm_v"])
+        # Each cascode gate comes from a replica of its cascode, at its current density, standing
+        # on a string of triode devices of the kind and length of the source below that cascode,
+        # their gates on the cascode gate. The string's width per ampere is the one that the
+        # sizing chose on the nodes it gives at every sized corner (bias.choose_replica).
         parts["cascode_n"] = reference(kit, devices["ncascode"], bias_a, currents["ncascode"])
         parts["cascode_p"] = reference(kit, devices["pcascode"], bias_a, currents["pcascode"])
         parts["ncascode"] = mirrored(devices["ncascode"], parts["cascode_n"], currents["ncascode"], bias_a)
         parts["pcascode"] = mirrored(devices["pcascode"], parts["cascode_p"], currents["pcascode"], bias_a)
-        # The triode devices are aimed half the margin's allowance above the typical target,
-        # because the fast cold corner takes about 30 mV off the source devices' VDS.
-        trim = (design["bias_margin_v"] - design["headroom_v"]) / 2
-        parts["triode_n"] = triode(kit, "n", typical, bias_a, targets["ncascode_gate_v"] + trim,
-                                   targets["fold_v"] + trim, lengths, least)
-        parts["triode_p"] = triode(kit, "p", typical, bias_a, supply - targets["pcascode_gate_v"] + trim,
-                                   supply - targets["upper_v"] + trim, lengths, least)
+        # String devices are drawn at least as wide as the table's own device: the kits' models
+        # are binned by width, and a 1.1 um string read 7 % more current than the table gives.
+        table_um = kit["tables"]["width_um"]
+        parts["triode_n"] = bias.string(kit, "n", amplifier["replicas"]["n"], bias_a, table_um)
+        parts["triode_p"] = bias.string(kit, "p", amplifier["replicas"]["p"], bias_a, table_um)
     else:
         # The load is split into a diode half and a narrower cross-coupled half, in whole fingers
         # of one width, so that the first stage keeps a positive differential conductance under
@@ -224,7 +247,6 @@ def amplifier_cell(kit, design, role, amplifier, feedback_f, levels, bias_a):
         "switch":     switch,
         "capacitors": {"cmfb": cmfb},
         "resistors":  {},
-        "bias_targets_v": targets,
         "budgets":    {"error": design["error"], "headroom_v": design["headroom_v"]},
     }
     if topology == "two_stage":
@@ -242,6 +264,37 @@ def amplifier_cells(kit, design, amplifiers, feedback_f, levels, biases):
     return {cell_name(found["topology"], role): amplifier_cell(kit, design, role, found, feedback_f,
                                                                 levels[role], biases[role])
             for role, found in amplifiers.items()}
+
+
+# ---------------------------------------------------------------------- drawn operating point
+def saturated(cell):
+    """Every device of a cell that must stay saturated, with its nets, kind and length."""
+    found = []
+    for instance, part, drain, gate, source, bulk in CONNECTIONS[cell["topology"]]:
+        device = cell["devices"][part]
+        found.append({"instance": instance, "part": part, "role": device["role"], "l_um": device["l_um"],
+                      "nets": {"d": drain, "g": gate, "s": source, "b": bulk}})
+    return found
+
+
+def operating(kit, cell, levels, corners):
+    """Each placed net of a drawn cell at the output common mode, and each saturated device's
+    VDS, VDsat and saturation edge at both signal peaks, solved from the kit tables at every
+    corner of corners. levels maps each corner to the input and output common modes and the
+    swing of one output, in volts."""
+    devices = saturated(cell)
+    found = {}
+    for corner in corners:
+        level = levels[corner]
+        nets = bias.solve_cell(kit, cell, corner, level["input_cm_v"], level["output_cm_v"], level["swing_v"])
+        found[corner] = {
+            "nodes_v": {net: round(nets["middle"][net], 6) for net in PLACED[cell["topology"]]},
+            "devices": {peak: {device["instance"]: {key: round(value, 6) for key, value in
+                                                    bias.device_figures(kit, corner, device, nets[peak]).items()}
+                               for device in devices}
+                        for peak in ("+", "-")},
+        }
+    return found
 
 
 # ---------------------------------------------------------------------- block bias

@@ -212,6 +212,30 @@ class Device:
             total = term if total is None else total + term
         return np.exp(total) if quantity in LOGARITHMIC else total
 
+    def row(self, l_um, quantity, vgs, vsb=0.0):
+        """A quantity at every VDS step of the table, at one VGS and VSB, from the four VDS rows of
+        the table around that VGS and VSB."""
+        index = self._length_index(l_um)
+        try:
+            vgs, vsb = float(vgs), float(vsb)
+        except (TypeError, ValueError):
+            raise InputError(f"device {self.role} at {self.corner}: drain sweep at VGS {vgs!r}, VSB {vsb!r}: "
+                             f"not a number") from None
+        self._check((quantity,), {"vsb": vsb, "vgs": vgs})
+        vsb_cell, vsb_rest, vsb_step = self._cell(0, vsb)
+        vgs_cell, vgs_rest, vgs_step = self._cell(2, vgs)
+        drain, gate = self._strides
+        values = self._saturation[index][quantity]
+        total = None
+        for vsb_high, vgs_high in itertools.product((0, 1), repeat=2):
+            product = (vsb_step if vsb_high else vsb_rest) * (vgs_step if vgs_high else vgs_rest)
+            if product == 0.0:
+                continue
+            start = (vsb_cell + vsb_high) * drain + vgs_cell + vgs_high
+            term = values[start:start + drain:gate] * product
+            total = term if total is None else total + term
+        return np.exp(total) if quantity in LOGARITHMIC else total
+
     def _check(self, quantities, points):
         if not quantities:
             raise InputError("device table: no quantity asked for")

@@ -86,8 +86,9 @@ def headroom(kit, topology, design, levels, corners):
     per_um = ota.densities(kit, topology, design, kit["typical"])
     flowing = ota.currents(topology, design, 1e-6, 1e-6)
     widths = {name: flowing[name] / per_um[name] for name in flowing}
+    replica = ota.replicas(kit, topology, design, levels, corners)
     return {corner: ota.evaluate(kit, topology, design, corner, widths, flowing, levels[corner],
-                                 headroom_only=True)["headroom"]
+                                 headroom_only=True, replica=replica)["headroom"]
             for corner in corners}
 
 
@@ -345,6 +346,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
     state = ota.closed_form(kit, topology, design, role, loads, levels, time_s, sized, corners)
     per_um, flowing, widths, found = state["per_um"], state["flowing"], state["widths"], state["found"]
     network, miller, binding, input_a = state["network"], state["miller"], state["binding"], state["input_a"]
+    replica = state["replica"]
 
     # The closed form above leaves out the switches in series with the capacitors, which both
     # slow the linear settling and soften the kick, so the current is found again on the
@@ -354,7 +356,8 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
         output_a = ota.second_stage(topology, design, network, found, miller, current_a, sized)
         flowing = ota.currents(topology, design, current_a, output_a)
         widths = {name: flowing[name] / per_um[name] for name in flowing}
-        found.update({name: ota.evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in names})
+        found.update({name: ota.evaluate(kit, topology, design, name, widths, flowing, levels[name], replica=replica)
+                      for name in names})
         return [Network(**ota.phase_network(topology, loads(name, found[name]["input_f"], found[name]["output_f"]),
                                         found[name], flowing, miller,
                                         ota.nulling_resistance(found, names) if topology == "two_stage" else None,
@@ -440,6 +443,7 @@ def size_topology(kit, topology, design, role, loads, levels, time_s, sized, cor
                             for name in ota.CLASSES[topology]},
         "corners":         figures,
         "headroom":        {name: found[name]["headroom"] for name in corners},
+        "replicas":        replica,
     }
 
 

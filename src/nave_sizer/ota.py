@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from . import settling
+from . import bias, settling
 from .capacitors import worst
 from .devices import shared_device
 from .exceptions import InfeasibleError, InputError
@@ -24,10 +24,6 @@ CHOICE_TOLERANCE = 1e-2
 DRAWN_PASSES     = 6
 GROWTH           = 1.5
 GROWING_PASSES   = 4
-
-# Least VDS of a source under a cascode, in fractions of the supply: near the kit tables'
-# first step, so that a node placed where the room is gone stays inside the tables.
-NODE_FLOOR       = 0.02
 
 
 # ---------------------------------------------------------------------- currents
@@ -83,22 +79,38 @@ def _point(kit, role, corner, density, l_um, vds, vsb=0.0):
     return point
 
 
-def _biased(kit, role, corner, density, l_um, margin, room_v, cascode):
-    """Current source under a cascode, held by its replica bias at its saturation edge plus the
-    bias margin, or lower where that would leave the cascode less headroom than itself.
+def replicas(kit, topology, design, levels, corners, per_um=None):
+    """String width per ampere of the NMOS and PMOS cascode replicas of a folded cascode, chosen
+    on the nodes that they give at every corner (bias.choose_replica); None for a two-stage
+    amplifier, whose nodes follow from its devices alone. per_um gives each class's current
+    density where it is not that of its gm/ID at the typical corner."""
+    if topology != "folded_cascode":
+        return None
+    per_um = per_um or densities(kit, topology, design, kit["typical"])
+    sizes = design[topology]
 
-    room_v is the VDS of source and cascode together at the signal peak, and cascode(vds,
-    vsb) the cascode's point there. Where the room is short, the node is placed so that both
-    devices fall short of their edges by the same amount."""
-    vds = 0.3 * kit["corner"][corner]["supply_v"]
-    for _ in range(REFINEMENTS):
-        point = _point(kit, role, corner, density, l_um, vds)
-        upper = cascode(room_v - vds, vds)
-        balanced = (room_v + point["edge"] - upper["edge"]) / 2
-        vds = max(min(point["edge"] + margin, balanced), kit["corner"][corner]["supply_v"] * NODE_FLOOR)
-    point = _point(kit, role, corner, density, l_um, vds)
-    point["vds"] = vds
-    return point
+    def part(name):
+        return {"l_um": sizes[name]["l_um"], "density": per_um[name]}
+
+    lower, upper = {}, {}
+    for corner in corners:
+        supply = kit["corner"][corner]["supply_v"]
+        middle, swing = levels[corner]["output_cm_v"], levels[corner]["swing_v"]
+        lower[corner] = (middle, middle - swing, middle + swing)
+        upper[corner] = (supply - middle, supply - middle - swing, supply - middle + swing)
+    # The strings take the longest table length, so that they need the fewest devices in series.
+    return {role: bias.choose_replica(kit, role, part(source), part(cascode),
+                                      shared_device(kit, role, kit["typical"]).lengths[-1], rooms, corners,
+                                      design["headroom_v"])
+            for role, source, cascode, rooms in (("n", "sink", "ncascode", lower), ("p", "source", "pcascode", upper))}
+
+
+def _replica_node(kit, role, corner, replica, cascode_density, cascode_l, room_v):
+    """Source of the cascode over its rail where the drawn replica puts it, the cascode's drain
+    room_v from that rail."""
+    mapped = bias.replica_map(kit, corner, role, {"l_um": cascode_l, "density": cascode_density},
+                              replica["l_um"], room_v)
+    return bias.node_at(mapped, replica["width_per_a"])
 
 
 def _input_pair(kit, corner, density, length, input_v, drain_v):
@@ -177,11 +189,12 @@ def _headroom(entries, name, point, design, output_v=None):
                     "edge_margin_v": point["vds"] - point["edge"] - design["headroom_v"]})
 
 
-def evaluate(kit, topology, design, corner, widths, flowing, levels, headroom_only=False):
+def evaluate(kit, topology, design, corner, widths, flowing, levels, headroom_only=False, replica=None):
     """Node voltages, headroom, gm, gain and own capacitances at one corner.
 
     levels holds the input common mode, the output common mode and the peak swing of one
-    output, in volts at this corner. headroom_only stops once the headroom is known.
+    output, in volts at this corner. replica is the cascode replicas of a folded cascode, as
+    replicas() gives them. headroom_only stops once the headroom is known.
     """
     supply = kit["corner"][corner]["supply_v"]
     sizes = design[topology]
@@ -199,13 +212,15 @@ def evaluate(kit, topology, design, corner, widths, flowing, levels, headroom_on
     points = {}
 
     if topology == "folded_cascode":
-        sink = _biased(kit, "n", corner, density("sink"), length("sink"), design["bias_margin_v"], low_out,
-                       lambda vds, vsb: _point(kit, "n", corner, density("ncascode"), length("ncascode"), vds, vsb))
-        fold = sink["vds"]
-        source = _biased(kit, "p", corner, density("source"), length("source"), design["bias_margin_v"],
-                         supply - high_out,
-                         lambda vds, vsb: _point(kit, "p", corner, density("pcascode"), length("pcascode"), vds, vsb))
-        upper = supply - source["vds"]
+        if replica is None:
+            raise InputError("ota: a folded cascode needs its cascode replicas to place its nodes")
+        middle = levels["output_cm_v"]
+        fold = _replica_node(kit, "n", corner, replica["n"], density("ncascode"), length("ncascode"), middle)
+        source_vds = _replica_node(kit, "p", corner, replica["p"], density("pcascode"), length("pcascode"),
+                                   supply - middle)
+        sink = _point(kit, "n", corner, density("sink"), length("sink"), fold)
+        source = _point(kit, "p", corner, density("source"), length("source"), source_vds)
+        upper = supply - source_vds
         pair, tail, common = _input_pair(kit, corner, density, length, levels["input_cm_v"], fold)
         points.update(pair=pair, tail=tail, sink=sink, source=source)
         for name, point in (("tail", tail), ("pair", pair), ("sink", sink), ("source", source)):
@@ -339,9 +354,11 @@ def closed_form(kit, topology, design, role, loads, levels, time_s, sized, corne
     widths until they repeat within tolerance, with the state that the settling network starts from."""
     typical = kit["typical"]
     per_um = densities(kit, topology, design, typical)
+    replica = replicas(kit, topology, design, levels, sized)
     flowing = currents(topology, design, 1e-6, 1e-6)
     widths = {name: flowing[name] / per_um[name] for name in flowing}
-    found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in corners}
+    found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name], replica=replica)
+             for name in corners}
     miller = None
     previous = None
     growing = 0
@@ -372,7 +389,8 @@ def closed_form(kit, topology, design, role, loads, levels, time_s, sized, corne
 
         flowing = currents(topology, design, input_a, output_a)
         widths = {name: flowing[name] / per_um[name] for name in flowing}
-        found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name]) for name in corners}
+        found = {name: evaluate(kit, topology, design, name, widths, flowing, levels[name], replica=replica)
+                 for name in corners}
         if previous is not None and abs(input_a - previous) <= tolerance * input_a:
             break
         previous = input_a
@@ -380,7 +398,7 @@ def closed_form(kit, topology, design, role, loads, levels, time_s, sized, corne
         raise InfeasibleError(f"ota: {role['name']} {topology}: the sizing did not settle in "
                               f"{design['iterations']} passes")
     return {"per_um": per_um, "flowing": flowing, "widths": widths, "found": found, "network": network,
-            "miller": miller, "binding": binding, "input_a": input_a}
+            "miller": miller, "binding": binding, "input_a": input_a, "replica": replica}
 
 
 def edge_holds(amplifier, corners):

@@ -4,11 +4,12 @@
 
 import concurrent.futures
 import functools
+import math
 
 import numpy as np
 
 from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply, tracking
-from .amplifier_cells import amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
+from .amplifier_cells import operating, amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
 from .capacitors import plate_capacitance
 from .exceptions import InfeasibleError, InputError
 from .kits import corner_names, load_kit
@@ -90,6 +91,18 @@ def coefficients(spec):
 
 
 # ---------------------------------------------------------------------- amplifiers
+def role_levels(kit, name, moves, corners):
+    """Input and output common modes and the swing of one output of a role at each corner, in V."""
+    peak = kit["full_scale_vppd"] / 4
+    levels = {}
+    for corner in corners:
+        supply = kit["corner"][corner]["supply_v"]
+        levels[corner] = {"input_cm_v": kit["level"]["summing"]["common_mode"] * supply,
+                          "output_cm_v": kit["level"][LEVELS_OF[name]]["common_mode"] * supply,
+                          "swing_v": moves[name]["peak"] * peak}
+    return levels
+
+
 def phase_loads(phase, corner, input_f, output_f):
     """Feedback factor, load and network of an amplifier's phase at a corner, for the amplifier's
     own input and output capacitance; phase holds all that the amplifier does not change."""
@@ -152,12 +165,7 @@ def amplifiers(kit, spec, schedule, moves, units, switches, plan=None, timed=Fal
             raise InputError(f"ota.role {name}: no phase {role['phase']!r} in the phase plan")
         slot = schedule["phases"][role["phase"]]["slot_ns"] * 1e-9
         time_s = {corner: settling.check_slot(slot, f"ota.role {name}") for corner in corners}
-        levels = {}
-        for corner in corners:
-            supply = kit["corner"][corner]["supply_v"]
-            levels[corner] = {"input_cm_v": kit["level"]["summing"]["common_mode"] * supply,
-                              "output_cm_v": kit["level"][LEVELS_OF[name]]["common_mode"] * supply,
-                              "swing_v": moves[name]["peak"] * peak}
+        levels = role_levels(kit, name, moves, corners)
         step = {corner: moves[name]["step"] * peak for corner in corners}
 
         extra = {}
@@ -276,6 +284,20 @@ def check_headroom(kit, design, amplifiers_found):
                                   f"(saturation edge {entry['edge_v']:.3f} V)")
 
 
+def solve_cells(kit, cells, amplifiers_found):
+    """The drawn cells' nets and device margins at every sign-off corner (bias.solve_cell)."""
+    signoff = corner_names(kit, only="signoff")
+    for cell in cells.values():
+        role = cell["role"]
+        levels = {}
+        for corner in signoff:
+            supply = kit["corner"][corner]["supply_v"]
+            levels[corner] = {"input_cm_v": kit["level"]["summing"]["common_mode"] * supply,
+                              "output_cm_v": kit["level"][LEVELS_OF[role]]["common_mode"] * supply,
+                              "swing_v": amplifiers_found[role]["swing_v"]}
+        cell["operating"] = operating(kit, cell, levels, signoff)
+
+
 def missed_rows(rows):
     """Binding rows that a prediction misses, by name."""
     return {row["name"]: row for row in rows["rows"] if row["name"] in BINDING_ROWS and not row["met"]}
@@ -309,6 +331,59 @@ def vdsat_short(kit, design, amplifier):
     except InfeasibleError:
         return True
     return False
+
+
+SHIFT_SPAN   = 0.05
+SHIFT_COARSE = 0.0125
+
+
+def shift_score(kit, design, gm_ids, chosen, moves, shift):
+    """Least VDsat margin and least margin over both VDsat and the edge of the chosen amplifiers
+    over the sized corners, with the common modes moved by shift and each amplifier's bias
+    solved there; None where a device leaves the kit tables."""
+    placed = placed_kit(kit, shift)
+    sized = corner_names(placed, only="sized")
+    vdsat, held = math.inf, math.inf
+    for role, topology in chosen.items():
+        try:
+            by_corner = inversion.headroom(placed, topology, inversion.with_levels(design, topology, gm_ids[role]),
+                                           role_levels(placed, role, moves, sized), sized)
+        except InputError:
+            return None
+        for entries in by_corner.values():
+            for entry in entries:
+                vdsat = min(vdsat, entry["margin_v"])
+                held = min(held, inversion.held(entry))
+    return vdsat, held
+
+
+def solved_shift(kit, design, gm_ids, chosen, moves, start):
+    """The common-mode shift found again on the amplifiers' solved bias: best_shift moves only the
+    output devices' VDS, while a folded cascode's replicas move its fold and upper nodes with the
+    output level too. The grid of SHIFT_COARSE within SHIFT_SPAN of start is searched, then
+    inversion.SHIFT_STEP around the best, by the score of inversion.best_shift."""
+    design = kit_design(kit, design)
+    scores = {}
+
+    def score(shift):
+        shift = round(shift, 6)
+        if shift not in scores:
+            found = shift_score(kit, design, gm_ids, chosen, moves, shift)
+            scores[shift] = None if found is None else (min(found[0], 0.0), found[1], -abs(shift))
+        return scores[shift]
+
+    def best(shifts):
+        ranked = [(score(shift), shift) for shift in shifts if abs(shift) <= inversion.SHIFT_MOST + 1e-9]
+        ranked = [entry for entry in ranked if entry[0] is not None]
+        if not ranked:
+            raise InfeasibleError("ota: no common mode keeps the chosen amplifiers inside the kit tables")
+        return max(ranked)[1]
+
+    steps = round(SHIFT_SPAN / SHIFT_COARSE)
+    coarse = best([start + index * SHIFT_COARSE for index in range(-steps, steps + 1)])
+    steps = round(SHIFT_COARSE / inversion.SHIFT_STEP)
+    chosen_shift = round(best([coarse + index * inversion.SHIFT_STEP for index in range(-steps, steps + 1)]), 6)
+    return chosen_shift, score(chosen_shift)[1]
 
 
 def placed_kit(kit, shift):
@@ -433,6 +508,9 @@ def size(spec, kit_name, cores=1):
     shift, least_edge = inversion.best_shift([
         (topology, {corner: candidates[role][topology]["headroom"][corner] for corner in sized}, supplies)
         for role, topology in chosen.items()])
+    shift, least_edge = solved_shift(kit, spec["ota"], {role: candidates[role][topology]["gm_ids"]
+                                                        for role, topology in chosen.items()},
+                                     chosen, moves, shift)
     comparison["common_mode"] = {"kit": {name: kit["level"][name]["common_mode"] for name in ("path", "output")},
                                  "shift": shift, "least_edge_v": least_edge}
     kit = placed_kit(kit, shift)
@@ -451,6 +529,7 @@ def size(spec, kit_name, cores=1):
     amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan, timed=True, cores=cores)
     check_headroom(kit, spec["ota"], amplifiers_found)
     record = assemble(kit, switches, cells, tracked, amplifiers_found, biases)
+    solve_cells(kit, record["amplifier_cells"], amplifiers_found)
     record["topologies"] = comparison
     return kit, record
 

@@ -68,7 +68,6 @@ OTA_KEYS = {
     "error":          (float, "positive"),
     "gm_margin":      (float, "positive"),
     "headroom_v":     (float, "zero"),
-    "bias_margin_v":  (float, "zero"),
     "fold_ratio":     (float, "positive"),
     "cmfb_ratio":     (float, "zero"),
     "cmfb_least_ff":  (float, "zero"),

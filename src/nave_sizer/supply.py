@@ -2,7 +2,7 @@
 #  supply.py  avdd current of the drawn amplifiers at every corner
 # ======================================================================
 
-from .amplifier_cells import cascode_targets
+from . import bias
 from .devices import shared_device
 from .exceptions import InputError
 from .kits import corner_names
@@ -81,10 +81,14 @@ def amplifier_supply(kit, corner, cell, amplifier, input_a, output_cm_v):
     devices = cell["devices"]
     nodes = amplifier["corners"][corner]["nodes"]
     folded = cell["topology"] == "folded_cascode"
+    if folded:
+        summing_v = kit["level"]["summing"]["common_mode"] * supply
+        nets = bias.solve_cell(kit, dict(cell, bias_a=input_a), corner, summing_v, output_cm_v)["middle"]
+        nodes = {"source_v": nets["tail"], "upper_v": nets["upp"], "fold_v": nets["foldp"]}
 
     # input diode and the branch that biases the PMOS sources
     input_v = gate_voltage(kit, corner, devices["bias_n"], input_a)
-    reference_vds = supply - nodes["upper_v"] if folded else None
+    reference_vds = supply - nets["referencep"] if folded else None
     branch = input_a
     for _ in range(PASSES):
         source_gate = gate_voltage(kit, corner, devices["bias_p"], branch, reference_vds)
@@ -96,9 +100,8 @@ def amplifier_supply(kit, corner, cell, amplifier, input_a, output_cm_v):
         parts["output_a"] = 2 * carried(kit, corner, devices["source"], source_gate, supply - nodes["upper_v"])
 
         # cascode gate branches, each standing on its replica
-        targets = cascode_targets(kit, amplifier, corner, output_cm_v)
-        parts["bias_a"] += carried(kit, corner, devices["bias_p"], source_gate, supply - targets["ncascode_gate_v"])
-        parts["bias_a"] += carried(kit, corner, devices["bias_n"], input_v, targets["pcascode_gate_v"])
+        parts["bias_a"] += carried(kit, corner, devices["bias_p"], source_gate, supply - nets["vcn"])
+        parts["bias_a"] += carried(kit, corner, devices["bias_n"], input_v, nets["vcp"])
 
         # common-mode reference: a source finger into a diode of a sink finger
         reference = branch

@@ -9,7 +9,7 @@ import re
 import pytest
 
 from nave_sizer import benches, schematic
-from nave_sizer.amplifier_cells import PORTS
+from nave_sizer.amplifier_cells import PLACED, PORTS
 from nave_sizer.exceptions import ToolError
 from nave_sizer.kits import load_kit
 
@@ -82,7 +82,13 @@ def test_every_saturated_device_is_swept_and_measured_at_both_peaks(kit_name, ro
                               re.MULTILINE)) == 2
         echoed = re.findall(rf'echo "least edge margin so far in {device["instance"]} at (\S+) V', deck)
         assert len(echoed) == 2 and float(echoed[0]) == -float(echoed[1]) != 0
+        for kind in ("saturation", "edge"):
+            printed = re.findall(rf'^echo "{kind} {device["instance"]} (\S+) ', deck, re.MULTILINE)
+            assert len(printed) == 2 and float(printed[0]) == -float(printed[1]) != 0
     assert f"if $found = {2 * count}" in deck
+    topology = json.loads((ROOT / "design" / kit_name / "sizing.json").read_text())["amplifier_cells"][name]["topology"]
+    printed = re.findall(r'^echo "node (\S+) \$&node"$', deck, re.MULTILINE)
+    assert printed == list(PLACED[topology])
 
 
 # ---------------------------------------------------------------------- tiny bench
@@ -106,7 +112,7 @@ def tiny_run(order, folder, kit=None, edit=lambda text: text):
     corner = kit["corner"]["tt"]
     text = "\n".join(DEVICES[name] for name in order)
     devices = schematic.saturated_devices(kit, text)
-    control = benches.op_control({"swing_v": 0.1, "bias_a": 1e-6}, devices[0]["vds"], devices, kit)
+    control = benches.op_control({"swing_v": 0.1, "bias_a": 1e-6}, devices[0]["vds"], devices, kit, ("outp",))
     lines = deck_head(kit, corner, "tiny operating-point bench") + [f".param vdd={corner['supply_v']:g}"]
     lines += [TINY.format(devices=text), "Vdda vdda 0 {vdd}", "Vcm vcm 0 {vdd*0.5}", "Vsum vsum 0 {vdd*0.4}",
               "Vsetp inp 0 0", "Vsetn inn 0 0", "Von on 0 {vdd}", "Voff off 0 0",

@@ -3,9 +3,12 @@
 # ======================================================================
 
 import importlib.util
+import json
 
 import pytest
 
+from nave_sizer.amplifier_cells import PLACED
+from nave_sizer import report
 from nave_sizer.report import read_results
 
 from conftest import ROOT
@@ -67,7 +70,12 @@ def test_kept_figures_are_from_the_current_decks(kit):
     digest, found = read_results((ROOT / "results" / kit / "ota_benches.csv").read_text())
     assert digest == tool().simulated_digest(kit)
     rows = tool().expected_rows((ROOT / "design" / kit / "ota_signoff.toml").read_text())
-    assert sorted(found) == sorted(rows)
+    assert sorted(row for row in found if "_node_" not in row or row.endswith("_error_mv")) == sorted(rows)
+    record = json.loads((ROOT / "design" / kit / "sizing.json").read_text())
+    for cell in record["amplifier_cells"].values():
+        placed = sorted(f"{cell['role']}_node_{net}" for net in PLACED[cell["topology"]])
+        assert sorted(row for row in found if row.startswith(f"{cell['role']}_node_") and
+                      not row.endswith("_error_mv")) == placed
 
 
 def test_digest_follows_a_changed_deck(tmp_path):
@@ -99,3 +107,66 @@ def test_design_refuses_a_garbled_results_file(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     with pytest.raises(InputError, match="run make sim"):
         design.sizing(load_spec("specs/decimator.toml"), "sky130")
+
+
+# ---------------------------------------------------------------------- node lines
+def write_logs(root, text_of):
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        folder = root / "build" / "signoff" / "config" / "spec" / "ota_op_adder" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text_of(corner))
+
+
+def test_node_lines_of_every_corner_are_kept(tmp_path):
+    levels = {"tt": 0.9, "ss_hot": 0.81, "ff_cold": 0.99}
+    write_logs(tmp_path, lambda corner: f"Circuit\nnode outp {levels[corner]}\nnode tail 1.1\nleast so far\n")
+    found = tool().node_rows("config", ["adder"], tmp_path)
+    assert found == {"adder_node_outp": levels, "adder_node_tail": {corner: 1.1 for corner in levels}}
+
+
+@pytest.mark.parametrize("text", ["node outp\n", "node outp 0.9 V\n", "node outp fast\n", "node outp nan\n",
+                                  "least so far\n"])
+def test_a_garbled_or_missing_node_line_fails(tmp_path, text):
+    write_logs(tmp_path, lambda corner: "node tail 1.1\n" + text if corner == "ss_hot" and "least" not in text
+               else text if corner == "ss_hot" else "node tail 1.1\n")
+    with pytest.raises(ValueError):
+        tool().node_rows("config", ["adder"], tmp_path)
+
+
+def test_a_missing_run_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        tool().node_rows("config", ["adder"], tmp_path)
+
+
+# ---------------------------------------------------------------------- engine beside bench
+def solved(first, second):
+    """A cell record of two devices whose VDS - VDsat are first and second mV at every peak."""
+    devices = {name: {"vds_v": 0.3, "vdsat_v": 0.3 - margin / 1e3, "edge_v": 0.3 - margin / 2e3}
+               for name, margin in (("Mone", first), ("Mtwo", second))}
+    operating = {corner: {"nodes_v": {"tail": 1.0, "foldp": 0.3}, "devices": {"+": devices, "-": devices}}
+                 for corner in ("tt", "ss_hot")}
+    return {"role": "adder", "operating": operating}
+
+
+@pytest.mark.parametrize("errors", [(5.0, -9.0), (-9.0, 5.0)])
+def test_node_rows_give_the_largest_error_either_way(errors):
+    found = {"adder_node_tail": {"tt": 1.0 + errors[0] / 1e3, "ss_hot": 1.0 + errors[1] / 1e3},
+             "adder_node_foldp": {"tt": 0.3, "ss_hot": 0.3}}
+    rows = report.node_rows(solved(100, 200), ["tt", "ss_hot"], ("digest", found))
+    assert rows[0][0] == "tail" and rows[0][-1] == "-9.0"
+    assert rows[1][-1] == "0.0"
+
+
+def test_node_rows_leave_a_missing_bench_value_blank():
+    rows = report.node_rows(solved(100, 200), ["tt", "ss_hot"], ("digest", {}))
+    assert rows[0][2] == "" and rows[0][-1] == ""
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 80.0), (80.0, 120.0)])
+def test_margin_rows_give_the_least_device_either_way(first, second):
+    found = {"adder_headroom_min_mv": {"tt": 77.0}, "adder_headroom_edge_min_mv": {"tt": 33.0}}
+    row = report.margin_rows(solved(first, second), ["tt"], ("digest", found))[0]
+    least = "Mone" if first < second else "Mtwo"
+    assert row[1].startswith("80.0 (" + least)
+    assert row[3].startswith("40.0 (" + least)
+    assert (row[2], row[4]) == ("77.0", "33.0")

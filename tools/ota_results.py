@@ -58,6 +58,36 @@ def collect(values_text, rows):
     return found
 
 
+def node_rows(config, roles, root=ROOT):
+    """{row: {corner: volts}} of every net that the operating-point bench of each role printed at
+    each sign-off corner, from its run log; rows are named ROLE_node_NET."""
+    found = {}
+    for role in roles:
+        for corner in CORNERS:
+            log = root / "build" / "signoff" / config / "spec" / f"ota_op_{role}" / corner / "run.log"
+            if not log.is_file():
+                raise ValueError(f"{log.relative_to(root)}: missing")
+            nets = {}
+            for line in log.read_text().splitlines():
+                words = line.split()
+                if not words or words[0] != "node":
+                    continue
+                try:
+                    if len(words) != 3:
+                        raise ValueError
+                    net, value = words[1], float(words[2])
+                except ValueError:
+                    raise ValueError(f"{log.relative_to(root)}: garbled node line {line!r}") from None
+                if not math.isfinite(value):
+                    raise ValueError(f"{log.relative_to(root)}: node {net} at {value}")
+                nets[net] = value
+            if not nets:
+                raise ValueError(f"{log.relative_to(root)}: no node line")
+            for net, value in nets.items():
+                found.setdefault(f"{role}_node_{net}", {})[corner] = value
+    return found
+
+
 def simulated_digest(kit, root=ROOT):
     """Digest of the netlists, decks and sign-off entries that a run of one kit simulates."""
     folder = root / "design" / kit
@@ -90,7 +120,10 @@ def main(argv=None):
         if not path.is_file():
             fail(f"{path.relative_to(ROOT)}: missing")
     try:
-        found = collect(values.read_text(), expected_rows(entries.read_text()))
+        rows = expected_rows(entries.read_text())
+        found = collect(values.read_text(), rows)
+        roles = sorted({row[:-len("_node_error_mv")] for row in rows if row.endswith("_node_error_mv")})
+        found.update(node_rows(arguments.config, roles))
     except ValueError as error:
         fail(str(error))
     output = ROOT / "results" / arguments.kit / "ota_benches.csv"

@@ -254,6 +254,7 @@ def edge_margins(devices, vectors, peak):
             f"let limit{index} = 2*reference{index}",
             f"meas tran edge{index} find v(edgen) when gds{index}=$&limit{index} cross=LAST {QUIET}",
             f"let margin{index} = 1e3*(abs(v(edgedrain{index})[0])-edge{index})",
+            f'echo "edge {device["instance"]} {peak:.6g} $&margin{index}"',
             f"let found = found + length(margin{index})",
             f"if margin{index} < edge_least",
             f"  let edge_least = margin{index}",
@@ -267,8 +268,9 @@ def edge_margins(devices, vectors, peak):
     return lines + ["set edge_least = $&edge_least", "set found = $&found"]
 
 
-def op_control(v, pair_vector, devices, kit):
-    """devices: every device held in saturation, as schematic.saturated_devices gives them.
+def op_control(v, pair_vector, devices, kit, placed):
+    """devices: every device held in saturation, as schematic.saturated_devices gives them;
+    placed: the nets whose voltages the engine places, printed at the output common mode.
     Each op makes a new plot, so the figures pass between them as variables."""
     replicas, vectors = edge_replicas(kit, devices)
     lines = [
@@ -290,6 +292,8 @@ def op_control(v, pair_vector, devices, kit):
         "set edge_least = 1000",
         "set found = 0",
     ]
+    for net in placed:
+        lines += [f"let node = {op_voltage(net)}", f'echo "node {net} $&node"']
     for peak in (v["swing_v"], -v["swing_v"]):
         lines += [
             f"let set_p = 2 * $sum_level - $cm_level + ({peak:.6g})",
@@ -301,6 +305,7 @@ def op_control(v, pair_vector, devices, kit):
         ]
         for device in devices:
             lines += [f"let margin = 1e3*(abs({device['vds']})-abs({device['vdsat']}))",
+                      f'echo "saturation {device["instance"]} {peak:.6g} $&margin"',
                       "if margin < least",
                       "  let least = margin",
                       f'  echo "least so far in {device["instance"]} at {peak:.6g} V"',
@@ -350,6 +355,11 @@ def stimulus(v):
 
 # ---------------------------------------------------------------------- sign-off entries
 TOLERANCE = 0.2
+
+
+# The operating-point bench is held to the engine's solved nets and margins within this
+NODE_ERROR_MV = 25.0
+OP_POST       = "benches/post/op_nodes.py"
 
 
 def row_name(role, bench, figure):
@@ -412,6 +422,13 @@ def goals(kit, record, role, design):
         ("ota_op",    "headroom_edge_min_mv", "min", round(design["headroom_v"] * 1e3, 3),
          "least VDS less the saturation edge (gds twice its value at half the supply) over every saturated "
          "device at both output peaks"),
+        ("ota_op",    "node_error_mv",        "max", NODE_ERROR_MV,
+         "largest error of a placed net's voltage at the output common mode against the engine's solved bias"),
+        ("ota_op",    "saturation_error_mv",  "max", NODE_ERROR_MV,
+         "largest error of a device's VDS - VDsat at either output peak against the engine's solved bias"),
+        ("ota_op",    "edge_error_mv",        "max", NODE_ERROR_MV,
+         "largest error of a device's VDS less its saturation edge at either output peak against the engine's "
+         "solved bias"),
         ("ota_start", "cm_error_mv",          "max", 10.0,
          f"output common-mode error {WARM_PERIODS} output periods after start-up"),
     ]
@@ -432,7 +449,10 @@ def signoff_text(kit, record, banner):
         lines += [f"# {'-' * 70} {name}"]
         for bench in BENCHES:
             lines += ["[[bench]]", f'name = "{bench}_{role}"',
-                      f'deck = "design/{kit["name"]}/bench/{bench}_{role}.spice"', ""]
+                      f'deck = "design/{kit["name"]}/bench/{bench}_{role}.spice"']
+            if bench == "ota_op":
+                lines += [f'post = "python3 {OP_POST} --sizing design/{kit["name"]}/sizing.json --cell {name}"']
+            lines += [""]
         for bench, figure, kind, bound, words in goals(kit, record, role, cell["budgets"]):
             row = row_name(role, bench, figure)
             lines += ["[[spec]]", f'name    = "{row}"', f'figure  = "{bench}_{role}.{figure}"',

@@ -641,12 +641,60 @@ def _amplifier_cells(record, kit, results):
               f"engine's figure, the least (or, for the error, the greatest) over the same corners, and the "
               f"goal that signoff holds the worst corner to. A settling error below the printed resolution, "
               f"1e-7 of the movement, reads 0.", ""]
+    corners = benches.signoff_corners(kit)
     for name, cell in record["amplifier_cells"].items():
         lines += [f"The {cell['role']} ({name}) is below.", ""]
-        lines += _table(["bench figure", "engine", *benches.signoff_corners(kit), "goal"],
-                        bench_rows(kit, record, cell, results))
+        lines += _table(["bench figure", "engine", *corners, "goal"], bench_rows(kit, record, cell, results))
+        lines += [""]
+        lines += [f"The nets of {name} that the engine places are below at the output common mode, the engine's "
+                  f"value solved from the kit tables for the drawn bias network (bias.solve_cell) beside the "
+                  f"operating-point bench's, in volts. The error is the bench's less the engine's, the largest in "
+                  f"magnitude over the corners.", ""]
+        lines += _table(["net"] + [f"{corner} {source}" for corner in corners for source in ("engine", "bench")]
+                        + ["largest error (mV)"], node_rows(cell, corners, results))
+        lines += [""]
+        lines += [f"The least VDS - VDsat and VDS - edge of {name} over every saturated device at both output "
+                  f"peaks are below, the engine's from the same solved bias with the device that sets it, beside "
+                  f"the bench's, in mV.", ""]
+        lines += _table(["corner", "VDS - VDsat engine", "VDS - VDsat bench", "VDS - edge engine",
+                         "VDS - edge bench"], margin_rows(cell, corners, results))
         lines += [""]
     return lines
+
+
+def node_rows(cell, corners, results):
+    """Each placed net's engine and bench voltage at every corner and the largest error."""
+    found = results[1] if results else {}
+    rows = []
+    for net, _ in cell["operating"][corners[0]]["nodes_v"].items():
+        bench = found.get(f"{cell['role']}_node_{net}", {})
+        cells, errors = [], []
+        for corner in corners:
+            engine = cell["operating"][corner]["nodes_v"][net]
+            cells += [_f(engine, 3), _f(bench[corner], 3) if corner in bench else ""]
+            if corner in bench:
+                errors.append((bench[corner] - engine) * 1e3)
+        largest = max(errors, key=abs) if errors else None
+        rows.append([net] + cells + [_f(largest, 1) if largest is not None else ""])
+    return rows
+
+
+def margin_rows(cell, corners, results):
+    """Least VDS - VDsat and VDS - edge of the solved cell and of the bench at each corner."""
+    found = results[1] if results else {}
+    rows = []
+    for corner in corners:
+        entries = [(figures["vds_v"] - figures["vdsat_v"], figures["vds_v"] - figures["edge_v"], instance, peak)
+                   for peak, devices in cell["operating"][corner]["devices"].items()
+                   for instance, figures in devices.items()]
+        vdsat = min(entries, key=lambda entry: (entry[0], entry[2], entry[3]))
+        edge = min(entries, key=lambda entry: (entry[1], entry[2], entry[3]))
+        bench = [found.get(f"{cell['role']}_{figure}", {}).get(corner) for figure in ("headroom_min_mv",
+                                                                                    "headroom_edge_min_mv")]
+        rows.append([corner, f"{_f(vdsat[0] * 1e3, 1)} ({vdsat[2]}, {vdsat[3]})",
+                     _f(bench[0], 1) if bench[0] is not None else "",
+                     f"{_f(edge[1] * 1e3, 1)} ({edge[2]}, {edge[3]})", _f(bench[1], 1) if bench[1] is not None else ""])
+    return rows
 
 
 # ---------------------------------------------------------------------- report

@@ -11,7 +11,7 @@ from pathlib import Path
 import jinja2
 
 from . import benches, block_benches, phase_pins
-from .amplifier_cells import PORTS as AMPLIFIER_PORTS
+from .amplifier_cells import PLACED, PORTS as AMPLIFIER_PORTS
 from .exceptions import ToolError
 from .switches import PORTS
 
@@ -232,7 +232,8 @@ def bench_schematics(kit, record, name, cell, netlist_text, command):
     controls = {
         "ota_loop":  benches.loop_control(),
         "ota_step":  benches.step_control(values),
-        "ota_op":    benches.op_control(values, pair, saturated_devices(kit, netlist_text), kit),
+        "ota_op":    benches.op_control(values, pair, saturated_devices(kit, netlist_text), kit,
+                                        PLACED[cell["topology"]]),
         "ota_start": benches.start_control(values),
     }
     ramp = f"PWL(0 \\{{start==0 ? 0 : vdd\\}} {values['start']['ramp_ns']:g}n \\{{vdd\\}})"

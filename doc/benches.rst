@@ -213,32 +213,32 @@ draws and the 0.1 % quantile of 10000.
    * - passband_hi (dB)
      - at most 0.25
      - 0.072 at ff_cold
-     - 0.086 at ff_cold
+     - 0.083 at ff_cold
      - 0.020 at ff_cold
-     - -0.051 at ff_cold
+     - -0.050 at ff_cold
    * - passband_lo (dB)
      - at least -0.25
-     - -0.072 at ss_hot
-     - -0.063 at ss_hot
-     - -0.143 at ss_hot
+     - -0.069 at ss_hot
+     - -0.066 at ss_hot
+     - -0.142 at ss_hot
      - -0.246 at ss_hot
    * - attenuation (dB)
      - at least 40
-     - 75.64 at ff_cold (1050 kHz tone)
+     - 74.76 at ff_cold (taps)
      - 76.95 at ss_hot
-     - 72.43 at ss_hot (1050 kHz tone)
+     - 71.96 at ss_hot (1050 kHz tone)
      - 76.99 at ss_hot
    * - attenuation_mc (dB)
      - at least 40
-     - 70.59 at seed 3 (1050 kHz tone)
+     - 70.88 at seed 8 (950 kHz tone)
      - 61.0 and 54.7
-     - 67.58 at seed 4 (1050 kHz tone)
+     - 67.85 at seed 4 (1050 kHz tone)
      - 67.4 and 62.6
    * - response_cm_error_mv (goal)
      - at most 10
-     - 3.89 at ff_cold
+     - 5.17 at ff_cold
      - none
-     - 8.42 at ff_cold
+     - 8.34 at ff_cold
      - none
 
 Every row is met on the schematic of both kits. The rows stay pending in signoff/pending for the extracted block,
@@ -260,97 +260,101 @@ estimate, as the schematic has none), all in dB.
      - engine, continuous
    * - SKY130
      - tt
-     - 81.29
-     - 76.03
-     - 87.39
-     - 79.21
+     - 81.05
+     - 78.01
+     - 96.88
+     - 84.43
      - 77.00
      - 77.00
    * - SKY130
      - ss_hot
-     - 76.94
-     - 78.09
-     - 92.91
-     - 81.05
+     - 77.33
+     - 75.48
+     - 82.87
+     - 75.72
      - 77.00
      - 77.01
    * - SKY130
      - ff_cold
-     - 82.61
-     - 76.28
-     - 79.73
-     - 75.64
+     - 74.76
+     - 77.46
+     - 90.03
+     - 86.29
      - 77.00
      - 77.00
    * - SKY130
-     - seed 3
-     - 81.50
-     - 80.18
-     - 73.79
-     - 70.59
-     - 
-     - 
+     - seed 8
+     - 80.51
+     - 70.88
+     - 78.47
+     - 79.85
+     -  
+     -  
    * - SG13G2
      - tt
-     - 77.03
-     - 77.11
-     - 96.32
-     - 75.59
+     - 77.14
+     - 76.78
+     - 93.18
+     - 76.54
      - 77.00
      - 77.00
    * - SG13G2
      - ss_hot
-     - 73.74
-     - 74.69
-     - 77.83
-     - 72.43
+     - 74.18
+     - 74.89
+     - 78.18
+     - 71.96
      - 77.00
      - 77.01
    * - SG13G2
      - ff_cold
-     - 76.95
-     - 77.02
-     - 99.31
-     - 77.41
+     - 76.07
+     - 77.86
+     - 95.29
+     - 76.99
      - 77.00
      - 77.00
    * - SG13G2
      - seed 4
-     - 68.97
-     - 70.43
-     - 70.62
-     - 67.58
-     - 
-     - 
+     - 68.22
+     - 70.54
+     - 70.98
+     - 67.85
+     -  
+     -  
 
-At the corners the tones agree with the engine within the 2 dB that the simulation resolves at that depth
-(section 3.3), except SG13G2 at ss_hot, where taps and tones read 73.7 and 72.4 dB against 77.0 dB. The copies' time
-constants now differ by 0.46 ns (SKY130) and 0.31 ns (SG13G2) at ss_hot with the routing estimate, and by 0.59 and
-0.28 ns without it, as on the schematic, against 2.4 to 29 ns with one input switch sized for 12 units (sizing.md
-section 4.1).
+At the corners taps and tones agree with the engine within the 2 dB that the simulation resolves at that depth
+(section 3.3), except SKY130 at ff_cold, where the taps read 74.8 dB, and SG13G2 at ss_hot, where taps and tones read
+74.2 and 72.0 dB, against 77.0 dB. The copies' time constants differ by 0.46 ns (SKY130) and 0.31 ns (SG13G2) at
+ss_hot with the routing estimate, and by 0.59 and 0.28 ns without it, as on the schematic, against 2.4 to 29 ns with
+one input switch sized for 12 units (sizing.md section 4.1).
 
-Over the seeds the tones read less than the taps, 70.6 to 76.0 dB on SKY130 and 67.6 to 73.0 dB on SG13G2, against
-76.9 to 82.6 dB and 69.0 to 80.4 dB for the taps. Each seed moves the threshold of every unit input switch, so each
-copy lags by its own amount. The engine's Monte Carlo draws those lags (method.rst, section 9), and its least of 8
-draws is 67.4 dB on SG13G2 against the bench's 67.6 dB. In a run with the SG13G2 unit input switch at its 0.30 um
-layout minimum, before the 1 um switch finger of method.rst section 4, the seeds' tones read 55.3 to 67.4 dB and the
-engine's least of 8 draws 54.2 dB. On SKY130 the engine's draws read 10 dB lower than the bench's seeds, because it
-takes the capacitor matching of the kit's legacy MIM model (2.8 % um) where the combined library's mismatch model
-gives 0.47 % um.
+Over the seeds the least tone reads 70.9 to 77.3 dB on SKY130 and 67.9 to 73.8 dB on SG13G2, and the taps 78.5 to
+81.1 dB and 68.2 to 79.5 dB. Each seed moves the threshold of every unit input switch, so each copy lags by its own
+amount. The engine's Monte Carlo draws those lags (method.rst, section 9), and its least of 8 draws is 67.4 dB on
+SG13G2 against the bench's 67.85 dB. In a run with the SG13G2 unit input switch at its 0.30 um layout minimum,
+before the 1 um switch finger of method.rst section 4, the seeds' tones read 55.3 to 67.4 dB and the engine's least
+of 8 draws 54.2 dB. On SKY130 the engine's draws read 10 dB lower than the bench's seeds, because it takes the
+capacitor matching of the kit's legacy MIM model (2.8 % um) where the combined library's mismatch model gives
+0.47 % um.
 
-On SKY130 the passband figures agree with the engine within 0.014 dB. On SG13G2 the engine reads 0.103 dB more
-droop at ss_hot, because its gain model with the split load is pessimistic: the loop gains at ss_hot read 38.2 dB
-(accumulator) and 40.1 dB (adder) on the loop benches against the engine's 36.3 and 38.4 dB.
+On SKY130 the passband figures agree with the engine within 0.011 dB. On SG13G2 the engine reads 0.104 dB more
+droop at ss_hot, because its gain model with the split load is pessimistic: the loop gains at ss_hot read 38.4 dB
+(accumulator) and 39.8 dB (adder) on the loop benches against the engine's 36.3 and 38.4 dB.
 
-The taps alone, over the seeds, read 68.97 dB at least on SG13G2 (seed 4), 1.8 dB under the engine's 0.1 % quantile
+The taps alone, over the seeds, read 68.22 dB at least on SG13G2 (seed 4), 2.5 dB under the engine's 0.1 % quantile
 of the taps alone, 70.73 dB. The engine's taps draw the capacitors only, while the bench's seeds also move the
 amplifiers' finite gain. Near 1 MHz the even and odd taps cancel, so a gain difference between the paths sets the
 attenuation there. It stands as case:attenuation-mc-amplifier-gain in signoff/pending and as an expected failure in
 tests/test_predictions.py.
 
-Over the 8 seeds the output common-mode error read 3.0 to 14.6 mV on SKY130 (14.63 mV at seed 2) and 4.1 to 10.4 mV
-on SG13G2 (10.44 mV at seed 7), above the 10 mV goal, which signoff judges at the corners only. This stands as
+Over the 8 seeds the output common-mode error read 3.6 to 20.0 mV on SKY130 (20.01 mV at seed 3) and 4.2 to 10.4 mV
+on SG13G2 (10.35 mV at seed 7), above the 10 mV goal, which signoff judges at the corners only. This stands as
 case:cm-error-mismatch in signoff/pending.
+
+The figures of this section were made by the sign-off runs of the amplifiers with their bias solved as drawn
+(doc/ota.rst, section 3.1), ``signoff run signoff/decimator_<kit>.toml --only spec,goals``, whose figures make sim
+keeps.
 
 3.5 Second reading by impulses
 ------------------------------

@@ -99,6 +99,10 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
      - stopband read from a held input
      - blocks the attenuation rows (they read optimistic; SG13G2 missed the row at ss_hot)
      - covered on the schematic; the extracted block follows with its layout
+   * - 19
+     - bias placement
+     - blocks the release (a device in triode at ss_hot, and rows predicted for a circuit that is not drawn)
+     - covered on the schematic; node and margin errors over 25 mV open
    * - 20
      - sizing time
      - slows every rerun of the sizing and the tests
@@ -111,6 +115,10 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
      - band-edge tones on one output bin
      - blocks the attenuation rows (a false deep stopband)
      - covered
+   * - 23
+     - saturation-edge goals out of reach
+     - goals only (gds rises near the edge)
+     - covered: goals pending with their arithmetic and three attempts
 
 3. Findings
 ===========
@@ -397,6 +405,33 @@ conductance, and is the [[fault]] sample-switch-path-skew of both decimator conf
 attenuation row (doc/benches.rst, section 3.6). With it the tones read 30.7 and 25.2 dB at ss_hot (sky130 and
 SG13G2), against the engine's 26.8 and 23.8 dB for the same fault. The rows stay pending for the extracted block.
 
+3.19 Bias placement
+-------------------
+
+**Failing case.** The sky130 folded-cascode accumulator's operating-point bench read VDS - VDsat of -33.5 mV at
+ss_hot (a device in triode) where the engine predicted 98.1 mV, and VDS under the saturation edge by 61.8, 221.2
+and 71.8 mV at tt, ss_hot and ff_cold. The replica bias put the fold node about 0.1 V above the engine's placement,
+because the engine aimed the bias at the typical corner with a margin while the drawn nodes move with process and
+temperature.
+
+**Fix.** The engine solves the bias networks as drawn at every sized corner, the operating-point benches print every
+placed node beside the engine's value, and every device keeps its headroom at the sign-off corners.
+
+**Cover.** Covered on the schematic. The folded cascode's fold and upper nodes are where the drawn replicas put them
+at each corner, and the string width of each replica is chosen on the nodes that it gives at every sized corner
+(doc/method.rst, section 8.2); the common mode is searched again on the solved bias (section 8.3). The engine
+solves every drawn cell's nets and margins at the sign-off corners (src/nave_sizer/bias.py), and the
+operating-point bench's post script holds them to the bench (doc/ota.rst, sections 3.1 and 4). In the run of
+``signoff run signoff/decimator_<kit>.toml --only spec,goals`` kept in results/<kit>/ota_benches.csv, every device
+keeps VDS - VDsat of at least 72.7 mV (sky130 accumulator), 232.6 mV (sky130 adder), 136.6 mV (SG13G2 accumulator)
+and 57.3 mV (SG13G2 adder), each at ss_hot. The folded cascode's input diode and its mirrors are drawn 2 um wide,
+because the mirror that sinks the PMOS replica from vcp kept 56.8 mV at ss_hot as a least finger in the run before. The placed nets are within 21.6, 16.7, 33.3 and 16.3 mV of the engine. The
+SG13G2 accumulator's 33.3 mV at ff_cold, every VDS - VDsat error over 25 mV and every VDS - edge error stand in
+signoff/pending with their cause, devices drawn in fingers a model bin away from the kit table's 2 um device.
+tests/test_bias.py holds the replica, the mirror, the cascode's source and a string of two against a hand solution
+of a square-law device, and tests/test_op_nodes.py the comparison, which fails on a missing net or margin and picks
+the largest of unequal errors in either order.
+
 3.20 Sizing time
 ----------------
 
@@ -414,7 +449,8 @@ floats in numpy's order of operations, its errors at a slot end are kept by the 
 that each corner needs is found for the drawn amplifiers alone (section 7.2). The topologies of each kit's
 amplifiers are sized side by side in processes of their own where the kit's share of the cores allows.
 design/<kit>/sizing.json and sizing.md of both kits are byte for byte those of the run before. The README gives the
-times of make size, 6.4 to 6.8 s of wall time for both kits on 8 cores and 9.5 to 10.1 s on 2. tests/test_devices.py
+times of make size, 6.4 to 6.8 s of wall time for both kits on 8 cores and 9.5 to 10.1 s on 2 with this fix, and
+14.3 to 14.5 s and 16.9 s since the bias networks are solved at every corner (finding 19). tests/test_devices.py
 holds the batched lookup against the one-point lookup and against scipy's interpolator within 1e-9 at fixed points
 of both kits, the table's edge taken and a point just past it refused on every axis, and refuses an empty batch,
 points of two shapes, a point that is not a number, and a table with a short or a non-finite array.
@@ -456,3 +492,20 @@ section 3.2). benches/post/response.py refuses two tones of a record on one outp
 mirror tone, a tone off its bin and a tone on DC or on the output Nyquist bin, and tests/test_response_post.py holds
 each refusal, the tone levels of synthetic records within 0.1 dB and the least tone in both orders.
 
+3.23 Edge goals out of reach
+----------------------------
+
+**Failing case.** At ss_hot the sky130 accumulator's high peak leaves 0.627 V for source and PMOS cascode, whose
+edges plus 50 mV each need 0.778 V, and its low peak 0.587 V against 0.797 V. The sky130 adder needs 0.945 V against
+0.808 V and the SG13G2 adder 0.626 V against 0.572 V, whatever the bias network does.
+
+**Fix.** The hard rule is VDS - VDsat >= 50 mV with every placed node within 25 mV of the engine. The edge goals
+stay, pending with this arithmetic and three attempts, and no binding row or topology is traded for them.
+
+**Cover.** Covered. doc/ota.rst section 3.2 gives the stacks of the present sizing at ss_hot (0.623 V against
+0.778 V and 0.591 V against 0.921 V for the sky130 accumulator, 0.808 V against 0.945 V for the sky130 adder and
+0.573 V against 0.625 V for the SG13G2 adder) and three attempts by tools/edge_attempts.py: higher gm/ID tops,
+which come closest but miss the area row on sky130, 2 um current sources and output devices, and a common mode moved
+by 0.025 of the supply either way. Each edge goal stands in signoff/pending with its bench figure and the
+arithmetic, and tests/test_ota.py holds the engine's own least VDS - edge as an expected failure
+(case:saturation-edge-headroom).

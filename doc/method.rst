@@ -408,16 +408,30 @@ it short. At each corner the gate voltages follow from the fixed currents on the
 is tied to its source, and the input common mode is level.summing of the kit description.
 
 8.2 Folded-cascode nodes. Each current source under a cascode (the sink under the NMOS cascode, the PMOS source
-under the PMOS cascode) is held by its replica bias at its saturation edge plus bias_margin_v. Where that would
-leave its cascode less headroom at the signal peak than the source itself, the node is placed lower, so that both
-devices fall short of their edges by the same amount, since the sum of their V_DS is fixed by the supply and the
-output peak.
+under the PMOS cascode) sits where its cascode's replica bias puts it. The replica is a diode-connected copy of the
+cascode at its current density on a string of triode devices whose gates are on the cascode gate, drawn at the
+longest table length. For a string width per ampere w, the node V at a corner solves
+
+    V_G = V + V_GS,c(J_c, V_out - V, V_SB = V),   V_G = V_r + V_GS,c(J_c, V_G - V_r, V_SB = V_r),
+    1 / w = I_D,string(V_G, V_DS = V_r) per um,
+
+with J_c the cascode's current density and V_out the output common mode, all read on the kit tables at that
+corner's temperature (bias.replica_map). w is chosen once for all corners: of 400 values spaced evenly in log w
+over the range that the corners' nodes span, the one with the greatest least V_DS - V_Dsat - headroom_v over every
+sized corner and both peaks up to 25 mV, and within that the greatest least margin over V_Dsat and V_E
+(bias.choose_replica). The 25 mV is the distance to which the operating-point bench is held to the engine. The
+drawn cell's own network (the replicas' mirrors at their drain voltages, the strings in series, the common-mode
+reference) is then solved from the tables at every sign-off corner by bisection on each node (bias.solve_cell),
+and sizing.md section 11 sets every placed net and every device's margins beside the bench's.
 
 8.3 Common mode. The path and output common modes move together by one fraction of the supply, because the block
 has one vcm pin. A move of the output common mode adds to the V_DS of the NMOS output device or cascode what it takes
 from the PMOS one, one to one, while the saturation edges move little, so the engine takes the move, on a grid of
 0.0025 of the supply within 0.2 of the kit's level, that gives the chosen amplifiers of both roles the greatest least
-headroom over every sized corner. The switches and the amplifiers are then sized again at the new levels.
+headroom over every sized corner. A folded cascode's replicas move its fold and upper nodes with the output level,
+which this model leaves out, so the move is found again within 0.05 of it on the amplifiers' bias solved at each
+moved level, first on steps of 0.0125 and then of 0.0025 around the best (sizing.solved_shift). The switches and the
+amplifiers are then sized again at the new levels.
 
 8.4 Topology. Every role is sized as a folded cascode and as a two-stage amplifier at every corner, each at its own
 inversion levels and at the kit's common modes. The adder is a folded cascode where that keeps its headroom over

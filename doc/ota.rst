@@ -23,16 +23,16 @@ cascode is nave_ota and a two-stage amplifier is nave_ota2, so the cells are the
    * - sky130
      - nave_ota_accumulator
      - nave_ota2_adder
-     - the folded-cascode adder keeps no headroom over its saturation edge at the full swing (its source is
-       156 mV short at ff_hot); the folded-cascode accumulator misses no binding row
+     - the folded-cascode adder keeps no headroom over its saturation edge at the full swing (its source has
+       VDS 0.175 V against an edge of 0.475 V at ff_cold); the folded-cascode accumulator misses no binding row
    * - ihp-sg13g2
      - nave_ota2_accumulator
      - nave_ota2_adder
-     - the folded-cascode accumulator misses sfdr (51.1 dB predicted) and leaves its sink under VDsat plus the
-       headroom at ss_hot, which the two-stage amplifier meets; the adder as on sky130
+     - the folded-cascode accumulator misses sfdr and leaves its sink under VDsat plus the headroom, which the
+       two-stage amplifier meets; the adder as on sky130
 
 The engine sizes both topologies for every role and chooses as doc/method.rst, section 8.4 says. sizing.md
-section 6.2 sets both side by side for each kit, and the end of section 3 gives three attempts at the SG13G2
+section 6.2 sets both side by side for each kit, and section 3 gives three attempts at the SG13G2
 folded-cascode accumulator.
 
 The schematics are in design/<kit>/xschem, their symbols beside them, and the netlists in design/<kit>/netlist.
@@ -81,9 +81,10 @@ The folded cascode has a PMOS input pair, because the summing node sits at 0.10 
 pair folds into NMOS sinks with NMOS cascodes above them and PMOS cascodes and sources above the outputs. The
 ibias current enters a long diode, whose mirrors feed the tail and source gate vbp through a cascoded PMOS
 reference, and the PMOS cascode gate vcp. Mirrors of vbp feed the NMOS cascode gate vcn and the common-mode
-reference. Each cascode gate comes from a replica of its cascode standing
-on a triode device whose gate is the same cascode gate (a Sooch bias). The triode device is aimed 12.5 mV above
-the engine's bias margin at the typical corner, because the sources lose about 30 mV of VDS at ff_cold.
+reference. Each cascode gate comes from a diode-connected replica of its cascode, at the cascode's current
+density, standing on a string of triode devices of the kind of the current source under that cascode, whose gates
+are on the cascode gate (a self-biased high-swing bias). The replica's source then sits where the cascode's source
+sits, with the same VSB. Section 3.1 gives how each bias voltage follows process and temperature.
 
 The two-stage amplifier has a PMOS input pair with an NMOS load split into a diode half and a cross-coupled half
 on each side, drawn in whole fingers of one width with fewer cross-coupled than diode fingers. The load sets the
@@ -483,10 +484,11 @@ value. The figures of the last run (``pytest -s tests/test_cross_load.py``) are 
 
 With equal halves the same skews had turned the phase to between -175 and -178 degrees.
 
-The SG13G2 accumulator is a two-stage amplifier because its folded cascode misses binding rows. Three attempts at
-the folded cascode were sized by ``python3 tools/folded_cascode_attempts.py --kit ihp-sg13g2``, each with the
-accumulators held to the folded cascode and the rest of the engine unchanged. Their figures are below; the supply
-is the block's at tt, ss_hot and ff_cold.
+The SG13G2 accumulator is a two-stage amplifier because its folded cascode leaves its sink under VDsat plus the
+headroom and, in the topology study at the kit's common modes, misses sfdr (sizing.md section 6.2). Three attempts
+at the folded cascode were sized by ``python3 tools/folded_cascode_attempts.py --kit ihp-sg13g2``, each with the
+accumulators held to the folded cascode and the rest of the engine unchanged. Their figures are below; the supply is
+the block's at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -498,25 +500,193 @@ is the block's at tt, ss_hot and ff_cold.
      - sfdr (dB)
      - headroom
    * - engine's inversion levels
-     - 215.9 / 204.6 / 232.2
-     - -0.374
-     - 51.0
-     - sink 0.169 V against VDsat 0.223 V at ss_hot
+     - 218.3 / 205.6 / 236.6
+     - -0.201
+     - 60.2
+     - sink 0.118 V against VDsat 0.142 V at ss_cold
    * - every class other than the pair up to gm/ID 22
-     - 217.1 / 205.9 / 233.4
-     - -0.230
-     - 63.4
-     - NMOS cascode 0.202 V against VDsat 0.157 V at ff_hot (45 mV over VDsat)
+     - 218.2 / 205.6 / 236.3
+     - -0.190
+     - 61.6
+     - sink 0.143 V against VDsat 0.162 V at ss_cold
    * - cascodes 1 um long
-     - 216.1 / 204.8 / 232.4
-     - -0.334
-     - 49.7
-     - sink 0.164 V against VDsat 0.223 V at ss_hot
+     - 217.8 / 205.3 / 235.8
+     - -0.180
+     - 61.3
+     - sink 0.132 V against VDsat 0.141 V at ss_cold
 
-The second attempt meets every binding row the engine predicts, but its NMOS cascode keeps 45 mV over VDsat at
-ff_hot against the 50 mV that the sizing holds, and every device stays 134 mV or more short of its saturation edge
-plus the headroom, so the folded cascode stays open (signoff/pending case:folded-cascode-sg13g2). The two-stage
-accumulators draw 50.8 uA each against 63.5 uA for the folded cascode.
+Every attempt meets the binding rows that the engine predicts, but in every attempt the sink stays under VDsat at
+ss_cold, where the sizing holds VDsat plus 50 mV, and the PMOS source stays 257 mV or more short of its saturation
+edge plus the headroom at ff_cold, so the folded cascode stays open (signoff/pending case:folded-cascode-sg13g2).
+The two-stage accumulators draw 50.8 uA each against 63.5 uA for the folded cascode.
+
+3.1 Bias tracking
+-----------------
+
+The engine solves each drawn cell's bias network from the kit tables at every sign-off corner
+(src/nave_sizer/bias.py), with the currents that its mirrors carry at their own drain voltages, and records every
+placed net and every saturated device's VDS, VDsat and saturation edge at both output peaks in sizing.json
+(amplifier_cells.<cell>.operating). The folded cascode's inversion levels and the common mode are chosen on the
+same solved nodes (doc/method.rst, section 8.2). How each bias voltage of the cells follows process and
+temperature is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - net
+     - set by
+     - follows
+   * - ibias
+     - the input diode Mbiasn at the bias current
+     - the NMOS threshold and mobility of the corner, at a fixed current
+   * - vbp
+     - the PMOS diode Mbiasp at the mirrored bias current (cascoded by Mbiascascodep in the folded cascode)
+     - the PMOS threshold and mobility, so that the tail, the sources and the references carry their finger
+       ratio of the bias current at every corner
+   * - vcn, replican
+     - the replica Mcascoden at the NMOS cascode's current density, on the string Mtrioden of NMOS devices whose
+       gates are on vcn
+     - the replica's VGS follows the cascode's, because both carry one density at one VSB, so the fold node sits
+       on the replica's source. The string's drop is a triode drop, which rises as the mobility falls with
+       temperature, so the fold node sits higher at ss_hot than at ff_cold
+   * - vcp, replicap
+     - the replica Mcascodep at the PMOS cascode's density, on the string Mtriodep of PMOS devices whose gates
+       are on vcp
+     - the same for the upper node, measured down from the supply
+   * - cmfb, cmref
+     - the common-mode feedback, which sets the sinks (folded cascode) or output sources (two-stage) where the
+       output common mode sits at vcm, and the replica that gives that gate voltage
+     - the sink or source VGS at its current density, and vcm, which is a fraction of the supply
+   * - tail
+     - the input common mode and the pair's VSG at half the tail current
+     - the summing level, 0.10 of the supply on sky130 and 0.20 on SG13G2, and the PMOS threshold
+   * - firstp, firstn
+     - the diode half of the two-stage load at half the tail current
+     - the NMOS threshold, so that the drivers carry their finger ratio of the load current
+
+The string of each replica is drawn at the longest table length, and its width per ampere is chosen in the
+sizing on the nodes that it gives at every sized corner. The choice keeps the greatest least VDS - VDsat up to
+25 mV over the headroom, the distance to which the bench is held to the engine, and within that the greatest
+least margin over VDsat and the saturation edge (bias.choose_replica). Each string device is drawn at least as
+wide as the kit table's own device (2 um), in series where the chosen width per ampere asks for a narrower one,
+because the kits' models are binned by width. A string of 1.11 um devices read 7 % more current than the table
+gives, which put vcp and the upper node 26 mV off the engine; at 2.22 um the same replica is within 4 mV.
+
+The engine's solved nets and least margins stand beside the operating-point bench's in design/<kit>/sizing.md
+section 11, and the bench's distances from the engine are the ota_op rows node_error_mv, saturation_error_mv and
+edge_error_mv (sections 5 and 6). In the kept run every placed net of the sky130 cells and of the SG13G2 adder is
+within 21.6 mV of the engine, and the SG13G2 accumulator's vbp, cmfb and cmref read 31 to 33 mV high at ff_cold.
+Its bias diode and sources are drawn in 0.30 um fingers, the layout's least, far from the table's device.
+
+3.2 Saturation-edge goals
+-------------------------
+
+The sizing holds VDS - VDsat >= 50 mV for every device at every corner, and the goal VDS - V_E >= 50 mV, with V_E
+the saturation edge of doc/method.rst section 8, is met by no amplifier of either kit. In an output stack the
+devices share what the output peak leaves of the supply, and at ss_hot that is less than their edges plus 50 mV
+each. The stacks of the engine's sizing at ss_hot are given in the table below, from ``python3
+tools/edge_attempts.py --kit sky130`` and ``--kit ihp-sg13g2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 12 12 12
+
+   * - amplifier
+     - stack
+     - output peaks (V)
+     - room (V)
+     - edges + 50 mV each (V)
+   * - sky130 nave_ota_accumulator
+     - PMOS source and cascode at the high peak
+     - 0.591 / 0.997
+     - 0.623
+     - 0.778
+   * - sky130 nave_ota_accumulator
+     - NMOS cascode and sink at the low peak
+     - 0.591 / 0.997
+     - 0.591
+     - 0.921
+   * - sky130 nave_ota2_adder
+     - driver at the low peak and source at the high peak
+     - 0.388 / 1.200
+     - 0.808
+     - 0.945
+   * - SG13G2 nave_ota2_accumulator
+     - driver at the low peak and source at the high peak
+     - 0.378 / 0.632
+     - 0.826
+     - 0.695
+   * - SG13G2 nave_ota2_adder
+     - driver at the low peak and source at the high peak
+     - 0.251 / 0.759
+     - 0.573
+     - 0.625
+
+A common-mode move only trades room between the two stacks of the folded cascode, which have 1.214 V together
+against the 1.699 V that they need. The room of a two-stage stack is the supply less the peak-to-peak swing,
+which no common mode changes. The SG13G2 accumulator's stack has room to spare, and its least figure is the input
+pair's at ss_hot.
+
+Three attempts were sized by the same tool. Each keeps the engine's topologies and changes the kit description in
+memory before sizing. The first raises the top of every gm/ID range other than the pair's by two grid steps (to
+20 for the other classes, 16 for the sky130 output sources and 18 for the SG13G2 driver), which lowers VDsat and
+the edge. The second makes the current sources and output devices 2 um long (tail, sink, source and both cascodes
+of the folded cascode, tail, load, driver and source of the two-stage amplifier). The third moves the path and
+output common modes by +0.025 and by -0.025 of the supply before the engine adds its own move. The least VDS - V_E
+over tt, ss_hot and ff_cold of each attempt is given in the table below with the device and corner that set it,
+and the binding rows that the engine then predicts missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 18 12
+
+   * - attempt (level)
+     - sky130 accumulator (mV)
+     - sky130 adder (mV)
+     - SG13G2 accumulator (mV)
+     - SG13G2 adder (mV)
+     - rows missed
+   * - engine (0.490, 0.4675)
+     - -154.1 (source, ff_cold)
+     - -66.0 (source, ss_hot)
+     - 38.1 (pair, ss_hot)
+     - 2.8 (source, ss_hot)
+     - none
+   * - 1, gm/ID tops up (0.4925, 0.445)
+     - -69.2 (source, ff_cold)
+     - -28.7 (source, ss_hot)
+     - 41.1 (pair, ss_hot)
+     - 27.2 (source, ss_hot)
+     - area on sky130 (158119 um2)
+   * - 2, 2 um devices (0.4375, 0.470)
+     - -200.0 (source, ff_cold)
+     - -11.2 (driver, ss_hot)
+     - 38.2 (pair, ss_hot)
+     - 3.1 (source, ss_hot)
+     - area on sky130 (91472 um2)
+   * - 3, +0.025 (0.490, 0.4675)
+     - -154.1 (source, ff_cold)
+     - -66.0 (source, ss_hot)
+     - 38.1 (pair, ss_hot)
+     - 2.8 (source, ss_hot)
+     - none
+   * - 3, -0.025 (0.4675, 0.4725)
+     - -126.7 (sink, ff_cold)
+     - -29.4 (source, ss_hot)
+     - 18.8 (tail, ss_hot)
+     - -14.9 (source, ss_hot)
+     - passband_lo on SG13G2 (-0.266 dB)
+
+No attempt meets the goal. The higher gm/ID tops come closest on every amplifier, but on sky130 they take the area
+estimate to 158119 um2 against its 80000 um2 limit, so they trade a binding row for the goal. The 2 um devices lower
+the sky130 accumulator's figure, because the PMOS source's edge rises with its length, and miss the area row as
+well. From +0.025 the engine moves the level back to where it sizes alone. From -0.025 it chooses the inversion
+levels at the lower level (sink 14 and NMOS cascode 16 on sky130) and ends at 0.4675, where the sky130 amplifiers
+keep 27 and 37 mV more than the engine's own design, with no row missed, and SG13G2 misses passband_lo. The engine
+chooses the inversion levels at the kit's common mode before it moves it, and choosing them again at the moved level
+leaves sky130 at 0.490, so its own search does not reach that design (case:common-mode-after-inversion in
+signoff/pending). Each missed edge goal stands in signoff/pending with its bench figure and this arithmetic.
 
 4. Benches
 ==========
@@ -555,7 +725,12 @@ an ideal capacitor.
      - Resistive feedback of 1 GOhm sets the outputs at mid-swing and at both peaks of the role's swing. The
        figures are the input pair's gm at mid-swing and, over every device that must stay saturated at both
        peaks, the least VDS - VDsat and the least VDS less the saturation edge. The switches and the triode
-       bias devices are left out.
+       bias devices are left out. The bench prints the voltage of every net that the engine places at
+       mid-swing and each device's two margins at each peak, and its post script benches/post/op_nodes.py
+       reads them against the engine's solved bias of the same corner in design/<kit>/sizing.json. Its figures
+       are the largest error of a placed net (node_error_mv) and of a device's VDS - VDsat
+       (saturation_error_mv) and VDS - edge (edge_error_mv). A net or margin that the engine gives and the
+       bench did not print fails the run.
    * - ota_start
      - The same circuit starts with no operating point (ngspice uic). With start = 0 avdd and the bias supply
        ramp from zero over 1 us and every node starts discharged. With start = 1 or 2 the supply is up and the
@@ -618,6 +793,8 @@ signoff/pending with its measured value.
      - at least 50 mV
    * - ota_op headroom_edge_min_mv
      - at least the engine's headroom requirement, 50 mV
+   * - ota_op node_error_mv, saturation_error_mv, edge_error_mv
+     - at most 25 mV
    * - ota_loop ugf_mhz, ota_step slew_v_us
      - recorded beside the engine's figure, with no bound
 

@@ -149,10 +149,10 @@ def test_settling_row_is_the_accumulator_error(kit_name):
 
 # ---------------------------------------------------------------------- against the response bench
 # Least attenuation over the 8 mismatch seeds of the response bench on the schematic, from
-# make sim on the resized amplifiers (doc/benches.rst, section 3.4).
+# make sim on the amplifiers with their bias solved as drawn (doc/benches.rst, section 3.4).
 # Least over the 8 seeds of make sim at tt: the row's figure, and the taps' alone.
-BENCH_ATTENUATION_MC_DB = {"sky130": 70.59, "ihp-sg13g2": 67.58}
-BENCH_TAPS_MC_DB        = {"sky130": 76.90, "ihp-sg13g2": 68.97}
+BENCH_ATTENUATION_MC_DB = {"sky130": 70.88, "ihp-sg13g2": 67.85}
+BENCH_TAPS_MC_DB        = {"sky130": 78.45, "ihp-sg13g2": 68.22}
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
@@ -165,7 +165,7 @@ def test_mismatch_quantile_is_no_higher_than_the_bench(kit_name):
 @pytest.mark.parametrize("kit_name", [
     "sky130",
     pytest.param("ihp-sg13g2", marks=pytest.mark.xfail(strict=True, reason=(
-        "the engine's taps draw capacitors only, and the SG13G2 bench's taps lose 1.8 dB more to the "
+        "the engine's taps draw capacitors only, and the SG13G2 bench's taps lose 2.5 dB more to the "
         "accumulators' finite gain under device mismatch; case:attenuation-mc-amplifier-gain"))),
 ])
 def test_mismatch_quantile_of_the_taps_is_no_higher_than_the_bench(kit_name):

@@ -46,16 +46,17 @@ and committed, and each says in its first line which command made it.
 Sizing alone (`make size`) runs no simulator. Each kit is sized in a process of its own, and the topologies of each
 kit's amplifiers in processes of their own where the kit's share of the cores allows. The figures do not depend on
 the number of processes. Most of the time goes to the choice of every amplifier's inversion levels for both
-topologies and to the search for each amplifier's least current on its settling network. The times below are
+topologies, to the search for each amplifier's least current on its settling network, and to the folded cascode's
+bias networks, which are solved from the tables at every corner and for every common mode tried. The times below are
 three runs of `/usr/bin/time env PYTHONPATH=src python3 -m nave_sizer size --kit all` on this machine, with all of
 its 8 cores and with 2 of them (`taskset -c 0,1`), as a benchmark. CPU is user plus system time.
 
 | cores | run 1 | run 2 | run 3 |
 |---|---|---|---|
-| 8, wall | 6.41 s | 6.84 s | 6.63 s |
-| 8, CPU | 21.3 s | 22.2 s | 21.8 s |
-| 2, wall | 10.05 s | 9.77 s | 9.54 s |
-| 2, CPU | 18.5 s | 18.3 s | 17.5 s |
+| 8, wall | 14.29 s | 14.26 s | 14.52 s |
+| 8, CPU | 33.8 s | 33.6 s | 34.4 s |
+| 2, wall | 16.88 s | 16.89 s | 16.89 s |
+| 2, CPU | 28.2 s | 28.3 s | 28.2 s |
 
 `make test` is the test command. It remakes the design and the SKY130 layouts from source, runs pytest with its
 cases spread over the cores (pytest-xdist), and then runs `signoff run` on every configuration in signoff/. One of
@@ -73,7 +74,13 @@ the stopband gain of the continuous tones that follow the taps' input, and the a
 `python3 tools/response_impulse.py --kit sky130 --run RUN --folder FOLDER` reads the same taps a second way, from
 impulses, taking the deck of a response run folder RUN; doc/benches.rst gives both.
 `python3 tools/folded_cascode_attempts.py --kit ihp-sg13g2` sizes the attempts at a folded-cascode accumulator
-that doc/ota.rst (end of section 3) records, with the accumulators held to that topology.
+that doc/ota.rst (section 3) records, with the accumulators held to that topology, and
+`python3 tools/edge_attempts.py --kit sky130` (and ihp-sg13g2) sizes the attempts at the saturation-edge goals of
+doc/ota.rst section 3.2.
+
+The operating-point bench of each amplifier prints every net that the engine places and every device's margins,
+and its post script benches/post/op_nodes.py holds them to the engine's solved bias of the same corner in
+design/<kit>/sizing.json.
 
 ## 3. Targets
 

@@ -208,22 +208,22 @@ In a two-stage amplifier the Miller capacitor takes the place of the load in the
 |---|---|---|---|---|---|---|---|---|---|---|
 | accumulator | tt | 31.8 | 47.5 | 215 | 490 | 275 | 1.08e-03 | 134 | 227 (pair) | 64 (pair) |
 | accumulator | ss_hot | 26.1 | 63.6 | 439 | 490 | 51 | 3.93e-02 | 115 | 160 (pair) | 38 (pair) |
-| accumulator | ff_cold | 37.3 | 36.5 | 191 | 490 | 299 | 4.32e-03 | 153 | 266 (pair) | 65 (pair) |
-| accumulator | sf | 31.8 | 47.4 | 225 | 490 | 265 | 1.15e-03 | 132 | 180 (pair) | 18 (pair) |
-| accumulator | fs | 31.8 | 47.5 | 273 | 490 | 217 | 6.33e-03 | 135 | 271 (pair) | 109 (pair) |
+| accumulator | ff_cold | 37.3 | 36.5 | 191 | 490 | 299 | 4.30e-03 | 153 | 266 (pair) | 65 (pair) |
+| accumulator | sf | 31.8 | 47.4 | 225 | 490 | 265 | 1.15e-03 | 133 | 180 (pair) | 18 (pair) |
+| accumulator | fs | 31.8 | 47.5 | 274 | 490 | 216 | 6.31e-03 | 135 | 271 (pair) | 109 (pair) |
 | accumulator | ss_cold | 36.7 | 45.2 | 490 | 490 | 0 | 3.25e-01 | 130 | 173 (tail) | 16 (tail) |
-| accumulator | ff_hot | 26.7 | 50.9 | 322 | 490 | 168 | 7.08e-03 | 116 | 147 (pair) | 25 (pair) |
-| accumulator | ss_hot_low_c | 26.1 | 52.2 | 367 | 490 | 123 | 4.97e-03 | 115 | 160 (pair) | 38 (pair) |
-| accumulator | ff_cold_high_c | 37.3 | 44.5 | 253 | 490 | 237 | 4.28e-03 | 153 | 266 (pair) | 65 (pair) |
-| adder | tt | 48.3 | 45.0 | 258 | 490 | 232 | 1.49e-03 | 194 | 154 (driver) | 50 (pair) |
-| adder | ss_hot | 39.2 | 60.9 | 435 | 490 | 55 | 4.44e-02 | 166 | 50 (driver) | 6 (source) |
-| adder | ff_cold | 57.0 | 34.4 | 221 | 490 | 269 | 1.19e-03 | 221 | 239 (driver) | 55 (pair) |
-| adder | sf | 48.3 | 45.1 | 267 | 490 | 223 | 1.61e-03 | 191 | 153 (driver) | 3 (pair) |
-| adder | fs | 48.3 | 45.0 | 248 | 490 | 242 | 1.26e-04 | 197 | 154 (driver) | 58 (source) |
-| adder | ss_cold | 56.4 | 42.4 | 490 | 490 | 0 | 3.49e-01 | 189 | 125 (driver) | 16 (tail) |
-| adder | ff_hot | 40.0 | 49.0 | 331 | 490 | 159 | 1.23e-03 | 165 | 53 (driver) | 2 (pair) |
-| adder | ss_hot_low_c | 39.2 | 49.9 | 374 | 490 | 116 | 4.62e-03 | 166 | 50 (driver) | 6 (source) |
-| adder | ff_cold_high_c | 57.0 | 41.9 | 285 | 490 | 205 | 1.29e-03 | 221 | 239 (driver) | 55 (pair) |
+| accumulator | ff_hot | 26.7 | 50.9 | 322 | 490 | 168 | 7.07e-03 | 116 | 147 (pair) | 25 (pair) |
+| accumulator | ss_hot_low_c | 26.1 | 52.2 | 367 | 490 | 123 | 4.95e-03 | 115 | 160 (pair) | 38 (pair) |
+| accumulator | ff_cold_high_c | 37.3 | 44.5 | 253 | 490 | 237 | 4.27e-03 | 153 | 266 (pair) | 65 (pair) |
+| adder | tt | 48.3 | 45.0 | 258 | 490 | 232 | 1.49e-03 | 195 | 157 (driver) | 50 (pair) |
+| adder | ss_hot | 39.2 | 60.9 | 435 | 490 | 55 | 4.44e-02 | 167 | 53 (driver) | 3 (source) |
+| adder | ff_cold | 57.0 | 34.4 | 221 | 490 | 269 | 1.19e-03 | 222 | 243 (driver) | 55 (pair) |
+| adder | sf | 48.3 | 45.1 | 267 | 490 | 223 | 1.61e-03 | 191 | 156 (driver) | 3 (pair) |
+| adder | fs | 48.3 | 45.0 | 248 | 490 | 242 | 1.25e-04 | 197 | 157 (driver) | 55 (source) |
+| adder | ss_cold | 56.4 | 42.4 | 490 | 490 | 0 | 3.49e-01 | 189 | 128 (driver) | 16 (tail) |
+| adder | ff_hot | 40.0 | 49.0 | 331 | 490 | 159 | 1.23e-03 | 165 | 56 (driver) | 3 (pair) |
+| adder | ss_hot_low_c | 39.2 | 49.9 | 374 | 490 | 116 | 4.61e-03 | 167 | 53 (driver) | 3 (source) |
+| adder | ff_cold_high_c | 57.0 | 41.9 | 285 | 490 | 205 | 1.29e-03 | 222 | 243 (driver) | 55 (pair) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -238,7 +238,7 @@ The devices of one side are below, with the current density of each class taken 
 | adder | tail | p | 2.63 | 1 | 6.06 | 8 |
 | adder | load | n | 2.73 | 2 | 3.03 | 14 |
 | adder | driver | n | 26.37 | 2 | 29.28 | 14 |
-| adder | source | p | 49.12 | 1 | 29.28 | 14 |
+| adder | source | p | 49.11 | 1 | 29.28 | 14 |
 
 The accumulator has a Miller capacitor of 0.859 pF at the nominal capacitor corner and a nulling resistance of 4.42 kOhm (1/g_m of the output device at ss_hot).
 
@@ -253,17 +253,17 @@ The engine chooses the gm/ID of each device class at the typical corner from the
 | accumulator | pair | ss_hot | 14 | 346 | 308 | 38 |
 | accumulator | tail | ss_hot | 10 | 409 | 358 | 52 |
 | accumulator | load | ss_hot | 14 |  |  |  |
-| accumulator | driver | ss_hot | 14 | 375 | 205 | 171 |
-| accumulator | source | ss_hot | 8 | 451 | 390 | 61 |
-| adder | pair | ss_hot | 16 | 315 | 300 | 16 |
+| accumulator | driver | ss_hot | 14 | 378 | 205 | 173 |
+| accumulator | source | ss_hot | 8 | 448 | 390 | 58 |
+| adder | pair | ss_hot | 16 | 316 | 300 | 16 |
 | adder | tail | ss_hot | 8 | 440 | 390 | 50 |
 | adder | load | ss_hot | 14 |  |  |  |
-| adder | driver | ss_hot | 14 | 248 | 207 | 41 |
-| adder | source | ss_hot | 14 | 324 | 319 | 6 |
+| adder | driver | ss_hot | 14 | 251 | 207 | 44 |
+| adder | source | ss_hot | 14 | 321 | 319 | 3 |
 
 The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
 
-The path and output common modes are moved together from the kit's 0.5 of the supply to 0.465. There the chosen amplifiers keep VDsat plus the headroom and come closest to keeping the headroom over their saturation edges at every sized corner. The least margin over the headroom, before the sizing is repeated at the new levels, is -46.4 mV.
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4675. There the chosen amplifiers keep VDsat plus the headroom and come closest to keeping the headroom over their saturation edges at every sized corner. The least margin over the headroom, before the sizing is repeated at the new levels, is -47.4 mV.
 
 ### 6.2 Topology
 
@@ -271,13 +271,13 @@ Both topologies are sized for every role at every corner, each at its own invers
 
 | role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
 |---|---|---|---|---|---|---|---|---|
-| accumulator | folded cascode | pair 22, tail 8, sink 12, ncascode 8, pcascode 16, source 16 | 67.0 / 64.4 / 70.5 | 203.2 / 192.9 / 218.0 | 51.1 | -0.010 / -0.405 | -150 (source, ss_hot) | passband_lo, sfdr |
+| accumulator | folded cascode | pair 22, tail 8, sink 12, ncascode 12, pcascode 16, source 16 | 75.5 / 71.0 / 82.3 | 220.3 / 206.2 / 241.6 | 59.6 | -0.039 / -0.253 | -246 (source, ff_cold) | passband_lo, sfdr |
 | accumulator | two stage (chosen) | pair 14, tail 10, driver 14, source 8 | 49.1 / 44.9 / 55.4 | 169.4 / 155.7 / 190.2 | 60.9 | -0.070 / -0.276 | -31 (pair, sf) | passband_lo |
-| adder | folded cascode | pair 22, tail 8, sink 10, ncascode 12, pcascode 16, source 16 | 110.1 / 105.8 / 115.3 | 212.8 / 200.1 / 230.2 | 38.2 | -0.009 / -0.648 | -214 (source, ss_hot) | passband_lo, sfdr |
+| adder | folded cascode | pair 22, tail 8, sink 12, ncascode 12, pcascode 16, source 16 | 115.6 / 109.0 / 125.4 | 218.3 / 203.3 / 240.3 | 40.2 | -0.208 / -0.517 | -294 (source, ff_cold) | passband_lo, sfdr |
 | adder | two stage (chosen) | pair 16, tail 8, driver 14, source 14 | 66.2 / 60.9 / 74.3 | 169.4 / 155.7 / 190.2 | 60.9 | -0.070 / -0.276 | -82 (source, ss_hot) | passband_lo |
 
 The accumulator is a two-stage amplifier, because the folded cascode misses headroom over VDsat and sfdr, which the two-stage amplifier meets.
-The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.149 V against a saturation edge of 0.313 V at ss_hot.
+The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.100 V against a saturation edge of 0.343 V at ff_cold.
 
 ## 7. Supply estimate
 
@@ -285,28 +285,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 116.4 | 76.5 | 197.9 |
-| ss_hot | 5.0 | 106.5 | 70.5 | 182.1 |
-| ff_cold | 5.0 | 131.4 | 85.8 | 222.2 |
-| sf | 5.0 | 115.9 | 76.2 | 197.1 |
-| fs | 5.0 | 117.0 | 76.8 | 198.8 |
-| ss_cold | 5.0 | 100.7 | 66.8 | 172.6 |
-| ff_hot | 5.0 | 118.6 | 77.8 | 201.4 |
-| ss_hot_low_c | 5.0 | 106.5 | 70.5 | 182.1 |
-| ff_cold_high_c | 5.0 | 131.4 | 85.8 | 222.2 |
+| tt | 5.0 | 116.5 | 76.5 | 198.0 |
+| ss_hot | 5.0 | 106.6 | 70.6 | 182.2 |
+| ff_cold | 5.0 | 131.5 | 85.9 | 222.4 |
+| sf | 5.0 | 116.0 | 76.2 | 197.3 |
+| fs | 5.0 | 117.1 | 76.9 | 199.0 |
+| ss_cold | 5.0 | 100.8 | 66.9 | 172.7 |
+| ff_hot | 5.0 | 118.6 | 77.9 | 201.5 |
+| ss_hot_low_c | 5.0 | 106.6 | 70.6 | 182.2 |
+| ff_cold_high_c | 5.0 | 131.5 | 85.9 | 222.4 |
 
-Over the sign-off corners the total runs from 182.1 uA at ss_hot to 222.2 uA at ff_cold, and the output stage moves most, by 34.9 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
+Over the sign-off corners the total runs from 182.2 uA at ss_hot to 222.4 uA at ff_cold, and the output stage moves most, by 35.0 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 0.46 | 0.51 | 5.09 | 48.71 | 3.43 | 58.20 |
-| accumulator | ss_hot | 0.46 | 0.48 | 4.77 | 44.48 | 3.07 | 53.26 |
-| accumulator | ff_cold | 0.47 | 0.55 | 5.57 | 55.10 | 3.99 | 65.68 |
-| adder | tt | 0.61 | 0.68 | 6.86 | 66.07 | 2.25 | 76.47 |
-| adder | ss_hot | 0.61 | 0.65 | 6.48 | 60.76 | 2.03 | 70.53 |
-| adder | ff_cold | 0.62 | 0.73 | 7.47 | 74.39 | 2.60 | 85.81 |
+| accumulator | tt | 0.46 | 0.51 | 5.09 | 48.76 | 3.43 | 58.25 |
+| accumulator | ss_hot | 0.46 | 0.48 | 4.77 | 44.52 | 3.07 | 53.30 |
+| accumulator | ff_cold | 0.47 | 0.55 | 5.57 | 55.16 | 3.99 | 65.74 |
+| adder | tt | 0.61 | 0.68 | 6.86 | 66.13 | 2.25 | 76.54 |
+| adder | ss_hot | 0.61 | 0.65 | 6.48 | 60.81 | 2.03 | 70.58 |
+| adder | ff_cold | 0.62 | 0.73 | 7.47 | 74.48 | 2.60 | 85.90 |
 
 ## 8. Errors
 
@@ -314,23 +314,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db, taps | continuous input | continuous, no routing |
 |---|---|---|---|---|---|---|---|
-| tt | 0.986873 | 0.989665 | -0.0759 | -0.2050 | 77.00 | 77.00 at 1050 kHz | 77.00 |
-| ss_hot | 0.984321 | 0.987519 | -0.1172 | -0.2464 | 77.00 | 76.99 at 1050 kHz | 77.01 |
-| ff_cold | 0.988467 | 0.990931 | -0.0508 | -0.1799 | 77.00 | 77.00 at 1050 kHz | 77.00 |
-| sf | 0.986720 | 0.989494 | -0.0787 | -0.2079 | 77.00 | 76.99 at 1050 kHz | 77.00 |
-| fs | 0.986946 | 0.989807 | -0.0740 | -0.2031 | 77.00 | 77.00 at 1050 kHz | 77.00 |
-| ss_cold | 0.983274 | 0.985949 | -0.1403 | -0.2694 | 77.00 | 77.14 at 950 kHz | 77.87 |
-| ff_hot | 0.984746 | 0.987806 | -0.1110 | -0.2401 | 77.00 | 76.99 at 1050 kHz | 77.00 |
-| ss_hot_low_c | 0.984649 | 0.987906 | -0.1109 | -0.2401 | 77.00 | 76.99 at 1050 kHz | 77.01 |
-| ff_cold_high_c | 0.988475 | 0.990934 | -0.0507 | -0.1798 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| tt | 0.986896 | 0.989683 | -0.0755 | -0.2046 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| ss_hot | 0.984341 | 0.987539 | -0.1169 | -0.2460 | 77.00 | 76.99 at 1050 kHz | 77.01 |
+| ff_cold | 0.988491 | 0.990948 | -0.0504 | -0.1795 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| sf | 0.986744 | 0.989513 | -0.0784 | -0.2075 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| fs | 0.986969 | 0.989825 | -0.0736 | -0.2028 | 77.00 | 77.00 at 1050 kHz | 77.00 |
+| ss_cold | 0.983294 | 0.985965 | -0.1400 | -0.2691 | 77.00 | 77.14 at 950 kHz | 77.87 |
+| ff_hot | 0.984766 | 0.987826 | -0.1106 | -0.2397 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| ss_hot_low_c | 0.984669 | 0.987926 | -0.1106 | -0.2397 | 77.00 | 76.99 at 1050 kHz | 77.01 |
+| ff_cold_high_c | 0.988499 | 0.990952 | -0.0503 | -0.1794 | 77.00 | 77.00 at 1050 kHz | 77.00 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.984321, 0.984321 | -0.1172 | -0.2464 | 77.0 |
-| both | 0.978929, 0.978929 | -0.1649 | -0.2941 | 77.0 |
-| one | 0.978929, 0.984321 | -0.1411 | -0.2702 | 51.1 |
+| nominal | 0.984341, 0.984341 | -0.1169 | -0.2460 | 77.0 |
+| both | 0.978956, 0.978956 | -0.1645 | -0.2937 | 77.0 |
+| one | 0.978956, 0.984341 | -0.1407 | -0.2698 | 51.1 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.0642 % (1 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them, and a run's attenuation is the lesser of its taps' and of a continuous input's at tt, with each copy's lag drawn from its input switches' and clamps' threshold mismatch (doc/method.rst, section 9). The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -359,13 +359,13 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | -0.05077 | ff_cold | 0.3008 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.2464 | ss_hot | 0.003639 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | -0.05041 | ff_cold | 0.3004 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.246 | ss_hot | 0.003993 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 76.99 | ss_hot | 36.99 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 62.63 | 10000 runs, 0.1 % quantile | 22.63 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 61.74 | ss_hot | 1.736 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.03935 | ss_hot | 0.06065 | met |
-| supply | supply.idd_ua | <= 250 uA | 222.2 | ff_cold | 27.83 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 61.75 | ss_hot | 1.75 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.03933 | ss_hot | 0.06067 | met |
+| supply | supply.idd_ua | <= 250 uA | 222.4 | ff_cold | 27.62 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
@@ -397,38 +397,88 @@ The load of nave_ota2_accumulator has 2 cross-coupled fingers to 3 diode fingers
 
 The load of nave_ota2_adder has 3 cross-coupled fingers to 4 diode fingers of 0.39 um (ratio 0.750). The first stage loses its conductance at a ratio of 0.759, where each half's current moves by 4 sigma of their mismatch (16.7 % at ff_cold).
 
-The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest fce21a4cc226. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/ihp-sg13g2/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sg13g2.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest d1c0809f4baa. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota2_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 36.31 | 39.73 | 38.23 | 40.63 | >= 34.37 |
-| ota_loop ugf_mhz | 2.502 | 2.795 | 1.976 | 3.842 |  |
-| ota_loop pm_deg |  | 79.45 | 76.67 | 77.58 | >= 60 |
-| ota_step err_pct | 0.03935 | 0.0006233 | 0.02985 | 0.000795 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 8.463 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 4.813 | 6.226 | 5.074 | 7.263 |  |
-| ota_step cm_error_mv |  | 2.503 | 5.945 | 0.8694 | <= 10 |
-| ota_step idd_ua | 65.68 | 55.88 | 51.92 | 61.71 | <= 78.81 |
+| ota_loop loop_gain_db | 36.32 | 39.44 | 38.39 | 40.76 | >= 34.38 |
+| ota_loop ugf_mhz | 2.502 | 2.789 | 1.977 | 3.84 |  |
+| ota_loop pm_deg |  | 76.63 | 77.89 | 79.13 | >= 60 |
+| ota_step err_pct | 0.03933 | 0.0006579 | 0.02992 | 0.0008296 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 8.458 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 4.813 | 6.224 | 5.076 | 7.264 |  |
+| ota_step cm_error_mv |  | 2.602 | 6.041 | 0.7694 | <= 10 |
+| ota_step idd_ua | 65.74 | 55.92 | 51.95 | 61.75 | <= 78.89 |
 | ota_op gm_us | 26.06 | 33.5 | 26.6 | 40.92 | >= 20.85 |
-| ota_op headroom_min_mv | 160.4 | 178.9 | 136.6 | 183.8 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 60.41 | 22.7 | 70.48 | >= 50 |
-| ota_start cm_error_mv |  | 2.628 | 5.906 | 0.8237 | <= 10 |
+| ota_op headroom_min_mv | 160.4 | 179 | 136.6 | 183.8 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 60.37 | 22.66 | 70.43 | >= 50 |
+| ota_op node_error_mv |  | 19.57 | 11.14 | 33.3 | <= 25 |
+| ota_op saturation_error_mv |  | 20.08 | 17.75 | 32.88 | <= 25 |
+| ota_op edge_error_mv |  | 16.61 | 14.32 | 28.65 | <= 25 |
+| ota_start cm_error_mv |  | 2.724 | 6.003 | 0.7262 | <= 10 |
+
+The nets of nave_ota2_accumulator that the engine places are below at the output common mode, the engine's value solved from the kit tables for the drawn bias network (bias.solve_cell) beside the operating-point bench's, in volts. The error is the bench's less the engine's, the largest in magnitude over the corners.
+
+| net | tt engine | tt bench | ss_hot engine | ss_hot bench | ff_cold engine | ff_cold bench | largest error (mV) |
+|---|---|---|---|---|---|---|---|
+| tail | 0.709 | 0.706 | 0.674 | 0.671 | 0.712 | 0.711 | -3.0 |
+| firstp | 0.338 | 0.338 | 0.335 | 0.344 | 0.327 | 0.316 | -10.6 |
+| firstn | 0.338 | 0.338 | 0.335 | 0.344 | 0.327 | 0.316 | -10.6 |
+| outp | 0.561 | 0.558 | 0.505 | 0.499 | 0.617 | 0.618 | -5.9 |
+| outn | 0.561 | 0.558 | 0.505 | 0.499 | 0.617 | 0.618 | -5.9 |
+| vbp | 0.660 | 0.678 | 0.531 | 0.541 | 0.812 | 0.844 | 31.5 |
+| cmfb | 0.661 | 0.681 | 0.536 | 0.547 | 0.810 | 0.843 | 32.9 |
+| cmref | 0.664 | 0.683 | 0.543 | 0.553 | 0.809 | 0.842 | 33.3 |
+| ibias | 0.354 | 0.352 | 0.362 | 0.371 | 0.335 | 0.318 | -16.8 |
+
+The least VDS - VDsat and VDS - edge of nave_ota2_accumulator over every saturated device at both output peaks are below, the engine's from the same solved bias with the device that sets it, beside the bench's, in mV.
+
+| corner | VDS - VDsat engine | VDS - VDsat bench | VDS - edge engine | VDS - edge bench |
+|---|---|---|---|---|
+| tt | 185.0 (Mloadcrossn, +) | 179.0 | 55.1 (Minn, +) | 60.4 |
+| ss_hot | 136.4 (Mloadcrossn, +) | 136.6 | 31.0 (Minn, +) | 22.7 |
+| ff_cold | 200.9 (Mloadcrossn, +) | 183.8 | 54.1 (Minn, +) | 70.4 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 38.39 | 41.71 | 40.08 | 42.73 | >= 36.45 |
-| ota_loop ugf_mhz | 2.613 | 3.027 | 2.127 | 4.161 |  |
-| ota_loop pm_deg |  | 80.96 | 78.54 | 79.56 | >= 60 |
-| ota_step err_pct | 0.04441 | 0.0009482 | 0.02431 | 0.0007052 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 9.18 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.084 | 7.567 | 6.289 | 8.74 |  |
-| ota_step cm_error_mv |  | 7.451 | 7.315 | 8.21 | <= 10 |
-| ota_step idd_ua | 85.81 | 73.29 | 68.59 | 80.49 | <= 103 |
+| ota_loop loop_gain_db | 38.4 | 41.61 | 39.84 | 42.61 | >= 36.46 |
+| ota_loop ugf_mhz | 2.613 | 3.019 | 2.116 | 4.163 |  |
+| ota_loop pm_deg |  | 78.95 | 77.93 | 78.02 | >= 60 |
+| ota_step err_pct | 0.04441 | 0.0009481 | 0.02429 | 0.0006851 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.183 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.084 | 7.513 | 6.291 | 8.737 |  |
+| ota_step cm_error_mv |  | 7.352 | 7.217 | 8.265 | <= 10 |
+| ota_step idd_ua | 85.9 | 73.35 | 68.63 | 80.55 | <= 103.1 |
 | ota_op gm_us | 39.24 | 50.79 | 40.11 | 62.45 | >= 31.39 |
-| ota_op headroom_min_mv | 50.26 | 155.6 | 54.66 | 178.2 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 48.9 | 6.228 | 62.99 | >= 50 |
-| ota_start cm_error_mv |  | 7.612 | 6.649 | 9.548 | <= 10 |
+| ota_op headroom_min_mv | 53.02 | 158.6 | 57.28 | 178.2 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 48.87 | 3.61 | 62.96 | >= 50 |
+| ota_op node_error_mv |  | 8.191 | 9.855 | 16.27 | <= 25 |
+| ota_op saturation_error_mv |  | 14.3 | 20.69 | 25.82 | <= 25 |
+| ota_op edge_error_mv |  | 23.87 | 26.15 | 33.65 | <= 25 |
+| ota_start cm_error_mv |  | 7.54 | 6.576 | 9.476 | <= 10 |
+
+The nets of nave_ota2_adder that the engine places are below at the output common mode, the engine's value solved from the kit tables for the drawn bias network (bias.solve_cell) beside the operating-point bench's, in volts. The error is the bench's less the engine's, the largest in magnitude over the corners.
+
+| net | tt engine | tt bench | ss_hot engine | ss_hot bench | ff_cold engine | ff_cold bench | largest error (mV) |
+|---|---|---|---|---|---|---|---|
+| tail | 0.683 | 0.688 | 0.645 | 0.650 | 0.689 | 0.696 | 6.5 |
+| firstp | 0.339 | 0.338 | 0.337 | 0.345 | 0.327 | 0.315 | -11.9 |
+| firstn | 0.339 | 0.338 | 0.337 | 0.345 | 0.327 | 0.315 | -11.9 |
+| outp | 0.561 | 0.568 | 0.505 | 0.511 | 0.617 | 0.625 | 7.7 |
+| outn | 0.561 | 0.568 | 0.505 | 0.511 | 0.617 | 0.625 | 7.7 |
+| vbp | 0.742 | 0.748 | 0.629 | 0.634 | 0.886 | 0.894 | 8.3 |
+| cmfb | 0.742 | 0.750 | 0.632 | 0.637 | 0.884 | 0.893 | 9.4 |
+| cmref | 0.735 | 0.743 | 0.625 | 0.631 | 0.874 | 0.885 | 10.9 |
+| ibias | 0.378 | 0.376 | 0.393 | 0.403 | 0.354 | 0.338 | -16.3 |
+
+The least VDS - VDsat and VDS - edge of nave_ota2_adder over every saturated device at both output peaks are below, the engine's from the same solved bias with the device that sets it, beside the bench's, in mV.
+
+| corner | VDS - VDsat engine | VDS - VDsat bench | VDS - edge engine | VDS - edge bench |
+|---|---|---|---|---|
+| tt | 153.4 (Mdrivern, +) | 158.6 | 39.5 (Minn, +) | 48.9 |
+| ss_hot | 52.0 (Mdrivern, +) | 57.3 | 2.6 (Msourcen, -) | 3.6 |
+| ff_cold | 201.1 (Mloadcrossn, +) | 178.2 | 42.0 (Minn, +) | 63.0 |

@@ -191,7 +191,7 @@ Each amplifier is sized from its slot, feedback factor, effective load and large
 | SR (V/us) | 2.93 | 4.00 |
 | FB factor | 0.481 | 0.497 |
 | equivalent C_L (pF) | 2.56 | 3.00 |
-| g_m (uS) | 129.7 | 32.4 |
+| g_m (uS) | 129.6 | 32.4 |
 | I (uA) | 36.0 | 44.9 |
 | no. of use | x2 | x1 |
 
@@ -206,24 +206,24 @@ In a two-stage amplifier the Miller capacitor takes the place of the load in the
 
 | amplifier | corner | g_m (uS) | tau (ns) | settled (ns) | available (ns) | margin (ns) | error (%) | DC gain | VDS - VDsat (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| accumulator | tt | 135.0 | 36.9 | 351 | 490 | 139 | 3.65e-03 | 3096 | 152 (pcascode) | 18 (sink) |
-| accumulator | ss_hot | 129.7 | 41.0 | 409 | 490 | 81 | 1.98e-02 | 2078 | 98 (pcascode) | -55 (sink) |
-| accumulator | ff_cold | 154.7 | 30.9 | 285 | 490 | 205 | 1.83e-04 | 4092 | 239 (pcascode) | 23 (source) |
-| accumulator | sf | 134.8 | 36.9 | 358 | 490 | 132 | 4.84e-03 | 3109 | 152 (pcascode) | 18 (sink) |
-| accumulator | fs | 134.9 | 36.9 | 346 | 490 | 144 | 3.04e-03 | 3074 | 152 (pcascode) | 18 (pcascode) |
-| accumulator | ss_cold | 154.8 | 35.4 | 490 | 490 | 0 | 7.87e+00 | 3248 | 118 (pcascode) | 11 (sink) |
-| accumulator | ff_hot | 130.5 | 35.4 | 319 | 490 | 171 | 1.07e-03 | 2057 | 133 (pcascode) | -50 (source) |
-| accumulator | ss_hot_low_c | 129.7 | 35.8 | 337 | 490 | 153 | 2.50e-03 | 2078 | 98 (pcascode) | -55 (sink) |
-| accumulator | ff_cold_high_c | 154.7 | 35.3 | 342 | 490 | 148 | 2.05e-03 | 4092 | 239 (pcascode) | 23 (source) |
-| adder | tt | 39.9 | 27.7 | 271 | 490 | 219 | 8.62e-04 | 399 | 369 (driver) | 5 (source) |
-| adder | ss_hot | 32.4 | 38.9 | 371 | 490 | 119 | 3.18e-03 | 335 | 225 (pair) | -62 (source) |
-| adder | ff_cold | 49.3 | 19.5 | 204 | 490 | 286 | 1.55e-03 | 458 | 479 (driver) | 76 (source) |
-| adder | sf | 40.0 | 27.7 | 272 | 490 | 218 | 1.33e-03 | 401 | 370 (driver) | 5 (source) |
-| adder | fs | 40.0 | 27.6 | 271 | 490 | 219 | 1.24e-04 | 399 | 310 (pair) | 5 (source) |
+| accumulator | tt | 135.0 | 36.9 | 351 | 490 | 139 | 3.60e-03 | 2215 | 133 (sink) | -129 (sink) |
+| accumulator | ss_hot | 129.6 | 41.0 | 409 | 490 | 81 | 1.98e-02 | 1588 | 76 (ncascode) | -150 (ncascode) |
+| accumulator | ff_cold | 154.7 | 30.9 | 285 | 490 | 205 | 1.59e-04 | 2452 | 110 (sink) | -154 (source) |
+| accumulator | sf | 134.9 | 36.9 | 358 | 490 | 132 | 4.78e-03 | 2240 | 134 (sink) | -128 (sink) |
+| accumulator | fs | 135.0 | 36.9 | 346 | 490 | 144 | 3.00e-03 | 2215 | 133 (sink) | -129 (sink) |
+| accumulator | ss_cold | 154.8 | 35.4 | 490 | 490 | 0 | 7.87e+00 | 2213 | 112 (sink) | -122 (sink) |
+| accumulator | ff_hot | 130.5 | 35.4 | 319 | 490 | 171 | 1.06e-03 | 1616 | 79 (pcascode) | -117 (ncascode) |
+| accumulator | ss_hot_low_c | 129.6 | 35.8 | 337 | 490 | 153 | 2.49e-03 | 1588 | 76 (ncascode) | -150 (ncascode) |
+| accumulator | ff_cold_high_c | 154.7 | 35.2 | 342 | 490 | 148 | 2.02e-03 | 2452 | 110 (sink) | -154 (source) |
+| adder | tt | 39.9 | 27.7 | 271 | 490 | 219 | 8.58e-04 | 400 | 374 (driver) | 1 (source) |
+| adder | ss_hot | 32.4 | 38.9 | 371 | 490 | 119 | 3.19e-03 | 336 | 225 (pair) | -66 (source) |
+| adder | ff_cold | 49.3 | 19.5 | 204 | 490 | 286 | 1.55e-03 | 458 | 484 (driver) | 71 (source) |
+| adder | sf | 40.0 | 27.7 | 272 | 490 | 218 | 1.32e-03 | 402 | 374 (source) | 0 (source) |
+| adder | fs | 40.0 | 27.6 | 271 | 490 | 219 | 1.23e-04 | 400 | 310 (pair) | 1 (source) |
 | adder | ss_cold | 49.0 | 25.7 | 490 | 490 | 0 | 7.93e-01 | 422 | 161 (tail) | -163 (tail) |
-| adder | ff_hot | 32.7 | 29.5 | 271 | 490 | 219 | 1.57e-03 | 330 | 226 (pair) | -61 (source) |
-| adder | ss_hot_low_c | 32.4 | 29.7 | 280 | 490 | 210 | 1.55e-03 | 335 | 225 (pair) | -62 (source) |
-| adder | ff_cold_high_c | 49.3 | 25.5 | 273 | 490 | 217 | 1.55e-03 | 458 | 479 (driver) | 76 (source) |
+| adder | ff_hot | 32.7 | 29.5 | 271 | 490 | 219 | 1.56e-03 | 331 | 226 (pair) | -65 (source) |
+| adder | ss_hot_low_c | 32.4 | 29.7 | 280 | 490 | 210 | 1.54e-03 | 336 | 225 (pair) | -66 (source) |
+| adder | ff_cold_high_c | 49.3 | 25.5 | 273 | 490 | 217 | 1.55e-03 | 458 | 484 (driver) | 71 (source) |
 
 The devices of one side are below, with the current density of each class taken at its gm/ID at the typical corner. The input pair's bulk is tied to its source.
 
@@ -231,8 +231,8 @@ The devices of one side are below, with the current density of each class taken 
 |---|---|---|---|---|---|---|
 | accumulator | pair | p | 980.35 | 0.5 | 7.50 | 18 |
 | accumulator | tail | p | 7.99 | 1 | 15.00 | 8 |
-| accumulator | sink | n | 13.51 | 1 | 15.00 | 16 |
-| accumulator | ncascode | n | 3.53 | 0.5 | 7.50 | 16 |
+| accumulator | sink | n | 5.42 | 1 | 15.00 | 12 |
+| accumulator | ncascode | n | 2.19 | 0.5 | 7.50 | 14 |
 | accumulator | pcascode | p | 24.81 | 0.5 | 7.50 | 16 |
 | accumulator | source | p | 11.39 | 1 | 7.50 | 12 |
 | adder | pair | p | 8.27 | 0.5 | 2.50 | 16 |
@@ -249,21 +249,21 @@ The engine chooses the gm/ID of each device class at the typical corner from the
 
 | amplifier | device | corner | gm/ID at typical | VDS (mV) | edge (mV) | VDS - edge (mV) |
 |---|---|---|---|---|---|---|
-| accumulator | pair | ss_hot | 18 | 409 | 194 | 215 |
-| accumulator | tail | ss_hot | 8 | 907 | 497 | 410 |
-| accumulator | sink | ss_hot | 16 | 305 | 360 | -55 |
-| accumulator | ncascode | ss_hot | 16 | 282 | 337 | -55 |
-| accumulator | pcascode | ss_hot | 16 | 204 | 230 | -26 |
-| accumulator | source | ss_hot | 12 | 423 | 448 | -26 |
+| accumulator | pair | ss_hot | 18 | 358 | 194 | 165 |
+| accumulator | tail | ss_hot | 8 | 906 | 497 | 409 |
+| accumulator | sink | ss_hot | 12 | 356 | 436 | -80 |
+| accumulator | ncascode | ss_hot | 14 | 235 | 385 | -150 |
+| accumulator | pcascode | ss_hot | 16 | 183 | 229 | -46 |
+| accumulator | source | ss_hot | 12 | 440 | 448 | -8 |
 | adder | pair | ss_hot | 16 | 326 | 254 | 72 |
 | adder | tail | ss_hot | 8 | 658 | 561 | 97 |
 | adder | load | ss_hot | 16 |  |  |  |
-| adder | driver | ss_hot | 16 | 384 | 359 | 25 |
-| adder | source | ss_hot | 12 | 424 | 486 | -62 |
+| adder | driver | ss_hot | 16 | 388 | 359 | 29 |
+| adder | source | ss_hot | 12 | 420 | 486 | -66 |
 
 The two-stage load halves have their drains on gates at their own level, so their VDS is a VGS and they are not listed.
 
-The path and output common modes are moved together from the kit's 0.5 of the supply to 0.4875. There the chosen amplifiers keep VDsat plus the headroom and come closest to keeping the headroom over their saturation edges at every sized corner. The least margin over the headroom, before the sizing is repeated at the new levels, is -115.2 mV.
+The path and output common modes are moved together from the kit's 0.5 of the supply to 0.49. There the chosen amplifiers keep VDsat plus the headroom and come closest to keeping the headroom over their saturation edges at every sized corner. The least margin over the headroom, before the sizing is repeated at the new levels, is -204.1 mV.
 
 ### 6.2 Topology
 
@@ -271,13 +271,13 @@ Both topologies are sized for every role at every corner, each at its own invers
 
 | role | topology | gm/ID of the classes | instance supply tt / ss_hot / ff_cold (uA) | block supply tt / ss_hot / ff_cold (uA) | least SFDR (dB) | passband max / min (dB) | least VDS - edge - headroom (mV) | binding rows missed |
 |---|---|---|---|---|---|---|---|---|
-| accumulator | folded cascode (chosen) | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 12 | 37.6 / 37.7 / 37.7 | 122.5 / 123.4 / 122.0 | 67.1 | 0.086 / -0.063 | -110 (source, ff_hot) | none |
+| accumulator | folded cascode (chosen) | pair 18, tail 8, sink 12, ncascode 14, pcascode 16, source 12 | 38.0 / 37.9 / 38.2 | 123.2 / 123.7 / 123.0 | 66.2 | 0.083 / -0.065 | -217 (source, ff_cold) | none |
 | accumulator | two stage | pair 16, tail 10, driver 16, source 8 | 22.2 / 22.7 / 21.7 | 91.8 / 93.8 / 89.6 | 69.3 | 0.058 / -0.099 | -4 (source, ss_hot) | none |
-| adder | folded cascode | pair 18, tail 8, sink 16, ncascode 16, pcascode 16, source 12 | 66.2 / 66.4 / 66.3 | 145.3 / 145.8 / 145.5 | 61.8 | 0.118 / -0.028 | -205 (source, ff_hot) | area |
-| adder | two stage (chosen) | pair 16, tail 8, driver 16, source 12 | 42.3 / 42.9 / 41.6 | 122.5 / 123.4 / 122.0 | 67.1 | 0.086 / -0.063 | -132 (source, ss_hot) | none |
+| adder | folded cascode | pair 18, tail 8, sink 12, ncascode 14, pcascode 16, source 12 | 66.0 / 65.8 / 66.4 | 145.7 / 145.5 / 146.6 | 57.1 | 0.090 / -0.045 | -351 (source, ff_cold) | area, sfdr |
+| adder | two stage (chosen) | pair 16, tail 8, driver 16, source 12 | 42.3 / 42.9 / 41.6 | 123.2 / 123.7 / 123.0 | 66.2 | 0.083 / -0.065 | -132 (source, ss_hot) | none |
 
 The accumulator is a folded cascode, because the folded cascode misses no binding row that the two-stage amplifier meets.
-The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.287 V against a saturation edge of 0.443 V at ff_hot.
+The adder is a two-stage amplifier, because the folded cascode's source has VDS 0.175 V against a saturation edge of 0.475 V at ff_cold.
 
 ## 7. Supply estimate
 
@@ -285,28 +285,28 @@ The mean avdd current is estimated from the drawn cells. The block's mirror feed
 
 | corner | ibias (uA) | accumulator x2 (uA) | adder x1 (uA) | total (uA) |
 |---|---|---|---|---|
-| tt | 5.0 | 75.2 | 48.4 | 128.7 |
-| ss_hot | 5.0 | 75.4 | 49.2 | 129.6 |
-| ff_cold | 5.0 | 75.4 | 47.6 | 128.0 |
-| sf | 5.0 | 75.9 | 43.8 | 124.7 |
-| fs | 5.0 | 74.3 | 52.5 | 131.8 |
-| ss_cold | 5.0 | 70.9 | 46.7 | 122.6 |
-| ff_hot | 5.0 | 75.6 | 47.5 | 128.1 |
-| ss_hot_low_c | 5.0 | 75.4 | 49.2 | 129.6 |
-| ff_cold_high_c | 5.0 | 75.4 | 47.6 | 128.0 |
+| tt | 5.0 | 75.9 | 48.5 | 129.4 |
+| ss_hot | 5.0 | 75.8 | 49.2 | 130.0 |
+| ff_cold | 5.0 | 76.3 | 47.7 | 129.0 |
+| sf | 5.0 | 76.6 | 43.8 | 125.4 |
+| fs | 5.0 | 75.0 | 52.5 | 132.5 |
+| ss_cold | 5.0 | 73.1 | 46.8 | 124.8 |
+| ff_hot | 5.0 | 75.9 | 47.5 | 128.4 |
+| ss_hot_low_c | 5.0 | 75.8 | 49.2 | 130.0 |
+| ff_cold_high_c | 5.0 | 76.3 | 47.7 | 129.0 |
 
-Over the sign-off corners the total runs from 128.0 uA at ff_cold to 129.6 uA at ss_hot, and the output stage moves most, by 1.8 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
+Over the sign-off corners the total runs from 129.0 uA at ff_cold to 130.0 uA at ss_hot, and the output stage moves most, by 1.8 uA. A mirror moves with the corner where its drain and its reference sit at different voltages, because both follow the supply and the thresholds. The kit scales each corner's threshold shift by the whole width of a device, so a mirror of many fingers also moves against a reference of one finger.
 
 The branches of one instance of each amplifier at the sign-off corners are below.
 
 | amplifier | corner | bias input (uA) | bias branches (uA) | tail (uA) | output stage (uA) | common-mode reference (uA) | total (uA) |
 |---|---|---|---|---|---|---|---|
-| accumulator | tt | 1.50 | 4.43 | 15.20 | 14.95 | 1.53 | 37.61 |
-| accumulator | ss_hot | 1.49 | 4.41 | 15.32 | 14.98 | 1.52 | 37.72 |
-| accumulator | ff_cold | 1.51 | 4.50 | 15.16 | 14.95 | 1.56 | 37.68 |
-| adder | tt | 0.50 | 0.50 | 4.98 | 37.46 | 5.00 | 48.44 |
-| adder | ss_hot | 0.49 | 0.49 | 4.94 | 38.23 | 5.02 | 49.17 |
-| adder | ff_cold | 0.51 | 0.52 | 5.07 | 36.50 | 5.03 | 47.63 |
+| accumulator | tt | 1.50 | 4.49 | 15.37 | 15.04 | 1.55 | 37.95 |
+| accumulator | ss_hot | 1.49 | 4.43 | 15.39 | 15.08 | 1.52 | 37.90 |
+| accumulator | ff_cold | 1.51 | 4.58 | 15.43 | 15.05 | 1.58 | 38.15 |
+| adder | tt | 0.50 | 0.50 | 4.98 | 37.47 | 5.00 | 48.46 |
+| adder | ss_hot | 0.49 | 0.49 | 4.94 | 38.24 | 5.02 | 49.18 |
+| adder | ff_cold | 0.51 | 0.52 | 5.07 | 36.52 | 5.03 | 47.65 |
 
 ## 8. Errors
 
@@ -314,23 +314,23 @@ An accumulator starts from reset in every output period, so its finite gain and 
 
 | corner | path gain | adder gain | passband_max_db | passband_min_db | atten_min_db, taps | continuous input | continuous, no routing |
 |---|---|---|---|---|---|---|---|
-| tt | 0.999276 | 0.994943 | 0.0788 | -0.0503 | 77.00 | 76.97 at 1050 kHz | 77.00 |
-| ss_hot | 0.998803 | 0.993964 | 0.0661 | -0.0630 | 77.00 | 76.95 at 1050 kHz | 77.01 |
-| ff_cold | 0.999456 | 0.995578 | 0.0859 | -0.0432 | 77.00 | 76.99 at 1050 kHz | 77.00 |
-| sf | 0.999268 | 0.994962 | 0.0789 | -0.0502 | 77.00 | 76.95 at 1050 kHz | 77.01 |
-| fs | 0.999277 | 0.994947 | 0.0788 | -0.0503 | 77.00 | 76.98 at 1050 kHz | 77.00 |
-| ss_cold | 0.920676 | 0.987331 | -0.6995 | -0.8286 | 77.00 | 70.71 at 950 kHz | 84.36 |
-| ff_hot | 0.998933 | 0.993881 | 0.0665 | -0.0626 | 77.00 | 76.99 at 1050 kHz | 77.00 |
-| ss_hot_low_c | 0.998927 | 0.993969 | 0.0673 | -0.0619 | 77.00 | 76.95 at 1050 kHz | 77.00 |
-| ff_cold_high_c | 0.999464 | 0.995586 | 0.0860 | -0.0431 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| tt | 0.999003 | 0.994954 | 0.0765 | -0.0526 | 77.00 | 76.97 at 1050 kHz | 77.00 |
+| ss_hot | 0.998494 | 0.993979 | 0.0636 | -0.0655 | 77.00 | 76.95 at 1050 kHz | 77.01 |
+| ff_cold | 0.999093 | 0.995586 | 0.0828 | -0.0463 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| sf | 0.999003 | 0.994973 | 0.0767 | -0.0524 | 77.00 | 76.95 at 1050 kHz | 77.01 |
+| fs | 0.999009 | 0.994958 | 0.0766 | -0.0525 | 77.00 | 76.98 at 1050 kHz | 77.00 |
+| ss_cold | 0.920374 | 0.987340 | -0.7023 | -0.8314 | 77.00 | 70.71 at 950 kHz | 84.36 |
+| ff_hot | 0.998644 | 0.993897 | 0.0642 | -0.0650 | 77.00 | 76.99 at 1050 kHz | 77.00 |
+| ss_hot_low_c | 0.998603 | 0.993985 | 0.0646 | -0.0645 | 77.00 | 76.95 at 1050 kHz | 77.00 |
+| ff_cold_high_c | 0.999120 | 0.995594 | 0.0831 | -0.0460 | 77.00 | 76.99 at 1050 kHz | 77.00 |
 
 As in "High-Frequency Low-Power Multirate SC Realizations for NTSC/PAL Digital Video Filtering", section 3.2, the accumulators' g_m is lowered by 25 % (gain and speed together) in both paths and in one, at ss_hot. The response is below.
 
 | case | path gains | passband_max_db | passband_min_db | atten_min_db |
 |---|---|---|---|---|
-| nominal | 0.998803, 0.998803 | 0.0661 | -0.0630 | 77.0 |
-| both | 0.997492, 0.997492 | 0.0547 | -0.0744 | 77.0 |
-| one | 0.997492, 0.998803 | 0.0604 | -0.0687 | 63.3 |
+| nominal | 0.998494, 0.998494 | 0.0636 | -0.0655 | 77.0 |
+| both | 0.997080, 0.997080 | 0.0513 | -0.0779 | 77.0 |
+| one | 0.997080, 0.998494 | 0.0574 | -0.0717 | 62.7 |
 
 The capacitor mismatch study draws every unit of both sides with a relative sigma of 0.3310 % (2.8 % um over the unit side), 10000 runs with seed 1. The taps are the means over the rotation, as a bench that reads h from y measures them, and a run's attenuation is the lesser of its taps' and of a continuous input's at tt, with each copy's lag drawn from its input switches' and clamps' threshold mismatch (doc/method.rst, section 9). The tones are the fixed pattern of the rotation for a full-scale 20 kHz sine. The figures are below.
 
@@ -359,14 +359,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 
 | row | figure | limit | predicted | where | margin | verdict |
 |---|---|---|---|---|---|---|
-| passband_hi | response.passband_max_db | <= 0.25 dB | 0.0859 | ff_cold | 0.1641 | met |
-| passband_lo | response.passband_min_db | >= -0.25 dB | -0.06299 | ss_hot | 0.187 | met |
+| passband_hi | response.passband_max_db | <= 0.25 dB | 0.08281 | ff_cold | 0.1672 | met |
+| passband_lo | response.passband_min_db | >= -0.25 dB | -0.06554 | ss_hot | 0.1845 | met |
 | attenuation | response.atten_min_db | >= 40 dB | 76.95 | ss_hot | 36.95 | met |
 | attenuation_mc | response.atten_min_db | >= 40 dB | 54.73 | 10000 runs, 0.1 % quantile | 14.73 | met |
-| sfdr | fft.sfdr_db | >= 60 dB | 68.21 | ss_hot | 8.215 | met |
-| settling | settle.err_pct | <= 0.1 % | 0.01977 | ss_hot | 0.08023 | met |
-| supply | supply.idd_ua | <= 250 uA | 129.6 | ss_hot | 120.4 | met |
-| area | nave_dec8.area_um2 | <= 80000 um2 | 7.791e+04 | estimate | 2094 | met |
+| sfdr | fft.sfdr_db | >= 60 dB | 67.06 | ss_hot | 7.06 | met |
+| settling | settle.err_pct | <= 0.1 % | 0.0198 | ss_hot | 0.0802 | met |
+| supply | supply.idd_ua | <= 250 uA | 130 | ss_hot | 120 | met |
+| area | nave_dec8.area_um2 | <= 80000 um2 | 7.756e+04 | estimate | 2444 | met |
 | dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
@@ -396,38 +396,96 @@ Each amplifier is drawn as an xschem cell from templates/xschem (doc/ota.rst). I
 
 The load of nave_ota2_adder has 1 cross-coupled finger to 2 diode fingers of 0.84 um (ratio 0.500). The first stage loses its conductance at a ratio of 0.619, where each half's current moves by 4 sigma of their mismatch (24.2 % at ff_cold).
 
-The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 703bcf75927b. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
+The simulated figures below were written to results/sky130/ota_benches.csv by `make sim`, which runs `signoff run signoff/decimator_sky130.toml --only spec,goals` on the schematic netlists at the three sign-off corners, from decks and netlists of digest 049acd387f0a. Beside them stands the engine's figure, the least (or, for the error, the greatest) over the same corners, and the goal that signoff holds the worst corner to. A settling error below the printed resolution, 1e-7 of the movement, reads 0.
 
 The accumulator (nave_ota_accumulator) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 60 | 65.7 | 58.68 | 66.99 | >= 58.07 |
-| ota_loop ugf_mhz | 3.883 | 6.864 | 5.943 | 8.412 |  |
-| ota_loop pm_deg |  | 126 | 126.5 | 122 | >= 60 |
-| ota_step err_pct | 0.01977 | 0.0037 | 0.02327 | 0.0001719 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 11.89 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 5.863 | 6.062 | 5.63 | 6.563 |  |
-| ota_step cm_error_mv |  | 2.193 | 3.071 | 7.48 | <= 10 |
-| ota_step idd_ua | 37.72 | 37.64 | 37.65 | 37.6 | <= 45.26 |
-| ota_op gm_us | 129.7 | 139.7 | 134.9 | 157.3 | >= 103.7 |
-| ota_op headroom_min_mv | 98.08 | 115.1 | -33.48 | 225.3 | >= 50 |
-| ota_op headroom_edge_min_mv |  | -61.76 | -221.2 | -71.81 | >= 50 |
-| ota_start cm_error_mv |  | 0.51 | 3.238 | 2.502 | <= 10 |
+| ota_loop loop_gain_db | 57.67 | 64.97 | 62.01 | 65.67 | >= 55.73 |
+| ota_loop ugf_mhz | 3.881 | 6.917 | 6.088 | 8.476 |  |
+| ota_loop pm_deg |  | 126.2 | 127.2 | 122.2 | >= 60 |
+| ota_step err_pct | 0.0198 | 0.003593 | 0.02201 | 0.0001504 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 11.68 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 5.863 | 6.071 | 5.708 | 6.582 |  |
+| ota_step cm_error_mv |  | 1.441 | 5.507 | 9.173 | <= 10 |
+| ota_step idd_ua | 38.15 | 37.95 | 38.09 | 37.93 | <= 45.79 |
+| ota_op gm_us | 129.6 | 141.1 | 136.3 | 159.1 | >= 103.7 |
+| ota_op headroom_min_mv | 75.82 | 176.8 | 72.7 | 148.7 | >= 50 |
+| ota_op headroom_edge_min_mv |  | -62.68 | -102.2 | -130.6 | >= 50 |
+| ota_op node_error_mv |  | 19.36 | 18.85 | 21.62 | <= 25 |
+| ota_op saturation_error_mv |  | 23.77 | 21.81 | 27 | <= 25 |
+| ota_op edge_error_mv |  | 32.1 | 41.14 | 54.56 | <= 25 |
+| ota_start cm_error_mv |  | 0.8082 | 5.529 | 4.312 | <= 10 |
+
+The nets of nave_ota_accumulator that the engine places are below at the output common mode, the engine's value solved from the kit tables for the drawn bias network (bias.solve_cell) beside the operating-point bench's, in volts. The error is the bench's less the engine's, the largest in magnitude over the corners.
+
+| net | tt engine | tt bench | ss_hot engine | ss_hot bench | ff_cold engine | ff_cold bench | largest error (mV) |
+|---|---|---|---|---|---|---|---|
+| tail | 0.929 | 0.948 | 0.715 | 0.734 | 1.094 | 1.115 | 21.6 |
+| foldp | 0.314 | 0.309 | 0.389 | 0.385 | 0.259 | 0.254 | -5.4 |
+| foldn | 0.314 | 0.309 | 0.389 | 0.385 | 0.259 | 0.254 | -5.4 |
+| upp | 1.422 | 1.428 | 1.175 | 1.179 | 1.653 | 1.661 | 7.5 |
+| upn | 1.422 | 1.428 | 1.175 | 1.179 | 1.653 | 1.661 | 7.5 |
+| outp | 0.882 | 0.881 | 0.794 | 0.788 | 0.970 | 0.973 | -5.6 |
+| outn | 0.882 | 0.881 | 0.794 | 0.788 | 0.970 | 0.973 | -5.6 |
+| vbp | 0.699 | 0.696 | 0.652 | 0.647 | 0.796 | 0.792 | -5.3 |
+| vcn | 1.071 | 1.068 | 1.134 | 1.134 | 1.028 | 1.021 | -7.0 |
+| vcp | 0.370 | 0.372 | 0.266 | 0.266 | 0.510 | 0.512 | 1.7 |
+| cmfb | 0.702 | 0.708 | 0.679 | 0.680 | 0.719 | 0.729 | 10.0 |
+| cmref | 0.703 | 0.709 | 0.680 | 0.686 | 0.720 | 0.726 | 5.8 |
+| ibias | 0.665 | 0.665 | 0.633 | 0.633 | 0.686 | 0.685 | -0.8 |
+| replican | 0.314 | 0.310 | 0.391 | 0.384 | 0.258 | 0.257 | -7.5 |
+| replicap | 1.417 | 1.423 | 1.168 | 1.172 | 1.650 | 1.658 | 8.0 |
+| referencen | 0.311 | 0.306 | 0.386 | 0.378 | 0.256 | 0.255 | -7.8 |
+| referencep | 1.421 | 1.427 | 1.174 | 1.178 | 1.653 | 1.660 | 7.7 |
+
+The least VDS - VDsat and VDS - edge of nave_ota_accumulator over every saturated device at both output peaks are below, the engine's from the same solved bias with the device that sets it, beside the bench's, in mV.
+
+| corner | VDS - VDsat engine | VDS - VDsat bench | VDS - edge engine | VDS - edge bench |
+|---|---|---|---|---|
+| tt | 186.1 (Mreferencen, +) | 176.8 | -84.3 (Msourcen, -) | -62.7 |
+| ss_hot | 74.5 (Mpcascoden, -) | 72.7 | -120.2 (Mncascoden, +) | -102.2 |
+| ff_cold | 155.1 (Mreferencen, +) | 148.7 | -148.9 (Msourcen, -) | -130.6 |
 
 The adder (nave_ota2_adder) is below.
 
 | bench figure | engine | tt | ss_hot | ff_cold | goal |
 |---|---|---|---|---|---|
-| ota_loop loop_gain_db | 44.43 | 44.67 | 43.12 | 46.03 | >= 42.49 |
-| ota_loop ugf_mhz | 4.095 | 4.307 | 3.156 | 5.934 |  |
-| ota_loop pm_deg |  | 81.94 | 85.11 | 77.92 | >= 60 |
-| ota_step err_pct | 0.003185 | 0.0008168 | 0.01798 | 0.000502 | <= 0.1 |
-| ota_step proof_err_pct | 10 |  | 9.795 |  | 8.333 to 12.5 |
-| ota_step slew_v_us | 7.996 | 9.85 | 8.665 | 10.79 |  |
-| ota_step cm_error_mv |  | 1.132 | 2.974 | 1.73 | <= 10 |
-| ota_step idd_ua | 49.17 | 48.62 | 50.85 | 46.06 | <= 59 |
+| ota_loop loop_gain_db | 44.45 | 44.68 | 43.14 | 46.03 | >= 42.51 |
+| ota_loop ugf_mhz | 4.095 | 4.308 | 3.156 | 5.934 |  |
+| ota_loop pm_deg |  | 81.99 | 85.11 | 77.95 | >= 60 |
+| ota_step err_pct | 0.003192 | 0.0008168 | 0.01805 | 0.000502 | <= 0.1 |
+| ota_step proof_err_pct | 10 |  | 9.799 |  | 8.333 to 12.5 |
+| ota_step slew_v_us | 7.996 | 9.84 | 8.666 | 10.79 |  |
+| ota_step cm_error_mv |  | 1.177 | 3.019 | 1.663 | <= 10 |
+| ota_step idd_ua | 49.18 | 48.64 | 50.87 | 46.08 | <= 59.02 |
 | ota_op gm_us | 32.37 | 40.47 | 32.86 | 49.89 | >= 25.89 |
-| ota_op headroom_min_mv | 224.9 | 370.9 | 232.6 | 483.2 | >= 50 |
-| ota_op headroom_edge_min_mv |  | 23.2 | -54.29 | 99.03 | >= 50 |
-| ota_start cm_error_mv |  | 1.671 | 3.325 | 2.622 | <= 10 |
+| ota_op headroom_min_mv | 224.9 | 375.4 | 232.6 | 488.1 | >= 50 |
+| ota_op headroom_edge_min_mv |  | 18.71 | -58.31 | 94.08 | >= 50 |
+| ota_op node_error_mv |  | 11.81 | 11.23 | 16.66 | <= 25 |
+| ota_op saturation_error_mv |  | 11.71 | 11.78 | 15.72 | <= 25 |
+| ota_op edge_error_mv |  | 61.38 | 47.57 | 66.24 | <= 25 |
+| ota_start cm_error_mv |  | 1.722 | 3.378 | 2.567 | <= 10 |
+
+The nets of nave_ota2_adder that the engine places are below at the output common mode, the engine's value solved from the kit tables for the drawn bias network (bias.solve_cell) beside the operating-point bench's, in volts. The error is the bench's less the engine's, the largest in magnitude over the corners.
+
+| net | tt engine | tt bench | ss_hot engine | ss_hot bench | ff_cold engine | ff_cold bench | largest error (mV) |
+|---|---|---|---|---|---|---|---|
+| tail | 1.144 | 1.152 | 0.962 | 0.969 | 1.269 | 1.278 | 9.6 |
+| firstp | 0.659 | 0.662 | 0.629 | 0.632 | 0.680 | 0.685 | 5.5 |
+| firstn | 0.659 | 0.662 | 0.629 | 0.632 | 0.680 | 0.685 | 5.5 |
+| outp | 0.882 | 0.881 | 0.794 | 0.791 | 0.970 | 0.971 | -3.1 |
+| outn | 0.882 | 0.881 | 0.794 | 0.791 | 0.970 | 0.971 | -3.1 |
+| vbp | 0.685 | 0.697 | 0.637 | 0.648 | 0.780 | 0.792 | 12.4 |
+| cmfb | 0.684 | 0.696 | 0.636 | 0.642 | 0.778 | 0.795 | 16.7 |
+| cmref | 0.685 | 0.697 | 0.637 | 0.645 | 0.780 | 0.794 | 14.8 |
+| ibias | 0.651 | 0.653 | 0.616 | 0.621 | 0.674 | 0.675 | 5.4 |
+
+The least VDS - VDsat and VDS - edge of nave_ota2_adder over every saturated device at both output peaks are below, the engine's from the same solved bias with the device that sets it, beside the bench's, in mV.
+
+| corner | VDS - VDsat engine | VDS - VDsat bench | VDS - edge engine | VDS - edge bench |
+|---|---|---|---|---|
+| tt | 373.8 (Msourcen, -) | 375.4 | 0.4 (Msourcen, -) | 18.7 |
+| ss_hot | 231.8 (Minn, +) | 232.6 | -65.8 (Msourcen, -) | -58.3 |
+| ff_cold | 485.5 (Msourcen, -) | 488.1 | 69.6 (Msourcen, -) | 94.1 |

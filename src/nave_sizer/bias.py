@@ -12,22 +12,20 @@ from .exceptions import InfeasibleError, InputError
 
 # Voltages here are magnitudes from a device's own rail, as the kit tables take them: an NMOS
 # node is counted up from vss and a PMOS node down from vdd.
-SEARCH     = 100
-RESOLUTION = 1e-7
-UNREACHED  = 10.0
-CONVERGED  = 1e-6
-BRACKET    = 0.02
-PASSES     = 6
-NODE_STEP  = 0.005
-EDGE_EVERY = 4
-CHOICES    = 400
+SEARCH      = 100
+RESOLUTION  = 1e-7
+UNREACHED   = 10.0
+CONVERGED   = 1e-6
+BRACKET     = 0.02
+PASSES      = 6
+NODE_STEP   = 0.005
+EDGE_EVERY  = 4
+CHOICES     = 400
 SERIES_MOST = 24
-TUNING     = 0.02
-TUNINGS    = 12
 
 # The replica keeps this much over the VDsat headroom where it can, because the bench is held
 # to the engine's nodes only within it.
-GUARD_V    = 0.025
+GUARD_V     = 0.025
 
 _MAPS    = {}
 _CHOICES = {}
@@ -129,7 +127,7 @@ def mirror_factor(device, l_um, vgs, reference_vds, vds):
     return float(current[0] / current[1])
 
 
-def _bisect(function, low, high):
+def _root(function, low, high):
     """Root of a function that rises from below zero at low to above it at high, to RESOLUTION.
     A value of minus infinity, where a network cannot stand, counts as far below zero."""
     def finite(value):
@@ -145,8 +143,8 @@ def replica(device, cascode_l, cascode_density, string_l, string_density, series
     gates are on that same gate, and the replica's source, both from the rail. A guess of the gate
     narrows the search where it brackets the answer.
 
-    The gate is found by bisection: a higher gate lowers the string's drop and raises the
-    replica's own VGS, so gate - drop - VGS rises with it."""
+    A higher gate lowers the string's drop and raises the replica's own VGS, so gate - drop - VGS
+    rises with the gate, and its root is bracketed between the rails."""
     supply = float(device.kit["corner"][device.corner]["supply_v"])
 
     def balance(gate_v):
@@ -164,7 +162,7 @@ def replica(device, cascode_l, cascode_density, string_l, string_density, series
     elif balance(supply)[0] < 0:
         raise InfeasibleError(f"bias: device {device.role} at {device.corner}: the cascode replica on "
                               f"{series} devices of L {string_l:g} um cannot stand within the supply")
-    gate = _bisect(lambda gate_v: balance(gate_v)[0], low, high)
+    gate = _root(lambda gate_v: balance(gate_v)[0], low, high)
     return {"gate_v": gate, "source_v": balance(gate)[1]}
 
 
@@ -178,7 +176,7 @@ def cascode_source(device, l_um, density, gate_v, drain_v):
         except InputError:
             return UNREACHED
 
-    return _bisect(balance, 0.0, gate_v)
+    return _root(balance, 0.0, gate_v)
 
 
 # ---------------------------------------------------------------------- replica choice
@@ -195,7 +193,7 @@ def replica_map(kit, corner, role, cascode, string_l, room_v):
     low = float(device.data["vds"][0])
     nodes = np.arange(low, room_v - low, NODE_STEP)
     if nodes.size < 2:
-        raise InfeasibleError(f"bias: {room_v:.3f} V leaves no room for a cascode and its source at {corner}")
+        raise InputError(f"bias: {room_v:.3f} V leaves no room for a cascode and its source at {corner}")
     gate = nodes + gate_voltages(device, cascode["l_um"], cascode["density"], room_v - nodes, nodes)
     source = nodes.copy()
     for _ in range(PASSES):
@@ -276,8 +274,8 @@ def choose_replica(kit, role, source, cascode, string_l, rooms, corners, headroo
     # the greatest (VDsat margin up to the guard, then held margin), the first of equals
     guarded = np.minimum(vdsat - GUARD_V, 0.0)
     top = guarded == guarded.max()
-    best = (None, float(candidates[np.flatnonzero(top)[np.argmax(held[top])]]))
-    _CHOICES[key] = {"l_um": string_l, "width_per_a": best[1]}
+    chosen = float(candidates[np.flatnonzero(top)[np.argmax(held[top])]])
+    _CHOICES[key] = {"l_um": string_l, "width_per_a": chosen}
     return _CHOICES[key]
 
 
@@ -398,7 +396,7 @@ def _two_stage(kit, corner, parts, bias_a, input_v, outputs):
         fed = width("replica_source") * _current(p, length("replica_source"), supply - cmref, supply - cmref)
         return sunk - fed
 
-    nodes["cmref"] = _bisect(balance, 0.0, supply)
+    nodes["cmref"] = _root(balance, 0.0, supply)
     nodes.update(ibias=ibias, firstp=first, firstn=first, zerop=first, zeron=first)
     return nodes
 

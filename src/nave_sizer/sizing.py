@@ -9,7 +9,7 @@ import math
 import numpy as np
 
 from . import capacitors, fir, inversion, ota, phases, predictions, settling, supply, tracking
-from .amplifier_cells import operating, amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance
+from .amplifier_cells import amplifier_cells, bias_currents, bias_mirror, cmfb_capacitance, operating
 from .capacitors import plate_capacitance
 from .exceptions import InfeasibleError, InputError
 from .kits import corner_names, load_kit
@@ -284,18 +284,11 @@ def check_headroom(kit, design, amplifiers_found):
                                   f"(saturation edge {entry['edge_v']:.3f} V)")
 
 
-def solve_cells(kit, cells, amplifiers_found):
+def solve_cells(kit, cells, moves):
     """The drawn cells' nets and device margins at every sign-off corner (bias.solve_cell)."""
     signoff = corner_names(kit, only="signoff")
     for cell in cells.values():
-        role = cell["role"]
-        levels = {}
-        for corner in signoff:
-            supply = kit["corner"][corner]["supply_v"]
-            levels[corner] = {"input_cm_v": kit["level"]["summing"]["common_mode"] * supply,
-                              "output_cm_v": kit["level"][LEVELS_OF[role]]["common_mode"] * supply,
-                              "swing_v": amplifiers_found[role]["swing_v"]}
-        cell["operating"] = operating(kit, cell, levels, signoff)
+        cell["operating"] = operating(kit, cell, role_levels(kit, cell["role"], moves, signoff), signoff)
 
 
 def missed_rows(rows):
@@ -529,7 +522,7 @@ def size(spec, kit_name, cores=1):
     amplifiers_found = amplifiers(kit, spec, schedule, moves, units, switches, plan, timed=True, cores=cores)
     check_headroom(kit, spec["ota"], amplifiers_found)
     record = assemble(kit, switches, cells, tracked, amplifiers_found, biases)
-    solve_cells(kit, record["amplifier_cells"], amplifiers_found)
+    solve_cells(kit, record["amplifier_cells"], moves)
     record["topologies"] = comparison
     return kit, record
 

@@ -42,7 +42,7 @@ and 3 (phase plan, settling, amplifiers, errors and the predicted rows) are buil
    * - 2
      - kit tables without temperature or capacitor corner
      - blocks the settling row and its proof
-     - covered in the sizing; held against ngspice in item 4
+     - covered at the sized corners and held against ngspice in item 4, but the SKY130 block fails its binding rows at ss_cold
    * - 3
      - settling proof band finer than the simulation can resolve
      - blocks the proof
@@ -166,7 +166,8 @@ against ngspice (pending rows proof:gm and bench rows).
 
 The same tables show the -40 C case of this finding on both kits. At ss, -40 C and -10 % supply a transmission gate
 at mid-supply is near threshold in both devices, so ss_cold is checked but not sized, and each switch that misses
-its settling budget there stands in a corner:<kit>:ss_cold:<cell> row of signoff/pending.
+its settling budget there stands in a corner:<kit>:ss_cold:<cell> row of signoff/pending. The SKY130 block fails
+its passband, attenuation, SFDR and settling rows at ss_cold, and these rows name the corner in signoff/pending.
 
 3.3 Settling proof band
 -----------------------

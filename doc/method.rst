@@ -206,7 +206,9 @@ and ff_hot (ff at 125 C and -10 % supply). The corners of slow transistors with 
 share the tables of ss_hot and ff_cold.
 
 At ss_cold both devices of a transmission gate are near threshold at mid-supply. The corner is therefore not
-sized. Every switch is checked there, and each miss stands in signoff/pending with its figure.
+sized. Every switch is checked there, and each miss stands in signoff/pending with its figure. On SKY130 the block
+fails its passband, attenuation, SFDR and settling rows at ss_cold, and signoff/pending names the corner in each of
+these rows.
 
 6. Phase plan
 =============

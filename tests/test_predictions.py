@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from nave_sizer import predictions, supply
+from nave_sizer import predictions, report, supply
 from nave_sizer.exceptions import InputError
 
 from conftest import ROOT
@@ -171,3 +171,16 @@ def test_mismatch_quantile_is_no_higher_than_the_bench(kit_name):
 def test_mismatch_quantile_of_the_taps_is_no_higher_than_the_bench(kit_name):
     monte = record(kit_name)["errors"]["monte_carlo"]
     assert monte["taps"]["quantile_01_db"] <= BENCH_TAPS_MC_DB[kit_name]
+
+
+# ---------------------------------------------------------------------- verdicts in the report
+@pytest.mark.parametrize("kit_name", KITS)
+def test_report_keeps_the_noise_row_open(kit_name):
+    lines = report._rows(record(kit_name), {"name": kit_name})
+    verdicts = {line.split("|")[1].strip(): line.split("|")[-2].strip() for line in lines
+                if line.startswith("| ") and not line.startswith("| row ")}
+    assert verdicts["dr (stretch)"] == "open"
+    assert verdicts["passband_hi"] == "met"
+    assert any(line.startswith("These verdicts hold at the sized corners only") for line in lines)
+    failing = any("at ss_cold the passband, attenuation, SFDR and settling rows fail" in line for line in lines)
+    assert failing == (kit_name == "sky130")

@@ -75,7 +75,8 @@ def _capacitors(record, spec, kit):
     capacitor = kit["capacitor"]
     lines = ["## 3. Capacitors", "",
              f"The unit is a square {capacitor['model']} of {units['side_um']:g} um side, the least that "
-             f"meets the dynamic range of the noise model at the worst sized corner "
+             f"meets the dynamic range of the noise model, which counts the capacitors' kT/C only, at the "
+             f"worst sized corner "
              f"({units['binding_corner']}). The differential output noise power is 2 k T w / C_u, "
              f"with the weight w = {_f(units['noise_weight'], 4)} from these counts and the phase factor "
              f"F = {spec['capacitors']['noise_factor']:g} (doc/method.rst, section 3). The unit and "
@@ -535,7 +536,15 @@ def _errors(record, spec, kit):
     return lines
 
 
-def _rows(record):
+# Bench findings at corners the engine does not size, from runs outside CI.
+UNSIZED_FAILURES = {"sky130": "at ss_cold the passband, attenuation, SFDR and settling rows fail"}
+
+# The engine's dynamic range counts the capacitors' kT/C only, so its verdict stays open.
+OPEN_ROWS = {"dr": "open"}
+NOISE_FINDINGS = {"sky130": "An estimate with the amplifiers' noise falls short of the row."}
+
+
+def _rows(record, kit):
     table = record["rows"]
     lines = ["## 9. Predicted rows", "",
              f"Every row of {table['source']} is predicted below against its limit. A row measured at every "
@@ -545,13 +554,17 @@ def _rows(record):
         limit = ("<= " if row["sense"] == "max" else ">= ") + f"{row['limit']:g} {row['unit']}".strip()
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
         rows.append([name, row["figure"], limit, f"{row['value']:.4g}", row["where"], f"{row['margin']:.4g}",
-                     "met" if row["met"] else "not met"])
+                     OPEN_ROWS.get(row["name"], "met" if row["met"] else "not met")])
     lines += _table(["row", "figure", "limit", "predicted", "where", "margin", "verdict"], rows)
     lines += ["", "The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the "
               "swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are "
               "added; switch and capacitor nonlinearity are not counted. The attenuation at a corner is the lesser of the "
               "taps' and of a continuous input's (section 8). The area is an estimate from the array, with its ring "
-              "and routing, and the drawn device area.", ""]
+              "and routing, and the drawn device area.", "",
+              "These verdicts hold at the sized corners only, and "
+              + UNSIZED_FAILURES.get(kit["name"], "the block's benches have not run at ss_cold") + ".", "",
+              " ".join(["The dr verdict stays open, because the engine's figure counts the capacitors' kT/C only.",
+                        NOISE_FINDINGS.get(kit["name"], "")]).strip(), ""]
     return lines
 
 
@@ -721,7 +734,7 @@ def sizing_report(record, spec, kit, banner, command, results=None, earlier=None
     lines += _amplifiers(record, spec, earlier)
     lines += _supply(record, kit)
     lines += _errors(record, spec, kit)
-    lines += _rows(record)
+    lines += _rows(record, kit)
     lines += _cascade(record, spec)
     lines += _amplifier_cells(record, kit, results)
     return "\n".join(lines).rstrip() + "\n"

@@ -56,7 +56,7 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square cap_cmim of 15.58 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit and summing capacitance and the predicted dynamic range at each corner are below.
+The unit is a square cap_cmim of 15.58 um side, the least that meets the dynamic range of the noise model, which counts the capacitors' kT/C only, at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit and summing capacitance and the predicted dynamic range at each corner are below.
 
 | corner | capacitor | unit (fF) | summing (pF) | noise (uV rms) | dr_db |
 |---|---|---|---|---|---|
@@ -366,10 +366,14 @@ Every row of signoff/decimator_sg13g2.limits.toml is predicted below against its
 | sfdr | fft.sfdr_db | >= 60 dB | 61.75 | ss_hot | 1.75 | met |
 | settling | settle.err_pct | <= 0.1 % | 0.03933 | ss_hot | 0.06067 | met |
 | supply | supply.idd_ua | <= 250 uA | 222.4 | ff_cold | 27.62 | met |
-| dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | met |
+| dr (stretch) | noise.dr_db | >= 70 dB | 70.87 | ss_hot | 0.8703 | open |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -73.38 | 10000 runs, 99 % quantile | 23.38 | met |
 
 The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The attenuation at a corner is the lesser of the taps' and of a continuous input's (section 8). The area is an estimate from the array, with its ring and routing, and the drawn device area.
+
+These verdicts hold at the sized corners only, and the block's benches have not run at ss_cold.
+
+The dr verdict stays open, because the engine's figure counts the capacitors' kT/C only.
 
 ## 10. Cascade study
 

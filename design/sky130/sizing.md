@@ -56,7 +56,7 @@ The capacitance spread (largest over least capacitor, the summing capacitor incl
 
 ## 3. Capacitors
 
-The unit is a square sky130_fd_pr__cap_mim_m3_1 of 8.46 um side, the least that meets the dynamic range of the noise model at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit and summing capacitance and the predicted dynamic range at each corner are below.
+The unit is a square sky130_fd_pr__cap_mim_m3_1 of 8.46 um side, the least that meets the dynamic range of the noise model, which counts the capacitors' kT/C only, at the worst sized corner (ff_hot). The differential output noise power is 2 k T w / C_u, with the weight w = 0.3750 from these counts and the phase factor F = 2 (doc/method.rst, section 3). The unit and summing capacitance and the predicted dynamic range at each corner are below.
 
 | corner | capacitor | unit (fF) | summing (pF) | noise (uV rms) | dr_db |
 |---|---|---|---|---|---|
@@ -367,10 +367,14 @@ Every row of signoff/decimator_sky130.limits.toml is predicted below against its
 | settling | settle.err_pct | <= 0.1 % | 0.0198 | ss_hot | 0.0802 | met |
 | supply | supply.idd_ua | <= 250 uA | 130 | ss_hot | 120 | met |
 | area | nave_dec8.area_um2 | <= 80000 um2 | 7.756e+04 | estimate | 2444 | met |
-| dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | met |
+| dr (stretch) | noise.dr_db | >= 70 dB | 71.18 | ss_hot | 1.178 | open |
 | mismatch_spur (stretch) | fft.spur_dbfs | <= -50 dBFS | -59.13 | 10000 runs, 99 % quantile | 9.126 | met |
 
 The sfdr prediction counts the third harmonic of the amplifiers' incremental gain over the swing and of slewing only. The accumulators' harmonic, the same in both paths, and the adder's are added; switch and capacitor nonlinearity are not counted. The attenuation at a corner is the lesser of the taps' and of a continuous input's (section 8). The area is an estimate from the array, with its ring and routing, and the drawn device area.
+
+These verdicts hold at the sized corners only, and at ss_cold the passband, attenuation, SFDR and settling rows fail.
+
+The dr verdict stays open, because the engine's figure counts the capacitors' kT/C only. An estimate with the amplifiers' noise falls short of the row.
 
 ## 10. Cascade study
 
